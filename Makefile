@@ -1,0 +1,63 @@
+# ---------------------------------------------------------------------------
+# Makefile               build, tests and runs of Ikadro
+# ---------------------------------------------------------------------------
+SHELL      := /bin/bash
+CXX        ?= g++
+CXXFLAGS   ?= -std=c++17 -O2 -Wall -Wextra
+SIGNOFF    := signoff
+CONFIG     := signoff/ikadro.toml
+
+MEASURE    := measure/edges.cpp measure/lock.cpp
+
+.PHONY: all tools lock loop-full test test-measure signoff plots tables clean
+
+all: tools cosim
+
+# ---------------------------------------------------------------------------
+# Measurement tools
+# ---------------------------------------------------------------------------
+tools: build/bin/lockmeas
+
+build/bin/lockmeas: measure/lockmeas.cpp $(MEASURE) measure/*.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ measure/lockmeas.cpp $(MEASURE)
+
+build/tests/test_measure: tests/measure/test_measure.cpp $(MEASURE) measure/*.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ tests/measure/test_measure.cpp $(MEASURE)
+
+include rtl/Makefile.inc
+
+# ---------------------------------------------------------------------------
+# Main job: the closed loop at the typical corner
+# ---------------------------------------------------------------------------
+lock: all
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Whole 300 ns transistor run, too long for CI
+loop-full: all
+	LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# ---------------------------------------------------------------------------
+# Tests, then the whole sign-off
+# ---------------------------------------------------------------------------
+test: all test-measure rtl-test signoff
+
+test-measure: build/tests/test_measure
+	build/tests/test_measure
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Generated tables and plots
+# ---------------------------------------------------------------------------
+tables:
+	python3 tables/make_tables.py
+
+plots:
+	python3 plots/tuning_curves.py
+	python3 plots/lock_transient.py
+
+clean:
+	rm -rf build

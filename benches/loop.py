@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# loop.py              closed loop at N = 16 in ngspice with d_cosim
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dcolib  # noqa: E402
+
+ROOT = os.getcwd()
+COSIM_LIB = os.path.join(ROOT, "build/cosim/ikadro_cosim.so")
+LOCKMEAS = os.path.join(ROOT, "build/bin/lockmeas")
+TOP = os.path.join(ROOT, "analog/ikadro.sp")
+DCO_MODEL = os.path.join(ROOT, "benches/models/dco_model.sp")
+BLOCK_MODELS = os.path.join(ROOT, "benches/models/blocks_model.sp")
+
+# ---------------------------------------------------------------------------
+# Loop settings
+# ---------------------------------------------------------------------------
+
+N = 16
+F_REF = 250e6
+T_REF = 1 / F_REF
+F_OUT = N * F_REF
+REF_START = 2e-9            # first rising edge of ref_in
+REF_EDGE = 100e-12          # ref_in 10-90 % edge, the slowest allowed
+REF_SWING = 0.35
+KP_CYCLES = 0.115           # DCO cycles of correction a cycle of error
+KI_SHARE = 64               # Ki = Kp / 64
+STEP_CYCLES = 0.25          # quarter-cycle phase step, 62.5 ps at 4 GHz
+DCO_PHASE0 = 0.75           # behavioural DCO phase when enabled, p0 low
+HOLD = 32                   # reference cycles judged at the end
+START_TOLERANCE = 6e-12     # s, start error must be this close to the step
+TMAX = float(os.environ.get("LOOP_TMAX", "5e-12"))
+MODE = os.environ.get("LOOP_MODE", "split")
+# Bring-up only: blocks replaced by their behavioural stand-ins
+BRINGUP_MODELS = [b for b in os.environ.get("LOOP_MODELS", "").split(",") if b]
+BLOCK_NAMES = {"refrx", "bias", "sampler", "counter", "outbuf"}
+CYCLES_FULL = 75            # reference cycles of the whole run, 300 ns
+CYCLES_IN_LOCK = 10         # transistor cycles of the split mode
+
+# Register map, see doc/logic.md
+REG = {"CTRL": 0, "BAND": 2, "PRESET_FINE": 8, "PRESET_TARGET": 9, "KP": 10, "KI": 11}
+CTRL_BIAS, CTRL_RX, CTRL_DCO, CTRL_CNT, CTRL_OUT, CTRL_RUN = (1 << b for b in range(6))
+
+RESET_CYCLES = 8
+DCO_SETTLE_CYCLES = 3
+
+
+def fail(message):
+    print(f"loop: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ---------------------------------------------------------------------------
+# Register writes
+# ---------------------------------------------------------------------------
+# Each row of the d_source file holds rst, bus_en, bus_we, bus_addr[3:0] and
+# bus_wdata[15:0]. Rows change half a reference cycle after a rising edge of
+# ref_in, so the logic samples them on the next rising edge.
+
+def bus_row(when, rst=0, address=None, data=0):
+    bits = [rst, 1 if address is not None else 0, 1 if address is not None else 0]
+    address = address or 0
+    bits += [(address >> b) & 1 for b in range(3, -1, -1)]
+    bits += [(data >> b) & 1 for b in range(15, -1, -1)]
+    return f"{when * 1e9:.4f}n " + " ".join(f"{b}s" for b in bits)
+
+
+def edge_time(index):
+    """Rising edge of ref_in number index."""
+    return REF_START + index * T_REF
+
+
+class Plan:
+    """The register writes of one run, by reference edge."""
+
+    def __init__(self, band, preset_fine, target, kp, ki):
+        self.band = band
+        self.preset_fine = preset_fine      # Q8.8
+        self.target = target
+        self.kp = kp                        # Q4.12
+        self.ki = ki                        # Q4.12
+        self.run = True
+        self.stop_cycles = CYCLES_FULL
+
+    # edge at which each write is registered
+    def schedule(self):
+        writes = []
+        edge = RESET_CYCLES
+        enables = CTRL_BIAS | CTRL_RX | CTRL_OUT
+        for name, value in (("BAND", (1 << 15) | (63 << 8) | self.band),
+                            ("KP", self.kp), ("KI", self.ki),
+                            ("PRESET_TARGET", self.target),
+                            ("PRESET_FINE", self.preset_fine)):
+            writes.append((edge, REG[name], value))
+            edge += 1
+        writes.append((edge, REG["CTRL"], enables | CTRL_DCO))
+        self.enable_edge = edge
+        edge += DCO_SETTLE_CYCLES
+        self.align_edge = edge
+        if self.run:
+            writes.append((edge + 1, REG["CTRL"], enables | CTRL_DCO | CTRL_RUN))
+        self.first_edge = edge + 2
+        return writes
+
+    def vector_file(self):
+        writes = {edge: (address, data) for edge, address, data in self.schedule()}
+        rows = ["* register writes, one row a reference cycle", bus_row(0.0, rst=1)]
+        for edge in range(RESET_CYCLES, max(writes) + 2):
+            when = edge_time(edge) - T_REF / 2
+            if edge in writes:
+                rows.append(bus_row(when, address=writes[edge][0], data=writes[edge][1]))
+            else:
+                rows.append(bus_row(when))
+        return "\n".join(rows) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def bits(prefix, count):
+    if prefix.endswith("_d"):
+        return " ".join(f"{prefix[:-2]}{b}_d" for b in range(count - 1, -1, -1))
+    return " ".join(f"{prefix}{b}" for b in range(count - 1, -1, -1))
+
+
+def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
+    vdd = corner["vdd"]
+    stop = edge_time(plan.first_edge + plan.stop_cycles) + 0.2e-9
+    vectors = os.path.join(workdir, "bus.vec")
+    with open(vectors, "w") as handle:
+        handle.write(plan.vector_file())
+
+    top = TOP
+    models = set(BRINGUP_MODELS) & BLOCK_NAMES
+    if behavioural or models:
+        text = open(TOP).read()
+        if behavioural:
+            fit = " ".join(f"{k}={v:.6g}" for k, v in behavioural.items())
+            text = text.replace("+ vbp p0 p1 p2 p3 p4 p5 p6 p7 vdd vss dco",
+                                f"+ vbp p0 p1 p2 p3 p4 p5 p6 p7 vdd vss dco_model {fit}")
+            if "dco_model" not in text:
+                fail("could not place the behavioural DCO in the top level")
+        for block in models & BLOCK_NAMES:
+            text, count = re.subn(rf"(vdd vss) {block}$", rf"\1 {block}_model", text, flags=re.M)
+            if count == 0:
+                fail(f"no instance of {block} in the top level")
+        top = os.path.join(workdir, "ikadro_variant.sp")
+        with open(top, "w") as handle:
+            handle.write(text)
+
+    pulse = (f"PULSE(0 {REF_SWING} {REF_START - REF_EDGE / 2 / 0.8:.6g} {REF_EDGE / 0.8:.6g} "
+             f"{REF_EDGE / 0.8:.6g} {T_REF / 2 - REF_EDGE / 0.8:.6g} {T_REF:.6g})")
+    target_pos = f"v(xtop.p{plan.target})"
+    target_neg = f"v(xtop.p{(plan.target + 4) % 8})"
+    lines = [
+        f"Ikadro closed loop, {corner['name']}",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {top}",
+    ]
+    if behavioural:
+        lines.append(f".include {DCO_MODEL}")
+    if models:
+        lines.append(f".include {BLOCK_MODELS}")
+    lines += [
+        "",
+        "* supply ramp: the run starts with uic, because the kit cells' extracted",
+        "* nets defeat the operating point",
+        "Vdd vdd 0 PWL(0 0 20p {vdd})",
+        "",
+        "* KLU, a shunt on every node and looser absolute tolerances, because the",
+        "* default solver stalls on the kit cells' capacitor-only nets. The logic's",
+        "* bridges would otherwise cut the truncation tolerance to 1.",
+        ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 xtrtol=7",
+        "",
+        "* reference from 50 ohm",
+        f"Vref ref_src 0 {pulse}",
+        "Rref ref_src ref_in {50*res_spread}",
+        "Vpll pll_en 0 PWL(0 0 20p {vdd})",
+        "",
+        "Xtop ref_in pll_en dco_en cnt_en out_en " + bits("band", 6) + " " + bits("fine", 8),
+        "+ ref " + " ".join(f"q{k}" for k in range(8)) + " " + bits("count", 6) + " half clk_out vdd 0 ikadro",
+        "Cpin clk_out 0 {20f*cap_spread}",
+        "",
+        "* logic inputs",
+        "Aref [ref] [clk] in_bridge",
+        "Aq [" + " ".join(f"q{k}" for k in range(7, -1, -1)) + "] [" +
+        " ".join(f"dq{k}" for k in range(7, -1, -1)) + "] in_bridge",
+        "Acount [" + bits("count", 6) + " half] [" + bits("dcount", 6) + " dhalf] in_bridge",
+        f".model in_bridge adc_bridge in_low={0.43 * vdd:.4f} in_high={0.57 * vdd:.4f} "
+        "rise_delay=1p fall_delay=1p",
+        "",
+        "* register bus",
+        "Abus [rst bus_en bus_we " + bits("a", 4) + " " + bits("w", 16) + "] bus_source",
+        f".model bus_source d_source input_file=\"{vectors}\"",
+        "",
+        "* logic",
+        "Alogic [clk rst bus_en bus_we " + bits("a", 4) + " " + bits("w", 16),
+        "+ " + " ".join(f"dq{k}" for k in range(7, -1, -1)) + " " + bits("dcount", 6) + " dhalf]",
+        "+ [" + bits("dband", 6) + " " + bits("dfine", 8) + " bias_en rx_en ddco_en dcnt_en dout_en",
+        "+ e3 e2 e1 e0 n2 n1 n0 run] logic",
+        f".model logic d_cosim simulation=\"{COSIM_LIB}\" delay=10p",
+        "",
+        "* logic outputs",
+        "Acode [" + bits("dband", 6) + " " + bits("dfine", 8) + " ddco_en dcnt_en dout_en]",
+        "+ [" + bits("band_d", 6) + " " + bits("fine_d", 8) + " dco_en_d cnt_en_d out_en_d] out_bridge",
+        "* logic output resistance",
+        *[f"Rd_{net} {net}_d {net} 100" for net in
+          [f"band{b}" for b in range(6)] + [f"fine{b}" for b in range(8)] + ["dco_en", "cnt_en", "out_en"]],
+        "Aobs [e3 e2 e1 e0 run] [ve3 ve2 ve1 ve0 vrun] out_bridge",
+        f".model out_bridge dac_bridge out_low=0 out_high={vdd:.4f} t_rise=15p t_fall=15p",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option noinit",
+        f"save v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4) i(vdd) "
+        + " ".join(f"v(fine{b})" for b in range(8)) + " v(ve3) v(ve2) v(ve1) v(ve0) v(vrun)"
+        + " " + " ".join(f"v(band{b})" for b in range(6)),
+        f"tran 1p {stop:.6g} 0 {TMAX:.3g} uic",
+        "rusage totaltime",
+        f"wrdata {workdir}/edges.txt v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4)",
+        "let fine_code = " + " + ".join(f"{1 << b}*(v(fine{b}) gt {vdd / 2:.4f})" for b in range(8)),
+        "let band_code = " + " + ".join(f"{1 << b}*(v(band{b}) gt {vdd / 2:.4f})" for b in range(6)),
+        f"wrdata {workdir}/codes.txt fine_code band_code",
+        f"meas tran band_at_enable find band_code at={edge_time(plan.enable_edge + 1):.6g}",
+        f"meas tran fine_at_enable find fine_code at={edge_time(plan.enable_edge + 1):.6g}",
+        f"meas tran supply_current avg i(vdd) "
+        f"from={edge_time(plan.first_edge + max(plan.stop_cycles - HOLD, 0)):.6g} "
+        f"to={edge_time(plan.first_edge + plan.stop_cycles):.6g}",
+        "echo loop_run_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(name, text, workdir):
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(workdir, name + ".log")
+    started = time.process_time()
+    wall = time.time()
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = open(log).read()
+    if status != 0 or "loop_run_complete" not in text:
+        fail(f"{name}: ngspice did not finish, see {log}")
+    if re.search(r"^Error", text, re.M) or "simulation(s) aborted" in text:
+        fail(f"{name}: ngspice reported an error, see {log}")
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M))
+    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
+    figures["cpu_s"] = cpu.group(1) if cpu else f"{time.time() - wall:.1f}"
+    return figures
+
+
+def measure_lock(workdir, plan, hold, start_edge, csv_name):
+    command = [LOCKMEAS, os.path.join(workdir, "edges.txt"), "--ref", "v(ref)",
+               "--target-pos", f"v(xtop.p{plan.target})",
+               "--target-neg", f"v(xtop.p{(plan.target + 4) % 8})",
+               "--dco-pos", "v(xtop.p0)", "--dco-neg", "v(xtop.p4)",
+               "--vth", f"{VDD / 2:.4f}", "--n", str(N), "--hold", str(hold),
+               "--start", f"{edge_time(start_edge) - T_REF / 4:.6g}",
+               "--csv", os.path.join(workdir, csv_name)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        fail(f"lock measurement failed: {result.stderr.strip()}")
+    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)", result.stdout, re.M))
+    rows = []
+    with open(os.path.join(workdir, csv_name)) as handle:
+        next(handle)
+        for line in handle:
+            t, e, c = line.strip().split(",")
+            rows.append((float(t), float(e), int(c)))
+    return figures, rows
+
+
+# ---------------------------------------------------------------------------
+# Start phase
+# ---------------------------------------------------------------------------
+# A first, short run stops two edges after the DCO has settled and never
+# closes the loop. Its DCO phase at the last two edges predicts the phase at
+# the first edge the loop acts on. The behavioural oscillator is then shifted
+# by phase0 so that this edge sees the DCO a quarter cycle past the target.
+# The transistor ring cannot be shifted, so its run takes the threshold
+# nearest the predicted phase, which starts it within half a step.
+
+def walk_phases(workdir, plan, behavioural, corner):
+    walk = Plan(plan.band, plan.preset_fine, 0, plan.kp, plan.ki)
+    walk.run = False
+    walk.stop_cycles = 0
+    walk.schedule()
+    figures = run_deck("walk", deck_text(walk, corner, workdir, behavioural), workdir)
+    _, rows = measure_lock(workdir, walk, 2, walk.enable_edge + 2, "walk.csv")
+    period = T_REF / N
+    phases = {}
+    for t, e, _ in rows:
+        edge = round((t * 1e-9 - REF_START) / T_REF)
+        phases[edge] = (e * 1e-12 / period) % 1.0
+    if walk.align_edge not in phases or walk.align_edge - 1 not in phases:
+        fail("the walk run shows no DCO phase at the edges before the loop starts")
+    slope = (phases[walk.align_edge] - phases[walk.align_edge - 1] + 0.5) % 1.0 - 0.5
+    predicted = (phases[walk.align_edge] + (walk.first_edge - walk.align_edge) * slope) % 1.0
+    return predicted, figures
+
+
+def wrap(cycles):
+    return (cycles + 0.5) % 1.0 - 0.5
+
+
+# ---------------------------------------------------------------------------
+# Behavioural oscillator
+# ---------------------------------------------------------------------------
+# A quadratic through the loaded DCO's frequency at the preset code and 32
+# codes either side, measured at this corner. The DAC settles within a few
+# tens of ps, far inside a reference cycle, so its lag is a fixed 20 ps.
+
+FIT_SPAN = 32
+DAC_TAU = 20e-12
+
+
+def fit_model(preset, workdir):
+    centre = min(max(preset["fine"], FIT_SPAN), 255 - FIT_SPAN)
+    codes = [centre - FIT_SPAN, centre, centre + FIT_SPAN]
+    low, mid, high = dcolib.fit_points(preset["band"], codes, workdir)
+    slope = (high - low) / (2 * FIT_SPAN)
+    curve = (high - 2 * mid + low) / (2 * FIT_SPAN ** 2)
+    for code, f in zip(codes, (low, mid, high)):
+        print(f"fit_f{code}_ghz = {f / 1e9:.5f}")
+    return {"f_c": mid, "fine_c": centre, "kdco": slope, "kquad": curve, "tau": DAC_TAU}
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def gains(kdco):
+    kp = KP_CYCLES / 16 * F_REF / kdco
+    return round(kp * 4096), round(kp / KI_SHARE * 4096)
+
+
+def main():
+    global VDD
+    for path in (COSIM_LIB, LOCKMEAS):
+        if not os.path.exists(path):
+            fail(f"{path} is missing; run make first")
+    corner = dcolib.corner()
+    workdir = corner["dir"]
+    VDD = corner["vdd"]
+    dcolib.write_spiceinit(workdir)
+
+    if "dco" in BRINGUP_MODELS:
+        preset = {"band": 32, "fine": 128, "fine_frac": 0.0, "kdco_hz_per_lsb": 1.25e6}
+    else:
+        preset = dcolib.find_preset(F_OUT, workdir)
+    kdco = preset["kdco_hz_per_lsb"]
+    fine_q88 = int(round((preset["fine"] + preset.get("fine_frac", 0.0)) * 256))
+    kp, ki = gains(kdco)
+    print(f"preset_band = {preset['band']}")
+    print(f"preset_fine = {fine_q88 / 256:.3f}")
+    print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
+    print(f"kp_q12 = {kp}")
+    print(f"ki_q12 = {ki}")
+
+    behavioural = None
+    if "dco" in BRINGUP_MODELS:
+        behavioural = {"f_c": F_OUT, "fine_c": 128, "kdco": 1.25e6, "kquad": 0, "tau": 100e-12}
+    elif MODE == "split":
+        behavioural = fit_model(preset, workdir)
+        print(f"model_kdco_mhz_per_lsb = {behavioural['kdco'] / 1e6:.4f}")
+    elif MODE != "full":
+        fail(f"unknown LOOP_MODE {MODE}")
+
+    # settling run, whole transistors or behavioural DCO
+    plan = Plan(preset["band"], fine_q88, 0, kp, ki)
+    plan.schedule()
+    predicted, walk_figures = walk_phases(workdir, plan, behavioural, corner)
+    if behavioural:
+        target = 0
+        behavioural = dict(behavioural)
+        behavioural["phase0"] = DCO_PHASE0 + wrap(STEP_CYCLES - predicted)
+        error = 0.0
+    else:
+        target = min(range(8), key=lambda t: abs(wrap(predicted - t / 8 - STEP_CYCLES)))
+        error = wrap(predicted - target / 8 - STEP_CYCLES)
+    plan = Plan(preset["band"], fine_q88, target, kp, ki)
+    plan.schedule()
+    figures = run_deck("settle", deck_text(plan, corner, workdir, behavioural), workdir)
+    if int(float(figures["band_at_enable"])) != preset["band"]:
+        fail("the band code on the DCO is not the one written")
+    lock, rows = measure_lock(workdir, plan, HOLD, plan.first_edge, "settle.csv")
+
+    run = "settling run, behavioural DCO" if behavioural else "whole transistor run"
+    print(f"note: {run}, {corner['name']}, start error predicted {error / F_OUT * 1e12:.2f} ps off the step")
+    start_error = float(lock["initial_error_ps"]) * 1e-12
+    if abs(start_error - STEP_CYCLES / F_OUT) > START_TOLERANCE + abs(error) / F_OUT:
+        fail(f"start error {start_error * 1e12:.1f} ps is not a quarter cycle")
+    for key in ("initial_error_ps", "final_error_ps", "tdc_step_ps", "overshoot_pct",
+                "dco_cycles_min", "dco_cycles_max"):
+        print(f"{key} = {lock[key]}")
+    if "settling_ns" in lock:
+        print(f"settling_ns = {lock['settling_ns']}")
+    print(f"settle_cpu_s = {figures['cpu_s']}")
+    print(f"walk_cpu_s = {walk_figures['cpu_s']}")
+    locked = int(lock["locked"])
+
+    if behavioural is None:
+        power = -float(figures["supply_current"]) * VDD * 1e3
+        print(f"locked = {locked}")
+        print(f"power_mw = {power:.4f}")
+        return
+
+    print(f"settling_locked = {locked}")
+    locked = locked and transistors_in_lock(plan, rows, corner, workdir)
+    print(f"locked = {int(locked)}")
+
+
+def transistors_in_lock(settled, rows, corner, workdir):
+    """Ten reference cycles on transistors, started in lock."""
+    codes = [line.split() for line in open(os.path.join(workdir, "codes.txt")).readlines()[1:]]
+    times = [float(c[0]) for c in codes]
+    fines = [float(c[1]) for c in codes]
+    window = [fines[i] for i in range(len(times))
+              if times[i] >= edge_time(settled.first_edge + settled.stop_cycles - HOLD)]
+    fine_q88 = int(round(sum(window) / len(window) * 256))
+
+    plan = Plan(settled.band, fine_q88, 0, settled.kp, settled.ki)
+    plan.schedule()
+    predicted, walk_figures = walk_phases(workdir, plan, None, corner)
+    target = min(range(8), key=lambda t: abs(wrap(predicted - t / 8)))
+    plan = Plan(settled.band, fine_q88, target, settled.kp, settled.ki)
+    plan.stop_cycles = CYCLES_IN_LOCK
+    plan.schedule()
+    figures = run_deck("inlock", deck_text(plan, corner, workdir, None), workdir)
+    lock, in_rows = measure_lock(workdir, plan, CYCLES_IN_LOCK - 2, plan.first_edge, "inlock.csv")
+
+    counts = [c for _, _, c in in_rows[:-1]]
+    count_ok = all(c == N for c in counts)
+    errors = [e for _, e, _ in in_rows]
+    step = float(lock["tdc_step_ps"])
+    # Started within half a step of the threshold, the first corrections must
+    # move the error toward it, and it must then stay within one step.
+    if errors[0] > 0:
+        toward = min(errors[1:4]) < errors[0]
+    else:
+        toward = max(errors[1:4]) > errors[0]
+    sign_ok = toward and all(abs(e) <= step for e in errors)
+    power = -float(figures["supply_current"]) * VDD * 1e3
+    print(f"inlock_initial_error_ps = {errors[0]:.3f}")
+    print(f"inlock_count_ok = {int(count_ok)}")
+    print(f"inlock_sign_ok = {int(sign_ok)}")
+    print(f"inlock_cpu_s = {figures['cpu_s']}")
+    print(f"inlock_walk_cpu_s = {walk_figures['cpu_s']}")
+    print(f"power_mw = {power:.4f}")
+    return count_ok and sign_ok
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# tuning_curves.py     DCO tuning curves at tt as a PNG
+# ---------------------------------------------------------------------------
+
+import csv
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+DEFAULT_CSV = "build/signoff/ikadro.sim.dco/spec/dco/tt/dco_bands.csv"
+OUTPUT      = "doc/img/tuning_tt.png"
+
+
+def main():
+    source = sys.argv[1] if len(sys.argv) > 1 else DEFAULT_CSV
+    with open(source) as handle:
+        rows = [r for r in csv.DictReader(handle) if r["f_fine0_hz"] and r["f_fine255_hz"]]
+    if not rows:
+        print(f"error: no bands in {source}", file=sys.stderr)
+        return 1
+
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    for row in rows:
+        low, high = float(row["f_fine0_hz"]) / 1e9, float(row["f_fine255_hz"]) / 1e9
+        axes.plot([0, 255], [low, high], color="tab:blue", linewidth=0.8)
+    axes.axhspan(2.0, 4.0, color="tab:green", alpha=0.1, label="output range 2.0 to 4.0 GHz")
+    axes.set_xlabel("fine code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_xlim(0, 255)
+    axes.set_title("DCO tuning curves, 64 bands, schematic, dco bench at tt")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left")
+    figure.tight_layout()
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    figure.savefig(OUTPUT)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+# Ikadro
+
+Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It multiplies a 250 MHz reference by an integer N from 8 to 16 in a ring DCO that runs at the output frequency, with no divider. A frequency loop built on a TSPC cycle counter sets the band and the harmonic and is then gated off. A phase loop takes over, and its TDC is the ring itself: eight StrongARM latches sample the eight ring phases at each reference edge, a step of 31.25 ps at 4.0 GHz. A PI filter in the SystemVerilog logic turns the phase error into the DCO's fine code.
+
+## 1 Block diagram
+
+```
+ ref_in ─► refrx ─► ref ─┬──────────────────► sampler x8 ─► q[7:0] ─────┐
+                         ├─► counter (retimer) ─► count[5:0], half ─────┤
+                         └─► logic clock                                ▼
+ bias ─► vbp ─► dco ◄── band[5:0] fine[7:0] dco_en ◄── ikadro_logic (SV) ◄─► register bus
+                 │ p[0:7]                    cnt_en ◄──┘
+                 ├─► sampler k compares p[k] with p[k+4]
+                 ├─► phase buffers (p0 to counter, p4 to outbuf, six dummies)
+                 └─► outbuf ─► clk_out
+```
+
+| Block | File | Function |
+|---|---|---|
+| refrx | `analog/refrx.sp` | AC-coupled self-biased receiver of the 250 MHz reference |
+| dco | `analog/dco.sp` | four-stage pseudo-differential ring, 64 capacitor bands, 8-bit current DAC |
+| sampler | `analog/sampler.sp` | StrongARM latch with NAND SR latch, eight instances |
+| counter | `analog/counter.sp` | gated six-bit TSPC counter with retimed capture and a half-cycle flag |
+| bias | `analog/bias.sp` | beta-multiplier current reference for the DAC |
+| outbuf | `analog/outbuf.sp` | tapered output buffer into a 20 fF clock root |
+| top level | `analog/ikadro.sp` | blocks, phase buffers, kit-cell code drivers and wire loads |
+| logic | `rtl/*.sv` | phase decode, PI filter and registers of the phase loop |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+Two commands set up everything on a fresh machine of the project's kind and run it. The first runs the main job, the closed loop at N = 16 at the typical corner. The second builds everything, runs the project's own tests and then the whole sign-off.
+
+```
+make lock
+make test
+```
+
+CI runs `.ci/run`, which installs what is missing and calls `make test` on a clean clone.
+
+The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
+
+Other targets are listed below.
+
+| Target | Action |
+|---|---|
+| `make loop-full` | whole 300 ns transistor loop at tt, too long for CI |
+| `make tables` | gm/ID and delay tables of the kit, written into `tables/` |
+| `make plots` | tuning curves and lock transient, written into `doc/img/` |
+| `make rtl-test` | unit testbenches of the logic under Icarus |
