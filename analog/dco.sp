@@ -9,69 +9,93 @@
 * Enable and supply
 * ----------------------------------------------------------------------------
 
-Nenp    enb    en     vdd    vdd  pmos_rvt L=20n nfin=1    $ logic inverter, gm/ID table, pmos_rvt L=20n
-Nenn    enb    en     vss    vss  nmos_rvt L=20n nfin=1    $ logic inverter, gm/ID table, nmos_rvt L=20n
-Nhead   vring  enb    vdd    vdd  pmos_rvt L=20n nfin=16   $ light starving, gm/ID table, pmos_rvt L=20n
-Ntail   vring  vbp    vdd    vdd  pmos_rvt L=40n nfin=4    $ about 4 uA keeps the ring biased while disabled, gm/ID table, pmos_rvt L=40n
+Nenp    enb    en     vdd    vdd  pmos_rvt L=20n nfin=2    $ drives Ncut0 and Nhold0, gm/ID table, pmos_rvt L=20n
+Nenn    enb    en     vss    vss  nmos_rvt L=20n nfin=2    $ as Nenp, gm/ID table, nmos_rvt L=20n
+* The header stays on while disabled. A starved ring cannot carry the held
+* state round the loop, and its cross-coupled pairs then start from a
+* balanced point that stalls the simulator.
+Nhead   vring  vss    vdd    vdd  pmos_rvt L=20n nfin=16  $ its drop at fine 0 sets the fine range, gm/ID table, pmos_rvt L=20n
+Ntail   vring  vbp    vdd    vdd  pmos_rvt L=40n nfin=4    $ about 4 uA floor under the header, gm/ID table, pmos_rvt L=40n
 Cring   vring  vss    {10f*cap_spread}                     $ supply ripple at eight times the ring frequency
 
-* Disabled state: p0 is held low and p4 high, so every stage starts
-* differential. The twisted ring of eight inverters also has a latch
-* state, which must never be the starting point.
-Nhold0  p0     enb    vss    vss  nmos_rvt L=20n nfin=2    $ beats the 4 uA tail, gm/ID table, nmos_rvt L=20n
-Nhold4  p4     en     vdd    vdd  pmos_rvt L=20n nfin=2    $ beats one ring NMOS at vring, gm/ID table, pmos_rvt L=20n
+* While disabled p0 is held low and p4 high, so every stage starts
+* differential. The twisted ring of eight inverters also has a latch state,
+* which must never be the starting point. The stages that drive p0 and p4
+* lose the pull-up and pull-down the hold would fight. A fought hold leaves
+* the ring creeping near its balanced point, which stalls the simulator.
+Ncut0   sp0    enb    vring  vdd  pmos_rvt L=20n nfin=12   $ in series with Nrp7, wide to keep the p0 edge, gm/ID table, pmos_rvt L=20n
+Ncut4   sn4    en     vss    vss  nmos_rvt L=20n nfin=12   $ in series with Nrn3, wide to keep the p4 edge, gm/ID table, nmos_rvt L=20n
+Nhold0  p0     enb    vss    vss  nmos_rvt L=20n nfin=2    $ unopposed once Nrp7 is cut, gm/ID table, nmos_rvt L=20n
+Nhold4  p4     en     vdd    vdd  pmos_rvt L=20n nfin=2    $ unopposed once Nrn3 is cut, gm/ID table, pmos_rvt L=20n
+
+* hold dummies, equal drain load on every phase
+Ndp0    p0     vdd    vdd    vdd  pmos_rvt L=20n nfin=2    $ off, matches Nhold4
+Ndn1    p1     vss    vss    vss  nmos_rvt L=20n nfin=2    $ off, matches Nhold0
+Ndp1    p1     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
+Ndn2    p2     vss    vss    vss  nmos_rvt L=20n nfin=2
+Ndp2    p2     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
+Ndn3    p3     vss    vss    vss  nmos_rvt L=20n nfin=2
+Ndp3    p3     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
+Ndn4    p4     vss    vss    vss  nmos_rvt L=20n nfin=2
+Ndn5    p5     vss    vss    vss  nmos_rvt L=20n nfin=2
+Ndp5    p5     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
+Ndn6    p6     vss    vss    vss  nmos_rvt L=20n nfin=2
+Ndp6    p6     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
+Ndn7    p7     vss    vss    vss  nmos_rvt L=20n nfin=2
+Ndp7    p7     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
 
 * ----------------------------------------------------------------------------
 * Ring, single-ended order p0 p5 p2 p7 p4 p1 p6 p3
 * ----------------------------------------------------------------------------
 
 * stage inverters
-Nrp0    p5     p0     vring  vdd  pmos_rvt L=40n nfin=4   $ 40n for flicker noise, sets the top band, gm/ID table, pmos_rvt L=40n
-Nrn0    p5     p0     vss    vss  nmos_rvt L=40n nfin=4   $ 40n for flicker noise, matched to the PMOS drive, gm/ID table, nmos_rvt L=40n
-Nrp1    p2     p5     vring  vdd  pmos_rvt L=40n nfin=4
-Nrn1    p2     p5     vss    vss  nmos_rvt L=40n nfin=4
-Nrp2    p7     p2     vring  vdd  pmos_rvt L=40n nfin=4
-Nrn2    p7     p2     vss    vss  nmos_rvt L=40n nfin=4
-Nrp3    p4     p7     vring  vdd  pmos_rvt L=40n nfin=4
-Nrn3    p4     p7     vss    vss  nmos_rvt L=40n nfin=4
-Nrp4    p1     p4     vring  vdd  pmos_rvt L=40n nfin=4
-Nrn4    p1     p4     vss    vss  nmos_rvt L=40n nfin=4
-Nrp5    p6     p1     vring  vdd  pmos_rvt L=40n nfin=4
-Nrn5    p6     p1     vss    vss  nmos_rvt L=40n nfin=4
-Nrp6    p3     p6     vring  vdd  pmos_rvt L=40n nfin=4
-Nrn6    p3     p6     vss    vss  nmos_rvt L=40n nfin=4
-Nrp7    p0     p3     vring  vdd  pmos_rvt L=40n nfin=4
-Nrn7    p0     p3     vss    vss  nmos_rvt L=40n nfin=4
+Nrp0    p5     p0     vring  vdd  pmos_rvt L=40n nfin=6  $ sets the top band with the fixed load, gm/ID table, pmos_rvt L=40n
+Nrn0    p5     p0     vss    vss  nmos_rvt L=40n nfin=6  $ 40n for flicker noise, matched to the PMOS, gm/ID table, nmos_rvt L=40n
+Nrp1    p2     p5     vring  vdd  pmos_rvt L=40n nfin=6
+Nrn1    p2     p5     vss    vss  nmos_rvt L=40n nfin=6
+Nrp2    p7     p2     vring  vdd  pmos_rvt L=40n nfin=6
+Nrn2    p7     p2     vss    vss  nmos_rvt L=40n nfin=6
+Nrp3    p4     p7     vring  vdd  pmos_rvt L=40n nfin=6
+Nrn3    p4     p7     sn4    vss  nmos_rvt L=40n nfin=6
+Nrp4    p1     p4     vring  vdd  pmos_rvt L=40n nfin=6
+Nrn4    p1     p4     vss    vss  nmos_rvt L=40n nfin=6
+Nrp5    p6     p1     vring  vdd  pmos_rvt L=40n nfin=6
+Nrn5    p6     p1     vss    vss  nmos_rvt L=40n nfin=6
+Nrp6    p3     p6     vring  vdd  pmos_rvt L=40n nfin=6
+Nrn6    p3     p6     vss    vss  nmos_rvt L=40n nfin=6
+Nrp7    p0     p3     sp0    vdd  pmos_rvt L=40n nfin=6
+Nrn7    p0     p3     vss    vss  nmos_rvt L=40n nfin=6
 
 * cross-coupled pairs
-* Half the stage drive, so the stage inverters set the frequency. Whether the
-* latch state is a DC solution at ff, cold and high supply is not yet checked.
-Nxp51   p1     p5     vring  vdd  pmos_rvt L=40n nfin=2
-Nxn51   p1     p5     vss    vss  nmos_rvt L=40n nfin=2
-Nxp15   p5     p1     vring  vdd  pmos_rvt L=40n nfin=2
-Nxn15   p5     p1     vss    vss  nmos_rvt L=40n nfin=2
-Nxp26   p6     p2     vring  vdd  pmos_rvt L=40n nfin=2
-Nxn26   p6     p2     vss    vss  nmos_rvt L=40n nfin=2
-Nxp62   p2     p6     vring  vdd  pmos_rvt L=40n nfin=2
-Nxn62   p2     p6     vss    vss  nmos_rvt L=40n nfin=2
-Nxp73   p3     p7     vring  vdd  pmos_rvt L=40n nfin=2
-Nxn73   p3     p7     vss    vss  nmos_rvt L=40n nfin=2
-Nxp37   p7     p3     vring  vdd  pmos_rvt L=40n nfin=2
-Nxn37   p7     p3     vss    vss  nmos_rvt L=40n nfin=2
-Nxp40   p0     p4     vring  vdd  pmos_rvt L=40n nfin=2
-Nxn40   p0     p4     vss    vss  nmos_rvt L=40n nfin=2
-Nxp04   p4     p0     vring  vdd  pmos_rvt L=40n nfin=2
-Nxn04   p4     p0     vss    vss  nmos_rvt L=40n nfin=2
+* Half the stage drive, so the stage inverters set the frequency and the
+* latch state of the twisted ring is no DC solution.
+Nxp51   p1     p5     vring  vdd  pmos_rvt L=40n nfin=3  $ half the stage drive, gm/ID table, pmos_rvt L=40n
+Nxn51   p1     p5     vss    vss  nmos_rvt L=40n nfin=3
+Nxp15   p5     p1     vring  vdd  pmos_rvt L=40n nfin=3
+Nxn15   p5     p1     vss    vss  nmos_rvt L=40n nfin=3
+Nxp26   p6     p2     vring  vdd  pmos_rvt L=40n nfin=3
+Nxn26   p6     p2     vss    vss  nmos_rvt L=40n nfin=3
+Nxp62   p2     p6     vring  vdd  pmos_rvt L=40n nfin=3
+Nxn62   p2     p6     vss    vss  nmos_rvt L=40n nfin=3
+Nxp73   p3     p7     vring  vdd  pmos_rvt L=40n nfin=3
+Nxn73   p3     p7     vss    vss  nmos_rvt L=40n nfin=3
+Nxp37   p7     p3     vring  vdd  pmos_rvt L=40n nfin=3
+Nxn37   p7     p3     vss    vss  nmos_rvt L=40n nfin=3
+Nxp40   p0     p4     vring  vdd  pmos_rvt L=40n nfin=3
+Nxn40   p0     p4     vss    vss  nmos_rvt L=40n nfin=3
+Nxp04   p4     p0     vring  vdd  pmos_rvt L=40n nfin=3
+Nxn04   p4     p0     vss    vss  nmos_rvt L=40n nfin=3
 
 * ----------------------------------------------------------------------------
 * Band bank, binary, a capacitor is in while its bit is low
 * ----------------------------------------------------------------------------
 
-* The switches are NMOS to vss on the bottom plate, driven by the inverted
-* bit, so frequency rises with the band code.
+* The switch is an NMOS to vss on the bottom plate, driven by the inverted
+* bit, so the top plate stays on the phase node and frequency rises with the
+* band code.
 
 * bit inverters
-Nbp0    bb0    band0  vdd    vdd  pmos_rvt L=20n nfin=1
+Nbp0    bb0    band0  vdd    vdd  pmos_rvt L=20n nfin=1  $ drive eight switch gates, gm/ID table, pmos_rvt L=20n
 Nbn0    bb0    band0  vss    vss  nmos_rvt L=20n nfin=1
 Nbp1    bb1    band1  vdd    vdd  pmos_rvt L=20n nfin=1
 Nbn1    bb1    band1  vss    vss  nmos_rvt L=20n nfin=1
@@ -85,133 +109,133 @@ Nbp5    bb5    band5  vdd    vdd  pmos_rvt L=20n nfin=1
 Nbn5    bb5    band5  vss    vss  nmos_rvt L=20n nfin=1
 
 * p0
-Cb00    p0     xb00   {0.15f*cap_spread}
-Nsb00   xb00   bb0    vss    vss  nmos_rvt L=20n nfin=1   $ binary unit, switch from gm/ID table, nmos_rvt L=20n
-Cb01    p0     xb01   {0.3f*cap_spread}
+Cb00    p0     xb00   {0.19f*cap_spread}
+Nsb00   xb00   bb0    vss    vss  nmos_rvt L=20n nfin=1  $ unit sets the top band step, switch from gm/ID table, nmos_rvt L=20n
+Cb01    p0     xb01   {0.38f*cap_spread}
 Nsb01   xb01   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb02    p0     xb02   {0.6f*cap_spread}
+Cb02    p0     xb02   {0.76f*cap_spread}
 Nsb02   xb02   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb03    p0     xb03   {1.2f*cap_spread}
-Nsb03   xb03   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb04    p0     xb04   {2.4f*cap_spread}
+Cb03    p0     xb03   {1.52f*cap_spread}
+Nsb03   xb03   bb3    vss    vss  nmos_rvt L=20n nfin=2  $ fins scaled with the capacitor above 0.9 fF, gm/ID table, nmos_rvt L=20n
+Cb04    p0     xb04   {3.04f*cap_spread}
 Nsb04   xb04   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb05    p0     xb05   {4.8f*cap_spread}
+Cb05    p0     xb05   {6.08f*cap_spread}
 Nsb05   xb05   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p1
-Cb10    p1     xb10   {0.15f*cap_spread}
+Cb10    p1     xb10   {0.19f*cap_spread}
 Nsb10   xb10   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb11    p1     xb11   {0.3f*cap_spread}
+Cb11    p1     xb11   {0.38f*cap_spread}
 Nsb11   xb11   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb12    p1     xb12   {0.6f*cap_spread}
+Cb12    p1     xb12   {0.76f*cap_spread}
 Nsb12   xb12   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb13    p1     xb13   {1.2f*cap_spread}
+Cb13    p1     xb13   {1.52f*cap_spread}
 Nsb13   xb13   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb14    p1     xb14   {2.4f*cap_spread}
+Cb14    p1     xb14   {3.04f*cap_spread}
 Nsb14   xb14   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb15    p1     xb15   {4.8f*cap_spread}
+Cb15    p1     xb15   {6.08f*cap_spread}
 Nsb15   xb15   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p2
-Cb20    p2     xb20   {0.15f*cap_spread}
+Cb20    p2     xb20   {0.19f*cap_spread}
 Nsb20   xb20   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb21    p2     xb21   {0.3f*cap_spread}
+Cb21    p2     xb21   {0.38f*cap_spread}
 Nsb21   xb21   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb22    p2     xb22   {0.6f*cap_spread}
+Cb22    p2     xb22   {0.76f*cap_spread}
 Nsb22   xb22   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb23    p2     xb23   {1.2f*cap_spread}
+Cb23    p2     xb23   {1.52f*cap_spread}
 Nsb23   xb23   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb24    p2     xb24   {2.4f*cap_spread}
+Cb24    p2     xb24   {3.04f*cap_spread}
 Nsb24   xb24   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb25    p2     xb25   {4.8f*cap_spread}
+Cb25    p2     xb25   {6.08f*cap_spread}
 Nsb25   xb25   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p3
-Cb30    p3     xb30   {0.15f*cap_spread}
+Cb30    p3     xb30   {0.19f*cap_spread}
 Nsb30   xb30   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb31    p3     xb31   {0.3f*cap_spread}
+Cb31    p3     xb31   {0.38f*cap_spread}
 Nsb31   xb31   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb32    p3     xb32   {0.6f*cap_spread}
+Cb32    p3     xb32   {0.76f*cap_spread}
 Nsb32   xb32   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb33    p3     xb33   {1.2f*cap_spread}
+Cb33    p3     xb33   {1.52f*cap_spread}
 Nsb33   xb33   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb34    p3     xb34   {2.4f*cap_spread}
+Cb34    p3     xb34   {3.04f*cap_spread}
 Nsb34   xb34   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb35    p3     xb35   {4.8f*cap_spread}
+Cb35    p3     xb35   {6.08f*cap_spread}
 Nsb35   xb35   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p4
-Cb40    p4     xb40   {0.15f*cap_spread}
+Cb40    p4     xb40   {0.19f*cap_spread}
 Nsb40   xb40   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb41    p4     xb41   {0.3f*cap_spread}
+Cb41    p4     xb41   {0.38f*cap_spread}
 Nsb41   xb41   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb42    p4     xb42   {0.6f*cap_spread}
+Cb42    p4     xb42   {0.76f*cap_spread}
 Nsb42   xb42   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb43    p4     xb43   {1.2f*cap_spread}
+Cb43    p4     xb43   {1.52f*cap_spread}
 Nsb43   xb43   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb44    p4     xb44   {2.4f*cap_spread}
+Cb44    p4     xb44   {3.04f*cap_spread}
 Nsb44   xb44   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb45    p4     xb45   {4.8f*cap_spread}
+Cb45    p4     xb45   {6.08f*cap_spread}
 Nsb45   xb45   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p5
-Cb50    p5     xb50   {0.15f*cap_spread}
+Cb50    p5     xb50   {0.19f*cap_spread}
 Nsb50   xb50   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb51    p5     xb51   {0.3f*cap_spread}
+Cb51    p5     xb51   {0.38f*cap_spread}
 Nsb51   xb51   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb52    p5     xb52   {0.6f*cap_spread}
+Cb52    p5     xb52   {0.76f*cap_spread}
 Nsb52   xb52   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb53    p5     xb53   {1.2f*cap_spread}
+Cb53    p5     xb53   {1.52f*cap_spread}
 Nsb53   xb53   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb54    p5     xb54   {2.4f*cap_spread}
+Cb54    p5     xb54   {3.04f*cap_spread}
 Nsb54   xb54   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb55    p5     xb55   {4.8f*cap_spread}
+Cb55    p5     xb55   {6.08f*cap_spread}
 Nsb55   xb55   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p6
-Cb60    p6     xb60   {0.15f*cap_spread}
+Cb60    p6     xb60   {0.19f*cap_spread}
 Nsb60   xb60   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb61    p6     xb61   {0.3f*cap_spread}
+Cb61    p6     xb61   {0.38f*cap_spread}
 Nsb61   xb61   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb62    p6     xb62   {0.6f*cap_spread}
+Cb62    p6     xb62   {0.76f*cap_spread}
 Nsb62   xb62   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb63    p6     xb63   {1.2f*cap_spread}
+Cb63    p6     xb63   {1.52f*cap_spread}
 Nsb63   xb63   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb64    p6     xb64   {2.4f*cap_spread}
+Cb64    p6     xb64   {3.04f*cap_spread}
 Nsb64   xb64   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb65    p6     xb65   {4.8f*cap_spread}
+Cb65    p6     xb65   {6.08f*cap_spread}
 Nsb65   xb65   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p7
-Cb70    p7     xb70   {0.15f*cap_spread}
+Cb70    p7     xb70   {0.19f*cap_spread}
 Nsb70   xb70   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb71    p7     xb71   {0.3f*cap_spread}
+Cb71    p7     xb71   {0.38f*cap_spread}
 Nsb71   xb71   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb72    p7     xb72   {0.6f*cap_spread}
+Cb72    p7     xb72   {0.76f*cap_spread}
 Nsb72   xb72   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb73    p7     xb73   {1.2f*cap_spread}
+Cb73    p7     xb73   {1.52f*cap_spread}
 Nsb73   xb73   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb74    p7     xb74   {2.4f*cap_spread}
+Cb74    p7     xb74   {3.04f*cap_spread}
 Nsb74   xb74   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb75    p7     xb75   {4.8f*cap_spread}
+Cb75    p7     xb75   {6.08f*cap_spread}
 Nsb75   xb75   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * ----------------------------------------------------------------------------
 * Fine DAC
 * ----------------------------------------------------------------------------
 
-* The replica header runs fully on like Nhead, so the unit current follows
-* the ring drive and not the bias resistor.
-Nrep    nrep   enb    vdd    vdd  pmos_rvt L=40n nfin=1    $ replica of the header drive, gm/ID table, pmos_rvt L=40n
+* The replica is on like Nhead, so the unit current follows the ring
+* drive and not the bias resistor.
+Nrep    nrep   vss    vdd    vdd  pmos_rvt L=40n nfin=1    $ replica of the header drive, gm/ID table, pmos_rvt L=40n
 Nrepd   nrep   nrep   vss    vss  nmos_rvt L=40n nfin=4    $ 4 to 1 mirror, gm/ID table, nmos_rvt L=40n
-Nmir    vbd    nrep   vss    vss  nmos_rvt L=40n nfin=1
-Ndio    vbd    vbd    vdd    vdd  pmos_rvt L=40n nfin=2    $ sets the unit fin current and the fine range, gm/ID table, pmos_rvt L=40n
+Nmir    vbd    nrep   vss    vss  nmos_rvt L=40n nfin=1    $ mirror output, gm/ID table, nmos_rvt L=40n
+Ndio    vbd    vbd    vdd    vdd  pmos_rvt L=40n nfin=2    $ unit fin current and so the fine range, gm/ID table, pmos_rvt L=40n
 
 * bit inverters, current sources and switches
-Nfp0    fb0    fine0  vdd    vdd  pmos_rvt L=20n nfin=1
+Nfp0    fb0    fine0  vdd    vdd  pmos_rvt L=20n nfin=1  $ minimum, gm/ID table, pmos_rvt L=20n
 Nfn0    fb0    fine0  vss    vss  nmos_rvt L=20n nfin=1
-Ncs0    d0     vbd    vdd    vdd  pmos_rvt L=40n nfin=1
-Nds0    vring  fb0    d0     vdd  pmos_rvt L=20n nfin=1
+Ncs0    d0     vbd    vdd    vdd  pmos_rvt L=40n nfin=1  $ binary unit, gm/ID table, pmos_rvt L=40n
+Nds0    vring  fb0    d0     vdd  pmos_rvt L=20n nfin=1  $ switch drop under 10 mV, gm/ID table, pmos_rvt L=20n
 Nfp1    fb1    fine1  vdd    vdd  pmos_rvt L=20n nfin=1
 Nfn1    fb1    fine1  vss    vss  nmos_rvt L=20n nfin=1
 Ncs1    d1     vbd    vdd    vdd  pmos_rvt L=40n nfin=2
@@ -245,79 +269,81 @@ Nds7    vring  fb7    d7     vdd  pmos_rvt L=20n nfin=16
 * Local wire loads
 * ----------------------------------------------------------------------------
 
-Cwbb0   bb0    vss    {0.15f*cap_spread*wire_scale}
-Cwbb1   bb1    vss    {0.15f*cap_spread*wire_scale}
-Cwbb2   bb2    vss    {0.15f*cap_spread*wire_scale}
-Cwbb3   bb3    vss    {0.15f*cap_spread*wire_scale}
-Cwbb4   bb4    vss    {0.15f*cap_spread*wire_scale}
-Cwbb5   bb5    vss    {0.15f*cap_spread*wire_scale}
-Cwenb    enb    vss    {0.15f*cap_spread*wire_scale}
-Cwvring  vring  vss    {0.15f*cap_spread*wire_scale}
-Cwnrep   nrep   vss    {0.15f*cap_spread*wire_scale}
-Cwvbd    vbd    vss    {0.15f*cap_spread*wire_scale}
-Cwfb0    fb0    vss    {0.15f*cap_spread*wire_scale}
-Cwfb1    fb1    vss    {0.15f*cap_spread*wire_scale}
-Cwfb2    fb2    vss    {0.15f*cap_spread*wire_scale}
-Cwfb3    fb3    vss    {0.15f*cap_spread*wire_scale}
-Cwfb4    fb4    vss    {0.15f*cap_spread*wire_scale}
-Cwfb5    fb5    vss    {0.15f*cap_spread*wire_scale}
-Cwfb6    fb6    vss    {0.15f*cap_spread*wire_scale}
-Cwfb7    fb7    vss    {0.15f*cap_spread*wire_scale}
-Cwd0     d0     vss    {0.15f*cap_spread*wire_scale}
-Cwd1     d1     vss    {0.15f*cap_spread*wire_scale}
-Cwd2     d2     vss    {0.15f*cap_spread*wire_scale}
-Cwd3     d3     vss    {0.15f*cap_spread*wire_scale}
-Cwd4     d4     vss    {0.15f*cap_spread*wire_scale}
-Cwd5     d5     vss    {0.15f*cap_spread*wire_scale}
-Cwd6     d6     vss    {0.15f*cap_spread*wire_scale}
-Cwd7     d7     vss    {0.15f*cap_spread*wire_scale}
-Cwxb00   xb00   vss    {0.15f*cap_spread*wire_scale}
-Cwxb01   xb01   vss    {0.15f*cap_spread*wire_scale}
-Cwxb02   xb02   vss    {0.15f*cap_spread*wire_scale}
-Cwxb03   xb03   vss    {0.15f*cap_spread*wire_scale}
-Cwxb04   xb04   vss    {0.15f*cap_spread*wire_scale}
-Cwxb05   xb05   vss    {0.15f*cap_spread*wire_scale}
-Cwxb10   xb10   vss    {0.15f*cap_spread*wire_scale}
-Cwxb11   xb11   vss    {0.15f*cap_spread*wire_scale}
-Cwxb12   xb12   vss    {0.15f*cap_spread*wire_scale}
-Cwxb13   xb13   vss    {0.15f*cap_spread*wire_scale}
-Cwxb14   xb14   vss    {0.15f*cap_spread*wire_scale}
-Cwxb15   xb15   vss    {0.15f*cap_spread*wire_scale}
-Cwxb20   xb20   vss    {0.15f*cap_spread*wire_scale}
-Cwxb21   xb21   vss    {0.15f*cap_spread*wire_scale}
-Cwxb22   xb22   vss    {0.15f*cap_spread*wire_scale}
-Cwxb23   xb23   vss    {0.15f*cap_spread*wire_scale}
-Cwxb24   xb24   vss    {0.15f*cap_spread*wire_scale}
-Cwxb25   xb25   vss    {0.15f*cap_spread*wire_scale}
-Cwxb30   xb30   vss    {0.15f*cap_spread*wire_scale}
-Cwxb31   xb31   vss    {0.15f*cap_spread*wire_scale}
-Cwxb32   xb32   vss    {0.15f*cap_spread*wire_scale}
-Cwxb33   xb33   vss    {0.15f*cap_spread*wire_scale}
-Cwxb34   xb34   vss    {0.15f*cap_spread*wire_scale}
-Cwxb35   xb35   vss    {0.15f*cap_spread*wire_scale}
-Cwxb40   xb40   vss    {0.15f*cap_spread*wire_scale}
-Cwxb41   xb41   vss    {0.15f*cap_spread*wire_scale}
-Cwxb42   xb42   vss    {0.15f*cap_spread*wire_scale}
-Cwxb43   xb43   vss    {0.15f*cap_spread*wire_scale}
-Cwxb44   xb44   vss    {0.15f*cap_spread*wire_scale}
-Cwxb45   xb45   vss    {0.15f*cap_spread*wire_scale}
-Cwxb50   xb50   vss    {0.15f*cap_spread*wire_scale}
-Cwxb51   xb51   vss    {0.15f*cap_spread*wire_scale}
-Cwxb52   xb52   vss    {0.15f*cap_spread*wire_scale}
-Cwxb53   xb53   vss    {0.15f*cap_spread*wire_scale}
-Cwxb54   xb54   vss    {0.15f*cap_spread*wire_scale}
-Cwxb55   xb55   vss    {0.15f*cap_spread*wire_scale}
-Cwxb60   xb60   vss    {0.15f*cap_spread*wire_scale}
-Cwxb61   xb61   vss    {0.15f*cap_spread*wire_scale}
-Cwxb62   xb62   vss    {0.15f*cap_spread*wire_scale}
-Cwxb63   xb63   vss    {0.15f*cap_spread*wire_scale}
-Cwxb64   xb64   vss    {0.15f*cap_spread*wire_scale}
-Cwxb65   xb65   vss    {0.15f*cap_spread*wire_scale}
-Cwxb70   xb70   vss    {0.15f*cap_spread*wire_scale}
-Cwxb71   xb71   vss    {0.15f*cap_spread*wire_scale}
-Cwxb72   xb72   vss    {0.15f*cap_spread*wire_scale}
-Cwxb73   xb73   vss    {0.15f*cap_spread*wire_scale}
-Cwxb74   xb74   vss    {0.15f*cap_spread*wire_scale}
-Cwxb75   xb75   vss    {0.15f*cap_spread*wire_scale}
+Cwbb0     bb0    vss    {0.15f*cap_spread*wire_scale}
+Cwbb1     bb1    vss    {0.15f*cap_spread*wire_scale}
+Cwbb2     bb2    vss    {0.15f*cap_spread*wire_scale}
+Cwbb3     bb3    vss    {0.15f*cap_spread*wire_scale}
+Cwbb4     bb4    vss    {0.15f*cap_spread*wire_scale}
+Cwbb5     bb5    vss    {0.15f*cap_spread*wire_scale}
+Cwenb     enb    vss    {0.15f*cap_spread*wire_scale}
+Cwvring   vring  vss    {0.15f*cap_spread*wire_scale}
+Cwsp0     sp0    vss    {0.15f*cap_spread*wire_scale}
+Cwsn4     sn4    vss    {0.15f*cap_spread*wire_scale}
+Cwnrep    nrep   vss    {0.15f*cap_spread*wire_scale}
+Cwvbd     vbd    vss    {0.15f*cap_spread*wire_scale}
+Cwfb0     fb0    vss    {0.15f*cap_spread*wire_scale}
+Cwfb1     fb1    vss    {0.15f*cap_spread*wire_scale}
+Cwfb2     fb2    vss    {0.15f*cap_spread*wire_scale}
+Cwfb3     fb3    vss    {0.15f*cap_spread*wire_scale}
+Cwfb4     fb4    vss    {0.15f*cap_spread*wire_scale}
+Cwfb5     fb5    vss    {0.15f*cap_spread*wire_scale}
+Cwfb6     fb6    vss    {0.15f*cap_spread*wire_scale}
+Cwfb7     fb7    vss    {0.15f*cap_spread*wire_scale}
+Cwd0      d0     vss    {0.15f*cap_spread*wire_scale}
+Cwd1      d1     vss    {0.15f*cap_spread*wire_scale}
+Cwd2      d2     vss    {0.15f*cap_spread*wire_scale}
+Cwd3      d3     vss    {0.15f*cap_spread*wire_scale}
+Cwd4      d4     vss    {0.15f*cap_spread*wire_scale}
+Cwd5      d5     vss    {0.15f*cap_spread*wire_scale}
+Cwd6      d6     vss    {0.15f*cap_spread*wire_scale}
+Cwd7      d7     vss    {0.15f*cap_spread*wire_scale}
+Cwxb00    xb00   vss    {0.15f*cap_spread*wire_scale}
+Cwxb01    xb01   vss    {0.15f*cap_spread*wire_scale}
+Cwxb02    xb02   vss    {0.15f*cap_spread*wire_scale}
+Cwxb03    xb03   vss    {0.15f*cap_spread*wire_scale}
+Cwxb04    xb04   vss    {0.15f*cap_spread*wire_scale}
+Cwxb05    xb05   vss    {0.15f*cap_spread*wire_scale}
+Cwxb10    xb10   vss    {0.15f*cap_spread*wire_scale}
+Cwxb11    xb11   vss    {0.15f*cap_spread*wire_scale}
+Cwxb12    xb12   vss    {0.15f*cap_spread*wire_scale}
+Cwxb13    xb13   vss    {0.15f*cap_spread*wire_scale}
+Cwxb14    xb14   vss    {0.15f*cap_spread*wire_scale}
+Cwxb15    xb15   vss    {0.15f*cap_spread*wire_scale}
+Cwxb20    xb20   vss    {0.15f*cap_spread*wire_scale}
+Cwxb21    xb21   vss    {0.15f*cap_spread*wire_scale}
+Cwxb22    xb22   vss    {0.15f*cap_spread*wire_scale}
+Cwxb23    xb23   vss    {0.15f*cap_spread*wire_scale}
+Cwxb24    xb24   vss    {0.15f*cap_spread*wire_scale}
+Cwxb25    xb25   vss    {0.15f*cap_spread*wire_scale}
+Cwxb30    xb30   vss    {0.15f*cap_spread*wire_scale}
+Cwxb31    xb31   vss    {0.15f*cap_spread*wire_scale}
+Cwxb32    xb32   vss    {0.15f*cap_spread*wire_scale}
+Cwxb33    xb33   vss    {0.15f*cap_spread*wire_scale}
+Cwxb34    xb34   vss    {0.15f*cap_spread*wire_scale}
+Cwxb35    xb35   vss    {0.15f*cap_spread*wire_scale}
+Cwxb40    xb40   vss    {0.15f*cap_spread*wire_scale}
+Cwxb41    xb41   vss    {0.15f*cap_spread*wire_scale}
+Cwxb42    xb42   vss    {0.15f*cap_spread*wire_scale}
+Cwxb43    xb43   vss    {0.15f*cap_spread*wire_scale}
+Cwxb44    xb44   vss    {0.15f*cap_spread*wire_scale}
+Cwxb45    xb45   vss    {0.15f*cap_spread*wire_scale}
+Cwxb50    xb50   vss    {0.15f*cap_spread*wire_scale}
+Cwxb51    xb51   vss    {0.15f*cap_spread*wire_scale}
+Cwxb52    xb52   vss    {0.15f*cap_spread*wire_scale}
+Cwxb53    xb53   vss    {0.15f*cap_spread*wire_scale}
+Cwxb54    xb54   vss    {0.15f*cap_spread*wire_scale}
+Cwxb55    xb55   vss    {0.15f*cap_spread*wire_scale}
+Cwxb60    xb60   vss    {0.15f*cap_spread*wire_scale}
+Cwxb61    xb61   vss    {0.15f*cap_spread*wire_scale}
+Cwxb62    xb62   vss    {0.15f*cap_spread*wire_scale}
+Cwxb63    xb63   vss    {0.15f*cap_spread*wire_scale}
+Cwxb64    xb64   vss    {0.15f*cap_spread*wire_scale}
+Cwxb65    xb65   vss    {0.15f*cap_spread*wire_scale}
+Cwxb70    xb70   vss    {0.15f*cap_spread*wire_scale}
+Cwxb71    xb71   vss    {0.15f*cap_spread*wire_scale}
+Cwxb72    xb72   vss    {0.15f*cap_spread*wire_scale}
+Cwxb73    xb73   vss    {0.15f*cap_spread*wire_scale}
+Cwxb74    xb74   vss    {0.15f*cap_spread*wire_scale}
+Cwxb75    xb75   vss    {0.15f*cap_spread*wire_scale}
 
 .ends dco

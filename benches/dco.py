@@ -17,6 +17,15 @@ def pct(value):
     return 100.0 * value
 
 
+def write_table(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "f_fine0_hz", "f_fine255_hz", "i_fine0_a", "i_fine255_a"])
+        for row in table:
+            writer.writerow([row["band"], row.get("f_fine0"), row.get("f_fine255"),
+                             row.get("i_fine0"), row.get("i_fine255")])
+
+
 def main():
     workdir = os.environ["SIGNOFF_DIR"]
     env = dcolib.corner()
@@ -27,13 +36,7 @@ def main():
     except dcolib.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    with open(os.path.join(workdir, "dco_bands.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "f_fine0_hz", "f_fine255_hz", "i_fine0_a", "i_fine255_a"])
-        for row in table:
-            writer.writerow([row["band"], row.get("f_fine0"), row.get("f_fine255"),
-                             row.get("i_fine0"), row.get("i_fine255")])
+    write_table(os.path.join(workdir, "dco_bands.csv"), table)
 
     # A ring that latched or stopped leaves holes, and no figure is made up.
     missing = [row["band"] for row in table
@@ -49,21 +52,20 @@ def main():
     for row in table:
         ranges.append(row["f_fine255"] / row["f_fine0"] - 1)
     for this, above in zip(table, table[1:]):
-        step = above["f_fine0"] / this["f_fine0"] - 1
-        steps.append(step)
+        steps.append(above["f_fine0"] / this["f_fine0"] - 1)
         span_this = this["f_fine255"] - this["f_fine0"]
         span_above = above["f_fine255"] - above["f_fine0"]
         overlaps.append((this["f_fine255"] - above["f_fine0"]) / min(span_this, span_above))
         lsb = span_this / dcolib.FINE_MAX
         margins.append((span_this / 2 - (above["f_fine0"] - this["f_fine0"]) / 2) / lsb)
 
-    # operating point near 4 GHz
+    # operating point near 4 GHz, with the fine step for settling
     try:
-        preset = dcolib.find_preset(TARGET_HZ, workdir, table)
+        preset = dcolib.find_preset(TARGET_HZ, workdir, table, step_test=True)
     except dcolib.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    check = preset["check"]
+    found = preset["point"]
 
     print(f"f_low_ghz = {low / 1e9:.4f}")
     print(f"f_high_ghz = {high / 1e9:.4f}")
@@ -74,11 +76,13 @@ def main():
     print(f"preset_band = {preset['band']}")
     print(f"preset_fine = {preset['fine'] + preset['fine_frac']:.2f}")
     print(f"kdco_mhz_per_lsb = {preset['kdco_hz_per_lsb'] / 1e6:.4f}")
-    if check["settle"] is not None:
-        print(f"fine_settle_ns = {check['settle'] * 1e9:.3f}")
-    print(f"dco_current_ua = {check['current'] * 1e6:.1f}")
-    print(f"power_mw = {check['current'] * env['vdd'] * 1e3:.4f}")
-    return 0 if check["settle"] is not None else 1
+    print(f"dco_current_ua = {found['current'] * 1e6:.1f}")
+    print(f"power_mw = {found['current'] * env['vdd'] * 1e3:.4f}")
+    if found.get("settle") is None:
+        print("error: the fine step did not settle", file=sys.stderr)
+        return 1
+    print(f"fine_settle_ns = {found['settle'] * 1e9:.3f}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -10,16 +10,19 @@ BAND_BITS = 6
 FINE_BITS = 8
 BANDS     = 1 << BAND_BITS
 FINE_MAX  = (1 << FINE_BITS) - 1
+FINE_MID  = 1 << (FINE_BITS - 1)
 
 EDGE_PS   = 20
-EN_TIME   = 0.1e-9
-START_NS  = 2.0
-SETTLE_NS = 0.5
+RAMP_PS   = 20
+EN_TIME   = 0.3e-9
+REF_DELAY = 1.0e-6
+START_NS  = 1.0
+SETTLE_NS = 0.2
+STEP      = 5e-12
+FINE_SPAN = 0.07
+KDCO_SPAN = 16
 
 DONE_MARK = "dco_run_complete"
-
-REAL_SAMPLERS = True
-
 
 # ---------------------------------------------------------------------------
 # Corner environment
@@ -82,31 +85,27 @@ def driver_text(schedule, vdd):
 
 
 # ---------------------------------------------------------------------------
-# DCO with its real loads
+# DCO with its loads
 # ---------------------------------------------------------------------------
 
-def load_text(vdd_net="vdd"):
-    lines = []
-    if REAL_SAMPLERS:
-        lines.append("* reference clock for the samplers, 250 MHz with 15 ps edges")
-        lines.append("Vref   ref_src 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)")
-        lines.append(f"Xref   vss {vdd_net} ref_src ref BUFx2_ASAP7_75t_R")
-        lines.append("Cwref  ref vss {2f*cap_spread*wire_scale}")
-    lines.append("* phase nets, samplers and phase buffers")
+def load_text():
+    # The samplers stay in precharge: the first reference edge lies past the
+    # run. A StrongARM deciding on the ring's edges collapses the time step.
+    lines = ["* reference clock for the samplers, 250 MHz with 15 ps edges",
+             f"Vref   ref_src 0 PULSE(0 {{vdd}} {REF_DELAY:.4g} 15p 15p 1.985n 4n)",
+             "Xref   vss vdd ref_src ref BUFx2_ASAP7_75t_R",
+             "Cwref  ref vss {2f*cap_spread*wire_scale}",
+             "* phase nets, samplers and phase buffers"]
     for k in range(8):
         lines.append(f"Cwp{k}   p{k} vss {{0.5f*cap_spread*wire_scale}}")
     for k in range(8):
-        if REAL_SAMPLERS:
-            lines.append(f"Xs{k}    ref p{k} p{(k + 4) % 8} q{k} qb{k} {vdd_net} vss sampler")
-            lines.append(f"Cwq{k}   q{k}  vss {{1f*cap_spread*wire_scale}}")
-            lines.append(f"Cwqb{k}  qb{k} vss {{1f*cap_spread*wire_scale}}")
-        else:
-            lines.append(f"Nsp{k}   vss p{k} vss vss nmos_lvt L=20n nfin=2")
-            lines.append(f"Nsn{k}   vss p{k} vss vss nmos_lvt L=20n nfin=2")
+        lines.append(f"Xs{k}    ref p{k} p{(k + 4) % 8} q{k} qb{k} vdd vss sampler")
+        lines.append(f"Cwq{k}   q{k}  vss {{1f*cap_spread*wire_scale}}")
+        lines.append(f"Cwqb{k}  qb{k} vss {{1f*cap_spread*wire_scale}}")
     for k in range(8):
-        lines.append(f"Xpb{k}   vss {vdd_net} p{k} pb{k} BUFx2_ASAP7_75t_R")
+        lines.append(f"Xpb{k}   vss vdd p{k} pb{k} BUFx2_ASAP7_75t_R")
         lines.append(f"Cwpb{k}  pb{k} vss {{1f*cap_spread*wire_scale}}")
-        lines.append(f"Xpi{k}   vss {vdd_net} pb{k} pi{k} INVx1_ASAP7_75t_R")
+        lines.append(f"Xpi{k}   vss vdd pb{k} pi{k} INVx1_ASAP7_75t_R")
     return "\n".join(lines)
 
 
@@ -115,13 +114,13 @@ def dco_text(schedule, vdd):
     fines = " ".join(f"fine{b}" for b in reversed(range(FINE_BITS)))
     phases = " ".join(f"p{k}" for k in range(8))
     lines = [
-        "* supplies, the DCO on its own source for power",
-        "Vdd    vdd    0 PWL(0 0 20p {vdd})",
-        "Vdco   vdddco 0 PWL(0 0 20p {vdd})",
+        f"* supplies behind a {RAMP_PS} ps ramp, the DCO on its own source for power",
+        f"Vdd    vdd    0 PWL(0 0 {RAMP_PS}p {{vdd}})",
+        f"Vdco   vdddco 0 PWL(0 0 {RAMP_PS}p {{vdd}})",
+        "Vss    vss    0 0",
         "* bias block, enabled from the start",
         "Xbias  vdd vbp vdd vss bias",
         "Cwvbp  vbp vss {1f*cap_spread*wire_scale}",
-        "Vss    vss 0 0",
         driver_text(schedule, vdd),
         "* oscillator",
         f"Xdco   en {bands} {fines} vbp {phases} vdddco vss dco",
@@ -130,15 +129,20 @@ def dco_text(schedule, vdd):
     return "\n".join(lines)
 
 
-def deck(title, schedule, stop, step, datafile, saves=None):
+def deck(title, schedule, stop, datafile, step=STEP):
+    """Every run starts from the disabled ring at zero, with no initial
+    condition, and enables it at EN_TIME."""
     env = corner()
-    saves = saves or [f"v(p{k})" for k in range(8)] + ["i(vdco)"]
+    saves = [f"v(p{k})" for k in range(8)] + ["i(vdco)"]
     return "\n".join([
         f"* {title}",
         f".include {env['header']}",
         f".include {env['netlist']}",
         dco_text(schedule, env["vdd"]),
-        ".option klu rshunt=1e10 method=gear",
+        "* Trap with a looser abstol and vntol. The default tolerances let the",
+        "* step collapse on large fine-code steps and at the enable edge, and",
+        "* gear stalls there too.",
+        ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap",
         ".save " + " ".join(saves),
         ".control",
         f"tran 1p {stop:.6g} 0 {step:.4g} uic",
@@ -227,12 +231,19 @@ def rising_edges(time, wave, threshold):
     return edges
 
 
-def frequency(edges, begin, end, least=2):
-    """Mean frequency from the rising edges inside [begin, end], or None."""
+def merged_edges(data, vdd):
+    return sorted(t for k in range(8)
+                  for t in rising_edges(data["time"], data[f"v(p{k})"], vdd / 2))
+
+
+def frequency(edges, begin, end):
+    """Mean frequency from merged eight-phase rising edges in [begin, end].
+    Each period spans eight edges, so phase spacing errors cancel."""
     inside = [t for t in edges if begin <= t <= end]
-    if len(inside) < least + 1:
+    if len(inside) < 9:
         return None
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+    periods = [inside[i + 8] - inside[i] for i in range(len(inside) - 8)]
+    return len(periods) / sum(periods)
 
 
 def mean_current(time, current, begin, end):
@@ -246,8 +257,7 @@ def mean_current(time, current, begin, end):
 
 def settle_time(edges, change, tolerance=0.02):
     """Time from a code change until every later full cycle is within
-    tolerance (share of the whole step) of the final period. Edges are the
-    merged rising edges of all eight phases, so windows span eight of them."""
+    tolerance (share of the whole step) of the final period."""
     periods = [(edges[i], edges[i + 8] - edges[i]) for i in range(len(edges) - 8)]
     before = [p for t, p in periods if t + p <= change]
     after = [(t, p) for t, p in periods if t >= change]
@@ -265,63 +275,83 @@ def settle_time(edges, change, tolerance=0.02):
 
 
 # ---------------------------------------------------------------------------
-# Band sweep
+# Code sequences
 # ---------------------------------------------------------------------------
-# One transient covers a run of bands, each at fine 0 and fine 255. The fine
-# code alternates between neighbours, so every step changes one code only.
+# A sequence holds (band, fine, cycles) steps. The first step also waits for
+# the enable and the ring start, every step waits SETTLE_NS before its
+# measuring window of the given number of cycles.
 
 def guess_frequency(band):
-    return 0.9e9 * 4.0 ** (band / (BANDS - 1))
+    return 1.0 / (0.182e-9 + (BANDS - 1 - band) * 8.1e-12)
 
 
-def sweep_schedule(bands, cycles=2.5):
+def plan(steps):
     schedule, windows = [], []
     time = 0.0
-    fine = 0
-    for index, band in enumerate(bands):
-        for step in range(2):
-            lead = START_NS * 1e-9 if not schedule else 0.0
-            length = lead + SETTLE_NS * 1e-9 + cycles / guess_frequency(band)
-            schedule.append((time, band, fine))
-            windows.append((band, fine, time + lead + SETTLE_NS * 1e-9, time + length))
-            time += length
-            if step == 0:
-                fine = FINE_MAX - fine
+    for index, (band, fine, cycles) in enumerate(steps):
+        lead = START_NS * 1e-9 if index == 0 else 0.0
+        begin = time + lead + SETTLE_NS * 1e-9
+        end = begin + cycles / guess_frequency(band)
+        schedule.append((time, band, fine))
+        windows.append((band, fine, begin, end))
+        time = end
     return schedule, windows, time
 
 
-def split_bands(parts=2):
-    cost = [2 / guess_frequency(b) for b in range(BANDS)]
-    total, groups, current, acc = sum(cost), [], [], 0.0
-    for band in range(BANDS):
-        current.append(band)
-        acc += cost[band]
-        if acc >= total * (len(groups) + 1) / parts and len(groups) < parts - 1:
-            groups.append(current)
-            current = []
-    groups.append(current)
-    return groups
-
-
-def sweep(workdir, step=5e-12):
-    """Per band: frequency at fine 0 and 255, and the DCO current at each."""
+def run_sequences(workdir, sequences):
+    """sequences: {name: steps}. Returns {name: [(band, fine, f, current)]}."""
     env = corner()
     jobs, plans = [], {}
-    for index, bands in enumerate(split_bands()):
-        name = f"sweep{index}"
-        schedule, windows, stop = sweep_schedule(bands)
-        jobs.append((name, deck(f"dco band sweep {bands[0]} to {bands[-1]}",
-                                schedule, stop, step, name + ".dat"), stop))
-        plans[name] = windows
+    for name, steps in sequences.items():
+        schedule, windows, stop = plan(steps)
+        jobs.append((name, deck(f"dco {name}", schedule, stop, name + ".dat"), stop))
+        plans[name] = (schedule, windows)
     results = run_all(workdir, jobs)
-    table = {}
-    for name, windows in plans.items():
+    out = {}
+    for name, (schedule, windows) in plans.items():
         data = results[name]
-        edges = rising_edges(data["time"], data["v(p0)"], env["vdd"] / 2)
+        edges = merged_edges(data, env["vdd"])
+        rows = []
         for band, fine, begin, end in windows:
+            current = -mean_current(data["time"], data["i(vdco)"], begin, end)
+            rows.append((band, fine, frequency(edges, begin, end), current))
+        out[name] = rows
+        out[name + "_edges"] = (edges, schedule)
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Band sweep
+# ---------------------------------------------------------------------------
+# Each run starts at its fastest band and steps down, with the fine code
+# alternating between its ends so every step changes one code.
+
+def sweep(workdir, cycles=1.25):
+    """Per band: frequency and DCO current at fine 0 and 255, in two runs of
+    about equal length."""
+    cost = [SETTLE_NS * 1e-9 + cycles / guess_frequency(b) for b in range(BANDS)]
+    split, total = BANDS, 0.0
+    while total < sum(cost) / 2:
+        split -= 1
+        total += cost[split]
+    halves = {"sweep_high": range(BANDS - 1, split - 1, -1),
+              "sweep_low":  range(split - 1, -1, -1)}
+    sequences = {}
+    for name, bands in halves.items():
+        steps, fine = [], 0
+        for band in bands:
+            for _ in range(2):
+                steps.append((band, fine, cycles))
+                fine = FINE_MAX - fine
+            fine = FINE_MAX - fine
+        sequences[name] = steps
+    results = run_sequences(workdir, sequences)
+    table = {}
+    for name in sequences:
+        for band, fine, freq, current in results[name]:
             row = table.setdefault(band, {"band": band})
-            row[f"f_fine{fine}"] = frequency(edges, begin, end)
-            row[f"i_fine{fine}"] = -mean_current(data["time"], data["i(vdco)"], begin, end)
+            row[f"f_fine{fine}"] = freq
+            row[f"i_fine{fine}"] = current
     return [table[b] for b in sorted(table)]
 
 
@@ -329,63 +359,90 @@ def sweep(workdir, step=5e-12):
 # Preset search
 # ---------------------------------------------------------------------------
 
-def pick_band(table, f_target):
-    best = None
-    for row in table:
-        low, high = row.get("f_fine0"), row.get(f"f_fine{FINE_MAX}")
-        if low is None or high is None or not low <= f_target <= high:
-            continue
-        code = FINE_MAX * (f_target - low) / (high - low)
-        distance = abs(code - FINE_MAX / 2)
-        if best is None or distance < best[0]:
-            best = (distance, row["band"], code)
-    if best is None:
-        raise SimulationError(f"no band reaches {f_target / 1e9:.3f} GHz")
-    return best[1], best[2]
+def band_frequency(workdir, band):
+    rows = run_sequences(workdir, {f"search_b{band}": [(band, FINE_MID, 4)]})
+    freq = rows[f"search_b{band}"][0][2]
+    if freq is None:
+        raise SimulationError(f"band {band} does not oscillate")
+    return freq
 
 
-def check_point(workdir, band, fine, step=5e-12, span=16):
-    """Fine step 0 to 255 for settling, then fine +-span about the code."""
-    env = corner()
-    period = 1 / guess_frequency(band)
-    marks = [0.0, START_NS * 1e-9 + 6 * period]
-    for _ in range(3):
-        marks.append(marks[-1] + SETTLE_NS * 1e-9 + 6 * period)
-    stop = marks[-1] + SETTLE_NS * 1e-9 + 6 * period
-    low, high = max(fine - span, 0), min(fine + span, FINE_MAX)
-    codes = [0, FINE_MAX, low, high, fine]
-    schedule = [(t, band, c) for t, c in zip(marks, codes)]
-    name = f"check_b{band}_f{fine}"
-    data = run_all(workdir, [(name, deck(f"dco check band {band} fine {fine}",
-                                         schedule, stop, step, name + ".dat"), stop)])[name]
-    threshold = env["vdd"] / 2
-    p0 = rising_edges(data["time"], data["v(p0)"], threshold)
-    merged = sorted(t for k in range(8)
-                    for t in rising_edges(data["time"], data[f"v(p{k})"], threshold))
-    ends = marks[1:] + [stop]
-    freq = [frequency(p0, t + SETTLE_NS * 1e-9, e) for t, e in zip(marks, ends)]
-    change = marks[1] + EDGE_PS * 1e-12
-    settle = settle_time([t for t in merged if t < marks[2]], change)
-    current = -mean_current(data["time"], data["i(vdco)"], marks[4] + SETTLE_NS * 1e-9, stop)
-    kdco = None
-    if freq[2] and freq[3] and high > low:
-        kdco = (freq[3] - freq[2]) / (high - low)
-    return {"f": freq[4], "f_low": freq[2], "f_high": freq[3], "kdco": kdco,
-            "settle": settle, "current": current}
+def search_band(f_target, workdir):
+    """Binary search over the band at mid-scale fine code, one short run a
+    step. Returns {band: frequency} of the bands measured."""
+    low, high = 0, BANDS - 1
+    measured = {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        measured[middle] = band_frequency(workdir, middle)
+        if measured[middle] < f_target:
+            low = middle
+        else:
+            high = middle
+    return measured
 
 
-def find_preset(f_target_hz, workdir, table=None):
-    """Band and fine code for f_target_hz at the current corner."""
+def choose(measured, f_target):
+    band = min(measured, key=lambda b: abs(math.log(measured[b] / f_target)))
+    kdco = measured[band] * FINE_SPAN / FINE_MAX
+    code = FINE_MID + (f_target - measured[band]) / kdco
+    code = int(round(min(max(code, KDCO_SPAN), FINE_MAX - KDCO_SPAN)))
+    return band, code
+
+
+def point(workdir, band, code, step_test=False):
+    """Frequency at code and kdco from code +-KDCO_SPAN. With step_test the
+    run first steps the fine code from 0 to 255 for the settling time."""
+    steps = []
+    if step_test:
+        steps += [(band, 0, 6), (band, FINE_MAX, 12)]
+    steps += [(band, code - KDCO_SPAN, 4), (band, code + KDCO_SPAN, 4), (band, code, 4)]
+    name = f"point_b{band}_f{code}"
+    results = run_sequences(workdir, {name: steps})
+    rows = results[name]
+    f_low, f_high, f_code = rows[-3][2], rows[-2][2], rows[-1][2]
+    if None in (f_low, f_high, f_code):
+        raise SimulationError(f"{name}: no frequency")
+    found = {"band": band, "code": code, "f": f_code,
+             "kdco": (f_high - f_low) / (2 * KDCO_SPAN), "current": rows[-1][3]}
+    if step_test:
+        edges, schedule = results[name + "_edges"]
+        change = schedule[1][0] + EDGE_PS * 1e-12
+        found["settle"] = settle_time([t for t in edges if t < schedule[2][0]], change)
+    return found
+
+
+def find_preset(f_target_hz, workdir, table=None, step_test=False):
+    """Band and fine code for f_target_hz at the current corner. A band table
+    from sweep() replaces the search."""
     if table is None:
-        table = sweep(workdir)
-    band, code = pick_band(table, f_target_hz)
-    fine = min(max(int(round(code)), 0), FINE_MAX)
-    point = check_point(workdir, band, fine)
-    if point["f"] is None or not point["kdco"]:
-        raise SimulationError("check run gave no frequency")
-    exact = fine + (f_target_hz - point["f"]) / point["kdco"]
+        measured = search_band(f_target_hz, workdir)
+    else:
+        measured = {}
+        for row in table:
+            low, high = row.get("f_fine0"), row.get(f"f_fine{FINE_MAX}")
+            if low and high:
+                measured[row["band"]] = math.sqrt(low * high)
+    band, code = choose(measured, f_target_hz)
+    found = point(workdir, band, code, step_test)
+    if found["kdco"] <= 0:
+        raise SimulationError("fine code does not raise the frequency")
+    exact = code + (f_target_hz - found["f"]) / found["kdco"]
     exact = min(max(exact, 0.0), float(FINE_MAX))
     whole = int(math.floor(exact))
     return {"band": band, "fine": whole, "fine_frac": exact - whole,
-            "kdco_hz_per_lsb": point["kdco"], "f_hz": point["f"],
-            "f_target_hz": f_target_hz, "check": point}
+            "kdco_hz_per_lsb": found["kdco"], "f_hz": found["f"],
+            "f_target_hz": f_target_hz, "point": found}
+
+
+def fit_points(band, fine_codes, workdir):
+    """Measured frequency at each fine code of one band, in one run."""
+    steps = [(band, code, 4) for code in fine_codes]
+    name = f"fit_b{band}"
+    rows = run_sequences(workdir, {name: steps})[name]
+    points = []
+    for _, code, freq, _ in rows:
+        if freq is None:
+            raise SimulationError(f"{name}: no frequency at fine {code}")
+        points.append((code, freq))
+    return points

@@ -6,9 +6,9 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dcolib  # noqa: E402
@@ -42,7 +42,8 @@ MODE = os.environ.get("LOOP_MODE", "split")
 # Bring-up only: blocks replaced by their behavioural stand-ins
 BRINGUP_MODELS = [b for b in os.environ.get("LOOP_MODELS", "").split(",") if b]
 BLOCK_NAMES = {"refrx", "bias", "sampler", "counter", "outbuf"}
-CYCLES_FULL = 75            # reference cycles of the whole run, 300 ns
+CYCLES_FULL = 75            # reference cycles of the whole transistor run, 300 ns
+CYCLES_SPLIT = 50           # reference cycles of the behavioural settling run
 CYCLES_IN_LOCK = 10         # transistor cycles of the split mode
 
 # Register map, see doc/logic.md
@@ -228,7 +229,6 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         + " ".join(f"v(fine{b})" for b in range(8)) + " v(ve3) v(ve2) v(ve1) v(ve0) v(vrun)"
         + " " + " ".join(f"v(band{b})" for b in range(6)),
         f"tran 1p {stop:.6g} 0 {TMAX:.3g} uic",
-        "rusage totaltime",
         f"wrdata {workdir}/edges.txt v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4)",
         "let fine_code = " + " + ".join(f"{1 << b}*(v(fine{b}) gt {vdd / 2:.4f})" for b in range(8)),
         "let band_code = " + " + ".join(f"{1 << b}*(v(band{b}) gt {vdd / 2:.4f})" for b in range(6)),
@@ -250,19 +250,18 @@ def run_deck(name, text, workdir):
     with open(path, "w") as handle:
         handle.write(text)
     log = os.path.join(workdir, name + ".log")
-    started = time.process_time()
-    wall = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = open(log).read()
     if status != 0 or "loop_run_complete" not in text:
         fail(f"{name}: ngspice did not finish, see {log}")
     if re.search(r"^Error", text, re.M) or "simulation(s) aborted" in text:
         fail(f"{name}: ngspice reported an error, see {log}")
     figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M))
-    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
-    figures["cpu_s"] = cpu.group(1) if cpu else f"{time.time() - wall:.1f}"
+    figures["cpu_s"] = f"{after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}"
     return figures
 
 
@@ -297,13 +296,13 @@ def measure_lock(workdir, plan, hold, start_edge, csv_name):
 # The transistor ring cannot be shifted, so its run takes the threshold
 # nearest the predicted phase, which starts it within half a step.
 
-def walk_phases(workdir, plan, behavioural, corner):
+def walk_phases(workdir, plan, behavioural, corner, name="walk"):
     walk = Plan(plan.band, plan.preset_fine, 0, plan.kp, plan.ki)
     walk.run = False
     walk.stop_cycles = 0
     walk.schedule()
-    figures = run_deck("walk", deck_text(walk, corner, workdir, behavioural), workdir)
-    _, rows = measure_lock(workdir, walk, 2, walk.enable_edge + 2, "walk.csv")
+    figures = run_deck(name, deck_text(walk, corner, workdir, behavioural), workdir)
+    _, rows = measure_lock(workdir, walk, 2, walk.enable_edge + 2, name + ".csv")
     period = T_REF / N
     phases = {}
     for t, e, _ in rows:
@@ -313,7 +312,20 @@ def walk_phases(workdir, plan, behavioural, corner):
         fail("the walk run shows no DCO phase at the edges before the loop starts")
     slope = (phases[walk.align_edge] - phases[walk.align_edge - 1] + 0.5) % 1.0 - 0.5
     predicted = (phases[walk.align_edge] + (walk.first_edge - walk.align_edge) * slope) % 1.0
-    return predicted, figures
+    return predicted, slope, figures
+
+
+def refine_preset(workdir, plan, behavioural, corner, kdco):
+    """The DCO bench's preset, corrected by the frequency seen in this deck."""
+    _, slope, first = walk_phases(workdir, plan, behavioural, corner, "walk_preset")
+    correction = -slope * F_REF / kdco
+    plan.preset_fine = min(max(plan.preset_fine + int(round(correction * 256)), 0), 255 << 8)
+    print(f"preset_offset_mhz = {slope * F_REF / 1e6:.3f}")
+    print(f"preset_correction_codes = {correction:.3f}")
+    predicted, slope, second = walk_phases(workdir, plan, behavioural, corner)
+    print(f"preset_residual_mhz = {slope * F_REF / 1e6:.3f}")
+    cpu = float(first["cpu_s"]) + float(second["cpu_s"])
+    return predicted, {"cpu_s": f"{cpu:.1f}", "second_cpu_s": second["cpu_s"]}
 
 
 def wrap(cycles):
@@ -334,7 +346,7 @@ DAC_TAU = 20e-12
 def fit_model(preset, workdir):
     centre = min(max(preset["fine"], FIT_SPAN), 255 - FIT_SPAN)
     codes = [centre - FIT_SPAN, centre, centre + FIT_SPAN]
-    low, mid, high = dcolib.fit_points(preset["band"], codes, workdir)
+    low, mid, high = (f for _, f in dcolib.fit_points(preset["band"], codes, workdir))
     slope = (high - low) / (2 * FIT_SPAN)
     curve = (high - 2 * mid + low) / (2 * FIT_SPAN ** 2)
     for code, f in zip(codes, (low, mid, high)):
@@ -366,6 +378,10 @@ def main():
     else:
         preset = dcolib.find_preset(F_OUT, workdir)
     kdco = preset["kdco_hz_per_lsb"]
+    exact = preset["fine"] + preset.get("fine_frac", 0.0)
+    if not 1.0 <= exact <= 254.0:
+        fail(f"no band reaches {F_OUT / 1e9:.1f} GHz at this corner: band {preset['band']} "
+             f"needs fine code {exact:.1f}")
     fine_q88 = int(round((preset["fine"] + preset.get("fine_frac", 0.0)) * 256))
     kp, ki = gains(kdco)
     print(f"preset_band = {preset['band']}")
@@ -386,7 +402,11 @@ def main():
     # settling run, whole transistors or behavioural DCO
     plan = Plan(preset["band"], fine_q88, 0, kp, ki)
     plan.schedule()
-    predicted, walk_figures = walk_phases(workdir, plan, behavioural, corner)
+    if behavioural:
+        predicted, _, walk_figures = walk_phases(workdir, plan, behavioural, corner)
+    else:
+        predicted, walk_figures = refine_preset(workdir, plan, behavioural, corner, kdco)
+    fine_q88 = plan.preset_fine
     if behavioural:
         target = 0
         behavioural = dict(behavioural)
@@ -396,6 +416,7 @@ def main():
         target = min(range(8), key=lambda t: abs(wrap(predicted - t / 8 - STEP_CYCLES)))
         error = wrap(predicted - target / 8 - STEP_CYCLES)
     plan = Plan(preset["band"], fine_q88, target, kp, ki)
+    plan.stop_cycles = CYCLES_SPLIT if behavioural else CYCLES_FULL
     plan.schedule()
     figures = run_deck("settle", deck_text(plan, corner, workdir, behavioural), workdir)
     if int(float(figures["band_at_enable"])) != preset["band"]:
@@ -423,11 +444,11 @@ def main():
         return
 
     print(f"settling_locked = {locked}")
-    locked = locked and transistors_in_lock(plan, rows, corner, workdir)
+    locked = locked and transistors_in_lock(plan, rows, corner, workdir, kdco)
     print(f"locked = {int(locked)}")
 
 
-def transistors_in_lock(settled, rows, corner, workdir):
+def transistors_in_lock(settled, rows, corner, workdir, kdco):
     """Ten reference cycles on transistors, started in lock."""
     codes = [line.split() for line in open(os.path.join(workdir, "codes.txt")).readlines()[1:]]
     times = [float(c[0]) for c in codes]
@@ -438,7 +459,8 @@ def transistors_in_lock(settled, rows, corner, workdir):
 
     plan = Plan(settled.band, fine_q88, 0, settled.kp, settled.ki)
     plan.schedule()
-    predicted, walk_figures = walk_phases(workdir, plan, None, corner)
+    predicted, walk_figures = refine_preset(workdir, plan, None, corner, kdco)
+    fine_q88 = plan.preset_fine
     target = min(range(8), key=lambda t: abs(wrap(predicted - t / 8)))
     plan = Plan(settled.band, fine_q88, target, settled.kp, settled.ki)
     plan.stop_cycles = CYCLES_IN_LOCK
@@ -463,6 +485,12 @@ def transistors_in_lock(settled, rows, corner, workdir):
     print(f"inlock_sign_ok = {int(sign_ok)}")
     print(f"inlock_cpu_s = {figures['cpu_s']}")
     print(f"inlock_walk_cpu_s = {walk_figures['cpu_s']}")
+    # The second walk is the in-lock run's own prefix, so the difference is the
+    # cost of the locked transistor loop, projected to the whole 300 ns run.
+    locked_cpu = float(figures["cpu_s"]) - float(walk_figures["second_cpu_s"])
+    per_ns = locked_cpu / (CYCLES_IN_LOCK * T_REF * 1e9)
+    print(f"transistor_cpu_s_per_ns = {per_ns:.2f}")
+    print(f"projected_full_min = {per_ns * 300 / 60:.1f}")
     print(f"power_mw = {power:.4f}")
     return count_ok and sign_ok
 

@@ -10,11 +10,13 @@ The first loop deck, with the behavioural DCO of `benches/models/dco_model.sp` a
 
 Fix: every loop run starts with `uic` behind a 20 ps supply ramp, which is a power-up, and holds the logic in reset for eight reference cycles while the receiver's coupling settles. Voltages are never preset with `.ic`, which set off the same gmin stepping.
 
-### 1.2 Time step collapse at the falling reference edge
+### 1.2 Time step collapse in the loop deck
 
-With `uic`, the default sparse solver stopped at the first reference edge (`timestep too small`). KLU with a 10 GΩ shunt on every node passed that edge, but trap integration then stopped 23 ps after a falling reference edge (20.02 ns and 36.03 ns in two runs). The same deck without the counter ran 40 ns cleanly, and with the counter and gear integration it ran 40 ns in 90 s. The counter is gated in the phase loop, so its retimer sees the reference with its clock stopped.
+With `uic`, the default sparse solver stopped at the first reference edge (`timestep too small`). KLU with a 10 GΩ shunt on every node passed that edge, but trap integration then stopped 23 ps after a falling reference edge (20.02 ns and 36.03 ns in two runs). The same deck without the counter ran 40 ns cleanly. Gear integration passed those edges, but once the oscillator started (58 ns) the runs stopped at 59.2 to 67.1 ns, after "singular matrix" warnings on the thermal node of BSIM-CMG devices (`#t`, which the model holds at zero with self-heating off) in kit cells and samplers. Raising the shunt to 100 MΩ or gmin to 1e-10 S did not help, and a 2 ps or 1 ps largest step only made the runs slower.
 
-Fix: the loop deck runs KLU with `rshunt=1e10` and gear integration. The logic's outputs reach their kit buffers through 100 Ω, and the bridges into the logic have a hysteresis of 14 % of the supply, so that an edge makes exactly one event.
+The counter held stack nodes with no wire load, and the sampler left its input-pair drains floating during precharge. Both were fixed in the blocks (section 2).
+
+Fix: the loop deck uses KLU, `rshunt=1e10`, `abstol=1e-10`, `vntol=1e-5` and trap integration with `xtrtol=7`. XSPICE bridges otherwise cut the truncation tolerance to 1. This ran the 134 ns start-up deck through the oscillator's start where the other option sets failed. The logic's outputs reach their kit buffers through 100 Ω, and the bridges into the logic have a hysteresis of 14 % of the supply, so that an edge makes exactly one event.
 
 ### 1.3 Behavioural stand-ins of the small blocks
 
@@ -23,3 +25,13 @@ The first plan closed the loop with every block behavioural. The stand-ins of th
 ### 1.4 Behavioural DCO at DC
 
 The behavioural DCO integrates its frequency into a phase node. Its first enable was a tanh of the enable voltage, which leaves about 1e-15 of full scale when disabled. That drove 2 µA into a 1 TΩ node at DC, a phase of 2 MV, and the operating point failed. Fix: the frequency source is switched exactly off below half supply, and the phase node is held by 1 GΩ.
+
+## 2 Blocks
+
+### 2.1 Counter stack nodes
+
+The counter's TSPC flops and carry gates had no wire load on the nodes between series devices. That breaks the rule of a stated load on every net, and the bare nodes were part of the loop deck's stall at reference edges while the counter is gated. Fix: every stack node carries its 0.15 fF.
+
+### 2.2 Sampler precharge
+
+The StrongARM latch precharged its outputs but not the drains of its input pair. During the 2 ns low phase those nodes floated, kicked by the 4 GHz ring on the input gates. A DCO deck with eight real samplers then ran more than 20 times slower than with gate loads, and a two-sampler deck driven by a 4 GHz ring-like source stopped after 22 time points. Fix: two one-fin PMOS devices precharge the drains. The same deck then ran 20 ns in 3.1 s. The sampler bench at tt gave a resolution time of 85.2 ps (81.0 ps before) and an aperture of 15.7 ps (13.5 ps before), with both 1 mV decisions right.
