@@ -94,6 +94,12 @@ Nxn04   p4     p0     vss    vss  nmos_rvt L=40n nfin=3
 * bit, so the top plate stays on the phase node and frequency rises with the
 * band code.
 
+* The capacitors are not binary on purpose. An off switch leaves the bottom
+* plate's 0.15 fF wire load in series, which removes a larger share of the
+* small bits. The values were trimmed from a tt band sweep so that the
+* switched capacitance doubles per bit, which keeps every band step near
+* the top step.
+
 * bit inverters
 Nbp0    bb0    band0  vdd    vdd  pmos_rvt L=20n nfin=1  $ drive eight switch gates, gm/ID table, pmos_rvt L=20n
 Nbn0    bb0    band0  vss    vss  nmos_rvt L=20n nfin=1
@@ -109,115 +115,115 @@ Nbp5    bb5    band5  vdd    vdd  pmos_rvt L=20n nfin=1
 Nbn5    bb5    band5  vss    vss  nmos_rvt L=20n nfin=1
 
 * p0
-Cb00    p0     xb00   {0.19f*cap_spread}
+Cb00    p0     xb00   {0.28f*cap_spread}
 Nsb00   xb00   bb0    vss    vss  nmos_rvt L=20n nfin=1  $ unit sets the top band step, switch from gm/ID table, nmos_rvt L=20n
-Cb01    p0     xb01   {0.38f*cap_spread}
+Cb01    p0     xb01   {0.47f*cap_spread}
 Nsb01   xb01   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb02    p0     xb02   {0.76f*cap_spread}
+Cb02    p0     xb02   {0.84f*cap_spread}
 Nsb02   xb02   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb03    p0     xb03   {1.52f*cap_spread}
+Cb03    p0     xb03   {1.56f*cap_spread}
 Nsb03   xb03   bb3    vss    vss  nmos_rvt L=20n nfin=2  $ fins scaled with the capacitor above 0.9 fF, gm/ID table, nmos_rvt L=20n
-Cb04    p0     xb04   {3.04f*cap_spread}
+Cb04    p0     xb04   {2.99f*cap_spread}
 Nsb04   xb04   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb05    p0     xb05   {6.08f*cap_spread}
+Cb05    p0     xb05   {5.84f*cap_spread}
 Nsb05   xb05   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p1
-Cb10    p1     xb10   {0.19f*cap_spread}
+Cb10    p1     xb10   {0.28f*cap_spread}
 Nsb10   xb10   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb11    p1     xb11   {0.38f*cap_spread}
+Cb11    p1     xb11   {0.47f*cap_spread}
 Nsb11   xb11   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb12    p1     xb12   {0.76f*cap_spread}
+Cb12    p1     xb12   {0.84f*cap_spread}
 Nsb12   xb12   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb13    p1     xb13   {1.52f*cap_spread}
+Cb13    p1     xb13   {1.56f*cap_spread}
 Nsb13   xb13   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb14    p1     xb14   {3.04f*cap_spread}
+Cb14    p1     xb14   {2.99f*cap_spread}
 Nsb14   xb14   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb15    p1     xb15   {6.08f*cap_spread}
+Cb15    p1     xb15   {5.84f*cap_spread}
 Nsb15   xb15   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p2
-Cb20    p2     xb20   {0.19f*cap_spread}
+Cb20    p2     xb20   {0.28f*cap_spread}
 Nsb20   xb20   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb21    p2     xb21   {0.38f*cap_spread}
+Cb21    p2     xb21   {0.47f*cap_spread}
 Nsb21   xb21   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb22    p2     xb22   {0.76f*cap_spread}
+Cb22    p2     xb22   {0.84f*cap_spread}
 Nsb22   xb22   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb23    p2     xb23   {1.52f*cap_spread}
+Cb23    p2     xb23   {1.56f*cap_spread}
 Nsb23   xb23   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb24    p2     xb24   {3.04f*cap_spread}
+Cb24    p2     xb24   {2.99f*cap_spread}
 Nsb24   xb24   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb25    p2     xb25   {6.08f*cap_spread}
+Cb25    p2     xb25   {5.84f*cap_spread}
 Nsb25   xb25   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p3
-Cb30    p3     xb30   {0.19f*cap_spread}
+Cb30    p3     xb30   {0.28f*cap_spread}
 Nsb30   xb30   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb31    p3     xb31   {0.38f*cap_spread}
+Cb31    p3     xb31   {0.47f*cap_spread}
 Nsb31   xb31   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb32    p3     xb32   {0.76f*cap_spread}
+Cb32    p3     xb32   {0.84f*cap_spread}
 Nsb32   xb32   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb33    p3     xb33   {1.52f*cap_spread}
+Cb33    p3     xb33   {1.56f*cap_spread}
 Nsb33   xb33   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb34    p3     xb34   {3.04f*cap_spread}
+Cb34    p3     xb34   {2.99f*cap_spread}
 Nsb34   xb34   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb35    p3     xb35   {6.08f*cap_spread}
+Cb35    p3     xb35   {5.84f*cap_spread}
 Nsb35   xb35   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p4
-Cb40    p4     xb40   {0.19f*cap_spread}
+Cb40    p4     xb40   {0.28f*cap_spread}
 Nsb40   xb40   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb41    p4     xb41   {0.38f*cap_spread}
+Cb41    p4     xb41   {0.47f*cap_spread}
 Nsb41   xb41   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb42    p4     xb42   {0.76f*cap_spread}
+Cb42    p4     xb42   {0.84f*cap_spread}
 Nsb42   xb42   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb43    p4     xb43   {1.52f*cap_spread}
+Cb43    p4     xb43   {1.56f*cap_spread}
 Nsb43   xb43   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb44    p4     xb44   {3.04f*cap_spread}
+Cb44    p4     xb44   {2.99f*cap_spread}
 Nsb44   xb44   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb45    p4     xb45   {6.08f*cap_spread}
+Cb45    p4     xb45   {5.84f*cap_spread}
 Nsb45   xb45   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p5
-Cb50    p5     xb50   {0.19f*cap_spread}
+Cb50    p5     xb50   {0.28f*cap_spread}
 Nsb50   xb50   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb51    p5     xb51   {0.38f*cap_spread}
+Cb51    p5     xb51   {0.47f*cap_spread}
 Nsb51   xb51   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb52    p5     xb52   {0.76f*cap_spread}
+Cb52    p5     xb52   {0.84f*cap_spread}
 Nsb52   xb52   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb53    p5     xb53   {1.52f*cap_spread}
+Cb53    p5     xb53   {1.56f*cap_spread}
 Nsb53   xb53   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb54    p5     xb54   {3.04f*cap_spread}
+Cb54    p5     xb54   {2.99f*cap_spread}
 Nsb54   xb54   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb55    p5     xb55   {6.08f*cap_spread}
+Cb55    p5     xb55   {5.84f*cap_spread}
 Nsb55   xb55   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p6
-Cb60    p6     xb60   {0.19f*cap_spread}
+Cb60    p6     xb60   {0.28f*cap_spread}
 Nsb60   xb60   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb61    p6     xb61   {0.38f*cap_spread}
+Cb61    p6     xb61   {0.47f*cap_spread}
 Nsb61   xb61   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb62    p6     xb62   {0.76f*cap_spread}
+Cb62    p6     xb62   {0.84f*cap_spread}
 Nsb62   xb62   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb63    p6     xb63   {1.52f*cap_spread}
+Cb63    p6     xb63   {1.56f*cap_spread}
 Nsb63   xb63   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb64    p6     xb64   {3.04f*cap_spread}
+Cb64    p6     xb64   {2.99f*cap_spread}
 Nsb64   xb64   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb65    p6     xb65   {6.08f*cap_spread}
+Cb65    p6     xb65   {5.84f*cap_spread}
 Nsb65   xb65   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * p7
-Cb70    p7     xb70   {0.19f*cap_spread}
+Cb70    p7     xb70   {0.28f*cap_spread}
 Nsb70   xb70   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb71    p7     xb71   {0.38f*cap_spread}
+Cb71    p7     xb71   {0.47f*cap_spread}
 Nsb71   xb71   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb72    p7     xb72   {0.76f*cap_spread}
+Cb72    p7     xb72   {0.84f*cap_spread}
 Nsb72   xb72   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb73    p7     xb73   {1.52f*cap_spread}
+Cb73    p7     xb73   {1.56f*cap_spread}
 Nsb73   xb73   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb74    p7     xb74   {3.04f*cap_spread}
+Cb74    p7     xb74   {2.99f*cap_spread}
 Nsb74   xb74   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb75    p7     xb75   {6.08f*cap_spread}
+Cb75    p7     xb75   {5.84f*cap_spread}
 Nsb75   xb75   bb5    vss    vss  nmos_rvt L=20n nfin=8
 
 * ----------------------------------------------------------------------------

@@ -89,8 +89,9 @@ def driver_text(schedule, vdd):
 # ---------------------------------------------------------------------------
 
 def load_text():
-    # The samplers stay in precharge: the first reference edge lies past the
-    # run. A StrongARM deciding on the ring's edges collapses the time step.
+    # The first reference edge is placed past the run, so the samplers stay
+    # in precharge. A StrongARM deciding on the ring's edges collapses the
+    # time step.
     lines = ["* reference clock for the samplers, 250 MHz with 15 ps edges",
              f"Vref   ref_src 0 PULSE(0 {{vdd}} {REF_DELAY:.4g} 15p 15p 1.985n 4n)",
              "Xref   vss vdd ref_src ref BUFx2_ASAP7_75t_R",
@@ -139,10 +140,11 @@ def deck(title, schedule, stop, datafile, step=STEP):
         f".include {env['header']}",
         f".include {env['netlist']}",
         dco_text(schedule, env["vdd"]),
-        "* Trap with a looser abstol and vntol. The default tolerances let the",
-        "* step collapse on large fine-code steps and at the enable edge, and",
-        "* gear stalls there too.",
-        ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap",
+        "* Trap with a looser abstol and vntol, and 0.01 fF on every node. The",
+        "* default tolerances let the step collapse on large fine-code steps and",
+        "* at the enable edge, and the fast models stall at every edge on kit-cell",
+        "* nodes without capacitance. Gear stalls there too.",
+        ".option klu rshunt=1e10 cshunt=1e-17 abstol=1e-10 vntol=1e-5 method=trap",
         ".save " + " ".join(saves),
         ".control",
         f"tran 1p {stop:.6g} 0 {step:.4g} uic",
@@ -326,9 +328,11 @@ def run_sequences(workdir, sequences):
 # Each run starts at its fastest band and steps down, with the fine code
 # alternating between its ends so every step changes one code.
 
-def sweep(workdir, cycles=1.25):
+def sweep(workdir, cycles=2.5):
     """Per band: frequency and DCO current at fine 0 and 255, in two runs of
-    about equal length."""
+    about equal length. The windows are timed from the tt guess, and the
+    slow corner runs near 0.6 of it, so 2.5 guessed cycles still hold the
+    nine edges a frequency needs."""
     cost = [SETTLE_NS * 1e-9 + cycles / guess_frequency(b) for b in range(BANDS)]
     split, total = BANDS, 0.0
     while total < sum(cost) / 2:
@@ -390,6 +394,24 @@ def choose(measured, f_target):
     return band, code
 
 
+def choose_from_table(table, f_target):
+    """Band whose fine range holds f_target nearest its middle, and the code
+    interpolated between the band's measured ends."""
+    best = None
+    for row in table:
+        low, high = row.get("f_fine0"), row.get(f"f_fine{FINE_MAX}")
+        if not (low and high and high > low):
+            continue
+        position = (f_target - low) / (high - low)
+        if best is None or abs(position - 0.5) < abs(best[1] - 0.5):
+            best = (row["band"], position)
+    if best is None:
+        raise SimulationError("no band with a measured fine range")
+    band, position = best
+    code = int(round(min(max(position * FINE_MAX, KDCO_SPAN), FINE_MAX - KDCO_SPAN)))
+    return band, code
+
+
 def point(workdir, band, code, step_test=False):
     """Frequency at code and kdco from code +-KDCO_SPAN. With step_test the
     run first steps the fine code from 0 to 255 for the settling time."""
@@ -417,13 +439,9 @@ def find_preset(f_target_hz, workdir, table=None, step_test=False):
     from sweep() replaces the search."""
     if table is None:
         measured = search_band(f_target_hz, workdir)
+        band, code = choose(measured, f_target_hz)
     else:
-        measured = {}
-        for row in table:
-            low, high = row.get("f_fine0"), row.get(f"f_fine{FINE_MAX}")
-            if low and high:
-                measured[row["band"]] = math.sqrt(low * high)
-    band, code = choose(measured, f_target_hz)
+        band, code = choose_from_table(table, f_target_hz)
     found = point(workdir, band, code, step_test)
     if found["kdco"] <= 0:
         raise SimulationError("fine code does not raise the frequency")

@@ -35,6 +35,8 @@ KP_CYCLES = 0.115           # DCO cycles of correction a cycle of error
 KI_SHARE = 64               # Ki = Kp / 64
 STEP_CYCLES = 0.25          # quarter-cycle phase step, 62.5 ps at 4 GHz
 DCO_PHASE0 = 0.75           # behavioural DCO phase when enabled, p0 low
+PRESET_WALKS = 3            # open-loop walks that refine the transistor preset
+PRESET_TOLERANCE = 0.5e6    # Hz, preset offset that needs no further walk
 HOLD = 32                   # reference cycles judged at the end
 START_TOLERANCE = 6e-12     # s, start error must be this close to the step
 TMAX = float(os.environ.get("LOOP_TMAX", "5e-12"))
@@ -316,16 +318,34 @@ def walk_phases(workdir, plan, behavioural, corner, name="walk"):
 
 
 def refine_preset(workdir, plan, behavioural, corner, kdco):
-    """The DCO bench's preset, corrected by the frequency seen in this deck."""
-    _, slope, first = walk_phases(workdir, plan, behavioural, corner, "walk_preset")
-    correction = -slope * F_REF / kdco
-    plan.preset_fine = min(max(plan.preset_fine + int(round(correction * 256)), 0), 255 << 8)
-    print(f"preset_offset_mhz = {slope * F_REF / 1e6:.3f}")
-    print(f"preset_correction_codes = {correction:.3f}")
-    predicted, slope, second = walk_phases(workdir, plan, behavioural, corner)
-    print(f"preset_residual_mhz = {slope * F_REF / 1e6:.3f}")
-    cpu = float(first["cpu_s"]) + float(second["cpu_s"])
-    return predicted, {"cpu_s": f"{cpu:.1f}", "second_cpu_s": second["cpu_s"]}
+    """The DCO bench's preset, corrected by the frequency seen in this deck.
+
+    A first open-loop walk gives the offset, a second one the local gain, and
+    a secant step lands within a fraction of a code. The last walk sets the
+    start phase."""
+    cpu = 0.0
+    codes, offsets = [], []
+    predicted, slope, figures = None, None, None
+    for attempt in range(PRESET_WALKS):
+        last = attempt == PRESET_WALKS - 1
+        predicted, slope, figures = walk_phases(
+            workdir, plan, behavioural, corner, "walk" if last else f"walk_preset{attempt}")
+        cpu += float(figures["cpu_s"])
+        offset = slope * F_REF
+        codes.append(plan.preset_fine / 256)
+        offsets.append(offset)
+        print(f"preset_offset{attempt}_mhz = {offset / 1e6:.3f}")
+        if last or abs(offset) < PRESET_TOLERANCE:
+            break
+        gain = kdco
+        if len(codes) > 1 and codes[-1] != codes[-2]:
+            gain = (offsets[-1] - offsets[-2]) / (codes[-1] - codes[-2])
+            if gain <= 0:
+                gain = kdco
+        correction = -offset / gain
+        plan.preset_fine = min(max(plan.preset_fine + int(round(correction * 256)), 0), 255 << 8)
+        print(f"preset_correction{attempt}_codes = {correction:.3f}")
+    return predicted, {"cpu_s": f"{cpu:.1f}", "second_cpu_s": figures["cpu_s"]}
 
 
 def wrap(cycles):

@@ -26,6 +26,10 @@ The first plan closed the loop with every block behavioural. The stand-ins of th
 
 The behavioural DCO integrates its frequency into a phase node. Its first enable was a tanh of the enable voltage, which leaves about 1e-15 of full scale when disabled. That drove 2 µA into a 1 TΩ node at DC, a phase of 2 MV, and the operating point failed. Fix: the frequency source is switched exactly off below half supply, and the phase node is held by 1 GΩ.
 
+### 1.5 DCO preset off in the loop deck
+
+The first whole-transistor start at tt took the DCO bench's preset for 4.0 GHz (band 52, fine 73.5) and walked 40 ps a reference cycle, a DCO 37 MHz slow. The loop's integral path moves the code by less than 0.1 LSB a cycle, so a 17-code offset would not have settled within the run. The DCO bench clocks its samplers only after 1 µs, so they stay in precharge, while in the loop they decide at every reference edge and load the ring more. Fix: the loop bench now runs the preset once with the loop open in its own deck, corrects the fine code by the frequency it sees (+17.7 codes at tt), and walks again to choose the start. A frequency loop does the same in the product. The DCO bench itself should clock its samplers (listed with the DCO rows).
+
 ## 2 Blocks
 
 ### 2.1 Counter stack nodes
