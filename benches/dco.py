@@ -66,6 +66,10 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     found = preset["point"]
+    if not low <= TARGET_HZ <= high:
+        print(f"note: {TARGET_HZ / 1e9:.1f} GHz is outside the range, so gain, power and "
+              f"settling are taken at band {found['band']} fine {found['code']} "
+              f"({found['f'] / 1e9:.3f} GHz)", file=sys.stderr)
 
     print(f"f_low_ghz = {low / 1e9:.4f}")
     print(f"f_high_ghz = {high / 1e9:.4f}")

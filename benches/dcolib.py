@@ -19,6 +19,10 @@ REF_DELAY = 1.0e-6
 START_NS  = 1.0
 SETTLE_NS = 0.2
 STEP      = 5e-12
+# The ff models stall at 5 ps on nodes held near 0 V (first seen on en_b of
+# the bias block at the enable edge). cshunt cures it only at values that
+# slow the ring by several percent, so ff takes a smaller step instead.
+STEP_FF   = 2e-12
 FINE_SPAN = 0.07
 KDCO_SPAN = 16
 
@@ -130,21 +134,22 @@ def dco_text(schedule, vdd):
     return "\n".join(lines)
 
 
-def deck(title, schedule, stop, datafile, step=STEP):
+def deck(title, schedule, stop, datafile, step=None):
     """Every run starts from the disabled ring at zero, with no initial
     condition, and enables it at EN_TIME."""
     env = corner()
+    if step is None:
+        step = STEP_FF if env["name"] == "ff" else STEP
     saves = [f"v(p{k})" for k in range(8)] + ["i(vdco)"]
     return "\n".join([
         f"* {title}",
         f".include {env['header']}",
         f".include {env['netlist']}",
         dco_text(schedule, env["vdd"]),
-        "* Trap with a looser abstol and vntol, and 0.01 fF on every node. The",
-        "* default tolerances let the step collapse on large fine-code steps and",
-        "* at the enable edge, and the fast models stall at every edge on kit-cell",
-        "* nodes without capacitance. Gear stalls there too.",
-        ".option klu rshunt=1e10 cshunt=1e-17 abstol=1e-10 vntol=1e-5 method=trap",
+        "* Trap with a looser abstol and vntol. The default tolerances let the",
+        "* step collapse on large fine-code steps and at the enable edge, and",
+        "* gear stalls there too.",
+        ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap",
         ".save " + " ".join(saves),
         ".control",
         f"tran 1p {stop:.6g} 0 {step:.4g} uic",

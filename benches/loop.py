@@ -40,6 +40,8 @@ PRESET_TOLERANCE = 0.5e6    # Hz, preset offset that needs no further walk
 HOLD = 32                   # reference cycles judged at the end
 START_TOLERANCE = 6e-12     # s, start error must be this close to the step
 TMAX = float(os.environ.get("LOOP_TMAX", "5e-12"))
+RETRIES = 3                 # attempts of one deck, each at a smaller largest step
+STEP_SHRINK = 0.8
 MODE = os.environ.get("LOOP_MODE", "split")
 # Bring-up only: blocks replaced by their behavioural stand-ins
 BRINGUP_MODELS = [b for b in os.environ.get("LOOP_MODELS", "").split(",") if b]
@@ -248,23 +250,38 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
 
 
 def run_deck(name, text, workdir):
-    path = os.path.join(workdir, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(workdir, name + ".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = open(log).read()
-    if status != 0 or "loop_run_complete" not in text:
-        fail(f"{name}: ngspice did not finish, see {log}")
-    if re.search(r"^Error", text, re.M) or "simulation(s) aborted" in text:
-        fail(f"{name}: ngspice reported an error, see {log}")
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M))
-    figures["cpu_s"] = f"{after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}"
-    return figures
+    """Runs a deck, and again at a smaller largest step when ngspice gives up.
+
+    The time step of these decks sometimes collapses after a sampler decision
+    (section 1.2 of doc/failures.md). A smaller largest step moves every time
+    point, so a run is tried at most RETRIES times, each attempt logged."""
+    for attempt in range(RETRIES):
+        step = TMAX * STEP_SHRINK ** attempt
+        path = os.path.join(workdir, f"{name}.sp" if attempt == 0 else f"{name}_retry{attempt}.sp")
+        with open(path, "w") as handle:
+            handle.write(text.replace(f" 0 {TMAX:.3g} uic", f" 0 {step:.3g} uic"))
+        log = path[:-3] + ".log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=handle,
+                                    stderr=subprocess.STDOUT).returncode
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        output = open(log).read()
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        collapsed = "Timestep too small" in output
+        if collapsed and attempt + 1 < RETRIES:
+            print(f"note: {name} stopped on a collapsed time step at a {step * 1e12:.2f} ps "
+                  f"largest step, tried again")
+            continue
+        if status != 0 or "loop_run_complete" not in output or collapsed:
+            fail(f"{name}: ngspice did not finish, see {log}")
+        if re.search(r"^Error", output, re.M) or "simulation(s) aborted" in output:
+            fail(f"{name}: ngspice reported an error, see {log}")
+        figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.M))
+        figures["cpu_s"] = f"{cpu:.1f}"
+        figures["step_ps"] = f"{step * 1e12:.2f}"
+        return figures
+    fail(f"{name}: no attempt finished")
 
 
 def measure_lock(workdir, plan, hold, start_edge, csv_name):

@@ -28,7 +28,29 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (ASAP7 models, stated wire loads, no layout) at the typical corner (tt, 0.70 V, 25 °C), and names the bench that printed it. Nothing has been extracted, because no analog block is drawn on ASAP7.
+
+| Figure | Value | Run |
+|---|---|---|
+| Closed loop at N = 16 | LOOP_LOCKED | `loop` bench, tt, settling run with the behavioural DCO and ten cycles on transistors |
+| Start error against the target threshold | LOOP_START | `loop` bench, tt, settling run |
+| Settling time into 10 ps of the final mean | LOOP_SETTLE | `loop` bench, tt, settling run |
+| Overshoot past the final mean | LOOP_OVERSHOOT | `loop` bench, tt, settling run |
+| Locked phase error, mean of the last 32 cycles | LOOP_FINAL | `loop` bench, tt, settling run |
+| DCO cycles in each of the last 32 reference cycles | 16 | `loop` bench, tt, settling run |
+| Supply power in lock at 4.0 GHz | LOOP_POWER | `loop` bench, tt, ten cycles on transistors |
+| Whole 300 ns transistor loop | FULL_LOCKED | `make loop-full`, tt |
+| DCO preset for 4.0 GHz | band 52, fine 73.5, 2.10 MHz a code | `loop` bench, tt, DCO search in the DCO bench's deck |
+| Reference receiver edges, 10 to 90 % | 11.7 ps rise, 10.9 ps fall | `refrx` bench, tt |
+| Reference receiver delay and power | 29.6 ps, 3.2 µW | `refrx` bench, tt |
+| Sampler decision on ±1 mV | right both ways, 85 ps to resolve | `sampler` bench, tt |
+| Sampler aperture after its clock edge | 15.7 ps | `sampler` bench, tt |
+| Counter at 5 GHz, retimed capture | 20 counts a reference cycle, 311 ps capture | `counter` bench, tt |
+| Counter power, gated and at 4 GHz | 4.8 µW, 17.3 µW | `counter` bench, tt |
+| Bias current and settling | 20.4 µA, 0.35 ns | `bias` bench, tt |
+| Output buffer edges into 20 fF plus 5 fF | 12.7 ps rise, 12.9 ps fall, 75 µW | `outbuf` bench, tt |
+
+The DCO's own rows (range and band overlap at every corner) are not met yet, because the band sweep of the `dco` bench stalls the simulator at the slow bands. That and every other open row stand in `signoff/pending` with their reasons. The lock transient and the tuning curves are plotted in `doc/img/`.
 
 ## 3 Use
 

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-The phase-loop logic turns the eight sampler bits into a phase error and the phase error into the DCO fine code. It runs on the reference clock `clk` (250 MHz) with a synchronous active-high reset `rst`. The samplers decide on the rising reference edge, and the logic captures their word, the count and `half` on the falling edge, when they are stable. The codes are updated on the next rising edge, so the loop has one reference cycle of latency. The band comes from the BAND register. Band search, gain trim, the loop selector, the frequency loop and lock detection are not part of this first cut.
+The phase-loop logic turns the eight sampler bits into a phase error and the phase error into the DCO fine code. It runs on the reference clock `clk` (250 MHz) with a synchronous active-high reset `rst`. The samplers decide on the rising reference edge, and the logic captures their word, the count and `half` on the falling edge, when they are stable. The codes are updated on the next rising edge, so the loop has one reference cycle of latency. The band comes from the BAND register. Band search, gain trim, the loop selector, the frequency loop and lock detection are not part of this first cut. The reference receiver and the bias run from the chip-level enable `pll_en` of the analog top level, because the logic is clocked by the receiver, so the CTRL bits `bias_en` and `rx_en` are driven out but connected to nothing yet.
 
 The logic is built from the modules listed below.
 
