@@ -39,3 +39,17 @@ The counter's TSPC flops and carry gates had no wire load on the nodes between s
 ### 2.2 Sampler precharge
 
 The StrongARM latch precharged its outputs but not the drains of its input pair. During the 2 ns low phase those nodes floated, kicked by the 4 GHz ring on the input gates. A DCO deck with eight real samplers then ran more than 20 times slower than with gate loads, and a two-sampler deck driven by a 4 GHz ring-like source stopped after 22 time points. Fix: two one-fin PMOS devices precharge the drains. The same deck then ran 20 ns in 3.1 s. The sampler bench at tt gave a resolution time of 85.2 ps (81.0 ps before) and an aperture of 15.7 ps (13.5 ps before), with both 1 mV decisions right.
+
+## 3 DCO
+
+### 3.1 Slow bands stalled the DCO bench
+
+The band sweep stalled at the slow bands: the time step collapsed into a crawl at the enable edge, at a sampler decision or on the fine step from 0 to 255 at band 0, and the first version of the bench never completed. Fix: the DCO decks take the loop deck's solver options (KLU, `rshunt=1e10`, `abstol=1e-10`, `vntol=1e-5`, trap). The band 0 step then ran in 14 s, and the bench completes at tt in 368 s.
+
+### 3.2 Band steps with switched wire loads
+
+With binary capacitor values, the 0.15 fF wire load that stays in series with an open switch shrinks the small bits most. The tt sweep showed a band step of 8.2 % at band 48 and an overlap of 23.8 %. Fix: the six capacitors (0.28, 0.47, 0.84, 1.56, 2.99 and 5.84 fF) come from a least-squares fit of a tt band sweep. The `dco` bench at tt then gave steps of at most 4.63 %, an overlap of 51.5 % and a range of 1.39 to 6.01 GHz.
+
+### 3.3 Range over corners
+
+The `dco` bench at ss gave 0.79 to 3.94 GHz, so no band reaches 4.0 GHz, and its largest band step is 5.6 %. At ff the bench stops early (27 ns of 85 at a 2 ps step), on a collapsed time step at the input of the enable buffer. A private run at ff showed 8.47 GHz at band 63, fine 0. Relative to tt the ring runs at 0.57 to 0.66 at ss and about 1.54 at ff, while 64 bands of at most 5 % span at most about 4.15 to 1. The range therefore needs a ring with less spread over corners or another bank plan. No fix yet: the rows stand in `signoff/pending`, and the crossing runs of the plan have not been made.
