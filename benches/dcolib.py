@@ -44,7 +44,7 @@ def corner():
 
 
 def write_spiceinit(workdir):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ["PDK_ROOT"]
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
         handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")

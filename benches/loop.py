@@ -391,6 +391,16 @@ def fit_model(preset, workdir):
     return {"f_c": mid, "fine_c": centre, "kdco": slope, "kquad": curve, "tau": DAC_TAU}
 
 
+def model_code(fit, frequency):
+    """Fine code at which the fitted quadratic gives frequency."""
+    a, b, c = fit["kquad"], fit["kdco"], fit["f_c"] - frequency
+    if abs(a) * 1e3 < abs(b):
+        offset = -c / b
+    else:
+        offset = (-b + math.sqrt(max(b * b - 4 * a * c, 0.0))) / (2 * a)
+    return min(max(fit["fine_c"] + offset, 0.0), 255.0)
+
+
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -433,6 +443,10 @@ def main():
     elif MODE == "split":
         behavioural = fit_model(preset, workdir)
         print(f"model_kdco_mhz_per_lsb = {behavioural['kdco'] / 1e6:.4f}")
+        # The settling run starts from the model's own code for 4.0 GHz, as the
+        # transistor runs start from a code refined in their own deck.
+        fine_q88 = int(round(model_code(behavioural, F_OUT) * 256))
+        print(f"model_preset_fine = {fine_q88 / 256:.3f}")
     elif MODE != "full":
         fail(f"unknown LOOP_MODE {MODE}")
 

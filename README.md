@@ -40,7 +40,11 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | DCO cycles in each of the last 32 reference cycles | 16 | `loop` bench, tt, settling run |
 | Supply power in lock at 4.0 GHz | LOOP_POWER | `loop` bench, tt, ten cycles on transistors |
 | Whole 300 ns transistor loop | FULL_LOCKED | `make loop-full`, tt |
-| DCO preset for 4.0 GHz | band 52, fine 73.5, 2.10 MHz a code | `loop` bench, tt, DCO search in the DCO bench's deck |
+| DCO range, band 0 fine 0 to band 63 fine 255 | 1.39 to 6.01 GHz | `dco` bench, tt |
+| Least band overlap, largest band step | 51.5 % of a fine range, 4.63 % | `dco` bench, tt |
+| Least fine range, fine margin | 9.43 % of the frequency, 65.7 codes | `dco` bench, tt |
+| DCO power near 4.0 GHz | 0.113 mW | `dco` bench, tt |
+| DCO preset for 4.0 GHz | band 53, fine 89.7, 1.85 MHz a code | `loop` bench, tt, DCO search in the DCO bench's deck |
 | Reference receiver edges, 10 to 90 % | 11.7 ps rise, 10.9 ps fall | `refrx` bench, tt |
 | Reference receiver delay and power | 29.6 ps, 3.2 µW | `refrx` bench, tt |
 | Sampler decision on ±1 mV | right both ways, 85 ps to resolve | `sampler` bench, tt |
@@ -50,7 +54,7 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | Bias current and settling | 20.4 µA, 0.35 ns | `bias` bench, tt |
 | Output buffer edges into 20 fF plus 5 fF | 12.7 ps rise, 12.9 ps fall, 75 µW | `outbuf` bench, tt |
 
-The DCO's own rows (range and band overlap at every corner) are not met yet, because the band sweep of the `dco` bench stalls the simulator at the slow bands. That and every other open row stand in `signoff/pending` with their reasons. The lock transient and the tuning curves are plotted in `doc/img/`.
+The DCO rows are met at tt but not over corners. At ss the ring reaches only 3.94 GHz, and at ff the `dco` bench stops early on a collapsed time step, so the loop locks at tt alone. These and every other open row stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the failures met on the way. The lock transient and the tuning curves are plotted in `doc/img/`.
 
 ## 3 Use
 
