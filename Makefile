@@ -55,9 +55,11 @@ signoff: all
 tables:
 	python3 tables/make_tables.py
 
+# After signoff sim ... dco --corner tt and make loop-full
 plots:
 	python3 plots/tuning_curves.py
-	python3 plots/lock_transient.py
+	python3 plots/lock_transient.py build/signoff/ikadro.sim.loop/spec/loop/tt/settle.csv \
+	    "Whole transistor loop at N = 16, tt, schematic (make loop-full)" doc/img/lock_transient_tt.png
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 # lock_transient.py    PNG of the loop's phase error against time
 # ---------------------------------------------------------------------------
 # Reads the per-edge errors that benches/loop.py leaves in its run folder
-# (settle.csv) and writes doc/img/lock_transient_tt.png.
+# (settle.csv). The title must name the run that made the file.
 
 import csv
 import os

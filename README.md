@@ -39,7 +39,7 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | Locked phase error, mean of the last 32 cycles | LOOP_FINAL | `loop` bench, tt, settling run |
 | DCO cycles in each of the last 32 reference cycles | 16 | `loop` bench, tt, settling run |
 | Supply power in lock at 4.0 GHz | LOOP_POWER | `loop` bench, tt, ten cycles on transistors |
-| Whole 300 ns transistor loop | FULL_LOCKED | `make loop-full`, tt |
+| Whole transistor loop, every block on transistors | not locked: 16 DCO cycles in every reference cycle, but the phase held at about -70 ps, beyond one step, when the run stopped at 289.8 ns | `make loop-full`, tt (`doc/failures.md`, section 1.6) |
 | DCO range, band 0 fine 0 to band 63 fine 255 | 1.39 to 6.01 GHz | `dco` bench, tt |
 | Least band overlap, largest band step | 51.5 % of a fine range, 4.63 % | `dco` bench, tt |
 | Least fine range, fine margin | 9.43 % of the frequency, 65.7 codes | `dco` bench, tt |

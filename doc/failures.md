@@ -30,6 +30,10 @@ The behavioural DCO integrates its frequency into a phase node. Its first enable
 
 The first whole-transistor start at tt took the DCO bench's preset for 4.0 GHz (band 52, fine 73.5) and walked 40 ps a reference cycle, a DCO 37 MHz slow. The loop's integral path moves the code by less than 0.1 LSB a cycle, so a 17-code offset would not have settled within the run. The DCO bench clocks its samplers only after 1 µs, so they stay in precharge, while in the loop they decide at every reference edge and load the ring more. Fix: the loop bench now runs the preset once with the loop open in its own deck, corrects the fine code by the frequency it sees (+17.7 codes at tt), and walks again to choose the start. A frequency loop does the same in the product. The DCO bench itself should clock its samplers (listed with the DCO rows).
 
+### 1.6 Whole transistor loop holds a static phase error
+
+The whole 300 ns transistor run at tt (`make loop-full`, band 53) refined its preset in two open-loop walks to 0.38 MHz, the second walk at a 4 ps largest step after a collapse at 5 ps. The settling run at 5 ps then started 37.8 ps past the target instead of 62.5 ps, and its time step collapsed at 289.8 ns. Up to there every reference cycle held exactly 16 DCO cycles, but the phase error settled at about -70 ps, beyond one TDC step, so the run does not count as locked. The error drifted as if the DCO ran about 5 MHz slow. The ring's frequency moves by about 0.1 % between a 4 ps and a 5 ps largest step, and the integral path (Ki of Kp/64) needs well over 64 reference cycles to take up such an offset. No fix yet: the frequency loop that hands over within one fine code is not built, and the run must keep one time step from its walks to its end (listed under `lock_corners` and `freq_loop`).
+
 ## 2 Blocks
 
 ### 2.1 Counter stack nodes
