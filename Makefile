@@ -36,7 +36,7 @@ lock: all
 
 # Whole 300 ns transistor run, too long for CI
 loop-full: all
-	LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt
+	LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loopfull
 
 # ---------------------------------------------------------------------------
 # Tests, then the whole sign-off
@@ -55,11 +55,15 @@ signoff: all
 tables:
 	python3 tables/make_tables.py
 
-# After signoff sim ... dco --corner tt and make loop-full
+# After signoff sim ... dco --corner tt, make lock and make loop-full
 plots:
 	python3 plots/tuning_curves.py
 	python3 plots/lock_transient.py build/signoff/ikadro.sim.loop/spec/loop/tt/settle.csv \
-	    "Whole transistor loop at N = 16, tt, schematic (make loop-full)" doc/img/lock_transient_tt.png
+	    "Loop at N = 16, tt, schematic: settling run with the behavioural DCO (loop bench)" \
+	    doc/img/lock_transient_tt.png
+	python3 plots/lock_transient.py build/loopfull/spec/loop/tt/settle.csv \
+	    "Whole transistor loop at N = 16, tt, schematic (make loop-full)" \
+	    doc/img/lock_transient_full_tt.png
 
 clean:
 	rm -rf build

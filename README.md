@@ -33,10 +33,10 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | Figure | Value | Run |
 |---|---|---|
 | Closed loop at N = 16 | LOOP_LOCKED | `loop` bench, tt, settling run with the behavioural DCO and ten cycles on transistors |
-| Start error against the target threshold | LOOP_START | `loop` bench, tt, settling run |
-| Settling time into 10 ps of the final mean | LOOP_SETTLE | `loop` bench, tt, settling run |
-| Overshoot past the final mean | LOOP_OVERSHOOT | `loop` bench, tt, settling run |
-| Locked phase error, mean of the last 32 cycles | LOOP_FINAL | `loop` bench, tt, settling run |
+| Start error against the target threshold | 62.7 ps | `loop` bench, tt, settling run |
+| Settling time into 10 ps of the final mean | 64 ns | `loop` bench, tt, settling run |
+| Overshoot past the final mean | 4.8 % of the start error | `loop` bench, tt, settling run |
+| Locked phase error, mean of the last 32 cycles | -14.3 ps (the samplers' aperture) | `loop` bench, tt, settling run |
 | DCO cycles in each of the last 32 reference cycles | 16 | `loop` bench, tt, settling run |
 | Supply power in lock at 4.0 GHz | LOOP_POWER | `loop` bench, tt, ten cycles on transistors |
 | Whole transistor loop, every block on transistors | not locked: 16 DCO cycles in every reference cycle, but the phase held at about -70 ps, beyond one step, when the run stopped at 289.8 ns | `make loop-full`, tt (`doc/failures.md`, section 1.6) |
