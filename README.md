@@ -32,13 +32,13 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 
 | Figure | Value | Run |
 |---|---|---|
-| Closed loop at N = 16 | LOOP_LOCKED | `loop` bench, tt, settling run with the behavioural DCO and ten cycles on transistors |
+| Closed loop at N = 16, settling run | locked | `loop` bench, tt, settling run with the behavioural DCO fitted to the DCO bench |
 | Start error against the target threshold | 62.7 ps | `loop` bench, tt, settling run |
 | Settling time into 10 ps of the final mean | 64 ns | `loop` bench, tt, settling run |
 | Overshoot past the final mean | 4.8 % of the start error | `loop` bench, tt, settling run |
 | Locked phase error, mean of the last 32 cycles | -14.3 ps (the samplers' aperture) | `loop` bench, tt, settling run |
 | DCO cycles in each of the last 32 reference cycles | 16 | `loop` bench, tt, settling run |
-| Supply power in lock at 4.0 GHz | LOOP_POWER | `loop` bench, tt, ten cycles on transistors |
+| Ten transistor cycles started in lock, and power | not finished: the time step collapsed at 5 ps and the retry at 4 ps ran past the last clean-clone run | `loop` bench, tt |
 | Whole transistor loop, every block on transistors | not locked: 16 DCO cycles in every reference cycle, but the phase held at about -70 ps, beyond one step, when the run stopped at 289.8 ns | `make loop-full`, tt (`doc/failures.md`, section 1.6) |
 | DCO range, band 0 fine 0 to band 63 fine 255 | 1.39 to 6.01 GHz | `dco` bench, tt |
 | Least band overlap, largest band step | 51.5 % of a fine range, 4.63 % | `dco` bench, tt |
