@@ -54,7 +54,7 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | Bias current and settling | 20.4 µA, 0.35 ns | `bias` bench, tt |
 | Output buffer edges into 20 fF plus 5 fF | 12.7 ps rise, 12.9 ps fall, 75 µW | `outbuf` bench, tt |
 
-The DCO rows are met at tt but not over corners. At ss the ring reaches only 3.94 GHz, and at ff the `dco` bench stops early on a collapsed time step, so the loop locks at tt alone. These and every other open row stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the failures met on the way. The lock transient and the tuning curves are plotted in `doc/img/`.
+The DCO rows are met at tt but not over corners. At ss the ring reaches only 3.94 GHz, and at ff the `dco` bench stops early on a collapsed time step, so the settling run locks at tt alone. These and every other open row stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the failures met on the way. The lock transient and the tuning curves are plotted in `doc/img/`.
 
 ## 3 Use
 
