@@ -38,7 +38,8 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | Overshoot past the final mean | 4.8 % of the start error | `loop` bench, tt, settling run |
 | Locked phase error, mean of the last 32 cycles | -14.3 ps (the samplers' aperture) | `loop` bench, tt, settling run |
 | DCO cycles in each of the last 32 reference cycles | 16 | `loop` bench, tt, settling run |
-| Ten transistor cycles started in lock, and power | not finished: the time step collapsed at 5 ps and the retry at 4 ps ran past the last clean-clone run | `loop` bench, tt |
+| Ten transistor cycles started in lock | 16 DCO cycles each, but the error did not move toward the threshold, so not locked | `loop` bench, tt, after a retry at a 4 ps step |
+| Supply power, ten transistor cycles at 4.0 GHz | 0.269 mW | `loop` bench, tt |
 | Whole transistor loop, every block on transistors | not locked: 16 DCO cycles in every reference cycle, but the phase held at about -70 ps, beyond one step, when the run stopped at 289.8 ns | `make loop-full`, tt (`doc/failures.md`, section 1.6) |
 | DCO range, band 0 fine 0 to band 63 fine 255 | 1.39 to 6.01 GHz | `dco` bench, tt |
 | Least band overlap, largest band step | 51.5 % of a fine range, 4.63 % | `dco` bench, tt |
