@@ -39,14 +39,16 @@ PRESET_WALKS = 3            # open-loop walks that refine the transistor preset
 PRESET_TOLERANCE = 0.5e6    # Hz, preset offset that needs no further walk
 HOLD = 32                   # reference cycles judged at the end
 START_TOLERANCE = 6e-12     # s, start error must be this close to the step
-TMAX = float(os.environ.get("LOOP_TMAX", "5e-12"))
-RETRIES = 3                 # attempts of one deck, each at a smaller largest step
+TMAX = float(os.environ.get("LOOP_TMAX", "4e-12"))
+RETRIES = 3                 # attempts of the whole sequence, each at a smaller largest step
 STEP_SHRINK = 0.8
-MODE = os.environ.get("LOOP_MODE", "split")
+MODE = os.environ.get("LOOP_MODE", "full")
 # Bring-up only: blocks replaced by their behavioural stand-ins
 BRINGUP_MODELS = [b for b in os.environ.get("LOOP_MODELS", "").split(",") if b]
 BLOCK_NAMES = {"refrx", "bias", "sampler", "counter", "outbuf"}
-CYCLES_FULL = 75            # reference cycles of the whole transistor run, 300 ns
+# The whole transistor run is cut to what settling and the hold window need
+# (settled in 44 ns at tt), and make loop-full runs the whole 300 ns.
+CYCLES_FULL = int(os.environ.get("LOOP_CYCLES", "48"))
 CYCLES_SPLIT = 50           # reference cycles of the behavioural settling run
 CYCLES_IN_LOCK = 10         # transistor cycles of the split mode
 
@@ -54,7 +56,10 @@ CYCLES_IN_LOCK = 10         # transistor cycles of the split mode
 REG = {"CTRL": 0, "BAND": 2, "PRESET_FINE": 8, "PRESET_TARGET": 9, "KP": 10, "KI": 11}
 CTRL_BIAS, CTRL_RX, CTRL_DCO, CTRL_CNT, CTRL_OUT, CTRL_RUN = (1 << b for b in range(6))
 
-RESET_CYCLES = 8
+SPENT = []                  # CPU seconds of every deck run, failed ones too
+
+# The receiver's coupling (8 ns) has settled to within 1 ps after 20 ns.
+RESET_CYCLES = 5
 DCO_SETTLE_CYCLES = 3
 
 
@@ -100,19 +105,22 @@ class Plan:
         writes = []
         edge = RESET_CYCLES
         enables = CTRL_BIAS | CTRL_RX | CTRL_OUT
+
+        # codes before the enable, gains and target while the ring settles
         for name, value in (("BAND", (1 << 15) | (63 << 8) | self.band),
-                            ("KP", self.kp), ("KI", self.ki),
-                            ("PRESET_TARGET", self.target),
                             ("PRESET_FINE", self.preset_fine)):
             writes.append((edge, REG[name], value))
             edge += 1
         writes.append((edge, REG["CTRL"], enables | CTRL_DCO))
         self.enable_edge = edge
-        edge += DCO_SETTLE_CYCLES
-        self.align_edge = edge
+        for name, value in (("KP", self.kp), ("KI", self.ki), ("PRESET_TARGET", self.target)):
+            edge += 1
+            writes.append((edge, REG[name], value))
+        self.align_edge = self.enable_edge + DCO_SETTLE_CYCLES
+        assert edge <= self.align_edge
         if self.run:
-            writes.append((edge + 1, REG["CTRL"], enables | CTRL_DCO | CTRL_RUN))
-        self.first_edge = edge + 2
+            writes.append((self.align_edge + 1, REG["CTRL"], enables | CTRL_DCO | CTRL_RUN))
+        self.first_edge = self.align_edge + 2
         return writes
 
     def vector_file(self):
@@ -232,7 +240,7 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         f"save v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4) i(vdd) "
         + " ".join(f"v(fine{b})" for b in range(8)) + " v(ve3) v(ve2) v(ve1) v(ve0) v(vrun)"
         + " " + " ".join(f"v(band{b})" for b in range(6)),
-        f"tran 1p {stop:.6g} 0 {TMAX:.3g} uic",
+        f"tran 1p {stop:.6g} 0 STEP uic",
         f"wrdata {workdir}/edges.txt v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4)",
         "let fine_code = " + " + ".join(f"{1 << b}*(v(fine{b}) gt {vdd / 2:.4f})" for b in range(8)),
         "let band_code = " + " + ".join(f"{1 << b}*(v(band{b}) gt {vdd / 2:.4f})" for b in range(6)),
@@ -249,39 +257,40 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(name, text, workdir):
-    """Runs a deck, and again at a smaller largest step when ngspice gives up.
+class Collapse(RuntimeError):
+    """ngspice gave up on a collapsed time step."""
+
+
+def run_deck(name, text, workdir, step):
+    """Runs one deck at the sequence's largest step.
 
     The time step of these decks sometimes collapses after a sampler decision
-    (section 1.2 of doc/failures.md). A smaller largest step moves every time
-    point, so a run is tried at most RETRIES times, each attempt logged."""
-    for attempt in range(RETRIES):
-        step = TMAX * STEP_SHRINK ** attempt
-        path = os.path.join(workdir, f"{name}.sp" if attempt == 0 else f"{name}_retry{attempt}.sp")
-        with open(path, "w") as handle:
-            handle.write(text.replace(f" 0 {TMAX:.3g} uic", f" 0 {step:.3g} uic"))
-        log = path[:-3] + ".log"
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=handle,
-                                    stderr=subprocess.STDOUT).returncode
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        output = open(log).read()
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        collapsed = "Timestep too small" in output
-        if collapsed and attempt + 1 < RETRIES:
-            print(f"note: {name} stopped on a collapsed time step at a {step * 1e12:.2f} ps "
-                  f"largest step, tried again")
-            continue
-        if status != 0 or "loop_run_complete" not in output or collapsed:
-            fail(f"{name}: ngspice did not finish, see {log}")
-        if re.search(r"^Error", output, re.M) or "simulation(s) aborted" in output:
-            fail(f"{name}: ngspice reported an error, see {log}")
-        figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.M))
-        figures["cpu_s"] = f"{cpu:.1f}"
-        figures["step_ps"] = f"{step * 1e12:.2f}"
-        return figures
-    fail(f"{name}: no attempt finished")
+    (section 1.2 of doc/failures.md). The caller then starts the whole
+    sequence again at a smaller step, because the ring's frequency moves with
+    the step and every deck of one run must see the same ring."""
+    path = os.path.join(workdir, f"{name}_{step * 1e12:.2f}ps.sp")
+    with open(path, "w") as handle:
+        handle.write(text.replace(" 0 STEP uic", f" 0 {step:.4g} uic"))
+    log = path[:-3] + ".log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = open(log).read()
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    SPENT.append(cpu)
+    if "Timestep too small" in output:
+        raise Collapse(f"{name} stopped on a collapsed time step at a {step * 1e12:.2f} ps "
+                       f"largest step after {cpu:.0f} s, see {log}")
+    if status != 0 or "loop_run_complete" not in output:
+        fail(f"{name}: ngspice did not finish, see {log}")
+    if re.search(r"^Error", output, re.M) or "simulation(s) aborted" in output:
+        fail(f"{name}: ngspice reported an error, see {log}")
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.M))
+    figures["cpu_s"] = f"{cpu:.1f}"
+    figures["step_ps"] = f"{step * 1e12:.2f}"
+    return figures
 
 
 def measure_lock(workdir, plan, hold, start_edge, csv_name):
@@ -315,12 +324,12 @@ def measure_lock(workdir, plan, hold, start_edge, csv_name):
 # The transistor ring cannot be shifted, so its run takes the threshold
 # nearest the predicted phase, which starts it within half a step.
 
-def walk_phases(workdir, plan, behavioural, corner, name="walk"):
+def walk_phases(workdir, plan, behavioural, corner, step, name="walk"):
     walk = Plan(plan.band, plan.preset_fine, 0, plan.kp, plan.ki)
     walk.run = False
     walk.stop_cycles = 0
     walk.schedule()
-    figures = run_deck(name, deck_text(walk, corner, workdir, behavioural), workdir)
+    figures = run_deck(name, deck_text(walk, corner, workdir, behavioural), workdir, step)
     _, rows = measure_lock(workdir, walk, 2, walk.enable_edge + 2, name + ".csv")
     period = T_REF / N
     phases = {}
@@ -334,7 +343,7 @@ def walk_phases(workdir, plan, behavioural, corner, name="walk"):
     return predicted, slope, figures
 
 
-def refine_preset(workdir, plan, behavioural, corner, kdco):
+def refine_preset(workdir, plan, behavioural, corner, kdco, step):
     """The DCO bench's preset, corrected by the frequency seen in this deck.
 
     A first open-loop walk gives the offset, a second one the local gain, and
@@ -346,7 +355,7 @@ def refine_preset(workdir, plan, behavioural, corner, kdco):
     for attempt in range(PRESET_WALKS):
         last = attempt == PRESET_WALKS - 1
         predicted, slope, figures = walk_phases(
-            workdir, plan, behavioural, corner, "walk" if last else f"walk_preset{attempt}")
+            workdir, plan, behavioural, corner, step, "walk" if last else f"walk_preset{attempt}")
         cpu += float(figures["cpu_s"])
         offset = slope * F_REF
         codes.append(plan.preset_fine / 256)
@@ -419,6 +428,8 @@ def main():
     workdir = corner["dir"]
     VDD = corner["vdd"]
     dcolib.write_spiceinit(workdir)
+    if MODE not in ("full", "split"):
+        fail(f"unknown LOOP_MODE {MODE}")
 
     if "dco" in BRINGUP_MODELS:
         preset = {"band": 32, "fine": 128, "fine_frac": 0.0, "kdco_hz_per_lsb": 1.25e6}
@@ -429,10 +440,9 @@ def main():
     if not 1.0 <= exact <= 254.0:
         fail(f"no band reaches {F_OUT / 1e9:.1f} GHz at this corner: band {preset['band']} "
              f"needs fine code {exact:.1f}")
-    fine_q88 = int(round((preset["fine"] + preset.get("fine_frac", 0.0)) * 256))
     kp, ki = gains(kdco)
     print(f"preset_band = {preset['band']}")
-    print(f"preset_fine = {fine_q88 / 256:.3f}")
+    print(f"preset_fine = {exact:.3f}")
     print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
     print(f"kp_q12 = {kp}")
     print(f"ki_q12 = {ki}")
@@ -443,20 +453,39 @@ def main():
     elif MODE == "split":
         behavioural = fit_model(preset, workdir)
         print(f"model_kdco_mhz_per_lsb = {behavioural['kdco'] / 1e6:.4f}")
-        # The settling run starts from the model's own code for 4.0 GHz, as the
-        # transistor runs start from a code refined in their own deck.
+
+    # One largest step for every deck of the run, walks included. A collapse
+    # anywhere starts the whole sequence again at a smaller step.
+    for attempt in range(RETRIES):
+        step = TMAX * STEP_SHRINK ** attempt
+        try:
+            locked = sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step)
+            break
+        except Collapse as error:
+            print(f"note: {error}")
+    else:
+        fail(f"every attempt down to a {step * 1e12:.2f} ps step collapsed")
+    print(f"step_ps = {step * 1e12:.2f}")
+    print(f"loop_cpu_s = {sum(SPENT):.1f}")
+    print(f"locked = {int(locked)}")
+
+
+def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
+    """Walks, the settling run and, in the split mode, the cycles on
+    transistors, all at one largest step. Returns whether the loop locked."""
+    fine_q88 = int(round((preset["fine"] + preset.get("fine_frac", 0.0)) * 256))
+    if behavioural and "dco" not in BRINGUP_MODELS:
+        # The settling run starts from the model's own code for 4.0 GHz, as
+        # the transistor runs start from a code refined in their own deck.
         fine_q88 = int(round(model_code(behavioural, F_OUT) * 256))
         print(f"model_preset_fine = {fine_q88 / 256:.3f}")
-    elif MODE != "full":
-        fail(f"unknown LOOP_MODE {MODE}")
 
-    # settling run, whole transistors or behavioural DCO
     plan = Plan(preset["band"], fine_q88, 0, kp, ki)
     plan.schedule()
     if behavioural:
-        predicted, _, walk_figures = walk_phases(workdir, plan, behavioural, corner)
+        predicted, _, walk_figures = walk_phases(workdir, plan, behavioural, corner, step)
     else:
-        predicted, walk_figures = refine_preset(workdir, plan, behavioural, corner, kdco)
+        predicted, walk_figures = refine_preset(workdir, plan, behavioural, corner, kdco, step)
     fine_q88 = plan.preset_fine
     if behavioural:
         target = 0
@@ -469,16 +498,18 @@ def main():
     plan = Plan(preset["band"], fine_q88, target, kp, ki)
     plan.stop_cycles = CYCLES_SPLIT if behavioural else CYCLES_FULL
     plan.schedule()
-    figures = run_deck("settle", deck_text(plan, corner, workdir, behavioural), workdir)
+    figures = run_deck("settle", deck_text(plan, corner, workdir, behavioural), workdir, step)
     if int(float(figures["band_at_enable"])) != preset["band"]:
         fail("the band code on the DCO is not the one written")
     lock, rows = measure_lock(workdir, plan, HOLD, plan.first_edge, "settle.csv")
 
     run = "settling run, behavioural DCO" if behavioural else "whole transistor run"
-    print(f"note: {run}, {corner['name']}, start error predicted {error / F_OUT * 1e12:.2f} ps off the step")
+    print(f"note: {run}, {corner['name']}, {plan.stop_cycles} reference cycles after the step, "
+          f"start error predicted {error / F_OUT * 1e12:.2f} ps off a quarter cycle")
     start_error = float(lock["initial_error_ps"]) * 1e-12
     if abs(start_error - STEP_CYCLES / F_OUT) > START_TOLERANCE + abs(error) / F_OUT:
         fail(f"start error {start_error * 1e12:.1f} ps is not a quarter cycle")
+    print(f"refined_fine = {fine_q88 / 256:.3f}")
     for key in ("initial_error_ps", "final_error_ps", "tdc_step_ps", "overshoot_pct",
                 "dco_cycles_min", "dco_cycles_max"):
         print(f"{key} = {lock[key]}")
@@ -486,20 +517,24 @@ def main():
         print(f"settling_ns = {lock['settling_ns']}")
     print(f"settle_cpu_s = {figures['cpu_s']}")
     print(f"walk_cpu_s = {walk_figures['cpu_s']}")
-    locked = int(lock["locked"])
+    locked = bool(int(lock["locked"]))
 
     if behavioural is None:
+        # The last walk is the settling run's own prefix, so the difference is
+        # the cost of the closed loop, projected to the whole 300 ns run.
+        loop_cpu = float(figures["cpu_s"]) - float(walk_figures["second_cpu_s"])
+        per_ns = loop_cpu / (plan.stop_cycles * T_REF * 1e9)
+        print(f"transistor_cpu_s_per_ns = {per_ns:.2f}")
+        print(f"projected_full_min = {per_ns * 300 / 60:.1f}")
         power = -float(figures["supply_current"]) * VDD * 1e3
-        print(f"locked = {locked}")
         print(f"power_mw = {power:.4f}")
-        return
+        return locked
 
-    print(f"settling_locked = {locked}")
-    locked = locked and transistors_in_lock(plan, rows, corner, workdir, kdco)
-    print(f"locked = {int(locked)}")
+    print(f"settling_locked = {int(locked)}")
+    return locked and transistors_in_lock(plan, corner, workdir, kdco, step)
 
 
-def transistors_in_lock(settled, rows, corner, workdir, kdco):
+def transistors_in_lock(settled, corner, workdir, kdco, step):
     """Ten reference cycles on transistors, started in lock."""
     codes = [line.split() for line in open(os.path.join(workdir, "codes.txt")).readlines()[1:]]
     times = [float(c[0]) for c in codes]
@@ -510,34 +545,32 @@ def transistors_in_lock(settled, rows, corner, workdir, kdco):
 
     plan = Plan(settled.band, fine_q88, 0, settled.kp, settled.ki)
     plan.schedule()
-    predicted, walk_figures = refine_preset(workdir, plan, None, corner, kdco)
+    predicted, walk_figures = refine_preset(workdir, plan, None, corner, kdco, step)
     fine_q88 = plan.preset_fine
     target = min(range(8), key=lambda t: abs(wrap(predicted - t / 8)))
     plan = Plan(settled.band, fine_q88, target, settled.kp, settled.ki)
     plan.stop_cycles = CYCLES_IN_LOCK
     plan.schedule()
-    figures = run_deck("inlock", deck_text(plan, corner, workdir, None), workdir)
+    figures = run_deck("inlock", deck_text(plan, corner, workdir, None), workdir, step)
     lock, in_rows = measure_lock(workdir, plan, CYCLES_IN_LOCK - 2, plan.first_edge, "inlock.csv")
 
     counts = [c for _, _, c in in_rows[:-1]]
     count_ok = all(c == N for c in counts)
     errors = [e for _, e, _ in in_rows]
-    step = float(lock["tdc_step_ps"])
+    step_ps = float(lock["tdc_step_ps"])
     # Started within half a step of the threshold, the first corrections must
     # move the error toward it, and it must then stay within one step.
     if errors[0] > 0:
         toward = min(errors[1:4]) < errors[0]
     else:
         toward = max(errors[1:4]) > errors[0]
-    sign_ok = toward and all(abs(e) <= step for e in errors)
+    sign_ok = toward and all(abs(e) <= step_ps for e in errors)
     power = -float(figures["supply_current"]) * VDD * 1e3
     print(f"inlock_initial_error_ps = {errors[0]:.3f}")
     print(f"inlock_count_ok = {int(count_ok)}")
     print(f"inlock_sign_ok = {int(sign_ok)}")
     print(f"inlock_cpu_s = {figures['cpu_s']}")
     print(f"inlock_walk_cpu_s = {walk_figures['cpu_s']}")
-    # The second walk is the in-lock run's own prefix, so the difference is the
-    # cost of the locked transistor loop, projected to the whole 300 ns run.
     locked_cpu = float(figures["cpu_s"]) - float(walk_figures["second_cpu_s"])
     per_ns = locked_cpu / (CYCLES_IN_LOCK * T_REF * 1e9)
     print(f"transistor_cpu_s_per_ns = {per_ns:.2f}")

@@ -8,7 +8,7 @@ Ikadro design review
 1 Review cases
 --------------
 
-The plan was reviewed twice before design work by reviewers who had only the specification and the plan. The table below holds every case that applies to the design, its severity, the fix taken into the plan or the design, and the test or run that covers it. A case marked "not yet run" has its reason in the same cell, and its part stands in ``signoff/pending``.
+The plan was reviewed twice before design work by reviewers who had only the specification and the plan, and again after the first transistor loop against its netlists, decks and runs (cases RV-1 to RV-13). The table below holds every case that applies to the design, its severity, the fix taken into the plan or the design, and the test or run that covers it. A case marked "not yet run" has its reason in the same cell, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +57,8 @@ The plan was reviewed twice before design work by reviewers who had only the spe
    * - DR-8
      - 300 ns of about 500 BSIM-CMG devices passes 30 minutes a corner.
      - medium
-     - The cost is projected from a short run, CI takes the settling run with the behavioural oscillator and ten cycles on transistors, and the whole run is a make target.
-     - ``loop`` bench figures ``settle_cpu_s`` and ``inlock_cpu_s``, and the recorded whole run.
+     - The cost is projected from the run itself. The two-run method cost more than the whole run (RV-13), so CI takes the whole transistor run cut to 48 reference cycles after the step, and the 300 ns run is a make target.
+     - ``loop`` bench figures ``loop_cpu_s``, ``transistor_cpu_s_per_ns`` and ``projected_full_min``, the recorded ``make loop-full`` run, and the CI time printed by ``.ci/run``.
    * - R2-1
      - Near the counter's edge a count and a three-bit phase cannot give the total phase, so one slip is a 20 % trim error at N = 8.
      - medium
@@ -74,3 +74,68 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - medium
      - Every move checks the stored band against the enabled bands, and ``freq_loop`` reports run-out beyond the last enabled band.
      - Not yet run: ``sequencer`` and ``freq_loop`` are not built. The rule stands in their pending rows.
+   * - RV-1
+     - The dco bench gives 3.94 GHz at the top band at ss and stops early at ff, and covering 1.8 to 4.4 GHz everywhere needs a 6.9 to 1 range that 64 bands of 5 % cannot span.
+     - high
+     - A 128-band bank with a top step of at most 5 % and a fine range of at least 1.55 steps at every corner.
+     - Not yet run: the DCO keeps its 64-band bank, and dco_high and band_overlap stand in ``signoff/pending`` with their ss and ff figures.
+   * - RV-2
+     - The 0.11 mW ring gives about −80 dBc/Hz at 1 MHz, about 3 ps rms from the DCO alone against its 1.5 ps share.
+     - high
+     - The ring scaled in width to about 1 to 1.5 mW, and a ``noise`` bench from the impulse sensitivity function and ``.noise``.
+     - Not yet run: the ring is not yet scaled and the ``noise`` bench is not built.
+   * - RV-3
+     - The whole transistor run refined its preset at a 4 ps step and settled at 5 ps, so the ring ran about 5 MHz off and the phase held at −70 ps.
+     - high
+     - Every deck of one loop run, walks included, uses one largest step, and a collapse starts the whole sequence again at a smaller step.
+     - ``loop`` bench at tt in CI (lock_typical, lock_corners), which prints ``step_ps``, and the recorded ``make loop-full`` run. The ring's frequency against the step (1, 2, 2.5 and 5 ps) is not yet recorded.
+   * - RV-4
+     - The dco bench holds its samplers in precharge, so its preset for 4.0 GHz is 17 codes off the loop's own.
+     - medium
+     - The dco bench clocks its samplers at 250 MHz as the loop does.
+     - Not yet run: the ``loop`` bench prints the first offset (``preset_offset0_mhz``), and its walks correct it, but the dco bench still holds its samplers in precharge.
+   * - RV-5
+     - The dco bench stops 27 ns into its sweep at ff, and the loop's walks at ff stop at every step tried.
+     - medium
+     - The cause is found in the circuit or the deck and mended there.
+     - Not yet run: the ff rows stand in ``signoff/pending``.
+   * - RV-6
+     - The band search visits up to about 5 GHz, and a TSPC counter that miscounts there sends the search the wrong way.
+     - medium
+     - The counter counts right at every corner up to 6.6 GHz or the DCO's top frequency there.
+     - Not yet run: the ``counter`` bench runs at 5 GHz.
+   * - RV-7
+     - Above one step the detector gives only 3/2, 5/2 and 7/2 steps, so the growth rule is dead, and read as "never shrinking" it trips under the bandwidth stimulus.
+     - high
+     - The selector hands back when the unwrapped error stays beyond ±4 steps for four samples.
+     - Not yet run: ``loop_select`` is not built.
+   * - RV-8
+     - A model started from an exact preset gives 56 to 88 ns of settling, but 104 ns at 1 MHz off, so a 20 % agreement needs the transistor deck's own preset error.
+     - high
+     - The model starts from the preset error, phase and fine fraction of the transistor deck's own walk, and both figures are averaged over one limit cycle.
+     - Not yet run: the model is not built. The ``loop`` bench prints the offset of its last walk.
+   * - RV-9
+     - Both fine ends of 128 bands, each from a disabled ring, cost about 2.5 hours a corner.
+     - high
+     - One continuous run for each fine end, stepping the band once a reference cycle.
+     - Not yet run: the 128-band bank is not built.
+   * - RV-10
+     - The count is loaded one to two DCO periods after the reference edge and read 2 ns later, which collide near 0.5 to 1.05 GHz.
+     - medium
+     - The count is read at a time that is safe down to the DCO's lowest frequency at any corner.
+     - Not yet run: the logic still reads the count at the falling reference edge.
+   * - RV-11
+     - With 128 bands, N = 16 at ss with only the top band disabled still locks, so the run-out report is never exercised.
+     - medium
+     - The run-out case lowers the top enabled band until the highest enabled band tops out below 3.8 GHz.
+     - Not yet run: the logic bench and the bring-up code are not built.
+   * - RV-12
+     - The in-lock sign check compared the first errors with the edge threshold at 0 ps, while the loop settles about the samplers' own threshold near −14 ps.
+     - high
+     - The in-lock run starts at the samplers' own threshold, and the sign is judged from the fine code's move against the sampled error.
+     - Not yet run: CI runs the whole transistor loop at tt instead, and the split mode of the ``loop`` bench, used at no corner in CI, keeps its old check.
+   * - RV-13
+     - The behavioural settling run cost 5.9 s a simulated ns against 5.6 s for the transistors, so the two runs cost more than the whole run.
+     - medium
+     - CI runs the whole transistor loop cut to the length that settling needs, wherever it fits.
+     - ``loop`` bench at tt in CI, which prints ``loop_cpu_s`` and ``projected_full_min``, and the CI time printed by ``.ci/run``.
