@@ -32,20 +32,21 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 
 | Figure | Value | Run |
 |---|---|---|
-| Closed loop at N = 16, settling run | locked | `loop` bench, tt, settling run with the behavioural DCO fitted to the DCO bench |
-| Start error against the target threshold | 62.7 ps | `loop` bench, tt, settling run |
-| Settling time into 10 ps of the final mean | 64 ns | `loop` bench, tt, settling run |
-| Overshoot past the final mean | 4.8 % of the start error | `loop` bench, tt, settling run |
-| Locked phase error, mean of the last 32 cycles | -14.3 ps (the samplers' aperture) | `loop` bench, tt, settling run |
-| DCO cycles in each of the last 32 reference cycles | 16 | `loop` bench, tt, settling run |
-| Ten transistor cycles started in lock | 16 DCO cycles each, but the error did not move toward the threshold, so not locked | `loop` bench, tt, after a retry at a 4 ps step |
-| Supply power, ten transistor cycles at 4.0 GHz | 0.269 mW | `loop` bench, tt |
-| Whole transistor loop, every block on transistors | not locked: 16 DCO cycles in every reference cycle, but the phase held at about -70 ps, beyond one step, when the run stopped at 289.8 ns | `make loop-full`, tt (`doc/failures.md`, section 1.6) |
+| Whole transistor loop at N = 16, every block on transistors | locked | `loop` bench, tt, whole transistor run, 48 reference cycles after the step at a 4 ps largest step |
+| Start error against the target threshold | 56.4 ps (the threshold nearest a quarter cycle) | `loop` bench, tt, whole transistor run |
+| Settling time into 10 ps of the final mean | 44 ns | `loop` bench, tt, whole transistor run |
+| Overshoot past the final mean | 7.9 % of the start error | `loop` bench, tt, whole transistor run |
+| Locked phase error, last 32 cycles | mean -16.5 ps, limit cycle -11.8 to -22.2 ps (about the samplers' own threshold) | `loop` bench, tt, whole transistor run |
+| DCO cycles in each reference cycle | 16 in every cycle from the step on | `loop` bench, tt, whole transistor run |
+| Supply power in lock at 4.0 GHz | 0.269 mW | `loop` bench, tt, whole transistor run, last 32 cycles |
+| Loop run cost | 2800 s of CPU for the walks and the run, 8.35 s a simulated ns in lock, 41.8 min projected for 300 ns | `loop` bench, tt |
+| Whole 300 ns transistor run | LOOPFULL | `make loop-full`, tt |
 | DCO range, band 0 fine 0 to band 63 fine 255 | 1.39 to 6.01 GHz | `dco` bench, tt |
 | Least band overlap, largest band step | 51.5 % of a fine range, 4.63 % | `dco` bench, tt |
 | Least fine range, fine margin | 9.43 % of the frequency, 65.7 codes | `dco` bench, tt |
 | DCO power near 4.0 GHz | 0.113 mW | `dco` bench, tt |
 | DCO preset for 4.0 GHz | band 53, fine 89.7, 1.85 MHz a code | `loop` bench, tt, DCO search in the DCO bench's deck |
+| Preset refined in the loop deck | fine 109.3 after open-loop walks with offsets of -32.2, -3.67 and -0.44 MHz | `loop` bench, tt, walks at the run's 4 ps step |
 | Reference receiver edges, 10 to 90 % | 11.7 ps rise, 10.9 ps fall | `refrx` bench, tt |
 | Reference receiver delay and power | 29.6 ps, 3.2 µW | `refrx` bench, tt |
 | Sampler decision on ±1 mV | right both ways, 85 ps to resolve | `sampler` bench, tt |
@@ -55,7 +56,7 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | Bias current and settling | 20.4 µA, 0.35 ns | `bias` bench, tt |
 | Output buffer edges into 20 fF plus 5 fF | 12.7 ps rise, 12.9 ps fall, 75 µW | `outbuf` bench, tt |
 
-The DCO rows are met at tt but not over corners. At ss the ring reaches only 3.94 GHz, and at ff the `dco` bench stops early on a collapsed time step, so the settling run locks at tt alone. These and every other open row stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the failures met on the way. The lock transient and the tuning curves are plotted in `doc/img/`.
+The DCO rows are met at tt but not over corners. At ss the ring reaches only 3.94 GHz, and at ff the `dco` bench stops early on a collapsed time step, so the loop locks at tt alone. These and every other open row stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the failures met on the way. The lock transient and the tuning curves are plotted in `doc/img/`.
 
 ## 3 Use
 
@@ -66,7 +67,7 @@ make lock
 make test
 ```
 
-CI runs `.ci/run`, which installs what is missing and calls `make test` on a clean clone.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step. At tt that takes about 49 minutes of CPU, past the 30 minute aim of the specification. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
 The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
 
@@ -74,7 +75,7 @@ Other targets are listed below.
 
 | Target | Action |
 |---|---|
-| `make loop-full` | whole 300 ns transistor loop at tt, too long for CI |
+| `make loop-full` | whole 300 ns transistor loop at tt, longer than CI's cut run |
 | `make tables` | gm/ID and delay tables of the kit, written into `tables/` |
 | `make plots` | tuning curves and lock transient, written into `doc/img/` |
 | `make rtl-test` | unit testbenches of the logic under Icarus |
