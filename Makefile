@@ -59,7 +59,7 @@ tables:
 plots:
 	python3 plots/tuning_curves.py
 	python3 plots/lock_transient.py build/signoff/ikadro.sim.loop/spec/loop/tt/settle.csv \
-	    "Loop at N = 16, tt, schematic: settling run with the behavioural DCO (loop bench)" \
+	    "Whole transistor loop at N = 16, tt, schematic: loop bench, 48 cycles at a 4 ps step" \
 	    doc/img/lock_transient_tt.png
 	python3 plots/lock_transient.py build/loopfull/spec/loop/tt/settle.csv \
 	    "Whole transistor loop at N = 16, tt, schematic (make loop-full)" \
