@@ -32,7 +32,7 @@ The first whole-transistor start at tt took the DCO bench's preset for 4.0 GHz (
 
 ### 1.6 Whole transistor loop holds a static phase error
 
-The whole 300 ns transistor run at tt (`make loop-full`, band 53) refined its preset in two open-loop walks to 0.38 MHz, the second walk at a 4 ps largest step after a collapse at 5 ps. The settling run at 5 ps then started 37.8 ps past the target instead of 62.5 ps, and its time step collapsed at 289.8 ns. Up to there every reference cycle held exactly 16 DCO cycles, but the phase error settled at about -70 ps, beyond one TDC step, so the run does not count as locked. The error drifted as if the DCO ran about 5 MHz slow. The ring's frequency moves by about 0.1 % between a 4 ps and a 5 ps largest step, and the integral path (Ki of Kp/64) needs well over 64 reference cycles to take up such an offset. The cause was confirmed by the same bench and register sequence with every deck at 4 ps (`LOOP_MODE=full LOOP_TMAX=4e-12`, 300 ns after the step), which locked at tt: start 56.3 ps, settled in 44 ns, final mean -16.1 ps, 16 DCO cycles in every reference cycle, 0.269 mW, 4263 s of CPU. Fix: every deck of one loop run, from the first walk to the end of the settling run, now takes one largest step (4 ps), and a collapse in any deck starts the whole sequence again at a smaller step. At tt the three walks left offsets of −32.2, −3.67 and −0.44 MHz, and the whole transistor run (`loop` bench, 48 reference cycles after the step) started 56.4 ps past the target, settled in 44 ns into a limit cycle of −11.8 to −22.2 ps about −16.5 ps, and held exactly 16 DCO cycles in every reference cycle, so it locked.
+The whole 300 ns transistor run at tt (`make loop-full`, band 53) refined its preset in two open-loop walks to 0.38 MHz, the second walk at a 4 ps largest step after a collapse at 5 ps. The settling run at 5 ps then started 37.8 ps past the target instead of 62.5 ps, and its time step collapsed at 289.8 ns. Up to there every reference cycle held exactly 16 DCO cycles, but the phase error settled at about -70 ps, beyond one TDC step, so the run does not count as locked. The error drifted as if the DCO ran about 5 MHz slow. The ring's frequency moves by about 0.1 % between a 4 ps and a 5 ps largest step, and the integral path (Ki of Kp/64) needs well over 64 reference cycles to take up such an offset. The cause was confirmed by the same bench and register sequence with every deck at 4 ps (`LOOP_MODE=full LOOP_TMAX=4e-12`, 300 ns after the step), which locked at tt: start 56.3 ps, settled in 44 ns, final mean -16.1 ps, 16 DCO cycles in every reference cycle, 0.269 mW, 4263 s of CPU. Fix: every deck of one loop run, from the first walk to the end of the settling run, now takes one largest step (4 ps), and a collapse in any deck starts the whole sequence again at a smaller step. At tt the three walks left offsets of -32.2, -3.67 and -0.44 MHz, and the whole transistor run (`loop` bench, 48 reference cycles after the step) started 56.4 ps past the target, settled in 44 ns into a limit cycle of -11.8 to -22.2 ps about -16.5 ps, and held exactly 16 DCO cycles in every reference cycle, so it locked.
 
 ## 2 Blocks
 
