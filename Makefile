@@ -62,7 +62,7 @@ plots:
 	    "Whole transistor loop at N = 16, tt, schematic: loop bench, 48 cycles at a 4 ps step" \
 	    doc/img/lock_transient_tt.png
 	python3 plots/lock_transient.py build/loopfull/spec/loop/tt/settle.csv \
-	    "Whole transistor loop at N = 16, tt, schematic (make loop-full)" \
+	    "Whole transistor loop at N = 16, tt, schematic: make loop-full, 300 ns at a 4 ps step" \
 	    doc/img/lock_transient_full_tt.png
 
 clean:

@@ -40,7 +40,7 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | DCO cycles in each reference cycle | 16 in every cycle from the step on | `loop` bench, tt, whole transistor run |
 | Supply power in lock at 4.0 GHz | 0.269 mW | `loop` bench, tt, whole transistor run, last 32 cycles |
 | Loop run cost | 2800 s of CPU for the walks and the run, 8.35 s a simulated ns in lock, 41.8 min projected for 300 ns | `loop` bench, tt |
-| Whole 300 ns transistor run | LOOPFULL | `make loop-full`, tt |
+| Whole 300 ns transistor run | locked: start 56.4 ps, settled in 44 ns, overshoot 8.2 %, final mean -16.5 ps, limit cycle -12.0 to -22.5 ps, 16 DCO cycles in every reference cycle, 0.269 mW, 3456 s of CPU | `make loop-full`, tt, 4 ps largest step |
 | DCO range, band 0 fine 0 to band 63 fine 255 | 1.39 to 6.01 GHz | `dco` bench, tt |
 | Least band overlap, largest band step | 51.5 % of a fine range, 4.63 % | `dco` bench, tt |
 | Least fine range, fine margin | 9.43 % of the frequency, 65.7 codes | `dco` bench, tt |
