@@ -34,6 +34,10 @@ The first whole-transistor start at tt took the DCO bench's preset for 4.0 GHz (
 
 The whole 300 ns transistor run at tt (`make loop-full`, band 53) refined its preset in two open-loop walks to 0.38 MHz, the second walk at a 4 ps largest step after a collapse at 5 ps. The settling run at 5 ps then started 37.8 ps past the target instead of 62.5 ps, and its time step collapsed at 289.8 ns. Up to there every reference cycle held exactly 16 DCO cycles, but the phase error settled at about -70 ps, beyond one TDC step, so the run does not count as locked. The error drifted as if the DCO ran about 5 MHz slow. The ring's frequency moves by about 0.1 % between a 4 ps and a 5 ps largest step, and the integral path (Ki of Kp/64) needs well over 64 reference cycles to take up such an offset. The cause was confirmed by the same bench and register sequence with every deck at 4 ps (`LOOP_MODE=full LOOP_TMAX=4e-12`, 300 ns after the step), which locked at tt: start 56.3 ps, settled in 44 ns, final mean -16.1 ps, 16 DCO cycles in every reference cycle, 0.269 mW, 4263 s of CPU. Fix: every deck of one loop run, from the first walk to the end of the settling run, now takes one largest step (4 ps), and a collapse in any deck starts the whole sequence again at a smaller step. At tt the three walks left offsets of -32.2, -3.67 and -0.44 MHz, and the whole transistor run (`loop` bench, 48 reference cycles after the step) started 56.4 ps past the target, settled in 44 ns into a limit cycle of -11.8 to -22.2 ps about -16.5 ps, and held exactly 16 DCO cycles in every reference cycle, so it locked.
 
+### 1.7 Whole transistor loop at ff drifts off
+
+In CI the `loop` bench at ff collapsed at the start of its first walk at 4 ps (after 11 s) and at 3.2 ps (after 74 s), and ran its whole sequence at 2.56 ps (band 28, 3866 s of CPU). Its three walks left -26.4, -3.23 and -2.45 MHz, so the secant step of 2.31 codes took up only about a quarter of the offset. The run started 70.7 ps past the target and held exactly 16 DCO cycles in every reference cycle. The error fell to about +5 ps, stayed there for 20 cycles with the fine code held at 127, and then ran off at about -3 ps a cycle to -35 ps at the end, even after the fine code rose to 129. A ring that slows by about 5 MHz with no code change fits this, so the bias and DAC nodes at ff are the first suspects, along with the samplers' threshold there. No fix yet: the loop at ss and ff waits for the resized DCO, and the row stands under `lock_corners`.
+
 ## 2 Blocks
 
 ### 2.1 Counter stack nodes
