@@ -39,7 +39,7 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | Locked phase error, last 32 cycles | mean -16.5 ps, limit cycle -11.8 to -22.2 ps (about the samplers' own threshold) | `loop` bench, tt, whole transistor run |
 | DCO cycles in each reference cycle | 16 in every cycle from the step on | `loop` bench, tt, whole transistor run |
 | Supply power in lock at 4.0 GHz | 0.269 mW | `loop` bench, tt, whole transistor run, last 32 cycles |
-| Loop run cost | 2800 s of CPU for the walks and the run, 8.35 s a simulated ns in lock, 41.8 min projected for 300 ns | `loop` bench, tt |
+| Loop run cost | 2620 s of CPU for the walks and the run, 8.31 s a simulated ns in lock, 41.6 min projected for 300 ns | `loop` bench, tt, clean-clone CI run |
 | Whole 300 ns transistor run | locked: start 56.4 ps, settled in 44 ns, overshoot 8.2 %, final mean -16.5 ps, limit cycle -12.0 to -22.5 ps, 16 DCO cycles in every reference cycle, 0.269 mW, 3456 s of CPU | `make loop-full`, tt, 4 ps largest step |
 | DCO range, band 0 fine 0 to band 63 fine 255 | 1.39 to 6.01 GHz | `dco` bench, tt |
 | Least band overlap, largest band step | 51.5 % of a fine range, 4.63 % | `dco` bench, tt |
@@ -56,7 +56,7 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | Bias current and settling | 20.4 µA, 0.35 ns | `bias` bench, tt |
 | Output buffer edges into 20 fF plus 5 fF | 12.7 ps rise, 12.9 ps fall, 75 µW | `outbuf` bench, tt |
 
-The DCO rows are met at tt but not over corners. At ss the ring reaches only 3.94 GHz, and at ff the `dco` bench stops early on a collapsed time step, so the loop locks at tt alone. These and every other open row stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the failures met on the way. The lock transient and the tuning curves are plotted in `doc/img/`.
+The DCO rows are met at tt but not over corners. At ss the ring reaches only 3.94 GHz, so the loop has no band for 4.0 GHz. At ff the `dco` bench stops early on a collapsed time step, and the loop holds 16 DCO cycles in every reference cycle but drifts off its threshold (`doc/failures.md`, section 1.7). The loop therefore locks at tt alone. These and every other open row stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the failures met on the way. The lock transient and the tuning curves are plotted in `doc/img/`.
 
 ## 3 Use
 
