@@ -61,3 +61,17 @@ With binary capacitor values, the 0.15 fF wire load that stays in series with an
 ### 3.3 Range over corners
 
 The `dco` bench at ss gave 0.79 to 3.94 GHz, so no band reaches 4.0 GHz, and its largest band step is 5.6 %. At ff the bench stops early (27 ns of 85 at a 2 ps step), on a collapsed time step at the input of the enable buffer. A private run at ff showed 8.47 GHz at band 63, fine 0. Relative to tt the ring runs at 0.57 to 0.66 at ss and about 1.54 at ff, while 64 bands of at most 5 % span at most about 4.15 to 1. The range therefore needs a ring with less spread over corners or another bank plan. No fix yet: the rows stand in `signoff/pending`, and the crossing runs of the plan have not been made.
+
+### 3.4 Crossings
+
+The whole `dco` bench was run once at each crossing of the specification's ranges, outside CI (`signoff sim signoff/ikadro.toml dco` with the corner and `--at` settings listed below). Both ss crossings meet the three DCO rows, but their largest band step can pass the 5 % rule of the plan. Both ff crossings stop at 27.8 ns on a collapsed time step at the input node of the enable buffer (`xen.n_m0_g`), as the ff corner does, so they give no figure. The results are listed below.
+
+| Crossing | Settings | Range | Least overlap | Largest band step | Fine margin |
+|---|---|---|---|---|---|
+| Slow and cold | ss, -40 °C | 0.919 to 4.70 GHz | 45.2 % | 5.74 % | 57.7 codes |
+| Slow with passives low | ss, 85 °C, `cap_spread` and `res_spread` 0.8 | 1.12 to 4.58 GHz | 53.3 % | 4.35 % | 68.0 codes |
+| Fast and hot at low supply | ff, 85 °C, 0.665 V | stopped at 27.8 ns | none | none | none |
+| Fast with passives high | ff, -40 °C, `cap_spread` and `res_spread` 1.2 | stopped at 27.8 ns | none | none | none |
+
+No fix yet: the ff stop waits for its cause to be found in the deck or the circuit, and the rows stand in `signoff/pending`.
+
