@@ -60,7 +60,7 @@ With binary capacitor values, the 0.15 fF wire load that stays in series with an
 
 ### 3.3 Range over corners
 
-The `dco` bench at ss gave 0.79 to 3.94 GHz, so no band reaches 4.0 GHz, and its largest band step is 5.6 %. At ff the bench stops early (27 ns of 85 at a 2 ps step), on a collapsed time step at the input of the enable buffer. A private run at ff showed 8.47 GHz at band 63, fine 0. Relative to tt the ring runs at 0.57 to 0.66 at ss and about 1.54 at ff, while 64 bands of at most 5 % span at most about 4.15 to 1. The range therefore needs a ring with less spread over corners or another bank plan. No fix yet: the rows stand in `signoff/pending`, and the crossing runs of the plan have not been made.
+The `dco` bench at ss gave 0.79 to 3.94 GHz, so no band reaches 4.0 GHz, and its largest band step is 5.6 %. At ff the bench stops early (27 ns of 85 at a 2 ps step), on a collapsed time step at the input of the enable buffer. A private run at ff showed 8.47 GHz at band 63, fine 0. Relative to tt the ring runs at 0.57 to 0.66 at ss and about 1.54 at ff, while 64 bands of at most 5 % span at most about 4.15 to 1. The range therefore needs a ring with less spread over corners or another bank plan. No fix yet: the rows stand in `signoff/pending`, and the crossing runs are in section 3.4.
 
 ### 3.4 Crossings
 
