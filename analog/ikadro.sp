@@ -122,6 +122,22 @@ Xrx_q6  vss vdd q6  rq6  INVx1_ASAP7_75t_R
 Xrx_qb6 vss vdd qb6 rqb6 INVx1_ASAP7_75t_R
 Xrx_q7  vss vdd q7  rq7  INVx1_ASAP7_75t_R
 Xrx_qb7 vss vdd qb7 rqb7 INVx1_ASAP7_75t_R
+Cw_rq0   rq0  vss {0.15f*cap_spread*wire_scale}
+Cw_rqb0  rqb0 vss {0.15f*cap_spread*wire_scale}
+Cw_rq1   rq1  vss {0.15f*cap_spread*wire_scale}
+Cw_rqb1  rqb1 vss {0.15f*cap_spread*wire_scale}
+Cw_rq2   rq2  vss {0.15f*cap_spread*wire_scale}
+Cw_rqb2  rqb2 vss {0.15f*cap_spread*wire_scale}
+Cw_rq3   rq3  vss {0.15f*cap_spread*wire_scale}
+Cw_rqb3  rqb3 vss {0.15f*cap_spread*wire_scale}
+Cw_rq4   rq4  vss {0.15f*cap_spread*wire_scale}
+Cw_rqb4  rqb4 vss {0.15f*cap_spread*wire_scale}
+Cw_rq5   rq5  vss {0.15f*cap_spread*wire_scale}
+Cw_rqb5  rqb5 vss {0.15f*cap_spread*wire_scale}
+Cw_rq6   rq6  vss {0.15f*cap_spread*wire_scale}
+Cw_rqb6  rqb6 vss {0.15f*cap_spread*wire_scale}
+Cw_rq7   rq7  vss {0.15f*cap_spread*wire_scale}
+Cw_rqb7  rqb7 vss {0.15f*cap_spread*wire_scale}
 
 * ---------------------------------------------------------------------------
 * Phase buffers
@@ -150,6 +166,12 @@ Xdummy3 vss vdd pb3 pd3 INVx1_ASAP7_75t_R
 Xdummy5 vss vdd pb5 pd5 INVx1_ASAP7_75t_R
 Xdummy6 vss vdd pb6 pd6 INVx1_ASAP7_75t_R
 Xdummy7 vss vdd pb7 pd7 INVx1_ASAP7_75t_R
+Cw_pd1   pd1 vss {0.15f*cap_spread*wire_scale}
+Cw_pd2   pd2 vss {0.15f*cap_spread*wire_scale}
+Cw_pd3   pd3 vss {0.15f*cap_spread*wire_scale}
+Cw_pd5   pd5 vss {0.15f*cap_spread*wire_scale}
+Cw_pd6   pd6 vss {0.15f*cap_spread*wire_scale}
+Cw_pd7   pd7 vss {0.15f*cap_spread*wire_scale}
 
 * ---------------------------------------------------------------------------
 * Counter and output buffer
@@ -169,6 +191,13 @@ Xrx_count2  vss vdd count2  rcount2  INVx1_ASAP7_75t_R
 Xrx_count1  vss vdd count1  rcount1  INVx1_ASAP7_75t_R
 Xrx_count0  vss vdd count0  rcount0  INVx1_ASAP7_75t_R
 Xrx_half    vss vdd half    rhalf    INVx1_ASAP7_75t_R
+Cw_rcount5  rcount5  vss {0.15f*cap_spread*wire_scale}
+Cw_rcount4  rcount4  vss {0.15f*cap_spread*wire_scale}
+Cw_rcount3  rcount3  vss {0.15f*cap_spread*wire_scale}
+Cw_rcount2  rcount2  vss {0.15f*cap_spread*wire_scale}
+Cw_rcount1  rcount1  vss {0.15f*cap_spread*wire_scale}
+Cw_rcount0  rcount0  vss {0.15f*cap_spread*wire_scale}
+Cw_rhalf    rhalf    vss {0.15f*cap_spread*wire_scale}
 
 Xoutbuf pb4 out_en_a clk_out vdd vss outbuf
 Cw_out  clk_out vss {5f*cap_spread*wire_scale}

@@ -371,7 +371,7 @@ def refine_preset(workdir, plan, behavioural, corner, kdco, step):
         correction = -offset / gain
         plan.preset_fine = min(max(plan.preset_fine + int(round(correction * 256)), 0), 255 << 8)
         print(f"preset_correction{attempt}_codes = {correction:.3f}")
-    return predicted, {"cpu_s": f"{cpu:.1f}", "second_cpu_s": figures["cpu_s"]}
+    return predicted, {"cpu_s": f"{cpu:.1f}", "last_walk_cpu_s": figures["cpu_s"]}
 
 
 def wrap(cycles):
@@ -520,18 +520,21 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
     locked = bool(int(lock["locked"]))
 
     if behavioural is None:
-        # The last walk is the settling run's own prefix, so the difference is
-        # the cost of the closed loop, projected to the whole 300 ns run.
-        loop_cpu = float(figures["cpu_s"]) - float(walk_figures["second_cpu_s"])
-        per_ns = loop_cpu / (plan.stop_cycles * T_REF * 1e9)
-        print(f"transistor_cpu_s_per_ns = {per_ns:.2f}")
-        print(f"projected_full_min = {per_ns * 300 / 60:.1f}")
+        print_projection(figures, walk_figures, plan.stop_cycles)
         power = -float(figures["supply_current"]) * VDD * 1e3
         print(f"power_mw = {power:.4f}")
         return locked
 
     print(f"settling_locked = {int(locked)}")
     return locked and transistors_in_lock(plan, corner, workdir, kdco, step)
+
+
+def print_projection(figures, walk_figures, cycles):
+    """The last walk is the transistor run's own prefix, so the difference is
+    the cost of the closed loop, projected to the whole 300 ns run."""
+    per_ns = (float(figures["cpu_s"]) - float(walk_figures["last_walk_cpu_s"])) / (cycles * T_REF * 1e9)
+    print(f"transistor_cpu_s_per_ns = {per_ns:.2f}")
+    print(f"projected_full_min = {per_ns * 300 / 60:.1f}")
 
 
 def transistors_in_lock(settled, corner, workdir, kdco, step):
@@ -571,10 +574,7 @@ def transistors_in_lock(settled, corner, workdir, kdco, step):
     print(f"inlock_sign_ok = {int(sign_ok)}")
     print(f"inlock_cpu_s = {figures['cpu_s']}")
     print(f"inlock_walk_cpu_s = {walk_figures['cpu_s']}")
-    locked_cpu = float(figures["cpu_s"]) - float(walk_figures["second_cpu_s"])
-    per_ns = locked_cpu / (CYCLES_IN_LOCK * T_REF * 1e9)
-    print(f"transistor_cpu_s_per_ns = {per_ns:.2f}")
-    print(f"projected_full_min = {per_ns * 300 / 60:.1f}")
+    print_projection(figures, walk_figures, CYCLES_IN_LOCK)
     print(f"power_mw = {power:.4f}")
     return count_ok and sign_ok
 

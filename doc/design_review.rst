@@ -93,7 +93,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The dco bench holds its samplers in precharge, so its preset for 4.0 GHz is 17 codes off the loop's own.
      - medium
      - The dco bench clocks its samplers at 250 MHz as the loop does.
-     - Not yet run: the ``loop`` bench prints the first offset (``preset_offset0_mhz``), and its walks correct it, but the dco bench still holds its samplers in precharge.
+     - Not yet run: the ``loop`` bench prints the first offset (``preset_offset0_mhz``), and its walks correct it, but the dco bench still holds its samplers in precharge. Its other loads differ from the top level too: its eight phase buffers drive kit inverters through 1 fF, where the top level has 0.5 fF and the counter on ``pb0`` and the output buffer on ``pb4``, and its sampler outputs have no receiving gates.
    * - RV-5
      - The dco bench stops 27 ns into its sweep at ff, and the loop's walks at ff stop at every step tried.
      - medium
