@@ -67,6 +67,8 @@ make lock
 make test
 ```
 
+`make lock` prints the loop's figures, and exits non-zero while the agreement rows of the same bench have no model to compare with.
+
 CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step. At tt that takes about 47 minutes of CPU, past the 30 minute aim of the specification, and at ff, where it runs at a 2.56 ps step, about 67 minutes. The last clean-clone CI run took 4242 s of wall time and 9076 s of CPU on 8 cores. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
 The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
