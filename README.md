@@ -35,18 +35,18 @@ Every figure below comes from the schematic (ASAP7 models, stated wire loads, no
 | Whole transistor loop at N = 16, every block on transistors | locked | `loop` bench, tt, whole transistor run, 48 reference cycles after the step at a 4 ps largest step |
 | Start error against the target threshold | 56.4 ps (the threshold nearest a quarter cycle) | `loop` bench, tt, whole transistor run |
 | Settling time into 10 ps of the final mean | 44 ns | `loop` bench, tt, whole transistor run |
-| Overshoot past the final mean | 7.9 % of the start error | `loop` bench, tt, whole transistor run |
-| Locked phase error, last 32 cycles | mean -16.5 ps, limit cycle -11.8 to -22.2 ps (about the samplers' own threshold) | `loop` bench, tt, whole transistor run |
+| Overshoot past the final mean | 8.1 % of the start error | `loop` bench, tt, whole transistor run |
+| Locked phase error, last 32 cycles | mean -16.5 ps, limit cycle -12.0 to -22.4 ps (about the samplers' own threshold) | `loop` bench, tt, whole transistor run |
 | DCO cycles in each reference cycle | 16 in every cycle from the step on | `loop` bench, tt, whole transistor run |
-| Supply power in lock at 4.0 GHz | 0.269 mW | `loop` bench, tt, whole transistor run, last 32 cycles |
-| Loop run cost | 2620 s of CPU for the walks and the run, 8.31 s a simulated ns in lock, 41.6 min projected for 300 ns | `loop` bench, tt, clean-clone CI run |
-| Whole 300 ns transistor run | locked: start 56.4 ps, settled in 44 ns, overshoot 8.2 %, final mean -16.5 ps, limit cycle -12.0 to -22.5 ps, 16 DCO cycles in every reference cycle, 0.269 mW, 3456 s of CPU | `make loop-full`, tt, 4 ps largest step |
+| Supply power in lock at 4.0 GHz | 0.271 mW | `loop` bench, tt, whole transistor run, last 32 cycles |
+| Loop run cost | 2615 s of CPU for the walks and the run, 7.70 s a simulated ns in lock, 38.5 min projected for 300 ns | `loop` bench, tt, clean-clone CI run |
+| Whole 300 ns transistor run | locked: start 56.4 ps, settled in 44 ns, overshoot 7.8 %, final mean -16.7 ps, limit cycle -12.0 to -22.4 ps, 16 DCO cycles in every reference cycle, 0.271 mW, 3308 s of CPU | `make loop-full`, tt, 4 ps largest step |
 | DCO range, band 0 fine 0 to band 63 fine 255 | 1.39 to 6.01 GHz | `dco` bench, tt |
 | Least band overlap, largest band step | 51.5 % of a fine range, 4.63 % | `dco` bench, tt |
 | Least fine range, fine margin | 9.43 % of the frequency, 65.7 codes | `dco` bench, tt |
 | DCO power near 4.0 GHz | 0.113 mW | `dco` bench, tt |
 | DCO preset for 4.0 GHz | band 53, fine 89.7, 1.85 MHz a code | `loop` bench, tt, DCO search in the DCO bench's deck |
-| Preset refined in the loop deck | fine 109.3 after open-loop walks with offsets of -32.2, -3.67 and -0.44 MHz | `loop` bench, tt, walks at the run's 4 ps step |
+| Preset refined in the loop deck | fine 109.4 after open-loop walks with offsets of -32.2, -3.67 and -0.45 MHz | `loop` bench, tt, walks at the run's 4 ps step |
 | Reference receiver edges, 10 to 90 % | 11.7 ps rise, 10.9 ps fall | `refrx` bench, tt |
 | Reference receiver delay and power | 29.6 ps, 3.2 µW | `refrx` bench, tt |
 | Sampler decision on ±1 mV | right both ways, 85 ps to resolve | `sampler` bench, tt |
@@ -69,7 +69,7 @@ make test
 
 `make lock` prints the loop's figures, and exits non-zero while the agreement rows of the same bench have no model to compare with.
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step. At tt that takes about 47 minutes of CPU, past the 30 minute aim of the specification, and at ff, where it runs at a 2.56 ps step, about 67 minutes. The last clean-clone CI run took 4242 s of wall time and 9076 s of CPU on 8 cores. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step. At tt that takes about 46 minutes of CPU, past the 30 minute aim of the specification, and at ff, where it runs at a 2.56 ps step, about 66 minutes. The last clean-clone CI run took 4090 s of wall time and 8621 s of CPU on 8 cores. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
 The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
 

@@ -32,11 +32,11 @@ The first whole-transistor start at tt took the DCO bench's preset for 4.0 GHz (
 
 ### 1.6 Whole transistor loop holds a static phase error
 
-The whole 300 ns transistor run at tt (`make loop-full`, band 53) refined its preset in two open-loop walks to 0.38 MHz, the second walk at a 4 ps largest step after a collapse at 5 ps. The settling run at 5 ps then started 37.8 ps past the target instead of 62.5 ps, and its time step collapsed at 289.8 ns. Up to there every reference cycle held exactly 16 DCO cycles, but the phase error settled at about -70 ps, beyond one TDC step, so the run does not count as locked. The error drifted as if the DCO ran about 5 MHz slow. The ring's frequency moves by about 0.1 % between a 4 ps and a 5 ps largest step, and the integral path (Ki of Kp/64) needs well over 64 reference cycles to take up such an offset. The cause was confirmed by the same bench and register sequence with every deck at 4 ps (`LOOP_MODE=full LOOP_TMAX=4e-12`, 300 ns after the step), which locked at tt: start 56.3 ps, settled in 44 ns, final mean -16.1 ps, 16 DCO cycles in every reference cycle, 0.269 mW, 4263 s of CPU. Fix: every deck of one loop run, from the first walk to the end of the settling run, now takes one largest step (4 ps), and a collapse in any deck starts the whole sequence again at a smaller step. At tt the three walks left offsets of -32.2, -3.67 and -0.44 MHz, and the whole transistor run (`loop` bench, 48 reference cycles after the step) started 56.4 ps past the target, settled in 44 ns into a limit cycle of -11.8 to -22.2 ps about -16.5 ps, and held exactly 16 DCO cycles in every reference cycle, so it locked.
+The whole 300 ns transistor run at tt (`make loop-full`, band 53) refined its preset in two open-loop walks to 0.38 MHz, the second walk at a 4 ps largest step after a collapse at 5 ps. The settling run at 5 ps then started 37.8 ps past the target instead of 62.5 ps, and its time step collapsed at 289.8 ns. Up to there every reference cycle held exactly 16 DCO cycles, but the phase error settled at about -70 ps, beyond one TDC step, so the run does not count as locked. The error drifted as if the DCO ran about 5 MHz slow. The ring's frequency moves by about 0.1 % between a 4 ps and a 5 ps largest step, and the integral path (Ki of Kp/64) needs well over 64 reference cycles to take up such an offset. The cause was confirmed by the first bench, with its register order and without the output loads of section 2.3, run with every deck at 4 ps (`LOOP_MODE=full LOOP_TMAX=4e-12`, 300 ns after the step), which locked at tt: start 56.3 ps, settled in 44 ns, final mean -16.1 ps, 16 DCO cycles in every reference cycle, 0.269 mW, 4263 s of CPU. Fix: every deck of one loop run, from the first walk to the end of the settling run, now takes one largest step (4 ps), and a collapse in any deck starts the whole sequence again at a smaller step. At tt the three walks left offsets of -32.2, -3.67 and -0.45 MHz, and the whole transistor run (`loop` bench, 48 reference cycles after the step, clean-clone CI run) started 56.4 ps past the target, settled in 44 ns into a limit cycle of -12.0 to -22.4 ps about -16.5 ps, and held exactly 16 DCO cycles in every reference cycle, so it locked.
 
 ### 1.7 Whole transistor loop at ff drifts off
 
-In CI the `loop` bench at ff collapsed at the start of its first walk at 4 ps (after 11 s) and at 3.2 ps (after 74 s), and ran its whole sequence at 2.56 ps (band 28, 3866 s of CPU). Its three walks left -26.4, -3.23 and -2.45 MHz, so the secant step of 2.31 codes took up only about a quarter of the offset. The run started 70.7 ps past the target and held exactly 16 DCO cycles in every reference cycle. The error fell to about +5 ps, stayed there for 20 cycles with the fine code held at 127, and then ran off at about -3 ps a cycle to -35 ps at the end, even after the fine code rose to 129. A ring that slows by about 5 MHz with no code change fits this, so the bias and DAC nodes at ff are the first suspects, along with the samplers' threshold there. No fix yet: the loop at ss and ff waits for the resized DCO, and the row stands under `lock_corners`.
+In CI the `loop` bench at ff collapsed at the start of its first walk at 4 ps (after 23 s) and at 3.2 ps (after 105 s), and ran its whole sequence at 2.56 ps (band 28, 3782 s of CPU). Its three walks left -26.4, -3.23 and -2.45 MHz, so the secant step of 2.31 codes took up only about a quarter of the offset. The run started 70.7 ps past the target and held exactly 16 DCO cycles in every reference cycle. The error fell to about +5 ps, stayed there for 20 cycles with the fine code held at 127, and then ran off at about -3 ps a cycle to -34 ps at the end, even after the fine code rose to 129. A ring that slows by about 5 MHz with no code change fits this, so the bias and DAC nodes at ff are the first suspects, along with the samplers' threshold there. No fix yet: the loop at ss and ff waits for the resized DCO, and the row stands under `lock_corners`.
 
 ## 2 Blocks
 
@@ -47,6 +47,10 @@ The counter's TSPC flops and carry gates had no wire load on the nodes between s
 ### 2.2 Sampler precharge
 
 The StrongARM latch precharged its outputs but not the drains of its input pair. During the 2 ns low phase those nodes floated, kicked by the 4 GHz ring on the input gates. A DCO deck with eight real samplers then ran more than 20 times slower than with gate loads, and a two-sampler deck driven by a 4 GHz ring-like source stopped after 22 time points. Fix: two one-fin PMOS devices precharge the drains. The same deck then ran 20 ns in 3.1 s. The sampler bench at tt gave a resolution time of 85.2 ps (81.0 ps before) and an aperture of 15.7 ps (13.5 ps before), with both 1 mV decisions right.
+
+### 2.3 Outputs of the receiving gates
+
+The top level carried the logic's receiving inverters on the sampler and count outputs and the dummy inverters on six phase buffers, but their output nets had no wire load, against the rule of a stated load on every net. Fix: each carries its 0.15 fF. The whole transistor loop at tt still locks with them, and its power rose from 0.269 to 0.271 mW.
 
 ## 3 DCO
 
