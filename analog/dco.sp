@@ -2,7 +2,7 @@
 * dco.sp              eight-phase ring DCO with band and fine control
 * ----------------------------------------------------------------------------
 
-.subckt dco en band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2
+.subckt dco en band6 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2
 + fine1 fine0 vbp p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 
 * ----------------------------------------------------------------------------
@@ -113,6 +113,8 @@ Nbp4    bb4    band4  vdd    vdd  pmos_rvt L=20n nfin=1
 Nbn4    bb4    band4  vss    vss  nmos_rvt L=20n nfin=1
 Nbp5    bb5    band5  vdd    vdd  pmos_rvt L=20n nfin=1
 Nbn5    bb5    band5  vss    vss  nmos_rvt L=20n nfin=1
+Nbp6    bb6    band6  vdd    vdd  pmos_rvt L=20n nfin=1
+Nbn6    bb6    band6  vss    vss  nmos_rvt L=20n nfin=1
 
 * p0
 Cb00    p0     xb00   {0.28f*cap_spread}
@@ -127,6 +129,8 @@ Cb04    p0     xb04   {2.99f*cap_spread}
 Nsb04   xb04   bb4    vss    vss  nmos_rvt L=20n nfin=4
 Cb05    p0     xb05   {5.84f*cap_spread}
 Nsb05   xb05   bb5    vss    vss  nmos_rvt L=20n nfin=8
+Cb06    p0     xb06   {11.5f*cap_spread}
+Nsb06   xb06   bb6    vss    vss  nmos_rvt L=20n nfin=16
 
 * p1
 Cb10    p1     xb10   {0.28f*cap_spread}
@@ -141,6 +145,8 @@ Cb14    p1     xb14   {2.99f*cap_spread}
 Nsb14   xb14   bb4    vss    vss  nmos_rvt L=20n nfin=4
 Cb15    p1     xb15   {5.84f*cap_spread}
 Nsb15   xb15   bb5    vss    vss  nmos_rvt L=20n nfin=8
+Cb16    p1     xb16   {11.5f*cap_spread}
+Nsb16   xb16   bb6    vss    vss  nmos_rvt L=20n nfin=16
 
 * p2
 Cb20    p2     xb20   {0.28f*cap_spread}
@@ -155,6 +161,8 @@ Cb24    p2     xb24   {2.99f*cap_spread}
 Nsb24   xb24   bb4    vss    vss  nmos_rvt L=20n nfin=4
 Cb25    p2     xb25   {5.84f*cap_spread}
 Nsb25   xb25   bb5    vss    vss  nmos_rvt L=20n nfin=8
+Cb26    p2     xb26   {11.5f*cap_spread}
+Nsb26   xb26   bb6    vss    vss  nmos_rvt L=20n nfin=16
 
 * p3
 Cb30    p3     xb30   {0.28f*cap_spread}
@@ -169,6 +177,8 @@ Cb34    p3     xb34   {2.99f*cap_spread}
 Nsb34   xb34   bb4    vss    vss  nmos_rvt L=20n nfin=4
 Cb35    p3     xb35   {5.84f*cap_spread}
 Nsb35   xb35   bb5    vss    vss  nmos_rvt L=20n nfin=8
+Cb36    p3     xb36   {11.5f*cap_spread}
+Nsb36   xb36   bb6    vss    vss  nmos_rvt L=20n nfin=16
 
 * p4
 Cb40    p4     xb40   {0.28f*cap_spread}
@@ -183,6 +193,8 @@ Cb44    p4     xb44   {2.99f*cap_spread}
 Nsb44   xb44   bb4    vss    vss  nmos_rvt L=20n nfin=4
 Cb45    p4     xb45   {5.84f*cap_spread}
 Nsb45   xb45   bb5    vss    vss  nmos_rvt L=20n nfin=8
+Cb46    p4     xb46   {11.5f*cap_spread}
+Nsb46   xb46   bb6    vss    vss  nmos_rvt L=20n nfin=16
 
 * p5
 Cb50    p5     xb50   {0.28f*cap_spread}
@@ -197,6 +209,8 @@ Cb54    p5     xb54   {2.99f*cap_spread}
 Nsb54   xb54   bb4    vss    vss  nmos_rvt L=20n nfin=4
 Cb55    p5     xb55   {5.84f*cap_spread}
 Nsb55   xb55   bb5    vss    vss  nmos_rvt L=20n nfin=8
+Cb56    p5     xb56   {11.5f*cap_spread}
+Nsb56   xb56   bb6    vss    vss  nmos_rvt L=20n nfin=16
 
 * p6
 Cb60    p6     xb60   {0.28f*cap_spread}
@@ -211,6 +225,8 @@ Cb64    p6     xb64   {2.99f*cap_spread}
 Nsb64   xb64   bb4    vss    vss  nmos_rvt L=20n nfin=4
 Cb65    p6     xb65   {5.84f*cap_spread}
 Nsb65   xb65   bb5    vss    vss  nmos_rvt L=20n nfin=8
+Cb66    p6     xb66   {11.5f*cap_spread}
+Nsb66   xb66   bb6    vss    vss  nmos_rvt L=20n nfin=16
 
 * p7
 Cb70    p7     xb70   {0.28f*cap_spread}
@@ -225,6 +241,8 @@ Cb74    p7     xb74   {2.99f*cap_spread}
 Nsb74   xb74   bb4    vss    vss  nmos_rvt L=20n nfin=4
 Cb75    p7     xb75   {5.84f*cap_spread}
 Nsb75   xb75   bb5    vss    vss  nmos_rvt L=20n nfin=8
+Cb76    p7     xb76   {11.5f*cap_spread}
+Nsb76   xb76   bb6    vss    vss  nmos_rvt L=20n nfin=16
 
 * ----------------------------------------------------------------------------
 * Fine DAC
@@ -281,6 +299,7 @@ Cwbb2     bb2    vss    {0.15f*cap_spread*wire_scale}
 Cwbb3     bb3    vss    {0.15f*cap_spread*wire_scale}
 Cwbb4     bb4    vss    {0.15f*cap_spread*wire_scale}
 Cwbb5     bb5    vss    {0.15f*cap_spread*wire_scale}
+Cwbb6     bb6    vss    {0.15f*cap_spread*wire_scale}
 Cwenb     enb    vss    {0.15f*cap_spread*wire_scale}
 Cwvring   vring  vss    {0.15f*cap_spread*wire_scale}
 Cwsp0     sp0    vss    {0.15f*cap_spread*wire_scale}
@@ -309,47 +328,55 @@ Cwxb02    xb02   vss    {0.15f*cap_spread*wire_scale}
 Cwxb03    xb03   vss    {0.15f*cap_spread*wire_scale}
 Cwxb04    xb04   vss    {0.15f*cap_spread*wire_scale}
 Cwxb05    xb05   vss    {0.15f*cap_spread*wire_scale}
+Cwxb06    xb06   vss    {0.15f*cap_spread*wire_scale}
 Cwxb10    xb10   vss    {0.15f*cap_spread*wire_scale}
 Cwxb11    xb11   vss    {0.15f*cap_spread*wire_scale}
 Cwxb12    xb12   vss    {0.15f*cap_spread*wire_scale}
 Cwxb13    xb13   vss    {0.15f*cap_spread*wire_scale}
 Cwxb14    xb14   vss    {0.15f*cap_spread*wire_scale}
 Cwxb15    xb15   vss    {0.15f*cap_spread*wire_scale}
+Cwxb16    xb16   vss    {0.15f*cap_spread*wire_scale}
 Cwxb20    xb20   vss    {0.15f*cap_spread*wire_scale}
 Cwxb21    xb21   vss    {0.15f*cap_spread*wire_scale}
 Cwxb22    xb22   vss    {0.15f*cap_spread*wire_scale}
 Cwxb23    xb23   vss    {0.15f*cap_spread*wire_scale}
 Cwxb24    xb24   vss    {0.15f*cap_spread*wire_scale}
 Cwxb25    xb25   vss    {0.15f*cap_spread*wire_scale}
+Cwxb26    xb26   vss    {0.15f*cap_spread*wire_scale}
 Cwxb30    xb30   vss    {0.15f*cap_spread*wire_scale}
 Cwxb31    xb31   vss    {0.15f*cap_spread*wire_scale}
 Cwxb32    xb32   vss    {0.15f*cap_spread*wire_scale}
 Cwxb33    xb33   vss    {0.15f*cap_spread*wire_scale}
 Cwxb34    xb34   vss    {0.15f*cap_spread*wire_scale}
 Cwxb35    xb35   vss    {0.15f*cap_spread*wire_scale}
+Cwxb36    xb36   vss    {0.15f*cap_spread*wire_scale}
 Cwxb40    xb40   vss    {0.15f*cap_spread*wire_scale}
 Cwxb41    xb41   vss    {0.15f*cap_spread*wire_scale}
 Cwxb42    xb42   vss    {0.15f*cap_spread*wire_scale}
 Cwxb43    xb43   vss    {0.15f*cap_spread*wire_scale}
 Cwxb44    xb44   vss    {0.15f*cap_spread*wire_scale}
 Cwxb45    xb45   vss    {0.15f*cap_spread*wire_scale}
+Cwxb46    xb46   vss    {0.15f*cap_spread*wire_scale}
 Cwxb50    xb50   vss    {0.15f*cap_spread*wire_scale}
 Cwxb51    xb51   vss    {0.15f*cap_spread*wire_scale}
 Cwxb52    xb52   vss    {0.15f*cap_spread*wire_scale}
 Cwxb53    xb53   vss    {0.15f*cap_spread*wire_scale}
 Cwxb54    xb54   vss    {0.15f*cap_spread*wire_scale}
 Cwxb55    xb55   vss    {0.15f*cap_spread*wire_scale}
+Cwxb56    xb56   vss    {0.15f*cap_spread*wire_scale}
 Cwxb60    xb60   vss    {0.15f*cap_spread*wire_scale}
 Cwxb61    xb61   vss    {0.15f*cap_spread*wire_scale}
 Cwxb62    xb62   vss    {0.15f*cap_spread*wire_scale}
 Cwxb63    xb63   vss    {0.15f*cap_spread*wire_scale}
 Cwxb64    xb64   vss    {0.15f*cap_spread*wire_scale}
 Cwxb65    xb65   vss    {0.15f*cap_spread*wire_scale}
+Cwxb66    xb66   vss    {0.15f*cap_spread*wire_scale}
 Cwxb70    xb70   vss    {0.15f*cap_spread*wire_scale}
 Cwxb71    xb71   vss    {0.15f*cap_spread*wire_scale}
 Cwxb72    xb72   vss    {0.15f*cap_spread*wire_scale}
 Cwxb73    xb73   vss    {0.15f*cap_spread*wire_scale}
 Cwxb74    xb74   vss    {0.15f*cap_spread*wire_scale}
 Cwxb75    xb75   vss    {0.15f*cap_spread*wire_scale}
+Cwxb76    xb76   vss    {0.15f*cap_spread*wire_scale}
 
 .ends dco

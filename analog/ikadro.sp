@@ -5,7 +5,7 @@
 * output cells. Every net carries its stated wire load, scaled by cap_spread
 * and wire_scale.
 
-.subckt ikadro ref_in pll_en dco_en cnt_en out_en band5 band4 band3 band2 band1 band0 fine7 fine6 fine5
+.subckt ikadro ref_in pll_en dco_en cnt_en out_en band6 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5
 + fine4 fine3 fine2 fine1 fine0 ref q0 q1 q2 q3 q4 q5 q6 q7 count5 count4 count3 count2
 + count1 count0 half clk_out vdd vss
 
@@ -16,6 +16,7 @@ Xdrv_pll_en  vss vdd pll_en  pll_en_a  BUFx2_ASAP7_75t_R
 Xdrv_dco_en  vss vdd dco_en  dco_en_a  BUFx2_ASAP7_75t_R
 Xdrv_cnt_en  vss vdd cnt_en  cnt_en_a  BUFx2_ASAP7_75t_R
 Xdrv_out_en  vss vdd out_en  out_en_a  BUFx2_ASAP7_75t_R
+Xdrv_band6   vss vdd band6   band6_a   BUFx2_ASAP7_75t_R
 Xdrv_band5   vss vdd band5   band5_a   BUFx2_ASAP7_75t_R
 Xdrv_band4   vss vdd band4   band4_a   BUFx2_ASAP7_75t_R
 Xdrv_band3   vss vdd band3   band3_a   BUFx2_ASAP7_75t_R
@@ -36,6 +37,7 @@ Cw_pll_en    pll_en_a  vss {1f*cap_spread*wire_scale}
 Cw_dco_en    dco_en_a  vss {1f*cap_spread*wire_scale}
 Cw_cnt_en    cnt_en_a  vss {1f*cap_spread*wire_scale}
 Cw_out_en    out_en_a  vss {1f*cap_spread*wire_scale}
+Cw_band6     band6_a   vss {1f*cap_spread*wire_scale}
 Cw_band5     band5_a   vss {1f*cap_spread*wire_scale}
 Cw_band4     band4_a   vss {1f*cap_spread*wire_scale}
 Cw_band3     band3_a   vss {1f*cap_spread*wire_scale}
@@ -63,7 +65,7 @@ Cw_vbp  vbp vss {1f*cap_spread*wire_scale}
 * ---------------------------------------------------------------------------
 * Ring
 * ---------------------------------------------------------------------------
-Xdco dco_en_a band5_a band4_a band3_a band2_a band1_a band0_a
+Xdco dco_en_a band6_a band5_a band4_a band3_a band2_a band1_a band0_a
 + fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a
 + vbp p0 p1 p2 p3 p4 p5 p6 p7 vdd vss dco
 

@@ -25,6 +25,8 @@ BLOCK_MODELS = os.path.join(ROOT, "benches/models/blocks_model.sp")
 # ---------------------------------------------------------------------------
 
 N = 16
+BAND_BITS = 7
+BANDS = 1 << BAND_BITS
 F_REF = 250e6
 T_REF = 1 / F_REF
 F_OUT = N * F_REF
@@ -107,7 +109,7 @@ class Plan:
         enables = CTRL_BIAS | CTRL_RX | CTRL_OUT
 
         # codes before the enable, gains and target while the ring settles
-        for name, value in (("BAND", (1 << 15) | (63 << 8) | self.band),
+        for name, value in (("BAND", (1 << 15) | ((BANDS - 1) << 8) | self.band),
                             ("PRESET_FINE", self.preset_fine)):
             writes.append((edge, REG[name], value))
             edge += 1
@@ -200,7 +202,7 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         "Rref ref_src ref_in {50*res_spread}",
         "Vpll pll_en 0 PWL(0 0 20p {vdd})",
         "",
-        "Xtop ref_in pll_en dco_en cnt_en out_en " + bits("band", 6) + " " + bits("fine", 8),
+        "Xtop ref_in pll_en dco_en cnt_en out_en " + bits("band", BAND_BITS) + " " + bits("fine", 8),
         "+ ref " + " ".join(f"q{k}" for k in range(8)) + " " + bits("count", 6) + " half clk_out vdd 0 ikadro",
         "Cpin clk_out 0 {20f*cap_spread}",
         "",
@@ -219,16 +221,16 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         "* logic",
         "Alogic [clk rst bus_en bus_we " + bits("a", 4) + " " + bits("w", 16),
         "+ " + " ".join(f"dq{k}" for k in range(7, -1, -1)) + " " + bits("dcount", 6) + " dhalf]",
-        "+ [" + bits("dband", 6) + " " + bits("dfine", 8) + " bias_en rx_en ddco_en dcnt_en dout_en",
+        "+ [" + bits("dband", BAND_BITS) + " " + bits("dfine", 8) + " bias_en rx_en ddco_en dcnt_en dout_en",
         "+ e3 e2 e1 e0 n2 n1 n0 run] logic",
         f".model logic d_cosim simulation=\"{COSIM_LIB}\" delay=10p",
         "",
         "* logic outputs",
-        "Acode [" + bits("dband", 6) + " " + bits("dfine", 8) + " ddco_en dcnt_en dout_en]",
-        "+ [" + bits("band_d", 6) + " " + bits("fine_d", 8) + " dco_en_d cnt_en_d out_en_d] out_bridge",
+        "Acode [" + bits("dband", BAND_BITS) + " " + bits("dfine", 8) + " ddco_en dcnt_en dout_en]",
+        "+ [" + bits("band_d", BAND_BITS) + " " + bits("fine_d", 8) + " dco_en_d cnt_en_d out_en_d] out_bridge",
         "* logic output resistance",
         *[f"Rd_{net} {net}_d {net} 100" for net in
-          [f"band{b}" for b in range(6)] + [f"fine{b}" for b in range(8)] + ["dco_en", "cnt_en", "out_en"]],
+          [f"band{b}" for b in range(BAND_BITS)] + [f"fine{b}" for b in range(8)] + ["dco_en", "cnt_en", "out_en"]],
         "Aobs [e3 e2 e1 e0 run] [ve3 ve2 ve1 ve0 vrun] out_bridge",
         f".model out_bridge dac_bridge out_low=0 out_high={vdd:.4f} t_rise=15p t_fall=15p",
         "",
@@ -239,11 +241,11 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         "option noinit",
         f"save v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4) i(vdd) "
         + " ".join(f"v(fine{b})" for b in range(8)) + " v(ve3) v(ve2) v(ve1) v(ve0) v(vrun)"
-        + " " + " ".join(f"v(band{b})" for b in range(6)),
+        + " " + " ".join(f"v(band{b})" for b in range(BAND_BITS)),
         f"tran 1p {stop:.6g} 0 STEP uic",
         f"wrdata {workdir}/edges.txt v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4)",
         "let fine_code = " + " + ".join(f"{1 << b}*(v(fine{b}) gt {vdd / 2:.4f})" for b in range(8)),
-        "let band_code = " + " + ".join(f"{1 << b}*(v(band{b}) gt {vdd / 2:.4f})" for b in range(6)),
+        "let band_code = " + " + ".join(f"{1 << b}*(v(band{b}) gt {vdd / 2:.4f})" for b in range(BAND_BITS)),
         f"wrdata {workdir}/codes.txt fine_code band_code",
         f"meas tran band_at_enable find band_code at={edge_time(plan.enable_edge + 1):.6g}",
         f"meas tran fine_at_enable find fine_code at={edge_time(plan.enable_edge + 1):.6g}",

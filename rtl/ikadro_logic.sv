@@ -16,7 +16,7 @@ module ikadro_logic (
     input  logic [5:0]  count,
     input  logic        half,
 
-    output logic [5:0]  band,
+    output logic [6:0]  band,
     output logic [7:0]  fine,
     output logic        bias_en,
     output logic        rx_en,
@@ -65,7 +65,7 @@ module ikadro_logic (
     logic        valid;
     logic [8:0]  total;
 
-    assign status = {1'b0, err, bin, valid, run, band};
+    assign status = {err, bin, valid, run, band};
 
     regs registers (
         .clk, .rst, .bus_en, .bus_we, .bus_addr, .bus_wdata, .bus_rdata,

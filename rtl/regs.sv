@@ -16,7 +16,7 @@ module regs (
     input  logic [8:0]  total,
 
     output logic [5:0]  ctrl,
-    output logic [5:0]  band,
+    output logic [6:0]  band,
     output logic [15:0] preset_fine,
     output logic [2:0]  preset_target,
     output logic [15:0] kp,
@@ -55,7 +55,7 @@ module regs (
         if (rst) begin
             ctrl          <= 6'd0;
             n             <= 16'd16;
-            band_field    <= 16'h3f00;
+            band_field    <= 16'h7f00;
             gain          <= 16'h0000;
             error         <= 16'h0000;
             kdco          <= 16'h0000;
@@ -67,7 +67,7 @@ module regs (
             case (bus_addr)
                 CTRL:          ctrl          <= bus_wdata[5:0];
                 N:             n             <= bus_wdata;
-                BAND:          band_field    <= bus_wdata & 16'hbf3f;
+                BAND:          band_field    <= bus_wdata & 16'hff7f;
                 GAIN:          gain          <= bus_wdata;
                 ERROR:         error         <= bus_wdata;
                 KDCO:          kdco          <= bus_wdata;
@@ -78,7 +78,7 @@ module regs (
                 default:       ;
             endcase
 
-    assign band = band_field[5:0];
+    assign band = band_field[6:0];
 
     // -----------------------------------------------------------------------
     // Reads

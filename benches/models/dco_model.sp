@@ -6,11 +6,12 @@
 * a phase in cycles. The tuning curve is a quadratic about fine_c, fitted at
 * the loop's band and corner. Band bits load the nets but do not tune the model.
 
-.subckt dco_model en band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4
+.subckt dco_model en band6 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4
 + fine3 fine2 fine1 fine0 vbp p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 + f_c=4e9 fine_c=128 kdco=1.25e6 kquad=0 tau=100p phase0=0.75 sharp=2.5 rout=2k
 
 * code nets
+Cb6 band6 vss 0.1f
 Cb5 band5 vss 0.1f
 Cb4 band4 vss 0.1f
 Cb3 band3 vss 0.1f

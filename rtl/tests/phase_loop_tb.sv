@@ -14,7 +14,7 @@ module phase_loop_tb;
     logic [7:0]  q;
     logic [5:0]  count;
     logic        half;
-    logic [5:0]  band;
+    logic [6:0]  band;
     logic [7:0]  fine;
     logic        bias_en;
     logic        rx_en;

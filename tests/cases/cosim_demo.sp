@@ -38,7 +38,7 @@ Alogic [clk rst en we a3 a2 a1 a0 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w
 +       zero one one one one zero zero zero
 +       zero one zero one zero one
 +       zero]
-+      [b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0
++      [b6 b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0
 +       bias_en rx_en dco_en cnt_en out_en e3 e2 e1 e0 n2 n1 n0 run]
 +      ikadro
 .model ikadro d_cosim simulation="build/cosim/ikadro_cosim.so" delay=10p
@@ -47,8 +47,8 @@ Alogic [clk rst en we a3 a2 a1 a0 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w
 * Codes back to voltages
 * ---------------------------------------------------------------------------
 
-Acode  [f7 f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0 e3 e2 e1 e0 run]
-+      [vf7 vf6 vf5 vf4 vf3 vf2 vf1 vf0 vb5 vb4 vb3 vb2 vb1 vb0 ve3 ve2 ve1 ve0 vrun]
+Acode  [f7 f6 f5 f4 f3 f2 f1 f0 b6 b5 b4 b3 b2 b1 b0 e3 e2 e1 e0 run]
++      [vf7 vf6 vf5 vf4 vf3 vf2 vf1 vf0 vb6 vb5 vb4 vb3 vb2 vb1 vb0 ve3 ve2 ve1 ve0 vrun]
 +      code_bridge
 .model code_bridge dac_bridge out_low=0 out_high=0.7 t_rise=20p t_fall=20p
 
@@ -60,7 +60,7 @@ tran 5p 1u 0 5p
 let fine_code = 128*(v(vf7) gt 0.35) + 64*(v(vf6) gt 0.35) + 32*(v(vf5) gt 0.35)
 +             + 16*(v(vf4) gt 0.35) + 8*(v(vf3) gt 0.35) + 4*(v(vf2) gt 0.35)
 +             + 2*(v(vf1) gt 0.35) + (v(vf0) gt 0.35)
-let band_code = 32*(v(vb5) gt 0.35) + 16*(v(vb4) gt 0.35) + 8*(v(vb3) gt 0.35)
+let band_code = 64*(v(vb6) gt 0.35) + 32*(v(vb5) gt 0.35) + 16*(v(vb4) gt 0.35) + 8*(v(vb3) gt 0.35)
 +             + 4*(v(vb2) gt 0.35) + 2*(v(vb1) gt 0.35) + (v(vb0) gt 0.35)
 let err_code  = -8*(v(ve3) gt 0.35) + 4*(v(ve2) gt 0.35) + 2*(v(ve1) gt 0.35)
 +             + (v(ve0) gt 0.35)
