@@ -8,6 +8,9 @@ Ikadro inverter delay and ring sweep
 * FLAVOUR and LENGTH replaced, and corner.inc beside it in the build folder.
 .include corner.inc
 
+* The supply is copied into a vector because .control cannot read a .param.
+.csparam supply={vdd}
+
 *-------------------------------------------------------------------------------
 * Cells
 *-------------------------------------------------------------------------------
@@ -88,22 +91,31 @@ Xring2_5  ring2_4  ring2_5  vdd  0  inv  nf=2
 *-------------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* Thresholds at 10, 50 and 90 % of the corner's supply
+let level = supply * 0.1
+set low = "$&level"
+let level = supply * 0.5
+set mid = "$&level"
+let level = supply * 0.9
+set high = "$&level"
+
 tran 0.1p 800p 0 1p
 
-* Thresholds are written for the 0.7 V typical supply. Only the second input
-* cycle is measured, so that every bench starts from a settled edge.
+* Only the second input cycle is measured, so that every bench starts from a
+* settled edge.
 foreach bench fo4_1 fo4_2 fo4_4 load_1 load_2 load_4
-  meas tran tplh_$bench trig v(m$bench) val=0.35 fall=2 targ v(o$bench) val=0.35 rise=2
-  meas tran tphl_$bench trig v(m$bench) val=0.35 rise=2 targ v(o$bench) val=0.35 fall=2
-  meas tran rise_$bench trig v(o$bench) val=0.07 rise=2 targ v(o$bench) val=0.63 rise=2
-  meas tran fall_$bench trig v(o$bench) val=0.63 fall=2 targ v(o$bench) val=0.07 fall=2
+  meas tran tplh_$bench trig v(m$bench) val=$mid fall=2 targ v(o$bench) val=$mid rise=2
+  meas tran tphl_$bench trig v(m$bench) val=$mid rise=2 targ v(o$bench) val=$mid fall=2
+  meas tran rise_$bench trig v(o$bench) val=$low rise=2 targ v(o$bench) val=$high rise=2
+  meas tran fall_$bench trig v(o$bench) val=$high fall=2 targ v(o$bench) val=$low fall=2
   meas tran charge_$bench integ i(vs$bench) from=350p to=650p
 end
 
 * Four periods after the start-up edges have died out
 foreach node ring1_1 ring2_1
-  meas tran start_$node when v($node)=0.35 rise=3
-  meas tran stop_$node when v($node)=0.35 rise=7
+  meas tran start_$node when v($node)=$mid rise=3
+  meas tran stop_$node when v($node)=$mid rise=7
 end
 
 echo run complete

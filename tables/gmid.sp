@@ -5,15 +5,18 @@ Ikadro gm/ID sweep
 *-------------------------------------------------------------------------------
 
 * make_tables.py writes corner.inc beside this deck in the build folder, with
-* the typical model card, .temp and .param vdd.
+* the corner's model card, .temp and .param vdd.
 .include corner.inc
+
+* The supply is copied into a vector because .control cannot read a .param.
+.csparam supply={vdd}
 
 *-------------------------------------------------------------------------------
 * Bias
 *-------------------------------------------------------------------------------
 Vdd   vdd    0  {vdd}
 Vgate gate   0  0
-Vdrn  drain  0  0.35
+Vdrn  drain  0  {vdd/2}
 
 * PMOS gate and drain mirrored about vdd
 Egp   pgate  0  vdd gate  1
@@ -49,12 +52,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+set top = "$&supply"
+
 * VDS at half supply, then at full supply
-dc Vgate 0 0.7 5m
+dc Vgate 0 $top 5m
 wrdata sweep_half.txt all
 
-alter Vdrn dc=0.7
-dc Vgate 0 0.7 5m
+alter Vdrn dc=$top
+dc Vgate 0 $top 5m
 wrdata sweep_full.txt all
 
 echo sweep complete
