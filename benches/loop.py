@@ -3,6 +3,7 @@
 # loop.py              closed loop at N = 16 in ngspice with d_cosim
 # ---------------------------------------------------------------------------
 
+import bisect
 import math
 import os
 import re
@@ -33,6 +34,7 @@ F_OUT = N * F_REF
 REF_START = 2e-9            # first rising edge of ref_in
 REF_EDGE = 100e-12          # ref_in 10-90 % edge, the slowest allowed
 REF_SWING = 0.35
+REF_POINT = 5e-12          # breakpoint spacing along each ref_in edge
 KP_CYCLES = 0.115           # DCO cycles of correction a cycle of error
 KI_SHARE = 64               # Ki = Kp / 64
 STEP_CYCLES = 0.25          # quarter-cycle phase step, 62.5 ps at 4 GHz
@@ -147,6 +149,25 @@ def bits(prefix, count):
     return " ".join(f"{prefix}{b}" for b in range(count - 1, -1, -1))
 
 
+def reference_pwl(stop):
+    """ref_in as a linear ramp of REF_EDGE (10 to 90 %), one point every
+    REF_POINT along each edge. The points are breakpoints, so the time step
+    follows the receiver's output edge, which at ff is faster than the
+    largest step (doc/failures.md, section 1.8)."""
+    ramp = REF_EDGE / 0.8
+    count = int(math.ceil(ramp / REF_POINT))
+    points = [(0.0, 0.0)]
+    edge = 0
+    while REF_START + edge * T_REF - ramp / 2 < stop:
+        rise = REF_START + edge * T_REF - ramp / 2
+        for level, start in ((1, rise), (0, rise + T_REF / 2)):
+            for i in range(count + 1):
+                share = i / count if level else 1 - i / count
+                points.append((start + ramp * i / count, REF_SWING * share))
+        edge += 1
+    return "PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
 def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
     vdd = corner["vdd"]
     stop = edge_time(plan.first_edge + plan.stop_cycles) + 0.2e-9
@@ -172,8 +193,7 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         with open(top, "w") as handle:
             handle.write(text)
 
-    pulse = (f"PULSE(0 {REF_SWING} {REF_START - REF_EDGE / 2 / 0.8:.6g} {REF_EDGE / 0.8:.6g} "
-             f"{REF_EDGE / 0.8:.6g} {T_REF / 2 - REF_EDGE / 0.8:.6g} {T_REF:.6g})")
+    pulse = reference_pwl(stop)
     target_pos = f"v(xtop.p{plan.target})"
     target_neg = f"v(xtop.p{(plan.target + 4) % 8})"
     lines = [
@@ -246,7 +266,9 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         f"wrdata {workdir}/edges.txt v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4)",
         "let fine_code = " + " + ".join(f"{1 << b}*(v(fine{b}) gt {vdd / 2:.4f})" for b in range(8)),
         "let band_code = " + " + ".join(f"{1 << b}*(v(band{b}) gt {vdd / 2:.4f})" for b in range(BAND_BITS)),
-        f"wrdata {workdir}/codes.txt fine_code band_code",
+        "let err_code = " + " + ".join(f"{w}*(v(ve{b}) gt {vdd / 2:.4f})"
+                                        for b, w in ((3, -8), (2, 4), (1, 2), (0, 1))),
+        f"wrdata {workdir}/codes.txt fine_code band_code err_code",
         f"meas tran band_at_enable find band_code at={edge_time(plan.enable_edge + 1):.6g}",
         f"meas tran fine_at_enable find fine_code at={edge_time(plan.enable_edge + 1):.6g}",
         f"meas tran supply_current avg i(vdd) "
@@ -528,7 +550,8 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
         return locked
 
     print(f"settling_locked = {int(locked)}")
-    return locked and transistors_in_lock(plan, corner, workdir, kdco, step)
+    threshold = float(lock["final_error_ps"]) * 1e-12 * F_OUT
+    return locked and transistors_in_lock(plan, threshold, corner, workdir, kdco, step)
 
 
 def print_projection(figures, walk_figures, cycles):
@@ -539,8 +562,21 @@ def print_projection(figures, walk_figures, cycles):
     print(f"projected_full_min = {per_ns * 300 / 60:.1f}")
 
 
-def transistors_in_lock(settled, corner, workdir, kdco, step):
-    """Ten reference cycles on transistors, started in lock."""
+def code_at(times, values, when):
+    """Last sampled value at or before when."""
+    index = max(0, min(len(times) - 1, bisect.bisect_right(times, when) - 1))
+    return values[index]
+
+
+def transistors_in_lock(settled, threshold, corner, workdir, kdco, step):
+    """Ten reference cycles on transistors, started in lock.
+
+    The run starts within half a step of the samplers' own threshold, which
+    is where the settled loop dithers (threshold, in DCO cycles, from the
+    settling run of the same script). A correction is judged by the fine
+    code's move against the sampled error: at every edge where the error
+    changes sign, the proportional kick must move the code against the new
+    error, and no edge may move it with the error."""
     codes = [line.split() for line in open(os.path.join(workdir, "codes.txt")).readlines()[1:]]
     times = [float(c[0]) for c in codes]
     fines = [float(c[1]) for c in codes]
@@ -552,7 +588,7 @@ def transistors_in_lock(settled, corner, workdir, kdco, step):
     plan.schedule()
     predicted, walk_figures = refine_preset(workdir, plan, None, corner, kdco, step)
     fine_q88 = plan.preset_fine
-    target = min(range(8), key=lambda t: abs(wrap(predicted - t / 8)))
+    target = min(range(8), key=lambda t: abs(wrap(predicted - t / 8 - threshold)))
     plan = Plan(settled.band, fine_q88, target, settled.kp, settled.ki)
     plan.stop_cycles = CYCLES_IN_LOCK
     plan.schedule()
@@ -561,18 +597,34 @@ def transistors_in_lock(settled, corner, workdir, kdco, step):
 
     counts = [c for _, _, c in in_rows[:-1]]
     count_ok = all(c == N for c in counts)
-    errors = [e for _, e, _ in in_rows]
     step_ps = float(lock["tdc_step_ps"])
-    # Started within half a step of the threshold, the first corrections must
-    # move the error toward it, and it must then stay within one step.
-    if errors[0] > 0:
-        toward = min(errors[1:4]) < errors[0]
-    else:
-        toward = max(errors[1:4]) > errors[0]
-    sign_ok = toward and all(abs(e) <= step_ps for e in errors)
+    threshold_ps = threshold / F_OUT * 1e12
+    errors = [e - threshold_ps for _, e, _ in in_rows]
+
+    # sampled error and fine code about each update edge
+    codes = [line.split() for line in open(os.path.join(workdir, "codes.txt")).readlines()[1:]]
+    times = [float(c[0]) for c in codes]
+    fines = [float(c[1]) for c in codes]
+    sampled = [float(c[3]) for c in codes]
+    judged, wrong, previous = 0, 0, None
+    for edge in range(plan.first_edge, plan.first_edge + CYCLES_IN_LOCK):
+        error = round(code_at(times, sampled, edge_time(edge + 1) - 0.5e-9))
+        move = (round(code_at(times, fines, edge_time(edge + 1) + 1.0e-9))
+                - round(code_at(times, fines, edge_time(edge + 1) - 0.5e-9)))
+        if move * error > 0:
+            wrong += 1
+        if previous is not None and error * previous < 0:
+            judged += 1
+            if move * error >= 0:
+                wrong += 1
+        previous = error
+    sign_ok = judged > 0 and wrong == 0 and all(abs(e) <= step_ps for e in errors)
     power = -float(figures["supply_current"]) * VDD * 1e3
+    print(f"inlock_threshold_ps = {threshold_ps:.3f}")
     print(f"inlock_initial_error_ps = {errors[0]:.3f}")
     print(f"inlock_count_ok = {int(count_ok)}")
+    print(f"inlock_kicks_judged = {judged}")
+    print(f"inlock_wrong_moves = {wrong}")
     print(f"inlock_sign_ok = {int(sign_ok)}")
     print(f"inlock_cpu_s = {figures['cpu_s']}")
     print(f"inlock_walk_cpu_s = {walk_figures['cpu_s']}")
