@@ -176,7 +176,7 @@ Np34 retime1 retime1_n vdd vdd pmos_rvt L=20n nfin=1  $ clocks the half register
 Nn34 retime1 retime1_n vss vss nmos_rvt L=20n nfin=1  $ clocks the half register only (delay table, nmos_rvt L=20n)
 Np35 load_n  retime2   vdd vdd pmos_rvt L=20n nfin=1  $ first stage of the load clock buffer (delay table, pmos_rvt L=20n)
 Nn35 load_n  retime2   vss vss nmos_rvt L=20n nfin=1  $ first stage of the load clock buffer (delay table, nmos_rvt L=20n)
-Np36 load    load_n    vdd vdd pmos_rvt L=20n nfin=3  $ drives 24 register clock gates (delay table, pmos_rvt L=20n)
+Np36 load    load_n    vdd vdd pmos_rvt L=20n nfin=3  $ drives 28 register clock gates (delay table, pmos_rvt L=20n)
 Nn36 load    load_n    vss vss nmos_rvt L=20n nfin=3  $ matched to the pull-up (delay table, nmos_rvt L=20n)
 Cw19 retime1_n vss {0.15f*cap_spread*wire_scale}
 Cw20 retime2   vss {0.15f*cap_spread*wire_scale}
@@ -187,10 +187,17 @@ Cw23 load      vss {0.15f*cap_spread*wire_scale}
 * half-cycle flag
 * The falling-edge flag is read by a register clocked on retime1, which rises
 * half a cycle after the flag has settled and half a cycle before it can
-* change.
-Xhalf1 ref    clkb    half_n vdd vss counter_tspc
-Xhalf2 half_n retime1 half   vdd vss counter_tspc
-Cw24 half_n vss {0.15f*cap_spread*wire_scale}
+* change. A third flop then loads it on the load clock with the count,
+* because a flag that moved on retime1 could change within a few tens of
+* picoseconds of the reference edge at which the logic reads it.
+Xhalf1 ref          clkb    half_n       vdd vss counter_tspc
+Xhalf2 half_n       retime1 half_early   vdd vss counter_tspc
+Np37   half_early_n half_early vdd vdd pmos_rvt L=20n nfin=1  $ restores the polarity for the last flop (delay table, pmos_rvt L=20n)
+Nn37   half_early_n half_early vss vss nmos_rvt L=20n nfin=1  $ restores the polarity for the last flop (delay table, nmos_rvt L=20n)
+Xhalf3 half_early_n load    half         vdd vss counter_tspc
+Cw24 half_n       vss {0.15f*cap_spread*wire_scale}
+Cw25 half_early   vss {0.15f*cap_spread*wire_scale}
+Cw26 half_early_n vss {0.15f*cap_spread*wire_scale}
 
 * count register
 Xregister0 nbit0 load count0 vdd vss counter_tspc

@@ -32,22 +32,35 @@ module ikadro_logic (
     // -----------------------------------------------------------------------
     // Sample capture
     // -----------------------------------------------------------------------
-    // The samplers decide on the rising edge, so their word and the count
-    // are taken on the falling edge. The decoder and the filter then have
-    // half a reference cycle (2 ns) to the next rising edge. Reset holds a
-    // legal word (bin 3).
+    // The samplers decide on the rising edge, so their word is taken on the
+    // falling edge. The decoder and the filter then have half a reference
+    // cycle (2 ns) to the next rising edge. Reset holds a legal word (bin 3).
 
     logic [7:0] q_held;
+
+    always_ff @(negedge clk)
+        if (rst)
+            q_held <= 8'h0f;
+        else
+            q_held <= q;
+
+    // The counter loads count and half one to two DCO periods after the
+    // rising edge, up to about 3.5 ns at the lowest band, so they would
+    // collide with the falling edge. They are read at the next rising edge
+    // instead, ahead of the next load, and the word of the same edge goes
+    // with them into the total phase.
+
+    logic [7:0] q_paired;
     logic [5:0] count_held;
     logic       half_held;
 
-    always_ff @(negedge clk)
+    always_ff @(posedge clk)
         if (rst) begin
-            q_held     <= 8'h0f;
+            q_paired   <= 8'h0f;
             count_held <= '0;
             half_held  <= 1'b0;
         end else begin
-            q_held     <= q;
+            q_paired   <= q_held;
             count_held <= count;
             half_held  <= half;
         end
@@ -84,8 +97,14 @@ module ikadro_logic (
     // -----------------------------------------------------------------------
 
     phase_decode decoder (
-        .q(q_held), .count(count_held), .half(half_held),
-        .target(preset_target), .bin, .valid, .err, .total
+        .q(q_held), .count('0), .half(1'b0),
+        .target(preset_target), .bin, .valid, .err, .total()
+    );
+
+    // total phase, one cycle behind the error
+    phase_decode total_decoder (
+        .q(q_paired), .count(count_held), .half(half_held),
+        .target(preset_target), .bin(), .valid(), .err(), .total
     );
 
     // -----------------------------------------------------------------------

@@ -78,6 +78,17 @@ module ikadro_logic_tb;
         return word;
     endfunction
 
+    // counter and samplers at DCO phase phi, retimer 0.08 cycle after p0
+    task automatic counter_sample(input real phase_now, output logic [5:0] c,
+                                  output logic h);
+        int  k0;
+        real early;
+        k0    = $rtoi($ceil(phase_now - 0.08));
+        early = k0 + 0.08 - phase_now;
+        c     = 6'(k0);
+        h     = early > 0.5;
+    endtask
+
     // fine-code model, integrator in LSB
     real model_integ;
     int  model_fine;
@@ -102,6 +113,8 @@ module ikadro_logic_tb;
     logic [15:0] data;
     logic [42:0] outputs;
     int          held;
+    real         phi;
+    int          expected;
     logic [15:0] written [12] = '{16'h0000, 16'h000c, 16'h8215, 16'h1234, 16'h0000,
                                   16'h0000, 16'h00a5, 16'h0321, 16'h6440, 16'h0002,
                                   16'h1000, 16'h0040};
@@ -239,6 +252,37 @@ module ikadro_logic_tb;
         model_integ = 42.5;
         model_step(-3);
         check(fine == 8'(model_fine), "first step after restart");
+
+        // count read at the next rising edge
+        // At the slowest band the count and half load after the falling edge.
+        // Odd edges bring them one unit after the falling edge, even edges
+        // straight after the rising edge with the word, as at the top band.
+        // The total phase must pair each count with the word of its own edge
+        // for the whole cycle, and an early count must not reach the edge
+        // before its own.
+        phi      = 203.3;
+        bus_en   = 1'b1;
+        bus_we   = 1'b0;
+        bus_addr = 4'd12;
+        for (int n = 0; n < 12; n++) begin
+            q = word_of($rtoi($floor(phi * 8.0)) % 8);
+            if (n % 2 == 0)
+                counter_sample(phi, count, half);
+            #0;
+            if (n > 0)
+                check(bus_rdata == 16'(expected), "late count paired with its word");
+            @(negedge clk);
+            #1;
+            if (n > 0)
+                check(bus_rdata == 16'(expected), "total kept after the next word");
+            expected = $rtoi($floor(phi * 8.0)) % 512;
+            if (n % 2 == 1)
+                counter_sample(phi, count, half);
+            cycle();
+            phi = phi + 16.41;
+        end
+        check(bus_rdata == 16'(expected), "last late count paired with its word");
+        bus_en = 1'b0;
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
