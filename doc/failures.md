@@ -38,6 +38,10 @@ The whole 300 ns transistor run at tt (`make loop-full`, band 53) refined its pr
 
 In CI the `loop` bench at ff collapsed at the start of its first walk at 4 ps (after 23 s) and at 3.2 ps (after 105 s), and ran its whole sequence at 2.56 ps (band 28, 3782 s of CPU). Its three walks left -26.4, -3.23 and -2.45 MHz, so the secant step of 2.31 codes took up only about a quarter of the offset. The run started 70.7 ps past the target and held exactly 16 DCO cycles in every reference cycle. The error fell to about +5 ps, stayed there for 20 cycles with the fine code held at 127, and then ran off at about -3 ps a cycle to -34 ps at the end, even after the fine code rose to 129. A ring that slows by about 5 MHz with no code change fits this, so the bias and DAC nodes at ff are the first suspects, along with the samplers' threshold there. No fix yet: the loop at ss and ff waits for the resized DCO, and the row stands under `lock_corners`.
 
+### 1.8 Time step collapse at ff on the reference edge
+
+The loop's walk at ff stopped on a collapsed time step at 2.03 ns, the first reference edge, with the DCO still disabled, at a 4 ps largest step. Without the samplers it ran. At ff and -40 °C the receiver's output rises 0.55 V in about 8 ps, and the step did not follow the edge, so the eight StrongARM tails and their precharged drains were left in a state from which no step converged. Damped trapezoidal integration (`xmu=0.4`) moved the stop to the third edge, and gear to the second. A larger tail capacitance (1 fF) or no drain precharge got the run to the DCO enable, but both change the sampler for the simulator's sake. Fix: `ref_in` is written as a piecewise-linear source with a point every 5 ps along each of its 125 ps ramps, with the same shape as before. The points are breakpoints, so the step follows the receiver's edge. The ff walk then ran its 50 ns at a 4 ps step in 336 s of CPU, against 464 s for the same walk at a 2.56 ps step.
+
 ## 2 Blocks
 
 ### 2.1 Counter stack nodes
@@ -51,6 +55,14 @@ The StrongARM latch precharged its outputs but not the drains of its input pair.
 ### 2.3 Outputs of the receiving gates
 
 The top level carried the logic's receiving inverters on the sampler and count outputs and the dummy inverters on six phase buffers, but their output nets had no wire load, against the rule of a stated load on every net. Fix: each carries its 0.15 fF. The whole transistor loop at tt still locks with them, and its power rose from 0.269 to 0.271 mW.
+
+### 2.4 Half flag of the counter read at the rising edge
+
+Once the count was read at the next rising reference edge (RV-10 of the review), the half flag moved too early. Its register was clocked by the first retimer stage, one DCO period before the count register, and at tt and 6.6 GHz it changed 57 ps after the reference edge (20 ps worst case). Fix: a third TSPC flop behind an inverter loads the flag on the same edge as the count. Its earliest change is then 233 ps after the reference edge at tt (197 ps worst case), and 185 ps at ff.
+
+### 2.5 Counter bench at 0.6 GHz
+
+With a largest step above 3 ps the counter bench's 0.6 GHz run stalled at the input of the clock buffer (10 ps at tt, 5 ps at ff). The bench runs at 3 ps.
 
 ## 3 DCO
 
