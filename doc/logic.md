@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-The phase-loop logic turns the eight sampler bits into a phase error and the phase error into the DCO fine code. It runs on the reference clock `clk` (250 MHz) with a synchronous active-high reset `rst`. The samplers decide on the rising reference edge, and the logic captures their word, the count and `half` on the falling edge, when they are stable. The codes are updated on the next rising edge, so the loop has one reference cycle of latency. The band comes from the BAND register. Band search, gain trim, the loop selector, the frequency loop and lock detection are not part of this first cut. The reference receiver and the bias run from the chip-level enable `pll_en` of the analog top level, because the logic is clocked by the receiver, so the CTRL bits `bias_en` and `rx_en` are driven out but connected to nothing yet.
+The phase-loop logic turns the eight sampler bits into a phase error and the phase error into the DCO fine code. It runs on the reference clock `clk` (250 MHz) with a synchronous active-high reset `rst`. The samplers decide on the rising reference edge, and the logic captures their word on the falling edge, when it is stable. The codes are updated on the next rising edge, so the phase loop has one reference cycle of latency. The counter loads its count one to two DCO periods after the rising edge, which at the DCO's lowest frequency (about 0.6 GHz) is as late as 3.4 ns, so `count` and `half` are read at the next rising edge and paired there with the word held from the same reference edge. The total phase therefore comes one cycle after the error. The band comes from the BAND register. Band search, gain trim, the loop selector, the frequency loop and lock detection are not part of this first cut. The reference receiver and the bias run from the chip-level enable `pll_en` of the analog top level, because the logic is clocked by the receiver, so the CTRL bits `bias_en` and `rx_en` are driven out but connected to nothing yet.
 
 The logic is built from the modules listed below.
 
@@ -11,7 +11,7 @@ The logic is built from the modules listed below.
 | `phase_decode` | Sampler word to bin, validity, phase error and total phase |
 | `pi_filter` | Type-II PI filter with a saturating integrator and preset load |
 | `regs` | Register block on the bus |
-| `ikadro_logic` | Top level: capture on the falling edge, registers, detector and filter |
+| `ikadro_logic` | Top level: capture of the word and the count, registers, detector and filter |
 | `ikadro_cosim` | Wrapper with vector ports for `d_cosim` |
 
 ## 2 Phase detector
@@ -48,7 +48,7 @@ The register bus is synchronous to `clk`. A write takes place on the rising edge
 |---|---|---|---|---|
 | 0 | CTRL | R/W | 0x0000 | Block enables and run |
 | 1 | N | R/W | 0x0010 | N |
-| 2 | BAND | R/W | 0x3F00 | Band override |
+| 2 | BAND | R/W | 0x7F00 | Band override |
 | 3 | GAIN | R/W | 0x0000 | Gain override |
 | 4 | STATUS | R | | Loop status |
 | 5 | FINE | R | | Fine code |
@@ -72,15 +72,15 @@ The fields of these registers are listed below. Bits not listed read as 0.
 | CTRL | 4 | `out_en` |
 | CTRL | 5 | run |
 | N | 15:0 | N |
-| BAND | 5:0 | Override band, driven on `band` |
-| BAND | 13:8 | Top enabled band |
+| BAND | 6:0 | Override band, driven on `band` |
+| BAND | 14:8 | Top enabled band |
 | BAND | 15 | Override enable |
 | GAIN | 15:0 | Gain override |
-| STATUS | 5:0 | `band` |
-| STATUS | 6 | `run` |
-| STATUS | 7 | `valid` |
-| STATUS | 10:8 | `bin` |
-| STATUS | 14:11 | `err` |
+| STATUS | 6:0 | `band` |
+| STATUS | 7 | `run` |
+| STATUS | 8 | `valid` |
+| STATUS | 11:9 | `bin` |
+| STATUS | 15:12 | `err` |
 | FINE | 7:0 | `fine` |
 | ERROR | 15:0 | Error flags |
 | KDCO | 15:0 | Trimmed DCO gain |
@@ -94,7 +94,7 @@ In this first cut N, GAIN, ERROR, KDCO, the override enable and the top enabled 
 
 ## 5 Co-simulation
 
-The logic runs in ngspice through the XSPICE `d_cosim` model, with the top level Verilated by the `vlnggen` script. The wrapper `ikadro_cosim` gives the instance one 39-node input list and one 27-node output list. The first node of each list is the most significant bit. The input bits are listed below.
+The logic runs in ngspice through the XSPICE `d_cosim` model, with the top level Verilated by the `vlnggen` script. The wrapper `ikadro_cosim` gives the instance one 39-node input list and one 28-node output list. The first node of each list is the most significant bit. The input bits are listed below.
 
 | Nodes | din bits | Signal |
 |---|---|---|
@@ -112,16 +112,16 @@ The output bits are listed below.
 
 | Nodes | dout bits | Signal |
 |---|---|---|
-| 0 to 5 | 26:21 | `band[5:0]` |
-| 6 to 13 | 20:13 | `fine[7:0]` |
-| 14 | 12 | `bias_en` |
-| 15 | 11 | `rx_en` |
-| 16 | 10 | `dco_en` |
-| 17 | 9 | `cnt_en` |
-| 18 | 8 | `out_en` |
-| 19 to 22 | 7:4 | `err[3:0]` |
-| 23 to 25 | 3:1 | `bin[2:0]` |
-| 26 | 0 | `run` |
+| 0 to 6 | 27:21 | `band[6:0]` |
+| 7 to 14 | 20:13 | `fine[7:0]` |
+| 15 | 12 | `bias_en` |
+| 16 | 11 | `rx_en` |
+| 17 | 10 | `dco_en` |
+| 18 | 9 | `cnt_en` |
+| 19 | 8 | `out_en` |
+| 20 to 23 | 7:4 | `err[3:0]` |
+| 24 to 26 | 3:1 | `bin[2:0]` |
+| 27 | 0 | `run` |
 
 In the Verilog the input is two ports, `din_high[21:0]` (nodes 0 to 21) and `din_low[16:0]` (nodes 22 to 38). The `vlnggen` shim sets an input bit with a 32-bit shift, so a single port wider than 32 bits would put its upper bits on the wrong signals. Verilator orders ports by storage size, and both halves are wider than 16 bits, so they stay in declaration order. The build checks this order in the generated headers.
 
@@ -141,7 +141,7 @@ The testbenches are self-checking and run under Icarus Verilog with `make rtl-te
 |---|---|---|---|
 | `phase_decode_tb` | Every bin against every target, every single-bit bubble, validity of all 256 words, total phase at the wrap and across a counter-edge sweep of 80 cycles at twelve retimer settings | 61896 | 0 |
 | `pi_filter_tb` | Reset, preset load and rounding, hold, step responses, dither, 2000 random errors against a reference model, both saturations and recovery | 2380 | 0 |
-| `ikadro_logic_tb` | Reset with no unknown output, register access and masks, enables, band, preset load on run, one cycle of latency, invalid words, status and total phase, restart | 52 | 0 |
+| `ikadro_logic_tb` | Reset with no unknown output, register access and masks, enables, band, preset load on run, one cycle of latency, invalid words, status and total phase, restart, and counts arriving early and late in the cycle, each paired with its own word | 75 | 0 |
 | `phase_loop_tb` | Loop closed around a behavioural DCO at N = 16, started a quarter cycle from the target at nominal and ±25% DCO gain, with the total phase checked every cycle | 2015 | 0 |
 
 In `phase_loop_tb` the DCO moves 0.006 cycle per reference cycle for each fine-code LSB (1.5 MHz per LSB at 4.0 GHz), with KP = 0x1333 (1.2) and KI = 0x004D (Kp/64). Every case reached 32 cycles in a row of ±1/2-step errors within 10 cycles of the start, and the phase then stayed within 0.013 to 0.021 cycle (3 to 5 ps) of the threshold.
