@@ -9,82 +9,92 @@
 * Enable and supply
 * ----------------------------------------------------------------------------
 
-Nenp    enb    en     vdd    vdd  pmos_rvt L=20n nfin=2    $ drives Ncut0 and Nhold0, gm/ID table, pmos_rvt L=20n
-Nenn    enb    en     vss    vss  nmos_rvt L=20n nfin=2    $ as Nenp, gm/ID table, nmos_rvt L=20n
+Nenp    enb    en     vdd    vdd  pmos_rvt L=20n nfin=16   $ drives the Ncut0 and Nhold0 gates, delay table, rvt L=20n
+Nenn    enb    en     vss    vss  nmos_rvt L=20n nfin=16   $ as Nenp
 * The header stays on while disabled. A starved ring cannot carry the held
 * state round the loop, and its cross-coupled pairs then start from a
 * balanced point that stalls the simulator.
-Nhead   vring  vss    vdd    vdd  pmos_rvt L=20n nfin=16  $ its drop at fine 0 sets the fine range, gm/ID table, pmos_rvt L=20n
-Ntail   vring  vbp    vdd    vdd  pmos_rvt L=40n nfin=4    $ about 4 uA floor under the header, gm/ID table, pmos_rvt L=40n
-Cring   vring  vss    {10f*cap_spread}                     $ supply ripple at eight times the ring frequency
+Nhead   vring  vss    vdd    vdd  pmos_rvt L=20n nfin=192  $ light starving, its 35 to 65 mV drop sets the fine range, gm/ID table, pmos_rvt L=20n
+Ntail   vring  vbp    vdd    vdd  pmos_rvt L=40n nfin=48   $ small floor under the header, gm/ID table, pmos_rvt L=40n
+Cring   vring  vss    {120f*cap_spread}                    $ supply ripple at eight times the ring frequency
 
 * While disabled p0 is held low and p4 high, so every stage starts
 * differential. The twisted ring of eight inverters also has a latch state,
 * which must never be the starting point. The stages that drive p0 and p4
 * lose the pull-up and pull-down the hold would fight. A fought hold leaves
 * the ring creeping near its balanced point, which stalls the simulator.
-Ncut0   sp0    enb    vring  vdd  pmos_rvt L=20n nfin=12   $ in series with Nrp7, wide to keep the p0 edge, gm/ID table, pmos_rvt L=20n
-Ncut4   sn4    en     vss    vss  nmos_rvt L=20n nfin=12   $ in series with Nrn3, wide to keep the p4 edge, gm/ID table, nmos_rvt L=20n
-Nhold0  p0     enb    vss    vss  nmos_rvt L=20n nfin=2    $ unopposed once Nrp7 is cut, gm/ID table, nmos_rvt L=20n
-Nhold4  p4     en     vdd    vdd  pmos_rvt L=20n nfin=2    $ unopposed once Nrn3 is cut, gm/ID table, pmos_rvt L=20n
+Ncut0   sp0    enb    vring  vdd  pmos_rvt L=20n nfin=576  $ in series with Nrp7, eight times its fins keep the p0 edge within 2 ps, gm/ID table, pmos_rvt L=20n
+Ncut4   sn4    en     vss    vss  nmos_rvt L=20n nfin=576  $ in series with Nrn3, eight times its fins keep the p4 edge within 2 ps, gm/ID table, nmos_rvt L=20n
+Nhold0  p0     enb    vss    vss  nmos_rvt L=20n nfin=24   $ unopposed once Nrp7 is cut, gm/ID table, nmos_rvt L=20n
+Nhold4  p4     en     vdd    vdd  pmos_rvt L=20n nfin=24   $ unopposed once Nrn3 is cut, gm/ID table, pmos_rvt L=20n
 
 * hold dummies, equal drain load on every phase
-Ndp0    p0     vdd    vdd    vdd  pmos_rvt L=20n nfin=2    $ off, matches Nhold4
-Ndn1    p1     vss    vss    vss  nmos_rvt L=20n nfin=2    $ off, matches Nhold0
-Ndp1    p1     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
-Ndn2    p2     vss    vss    vss  nmos_rvt L=20n nfin=2
-Ndp2    p2     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
-Ndn3    p3     vss    vss    vss  nmos_rvt L=20n nfin=2
-Ndp3    p3     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
-Ndn4    p4     vss    vss    vss  nmos_rvt L=20n nfin=2
-Ndn5    p5     vss    vss    vss  nmos_rvt L=20n nfin=2
-Ndp5    p5     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
-Ndn6    p6     vss    vss    vss  nmos_rvt L=20n nfin=2
-Ndp6    p6     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
-Ndn7    p7     vss    vss    vss  nmos_rvt L=20n nfin=2
-Ndp7    p7     vdd    vdd    vdd  pmos_rvt L=20n nfin=2
+Ndp0    p0     vdd    vdd    vdd  pmos_rvt L=20n nfin=24   $ off, matches Nhold4
+Ndn1    p1     vss    vss    vss  nmos_rvt L=20n nfin=24   $ off, matches Nhold0
+Ndp1    p1     vdd    vdd    vdd  pmos_rvt L=20n nfin=24
+Ndn2    p2     vss    vss    vss  nmos_rvt L=20n nfin=24
+Ndp2    p2     vdd    vdd    vdd  pmos_rvt L=20n nfin=24
+Ndn3    p3     vss    vss    vss  nmos_rvt L=20n nfin=24
+Ndp3    p3     vdd    vdd    vdd  pmos_rvt L=20n nfin=24
+Ndn4    p4     vss    vss    vss  nmos_rvt L=20n nfin=24
+Ndn5    p5     vss    vss    vss  nmos_rvt L=20n nfin=24
+Ndp5    p5     vdd    vdd    vdd  pmos_rvt L=20n nfin=24
+Ndn6    p6     vss    vss    vss  nmos_rvt L=20n nfin=24
+Ndp6    p6     vdd    vdd    vdd  pmos_rvt L=20n nfin=24
+Ndn7    p7     vss    vss    vss  nmos_rvt L=20n nfin=24
+Ndp7    p7     vdd    vdd    vdd  pmos_rvt L=20n nfin=24
 
 * ----------------------------------------------------------------------------
 * Ring, single-ended order p0 p5 p2 p7 p4 p1 p6 p3
 * ----------------------------------------------------------------------------
 
 * stage inverters
-Nrp0    p5     p0     vring  vdd  pmos_rvt L=40n nfin=6  $ sets the top band with the fixed load, gm/ID table, pmos_rvt L=40n
-Nrn0    p5     p0     vss    vss  nmos_rvt L=40n nfin=6  $ 40n for flicker noise, matched to the PMOS, gm/ID table, nmos_rvt L=40n
-Nrp1    p2     p5     vring  vdd  pmos_rvt L=40n nfin=6
-Nrn1    p2     p5     vss    vss  nmos_rvt L=40n nfin=6
-Nrp2    p7     p2     vring  vdd  pmos_rvt L=40n nfin=6
-Nrn2    p7     p2     vss    vss  nmos_rvt L=40n nfin=6
-Nrp3    p4     p7     vring  vdd  pmos_rvt L=40n nfin=6
-Nrn3    p4     p7     sn4    vss  nmos_rvt L=40n nfin=6
-Nrp4    p1     p4     vring  vdd  pmos_rvt L=40n nfin=6
-Nrn4    p1     p4     vss    vss  nmos_rvt L=40n nfin=6
-Nrp5    p6     p1     vring  vdd  pmos_rvt L=40n nfin=6
-Nrn5    p6     p1     vss    vss  nmos_rvt L=40n nfin=6
-Nrp6    p3     p6     vring  vdd  pmos_rvt L=40n nfin=6
-Nrn6    p3     p6     vss    vss  nmos_rvt L=40n nfin=6
-Nrp7    p0     p3     sp0    vdd  pmos_rvt L=40n nfin=6
-Nrn7    p0     p3     vss    vss  nmos_rvt L=40n nfin=6
+Nrp0    p5     p0     vring  vdd  pmos_rvt L=40n nfin=72   $ 1.4 mW at 4.0 GHz for phase noise, gm/ID table, pmos_rvt L=40n
+Nrn0    p5     p0     vss    vss  nmos_rvt L=40n nfin=72   $ 40n for flicker noise, matched to the PMOS, gm/ID table, nmos_rvt L=40n
+Nrp1    p2     p5     vring  vdd  pmos_rvt L=40n nfin=72
+Nrn1    p2     p5     vss    vss  nmos_rvt L=40n nfin=72
+Nrp2    p7     p2     vring  vdd  pmos_rvt L=40n nfin=72
+Nrn2    p7     p2     vss    vss  nmos_rvt L=40n nfin=72
+Nrp3    p4     p7     vring  vdd  pmos_rvt L=40n nfin=72
+Nrn3    p4     p7     sn4    vss  nmos_rvt L=40n nfin=72
+Nrp4    p1     p4     vring  vdd  pmos_rvt L=40n nfin=72
+Nrn4    p1     p4     vss    vss  nmos_rvt L=40n nfin=72
+Nrp5    p6     p1     vring  vdd  pmos_rvt L=40n nfin=72
+Nrn5    p6     p1     vss    vss  nmos_rvt L=40n nfin=72
+Nrp6    p3     p6     vring  vdd  pmos_rvt L=40n nfin=72
+Nrn6    p3     p6     vss    vss  nmos_rvt L=40n nfin=72
+Nrp7    p0     p3     sp0    vdd  pmos_rvt L=40n nfin=72
+Nrn7    p0     p3     vss    vss  nmos_rvt L=40n nfin=72
 
 * cross-coupled pairs
 * Half the stage drive, so the stage inverters set the frequency and the
 * latch state of the twisted ring is no DC solution.
-Nxp51   p1     p5     vring  vdd  pmos_rvt L=40n nfin=3  $ half the stage drive, gm/ID table, pmos_rvt L=40n
-Nxn51   p1     p5     vss    vss  nmos_rvt L=40n nfin=3
-Nxp15   p5     p1     vring  vdd  pmos_rvt L=40n nfin=3
-Nxn15   p5     p1     vss    vss  nmos_rvt L=40n nfin=3
-Nxp26   p6     p2     vring  vdd  pmos_rvt L=40n nfin=3
-Nxn26   p6     p2     vss    vss  nmos_rvt L=40n nfin=3
-Nxp62   p2     p6     vring  vdd  pmos_rvt L=40n nfin=3
-Nxn62   p2     p6     vss    vss  nmos_rvt L=40n nfin=3
-Nxp73   p3     p7     vring  vdd  pmos_rvt L=40n nfin=3
-Nxn73   p3     p7     vss    vss  nmos_rvt L=40n nfin=3
-Nxp37   p7     p3     vring  vdd  pmos_rvt L=40n nfin=3
-Nxn37   p7     p3     vss    vss  nmos_rvt L=40n nfin=3
-Nxp40   p0     p4     vring  vdd  pmos_rvt L=40n nfin=3
-Nxn40   p0     p4     vss    vss  nmos_rvt L=40n nfin=3
-Nxp04   p4     p0     vring  vdd  pmos_rvt L=40n nfin=3
-Nxn04   p4     p0     vss    vss  nmos_rvt L=40n nfin=3
+Nxp51   p1     p5     vring  vdd  pmos_rvt L=40n nfin=36   $ half the stage drive, gm/ID table, pmos_rvt L=40n
+Nxn51   p1     p5     vss    vss  nmos_rvt L=40n nfin=36
+Nxp15   p5     p1     vring  vdd  pmos_rvt L=40n nfin=36
+Nxn15   p5     p1     vss    vss  nmos_rvt L=40n nfin=36
+Nxp26   p6     p2     vring  vdd  pmos_rvt L=40n nfin=36
+Nxn26   p6     p2     vss    vss  nmos_rvt L=40n nfin=36
+Nxp62   p2     p6     vring  vdd  pmos_rvt L=40n nfin=36
+Nxn62   p2     p6     vss    vss  nmos_rvt L=40n nfin=36
+Nxp73   p3     p7     vring  vdd  pmos_rvt L=40n nfin=36
+Nxn73   p3     p7     vss    vss  nmos_rvt L=40n nfin=36
+Nxp37   p7     p3     vring  vdd  pmos_rvt L=40n nfin=36
+Nxn37   p7     p3     vss    vss  nmos_rvt L=40n nfin=36
+Nxp40   p0     p4     vring  vdd  pmos_rvt L=40n nfin=36
+Nxn40   p0     p4     vss    vss  nmos_rvt L=40n nfin=36
+Nxp04   p4     p0     vring  vdd  pmos_rvt L=40n nfin=36
+Nxn04   p4     p0     vss    vss  nmos_rvt L=40n nfin=36
+
+* fixed load
+Cf0     p0     vss    {13.6f*cap_spread}                   $ sets the top band, 4.5 GHz at ss
+Cf1     p1     vss    {13.6f*cap_spread}
+Cf2     p2     vss    {13.6f*cap_spread}
+Cf3     p3     vss    {13.6f*cap_spread}
+Cf4     p4     vss    {13.6f*cap_spread}
+Cf5     p5     vss    {13.6f*cap_spread}
+Cf6     p6     vss    {13.6f*cap_spread}
+Cf7     p7     vss    {13.6f*cap_spread}
 
 * ----------------------------------------------------------------------------
 * Band bank, binary, a capacitor is in while its bit is low
@@ -94,155 +104,153 @@ Nxn04   p4     p0     vss    vss  nmos_rvt L=40n nfin=3
 * bit, so the top plate stays on the phase node and frequency rises with the
 * band code.
 
-* The capacitors are not binary on purpose. An off switch leaves the bottom
-* plate's 0.15 fF wire load in series, which removes a larger share of the
-* small bits. The values were trimmed from a tt band sweep so that the
-* switched capacitance doubles per bit, which keeps every band step near
-* the top step.
+* An off switch leaves the bottom plate's 0.15 fF wire load in series, which
+* takes about 0.15 fF off every bit. Each capacitor is therefore its binary
+* share plus 0.15 fF, so the switched capacitance doubles per bit.
 
 * bit inverters
-Nbp0    bb0    band0  vdd    vdd  pmos_rvt L=20n nfin=1  $ drive eight switch gates, gm/ID table, pmos_rvt L=20n
+Nbp0    bb0    band0  vdd    vdd  pmos_rvt L=20n nfin=1    $ about one fin per 64 switch fins, delay table, rvt L=20n
 Nbn0    bb0    band0  vss    vss  nmos_rvt L=20n nfin=1
 Nbp1    bb1    band1  vdd    vdd  pmos_rvt L=20n nfin=1
 Nbn1    bb1    band1  vss    vss  nmos_rvt L=20n nfin=1
 Nbp2    bb2    band2  vdd    vdd  pmos_rvt L=20n nfin=1
 Nbn2    bb2    band2  vss    vss  nmos_rvt L=20n nfin=1
-Nbp3    bb3    band3  vdd    vdd  pmos_rvt L=20n nfin=1
-Nbn3    bb3    band3  vss    vss  nmos_rvt L=20n nfin=1
-Nbp4    bb4    band4  vdd    vdd  pmos_rvt L=20n nfin=1
-Nbn4    bb4    band4  vss    vss  nmos_rvt L=20n nfin=1
-Nbp5    bb5    band5  vdd    vdd  pmos_rvt L=20n nfin=1
-Nbn5    bb5    band5  vss    vss  nmos_rvt L=20n nfin=1
-Nbp6    bb6    band6  vdd    vdd  pmos_rvt L=20n nfin=1
-Nbn6    bb6    band6  vss    vss  nmos_rvt L=20n nfin=1
+Nbp3    bb3    band3  vdd    vdd  pmos_rvt L=20n nfin=3
+Nbn3    bb3    band3  vss    vss  nmos_rvt L=20n nfin=3
+Nbp4    bb4    band4  vdd    vdd  pmos_rvt L=20n nfin=5
+Nbn4    bb4    band4  vss    vss  nmos_rvt L=20n nfin=5
+Nbp5    bb5    band5  vdd    vdd  pmos_rvt L=20n nfin=10
+Nbn5    bb5    band5  vss    vss  nmos_rvt L=20n nfin=10
+Nbp6    bb6    band6  vdd    vdd  pmos_rvt L=20n nfin=20
+Nbn6    bb6    band6  vss    vss  nmos_rvt L=20n nfin=20
 
 * p0
-Cb00    p0     xb00   {0.28f*cap_spread}
-Nsb00   xb00   bb0    vss    vss  nmos_rvt L=20n nfin=1  $ unit sets the top band step, switch from gm/ID table, nmos_rvt L=20n
-Cb01    p0     xb01   {0.47f*cap_spread}
-Nsb01   xb01   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb02    p0     xb02   {0.84f*cap_spread}
-Nsb02   xb02   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb03    p0     xb03   {1.56f*cap_spread}
-Nsb03   xb03   bb3    vss    vss  nmos_rvt L=20n nfin=2  $ fins scaled with the capacitor above 0.9 fF, gm/ID table, nmos_rvt L=20n
-Cb04    p0     xb04   {2.99f*cap_spread}
-Nsb04   xb04   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb05    p0     xb05   {5.84f*cap_spread}
-Nsb05   xb05   bb5    vss    vss  nmos_rvt L=20n nfin=8
-Cb06    p0     xb06   {11.5f*cap_spread}
-Nsb06   xb06   bb6    vss    vss  nmos_rvt L=20n nfin=16
+Cb00    p0     xb00   {2.01f*cap_spread}                   $ unit, sets the top band step
+Nsb00   xb00   bb0    vss    vss  nmos_rvt L=20n nfin=3    $ 1.4 fins a fF keeps the switch RC short, gm/ID table, nmos_rvt L=20n
+Cb01    p0     xb01   {3.86f*cap_spread}                   $ binary share plus 0.15 fF
+Nsb01   xb01   bb1    vss    vss  nmos_rvt L=20n nfin=5
+Cb02    p0     xb02   {7.57f*cap_spread}
+Nsb02   xb02   bb2    vss    vss  nmos_rvt L=20n nfin=10
+Cb03    p0     xb03   {14.9f*cap_spread}
+Nsb03   xb03   bb3    vss    vss  nmos_rvt L=20n nfin=21
+Cb04    p0     xb04   {29.8f*cap_spread}
+Nsb04   xb04   bb4    vss    vss  nmos_rvt L=20n nfin=41
+Cb05    p0     xb05   {59.4f*cap_spread}
+Nsb05   xb05   bb5    vss    vss  nmos_rvt L=20n nfin=82
+Cb06    p0     xb06   {119f*cap_spread}
+Nsb06   xb06   bb6    vss    vss  nmos_rvt L=20n nfin=164
 
 * p1
-Cb10    p1     xb10   {0.28f*cap_spread}
-Nsb10   xb10   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb11    p1     xb11   {0.47f*cap_spread}
-Nsb11   xb11   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb12    p1     xb12   {0.84f*cap_spread}
-Nsb12   xb12   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb13    p1     xb13   {1.56f*cap_spread}
-Nsb13   xb13   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb14    p1     xb14   {2.99f*cap_spread}
-Nsb14   xb14   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb15    p1     xb15   {5.84f*cap_spread}
-Nsb15   xb15   bb5    vss    vss  nmos_rvt L=20n nfin=8
-Cb16    p1     xb16   {11.5f*cap_spread}
-Nsb16   xb16   bb6    vss    vss  nmos_rvt L=20n nfin=16
+Cb10    p1     xb10   {2.01f*cap_spread}
+Nsb10   xb10   bb0    vss    vss  nmos_rvt L=20n nfin=3
+Cb11    p1     xb11   {3.86f*cap_spread}
+Nsb11   xb11   bb1    vss    vss  nmos_rvt L=20n nfin=5
+Cb12    p1     xb12   {7.57f*cap_spread}
+Nsb12   xb12   bb2    vss    vss  nmos_rvt L=20n nfin=10
+Cb13    p1     xb13   {14.9f*cap_spread}
+Nsb13   xb13   bb3    vss    vss  nmos_rvt L=20n nfin=21
+Cb14    p1     xb14   {29.8f*cap_spread}
+Nsb14   xb14   bb4    vss    vss  nmos_rvt L=20n nfin=41
+Cb15    p1     xb15   {59.4f*cap_spread}
+Nsb15   xb15   bb5    vss    vss  nmos_rvt L=20n nfin=82
+Cb16    p1     xb16   {119f*cap_spread}
+Nsb16   xb16   bb6    vss    vss  nmos_rvt L=20n nfin=164
 
 * p2
-Cb20    p2     xb20   {0.28f*cap_spread}
-Nsb20   xb20   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb21    p2     xb21   {0.47f*cap_spread}
-Nsb21   xb21   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb22    p2     xb22   {0.84f*cap_spread}
-Nsb22   xb22   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb23    p2     xb23   {1.56f*cap_spread}
-Nsb23   xb23   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb24    p2     xb24   {2.99f*cap_spread}
-Nsb24   xb24   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb25    p2     xb25   {5.84f*cap_spread}
-Nsb25   xb25   bb5    vss    vss  nmos_rvt L=20n nfin=8
-Cb26    p2     xb26   {11.5f*cap_spread}
-Nsb26   xb26   bb6    vss    vss  nmos_rvt L=20n nfin=16
+Cb20    p2     xb20   {2.01f*cap_spread}
+Nsb20   xb20   bb0    vss    vss  nmos_rvt L=20n nfin=3
+Cb21    p2     xb21   {3.86f*cap_spread}
+Nsb21   xb21   bb1    vss    vss  nmos_rvt L=20n nfin=5
+Cb22    p2     xb22   {7.57f*cap_spread}
+Nsb22   xb22   bb2    vss    vss  nmos_rvt L=20n nfin=10
+Cb23    p2     xb23   {14.9f*cap_spread}
+Nsb23   xb23   bb3    vss    vss  nmos_rvt L=20n nfin=21
+Cb24    p2     xb24   {29.8f*cap_spread}
+Nsb24   xb24   bb4    vss    vss  nmos_rvt L=20n nfin=41
+Cb25    p2     xb25   {59.4f*cap_spread}
+Nsb25   xb25   bb5    vss    vss  nmos_rvt L=20n nfin=82
+Cb26    p2     xb26   {119f*cap_spread}
+Nsb26   xb26   bb6    vss    vss  nmos_rvt L=20n nfin=164
 
 * p3
-Cb30    p3     xb30   {0.28f*cap_spread}
-Nsb30   xb30   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb31    p3     xb31   {0.47f*cap_spread}
-Nsb31   xb31   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb32    p3     xb32   {0.84f*cap_spread}
-Nsb32   xb32   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb33    p3     xb33   {1.56f*cap_spread}
-Nsb33   xb33   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb34    p3     xb34   {2.99f*cap_spread}
-Nsb34   xb34   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb35    p3     xb35   {5.84f*cap_spread}
-Nsb35   xb35   bb5    vss    vss  nmos_rvt L=20n nfin=8
-Cb36    p3     xb36   {11.5f*cap_spread}
-Nsb36   xb36   bb6    vss    vss  nmos_rvt L=20n nfin=16
+Cb30    p3     xb30   {2.01f*cap_spread}
+Nsb30   xb30   bb0    vss    vss  nmos_rvt L=20n nfin=3
+Cb31    p3     xb31   {3.86f*cap_spread}
+Nsb31   xb31   bb1    vss    vss  nmos_rvt L=20n nfin=5
+Cb32    p3     xb32   {7.57f*cap_spread}
+Nsb32   xb32   bb2    vss    vss  nmos_rvt L=20n nfin=10
+Cb33    p3     xb33   {14.9f*cap_spread}
+Nsb33   xb33   bb3    vss    vss  nmos_rvt L=20n nfin=21
+Cb34    p3     xb34   {29.8f*cap_spread}
+Nsb34   xb34   bb4    vss    vss  nmos_rvt L=20n nfin=41
+Cb35    p3     xb35   {59.4f*cap_spread}
+Nsb35   xb35   bb5    vss    vss  nmos_rvt L=20n nfin=82
+Cb36    p3     xb36   {119f*cap_spread}
+Nsb36   xb36   bb6    vss    vss  nmos_rvt L=20n nfin=164
 
 * p4
-Cb40    p4     xb40   {0.28f*cap_spread}
-Nsb40   xb40   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb41    p4     xb41   {0.47f*cap_spread}
-Nsb41   xb41   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb42    p4     xb42   {0.84f*cap_spread}
-Nsb42   xb42   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb43    p4     xb43   {1.56f*cap_spread}
-Nsb43   xb43   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb44    p4     xb44   {2.99f*cap_spread}
-Nsb44   xb44   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb45    p4     xb45   {5.84f*cap_spread}
-Nsb45   xb45   bb5    vss    vss  nmos_rvt L=20n nfin=8
-Cb46    p4     xb46   {11.5f*cap_spread}
-Nsb46   xb46   bb6    vss    vss  nmos_rvt L=20n nfin=16
+Cb40    p4     xb40   {2.01f*cap_spread}
+Nsb40   xb40   bb0    vss    vss  nmos_rvt L=20n nfin=3
+Cb41    p4     xb41   {3.86f*cap_spread}
+Nsb41   xb41   bb1    vss    vss  nmos_rvt L=20n nfin=5
+Cb42    p4     xb42   {7.57f*cap_spread}
+Nsb42   xb42   bb2    vss    vss  nmos_rvt L=20n nfin=10
+Cb43    p4     xb43   {14.9f*cap_spread}
+Nsb43   xb43   bb3    vss    vss  nmos_rvt L=20n nfin=21
+Cb44    p4     xb44   {29.8f*cap_spread}
+Nsb44   xb44   bb4    vss    vss  nmos_rvt L=20n nfin=41
+Cb45    p4     xb45   {59.4f*cap_spread}
+Nsb45   xb45   bb5    vss    vss  nmos_rvt L=20n nfin=82
+Cb46    p4     xb46   {119f*cap_spread}
+Nsb46   xb46   bb6    vss    vss  nmos_rvt L=20n nfin=164
 
 * p5
-Cb50    p5     xb50   {0.28f*cap_spread}
-Nsb50   xb50   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb51    p5     xb51   {0.47f*cap_spread}
-Nsb51   xb51   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb52    p5     xb52   {0.84f*cap_spread}
-Nsb52   xb52   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb53    p5     xb53   {1.56f*cap_spread}
-Nsb53   xb53   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb54    p5     xb54   {2.99f*cap_spread}
-Nsb54   xb54   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb55    p5     xb55   {5.84f*cap_spread}
-Nsb55   xb55   bb5    vss    vss  nmos_rvt L=20n nfin=8
-Cb56    p5     xb56   {11.5f*cap_spread}
-Nsb56   xb56   bb6    vss    vss  nmos_rvt L=20n nfin=16
+Cb50    p5     xb50   {2.01f*cap_spread}
+Nsb50   xb50   bb0    vss    vss  nmos_rvt L=20n nfin=3
+Cb51    p5     xb51   {3.86f*cap_spread}
+Nsb51   xb51   bb1    vss    vss  nmos_rvt L=20n nfin=5
+Cb52    p5     xb52   {7.57f*cap_spread}
+Nsb52   xb52   bb2    vss    vss  nmos_rvt L=20n nfin=10
+Cb53    p5     xb53   {14.9f*cap_spread}
+Nsb53   xb53   bb3    vss    vss  nmos_rvt L=20n nfin=21
+Cb54    p5     xb54   {29.8f*cap_spread}
+Nsb54   xb54   bb4    vss    vss  nmos_rvt L=20n nfin=41
+Cb55    p5     xb55   {59.4f*cap_spread}
+Nsb55   xb55   bb5    vss    vss  nmos_rvt L=20n nfin=82
+Cb56    p5     xb56   {119f*cap_spread}
+Nsb56   xb56   bb6    vss    vss  nmos_rvt L=20n nfin=164
 
 * p6
-Cb60    p6     xb60   {0.28f*cap_spread}
-Nsb60   xb60   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb61    p6     xb61   {0.47f*cap_spread}
-Nsb61   xb61   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb62    p6     xb62   {0.84f*cap_spread}
-Nsb62   xb62   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb63    p6     xb63   {1.56f*cap_spread}
-Nsb63   xb63   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb64    p6     xb64   {2.99f*cap_spread}
-Nsb64   xb64   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb65    p6     xb65   {5.84f*cap_spread}
-Nsb65   xb65   bb5    vss    vss  nmos_rvt L=20n nfin=8
-Cb66    p6     xb66   {11.5f*cap_spread}
-Nsb66   xb66   bb6    vss    vss  nmos_rvt L=20n nfin=16
+Cb60    p6     xb60   {2.01f*cap_spread}
+Nsb60   xb60   bb0    vss    vss  nmos_rvt L=20n nfin=3
+Cb61    p6     xb61   {3.86f*cap_spread}
+Nsb61   xb61   bb1    vss    vss  nmos_rvt L=20n nfin=5
+Cb62    p6     xb62   {7.57f*cap_spread}
+Nsb62   xb62   bb2    vss    vss  nmos_rvt L=20n nfin=10
+Cb63    p6     xb63   {14.9f*cap_spread}
+Nsb63   xb63   bb3    vss    vss  nmos_rvt L=20n nfin=21
+Cb64    p6     xb64   {29.8f*cap_spread}
+Nsb64   xb64   bb4    vss    vss  nmos_rvt L=20n nfin=41
+Cb65    p6     xb65   {59.4f*cap_spread}
+Nsb65   xb65   bb5    vss    vss  nmos_rvt L=20n nfin=82
+Cb66    p6     xb66   {119f*cap_spread}
+Nsb66   xb66   bb6    vss    vss  nmos_rvt L=20n nfin=164
 
 * p7
-Cb70    p7     xb70   {0.28f*cap_spread}
-Nsb70   xb70   bb0    vss    vss  nmos_rvt L=20n nfin=1
-Cb71    p7     xb71   {0.47f*cap_spread}
-Nsb71   xb71   bb1    vss    vss  nmos_rvt L=20n nfin=1
-Cb72    p7     xb72   {0.84f*cap_spread}
-Nsb72   xb72   bb2    vss    vss  nmos_rvt L=20n nfin=1
-Cb73    p7     xb73   {1.56f*cap_spread}
-Nsb73   xb73   bb3    vss    vss  nmos_rvt L=20n nfin=2
-Cb74    p7     xb74   {2.99f*cap_spread}
-Nsb74   xb74   bb4    vss    vss  nmos_rvt L=20n nfin=4
-Cb75    p7     xb75   {5.84f*cap_spread}
-Nsb75   xb75   bb5    vss    vss  nmos_rvt L=20n nfin=8
-Cb76    p7     xb76   {11.5f*cap_spread}
-Nsb76   xb76   bb6    vss    vss  nmos_rvt L=20n nfin=16
+Cb70    p7     xb70   {2.01f*cap_spread}
+Nsb70   xb70   bb0    vss    vss  nmos_rvt L=20n nfin=3
+Cb71    p7     xb71   {3.86f*cap_spread}
+Nsb71   xb71   bb1    vss    vss  nmos_rvt L=20n nfin=5
+Cb72    p7     xb72   {7.57f*cap_spread}
+Nsb72   xb72   bb2    vss    vss  nmos_rvt L=20n nfin=10
+Cb73    p7     xb73   {14.9f*cap_spread}
+Nsb73   xb73   bb3    vss    vss  nmos_rvt L=20n nfin=21
+Cb74    p7     xb74   {29.8f*cap_spread}
+Nsb74   xb74   bb4    vss    vss  nmos_rvt L=20n nfin=41
+Cb75    p7     xb75   {59.4f*cap_spread}
+Nsb75   xb75   bb5    vss    vss  nmos_rvt L=20n nfin=82
+Cb76    p7     xb76   {119f*cap_spread}
+Nsb76   xb76   bb6    vss    vss  nmos_rvt L=20n nfin=164
 
 * ----------------------------------------------------------------------------
 * Fine DAC
@@ -250,44 +258,44 @@ Nsb76   xb76   bb6    vss    vss  nmos_rvt L=20n nfin=16
 
 * The replica is on like Nhead, so the unit current follows the ring
 * drive and not the bias resistor.
-Nrep    nrep   vss    vdd    vdd  pmos_rvt L=40n nfin=1    $ replica of the header drive, gm/ID table, pmos_rvt L=40n
-Nrepd   nrep   nrep   vss    vss  nmos_rvt L=40n nfin=4    $ 4 to 1 mirror, gm/ID table, nmos_rvt L=40n
-Nmir    vbd    nrep   vss    vss  nmos_rvt L=40n nfin=1    $ mirror output, gm/ID table, nmos_rvt L=40n
-Ndio    vbd    vbd    vdd    vdd  pmos_rvt L=40n nfin=2    $ unit fin current and so the fine range, gm/ID table, pmos_rvt L=40n
+Nrep    nrep   vss    vdd    vdd  pmos_rvt L=40n nfin=12   $ replica of the header drive at 1/16, gm/ID table, pmos_rvt L=40n
+Nrepd   nrep   nrep   vss    vss  nmos_rvt L=40n nfin=48   $ 4 to 1 mirror, gm/ID table, nmos_rvt L=40n
+Nmir    vbd    nrep   vss    vss  nmos_rvt L=40n nfin=12   $ mirror output, gm/ID table, nmos_rvt L=40n
+Ndio    vbd    vbd    vdd    vdd  pmos_rvt L=40n nfin=24   $ unit fin current and so the fine range, gm/ID table, pmos_rvt L=40n
 
 * bit inverters, current sources and switches
-Nfp0    fb0    fine0  vdd    vdd  pmos_rvt L=20n nfin=1  $ minimum, gm/ID table, pmos_rvt L=20n
+Nfp0    fb0    fine0  vdd    vdd  pmos_rvt L=20n nfin=1    $ about one fin per 32 switch fins, delay table, rvt L=20n
 Nfn0    fb0    fine0  vss    vss  nmos_rvt L=20n nfin=1
-Ncs0    d0     vbd    vdd    vdd  pmos_rvt L=40n nfin=1  $ binary unit, gm/ID table, pmos_rvt L=40n
-Nds0    vring  fb0    d0     vdd  pmos_rvt L=20n nfin=1  $ switch drop under 10 mV, gm/ID table, pmos_rvt L=20n
+Ncs0    d0     vbd    vdd    vdd  pmos_rvt L=40n nfin=12   $ binary, 12 fins a unit, sets the fine range, gm/ID table, pmos_rvt L=40n
+Nds0    vring  fb0    d0     vdd  pmos_rvt L=20n nfin=2    $ switch drop under 10 mV, gm/ID table, pmos_rvt L=20n
 Nfp1    fb1    fine1  vdd    vdd  pmos_rvt L=20n nfin=1
 Nfn1    fb1    fine1  vss    vss  nmos_rvt L=20n nfin=1
-Ncs1    d1     vbd    vdd    vdd  pmos_rvt L=40n nfin=2
-Nds1    vring  fb1    d1     vdd  pmos_rvt L=20n nfin=1
+Ncs1    d1     vbd    vdd    vdd  pmos_rvt L=40n nfin=24
+Nds1    vring  fb1    d1     vdd  pmos_rvt L=20n nfin=3
 Nfp2    fb2    fine2  vdd    vdd  pmos_rvt L=20n nfin=1
 Nfn2    fb2    fine2  vss    vss  nmos_rvt L=20n nfin=1
-Ncs2    d2     vbd    vdd    vdd  pmos_rvt L=40n nfin=4
-Nds2    vring  fb2    d2     vdd  pmos_rvt L=20n nfin=1
+Ncs2    d2     vbd    vdd    vdd  pmos_rvt L=40n nfin=48
+Nds2    vring  fb2    d2     vdd  pmos_rvt L=20n nfin=6
 Nfp3    fb3    fine3  vdd    vdd  pmos_rvt L=20n nfin=1
 Nfn3    fb3    fine3  vss    vss  nmos_rvt L=20n nfin=1
-Ncs3    d3     vbd    vdd    vdd  pmos_rvt L=40n nfin=8
-Nds3    vring  fb3    d3     vdd  pmos_rvt L=20n nfin=1
+Ncs3    d3     vbd    vdd    vdd  pmos_rvt L=40n nfin=96
+Nds3    vring  fb3    d3     vdd  pmos_rvt L=20n nfin=12
 Nfp4    fb4    fine4  vdd    vdd  pmos_rvt L=20n nfin=1
 Nfn4    fb4    fine4  vss    vss  nmos_rvt L=20n nfin=1
-Ncs4    d4     vbd    vdd    vdd  pmos_rvt L=40n nfin=16
-Nds4    vring  fb4    d4     vdd  pmos_rvt L=20n nfin=2
-Nfp5    fb5    fine5  vdd    vdd  pmos_rvt L=20n nfin=1
-Nfn5    fb5    fine5  vss    vss  nmos_rvt L=20n nfin=1
-Ncs5    d5     vbd    vdd    vdd  pmos_rvt L=40n nfin=32
-Nds5    vring  fb5    d5     vdd  pmos_rvt L=20n nfin=4
-Nfp6    fb6    fine6  vdd    vdd  pmos_rvt L=20n nfin=1
-Nfn6    fb6    fine6  vss    vss  nmos_rvt L=20n nfin=1
-Ncs6    d6     vbd    vdd    vdd  pmos_rvt L=40n nfin=64
-Nds6    vring  fb6    d6     vdd  pmos_rvt L=20n nfin=8
-Nfp7    fb7    fine7  vdd    vdd  pmos_rvt L=20n nfin=1
-Nfn7    fb7    fine7  vss    vss  nmos_rvt L=20n nfin=1
-Ncs7    d7     vbd    vdd    vdd  pmos_rvt L=40n nfin=128
-Nds7    vring  fb7    d7     vdd  pmos_rvt L=20n nfin=16
+Ncs4    d4     vbd    vdd    vdd  pmos_rvt L=40n nfin=192
+Nds4    vring  fb4    d4     vdd  pmos_rvt L=20n nfin=24
+Nfp5    fb5    fine5  vdd    vdd  pmos_rvt L=20n nfin=2
+Nfn5    fb5    fine5  vss    vss  nmos_rvt L=20n nfin=2
+Ncs5    d5     vbd    vdd    vdd  pmos_rvt L=40n nfin=384
+Nds5    vring  fb5    d5     vdd  pmos_rvt L=20n nfin=48
+Nfp6    fb6    fine6  vdd    vdd  pmos_rvt L=20n nfin=3
+Nfn6    fb6    fine6  vss    vss  nmos_rvt L=20n nfin=3
+Ncs6    d6     vbd    vdd    vdd  pmos_rvt L=40n nfin=768
+Nds6    vring  fb6    d6     vdd  pmos_rvt L=20n nfin=96
+Nfp7    fb7    fine7  vdd    vdd  pmos_rvt L=20n nfin=6
+Nfn7    fb7    fine7  vss    vss  nmos_rvt L=20n nfin=6
+Ncs7    d7     vbd    vdd    vdd  pmos_rvt L=40n nfin=1536
+Nds7    vring  fb7    d7     vdd  pmos_rvt L=20n nfin=192
 
 * ----------------------------------------------------------------------------
 * Local wire loads
