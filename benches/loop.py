@@ -13,6 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dcolib  # noqa: E402
+import refsource  # noqa: E402
 
 ROOT = os.getcwd()
 COSIM_LIB = os.path.join(ROOT, "build/cosim/ikadro_cosim.so")
@@ -34,7 +35,6 @@ F_OUT = N * F_REF
 REF_START = 2e-9            # first rising edge of ref_in
 REF_EDGE = 100e-12          # ref_in 10-90 % edge, the slowest allowed
 REF_SWING = 0.35
-REF_POINT = 5e-12          # breakpoint spacing along each ref_in edge
 KP_CYCLES = 0.115           # DCO cycles of correction a cycle of error
 KI_SHARE = 64               # Ki = Kp / 64
 STEP_CYCLES = 0.25          # quarter-cycle phase step, 62.5 ps at 4 GHz
@@ -149,25 +149,6 @@ def bits(prefix, count):
     return " ".join(f"{prefix}{b}" for b in range(count - 1, -1, -1))
 
 
-def reference_pwl(stop):
-    """ref_in as a linear ramp of REF_EDGE (10 to 90 %), one point every
-    REF_POINT along each edge. The points are breakpoints, so the time step
-    follows the receiver's output edge, which at ff is faster than the
-    largest step (doc/failures.md, section 1.8)."""
-    ramp = REF_EDGE / 0.8
-    count = int(math.ceil(ramp / REF_POINT))
-    points = [(0.0, 0.0)]
-    edge = 0
-    while REF_START + edge * T_REF - ramp / 2 < stop:
-        rise = REF_START + edge * T_REF - ramp / 2
-        for level, start in ((1, rise), (0, rise + T_REF / 2)):
-            for i in range(count + 1):
-                share = i / count if level else 1 - i / count
-                points.append((start + ramp * i / count, REF_SWING * share))
-        edge += 1
-    return "PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
-
-
 def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
     vdd = corner["vdd"]
     stop = edge_time(plan.first_edge + plan.stop_cycles) + 0.2e-9
@@ -193,7 +174,7 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         with open(top, "w") as handle:
             handle.write(text)
 
-    pulse = reference_pwl(stop)
+    pulse = refsource.reference_pwl(REF_START, stop, REF_SWING, REF_EDGE)
     target_pos = f"v(xtop.p{plan.target})"
     target_neg = f"v(xtop.p{(plan.target + 4) % 8})"
     lines = [
@@ -271,9 +252,9 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         f"wrdata {workdir}/codes.txt fine_code band_code err_code",
         f"meas tran band_at_enable find band_code at={edge_time(plan.enable_edge + 1):.6g}",
         f"meas tran fine_at_enable find fine_code at={edge_time(plan.enable_edge + 1):.6g}",
-        f"meas tran supply_current avg i(vdd) "
-        f"from={edge_time(plan.first_edge + max(plan.stop_cycles - HOLD, 0)):.6g} "
-        f"to={edge_time(plan.first_edge + plan.stop_cycles):.6g}",
+        *([f"meas tran supply_current avg i(vdd) "
+           f"from={edge_time(plan.first_edge + max(plan.stop_cycles - HOLD, 0)):.6g} "
+           f"to={edge_time(plan.first_edge + plan.stop_cycles):.6g}"] if plan.stop_cycles else []),
         "echo loop_run_complete",
         ".endc",
         ".end",
