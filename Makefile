@@ -9,7 +9,7 @@ CONFIG     := signoff/ikadro.toml
 
 MEASURE    := measure/edges.cpp measure/lock.cpp measure/spacing.cpp
 
-.PHONY: all tools lock loop-full test test-measure signoff plots tables clean
+.PHONY: all tools lock loop-full noise steps corners crossings test test-measure signoff plots tables clean
 
 all: tools cosim
 
@@ -45,6 +45,29 @@ lock: all
 # Whole 300 ns transistor run; CI cuts it to what settling needs
 loop-full: all
 	LOOP_CYCLES=75 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loopfull
+
+# Ring phase noise by source and the ring against the largest step, at tt
+noise: all
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/noise
+	python3 plots/phase_noise.py build/noise/spec/noise/tt/noise_by_source.csv \
+	    doc/img/phase_noise_tt.png
+
+steps: all
+	$(SIGNOFF) sim $(CONFIG) steps --corner tt --out build/steps
+
+# Block benches at every corner, and the dco bench at the crossings
+corners: all
+	for bench in dco counter phases; do \
+	    for corner in tt ss ff; do \
+	        $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner || exit 1; \
+	    done; \
+	done
+
+crossings: all
+	$(SIGNOFF) sim $(CONFIG) dco --corner ss --at temp=-40 --out build/crossings/ss_cold
+	$(SIGNOFF) sim $(CONFIG) dco --corner ff --at temp=85 --at vdd=0.665 --out build/crossings/ff_hot_low
+	$(SIGNOFF) sim $(CONFIG) dco --corner ss --at cap_spread=0.8 --at res_spread=0.8 --out build/crossings/ss_passives_low
+	$(SIGNOFF) sim $(CONFIG) dco --corner ff --at cap_spread=1.2 --at res_spread=1.2 --out build/crossings/ff_passives_high
 
 # ---------------------------------------------------------------------------
 # Tests, then the whole sign-off
