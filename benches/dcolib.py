@@ -4,29 +4,34 @@
 
 import math
 import os
+import re
 import subprocess
 
-BAND_BITS = 6
-FINE_BITS = 8
-BANDS     = 1 << BAND_BITS
-FINE_MAX  = (1 << FINE_BITS) - 1
-FINE_MID  = 1 << (FINE_BITS - 1)
+BAND_BITS  = 7
+FINE_BITS  = 8
+BANDS      = 1 << BAND_BITS
+FINE_MAX   = (1 << FINE_BITS) - 1
+FINE_MID   = 1 << (FINE_BITS - 1)
 
-EDGE_PS   = 20
-RAMP_PS   = 20
-EN_TIME   = 0.3e-9
-REF_DELAY = 1.0e-6
-START_NS  = 1.0
-SETTLE_NS = 0.2
-STEP      = 5e-12
-# The ff models stall at 5 ps on nodes held near 0 V (first seen on en_b of
-# the bias block at the enable edge). cshunt cures it only at values that
-# slow the ring by several percent, so ff takes a smaller step instead.
-STEP_FF   = 2e-12
-FINE_SPAN = 0.07
-KDCO_SPAN = 16
+TOP        = os.path.join(os.getcwd(), "analog/ikadro.sp")
 
-DONE_MARK = "dco_run_complete"
+T_REF      = 4e-9
+REF_START  = 2e-9            # first rising edge of ref_in
+REF_EDGE   = 100e-12         # ref_in 10-90 % edge, as the loop drives it
+REF_SWING  = 0.35
+RAMP       = 20e-12
+EDGE       = 20e-12          # code and enable source edges
+EN_TIME    = 0.3e-9
+START      = 1.0e-9          # ring start after the enable
+SETTLE     = 0.6e-9          # code change to measuring window
+PROBE_END  = 2.8e-9          # stop of a one-code probe run
+STEP       = 4e-12           # largest time step at every corner
+GRID_STEP  = 2e-12           # time step limit around each rising reference edge
+GRID_BEGIN = -20e-12
+GRID_END   = 160e-12
+KDCO_SPAN  = 16
+
+DONE_MARK  = "dco_run_complete"
 
 # ---------------------------------------------------------------------------
 # Corner environment
@@ -34,12 +39,18 @@ DONE_MARK = "dco_run_complete"
 
 def corner():
     env = os.environ
+    header = env["SIGNOFF_HEADER"]
+    vdd = env.get("SIGNOFF_VDD")
+    if vdd is None:
+        with open(header) as handle:
+            found = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", handle.read(), re.M)
+        vdd = found.group(1) if found else "0.7"
     return {
-        "name":        env.get("SIGNOFF_CORNER", "tt"),
-        "vdd":         float(env.get("SIGNOFF_VDD", "0.7")),
-        "header":      env["SIGNOFF_HEADER"],
-        "netlist":     env["SIGNOFF_NETLIST"],
-        "dir":         env["SIGNOFF_DIR"],
+        "name":    env.get("SIGNOFF_CORNER", "tt"),
+        "vdd":     float(vdd),
+        "header":  header,
+        "netlist": env["SIGNOFF_NETLIST"],
+        "dir":     env["SIGNOFF_DIR"],
     }
 
 
@@ -51,116 +62,157 @@ def write_spiceinit(workdir):
 
 
 # ---------------------------------------------------------------------------
-# Code schedules
+# Code plans
 # ---------------------------------------------------------------------------
-# A schedule is a list of (time in s, band, fine) steps, the first at t = 0.
-# Each bit becomes a PWL source into its own kit buffer.
+# A plan is a list of steps (band, fine, enabled, cycles). Codes change half
+# a reference cycle after a rising edge of ref_in, so every measuring window
+# holds a sampler decision, as in the loop. The first step also carries the
+# enable and the ring start.
 
-def bit_pwl(schedule, field, bit, vdd):
-    edge = EDGE_PS * 1e-12
-    points = []
-    level = None
-    for time, band, fine in schedule:
-        code = band if field == "band" else fine
-        value = vdd if (code >> bit) & 1 else 0.0
-        if level is None:
-            points.append((0.0, value))
-        elif value != level:
-            points.append((time, level))
-            points.append((time + edge, value))
-        level = value
-    points.append((1.0, level))
-    return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+def change_time(index):
+    return REF_START + (index + 0.5) * T_REF
 
 
-def driver_text(schedule, vdd):
-    lines = ["* code and enable drivers"]
-    edge = EDGE_PS * 1e-12
-    lines.append(f"Ven    en_src    0 PWL(0 0 {EN_TIME:.4g} 0 {EN_TIME + edge:.4g} {vdd:.4g})")
-    lines.append("Xen    vss vdd en_src en BUFx2_ASAP7_75t_R")
-    lines.append("Cwen   en    vss {1f*cap_spread*wire_scale}")
-    for field, bits in (("band", BAND_BITS), ("fine", FINE_BITS)):
-        for bit in range(bits):
-            net = f"{field}{bit}"
-            lines.append(f"V{net} {net}_src 0 PWL({bit_pwl(schedule, field, bit, vdd)})")
-            lines.append(f"X{net} vss vdd {net}_src {net} BUFx2_ASAP7_75t_R")
-            lines.append(f"Cw{net} {net} vss {{1f*cap_spread*wire_scale}}")
-    return "\n".join(lines)
+class Plan:
+
+    def __init__(self, steps, stop=None):
+        self.steps = []
+        self.windows = []
+        slot = 0
+        for band, fine, enabled, cycles in steps:
+            begin = 0.0 if slot == 0 else change_time(slot - 1)
+            slot += cycles
+            end = change_time(slot - 1)
+            if cycles > 1:
+                measure = end - T_REF + SETTLE
+            elif begin == 0.0:
+                measure = EN_TIME + START
+            else:
+                measure = begin + SETTLE
+            # supply current over the last whole cycle where there is one
+            whole = end - T_REF if cycles > 1 else measure
+            self.steps.append((begin, band, fine, enabled))
+            self.windows.append((band, fine, enabled, measure, end, whole))
+        self.stop = self.windows[-1][4] if stop is None else stop
+        if stop is not None:
+            band, fine, enabled, measure, _, whole = self.windows[-1]
+            self.windows[-1] = (band, fine, enabled, measure, stop, whole)
+
+    def levels(self, value_of, delay=0.0):
+        """PWL text of one source, value_of(band, fine, enabled) in volts.
+        With a delay the source starts at 0 V and takes its first value then."""
+        points = [(0.0, 0.0)] if delay else []
+        level = 0.0 if delay else None
+        for begin, band, fine, enabled in self.steps:
+            value = value_of(band, fine, enabled)
+            begin = max(begin, delay)
+            if level is None:
+                points.append((0.0, value))
+            elif value != level:
+                points.append((begin, level))
+                points.append((begin + EDGE, value))
+            level = value
+        points.append((self.stop + 1e-9, level))
+        return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
 
 # ---------------------------------------------------------------------------
-# DCO with its loads
+# Deck
 # ---------------------------------------------------------------------------
 
-def load_text():
-    # The first reference edge is placed past the run, so the samplers stay
-    # in precharge. A StrongARM deciding on the ring's edges collapses the
-    # time step.
-    lines = ["* reference clock for the samplers, 250 MHz with 15 ps edges",
-             f"Vref   ref_src 0 PULSE(0 {{vdd}} {REF_DELAY:.4g} 15p 15p 1.985n 4n)",
-             "Xref   vss vdd ref_src ref BUFx2_ASAP7_75t_R",
-             "Cwref  ref vss {2f*cap_spread*wire_scale}",
-             "* phase nets, samplers and phase buffers"]
-    for k in range(8):
-        lines.append(f"Cwp{k}   p{k} vss {{0.5f*cap_spread*wire_scale}}")
-    for k in range(8):
-        lines.append(f"Xs{k}    ref p{k} p{(k + 4) % 8} q{k} qb{k} vdd vss sampler")
-        lines.append(f"Cwq{k}   q{k}  vss {{1f*cap_spread*wire_scale}}")
-        lines.append(f"Cwqb{k}  qb{k} vss {{1f*cap_spread*wire_scale}}")
-    for k in range(8):
-        lines.append(f"Xpb{k}   vss vdd p{k} pb{k} BUFx2_ASAP7_75t_R")
-        lines.append(f"Cwpb{k}  pb{k} vss {{1f*cap_spread*wire_scale}}")
-        lines.append(f"Xpi{k}   vss vdd pb{k} pi{k} INVx1_ASAP7_75t_R")
-    return "\n".join(lines)
+def bit_names(prefix, count):
+    return [f"{prefix}{b}" for b in range(count - 1, -1, -1)]
 
 
-def dco_text(schedule, vdd):
-    bands = " ".join(f"band{b}" for b in reversed(range(BAND_BITS)))
-    fines = " ".join(f"fine{b}" for b in reversed(range(FINE_BITS)))
-    phases = " ".join(f"p{k}" for k in range(8))
-    lines = [
-        f"* supplies behind a {RAMP_PS} ps ramp, the DCO on its own source for power",
-        f"Vdd    vdd    0 PWL(0 0 {RAMP_PS}p {{vdd}})",
-        f"Vdco   vdddco 0 PWL(0 0 {RAMP_PS}p {{vdd}})",
-        "Vss    vss    0 0",
-        "* bias block, enabled from the start",
-        "Xbias  vdd vbp vdd vss bias",
-        "Cwvbp  vbp vss {1f*cap_spread*wire_scale}",
-        driver_text(schedule, vdd),
-        "* oscillator",
-        f"Xdco   en {bands} {fines} vbp {phases} vdddco vss dco",
-        load_text(),
-    ]
-    return "\n".join(lines)
+def drivers(plan, vdd):
+    """Every port is driven by a PWL source behind 100 ohm into its wire,
+    as the logic's outputs drive the top level in the loop."""
+    sources = [("dco_en", lambda b, f, e: vdd if e else 0.0)]
+    for bit in range(BAND_BITS - 1, -1, -1):
+        sources.append((f"band{bit}", lambda b, f, e, bit=bit: vdd * ((b >> bit) & 1)))
+    for bit in range(FINE_BITS - 1, -1, -1):
+        sources.append((f"fine{bit}", lambda b, f, e, bit=bit: vdd * ((f >> bit) & 1)))
+
+    lines = []
+    for net, value_of in sources:
+        text = plan.levels(value_of, EN_TIME if net == "dco_en" else 0.0)
+        lines.append(f"V{net:<8} {net}_s 0 PWL({text})")
+        lines.append(f"R{net:<8} {net}_s {net} {{100*res_spread}}")
+        lines.append(f"C{net:<8} {net} 0 {{0.15f*cap_spread*wire_scale}}")
+    for net, level in (("pll_en", "{vdd}"), ("out_en", "{vdd}"), ("cnt_en", "0")):
+        lines.append(f"V{net:<8} {net}_s 0 PWL(0 0 {RAMP:.4g} {level})")
+        lines.append(f"R{net:<8} {net}_s {net} {{100*res_spread}}")
+        lines.append(f"C{net:<8} {net} 0 {{0.15f*cap_spread*wire_scale}}")
+    return lines
 
 
-def deck(title, schedule, stop, datafile, step=None):
-    """Every run starts from the disabled ring at zero, with no initial
-    condition, and enables it at EN_TIME."""
+def edge_grid(stop):
+    """Breakpoints every GRID_STEP around each rising reference edge, on a
+    source that drives only its own resistor."""
+    times = []
+    edge = REF_START - REF_EDGE / 2 / 0.8
+    while edge < stop:
+        time = edge + GRID_BEGIN
+        while time <= edge + GRID_END:
+            times.append(time)
+            time += GRID_STEP
+        edge += T_REF
+    lines = ["* The receiver's edge fires the eight samplers within a few ps at ff.",
+             "* A 4 ps step across it fails Newton, and the step then collapses for",
+             "* good, so the step is held at 2 ps there by these breakpoints.",
+             "Vgrid    grid 0 PWL("]
+    for index in range(0, len(times), 8):
+        lines.append("+ " + " ".join(f"{t:.6g} 0" for t in times[index:index + 8]))
+    lines += ["+ )", "Rgrid    grid 0 1k"]
+    return lines
+
+
+def deck(title, plan):
     env = corner()
-    if step is None:
-        step = STEP_FF if env["name"] == "ff" else STEP
-    saves = [f"v(p{k})" for k in range(8)] + ["i(vdco)"]
-    return "\n".join([
-        f"* {title}",
+    vdd = env["vdd"]
+    pulse = (f"PULSE(0 {REF_SWING} {REF_START - REF_EDGE / 2 / 0.8:.6g} {REF_EDGE / 0.8:.6g} "
+             f"{REF_EDGE / 0.8:.6g} {T_REF / 2 - REF_EDGE / 0.8:.6g} {T_REF:.6g})")
+    phases = [f"v(xtop.p{k})" for k in range(8)]
+    ports = (["ref_in", "pll_en", "dco_en", "cnt_en", "out_en"]
+             + bit_names("band", BAND_BITS) + bit_names("fine", FINE_BITS)
+             + ["ref"] + [f"q{k}" for k in range(8)] + bit_names("count", 6)
+             + ["half", "clk_out", "vdd", "0"])
+    lines = [
+        f"* {title}, {env['name']}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        dco_text(schedule, env["vdd"]),
-        "* Trap with a looser abstol and vntol. The default tolerances let the",
-        "* step collapse on large fine-code steps and at the enable edge, and",
-        "* gear stalls there too.",
+        f".include {TOP}",
+        "",
+        "* supply ramp, since the kit cells' capacitor-only nets defeat the",
+        "* operating point",
+        f"Vdd      vdd 0 PWL(0 0 {RAMP:.4g} {{vdd}})",
+        "",
+        "* reference from 50 ohm",
+        f"Vref     ref_s 0 {pulse}",
+        "Rref     ref_s ref_in {50*res_spread}",
+        "",
+        "* enables and codes",
+        *drivers(plan, vdd),
+        "",
+        *edge_grid(plan.stop),
+        "",
+        "Xtop " + " ".join(ports[:17]),
+        "+ " + " ".join(ports[17:]) + " ikadro",
+        "Cpin     clk_out 0 {20f*cap_spread}",
+        "",
         ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap",
-        ".save " + " ".join(saves),
+        ".save " + " ".join(phases) + " i(vdd)",
         ".control",
-        f"tran 1p {stop:.6g} 0 {step:.4g} uic",
+        f"tran 1p {plan.stop:.6g} 0 {STEP:.4g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {datafile} " + " ".join(saves),
+        "wrdata " + title.replace(" ", "_") + ".dat " + " ".join(phases) + " i(vdd)",
         f"echo {DONE_MARK}",
         ".endc",
         ".end",
         "",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------
@@ -171,10 +223,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+CPU_SECONDS = []            # ngspice CPU time of every run, from the logs
+
+
 def start(workdir, name, text):
     write_spiceinit(workdir)
-    path = os.path.join(workdir, name + ".sp")
-    with open(path, "w") as handle:
+    with open(os.path.join(workdir, name + ".sp"), "w") as handle:
         handle.write(text)
     log = open(os.path.join(workdir, name + ".log"), "w")
     progress = open(os.path.join(workdir, name + ".err"), "w")
@@ -183,9 +237,22 @@ def start(workdir, name, text):
 
 
 def finish(workdir, name, process, stop):
-    process.wait()
-    with open(os.path.join(workdir, name + ".log")) as handle:
+    """Waits for one run and checks it reached its stop. The process's own
+    CPU time is appended to its log and kept."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    CPU_SECONDS.append(cpu)
+    path = os.path.join(workdir, name + ".log")
+    with open(path, "a") as handle:
+        handle.write(f"\nngspice_cpu_s = {cpu:.2f}\n")
+    with open(path) as handle:
         log = handle.read()
+    with open(os.path.join(workdir, name + ".err")) as handle:
+        log += handle.read()
+    collapse = re.search(r"Timestep too small.*", log)
+    if collapse:
+        raise SimulationError(f"{name}: {collapse.group(0).strip()}")
     if DONE_MARK not in log:
         raise SimulationError(f"{name}: ngspice did not finish, see {name}.log")
     data = read_data(os.path.join(workdir, name + ".dat"))
@@ -199,12 +266,20 @@ def run_all(workdir, jobs, parallel=2):
     results = {}
     pending = list(jobs)
     running = []
+    failure = None
     while pending or running:
-        while pending and len(running) < parallel:
+        while pending and len(running) < parallel and failure is None:
             name, text, stop = pending.pop(0)
             running.append((name, stop, start(workdir, name, text)))
+        if not running:
+            break
         name, stop, process = running.pop(0)
-        results[name] = finish(workdir, name, process, stop)
+        try:
+            results[name] = finish(workdir, name, process, stop)
+        except SimulationError as error:
+            failure = failure or error
+    if failure is not None:
+        raise failure
     return results
 
 
@@ -240,7 +315,7 @@ def rising_edges(time, wave, threshold):
 
 def merged_edges(data, vdd):
     return sorted(t for k in range(8)
-                  for t in rising_edges(data["time"], data[f"v(p{k})"], vdd / 2))
+                  for t in rising_edges(data["time"], data[f"v(xtop.p{k})"], vdd / 2))
 
 
 def frequency(edges, begin, end):
@@ -262,15 +337,17 @@ def mean_current(time, current, begin, end):
     return total / (end - begin)
 
 
-def settle_time(edges, change, tolerance=0.02):
-    """Time from a code change until every later full cycle is within
-    tolerance (share of the whole step) of the final period."""
-    periods = [(edges[i], edges[i + 8] - edges[i]) for i in range(len(edges) - 8)]
+def settle_time(edges, change, end, tolerance=0.02):
+    """Time from a code change until every later period is within tolerance
+    (share of the whole step) of the mean of the last eight periods."""
+    periods = [(edges[i], edges[i + 8] - edges[i]) for i in range(len(edges) - 8)
+               if edges[i + 8] <= end]
     before = [p for t, p in periods if t + p <= change]
     after = [(t, p) for t, p in periods if t >= change]
-    if not before or len(after) < 16:
+    if not before or len(after) < 24:
         return None
-    initial, final = before[-1], after[-1][1]
+    initial = before[-1]
+    final = sum(p for _, p in after[-8:]) / 8
     band = tolerance * abs(final - initial)
     settled = None
     for t, p in after:
@@ -282,122 +359,119 @@ def settle_time(edges, change, tolerance=0.02):
 
 
 # ---------------------------------------------------------------------------
-# Code sequences
+# Runs
 # ---------------------------------------------------------------------------
-# A sequence holds (band, fine, cycles) steps. The first step also waits for
-# the enable and the ring start, every step waits SETTLE_NS before its
-# measuring window of the given number of cycles.
 
-def guess_frequency(band):
-    return 1.0 / (0.182e-9 + (BANDS - 1 - band) * 8.1e-12)
-
-
-def plan(steps):
-    schedule, windows = [], []
-    time = 0.0
-    for index, (band, fine, cycles) in enumerate(steps):
-        lead = START_NS * 1e-9 if index == 0 else 0.0
-        begin = time + lead + SETTLE_NS * 1e-9
-        end = begin + cycles / guess_frequency(band)
-        schedule.append((time, band, fine))
-        windows.append((band, fine, begin, end))
-        time = end
-    return schedule, windows, time
-
-
-def run_sequences(workdir, sequences):
-    """sequences: {name: steps}. Returns {name: [(band, fine, f, current)]}."""
+def run_plans(workdir, plans):
+    """plans: {name: Plan}. Returns {name: (rows, edges, data)}, each row
+    (band, fine, enabled, frequency, supply current, begin, end)."""
     env = corner()
-    jobs, plans = [], {}
-    for name, steps in sequences.items():
-        schedule, windows, stop = plan(steps)
-        jobs.append((name, deck(f"dco {name}", schedule, stop, name + ".dat"), stop))
-        plans[name] = (schedule, windows)
+    jobs = [(name, deck(name, plan), plan.stop) for name, plan in plans.items()]
     results = run_all(workdir, jobs)
     out = {}
-    for name, (schedule, windows) in plans.items():
+    for name, plan in plans.items():
         data = results[name]
         edges = merged_edges(data, env["vdd"])
         rows = []
-        for band, fine, begin, end in windows:
-            current = -mean_current(data["time"], data["i(vdco)"], begin, end)
-            rows.append((band, fine, frequency(edges, begin, end), current))
-        out[name] = rows
-        out[name + "_edges"] = (edges, schedule)
+        for band, fine, enabled, begin, end, whole in plan.windows:
+            current = -mean_current(data["time"], data["i(vdd)"], whole, end)
+            rows.append((band, fine, enabled, frequency(edges, begin, end), current, begin, end))
+        out[name] = (rows, edges, data)
     return out
+
+
+def probe_plan(band, fine):
+    return Plan([(band, fine, True, 1)], stop=PROBE_END)
+
+
+def probe(workdir, requests):
+    """Frequency of each (band, fine) in its own short run from the disabled
+    ring, two runs at once. A ring too slow for the window gives 0."""
+    plans = {f"probe_b{band}_f{fine}": probe_plan(band, fine) for band, fine in requests}
+    results = run_plans(workdir, plans)
+    return [results[f"probe_b{band}_f{fine}"][0][0][3] or 0.0 for band, fine in requests]
+
+
+# ---------------------------------------------------------------------------
+# Band search
+# ---------------------------------------------------------------------------
+# Frequency rises with the band code, and the period falls about linearly
+# with it. Two searches run side by side: the lowest band whose fine 255
+# reaches f_low and the highest band whose fine 0 stays under f_high. Each
+# probes the band where the period, interpolated between its bracket, meets
+# the target, and bisects when that lands on a bracket end. A probe of the
+# other fine end counts, scaled by a typical fine range, until its own end is
+# measured there.
+
+FINE_RATIO = 1.09
+
+def next_probe(search):
+    low, high = search["low"], search["high"]
+    middle = (low + high) // 2
+    points = dict(search["other"])
+    points.update(search["points"])
+    if low in points and high in points and points[low] > 0 and points[high] > 0:
+        period_low, period_high = 1 / points[low], 1 / points[high]
+        share = (period_low - 1 / search["target"]) / (period_low - period_high)
+        guess = low + share * (high - low)
+        guess = int(guess) if search["last_above"] else int(math.ceil(guess))
+        if low < guess < high:
+            return guess
+    return middle
+
+
+def band_limits(workdir, f_low, f_high, rounds=10):
+    """Returns (lowest band whose fine 255 reaches f_low, highest band whose
+    fine 0 stays at or under f_high, probes {(band, fine): frequency})."""
+    searches = [
+        {"target": f_low, "fine": FINE_MAX, "low": -1, "high": BANDS - 1},
+        {"target": f_high, "fine": 0, "low": 0, "high": BANDS},
+    ]
+    for search in searches:
+        search["points"] = {}
+        search["other"] = {}
+        search["last_above"] = False
+    probes = {}
+    requests = [(0, FINE_MAX), (BANDS - 1, 0)]
+    for _ in range(rounds):
+        for (band, fine), freq in zip(requests, probe(workdir, requests)):
+            probes[(band, fine)] = freq
+            search = searches[0] if fine == FINE_MAX else searches[1]
+            search["points"][band] = freq
+            other = searches[1] if fine == FINE_MAX else searches[0]
+            other["other"][band] = freq / FINE_RATIO if fine == FINE_MAX else freq * FINE_RATIO
+            search["last_above"] = freq >= search["target"]
+            if freq >= search["target"]:
+                search["high"] = band
+            else:
+                search["low"] = band
+        requests = [(next_probe(s), s["fine"]) for s in searches if s["high"] - s["low"] > 1]
+        if not requests:
+            return searches[0]["high"], searches[1]["low"], probes
+    raise SimulationError("band search did not converge")
 
 
 # ---------------------------------------------------------------------------
 # Band sweep
 # ---------------------------------------------------------------------------
-# Each run starts at its fastest band and steps down, with the fine code
-# alternating between its ends so every step changes one code.
+# One continuous run for each fine end, with the band stepped once a
+# reference cycle from the lowest band up.
 
-def sweep(workdir, cycles=2.5):
-    """Per band: frequency and DCO current at fine 0 and 255, in two runs of
-    about equal length. The windows are timed from the tt guess, and the
-    slow corner runs near 0.6 of it, so 2.5 guessed cycles still hold the
-    nine edges a frequency needs."""
-    cost = [SETTLE_NS * 1e-9 + cycles / guess_frequency(b) for b in range(BANDS)]
-    split, total = BANDS, 0.0
-    while total < sum(cost) / 2:
-        split -= 1
-        total += cost[split]
-    halves = {"sweep_high": range(BANDS - 1, split - 1, -1),
-              "sweep_low":  range(split - 1, -1, -1)}
-    sequences = {}
-    for name, bands in halves.items():
-        steps, fine = [], 0
-        for band in bands:
-            for _ in range(2):
-                steps.append((band, fine, cycles))
-                fine = FINE_MAX - fine
-            fine = FINE_MAX - fine
-        sequences[name] = steps
-    results = run_sequences(workdir, sequences)
-    table = {}
-    for name in sequences:
-        for band, fine, freq, current in results[name]:
-            row = table.setdefault(band, {"band": band})
-            row[f"f_fine{fine}"] = freq
-            row[f"i_fine{fine}"] = current
-    return [table[b] for b in sorted(table)]
+def sweep(workdir, bands):
+    plans = {f"sweep_fine{fine}": Plan([(band, fine, True, 1) for band in bands])
+             for fine in (0, FINE_MAX)}
+    results = run_plans(workdir, plans)
+    table = {band: {"band": band} for band in bands}
+    for fine in (0, FINE_MAX):
+        for band, _, _, freq, current, _, _ in results[f"sweep_fine{fine}"][0]:
+            table[band][f"f_fine{fine}"] = freq
+            table[band][f"i_fine{fine}"] = current
+    return [table[band] for band in bands]
 
 
 # ---------------------------------------------------------------------------
-# Preset search
+# Preset
 # ---------------------------------------------------------------------------
-
-def band_frequency(workdir, band):
-    rows = run_sequences(workdir, {f"search_b{band}": [(band, FINE_MID, 4)]})
-    freq = rows[f"search_b{band}"][0][2]
-    if freq is None:
-        raise SimulationError(f"band {band} does not oscillate")
-    return freq
-
-
-def search_band(f_target, workdir):
-    """Binary search over the band at mid-scale fine code, one short run a
-    step. Returns {band: frequency} of the bands measured."""
-    low, high = 0, BANDS - 1
-    measured = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        measured[middle] = band_frequency(workdir, middle)
-        if measured[middle] < f_target:
-            low = middle
-        else:
-            high = middle
-    return measured
-
-
-def choose(measured, f_target):
-    band = min(measured, key=lambda b: abs(math.log(measured[b] / f_target)))
-    kdco = measured[band] * FINE_SPAN / FINE_MAX
-    code = FINE_MID + (f_target - measured[band]) / kdco
-    code = int(round(min(max(code, KDCO_SPAN), FINE_MAX - KDCO_SPAN)))
-    return band, code
-
 
 def choose_from_table(table, f_target):
     """Band whose fine range holds f_target nearest its middle, and the code
@@ -417,54 +491,75 @@ def choose_from_table(table, f_target):
     return band, code
 
 
-def point(workdir, band, code, step_test=False):
-    """Frequency at code and kdco from code +-KDCO_SPAN. With step_test the
-    run first steps the fine code from 0 to 255 for the settling time."""
-    steps = []
-    if step_test:
-        steps += [(band, 0, 6), (band, FINE_MAX, 12)]
-    steps += [(band, code - KDCO_SPAN, 4), (band, code + KDCO_SPAN, 4), (band, code, 4)]
-    name = f"point_b{band}_f{code}"
-    results = run_sequences(workdir, {name: steps})
-    rows = results[name]
-    f_low, f_high, f_code = rows[-3][2], rows[-2][2], rows[-1][2]
+def search_band(f_target, workdir):
+    """Binary search over the band at mid-scale fine code, one short run a
+    step. Returns {band: frequency} of the bands measured."""
+    low, high = 0, BANDS - 1
+    measured = {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        freq = probe(workdir, [(middle, FINE_MID)])[0]
+        if not freq:
+            raise SimulationError(f"band {middle} does not oscillate")
+        measured[middle] = freq
+        if freq < f_target:
+            low = middle
+        else:
+            high = middle
+    return measured
+
+
+def choose(measured, f_target, fine_span):
+    band = min(measured, key=lambda b: abs(math.log(measured[b] / f_target)))
+    kdco = measured[band] * fine_span / FINE_MAX
+    code = FINE_MID + (f_target - measured[band]) / kdco
+    code = int(round(min(max(code, KDCO_SPAN), FINE_MAX - KDCO_SPAN)))
+    return band, code
+
+
+def point_steps(band, code):
+    return [(band, code - KDCO_SPAN, True, 1), (band, code + KDCO_SPAN, True, 1),
+            (band, code, True, 1)]
+
+
+def point_figures(rows, band, code):
+    f_low, f_high, f_code, current = rows[0][3], rows[1][3], rows[2][3], rows[2][4]
     if None in (f_low, f_high, f_code):
-        raise SimulationError(f"{name}: no frequency")
-    found = {"band": band, "code": code, "f": f_code,
-             "kdco": (f_high - f_low) / (2 * KDCO_SPAN), "current": rows[-1][3]}
-    if step_test:
-        edges, schedule = results[name + "_edges"]
-        change = schedule[1][0] + EDGE_PS * 1e-12
-        found["settle"] = settle_time([t for t in edges if t < schedule[2][0]], change)
-    return found
+        raise SimulationError(f"band {band} code {code}: no frequency")
+    return {"band": band, "code": code, "f": f_code,
+            "kdco": (f_high - f_low) / (2 * KDCO_SPAN), "current": current}
 
 
-def find_preset(f_target_hz, workdir, table=None, step_test=False):
-    """Band and fine code for f_target_hz at the current corner. A band table
-    from sweep() replaces the search."""
-    if table is None:
-        measured = search_band(f_target_hz, workdir)
-        band, code = choose(measured, f_target_hz)
-    else:
-        band, code = choose_from_table(table, f_target_hz)
-    found = point(workdir, band, code, step_test)
+def exact_code(found, f_target_hz):
     if found["kdco"] <= 0:
         raise SimulationError("fine code does not raise the frequency")
-    exact = code + (f_target_hz - found["f"]) / found["kdco"]
+    exact = found["code"] + (f_target_hz - found["f"]) / found["kdco"]
     exact = min(max(exact, 0.0), float(FINE_MAX))
     whole = int(math.floor(exact))
-    return {"band": band, "fine": whole, "fine_frac": exact - whole,
+    return {"band": found["band"], "fine": whole, "fine_frac": exact - whole,
             "kdco_hz_per_lsb": found["kdco"], "f_hz": found["f"],
             "f_target_hz": f_target_hz, "point": found}
 
 
+def find_preset(f_target_hz, workdir, table=None, fine_span=0.07):
+    """Band and fine code for f_target_hz at the current corner. A band table
+    from sweep() replaces the search."""
+    if table is None:
+        band, code = choose(search_band(f_target_hz, workdir), f_target_hz, fine_span)
+    else:
+        band, code = choose_from_table(table, f_target_hz)
+    name = f"point_b{band}_f{code}"
+    rows = run_plans(workdir, {name: Plan(point_steps(band, code))})[name][0]
+    return exact_code(point_figures(rows, band, code), f_target_hz)
+
+
 def fit_points(band, fine_codes, workdir):
     """Measured frequency at each fine code of one band, in one run."""
-    steps = [(band, code, 4) for code in fine_codes]
     name = f"fit_b{band}"
-    rows = run_sequences(workdir, {name: steps})[name]
+    plan = Plan([(band, code, True, 1) for code in fine_codes])
+    rows = run_plans(workdir, {name: plan})[name][0]
     points = []
-    for _, code, freq, _ in rows:
+    for _, code, _, freq, _, _, _ in rows:
         if freq is None:
             raise SimulationError(f"{name}: no frequency at fine {code}")
         points.append((code, freq))

@@ -201,7 +201,10 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         "* reference from 50 ohm",
         f"Vref ref_src 0 {pulse}",
         "Rref ref_src ref_in {50*res_spread}",
-        "Vpll pll_en 0 PWL(0 0 20p {vdd})",
+        "* chip-level enable behind an output resistance, because an ideal source",
+        "* on the kit buffer's input stalled the time step on ref_in's breakpoints",
+        "Vpll pll_en_src 0 PWL(0 0 20p {vdd})",
+        "Rpll pll_en_src pll_en {100*res_spread}",
         "",
         "Xtop ref_in pll_en dco_en cnt_en out_en " + bits("band", BAND_BITS) + " " + bits("fine", 8),
         "+ ref " + " ".join(f"q{k}" for k in range(8)) + " " + bits("count", 6) + " half clk_out vdd 0 ikadro",
@@ -374,8 +377,14 @@ def refine_preset(workdir, plan, behavioural, corner, kdco, step):
             if gain <= 0:
                 gain = kdco
         correction = -offset / gain
+        before = plan.preset_fine
         plan.preset_fine = min(max(plan.preset_fine + int(round(correction * 256)), 0), 255 << 8)
         print(f"preset_correction{attempt}_codes = {correction:.3f}")
+        # The walk runs open loop on the rounded code, so a correction that
+        # keeps the code gives the same walk again. The fraction still goes
+        # into the integrator's preset.
+        if (before + 128) >> 8 == (plan.preset_fine + 128) >> 8:
+            break
     return predicted, {"cpu_s": f"{cpu:.1f}", "last_walk_cpu_s": figures["cpu_s"]}
 
 

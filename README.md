@@ -8,7 +8,7 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
  ref_in ─► refrx ─► ref ─┬──────────────────► sampler x8 ─► q[7:0] ─────┐
                          ├─► counter (retimer) ─► count[5:0], half ─────┤
                          └─► logic clock                                ▼
- bias ─► vbp ─► dco ◄── band[5:0] fine[7:0] dco_en ◄── ikadro_logic (SV) ◄─► register bus
+ bias ─► vbp ─► dco ◄── band[6:0] fine[7:0] dco_en ◄── ikadro_logic (SV) ◄─► register bus
                  │ p[0:7]                    cnt_en ◄──┘
                  ├─► sampler k compares p[k] with p[k+4]
                  ├─► phase buffers (p0 to counter, p4 to outbuf, six dummies)
@@ -18,9 +18,9 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 | Block | File | Function |
 |---|---|---|
 | refrx | `analog/refrx.sp` | AC-coupled self-biased receiver of the 250 MHz reference |
-| dco | `analog/dco.sp` | four-stage pseudo-differential ring, 64 capacitor bands, 8-bit current DAC |
+| dco | `analog/dco.sp` | four-stage pseudo-differential ring, 128 capacitor bands, 8-bit current DAC |
 | sampler | `analog/sampler.sp` | StrongARM latch with NAND SR latch, eight instances |
-| counter | `analog/counter.sp` | gated six-bit TSPC counter with retimed capture and a half-cycle flag |
+| counter | `analog/counter.sp` | gated six-bit TSPC counter with retimed capture of the count and a half-cycle flag |
 | bias | `analog/bias.sp` | beta-multiplier current reference for the DAC |
 | outbuf | `analog/outbuf.sp` | tapered output buffer into a 20 fF clock root |
 | top level | `analog/ikadro.sp` | blocks, phase buffers, kit-cell code drivers and wire loads |
