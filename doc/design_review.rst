@@ -63,7 +63,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - Near the counter's edge a count and a three-bit phase cannot give the total phase, so one slip is a 20 % trim error at N = 8.
      - medium
      - The counter delivers ``half``, a flop on the opposite DCO edge, and ``phase_decode`` takes the total phase nearest the coarse estimate.
-     - ``counter`` bench (``half_sweep_ok`` at every corner) and the ``phase_decode`` sweep of count and half. The counter delay in the model is not yet built.
+     - ``counter`` bench (``half_errors`` and ``count_errors`` at every corner) and the ``phase_decode`` sweep of count and half. The counter delay in the model is not yet built.
    * - R2-2
      - Wrapped errors never show four growing values, so a 60 MHz supply step slips the loop while STATUS reports lock.
      - high
@@ -77,33 +77,33 @@ The plan was reviewed twice before design work by reviewers who had only the spe
    * - RV-1
      - The dco bench gives 3.94 GHz at the top band at ss and stops early at ff, and covering 1.8 to 4.4 GHz everywhere needs a 6.9 to 1 range that 64 bands of 5 % cannot span.
      - high
-     - A 128-band bank with a top step of at most 5 % and a fine range of at least 1.55 steps at every corner.
-     - Not yet run: the DCO keeps its 64-band bank, and dco_high and band_overlap stand in ``signoff/pending`` with their ss and ff figures.
+     - A 128-band bank (band[6:0]) with a top step of at most 5 % and a fine range of at least 1.55 steps at every corner, on a ring scaled twelve times in width.
+     - ``dco`` bench at tt, ss and ff (dco_low, dco_high, band_overlap). Short sweep: tt 0.928 to 6.85 GHz, ss 0.517 to 4.48 GHz, least overlap 55.4 % (tt) and 47.9 % (ss), largest step 4.14 % (tt) and 4.96 % (ss). The crossings are listed in ``doc/failures.md``.
    * - RV-2
      - The 0.11 mW ring gives about −80 dBc/Hz at 1 MHz, about 3 ps rms from the DCO alone against its 1.5 ps share.
      - high
      - The ring scaled in width to about 1 to 1.5 mW, and a ``noise`` bench from the impulse sensitivity function and ``.noise``.
-     - Not yet run: the ring is not yet scaled and the ``noise`` bench is not built.
+     - ``noise`` bench at tt (``make noise``): −93.0 dBc/Hz at 1 MHz from 4.0 GHz at 1.54 mW of top-level power, with the share of each device group, and the phase-noise PNG. The jitter row waits for the model.
    * - RV-3
      - The whole transistor run refined its preset at a 4 ps step and settled at 5 ps, so the ring ran about 5 MHz off and the phase held at −70 ps.
      - high
      - Every deck of one loop run, walks included, uses one largest step, and a collapse starts the whole sequence again at a smaller step.
-     - ``loop`` bench at tt in CI (lock_typical, lock_corners), which prints ``step_ps``, and the recorded ``make loop-full`` run. The ring's frequency against the step (1, 2, 2.5 and 5 ps) is not yet recorded.
+     - ``loop`` bench (lock_typical, lock_corners), which prints ``step_ps``. The ring's frequency against the largest step is recorded by the ``steps`` bench (``make steps``) in ``doc/failures.md``.
    * - RV-4
      - The dco bench holds its samplers in precharge, so its preset for 4.0 GHz is 17 codes off the loop's own.
      - medium
-     - The dco bench clocks its samplers at 250 MHz as the loop does.
-     - Not yet run: the ``loop`` bench prints the first offset (``preset_offset0_mhz``), and its walks correct it, but the dco bench still holds its samplers in precharge. Its other loads differ from the top level too: its eight phase buffers drive kit inverters through 1 fF, where the top level has 0.5 fF and the counter on ``pb0`` and the output buffer on ``pb4``, and its sampler outputs have no receiving gates.
+     - The dco bench instantiates the top level, so its phase nets carry exactly the loop's loads, and its samplers decide at every 250 MHz reference edge.
+     - ``dco`` bench on the top level with ``ref_in`` at 250 MHz. The ``loop`` bench prints the first walk's offset (``preset_offset0_mhz``).
    * - RV-5
      - The dco bench stops 27 ns into its sweep at ff, and the loop's walks at ff stop at every step tried.
      - medium
-     - The cause is found in the circuit or the deck and mended there.
-     - Not yet run: the ff rows stand in ``signoff/pending``.
+     - The cause was found in the decks. At ff the receiver's output edge is faster than a 4 ps step, and the samplers' first decision on it collapsed the step, so ``ref_in`` carries breakpoints along its edges. Ideal sources on the kit buffers' inputs stalled the step too, so every logic-side input is driven through 100 Ω.
+     - ``dco``, ``phases`` and ``loop`` benches completing at ff at a 4 ps largest step (``doc/failures.md``, section 1.8).
    * - RV-6
      - The band search visits up to about 5 GHz, and a TSPC counter that miscounts there sends the search the wrong way.
      - medium
      - The counter counts right at every corner up to 6.6 GHz or the DCO's top frequency there.
-     - Not yet run: the ``counter`` bench runs at 5 GHz.
+     - ``counter`` bench at tt, ss and ff at 6.625 GHz (5.625 GHz at ss, whose limit is about 6.4 GHz against a 4.48 GHz top band) and at 0.6 GHz, every count right.
    * - RV-7
      - Above one step the detector gives only 3/2, 5/2 and 7/2 steps, so the growth rule is dead, and read as "never shrinking" it trips under the bandwidth stimulus.
      - high
@@ -117,13 +117,13 @@ The plan was reviewed twice before design work by reviewers who had only the spe
    * - RV-9
      - Both fine ends of 128 bands, each from a disabled ring, cost about 2.5 hours a corner.
      - high
-     - One continuous run for each fine end, stepping the band once a reference cycle.
-     - Not yet run: the 128-band bank is not built.
+     - One continuous run for each fine end, stepping the band once a reference cycle. CI sweeps a short list of bands (the range ends, the top step and both sides of the two upper carries), and ``DCO_SWEEP=full`` sweeps every band that reaches 1.8 to 4.4 GHz.
+     - The ``dco`` bench prints ``cpu_s`` at every corner, and ``.ci/run`` prints the CI time.
    * - RV-10
      - The count is loaded one to two DCO periods after the reference edge and read 2 ns later, which collide near 0.5 to 1.05 GHz.
      - medium
-     - The count is read at a time that is safe down to the DCO's lowest frequency at any corner.
-     - Not yet run: the logic still reads the count at the falling reference edge.
+     - The count is read at the next rising reference edge, paired with the sampler word of the same edge, and the half flag is loaded with the count.
+     - ``counter`` bench at 0.6 GHz at every corner (load at most 3.46 ns after the edge) and at its top frequency (earliest change 185 ps after the edge at ff), and the count pairing case of ``ikadro_logic_tb``. The logic-bench search from band 64 at ss waits for the band search.
    * - RV-11
      - With 128 bands, N = 16 at ss with only the top band disabled still locks, so the run-out report is never exercised.
      - medium
@@ -133,7 +133,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The in-lock sign check compared the first errors with the edge threshold at 0 ps, while the loop settles about the samplers' own threshold near −14 ps.
      - high
      - The in-lock run starts at the samplers' own threshold, and the sign is judged from the fine code's move against the sampled error.
-     - Not yet run: CI runs the whole transistor loop at tt instead, and the split mode of the ``loop`` bench, used at no corner in CI, keeps its old check.
+     - The split mode of the ``loop`` bench starts at the settled loop's own threshold and judges each kick by the fine code's move against the sampled error. CI runs the whole transistor loop at every corner, so the split mode runs in no CI corner.
    * - RV-13
      - The behavioural settling run cost 5.9 s a simulated ns against 5.6 s for the transistors, so the two runs cost more than the whole run.
      - medium
