@@ -52,8 +52,8 @@ The plan was reviewed twice before design work by reviewers who had only the spe
    * - DR-7
      - A ±25 % spread on a 1.5 to 5.5 GHz ring leaves 3 to 6 % margin, and a resistor-mirrored DAC loses the band overlap at ss.
      - high
-     - Range set from the corner runs, 64 bands with steps of at most 5 %, and a DAC whose full scale follows the ring's own current.
-     - ``dco`` rows at every corner in CI, and the crossing runs recorded in ``doc/failures.md`` (section 3.4): both ss crossings meet the rows, and both ff crossings stop early as the ff corner does.
+     - Range set from the corner runs, 128 bands with steps of at most 5 % (RV-1), and a DAC whose full scale follows the ring's own current.
+     - ``dco`` rows at every corner in CI, and the crossing runs recorded in ``doc/failures.md`` (section 3.7).
    * - DR-8
      - 300 ns of about 500 BSIM-CMG devices passes 30 minutes a corner.
      - medium

@@ -42,6 +42,20 @@ In CI the `loop` bench at ff collapsed at the start of its first walk at 4 ps (a
 
 The loop's walk at ff stopped on a collapsed time step at 2.03 ns, the first reference edge, with the DCO still disabled, at a 4 ps largest step. Without the samplers it ran. At ff and -40 °C the receiver's output rises 0.55 V in about 8 ps, and the step did not follow the edge, so the eight StrongARM tails and their precharged drains were left in a state from which no step converged. Damped trapezoidal integration (`xmu=0.4`) moved the stop to the third edge, and gear to the second. A larger tail capacitance (1 fF) or no drain precharge got the run to the DCO enable, but both change the sampler for the simulator's sake. Fix: `ref_in` is written as a piecewise-linear source with a point every 5 ps along each of its 125 ps ramps, with the same shape as before. The points are breakpoints, so the step follows the receiver's edge. The ff walk then ran its 50 ns at a 4 ps step in 336 s of CPU, against 464 s for the same walk at a 2.56 ps step.
 
+### 1.9 Ring frequency against the largest step
+
+The ring's simulated frequency falls as the largest time step grows, which is why every deck of one loop run uses one step (section 1.6). The `steps` bench (`make steps`) ran the resized ring once at tt, at band 111 and fine 156 with the top level's loads, over 5 ns after its start. The results are listed below.
+
+| Largest step | Frequency | Shift from 1 ps | CPU |
+|---|---|---|---|
+| 1.0 ps | 4005.71 MHz | 0 | 172 s |
+| 2.0 ps | 4004.67 MHz | −1.04 MHz (−260 ppm) | 84 s |
+| 2.5 ps | 4003.92 MHz | −1.80 MHz (−448 ppm) | 72 s |
+| 4.0 ps | 4000.66 MHz | −5.06 MHz (−1262 ppm) | 59 s |
+| 5.0 ps | 3997.73 MHz | −7.98 MHz (−1993 ppm) | 43 s |
+
+Between 4 and 5 ps the ring moves by 2.9 MHz, about two fine codes and more than the proportional path's 1.8 MHz a half-step.
+
 ## 2 Blocks
 
 ### 2.1 Counter stack nodes
@@ -76,9 +90,21 @@ With binary capacitor values, the 0.15 fF wire load that stays in series with an
 
 ### 3.3 Range over corners
 
-The `dco` bench at ss gave 0.79 to 3.94 GHz, so no band reaches 4.0 GHz, and its largest band step is 5.6 %. At ff the bench stops early (27 ns of 85 at a 2 ps step), on a collapsed time step at the input of the enable buffer. A private run at ff showed 8.47 GHz at band 63, fine 0. Relative to tt the ring runs at 0.57 to 0.66 at ss and about 1.54 at ff, while 64 bands of at most 5 % span at most about 4.15 to 1. The range therefore needs a ring with less spread over corners or another bank plan. No fix yet: the rows stand in `signoff/pending`, and the crossing runs are in section 3.4.
+The first DCO (64 bands) gave 0.79 to 3.94 GHz at ss in the `dco` bench, so no band reached 4.0 GHz, and its largest band step was 5.6 %. At ff the bench stopped early. Relative to tt that ring ran at 0.57 to 0.66 at ss and about 1.54 at ff, while 64 bands of at most 5 % span at most about 4.15 to 1. Fix: a 128-band bank on a ring scaled twelve times in width (stage inverters 72 fins, cross-coupled pairs 36 fins, all at 40 nm), with 13.6 fF of fixed load on each phase node setting the top band and capacitors of 2.01 to 119 fF, each its binary share plus the 0.15 fF left in series by an open switch. The short sweep of the `dco` bench then gave 0.928 to 6.85 GHz at tt, 0.517 to 4.48 GHz at ss and 1.78 to 10.4 GHz at ff, with a least overlap of 47.9 % (ss) and a largest band step of 4.96 % (ss, at the top band). The top of ss and the bottom of ff could not both be pushed further, because the ss top step grows with the ss top frequency.
 
-### 3.4 Crossings
+### 3.4 Phase spacing from the cut devices
+
+The stages that drive p0 and p4 hold the ring while it is disabled, through a device in series with one side of the stage. With those devices at twice the stage's fins, the two stages ran 7 ps and 4.6 ps slow, so the p7 to p0 spacing was 5.9 ps off at 4.0 GHz, against the 4 ps limit with no mismatch at all. Fix: the series devices have eight times the stage's fins (576). The spacing error is then 1.5 ps with no mismatch, and the `phases` bench gives 1.89 ps at tt over 20 seeds.
+
+### 3.5 Kit buffers driven by ideal sources at ff
+
+DCO decks whose code and enable bits came straight from ideal PWL sources into the kit buffers stopped at ff on the buffer's input node (`n_m0_g`), at 2.5 and 2 ps steps, and the old bench stopped at the breakpoint where all eight fine bits switched at once. The same node stopped the loop deck at every corner at 52.04 ns (4 ps) and 33.98 ns (3.2 ps), on the falling ramps of `ref_in` once that carried breakpoints, because the chip-level enable was an ideal source on its kit buffer. Fix: every logic-side input of the benches is driven through 100 Ω, the output resistance the loop deck already gives the logic's codes.
+
+### 3.6 Cost of the band sweep
+
+On the whole top level with clocked samplers the DCO costs 7 to 12 s of CPU a simulated ns. The sweep of every band that reaches 1.8 to 4.4 GHz, one reference cycle a band and fine end, took 68 minutes at tt on the first ring and projects to about 150 minutes at ff, where 93 bands lie in that range. Fix: CI sweeps a short list of bands (0, 63, 64, 95, 96, 126 and 127), which holds the range ends, the largest step (at the top band, where one unit capacitor meets the least total capacitance) and both sides of the two upper carries, where a weighting error would show most. The whole sweep stays in the bench as `DCO_SWEEP=full`.
+
+### 3.7 Crossings
 
 The whole `dco` bench was run once at each crossing of the specification's ranges, outside CI (`signoff sim signoff/ikadro.toml dco` with the corner and `--at` settings listed below). Both ss crossings meet the three DCO rows, but their largest band step can pass the 5 % rule of the plan. Both ff crossings stop at 27.8 ns on a collapsed time step at the input node of the enable buffer (`xen.n_m0_g`), as the ff corner does, so they give no figure. The results are listed below.
 
