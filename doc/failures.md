@@ -106,14 +106,13 @@ On the whole top level with clocked samplers the DCO costs 7 to 12 s of CPU a si
 
 ### 3.7 Crossings
 
-The whole `dco` bench was run once at each crossing of the specification's ranges, outside CI (`signoff sim signoff/ikadro.toml dco` with the corner and `--at` settings listed below). Both ss crossings meet the three DCO rows, but their largest band step can pass the 5 % rule of the plan. Both ff crossings stop at 27.8 ns on a collapsed time step at the input node of the enable buffer (`xen.n_m0_g`), as the ff corner does, so they give no figure. The results are listed below.
+The `dco` bench's short sweep was run once at each crossing of the specification's ranges, outside CI, on the resized DCO (`make crossings`, which calls `signoff sim signoff/ikadro.toml dco` with the corner and `--at` settings listed below). Every crossing meets the three DCO rows. Slow and cold has the largest band step, 5.10 % at the top band, just past the 5 % rule of the plan, while its overlap stays at 50.6 %. The first DCO stopped early at both ff crossings (section 3.5). The results are listed below.
 
-| Crossing | Settings | Range | Least overlap | Largest band step | Fine margin |
-|---|---|---|---|---|---|
-| Slow and cold | ss, -40 °C | 0.919 to 4.70 GHz | 45.2 % | 5.74 % | 57.7 codes |
-| Slow with passives low | ss, 85 °C, `cap_spread` and `res_spread` 0.8 | 1.12 to 4.58 GHz | 53.3 % | 4.35 % | 68.0 codes |
-| Fast and hot at low supply | ff, 85 °C, 0.665 V | stopped at 27.8 ns | none | none | none |
-| Fast with passives high | ff, -40 °C, `cap_spread` and `res_spread` 1.2 | stopped at 27.8 ns | none | none | none |
+| Crossing | Settings | Range | Least overlap | Largest band step | Fine margin | CPU |
+|---|---|---|---|---|---|---|
+| Slow and cold | ss, −40 °C | 0.600 to 5.35 GHz | 50.6 % | 5.10 % | 64.6 codes | 929 s |
+| Slow with passives low | ss, 85 °C, `cap_spread` and `res_spread` 0.8 | 0.755 to 5.28 GHz | 56.1 % | 3.98 % | 71.5 codes | 947 s |
+| Fast and hot at low supply | ff, 85 °C, 0.665 V | 1.25 to 7.52 GHz | 63.1 % | 3.32 % | 80.5 codes | 1081 s |
+| Fast with passives high | ff, −40 °C, `cap_spread` and `res_spread` 1.2 | 1.23 to 9.16 GHz | 56.8 % | 4.04 % | 72.4 codes | 1084 s |
 
-No fix yet: the ff stop waits for its cause to be found in the deck or the circuit, and the rows stand in `signoff/pending`.
-
+The step at slow and cold is not mended, because it breaks no row and the overlap keeps a wide margin. It is listed here as the one crossing figure past the plan.
