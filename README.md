@@ -28,35 +28,62 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 
 ## 2 Results
 
-Every figure below comes from the schematic (ASAP7 models, stated wire loads, no layout) at the typical corner (tt, 0.70 V, 25 °C), and names the bench that printed it. Nothing has been extracted, because no analog block is drawn on ASAP7.
+Every figure below comes from the schematic (ASAP7 models, stated wire loads, no layout) and names the bench and corner that printed it. Nothing has been extracted, because no analog block is drawn on ASAP7. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 85 °C, passives 20 % high) and ff (0.735 V, −40 °C, passives 20 % low).
+
+The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench, cut to 48 reference cycles after the quarter-cycle phase step, at a 4 ps largest step.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock at N = 16 | locked | locked | locked |
+| DCO preset, band and fine code | 111, 155.2 | 125, 148.3 | 81, 110.4 |
+| First walk's frequency offset from the DCO search | 0.84 MHz | 1.30 MHz | 0.89 MHz |
+| Start error against the target threshold | 75.0 ps | 65.7 ps | 63.4 ps |
+| Settling time into 10 ps of the final mean | 60 ns | 64 ns | 60 ns |
+| Overshoot past the final mean | 3.33 % | 3.88 % | 3.41 % |
+| Locked phase error, mean of the last 32 cycles (about the samplers' own threshold) | −16.5 ps | −20.9 ps | −12.7 ps |
+| DCO cycles in each reference cycle | 16 in every cycle | 16 in every cycle | 16 in every cycle |
+| Supply power in lock at 4.0 GHz | 1.54 mW | 0.96 mW | 2.52 mW |
+| CPU time of the walks and the run | 2593 s | 2502 s | 2795 s |
+| Closed-loop cost, projected to 300 ns | 9.15 s a ns, 45.8 min | 8.57 s a ns, 42.9 min | 10.0 s a ns, 50.1 min |
+
+The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Range, band 0 fine 0 to band 127 fine 255 | 0.928 to 6.85 GHz | 0.517 to 4.48 GHz | 1.78 to 10.4 GHz |
+| Least band overlap, as a share of a fine range | 55.5 % | 47.9 % | 66.1 % |
+| Largest band step (at the top band) | 4.13 % | 4.96 % | 3.18 % |
+| Least fine range | 9.07 % | 9.29 % | 8.33 % |
+| Fine margin (half the fine range less half the step) | 70.8 codes | 61.0 codes | 81.8 codes |
+| Largest carry step against its neighbours | 0.84 | 0.85 | 0.79 |
+| Band and fine code for 4.0 GHz | 112, 74.6 | 125, 145.4 | 82, 73.4 |
+| DCO gain there | 1.41 MHz a code | 1.44 MHz a code | 1.47 MHz a code |
+| Full-scale fine step settled within 2 % | 0.020 ns | 0.059 ns | 0.066 ns |
+| DCO power at 4.0 GHz (top level) | 1.34 mW (1.53 mW) | 0.83 mW (0.95 mW) | 2.22 mW (2.55 mW) |
+| Bench CPU time | 1069 s | 1409 s | 1785 s |
+
+The tt figures are from the short sweep of seven bands, and the ss and ff figures from an earlier short sweep of eleven bands (0, 31, 32, 63, 64, 95, 96 and 124 to 127) on the same DCO. CI reruns all three with the seven bands.
+
+The other blocks are summarised below.
 
 | Figure | Value | Run |
 |---|---|---|
-| Whole transistor loop at N = 16, every block on transistors | locked | `loop` bench, tt, whole transistor run, 48 reference cycles after the step at a 4 ps largest step |
-| Start error against the target threshold | 56.4 ps (the threshold nearest a quarter cycle) | `loop` bench, tt, whole transistor run |
-| Settling time into 10 ps of the final mean | 44 ns | `loop` bench, tt, whole transistor run |
-| Overshoot past the final mean | 8.1 % of the start error | `loop` bench, tt, whole transistor run |
-| Locked phase error, last 32 cycles | mean -16.5 ps, limit cycle -12.0 to -22.4 ps (about the samplers' own threshold) | `loop` bench, tt, whole transistor run |
-| DCO cycles in each reference cycle | 16 in every cycle from the step on | `loop` bench, tt, whole transistor run |
-| Supply power in lock at 4.0 GHz | 0.271 mW | `loop` bench, tt, whole transistor run, last 32 cycles |
-| Loop run cost | 2615 s of CPU for the walks and the run, 7.70 s a simulated ns in lock, 38.5 min projected for 300 ns | `loop` bench, tt, clean-clone CI run |
-| Whole 300 ns transistor run | locked: start 56.4 ps, settled in 44 ns, overshoot 7.8 %, final mean -16.7 ps, limit cycle -12.0 to -22.4 ps, 16 DCO cycles in every reference cycle, 0.271 mW, 3308 s of CPU | `make loop-full`, tt, 4 ps largest step |
-| DCO range, band 0 fine 0 to band 63 fine 255 | 1.39 to 6.01 GHz | `dco` bench, tt |
-| Least band overlap, largest band step | 51.5 % of a fine range, 4.63 % | `dco` bench, tt |
-| Least fine range, fine margin | 9.43 % of the frequency, 65.7 codes | `dco` bench, tt |
-| DCO power near 4.0 GHz | 0.113 mW | `dco` bench, tt |
-| DCO preset for 4.0 GHz | band 53, fine 89.7, 1.85 MHz a code | `loop` bench, tt, DCO search in the DCO bench's deck |
-| Preset refined in the loop deck | fine 109.4 after open-loop walks with offsets of -32.2, -3.67 and -0.45 MHz | `loop` bench, tt, walks at the run's 4 ps step |
+| Ring phase noise at 4.0 GHz, 100 kHz, 1 MHz and 10 MHz | −68.8, −93.0 and −113.8 dBc/Hz (an estimate from the impulse sensitivity function and `.noise`) | `noise` bench, tt, band 111 fine 156, 1.54 mW of top-level power |
+| Phase noise at 1 MHz by source | stage PMOS 35.9 %, stage NMOS 29.6 %, cross-coupled pairs 27.3 %, header and bias 4.3 %, DAC 2.9 % | `noise` bench, tt |
+| Phase spacing error at 4.0 GHz, worst of 20 mismatch seeds | 1.89 ps (tt), 1.81 ps (ss), 1.94 ps (ff), all from seed aspen | `phases` bench, each corner |
+| Phase spacing error with no mismatch | 1.49 ps | `phases` bench, tt |
+| Ring frequency at a 1, 2, 2.5, 4 and 5 ps largest step | 4005.7, 4004.7, 4003.9, 4000.7 and 3997.7 MHz | `steps` bench, tt |
+| Counter at its top case and at 0.6 GHz | every count and half flag right at tt, ss and ff; 6.625 GHz at tt and ff, 5.625 GHz at ss | `counter` bench, each corner |
+| Counter capture, top case and 0.6 GHz | 347 ps and 3.34 ns after the reference edge (tt); at most 3.46 ns at any corner | `counter` bench |
+| Counter power, running at the top case and gated | 33.7 µW and 8.7 µW | `counter` bench, tt |
 | Reference receiver edges, 10 to 90 % | 11.7 ps rise, 10.9 ps fall | `refrx` bench, tt |
 | Reference receiver delay and power | 29.6 ps, 3.2 µW | `refrx` bench, tt |
 | Sampler decision on ±1 mV | right both ways, 85 ps to resolve | `sampler` bench, tt |
 | Sampler aperture after its clock edge | 15.7 ps | `sampler` bench, tt |
-| Counter at 5 GHz, retimed capture | 20 counts a reference cycle, 311 ps capture | `counter` bench, tt |
-| Counter power, gated and at 4 GHz | 4.8 µW, 17.3 µW | `counter` bench, tt |
 | Bias current and settling | 20.4 µA, 0.35 ns | `bias` bench, tt |
 | Output buffer edges into 20 fF plus 5 fF | 12.7 ps rise, 12.9 ps fall, 75 µW | `outbuf` bench, tt |
 
-The DCO rows are met at tt but not over corners. At ss the ring reaches only 3.94 GHz, so the loop has no band for 4.0 GHz. At ff the `dco` bench stops early on a collapsed time step, and the loop holds 16 DCO cycles in every reference cycle but drifts off its threshold (`doc/failures.md`, section 1.7). The loop therefore locks at tt alone. These and every other open row stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the failures met on the way. The lock transient and the tuning curves are plotted in `doc/img/`.
+The loop locks at tt, ss and ff, and the DCO, phase-spacing, lock and power rows are met at every corner where they apply. Every other open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps the failures met on the way. The tuning curves at three corners, the lock transient and the phase noise by source are plotted in `doc/img/`.
 
 ## 3 Use
 
@@ -69,7 +96,7 @@ make test
 
 `make lock` prints the loop's figures, and exits non-zero while the agreement rows of the same bench have no model to compare with.
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step. At tt that takes about 46 minutes of CPU, past the 30 minute aim of the specification, and at ff, where it runs at a 2.56 ps step, about 66 minutes. The last clean-clone CI run took 4090 s of wall time and 8621 s of CPU on 8 cores. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step, at a 4 ps largest step. That costs 42 to 47 minutes of CPU at each corner, past the 30 minute aim of the specification, because the closed loop costs 8.6 to 10 s of CPU a simulated ns. The `dco` bench takes 18 to 30 minutes a corner with its short sweep, and the `phases` bench about 10. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
 The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
 
@@ -78,6 +105,10 @@ Other targets are listed below.
 | Target | Action |
 |---|---|
 | `make loop-full` | whole 300 ns transistor loop at tt, longer than CI's cut run |
+| `make noise` | ring phase noise by source at tt, and its PNG |
+| `make steps` | ring frequency against the largest time step at tt |
+| `make corners` | `dco`, `counter` and `phases` benches at tt, ss and ff |
+| `make crossings` | `dco` bench at the four crossings of the specification's ranges |
 | `make tables` | gm/ID and delay tables of the kit, written into `tables/` |
 | `make plots` | tuning curves and lock transient, written into `doc/img/` |
 | `make rtl-test` | unit testbenches of the logic under Icarus |
