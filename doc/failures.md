@@ -36,7 +36,7 @@ The whole 300 ns transistor run at tt (`make loop-full`, band 53) refined its pr
 
 ### 1.7 Whole transistor loop at ff drifts off
 
-In CI the `loop` bench at ff collapsed at the start of its first walk at 4 ps (after 23 s) and at 3.2 ps (after 105 s), and ran its whole sequence at 2.56 ps (band 28, 3782 s of CPU). Its three walks left -26.4, -3.23 and -2.45 MHz, so the secant step of 2.31 codes took up only about a quarter of the offset. The run started 70.7 ps past the target and held exactly 16 DCO cycles in every reference cycle. The error fell to about +5 ps, stayed there for 20 cycles with the fine code held at 127, and then ran off at about -3 ps a cycle to -34 ps at the end, even after the fine code rose to 129. A ring that slows by about 5 MHz with no code change fits this, so the bias and DAC nodes at ff are the first suspects, along with the samplers' threshold there. No fix yet: the loop at ss and ff waits for the resized DCO, and the row stands under `lock_corners`.
+In CI the `loop` bench at ff collapsed at the start of its first walk at 4 ps (after 23 s) and at 3.2 ps (after 105 s), and ran its whole sequence at 2.56 ps (band 28, 3782 s of CPU). Its three walks left -26.4, -3.23 and -2.45 MHz, so the secant step of 2.31 codes took up only about a quarter of the offset. The run started 70.7 ps past the target and held exactly 16 DCO cycles in every reference cycle. The error fell to about +5 ps, stayed there for 20 cycles with the fine code held at 127, and then ran off at about -3 ps a cycle to -34 ps at the end, even after the fine code rose to 129. A ring that slows by about 5 MHz with no code change fits this, so the bias and DAC nodes at ff were the first suspects, along with the samplers' threshold there. The cause was not isolated on that ring. With the resized DCO, the reference breakpoints of section 1.8 and the 100 Ω drivers of section 3.5, the whole sequence at ff runs at 4 ps: its walks left 0.89 and −1.08 MHz, and the run locked, settling in 60 ns with an overshoot of 3.4 % about a final mean of −12.7 ps.
 
 ### 1.8 Time step collapse at ff on the reference edge
 
