@@ -88,7 +88,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The whole transistor run refined its preset at a 4 ps step and settled at 5 ps, so the ring ran about 5 MHz off and the phase held at −70 ps.
      - high
      - Every deck of one loop run, walks included, uses one largest step, and a collapse starts the whole sequence again at a smaller step.
-     - ``loop`` bench (lock_typical, lock_corners), which prints ``step_ps``. The ring's frequency against the largest step is recorded by the ``steps`` bench (``make steps``) in ``doc/failures.md``.
+     - ``loop`` bench at tt, ss and ff (lock_typical, lock_corners), which prints ``step_ps``: every deck ran at 4 ps at every corner. The ring's frequency against the largest step is recorded by the ``steps`` bench (``make steps``) in ``doc/failures.md``, section 1.9.
    * - RV-4
      - The dco bench holds its samplers in precharge, so its preset for 4.0 GHz is 17 codes off the loop's own.
      - medium
@@ -138,4 +138,4 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The behavioural settling run cost 5.9 s a simulated ns against 5.6 s for the transistors, so the two runs cost more than the whole run.
      - medium
      - CI runs the whole transistor loop cut to the length that settling needs, wherever it fits.
-     - ``loop`` bench at tt in CI, which prints ``loop_cpu_s`` and ``projected_full_min``, and the CI time printed by ``.ci/run``.
+     - ``loop`` bench at tt, ss and ff in CI, each printing ``loop_cpu_s`` and ``projected_full_min`` (2502 to 2795 s of CPU for the walks and the run, 8.6 to 10.0 s a simulated ns), and the CI time printed by ``.ci/run``.
