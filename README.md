@@ -51,18 +51,18 @@ The DCO is summarised below. The range and overlap come from the `dco` bench's s
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Range, band 0 fine 0 to band 127 fine 255 | 0.928 to 6.85 GHz | 0.517 to 4.48 GHz | 1.78 to 10.4 GHz |
-| Least band overlap, as a share of a fine range | 55.5 % | 47.9 % | 66.1 % |
-| Largest band step (at the top band) | 4.13 % | 4.96 % | 3.18 % |
-| Least fine range | 9.07 % | 9.29 % | 8.33 % |
-| Fine margin (half the fine range less half the step) | 70.8 codes | 61.0 codes | 81.8 codes |
-| Largest carry step against its neighbours | 0.84 | 0.85 | 0.79 |
-| Band and fine code for 4.0 GHz | 112, 74.6 | 125, 145.4 | 82, 73.4 |
-| DCO gain there | 1.41 MHz a code | 1.44 MHz a code | 1.47 MHz a code |
-| Full-scale fine step settled within 2 % | 0.020 ns | 0.059 ns | 0.066 ns |
+| Least band overlap, as a share of a fine range | 55.5 % | 48.0 % | 65.0 % |
+| Largest band step (at the top band) | 4.13 % | 4.95 % | 3.18 % |
+| Least fine range | 9.07 % | 9.28 % | 8.43 % |
+| Fine margin (half the fine range less half the step) | 70.8 codes | 61.2 codes | 81.6 codes |
+| Largest carry step against its neighbours | 0.84 | 0.86 | 0.79 |
+| Band and fine code for 4.0 GHz | 112, 74.6 | 126, 12.8 | 82, 72.4 |
+| DCO gain there | 1.41 MHz a code | 1.31 MHz a code | 1.45 MHz a code |
+| Full-scale fine step settled within 2 % | 0.020 ns | 0.046 ns | 0.066 ns |
 | DCO power at 4.0 GHz (top level) | 1.34 mW (1.53 mW) | 0.83 mW (0.95 mW) | 2.22 mW (2.55 mW) |
-| Bench CPU time | 1069 s | 1409 s | 1785 s |
+| Bench CPU time | 1107 s | 1030 s | 1266 s |
 
-The tt figures are from the short sweep of seven bands, and the ss and ff figures from an earlier short sweep of eleven bands (0, 31, 32, 63, 64, 95, 96 and 124 to 127) on the same DCO. CI reruns all three with the seven bands.
+Every figure in this table is from the clean-clone CI run of the `dco` bench.
 
 The other blocks are summarised below.
 
@@ -96,7 +96,7 @@ make test
 
 `make lock` prints the loop's figures, and exits non-zero while the agreement rows of the same bench have no model to compare with.
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step, at a 4 ps largest step. That costs 42 to 47 minutes of CPU at each corner, past the 30 minute aim of the specification, because the closed loop costs 8.6 to 10 s of CPU a simulated ns. The `dco` bench takes 18 to 30 minutes a corner with its short sweep, and the `phases` bench about 10. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step, at a 4 ps largest step. That costs 42 to 47 minutes of CPU at each corner, past the 30 minute aim of the specification, because the closed loop costs 8.6 to 10 s of CPU a simulated ns. The `dco` bench takes 17 to 21 minutes of CPU a corner with its short sweep, and the `phases` bench 9 to 10. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
 The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
 
