@@ -43,7 +43,7 @@ The closed loop at N = 16, with every analog block on transistors and the logic 
 | Locked phase error, mean of the last 32 cycles (about the samplers' own threshold) | −16.5 ps | −20.9 ps | −12.7 ps |
 | DCO cycles in each reference cycle | 16 in every cycle | 16 in every cycle | 16 in every cycle |
 | Supply power in lock at 4.0 GHz | 1.54 mW | 0.96 mW | 2.52 mW |
-| CPU time of the walks and the run | 2593 s | 2502 s | 2795 s |
+| CPU time of the walks and the run (clean-clone CI) | 2695 s | 2609 s | 3021 s |
 | Closed-loop cost, projected to 300 ns | 9.15 s a ns, 45.8 min | 8.57 s a ns, 42.9 min | 10.0 s a ns, 50.1 min |
 
 The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7.
@@ -96,7 +96,7 @@ make test
 
 `make lock` prints the loop's figures, and exits non-zero while the agreement rows of the same bench have no model to compare with.
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step, at a 4 ps largest step. That costs 42 to 47 minutes of CPU at each corner, past the 30 minute aim of the specification, because the closed loop costs 8.6 to 10 s of CPU a simulated ns. The `dco` bench takes 17 to 21 minutes of CPU a corner with its short sweep, and the `phases` bench 9 to 10. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step, at a 4 ps largest step. That costs 42 to 47 minutes of CPU at each corner, past the 30 minute aim of the specification, because the closed loop costs 8.6 to 10 s of CPU a simulated ns. The `dco` bench takes 17 to 21 minutes of CPU a corner with its short sweep, and the `phases` bench 9 to 10. The last clean-clone CI run took 4090 s of wall time and 14409 s of CPU on 8 cores, past both the 60 minute aim on 8 cores and the 200 minute CPU aim, so on 2 cores it would take about two hours. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
 The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
 
