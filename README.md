@@ -44,6 +44,7 @@ The closed loop at N = 16, with every analog block on transistors and the logic 
 | DCO cycles in each reference cycle | 16 in every cycle | 16 in every cycle | 16 in every cycle |
 | Supply power in lock at 4.0 GHz | 1.54 mW | 0.96 mW | 2.52 mW |
 | CPU time of the walks and the run (clean-clone CI) | 2695 s | 2609 s | 3021 s |
+| Whole 300 ns run at tt (`make loop-full`) | locked: start 75.0 ps, settled in 60 ns, overshoot 3.31 %, final mean −16.8 ps, 16 DCO cycles in every reference cycle, 1.54 mW, 3727 s of CPU | | |
 | Closed-loop cost, projected to 300 ns | 9.15 s a ns, 45.8 min | 8.57 s a ns, 42.9 min | 10.0 s a ns, 50.1 min |
 
 The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7.
