@@ -7,7 +7,8 @@ CXXFLAGS   ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF    := signoff
 CONFIG     := signoff/ikadro.toml
 
-MEASURE    := measure/edges.cpp measure/lock.cpp measure/spacing.cpp
+MEASURE    := measure/edges.cpp measure/lock.cpp measure/spacing.cpp measure/jitter.cpp \
+              measure/agree.cpp
 
 .PHONY: all tools lock loop-full noise steps corners crossings test test-measure signoff plots tables clean
 
@@ -16,7 +17,7 @@ all: tools cosim
 # ---------------------------------------------------------------------------
 # Measurement tools
 # ---------------------------------------------------------------------------
-tools: build/bin/lockmeas build/bin/spacingmeas
+tools: build/bin/lockmeas build/bin/spacingmeas build/bin/agreemeas
 
 build/bin/lockmeas: measure/lockmeas.cpp $(MEASURE) measure/*.hpp
 	@mkdir -p $(@D)
@@ -26,13 +27,13 @@ build/bin/spacingmeas: measure/spacingmeas.cpp $(MEASURE) measure/*.hpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ measure/spacingmeas.cpp $(MEASURE)
 
-build/tests/test_measure: tests/measure/test_measure.cpp $(MEASURE) measure/*.hpp
+build/bin/agreemeas: measure/agreemeas.cpp $(MEASURE) measure/*.hpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ tests/measure/test_measure.cpp $(MEASURE)
+	$(CXX) $(CXXFLAGS) -o $@ measure/agreemeas.cpp $(MEASURE)
 
-build/tests/test_spacing: tests/measure/test_spacing.cpp $(MEASURE) measure/*.hpp
+build/tests/test_%: tests/measure/test_%.cpp tests/measure/check.hpp $(MEASURE) measure/*.hpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ tests/measure/test_spacing.cpp $(MEASURE)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(MEASURE)
 
 include rtl/Makefile.inc
 
@@ -55,9 +56,10 @@ noise: all
 steps: all
 	$(SIGNOFF) sim $(CONFIG) steps --corner tt --out build/steps
 
-# Block benches at every corner, and the dco bench at the crossings
+# Block benches at every corner, the dco bench with its preset, gain, carry
+# and power figures, and the dco bench at the crossings
 corners: all
-	for bench in dco counter phases; do \
+	export DCO_DETAIL=1; for bench in dco counter phases; do \
 	    for corner in tt ss ff; do \
 	        $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner || exit 1; \
 	    done; \
@@ -74,10 +76,11 @@ crossings: all
 # ---------------------------------------------------------------------------
 test: all test-measure rtl-test signoff
 
-# test_spacing runs build/bin/spacingmeas, so it runs from the root
-test-measure: build/tests/test_measure build/tests/test_spacing build/bin/spacingmeas
-	build/tests/test_measure
-	build/tests/test_spacing
+# The tests run the tools, so they run from the root
+MEASURE_TESTS := test_measure test_spacing test_jitter test_agree
+
+test-measure: $(addprefix build/tests/,$(MEASURE_TESTS)) build/bin/spacingmeas build/bin/agreemeas
+	for test in $(MEASURE_TESTS); do build/tests/$$test || exit 1; done
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -23,6 +23,7 @@ CARRIES    = (63, 127, 191)
 # reaches 1.8 to 4.4 GHz and one beyond each end.
 SHORT_BANDS = (0, 63, 64, 95, 96, 126, 127)
 SWEEP      = os.environ.get("DCO_SWEEP", "short")
+DETAIL     = os.environ.get("DCO_DETAIL", "0") == "1"
 
 
 def pct(value):
@@ -167,40 +168,43 @@ def main():
         print(f"note: band {dcolib.BANDS - 1} is above the range, so f_high_ghz is "
               f"band {high['band']} fine {FINE_MAX}", file=sys.stderr)
 
-    # preset, gain, settling, carries and power
-    try:
-        band, code = target_band(table) if SWEEP == "short" else \
-            dcolib.choose_from_table(table, TARGET_HZ)
-        (carry_rows, edges, _), point_rows = preset_runs(workdir, band, code)
-        found = dcolib.point_figures(point_rows[:3], band, code)
-        preset = dcolib.exact_code(found, TARGET_HZ)
-    except dcolib.SimulationError as error:
-        return fail(error)
-    if any(row[3] is None for row in carry_rows):
-        return fail(f"no frequency in the carry run at band {band}")
-    if point_rows[3][3] is not None:
-        return fail("the DCO still runs with dco_en low")
-    # The samplers slow the ring by several tenths of a percent while they
-    # hold a decision, so settling is judged before the next rising edge.
-    change = carry_rows[1][5] - dcolib.SETTLE + dcolib.EDGE
-    settle = dcolib.settle_time(edges, change, change + dcolib.T_REF / 2 - 0.1e-9)
-    if settle is None:
-        return fail("the fine step did not settle")
-    on_current, off_current = point_rows[2][4], point_rows[3][4]
-
     print(f"f_low_ghz = {low['f_fine0'] / 1e9:.4f}")
     print(f"f_high_ghz = {high['f_fine255'] / 1e9:.4f}")
     print(f"overlap_pct = {pct(figures['overlap']):.2f}")
     print(f"band_step_max_pct = {pct(figures['step']):.3f}")
     print(f"fine_range_min_pct = {pct(figures['range']):.3f}")
     print(f"fine_margin_codes = {figures['margin']:.1f}")
-    print(f"fine_step_ratio_max = {carry_ratio(carry_rows):.3f}")
-    print(f"preset_band = {preset['band']}")
-    print(f"preset_fine = {preset['fine'] + preset['fine_frac']:.2f}")
-    print(f"kdco_mhz_per_lsb = {preset['kdco_hz_per_lsb'] / 1e6:.4f}")
-    print(f"fine_settle_ns = {settle * 1e9:.3f}")
-    print(f"power_mw = {on_current * env['vdd'] * 1e3:.4f}")
-    print(f"dco_power_mw = {(on_current - off_current) * env['vdd'] * 1e3:.4f}")
+
+    # The preset, gain, settling, carry and power figures cost more than the
+    # sweep, and no row reads them, so CI leaves them to make corners.
+    if DETAIL:
+        try:
+            band, code = target_band(table) if SWEEP == "short" else \
+                dcolib.choose_from_table(table, TARGET_HZ)
+            (carry_rows, edges, _), point_rows = preset_runs(workdir, band, code)
+            found = dcolib.point_figures(point_rows[:3], band, code)
+            preset = dcolib.exact_code(found, TARGET_HZ)
+        except dcolib.SimulationError as error:
+            return fail(error)
+        if any(row[3] is None for row in carry_rows):
+            return fail(f"no frequency in the carry run at band {band}")
+        if point_rows[3][3] is not None:
+            return fail("the DCO still runs with dco_en low")
+        # The samplers slow the ring by several tenths of a percent while they
+        # hold a decision, so settling is judged before the next rising edge.
+        change = carry_rows[1][5] - dcolib.SETTLE + dcolib.EDGE
+        settle = dcolib.settle_time(edges, change, change + dcolib.T_REF / 2 - 0.1e-9)
+        if settle is None:
+            return fail("the fine step did not settle")
+        on_current, off_current = point_rows[2][4], point_rows[3][4]
+
+        print(f"fine_step_ratio_max = {carry_ratio(carry_rows):.3f}")
+        print(f"preset_band = {preset['band']}")
+        print(f"preset_fine = {preset['fine'] + preset['fine_frac']:.2f}")
+        print(f"kdco_mhz_per_lsb = {preset['kdco_hz_per_lsb'] / 1e6:.4f}")
+        print(f"fine_settle_ns = {settle * 1e9:.3f}")
+        print(f"power_mw = {on_current * env['vdd'] * 1e3:.4f}")
+        print(f"dco_power_mw = {(on_current - off_current) * env['vdd'] * 1e3:.4f}")
     print(f"bands_swept = {len(table)}")
     print(f"sweep_full = {int(SWEEP == 'full')}")
     print(f"cpu_s = {sum(dcolib.CPU_SECONDS):.1f}")

@@ -53,14 +53,7 @@ LockResult judge_lock(const std::vector<double>& ref, const std::vector<double>&
     result.dco_period = (window_end - window_start) / window_cycles;
     result.step = result.dco_period / 8.0;
 
-    // Error at each edge. The target crossing nearest the reference edge is
-    // taken, so the error wraps at half a DCO cycle.
-    for (int i = 0; i < edges; ++i) {
-        const double offset = nearest_offset(target, result.edge_time[i]);
-        if (!std::isfinite(offset) || std::fabs(offset) > result.dco_period)
-            throw std::runtime_error("no target crossing near a reference edge");
-        result.error.push_back(-offset);
-    }
+    result.error = phase_errors(result.edge_time, target, result.dco_period);
     for (int i = 0; i + 1 < edges; ++i)
         result.dco_cycles.push_back(count_between(dco, result.edge_time[i], result.edge_time[i + 1]));
 
@@ -94,6 +87,31 @@ LockResult judge_lock(const std::vector<double>& ref, const std::vector<double>&
     result.locked = result.settle_index >= 0 &&
                     result.settle_index <= edges - settings.hold_cycles && counts_hold;
     return result;
+}
+
+std::vector<double> phase_errors(const std::vector<double>& ref, const std::vector<double>& target,
+                                 double dco_period) {
+    if (!(dco_period > 0)) throw std::runtime_error("the DCO period must be positive");
+    if (!std::is_sorted(target.begin(), target.end()))
+        throw std::runtime_error("edge times are not in order");
+    std::vector<double> error;
+    for (double edge : ref) {
+        const double offset = nearest_offset(target, edge);
+        if (!std::isfinite(offset) || std::fabs(offset) > dco_period)
+            throw std::runtime_error("no target crossing near a reference edge");
+        error.push_back(-offset);
+    }
+    return error;
+}
+
+int lock_cycle(const std::vector<double>& error, double step, int cycles) {
+    if (cycles < 1 || !(step > 0)) throw std::runtime_error("bad lock cycle settings");
+    int run = 0;
+    for (int i = 0; i < static_cast<int>(error.size()); ++i) {
+        run = std::fabs(error[i]) <= step ? run + 1 : 0;
+        if (run == cycles) return i - cycles + 1;
+    }
+    return -1;
 }
 
 }  // namespace ikadro

@@ -34,4 +34,12 @@ struct LockResult {
 LockResult judge_lock(const std::vector<double>& ref, const std::vector<double>& target,
                       const std::vector<double>& dco, const LockSettings& settings);
 
+// Error at each reference edge as judge_lock takes it, from the target
+// crossing nearest the edge, so it wraps at half a DCO cycle
+std::vector<double> phase_errors(const std::vector<double>& ref, const std::vector<double>& target,
+                                 double dco_period);
+
+// First index from which |error| <= step for cycles entries in a row, -1 if none
+int lock_cycle(const std::vector<double>& error, double step, int cycles = 64);
+
 }  // namespace ikadro

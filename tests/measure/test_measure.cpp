@@ -2,42 +2,18 @@
 // test_measure.cpp       short tests of the edge and lock measurements
 // ---------------------------------------------------------------------------
 #include <cmath>
-#include <cstdio>
-#include <fstream>
 #include <functional>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "../../measure/edges.hpp"
 #include "../../measure/lock.hpp"
+#include "check.hpp"
 
+using namespace harness;
 using namespace ikadro;
 
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-void check(bool condition, const std::string& what) {
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
-
-bool throws(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception&) {
-        return true;
-    }
-    return false;
-}
 
 constexpr double t_ref = 4e-9;
 constexpr double t_dco = 250e-12;
@@ -60,12 +36,6 @@ Loop make_loop(int edges, const std::function<double(int)>& error, int n = 16) {
         }
     }
     return loop;
-}
-
-std::string write_file(const std::string& name, const std::string& text) {
-    const std::string path = "build/tests/" + name;
-    std::ofstream(path) << text;
-    return path;
 }
 
 }  // namespace
@@ -164,9 +134,36 @@ int main() {
     }
 
     // ---------------------------------------------------------------------
+    // Lock cycle of the model, 64 cycles within one step
+    // ---------------------------------------------------------------------
+    {
+        const Loop late = make_loop(100, [](int i) { return i < 10 ? 62.5e-12 : (i % 2 ? 15e-12 : -15e-12); });
+        const auto error = phase_errors(late.ref, late.target, t_dco);
+        check(error.size() == 100 && near(error[0], 62.5e-12, 0.01e-12) && near(error[11], 15e-12, 0.01e-12),
+              "phase errors read the lead at each edge");
+        check(lock_cycle(error, t_dco / 8) == 10, "within one step from edge 10 locks at 10");
+        check(lock_cycle(error, t_dco / 8, 91) == -1, "a run of 90 is short of 91");
+        check(lock_cycle(error, t_dco / 8, 90) == 10, "a run of 90 meets 90");
+    }
+    {
+        std::vector<double> error(200, 0.0);
+        error[30] = 31.26e-12;
+        error[60] = -31.26e-12;
+        check(lock_cycle(error, 31.25e-12) == 61, "a late excursion past minus one step restarts the count");
+        error[60] = -31.25e-12;
+        check(lock_cycle(error, 31.25e-12) == 31, "exactly one step still counts as within");
+        error[100] = 40e-12;
+        check(lock_cycle(error, 31.25e-12) == 31, "an excursion after 64 good cycles is too late to matter");
+        error[94] = 40e-12;
+        check(lock_cycle(error, 31.25e-12) == 101, "an excursion in the 64th cycle moves the lock past it");
+        check(lock_cycle(std::vector<double>(63, 0.0), 31.25e-12) == -1, "63 cycles are no lock");
+        check(throws([] { lock_cycle({0.0}, 0.0); }), "a zero step fails");
+        check(throws([] { phase_errors({1e-9}, {}, t_dco); }), "no target crossings fail");
+    }
+
+    // ---------------------------------------------------------------------
     // Waveform files
     // ---------------------------------------------------------------------
-    std::system("mkdir -p build/tests");
     {
         const auto good = write_file("good.txt", " time v(a) v(b)\n0 0 1\n1e-12 0.7 0.5\n");
         const Waveforms waves = read_wrdata(good);
@@ -183,6 +180,5 @@ int main() {
     check(throws([] { read_wrdata(write_file("back.txt", " time v(a)\n1e-12 0\n0 1\n")); }),
           "time running backwards fails");
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return summary();
 }

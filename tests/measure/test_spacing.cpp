@@ -2,45 +2,18 @@
 // test_spacing.cpp       short tests of the phase spacing measurement
 // ---------------------------------------------------------------------------
 #include <array>
-#include <cmath>
-#include <cstdio>
-#include <cstdlib>
-#include <fstream>
-#include <functional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
-#include <sys/wait.h>
 #include <vector>
 
 #include "../../measure/spacing.hpp"
+#include "check.hpp"
 
+using namespace harness;
 using namespace ikadro;
 
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-void check(bool condition, const std::string& what) {
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
-
-bool throws(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception&) {
-        return true;
-    }
-    return false;
-}
 
 constexpr double period = 250e-12;
 constexpr double step = period / 8;
@@ -65,12 +38,6 @@ PhaseEdge& edge_of(std::vector<PhaseEdge>& edges, int cycle, int phase) {
     throw std::runtime_error("no such edge");
 }
 
-std::string write_file(const std::string& name, const std::string& text) {
-    const std::string path = "build/tests/" + name;
-    std::ofstream(path) << text;
-    return path;
-}
-
 std::string edge_text(const std::vector<PhaseEdge>& edges) {
     std::ostringstream text;
     text.precision(12);
@@ -78,16 +45,8 @@ std::string edge_text(const std::vector<PhaseEdge>& edges) {
     return text.str();
 }
 
-int tool_status(const std::string& arguments, std::string* output = nullptr) {
-    const std::string command = "build/bin/spacingmeas " + arguments + " 2>/dev/null";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe) return -1;
-    char buffer[256];
-    std::string text;
-    while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
-    const int status = pclose(pipe);
-    if (output) *output = text;
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+int spacingmeas(const std::string& arguments, std::string* output = nullptr) {
+    return harness::tool_status("build/bin/spacingmeas " + arguments, output);
 }
 
 }  // namespace
@@ -197,7 +156,6 @@ int main() {
     // ---------------------------------------------------------------------
     // Edge files and the tool
     // ---------------------------------------------------------------------
-    std::system("mkdir -p build/tests");
     {
         auto edges = make_edges(10);
         std::swap(edges[3], edges[40]);
@@ -225,24 +183,23 @@ int main() {
         const auto large = write_file("spacing_large.txt",
                                       edge_text(make_edges(10, {0, 0, 0, 0, 0, 0, 2e-12, -2e-12})));
         std::string output;
-        check(tool_status(small + " " + large, &output) == 0, "tool reads two good files");
+        check(spacingmeas(small + " " + large, &output) == 0, "tool reads two good files");
         check(output.find("spacing_error_ps = 2.0000\n") != std::string::npos &&
                   output.find("worst_run = spacing_large\n") != std::string::npos,
               "tool names the worst run last");
-        check(tool_status(large + " " + small, &output) == 0 &&
+        check(spacingmeas(large + " " + small, &output) == 0 &&
                   output.find("worst_run = spacing_large\n") != std::string::npos,
               "tool names the worst run first");
         check(output.find("spacing_small.spacing_error_ps = 1.0000\n") != std::string::npos,
               "tool prints each run");
         const auto few = write_file("spacing_few.txt", edge_text(make_edges(1)));
-        check(tool_status(few) != 0, "tool fails on too few cycles");
-        check(tool_status("build/tests/spacing_empty.txt") != 0, "tool fails on an empty file");
-        check(tool_status("build/tests/spacing_text.txt") != 0, "tool fails on a garbled file");
-        check(tool_status(small + " build/tests/spacing_empty.txt") != 0,
+        check(spacingmeas(few) != 0, "tool fails on too few cycles");
+        check(spacingmeas("build/tests/spacing_empty.txt") != 0, "tool fails on an empty file");
+        check(spacingmeas("build/tests/spacing_text.txt") != 0, "tool fails on a garbled file");
+        check(spacingmeas(small + " build/tests/spacing_empty.txt") != 0,
               "tool fails when one of its files fails");
-        check(tool_status("") != 0, "tool fails with no file");
+        check(spacingmeas("") != 0, "tool fails with no file");
     }
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return summary();
 }
