@@ -2,9 +2,13 @@
 # Makefile.inc           Logic tests and d_cosim library build
 # ---------------------------------------------------------------------------
 
-RTL_SOURCES := rtl/phase_decode.sv rtl/pi_filter.sv rtl/regs.sv \
-               rtl/ikadro_logic.sv rtl/ikadro_cosim.sv
-RTL_TESTS   := phase_decode pi_filter ikadro_logic phase_loop
+RTL_SOURCES := rtl/phase_decode.sv rtl/pi_filter.sv rtl/phase_advance.sv \
+               rtl/band_search.sv rtl/gain_trim.sv rtl/freq_loop.sv \
+               rtl/loop_select.sv rtl/lock_detect.sv rtl/sequencer.sv \
+               rtl/regs.sv rtl/ikadro_logic.sv \
+               rtl/ikadro_cosim.sv
+RTL_TESTS   := phase_decode pi_filter ikadro_logic phase_loop band_search \
+               loop_select auto
 RTL_BUILD   := build/rtl
 COSIM_BUILD := build/cosim
 COSIM_LIB   := $(COSIM_BUILD)/ikadro_cosim.so
@@ -78,3 +82,12 @@ cosim-demo: $(COSIM_LIB)
 	    awk '/Total analysis time/ {print "cpu_s_per_us = " $$NF}' \
 	        build/cosim_demo/run.log; \
 	    grep -a -q '^cosim_demo = pass' build/cosim_demo/run.log && [ $$status -eq 0 ]
+
+# ---------------------------------------------------------------------------
+# Source list for scripts
+# ---------------------------------------------------------------------------
+
+.PHONY: rtl-sources
+
+rtl-sources:
+	@echo $(RTL_SOURCES)

@@ -13,10 +13,22 @@ module regs (
 
     input  logic [15:0] status,
     input  logic [7:0]  fine,
+    input  logic [9:0]  kdco,
     input  logic [8:0]  total,
+    input  logic [4:0]  error_set,
 
+    output logic        soft_reset,
     output logic [5:0]  ctrl,
+    output logic        enable,
+    output logic        start,
+    output logic        move,
+    output logic [4:0]  n,
+    output logic        band_override,
+    output logic [6:0]  top_band,
     output logic [6:0]  band,
+    output logic        gain_override,
+    output logic [2:0]  gain_shift,
+    output logic [11:0] gain_kp,
     output logic [15:0] preset_fine,
     output logic [2:0]  preset_target,
     output logic [15:0] kp,
@@ -41,36 +53,63 @@ module regs (
     localparam logic [3:0] KI            = 4'd11;
     localparam logic [3:0] PHASE         = 4'd12;
 
+    localparam logic [4:0] N_LOW  = 5'd8;
+    localparam logic [4:0] N_HIGH = 5'd16;
+
+    logic write;
+
+    assign write = bus_en && bus_we;
+
+    // -----------------------------------------------------------------------
+    // Soft reset
+    // -----------------------------------------------------------------------
+    // The pulse is cleared by the hard reset only, because it resets every
+    // other register here and in the rest of the logic on the next edge.
+
+    logic reset;
+
+    always_ff @(posedge clk)
+        if (rst)
+            soft_reset <= 1'b0;
+        else
+            soft_reset <= write && bus_addr == CTRL && bus_wdata[10];
+
+    assign reset = rst || soft_reset;
+
     // -----------------------------------------------------------------------
     // Writes
     // -----------------------------------------------------------------------
 
-    logic [15:0] n;
     logic [15:0] band_field;
     logic [15:0] gain;
-    logic [15:0] error;
-    logic [15:0] kdco;
+    logic [4:0]  error;
 
     always_ff @(posedge clk)
-        if (rst) begin
+        if (reset) begin
             ctrl          <= 6'd0;
-            n             <= 16'd16;
+            enable        <= 1'b0;
+            n             <= N_HIGH;
             band_field    <= 16'h7f00;
-            gain          <= 16'h0000;
-            error         <= 16'h0000;
-            kdco          <= 16'h0000;
+            gain          <= 16'h2000;
             preset_fine   <= 16'h8000;
             preset_target <= 3'd0;
             kp            <= 16'h1000;
             ki            <= 16'h0040;
-        end else if (bus_en && bus_we)
+        end else if (write)
             case (bus_addr)
-                CTRL:          ctrl          <= bus_wdata[5:0];
-                N:             n             <= bus_wdata;
+                CTRL: begin
+                    ctrl   <= bus_wdata[5:0];
+                    enable <= bus_wdata[8];
+                end
+                N:
+                    if (bus_wdata[4:0] < N_LOW)
+                        n <= N_LOW;
+                    else if (bus_wdata[4:0] > N_HIGH)
+                        n <= N_HIGH;
+                    else
+                        n <= bus_wdata[4:0];
                 BAND:          band_field    <= bus_wdata & 16'hff7f;
                 GAIN:          gain          <= bus_wdata;
-                ERROR:         error         <= bus_wdata;
-                KDCO:          kdco          <= bus_wdata;
                 PRESET_FINE:   preset_fine   <= bus_wdata;
                 PRESET_TARGET: preset_target <= bus_wdata[2:0];
                 KP:            kp            <= bus_wdata;
@@ -78,7 +117,30 @@ module regs (
                 default:       ;
             endcase
 
-    assign band = band_field[6:0];
+    // An event in the same cycle as a clearing write stays flagged.
+    always_ff @(posedge clk)
+        if (reset)
+            error <= 5'd0;
+        else if (write && bus_addr == ERROR)
+            error <= (error & ~bus_wdata[4:0]) | error_set;
+        else
+            error <= error | error_set;
+
+    always_ff @(posedge clk)
+        if (reset) begin
+            start <= 1'b0;
+            move  <= 1'b0;
+        end else begin
+            start <= write && bus_addr == CTRL && bus_wdata[9];
+            move  <= write && (bus_addr == N || bus_addr == BAND || bus_addr == GAIN);
+        end
+
+    assign band_override = band_field[15];
+    assign top_band      = band_field[14:8];
+    assign band          = band_field[6:0];
+    assign gain_override = gain[15];
+    assign gain_shift    = gain[14:12];
+    assign gain_kp       = gain[11:0];
 
     // -----------------------------------------------------------------------
     // Reads
@@ -86,14 +148,14 @@ module regs (
 
     always_comb
         case (bus_addr)
-            CTRL:          bus_rdata = {10'h000, ctrl};
-            N:             bus_rdata = n;
+            CTRL:          bus_rdata = {7'h00, enable, 2'b00, ctrl};
+            N:             bus_rdata = {11'h000, n};
             BAND:          bus_rdata = band_field;
             GAIN:          bus_rdata = gain;
             STATUS:        bus_rdata = status;
             FINE:          bus_rdata = {8'h00, fine};
-            ERROR:         bus_rdata = error;
-            KDCO:          bus_rdata = kdco;
+            ERROR:         bus_rdata = {11'h000, error};
+            KDCO:          bus_rdata = {6'h00, kdco};
             PRESET_FINE:   bus_rdata = preset_fine;
             PRESET_TARGET: bus_rdata = {13'h0000, preset_target};
             KP:            bus_rdata = kp;

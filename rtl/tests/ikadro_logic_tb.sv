@@ -2,6 +2,9 @@
 // ikadro_logic_tb.sv     Self-checking testbench of the logic top
 // ---------------------------------------------------------------------------
 
+// Reads take 0.1 ns each, so that a run of them never reaches a clock edge.
+`timescale 1ns / 1ps
+
 module ikadro_logic_tb;
 
     logic        clk = 1'b0;
@@ -66,7 +69,7 @@ module ikadro_logic_tb;
         bus_en   = 1'b1;
         bus_we   = 1'b0;
         bus_addr = address;
-        #0.5;
+        #0.1;
         data     = bus_rdata;
         bus_en   = 1'b0;
     endtask
@@ -146,16 +149,30 @@ module ikadro_logic_tb;
         read(4'd8, data);  check(data == 16'h8000, "PRESET_FINE after reset");
         read(4'd10, data); check(data == 16'h1000, "KP after reset");
         read(4'd11, data); check(data == 16'h0040, "KI after reset");
+        read(4'd3, data);  check(data == 16'h2000, "GAIN after reset");
+        read(4'd6, data);  check(data == 16'h0000, "ERROR after reset");
+        read(4'd7, data);  check(data == 16'h0000, "KDCO before calibration");
+        read(4'd4, data);  check(data == 16'h0000, "STATUS after reset");
 
         // register write and read back, CTRL run bit left clear
         for (int a = 1; a < 12; a++)
-            if (a != 4 && a != 5)
+            if (a < 4 || a > 7)
                 write(4'(a), written[a]);
         for (int a = 1; a < 12; a++)
-            if (a != 4 && a != 5) begin
+            if (a < 4 || a > 7) begin
                 read(4'(a), data);
                 check(data == written[a], $sformatf("read back of register %0d", a));
             end
+        write(4'd6, 16'h00ff);
+        read(4'd6, data);  check(data == 16'h0000, "ERROR cleared by a write of ones");
+        write(4'd7, 16'h0321);
+        read(4'd7, data);  check(data == 16'h0000, "KDCO read only");
+        write(4'd1, 16'h0003);
+        read(4'd1, data);  check(data == 16'd8, "N clamped to 8");
+        write(4'd1, 16'h001f);
+        read(4'd1, data);  check(data == 16'd16, "N clamped to 16");
+        write(4'd1, 16'h010c);
+        read(4'd1, data);  check(data == 16'd12, "N field");
         write(4'd2, 16'hffff);
         read(4'd2, data);  check(data == 16'hff7f, "BAND field mask");
         check(band == 7'd127, "band follows BAND");
@@ -172,7 +189,7 @@ module ikadro_logic_tb;
                   $sformatf("enable bit %0d", k));
             check(!run, "run stays low");
         end
-        write(4'd0, 16'hffdf);
+        write(4'd0, 16'hf8df);
         read(4'd0, data);  check(data == 16'h001f, "CTRL mask");
 
         // run rises: preset 100.25 loaded, no error applied
@@ -232,14 +249,16 @@ module ikadro_logic_tb;
         cycle();
         model_step(-3);
         read(4'd4, data);
-        check(data == {4'b1101, 3'd0, 1'b1, 1'b1, 7'd21}, "STATUS");
+        check(data == {1'b0, 1'b1, 6'd0, 1'b0, 7'd21}, "STATUS");
         read(4'd5, data);
         check(data == {8'h00, fine}, "FINE");
         read(4'd12, data);
         check(data == 16'd160, "PHASE total");
 
         // run cleared returns to the preset, set again restarts from it
+        // run falls one edge after the write and the preset loads on the next
         write(4'd0, 16'h001f);
+        cycle();
         cycle();
         check(!run && fine == 8'd100, "preset code after run clears");
         write(4'd8, 16'h2a80);
@@ -283,6 +302,14 @@ module ikadro_logic_tb;
         end
         check(bus_rdata == 16'(expected), "last late count paired with its word");
         bus_en = 1'b0;
+
+        // soft reset returns every register to its reset value
+        write(4'd0, 16'h0400);
+        cycle();
+        read(4'd0, data);  check(data == 16'h0000, "CTRL after soft reset");
+        read(4'd2, data);  check(data == 16'h7f00, "BAND after soft reset");
+        read(4'd8, data);  check(data == 16'h8000, "PRESET_FINE after soft reset");
+        check(!run && fine == 8'd128 && band == 7'd0, "codes after soft reset");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
