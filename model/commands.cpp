@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <stdexcept>
@@ -387,6 +388,45 @@ double jitter_run(const Params& params, const Options& options, bool manual,
     return result.rms;
 }
 
+// Linear loop matched to the measured bandwidth
+// The bang-bang loop mixes its limit cycle with the noise, so a source's share
+// cannot be read from runs with that source alone. Each share is instead the
+// source's spectrum through the linear loop whose -3 dB point is the model's
+// own measured bandwidth at N = 16: the DCO's noise through 1 - H, the
+// reference's through H.
+
+std::complex<double> linear_transfer(double f, double f_ref, double gain) {
+    const std::complex<double> z_inverse = std::polar(1.0, -2 * M_PI * f / f_ref);
+    const std::complex<double> accumulate = 1.0 / (1.0 - z_inverse);
+    const std::complex<double> open = gain * (1.0 + accumulate / 64.0) * z_inverse * z_inverse * accumulate;
+    return open / (1.0 + open);
+}
+
+double matched_gain(double bandwidth, double f_ref) {
+    double low = 1e-4, high = 2.0;
+    for (int i = 0; i < 60; ++i) {
+        const double middle = std::sqrt(low * high);
+        if (std::abs(linear_transfer(bandwidth, f_ref, middle)) < 1 / std::sqrt(2.0)) low = middle;
+        else high = middle;
+    }
+    return std::sqrt(low * high);
+}
+
+// rms jitter of a one-sided TIE density through a weight, 10 kHz to 100 MHz
+template <typename Density, typename Weight>
+double band_jitter(Density density, Weight weight) {
+    const double f_low = 10e3, f_high = 100e6;
+    const int points = 4000;
+    double sum = 0;
+    for (int i = 0; i < points; ++i) {
+        const double a = f_low * std::pow(f_high / f_low, double(i) / points);
+        const double b = f_low * std::pow(f_high / f_low, double(i + 1) / points);
+        const double f = std::sqrt(a * b);
+        sum += density(f) * weight(f) * (b - a);
+    }
+    return std::sqrt(sum);
+}
+
 }  // namespace
 
 void run_jitter(const Params& params, const Options& options) {
@@ -397,27 +437,47 @@ void run_jitter(const Params& params, const Options& options) {
     for (const auto& source : params.sources) groups.push_back(source.name);
 
     const double total = jitter_run(params, options, manual, groups, true, text_option(options, "psd"));
-    std::vector<std::pair<std::string, double>> alone;
-    for (const auto& group : groups) alone.push_back({group, jitter_run(params, options, manual, {group}, false, "")});
-    alone.push_back({"reference", jitter_run(params, options, manual, {}, true, "")});
     const double deterministic = jitter_run(params, options, manual, {}, false, "");
 
-    // A source's random part is its run's variance above the noiseless one.
-    // The bang-bang loop mixes the two, so the shares are an estimate.
-    const auto random = [&](double rms) { return std::max(0.0, rms * rms - deterministic * deterministic); };
+    // bandwidth of the noiseless loop at N = 16
+    const int n = 16;
+    Chip chip(params, static_cast<std::uint64_t>(whole_option(options, "seed", 1)));
+    chip.set_noise(false);
+    Bus bus(chip);
+    start_locked(bus, params, n, manual);
+    bus.idle(512);
+    TransferProbe probe(chip, n);
+    const double bandwidth = sweep(probe).bandwidth;
+    const double gain = matched_gain(bandwidth, params.f_ref);
+
+    // L(f) = c f0^2/f^2 + d f0^2/f^3 gives a TIE density 2 L / (2 pi f0)^2
+    const auto rejected = [&](double f) { return std::norm(1.0 - linear_transfer(f, params.f_ref, gain)); };
+    const auto passed = [&](double f) { return std::norm(linear_transfer(f, params.f_ref, gain)); };
+    std::vector<std::pair<std::string, double>> share;
+    for (const auto& source : params.sources) {
+        const auto density = [&](double f) {
+            return (source.white_share * params.white_c / (f * f) +
+                    source.flicker_share * params.flicker_d / (f * f * f)) / (2 * M_PI * M_PI);
+        };
+        share.push_back({source.name, band_jitter(density, rejected)});
+    }
+    const auto reference = [&](double) { return 2 * params.noise_ref * params.noise_ref / params.f_ref; };
+    share.push_back({"reference", band_jitter(reference, passed)});
     double sum = 0;
-    for (const auto& entry : alone) sum += random(entry.second);
+    for (const auto& entry : share) sum += entry.second * entry.second;
+
     std::printf("note: random jitter is an estimate from the noise bench's sensitivities, integrated 10 kHz to 100 MHz\n");
     std::printf("record_us = %.1f\n", record_us);
     std::printf("jitter_ps = %.4f\n", total * 1e12);
-    std::printf("random_ps = %.4f\n", std::sqrt(random(total)) * 1e12);
-    for (const auto& [name, rms] : alone) {
-        std::printf("jitter_ps_%s_alone = %.4f\n", name.c_str(), rms * 1e12);
-        std::printf("share_pct_%s = %.2f\n", name.c_str(), sum > 0 ? 100 * random(rms) / sum : 0.0);
+    std::printf("note: each source's part is its spectrum through the linear loop of the measured bandwidth\n");
+    std::printf("linear_bandwidth_mhz = %.3f\n", bandwidth * 1e-6);
+    std::printf("random_estimate_ps = %.4f\n", std::sqrt(sum) * 1e12);
+    for (const auto& [name, rms] : share) {
+        std::printf("random_ps_%s = %.4f\n", name.c_str(), rms * 1e12);
+        std::printf("share_pct_%s = %.2f\n", name.c_str(), sum > 0 ? 100 * rms * rms / sum : 0.0);
     }
     std::printf("note: the noiseless run has no random jitter, its figure is the deterministic limit cycle\n");
     std::printf("deterministic_ps = %.4f\n", deterministic * 1e12);
-    std::printf("limit_cycle_share_pct = %.2f\n", 100 * deterministic * deterministic / (total * total));
 }
 
 // ---------------------------------------------------------------------------

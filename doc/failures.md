@@ -116,3 +116,17 @@ The `dco` bench's short sweep was run once at each crossing of the specification
 | Fast with passives high | ff, −40 °C, `cap_spread` and `res_spread` 1.2 | 1.23 to 9.16 GHz | 56.8 % | 4.04 % | 72.4 codes | 1084 s |
 
 The step at slow and cold is not mended, because it breaks no row and the overlap keeps a wide margin. It is listed here as the one crossing figure past the plan.
+
+## 4 Logic and model
+
+### 4.1 Hand-over on a quantized drift
+
+The frequency loop first handed over to the phase loop when the total-phase drift of one 16-cycle window was under one step. The total phase is read in whole eighths of a DCO cycle, so one window cannot tell a drift under one step from quantization, and the loop moved the fine code back and forth by about three codes. On the model with a hand-made ff table, the move from N = 16 to N = 8 took 314 reference cycles to relock, against the 200-cycle limit. Fix: the hand-over needs two back-to-back windows, each within one step and together within one step over 32 cycles, and a correction that reverses the previous one is halved, down to an eighth. The worst of the 72 moves on the same tables then took 52 to 56 cycles (`ikadro_model relock`, hand-made tt, ss and ff parameters).
+
+### 4.2 Signed compare in the frequency loop
+
+The frequency loop compared its signed wanted code with an unsigned cast of the top code, so the compare was unsigned and a negative wanted code (a DCO far too fast) read as one above the top. The code went to the top rail, and the band then stepped up every window to the top band and a run-out. The logic testbench found it at N = 8 with start errors of +83 and +125 MHz. Fix: the top code is compared as a signed constant.
+
+### 4.3 Register reads on the clock edge
+
+The unit testbench of the logic top issued its bus reads exactly on the rising clock edge, so a read raced the register update and passed only because of the order in which Icarus scheduled them. Fix: the testbench has a time scale and reads 0.1 ns after the edge.
