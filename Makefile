@@ -10,14 +10,14 @@ CONFIG     := signoff/ikadro.toml
 MEASURE    := measure/edges.cpp measure/lock.cpp measure/spacing.cpp measure/jitter.cpp \
               measure/agree.cpp
 
-.PHONY: all tools lock loop-full noise steps corners crossings test test-measure signoff plots tables clean
+.PHONY: all tools model test-model lock loop-full noise steps corners crossings test test-measure signoff plots tables clean
 
 all: tools cosim
 
 # ---------------------------------------------------------------------------
 # Measurement tools
 # ---------------------------------------------------------------------------
-tools: build/bin/lockmeas build/bin/spacingmeas build/bin/agreemeas
+tools: build/bin/lockmeas build/bin/spacingmeas build/bin/agreemeas build/bin/ikadro_model build/bin/logic_bench
 
 build/bin/lockmeas: measure/lockmeas.cpp $(MEASURE) measure/*.hpp
 	@mkdir -p $(@D)
@@ -36,6 +36,13 @@ build/tests/test_%: tests/measure/test_%.cpp tests/measure/check.hpp $(MEASURE) 
 	$(CXX) $(CXXFLAGS) -o $@ $< $(MEASURE)
 
 include rtl/Makefile.inc
+include model/Makefile.inc
+
+# Loop model around the Verilated logic
+model: build/bin/ikadro_model
+
+test-model: build/tests/test_model
+	build/tests/test_model
 
 # ---------------------------------------------------------------------------
 # Main job: the closed loop at the typical corner
@@ -74,7 +81,7 @@ crossings: all
 # ---------------------------------------------------------------------------
 # Tests, then the whole sign-off
 # ---------------------------------------------------------------------------
-test: all test-measure rtl-test signoff
+test: all test-measure test-model rtl-test signoff
 
 # The tests run the tools, so they run from the root
 MEASURE_TESTS := test_measure test_spacing test_jitter test_agree
@@ -103,3 +110,23 @@ plots:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Logic bench on the loop model
+# ---------------------------------------------------------------------------
+# It reads the DCO tables in tests/cases and writes its parameter files to
+# build/logic, so it runs from the root.
+
+LOGIC_BENCH_SOURCES := tests/logic/logic_bench.cpp tests/logic/rig.cpp
+
+.PHONY: logic-bench
+
+logic-bench: build/bin/logic_bench
+	build/bin/logic_bench
+
+build/bin/logic_bench: $(LOGIC_BENCH_SOURCES) tests/logic/*.hpp \
+                       $(MODEL_SOURCES:model/%.cpp=$(MODEL_BUILD)/%.o) \
+                       $(MODEL_MEASURE:measure/%.cpp=$(MODEL_BUILD)/measure/%.o) $(MODEL_LIBRARY)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Imodel -o $@ $(LOGIC_BENCH_SOURCES) \
+	    $(filter %.o,$^) $(MODEL_LIBRARY) -pthread

@@ -1,0 +1,833 @@
+// ---------------------------------------------------------------------------
+// logic_bench.cpp        self-checking logic bench on the loop model
+// ---------------------------------------------------------------------------
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <exception>
+#include <functional>
+#include <map>
+#include <random>
+#include <stdexcept>
+#include <string>
+#include <sys/stat.h>
+#include <vector>
+
+#include "firmware.hpp"
+#include "logic.hpp"
+#include "rig.hpp"
+
+using namespace ikadro::bench;
+namespace reg = ikadro::model::reg;
+namespace ctrl = ikadro::model::ctrl;
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// Results
+// ---------------------------------------------------------------------------
+
+long total_checks = 0;
+long total_failures = 0;
+
+struct RuleCount {
+    long band_changes = 0;
+    long band_in_phase = 0;
+    long lock_rises = 0;
+    long lock_off_rule = 0;
+};
+std::map<std::string, RuleCount> rules_by_case;
+
+std::string cycles_text(long cycles) { return cycles < 0 ? "none" : std::to_string(cycles); }
+
+std::string hex(unsigned value) {
+    char text[16];
+    std::snprintf(text, sizeof text, "0x%02x", value);
+    return text;
+}
+
+std::string fixed(double value, int digits = 2) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+class Case {
+public:
+    explicit Case(std::string name) : name_(std::move(name)) {}
+
+    bool check(bool ok, const std::string& what) {
+        ++checks_;
+        if (!ok) misses_.push_back(what);
+        return ok;
+    }
+    void note(const std::string& text) { notes_.push_back(text); }
+
+    // The per-cycle rules of every rig are totalled in their own cases
+    void rules(const Rig& rig) {
+        auto& count = rules_by_case[name_];
+        count.band_changes += rig.band_changes;
+        count.band_in_phase += rig.band_changes_in_phase_loop;
+        count.lock_rises += rig.lock_rises;
+        count.lock_off_rule += rig.lock_rises_off_rule;
+    }
+
+    void print() const {
+        std::string line = "case " + name_ + (misses_.empty() ? " pass" : " MISS");
+        std::string detail;
+        for (const auto& miss : misses_) detail += (detail.empty() ? "" : "; ") + miss;
+        for (const auto& text : notes_) detail += (detail.empty() ? "" : "; ") + text;
+        std::printf("%s %s\n", line.c_str(), detail.c_str());
+        std::fflush(stdout);
+        total_checks += checks_;
+        total_failures += static_cast<long>(misses_.size());
+    }
+
+private:
+    std::string name_;
+    long checks_ = 0;
+    std::vector<std::string> misses_;
+    std::vector<std::string> notes_;
+};
+
+// A case that throws is a miss with the reason, never a stop of the bench
+void run(const std::string& name, const std::function<void(Case&)>& body) {
+    Case result(name);
+    try {
+        body(result);
+    } catch (const std::exception& error) {
+        result.check(false, std::string("stopped: ") + error.what());
+    }
+    result.print();
+}
+
+// ---------------------------------------------------------------------------
+// Shared steps
+// ---------------------------------------------------------------------------
+
+constexpr long calibration_limit = 40000;
+constexpr long relock_limit = 200;
+
+double step_seconds(const Rig& rig, int n) { return 1.0 / (8.0 * n * rig.params().f_ref); }
+
+// Locked from start-up at N, or the reason it is not
+bool lock_from_start(Case& c, Rig& rig, int n) {
+    rig.start(n);
+    const long cycles = rig.wait_lock(n, calibration_limit);
+    return c.check(cycles >= 0, "no lock at N = " + std::to_string(n) + " after start-up");
+}
+
+void clear_errors(Rig& rig) { rig.write(reg::error, 0x1f); }
+
+// Cycles run with the selector leaving the phase loop counted, and the
+// largest error seen in the phase loop (half-steps)
+int run_counting_trips(Rig& rig, long cycles, int* largest = nullptr) {
+    int trips = 0;
+    for (long i = 0; i < cycles; ++i) {
+        rig.idle();
+        if (rig.before().phase_loop && !rig.now().phase_loop) ++trips;
+        if (largest && rig.now().phase_loop) *largest = std::max(*largest, std::abs(rig.now().err));
+    }
+    return trips;
+}
+
+// True lock: the flag with N DCO cycles and errors of one half-step in
+// every cycle of the hold
+bool holds_lock(Rig& rig, int n, long cycles) {
+    for (long i = 0; i < cycles; ++i) {
+        rig.idle();
+        const auto& now = rig.now();
+        if (!now.locked || now.edge.dco_cycles != n || std::abs(now.err) > 1) return false;
+    }
+    return true;
+}
+
+// ---------------------------------------------------------------------------
+// Gain trim (DR-3)
+// ---------------------------------------------------------------------------
+// Checks: at N = 8 with the DCO's fine gain scaled by 0.6 or 1.4, the
+// trimmed D in KDCO is within 15 % of the D that the scaled table gives over
+// the trim's own window, and no trim failure is flagged for N = 8. The
+// ERROR bit is sticky, so a failure at a later N is only noted.
+
+void gain_trim(Case& c, const Params& params, double scale) {
+    Rig rig(params);
+    rig.chip().dco().set_table(scale_gain(params.band, scale));
+    if (!lock_from_start(c, rig, 8)) return;
+    if (!c.check(!rig.calibrations.empty(), "no calibration of N = 8 seen")) return;
+
+    const auto& entry = rig.calibrations.front();
+    const auto& curve = rig.chip().dco().table()[entry.trim_band];
+    const double truth = 8.0 * 32.0 / params.f_ref *
+                         (curve.frequency(entry.trim_high) - curve.frequency(entry.trim_high - 64));
+    const int trimmed = rig.read(reg::kdco);
+    const double deviation = trimmed / truth - 1.0;
+    c.check(std::fabs(deviation) <= 0.15, "trimmed gain " + fixed(100 * deviation, 1) + " % off");
+    c.check(!(entry.error & error::trim), "trim failure flagged at N = 8");
+    for (const auto& later : rig.calibrations)
+        if (later.error & error::trim) {
+            c.note("trim failure flagged from N = " + std::to_string(later.n));
+            break;
+        }
+    c.note("D " + std::to_string(trimmed) + " against " + fixed(truth, 1) + " (" + fixed(100 * deviation, 1) +
+           " %), band " + std::to_string(entry.trim_band) + " fine " + std::to_string(entry.trim_high - 64) + " to " +
+           std::to_string(entry.trim_high));
+    c.rules(rig);
+}
+
+// ---------------------------------------------------------------------------
+// Hand-over (DR-4)
+// ---------------------------------------------------------------------------
+// Checks: a move, then right after the hand-over the DCO phase is set to
+// -4 to +3.75 steps from the new target threshold in quarter steps (a whole
+// cycle), with no frequency error. Over the next 300 cycles the selector
+// never leaves the phase loop, no round-trip error is flagged and the loop
+// ends locked at N.
+//
+// At exactly four steps the DCO sits half a cycle from the target, where
+// the detector cannot tell lead from lag and the errors alternate between
+// +7/2 and -7/2 steps. That point may trip once, so its rule is a lock at N
+// within the 300 cycles with no round-trip error.
+//
+// The hand-over targets the bin of the word before it, so the threshold is
+// that bin's lower edge as the samplers see it.
+
+double sampler_lead(const Params& params) {
+    double lead = 0;
+    for (double offset : params.sampler) lead += offset / ikadro::model::samplers;
+    return lead;
+}
+
+void handover_sweep(Case& c, const Params& params, int n) {
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    const double lead = sampler_lead(params);
+    int missed = 0;
+    std::string which;
+    for (int quarter = -16; quarter < 16; ++quarter) {
+        const double steps = quarter / 4.0;
+        clear_errors(rig);
+        rig.write(reg::n, static_cast<std::uint16_t>(n));
+        if (rig.wait_handover(2000) < 0) {
+            ++missed;
+            which += ", no hand-over at " + fixed(steps, 2);
+            continue;
+        }
+        const auto& edge = rig.now().edge;
+        const double offset = edge.phase + lead / edge.period - rig.before().bin / 8.0;
+        const double present = offset - std::floor(offset + 0.5);
+        rig.chip().dco().step_phase(steps / 8.0 - present);
+        const int trips = run_counting_trips(rig, 300);
+        const bool round = rig.read(reg::error) & error::round_trips;
+        const bool locked = rig.now().locked && rig.now().edge.dco_cycles == n;
+        const int allowed = quarter == -16 ? 1 : 0;
+        if (!c.check(trips <= allowed && !round && locked, "start " + fixed(steps, 2) + " steps: trips " +
+                                                         std::to_string(trips) + (locked ? "" : ", no lock"))) {
+            ++missed;
+        }
+    }
+    c.note("32 start phases, " + std::to_string(missed) + " missed" + which);
+    c.rules(rig);
+}
+
+// Checks: a 20 MHz error applied at the hand-over trips the selector within
+// 100 cycles, and the loop then locks at N within 3000 cycles.
+void handover_error(Case& c, const Params& params, int n) {
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    for (double offset : {20e6, -20e6}) {
+        const std::string label = fixed(offset * 1e-6, 0) + " MHz: ";
+        rig.write(reg::n, static_cast<std::uint16_t>(n));
+        if (!c.check(rig.wait_handover(2000) >= 0, label + "no hand-over")) continue;
+        rig.chip().dco().set_offset(offset);
+        const int trips = run_counting_trips(rig, 100);
+        c.check(trips >= 1, label + "no trip");
+        const long lock = rig.wait_lock(n, 3000);
+        c.check(lock >= 0, label + "no relock");
+        c.note(label + "trips " + std::to_string(trips) + ", relock " + cycles_text(lock < 0 ? lock : lock + 100));
+        rig.chip().dco().set_offset(0);
+        rig.wait_lock(n, 3000);
+    }
+    c.rules(rig);
+}
+
+// ---------------------------------------------------------------------------
+// Band search end and band steps (DR-5)
+// ---------------------------------------------------------------------------
+// Checks: with every frequency scaled so that N f_ref sits 6, 7 or 8 % below
+// the mid-scale frequency of a band (at or beyond that band's bottom rail),
+// the band stored for N reaches the target, no run-out is flagged, and the
+// loop locks at N with the fine code off both rails.
+
+void target_below_centre(Case& c, const Params& params, int n) {
+    const double target = n * params.f_ref;
+    std::string detail;
+    for (double below : {0.06, 0.07, 0.08}) {
+        const std::string label = fixed(100 * below, 0) + " %: ";
+        const double centre = target / (1.0 - below);
+        int band = 0;
+        for (int b = 1; b < ikadro::model::bands; ++b)
+            if (std::fabs(params.band[b].at128 - centre) < std::fabs(params.band[band].at128 - centre)) band = b;
+        Rig rig(params);
+        rig.chip().dco().set_table(scale_frequency(params.band, centre / params.band[band].at128));
+        const auto& table = rig.chip().dco().table();
+        const double rail = fine_for(table[band], target);
+
+        if (!lock_from_start(c, rig, n)) continue;
+        if (!c.check(static_cast<int>(rig.calibrations.size()) > n - 8, label + "calibration of N not seen")) continue;
+        const auto& entry = rig.calibrations[n - 8];
+        const double needed = fine_for(table[entry.band], target);
+        c.check(needed >= 0 && needed <= 255,
+                label + "stored band " + std::to_string(entry.band) + " needs fine " + fixed(needed, 1));
+        c.check(!(rig.read(reg::error) & error::runout), label + "run-out flagged");
+        c.check(rig.now().fine > 0 && rig.now().fine < 255, label + "locked on a fine rail");
+        detail += (detail.empty() ? "" : ", ") + label + "band " + std::to_string(band) + " would need fine " +
+                  fixed(rail, 1) + ", stored " + std::to_string(entry.band) + " at fine " + fixed(needed, 1);
+        c.rules(rig);
+    }
+    c.note(detail);
+}
+
+// Checks: a slow drift of the DCO (0.02 MHz a cycle, to 30 MHz beyond the
+// rail) pushes the locked fine code to a rail; the selector trips, the
+// frequency loop steps the band in the drift's direction, no run-out is
+// flagged and the loop locks at N again off the rails. Where the bands lie
+// close (ff) the 30 MHz can take two band steps. Band changes inside the
+// phase loop are counted in their own case.
+void band_step_at_rail(Case& c, const Params& params, int direction) {
+    const int n = 16;
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    clear_errors(rig);
+    const int band = rig.now().band;
+    const auto& curve = rig.chip().dco().table()[band];
+    const double distance = direction > 0 ? curve.frequency(255) - curve.frequency(rig.now().fine)
+                                          : curve.frequency(rig.now().fine) - curve.frequency(0);
+    const double end = -direction * (distance + 30e6);
+    const double rate = 0.02e6;
+    int trips = 0;
+    for (double offset = 0; std::fabs(offset) < std::fabs(end);) {
+        offset += -direction * rate;
+        rig.chip().dco().set_offset(offset);
+        rig.idle();
+        if (rig.before().phase_loop && !rig.now().phase_loop) ++trips;
+    }
+    const long lock = rig.wait_lock(n, 3000);
+    c.check(trips >= 1, "no trip at the rail");
+    c.check(lock >= 0, "no relock");
+    c.check((rig.now().band - band) * direction >= 1, "band " + std::to_string(rig.now().band) + " after the drift");
+    c.check(rig.now().fine > 0 && rig.now().fine < 255, "locked on a fine rail");
+    c.check(!(rig.read(reg::error) & error::runout), "run-out flagged");
+    c.note("band " + std::to_string(band) + " to " + std::to_string(rig.now().band) + ", drift " +
+           fixed(std::fabs(end) * 1e-6, 0) + " MHz, trips " + std::to_string(trips));
+    c.rules(rig);
+}
+
+// Checks: BAND written in lock with the neighbouring band as override acts
+// through a move: the loop locks at N on that band within 1500 cycles with
+// no loss of lock flagged; the override cleared again brings back the
+// stored band. Band changes inside the phase loop are counted in their own
+// case.
+void band_write(Case& c, const Params& params) {
+    const int n = 16;
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    const int band = rig.now().band;
+    const double target = rig.target(n);
+    const auto& table = rig.chip().dco().table();
+    int other = -1;
+    for (int b : {band - 1, band + 1}) {
+        const double needed = fine_for(table[b], target);
+        if (needed < 8 || needed > 247) continue;
+        if (other < 0 || std::fabs(needed - 128) < std::fabs(fine_for(table[other], target) - 128)) other = b;
+    }
+    if (!c.check(other >= 0, "set-up: no neighbouring band reaches the target")) return;
+
+    clear_errors(rig);
+    rig.write(reg::band, static_cast<std::uint16_t>(0x8000 | (127 << 8) | other));
+    const long first = rig.wait_lock(n, 1500);
+    c.check(first >= 0, "no lock on band " + std::to_string(other));
+    c.check(rig.now().band == other, "locked on band " + std::to_string(rig.now().band));
+    c.check(!(rig.read(reg::error) & error::loss_of_lock), "loss of lock flagged on the write");
+
+    rig.write(reg::band, 0x7f00);
+    const long back = rig.wait_lock(n, 1500);
+    c.check(back >= 0 && rig.now().band == band, "no lock back on band " + std::to_string(band));
+    c.note("band " + std::to_string(band) + " to " + std::to_string(other) + " in " +
+           cycles_text(first < 0 ? first : first + 1) + " cycles, back in " + cycles_text(back < 0 ? back : back + 1));
+    c.rules(rig);
+}
+
+// Checks: a frequency error applied at the hand-over, of either sign, at
+// N = 8, 12 and 16; the loop locks at N within 4000 cycles, then holds 600
+// cycles with the flag set, N DCO cycles in every cycle and every error
+// one half-step (no false lock).
+void start_error(Case& c, const Params& params, double magnitude) {
+    std::string detail;
+    for (int n : {8, 12, 16}) {
+        Rig rig(params);
+        if (!lock_from_start(c, rig, n)) continue;
+        for (double offset : {magnitude, -magnitude}) {
+            const std::string label = "N " + std::to_string(n) + " " + fixed(offset * 1e-6, 0) + " MHz";
+            rig.write(reg::n, static_cast<std::uint16_t>(n));
+            if (!c.check(rig.wait_handover(2000) >= 0, label + ": no hand-over")) continue;
+            rig.chip().dco().set_offset(offset);
+            const long lock = rig.wait_lock(n, 4000);
+            if (c.check(lock >= 0, label + ": no lock (band " + std::to_string(rig.now().band) + ", fine " +
+                                       std::to_string(rig.now().fine) + ", ERROR " + hex(rig.now().error) + ")"))
+                c.check(holds_lock(rig, n, 600), label + ": lock not held at N");
+            detail += (detail.empty() ? "" : ", ") + label + " " + cycles_text(lock);
+            rig.chip().dco().set_offset(0);
+            rig.wait_lock(n, 4000);
+        }
+        c.rules(rig);
+    }
+    c.note("lock cycles " + detail);
+}
+
+// ---------------------------------------------------------------------------
+// Second review (R2-1 to R2-3)
+// ---------------------------------------------------------------------------
+// Checks: a 60 MHz step in lock (either sign) clears the locked flag within
+// 16 cycles, at most two DCO cycles slip while STATUS still reads lock, loss
+// of lock is flagged, and the loop locks at N again. Two cycles is what the
+// trip rule itself allows at 60 MHz: about four cycles to pass four steps,
+// then four samples beyond them.
+
+void slip_in_lock(Case& c, const Params& params) {
+    const int n = 16;
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    for (double offset : {60e6, -60e6}) {
+        const std::string label = fixed(offset * 1e-6, 0) + " MHz: ";
+        clear_errors(rig);
+        rig.chip().dco().set_offset(offset);
+        long slip = 0, worst = 0, cleared = -1;
+        for (long i = 0; i < 64; ++i) {
+            rig.idle();
+            slip += rig.now().edge.dco_cycles - n;
+            if (cleared >= 0) continue;
+            if (rig.now().locked) worst = std::max(worst, std::labs(slip));
+            else cleared = i + 1;
+        }
+        c.check(cleared >= 0 && cleared <= 16, label + "lock flag held " + std::to_string(cleared) + " cycles");
+        c.check(worst <= 2, label + std::to_string(worst) + " cycles slipped under the lock flag");
+        c.check(rig.read(reg::error) & error::loss_of_lock, label + "no loss of lock flagged");
+        const long lock = rig.wait_lock(n, 4000);
+        c.check(lock >= 0, label + "no relock");
+        c.note(label + "flag cleared after " + cycles_text(cleared) + ", slipped " + std::to_string(worst) +
+               " under it");
+        rig.chip().dco().set_offset(0);
+        rig.wait_lock(n, 4000);
+    }
+    c.rules(rig);
+}
+
+// Checks: in lock at N = 16, BAND written with the top enabled band three
+// below the band in use; run-out is flagged within 3000 cycles, the band
+// never passes the top enabled band and STATUS never reports lock.
+void band_write_runout(Case& c, const Params& params) {
+    const int n = 16;
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    const int top = rig.now().band - 3;
+    c.check(rig.chip().dco().table()[top].at255 < rig.target(n), "set-up: band " + std::to_string(top) + " reaches the target");
+    clear_errors(rig);
+    rig.write(reg::band, static_cast<std::uint16_t>(top << 8));
+    int highest = 0;
+    long locked = 0, runout = -1;
+    for (long i = 0; i < 3000; ++i) {
+        rig.idle();
+        if (i >= 4) {
+            highest = std::max(highest, rig.now().band);
+            if (rig.now().locked) ++locked;
+        }
+        if (runout < 0 && (rig.now().error & error::runout)) runout = i + 1;
+    }
+    c.check(runout >= 0, "no run-out flagged");
+    c.check(highest <= top, "band " + std::to_string(highest) + " above the top enabled band " + std::to_string(top));
+    c.check(locked == 0, "lock reported in " + std::to_string(locked) + " cycles");
+    c.note("top band " + std::to_string(top) + ", run-out after " + cycles_text(runout) + " cycles");
+    c.rules(rig);
+}
+
+// Checks: manual mode with the loop stopped and the DCO 1.3 MHz off N f_ref,
+// so the reference edge walks through every point of the DCO cycle; every
+// cycle-to-cycle step of PHASE matches the DCO's own advance in eighths
+// within one eighth, including the edges that fall within 0.05 cycle of a
+// p0 crossing, where the count changes.
+void total_phase(Case& c, const Params& params, int n) {
+    Rig rig(params);
+    const double target = rig.target(n);
+    const auto preset = ikadro::model::manual_case(params, target);
+    rig.bus().reset(5);
+    rig.write(reg::band, static_cast<std::uint16_t>(0x8000 | (127 << 8) | preset.band));
+    rig.write(reg::preset_fine, static_cast<std::uint16_t>(preset.fine_q88));
+    const auto& curve = params.band[preset.band];
+    rig.chip().dco().set_offset(target + 1.3e6 - curve.frequency(ikadro::model::preset_code(preset.fine_q88)));
+    rig.write(reg::ctrl, ctrl::bias_en | ctrl::rx_en | ctrl::dco_en | ctrl::cnt_en);
+    rig.idle(16);
+
+    const double lead = sampler_lead(params);
+    std::vector<long> truth;
+    std::vector<int> seen;
+    long whole = 0, near_edge = 0;
+    for (long i = 0; i < 2500; ++i) {
+        rig.idle();
+        const auto& edge = rig.now().edge;
+        whole += edge.dco_cycles;
+        const double at_sampler = edge.phase + lead / edge.period;
+        if (std::fabs(at_sampler - std::round(at_sampler)) < 0.05) ++near_edge;
+        truth.push_back(static_cast<long>(std::floor(8.0 * (whole + at_sampler))));
+        seen.push_back(rig.read(reg::phase));
+    }
+
+    // PHASE read after edge i holds the total of edge i - 1
+    long compared = 0, wrong = 0;
+    for (size_t i = 2; i + 1 < truth.size(); ++i) {
+        const long step = ((seen[i + 1] - seen[i]) % 512 + 512) % 512;
+        if (std::labs(step - (truth[i] - truth[i - 1])) > 1) ++wrong;
+        ++compared;
+    }
+    c.check(compared > 2000, "only " + std::to_string(compared) + " steps compared");
+    c.check(wrong == 0, std::to_string(wrong) + " steps off by more than one eighth");
+    c.note(std::to_string(compared) + " steps, " + std::to_string(near_edge) + " edges near a count change");
+    c.rules(rig);
+}
+
+// ---------------------------------------------------------------------------
+// Selector against its stimuli (RV-7)
+// ---------------------------------------------------------------------------
+// Checks: in lock at N = 8, 12 and 16, a sinusoidal reference phase
+// modulation of two TDC steps peak at 4, 5.5 and 7 MHz, 1024 cycles each,
+// never trips the selector and the locked flag stays set.
+
+void bandwidth_stimulus(Case& c, const Params& params) {
+    int runs = 0, largest = 0;
+    for (int n : {8, 12, 16}) {
+        Rig rig(params);
+        if (!lock_from_start(c, rig, n)) continue;
+        for (double fm : {4e6, 5.5e6, 7e6}) {
+            const std::string label = "N " + std::to_string(n) + " " + fixed(fm * 1e-6, 1) + " MHz";
+            rig.chip().set_modulation(2.0 * step_seconds(rig, n), fm);
+            const int trips = run_counting_trips(rig, 1024, &largest);
+            c.check(trips == 0, label + ": " + std::to_string(trips) + " trips");
+            c.check(rig.now().locked, label + ": locked flag lost");
+            ++runs;
+            rig.chip().set_modulation(0, 0);
+            rig.wait_lock(n, 2000);
+        }
+        c.rules(rig);
+    }
+    c.note(std::to_string(runs) + " runs of 1024 cycles, largest error " + std::to_string(largest) + "/2 steps");
+}
+
+// Checks: a DCO phase step of a quarter cycle (62.5 ps at N = 16), either
+// sign, in lock never trips the selector, and the loop is locked 300 cycles
+// later.
+void quarter_step(Case& c, const Params& params) {
+    const int n = 16;
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    int largest = 0;
+    for (double step : {0.25, -0.25}) {
+        const std::string label = fixed(step * 250, 1) + " ps: ";
+        rig.chip().dco().step_phase(step);
+        const int trips = run_counting_trips(rig, 300, &largest);
+        c.check(trips == 0, label + std::to_string(trips) + " trips");
+        c.check(rig.now().locked && rig.now().edge.dco_cycles == n, label + "not locked after 300 cycles");
+    }
+    c.note("largest error " + std::to_string(largest) + "/2 steps");
+    c.rules(rig);
+}
+
+// Checks: a DCO frequency step of the given size, either sign, in lock at
+// N = 16 trips the selector within 64 cycles, and the loop locks at N again
+// within 4000 cycles.
+void frequency_step(Case& c, const Params& params, double size) {
+    const int n = 16;
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    std::string detail;
+    for (double offset : {size, -size}) {
+        const std::string label = fixed(offset * 1e-6, 0) + " MHz: ";
+        rig.chip().dco().set_offset(offset);
+        long trip = -1;
+        for (long i = 0; i < 64 && trip < 0; ++i) {
+            rig.idle();
+            if (rig.before().phase_loop && !rig.now().phase_loop) trip = i + 1;
+        }
+        c.check(trip >= 0, label + "no trip within 64 cycles");
+        c.check(rig.wait_lock(n, 4000) >= 0, label + "no relock");
+        detail += (detail.empty() ? "" : ", ") + label + "trip after " + cycles_text(trip);
+        rig.chip().dco().set_offset(0);
+        rig.wait_lock(n, 4000);
+    }
+    c.note(detail);
+    c.rules(rig);
+}
+
+// ---------------------------------------------------------------------------
+// Band search and run-out (RV-10, RV-11)
+// ---------------------------------------------------------------------------
+// Band that reaches f nearest mid-scale, in hertz off mid-scale
+double best_offset(const std::array<ikadro::model::BandCurve, ikadro::model::bands>& table, double f) {
+    double best = INFINITY;
+    for (const auto& curve : table) {
+        const double needed = fine_for(curve, f);
+        if (needed >= 0 && needed <= 255) best = std::min(best, std::fabs(curve.at128 - f));
+    }
+    return best;
+}
+
+// Checks for each N given: the search measured band 64 first, the band
+// stored reaches N f_ref with its mid-scale frequency no further from it
+// than the best band's plus one eighth of a count (31.25 MHz, the
+// search's resolution), and no run-out was flagged.
+void search(Case& c, const Params& params, const std::vector<int>& list) {
+    Rig rig(params);
+    if (!lock_from_start(c, rig, list.front())) return;
+    if (!c.check(rig.calibrations.size() == 9, std::to_string(rig.calibrations.size()) + " of 9 N calibrated")) return;
+    const auto& table = rig.chip().dco().table();
+    std::string detail;
+    for (int n : list) {
+        const auto& entry = rig.calibrations[n - 8];
+        const double target = rig.target(n);
+        const double needed = fine_for(table[entry.band], target);
+        const double offset = std::fabs(table[entry.band].at128 - target);
+        const double best = best_offset(table, target);
+        const std::string label = "N " + std::to_string(n) + ": ";
+        c.check(entry.first_band == 64, label + "first band " + std::to_string(entry.first_band));
+        c.check(needed >= 0 && needed <= 255, label + "band " + std::to_string(entry.band) + " needs fine " + fixed(needed, 1));
+        c.check(offset <= best + params.f_ref / 8, label + "band " + std::to_string(entry.band) + " is " +
+                                                       fixed((offset - best) * 1e-6, 1) + " MHz worse than the best");
+        c.check(!entry.runout, label + "run-out flagged");
+        detail += (detail.empty() ? "" : ", ") + label + "band " + std::to_string(entry.band) + " fine " + fixed(needed, 0);
+    }
+    c.note(detail);
+    c.rules(rig);
+}
+
+// Checks: N = 16 at ss with the top enabled band lowered to the highest
+// band that tops out below 3.8 GHz flags band run-out, never reports lock
+// and never drives a band above the top enabled band.
+void runout_ss(Case& c, const Params& params) {
+    int top = -1;
+    for (int b = 0; b < ikadro::model::bands; ++b)
+        if (params.band[b].at255 < 3.8e9) top = b;
+    if (!c.check(top >= 0, "set-up: no band tops out below 3.8 GHz")) return;
+    Rig rig(params);
+    rig.start(16, static_cast<std::uint16_t>(top << 8));
+    int highest = 0;
+    long locked = 0, runout = -1, tracked = -1;
+    for (long i = 0; i < calibration_limit; ++i) {
+        rig.idle();
+        highest = std::max(highest, rig.now().band);
+        if (rig.now().locked) ++locked;
+        if (runout < 0 && (rig.now().error & error::runout)) runout = i + 1;
+        if (tracked < 0 && rig.now().state == state::track) tracked = i;
+        if (tracked >= 0 && i > tracked + 2000) break;
+    }
+    c.check(runout >= 0, "no run-out flagged");
+    c.check(locked == 0, "lock reported in " + std::to_string(locked) + " cycles");
+    c.check(highest <= top, "band " + std::to_string(highest) + " above the top enabled band");
+    c.note("top band " + std::to_string(top) + " (" + fixed(params.band[top].at255 * 1e-9, 3) +
+           " GHz at fine 255), run-out after " + cycles_text(runout) + " cycles");
+    c.rules(rig);
+}
+
+// ---------------------------------------------------------------------------
+// Random register writes
+// ---------------------------------------------------------------------------
+// Checks: from lock at N = 16, 400 writes of any data to any address, with
+// 0 to 15 idle cycles between, must not wedge the sequencer: CTRL cleared,
+// BAND, GAIN and ERROR restored, N written and the enable set must calibrate
+// and lock, and a following N write must relock within 200 cycles.
+
+void random_writes(Case& c, const Params& params, std::uint32_t seed) {
+    Rig rig(params);
+    if (!lock_from_start(c, rig, 16)) return;
+    std::mt19937 random(seed);
+    int resets = 0, disables = 0;
+    for (int i = 0; i < 400; ++i) {
+        const std::uint32_t draw = random();
+        const int address = static_cast<int>(draw & 0xf);
+        const auto data = static_cast<std::uint16_t>(draw >> 16);
+        if (address == reg::ctrl) {
+            if (data & ctrl::soft_reset) ++resets;
+            else if (!(data & ctrl::enable)) ++disables;
+        }
+        rig.write(address, data);
+        rig.idle(static_cast<long>((draw >> 4) & 0xf));
+    }
+    const int first = 8 + static_cast<int>(random() % 9);
+    int second = 8 + static_cast<int>(random() % 8);
+    if (second >= first) ++second;
+
+    rig.write(reg::ctrl, 0);
+    rig.idle(4);
+    rig.write(reg::band, 0x7f00);
+    rig.write(reg::gain, 0x2000);
+    clear_errors(rig);
+    rig.write(reg::n, static_cast<std::uint16_t>(first));
+    rig.write(reg::ctrl, ctrl::enable);
+    const long calibrated = rig.wait_lock(first, calibration_limit);
+    if (!c.check(calibrated >= 0, "no lock at N = " + std::to_string(first) + " after the clean enable")) return;
+    rig.write(reg::n, static_cast<std::uint16_t>(second));
+    const long relock = rig.wait_lock(second, relock_limit - 1);
+    c.check(relock >= 0, "no relock to N = " + std::to_string(second) + " within 200 cycles");
+    c.note(std::to_string(resets) + " soft resets and " + std::to_string(disables) + " disables in the burst");
+    c.note("clean enable locked at N = " + std::to_string(first) + " after " + std::to_string(calibrated) +
+           " cycles, N = " + std::to_string(second) + " relocked in " + cycles_text(relock < 0 ? relock : relock + 1));
+    c.rules(rig);
+}
+
+// ---------------------------------------------------------------------------
+// Lock and loss of lock
+// ---------------------------------------------------------------------------
+// Checks: in lock, writes of N (to 8, 12, 9, 15 and 16), GAIN and BAND
+// each relock within 200 cycles and none of them flags loss of lock.
+
+void requested_moves(Case& c, const Params& params) {
+    Rig rig(params);
+    int n = 16;
+    if (!lock_from_start(c, rig, n)) return;
+    clear_errors(rig);
+    std::string detail;
+    const std::vector<std::pair<int, int>> writes = {
+        {reg::n, 8}, {reg::n, 12}, {reg::gain, 0x2000}, {reg::n, 9}, {reg::band, 0x7f00}, {reg::n, 15}, {reg::n, 16}};
+    for (const auto& [address, data] : writes) {
+        if (address == reg::n) n = data;
+        rig.write(address, static_cast<std::uint16_t>(data));
+        const long relock = rig.wait_lock(n, relock_limit - 1);
+        const std::string label = (address == reg::n ? "N " + std::to_string(data) : address == reg::gain ? "GAIN" : "BAND");
+        c.check(relock >= 0, label + ": no relock within 200 cycles");
+        c.check(!(rig.read(reg::error) & error::loss_of_lock), label + ": loss of lock flagged");
+        detail += (detail.empty() ? "" : ", ") + label + " " + cycles_text(relock < 0 ? relock : relock + 1);
+    }
+    c.note("relock cycles " + detail);
+    c.rules(rig);
+}
+
+// Checks, over every cycle of every case above: the locked flag rises
+// exactly after 32 errors of one half-step in a row in the phase loop.
+void lock_rule(Case& c) {
+    long rises = 0;
+    for (const auto& [name, count] : rules_by_case) {
+        rises += count.lock_rises;
+        c.check(count.lock_off_rule == 0, name + ": " + std::to_string(count.lock_off_rule) + " of " +
+                                              std::to_string(count.lock_rises) + " rises off the rule");
+    }
+    c.check(rises > 0, "no lock rise seen");
+    c.note(std::to_string(rises) + " rises in " + std::to_string(rules_by_case.size()) + " cases");
+}
+
+// Checks, over every cycle of every case above: the band never changes in a
+// cycle that follows a cycle in the phase loop and is itself in it.
+void band_rule(Case& c) {
+    long changes = 0;
+    for (const auto& [name, count] : rules_by_case) {
+        changes += count.band_changes;
+        c.check(count.band_in_phase == 0, name + ": " + std::to_string(count.band_in_phase) + " band changes in the phase loop");
+    }
+    c.check(changes > 0, "no band change seen");
+    c.note(std::to_string(changes) + " band changes in " + std::to_string(rules_by_case.size()) + " cases");
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Main
+// ---------------------------------------------------------------------------
+
+int main(int argc, char** argv) {
+    const std::clock_t begin = std::clock();
+    std::string tables = "tests/cases";
+    const char* signoff_dir = std::getenv("SIGNOFF_DIR");
+    std::string scratch = signoff_dir ? signoff_dir : "build/logic";
+    for (int i = 1; i < argc; ++i) {
+        const std::string option = argv[i];
+        if (option == "--tables" && i + 1 < argc) tables = argv[++i];
+        else if (option == "--scratch" && i + 1 < argc) scratch = argv[++i];
+        else {
+            std::fprintf(stderr, "usage: logic_bench [--tables DIR] [--scratch DIR]\n");
+            return 2;
+        }
+    }
+
+    std::map<std::string, Params> corner;
+    try {
+        if (scratch == "build/logic") ::mkdir("build", 0755);
+        ::mkdir(scratch.c_str(), 0755);
+        for (const char* name : {"tt", "ss", "ff"}) corner[name] = load_corner(tables, name, scratch);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+    const Params& tt = corner["tt"];
+
+    for (const char* name : {"tt", "ss", "ff"})
+        for (double scale : {0.6, 1.4})
+            run(std::string("gain_trim_") + name + (scale < 1 ? "_low" : "_high"),
+                [&](Case& c) { gain_trim(c, corner[name], scale); });
+
+    for (const char* name : {"tt", "ss", "ff"}) {
+        const Params& params = corner[name];
+        const std::string tag = std::string("_") + name;
+        run("handover_sweep_n16" + tag, [&](Case& c) { handover_sweep(c, params, 16); });
+        run("handover_sweep_n8" + tag, [&](Case& c) { handover_sweep(c, params, 8); });
+        run("handover_20mhz_n16" + tag, [&](Case& c) { handover_error(c, params, 16); });
+        run("handover_20mhz_n8" + tag, [&](Case& c) { handover_error(c, params, 8); });
+    }
+
+    for (const char* name : {"tt", "ss", "ff"}) {
+        const Params& params = corner[name];
+        const std::string tag = std::string("_") + name;
+        for (int n : {8, 12, 16})
+            run("target_below_centre_n" + std::to_string(n) + tag, [&](Case& c) { target_below_centre(c, params, n); });
+        run("band_step_at_top_rail" + tag, [&](Case& c) { band_step_at_rail(c, params, 1); });
+        run("band_step_at_bottom_rail" + tag, [&](Case& c) { band_step_at_rail(c, params, -1); });
+        run("band_write_in_lock" + tag, [&](Case& c) { band_write(c, params); });
+        for (double error : {33e6, 56e6, 83e6, 125e6})
+            run("start_error_" + fixed(error * 1e-6, 0) + "mhz" + tag, [&](Case& c) { start_error(c, params, error); });
+    }
+
+    for (const char* name : {"tt", "ss", "ff"}) {
+        const Params& params = corner[name];
+        const std::string tag = std::string("_") + name;
+        run("slip_60mhz_in_lock" + tag, [&](Case& c) { slip_in_lock(c, params); });
+        run("band_write_runout" + tag, [&](Case& c) { band_write_runout(c, params); });
+        for (int n : {8, 16})
+            run("total_phase_n" + std::to_string(n) + tag, [&](Case& c) { total_phase(c, params, n); });
+    }
+
+    for (const char* name : {"tt", "ss", "ff"}) {
+        const Params& params = corner[name];
+        const std::string tag = std::string("_") + name;
+        run("bandwidth_stimulus_no_trip" + tag, [&](Case& c) { bandwidth_stimulus(c, params); });
+        run("step_62ps_no_trip" + tag, [&](Case& c) { quarter_step(c, params); });
+        run("step_20mhz_trips" + tag, [&](Case& c) { frequency_step(c, params, 20e6); });
+        run("step_60mhz_trips" + tag, [&](Case& c) { frequency_step(c, params, 60e6); });
+    }
+
+    run("search_band64_ss", [&](Case& c) { search(c, corner["ss"], {8, 16}); });
+    for (const char* name : {"tt", "ss", "ff"})
+        run(std::string("search_every_n_") + name, [&](Case& c) {
+            search(c, corner[name], {8, 9, 10, 11, 12, 13, 14, 15, 16});
+        });
+    run("runout_ss_n16", [&](Case& c) { runout_ss(c, corner["ss"]); });
+
+    for (std::uint32_t seed : {11u, 23u, 37u, 41u, 59u, 67u, 73u, 89u, 97u, 101u})
+        run("random_writes_seed" + std::to_string(seed), [&](Case& c) { random_writes(c, tt, seed); });
+    for (const char* name : {"tt", "ss", "ff"})
+        run(std::string("requested_moves_keep_lock_") + name, [&](Case& c) { requested_moves(c, corner[name]); });
+    run("lock_after_32", lock_rule);
+    run("band_only_in_frequency_loop", band_rule);
+
+    std::printf("checks = %ld\n", total_checks);
+    std::printf("failures = %ld\n", total_failures);
+    std::printf("cpu_s = %.2f\n", double(std::clock() - begin) / CLOCKS_PER_SEC);
+    return 0;
+}
