@@ -431,6 +431,7 @@ double band_jitter(Density density, Weight weight) {
 
 void run_jitter(const Params& params, const Options& options) {
     allow(options, {"mode", "seed", "psd", "edges"});
+    if (!params.has_noise) throw std::runtime_error("the parameter file holds no noise, so it gives no jitter");
     const bool manual = manual_mode(options);
     note_mode(manual);
     std::vector<std::string> groups;
@@ -499,7 +500,7 @@ AgreeRun agree_run(const Params& params, const ManualCase& manual, int n, double
                    double shift, long edges) {
     Chip chip(params);
     chip.set_noise(false);
-    const auto& curve = params.band[manual.band];
+    const auto& curve = params.curve(manual.band);
     chip.dco().set_offset(n * params.f_ref + offset_hz - curve.frequency(preset_code(manual.fine_q88)));
     chip.dco().set_start_shift(shift);
 

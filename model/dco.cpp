@@ -18,6 +18,7 @@ namespace ikadro::model {
 
 Dco::Dco(const Params& params, std::uint64_t seed)
     : table_(params.band),
+      has_band_(params.has_band),
       dac_tau_(params.dac_tau),
       band_tau_(params.band_tau),
       start_delay_(params.dco_start),
@@ -189,6 +190,11 @@ void Dco::advance(double t) {
 // Both residuals keep the effective code and the frequency continuous
 // across a change.
 
+void Dco::require_band(int band) const {
+    if (!has_band_[band])
+        throw std::runtime_error("the DCO runs in band " + std::to_string(band) + ", which has no table line");
+}
+
 void Dco::set_codes(int band, int fine) {
     if (band < 0 || band >= bands || fine < 0 || fine > 255) throw std::runtime_error("DCO code out of range");
     if (fine != fine_) {
@@ -197,6 +203,7 @@ void Dco::set_codes(int band, int fine) {
         fine_target_ = fine;
         dac_residual_ = dac_tau_ > 0 ? effective - fine_target_ : 0.0;
     }
+    if (band != band_ && enabled_) require_band(band);
     if (band != band_) {
         const double effective = fine_target_ + dac_residual_;
         const double before = curves_[band_].at(effective) + band_residual_;
@@ -209,6 +216,7 @@ void Dco::set_enable(bool on) {
     if (on == enabled_) return;
     enabled_ = on;
     if (on) {
+        require_band(band_);
         // The first rising crossing comes dco_start after the enable
         const double lead = (1.0 - phase0_) / rate(0);
         start_time_ = time_ + std::max(0.0, start_delay_ - lead);

@@ -23,6 +23,7 @@ public:
 
     // Codes and enable take effect at the present time
     void set_codes(int band, int fine);
+    void require_band(int band) const;
     void set_enable(bool on);
     void advance(double t);
 
@@ -50,6 +51,7 @@ public:
     // Testbench hooks
     void set_table(const std::array<BandCurve, bands>& table) {
         table_ = table;
+        has_band_.fill(true);
         set_curves();
     }
     const std::array<BandCurve, bands>& table() const { return table_; }
@@ -71,6 +73,7 @@ private:
     void set_curves();
 
     std::array<BandCurve, bands> table_;
+    std::array<bool, bands> has_band_{};
     std::array<Quadratic, bands> curves_;
     double dac_tau_;
     double band_tau_;

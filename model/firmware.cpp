@@ -38,6 +38,7 @@ ManualCase manual_case(const Params& params, double frequency, int target) {
     int best = -1;
     double best_fine = 0;
     for (int b = 0; b < bands; ++b) {
+        if (!params.has_band[b]) continue;
         const auto& curve = params.band[b];
         if (frequency < curve.at0 || frequency > curve.at255) continue;
         double fine = 128;

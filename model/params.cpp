@@ -31,6 +31,12 @@ double BandCurve::frequency(double fine) const { return c0() + fine * (c1() + fi
 
 double BandCurve::slope(double fine) const { return c1() + 2.0 * c2() * fine; }
 
+const BandCurve& Params::curve(int b) const {
+    if (b < 0 || b >= bands || !has_band[b])
+        throw std::runtime_error("band " + std::to_string(b) + " has no line in the parameter file");
+    return band[b];
+}
+
 // ---------------------------------------------------------------------------
 // Reader
 // ---------------------------------------------------------------------------
@@ -129,6 +135,7 @@ Params Params::read(const std::string& path) {
             if (!bands_seen.insert(b).second)
                 throw std::runtime_error("line " + std::to_string(line.number) + ": band repeated");
             p.band[b] = {positive(line, 2), positive(line, 3), positive(line, 4)};
+            p.has_band[b] = true;
         } else if (key == "dac_tau") {
             arity(line, 2);
             p.dac_tau = not_negative(line, 1);
@@ -181,22 +188,31 @@ Params Params::read(const std::string& path) {
     }
 
     for (const char* key : {"corner", "vdd", "f_ref", "band", "dac_tau", "band_tau", "dco_start",
-                            "dco_phase0", "refrx_delay", "sampler", "counter_retime", "counter_load",
-                            "noise_white", "noise_flicker", "noise_source", "noise_ref"})
+                            "dco_phase0", "refrx_delay", "sampler", "counter_retime", "counter_load"})
         if (!seen.count(key)) throw std::runtime_error(path + ": missing key '" + key + "'");
-    if (bands_seen.size() != bands) throw std::runtime_error(path + ": every band 0 to 127 needs a line");
     if (samplers_seen.size() != samplers) throw std::runtime_error(path + ": every sampler 0 to 7 needs a line");
 
-    double white = 0, flicker = 0;
-    for (const auto& source : p.sources) {
-        white += source.white_share;
-        flicker += source.flicker_share;
+    // A file made for a noiseless run may leave out the noise, but never part of it
+    int noise_keys = 0;
+    for (const char* key : {"noise_white", "noise_flicker", "noise_source", "noise_ref"})
+        noise_keys += static_cast<int>(seen.count(key));
+    if (noise_keys != 0 && noise_keys != 4)
+        throw std::runtime_error(path + ": noise_white, noise_flicker, noise_source and noise_ref come together");
+    p.has_noise = noise_keys == 4;
+
+    if (p.has_noise) {
+        double white = 0, flicker = 0;
+        for (const auto& source : p.sources) {
+            white += source.white_share;
+            flicker += source.flicker_share;
+        }
+        if (std::fabs(white - 1) > 1e-3 || std::fabs(flicker - 1) > 1e-3)
+            throw std::runtime_error(path + ": noise source shares must each sum to 1");
     }
-    if (std::fabs(white - 1) > 1e-3 || std::fabs(flicker - 1) > 1e-3)
-        throw std::runtime_error(path + ": noise source shares must each sum to 1");
 
     // The DCO must tune upwards with the fine code in every band
     for (int b = 0; b < bands; ++b) {
+        if (!p.has_band[b]) continue;
         const auto& curve = p.band[b];
         if (curve.slope(0) <= 0 || curve.slope(255) <= 0)
             throw std::runtime_error(path + ": band " + std::to_string(b) + " does not rise with the fine code");

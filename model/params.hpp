@@ -36,6 +36,7 @@ struct Params {
     double vdd = 0;
     double f_ref = 0;
     std::array<BandCurve, bands> band{};
+    std::array<bool, bands> has_band{};  // a band with no line fails when it is used
     double dac_tau = 0;
     double band_tau = 0;
     double dco_start = 0;
@@ -50,6 +51,9 @@ struct Params {
     double flicker_f0 = 0;           // Hz
     std::vector<NoiseSource> sources;
     double noise_ref = 0;            // s rms
+    bool has_noise = false;          // the noise keys come all together or not at all
+
+    const BandCurve& curve(int b) const;
 
     // Throws on a missing, repeated or garbled key
     static Params read(const std::string& path);

@@ -69,7 +69,19 @@ void reader() {
                             "noise_source", "noise_ref"})
         check(throws([&] { parameters(parameter_text(key), "model_missing.params"); }),
               std::string("a missing ") + key + " fails");
-    check(throws([] { parameters(parameter_text("band 77"), "model_band.params"); }), "a missing band fails");
+    const Params gap = parameters(parameter_text("band 77"), "model_band.params");
+    check(!gap.has_band[77] && gap.has_band[76], "a missing band reads as missing");
+    check(throws([&] { gap.curve(77); }), "a missing band fails when it is used");
+    check(throws([&] {
+              Dco dco(gap, 1);
+              dco.set_codes(77, 128);
+              dco.set_enable(true);
+          }),
+          "a DCO started in a missing band fails");
+    std::string quiet = parameter_text();
+    quiet = quiet.substr(0, quiet.find("noise_white"));
+    const Params noiseless = parameters(quiet, "model_quiet.params");
+    check(!noiseless.has_noise, "a file with no noise keys reads as noiseless");
     check(throws([] { parameters(parameter_text("", "vdd 0.7\n"), "model_twice.params"); }), "a repeated key fails");
     check(throws([] { parameters(parameter_text("", "colour blue\n"), "model_unknown.params"); }),
           "an unknown key fails");
