@@ -29,6 +29,7 @@ module freq_loop (
     localparam int          WINDOW = 16;
     localparam logic [15:0]        TOP      = 16'hff00;
     localparam logic signed [26:0] TOP_WIDE = 27'sd65280;
+    localparam logic [15:0]        MARGIN   = 16'h2000;
 
     assign fine = 8'((17'(code) + 17'h80) >> 8);
 
@@ -86,6 +87,27 @@ module freq_loop (
     assign at_top     = code == TOP;
     assign at_bottom  = code == '0;
 
+    // A code settled within 32 codes of a rail leaves the phase loop too
+    // little room, so the band steps towards that rail where it can, and
+    // the next windows move the code back by the measured band step. Such a
+    // step is never taken against the previous one, so a band step wider
+    // than the fine range less both margins cannot make the loop alternate.
+
+    logic near_top;
+    logic near_bottom;
+    logic can_rise;
+    logic can_fall;
+    logic recentre;
+    logic raised;
+    logic lowered;
+
+    assign near_top    = code > TOP - MARGIN;
+    assign near_bottom = code < MARGIN;
+    assign can_rise    = !band_fixed && band < top_band;
+    assign can_fall    = !band_fixed && band != '0;
+    assign recentre    = paired && ((near_top && can_rise && !lowered) ||
+                                    (near_bottom && can_fall && !raised));
+
     // A rail is judged from a window measured at the rail: the band steps
     // if it can, else the loop has run out.
 
@@ -105,6 +127,8 @@ module freq_loop (
             corrected  <= 1'b0;
             last_sign  <= 1'b0;
             shift      <= '0;
+            raised     <= 1'b0;
+            lowered    <= 1'b0;
         end else begin
             settled <= 1'b0;
             runout  <= 1'b0;
@@ -119,11 +143,27 @@ module freq_loop (
                 paired    <= 1'b0;
                 corrected <= 1'b0;
                 shift     <= '0;
+                raised    <= 1'b0;
+                lowered   <= 1'b0;
             end else if (!run) begin
                 settle  <= 2'd3;
                 samples <= '0;
                 sum     <= '0;
                 paired  <= 1'b0;
+            end else if (judge && near && !(paired && !pair_near) && recentre) begin
+                samples   <= '0;
+                sum       <= '0;
+                paired    <= 1'b0;
+                settle    <= 2'd3;
+                corrected <= 1'b0;
+                shift     <= '0;
+                if (near_top) begin
+                    band   <= band + 7'd1;
+                    raised <= 1'b1;
+                end else begin
+                    band    <= band - 7'd1;
+                    lowered <= 1'b1;
+                end
             end else if (judge && near && !(paired && !pair_near)) begin
                 // no change, so the next window goes on from this cycle
                 paired     <= 1'b1;
@@ -142,14 +182,14 @@ module freq_loop (
                 if (at_top && wanted > TOP_WIDE) begin
                     corrected <= 1'b0;
                     shift     <= '0;
-                    if (!band_fixed && band < top_band)
+                    if (can_rise)
                         band <= band + 7'd1;
                     else
                         runout <= 1'b1;
                 end else if (at_bottom && wanted < 0) begin
                     corrected <= 1'b0;
                     shift     <= '0;
-                    if (!band_fixed && band != '0)
+                    if (can_fall)
                         band <= band - 7'd1;
                     else
                         runout <= 1'b1;

@@ -113,13 +113,17 @@ module ikadro_logic (
     assign target = automatic_mode ? loop_target : preset_target;
 
     phase_decode decoder (
-        .q(q_held), .count('0), .half(1'b0),
+        .q(q_held), .count('0), .half(1'b0), .late(1'b0),
         .target, .bin, .valid, .err, .total()
     );
 
-    // total phase, one cycle behind the error
+    // Total phase, one cycle behind the error. The samplers decide 39 to
+    // 68 ps after the retimer at the corners (its lag after p0 plus their
+    // offset), beyond the quarter cycle of the plain decode at ss above
+    // 3.7 GHz, so automatic mode decodes for a lag of 0 to half a cycle.
+    // Manual mode keeps the plain decode, so PHASE reads as it did there.
     phase_decode total_decoder (
-        .q(q_paired), .count(count_held), .half(half_held),
+        .q(q_paired), .count(count_held), .half(half_held), .late(automatic_mode),
         .target, .bin(), .valid(), .err(), .total
     );
 

@@ -6,6 +6,7 @@ module phase_decode (
     input  logic [7:0] q,
     input  logic [5:0] count,
     input  logic       half,
+    input  logic       late,
     input  logic [2:0] target,
     output logic [2:0] bin,
     output logic       valid,
@@ -80,11 +81,14 @@ module phase_decode (
     // -----------------------------------------------------------------------
     // Total phase in eighths
     // -----------------------------------------------------------------------
+    // With late set the coarse estimate is two eighths later, for samplers
+    // that decide up to half a cycle after the retimer instead of a quarter
+    // cycle either side of it.
 
     logic [8:0] coarse;
     logic [2:0] correction;
 
-    assign coarse     = {count, 3'b000} - (half ? 9'd6 : 9'd2);
+    assign coarse     = {count, 3'b000} - (late ? (half ? 9'd4 : 9'd0) : (half ? 9'd6 : 9'd2));
     assign correction = bin - coarse[2:0];
     assign total      = coarse + {{6{correction[2]}}, correction};
 

@@ -7,6 +7,7 @@ module phase_decode_tb;
     logic [7:0] q;
     logic [5:0] count;
     logic       half;
+    logic       late;
     logic [2:0] target;
     logic [2:0] bin;
     logic       valid;
@@ -43,8 +44,8 @@ module phase_decode_tb;
             passed++;
         else begin
             failed++;
-            $display("FAIL %s: q=%b count=%0d half=%0d target=%0d -> bin=%0d valid=%0d err=%0d total=%0d",
-                     what, q, count, half, target, bin, valid, signed_err(), total);
+            $display("FAIL %s: q=%b count=%0d half=%0d late=%0d target=%0d -> bin=%0d valid=%0d err=%0d total=%0d",
+                     what, q, count, half, late, target, bin, valid, signed_err(), total);
         end
     endtask
 
@@ -60,6 +61,7 @@ module phase_decode_tb;
     int phase;
     int true_eighths;
     real retimer_offsets [4] = '{-0.15, 0.0, 0.08, 0.15};
+    real late_offsets [5] = '{0.06, 0.15, 0.27, 0.35, 0.44};
     real half_points [3] = '{0.45, 0.5, 0.55};
     real phi;
     real early;
@@ -68,6 +70,7 @@ module phase_decode_tb;
     initial begin
         count = 6'd0;
         half  = 1'b0;
+        late  = 1'b0;
 
         // every bin against every target
         for (int b = 0; b < 8; b++)
@@ -148,6 +151,32 @@ module phase_decode_tb;
                     #1;
                     check(total == 9'(true_eighths), "counter edge sweep");
                 end
+
+        // The same sweep for the late decode, with the samplers 0.06 to 0.44
+        // cycle behind the retimer (0.08 to 0.27 measured at the corners
+        // between 2.0 and 4.0 GHz).
+        late = 1'b1;
+        foreach (late_offsets[i])
+            foreach (half_points[j])
+                for (int step = 0; step < 80 * 64; step++) begin
+                    phi          = (step + 0.5) / 64.0;
+                    k0           = $rtoi($ceil(phi - late_offsets[i]));
+                    early        = k0 + late_offsets[i] - phi;
+                    true_eighths = $rtoi($floor(phi * 8.0));
+                    phase        = true_eighths % 8;
+                    q            = word_of(phase);
+                    count        = 6'(k0);
+                    half         = early > half_points[j];
+                    #1;
+                    check(total == 9'(true_eighths), "late counter edge sweep");
+                end
+
+        // the plain decode fails beyond a quarter cycle, the late one holds
+        q = word_of(6); count = 6'd21; half = 1'b1;
+        late = 1'b0; #1;
+        check(total == 9'd158, "plain decode, samplers 0.27 cycle late");
+        late = 1'b1; #1;
+        check(total == 9'd166, "late decode, samplers 0.27 cycle late");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

@@ -15,7 +15,7 @@ The logic is built from the modules listed below.
 | `pi_filter` | Type-II PI filter with a saturating integrator and preset load |
 | `band_search` | Binary search of the band at mid-scale fine code, with a neighbour step |
 | `gain_trim` | DCO gain D from a 64-code fine step, and its reciprocal by a serial divider |
-| `freq_loop` | Frequency loop on the fine code, with band steps at a rail and run-out |
+| `freq_loop` | Frequency loop on the fine code, with band steps at or near a rail and run-out |
 | `loop_select` | Choice between the phase and frequency loops, hand-over and round trips |
 | `lock_detect` | Lock, counter gating in lock and the harmonic check |
 | `sequencer` | Power-up, oscillation check, calibration of every N, table of codes and gains, moves |
@@ -35,7 +35,9 @@ err = 2 · wrap(bin − target) + 1, with wrap to −4..3.
 
 A positive error means the DCO phase is beyond the target, so the DCO leads and the fine code must fall.
 
-The total DCO phase in eighths of a cycle, modulo 512, combines the count with the bin. The counter delivers `count` (modulo 64) at the first retimer edge k0 that saw the reference edge, and `half` is 1 when the reference edge came more than about half a cycle before k0. The coarse estimate is E = 8 · count − 6 when `half` is 1 and E = 8 · count − 2 otherwise. The total is the value congruent to the bin modulo 8 that is nearest to E, that is E + wrap(bin − E). This keeps the total correct where the count changes inside a TDC bin. For example, with a retimer edge 20 ps after the `p0` crossing at 4.0 GHz, reference edges 15 ps and 25 ps after the crossing of cycle 20 give count 20 without `half` and count 21 with `half`, and both decode to a total of 160. The total is exact while the retimer's sampling point (its clock delay less its setup time) lies within ±0.25 cycle of the `p0` crossing, less the error of the `half` threshold from half a cycle.
+The total DCO phase in eighths of a cycle, modulo 512, combines the count with the bin. The counter delivers `count` (modulo 64) at the first retimer edge k0 that saw the reference edge, and `half` is 1 when the reference edge came more than about half a cycle before k0. The coarse estimate is E = 8 · count − 6 when `half` is 1 and E = 8 · count − 2 otherwise. The total is the value congruent to the bin modulo 8 that is nearest to E, that is E + wrap(bin − E). This keeps the total correct where the count changes inside a TDC bin. For example, with a retimer edge 20 ps after the `p0` crossing at 4.0 GHz, reference edges 15 ps and 25 ps after the crossing of cycle 20 give count 20 without `half` and count 21 with `half`, and both decode to a total of 160. The total is exact while the samplers decide within ±0.25 cycle of the retimer's sampling point (its clock delay less its setup time), less the error of the `half` threshold from half a cycle.
+
+The samplers in fact decide after the retimer, by the retimer's sampling point after the `p0` crossing plus their own offset. In the model bench's threshold runs (schematic) this lag is 39 to 40 ps at ff, 51 to 53 ps at tt and 66 to 68 ps at ss, which is 0.08 to 0.27 cycle between 2.0 and 4.0 GHz. At ss it passes a quarter cycle above 3.7 GHz, and a word sampled just past three quarters of a cycle with `half` set then decodes to a total eight eighths low. Automatic mode therefore takes the coarse estimate two eighths later, E = 8 · count − 4 when `half` is 1 and E = 8 · count otherwise, which keeps the total exact for any lag from 0 to half a cycle. That leaves 39 ps below the shortest lag (ff) and 57 ps above the longest (ss at 4.0 GHz), less the error of the `half` threshold. Manual mode keeps the estimate above, so PHASE reads there as in the earlier phase-loop-only logic.
 
 ## 3 Frequency measurement
 
@@ -91,7 +93,9 @@ The frequency loop runs until it is settled. The selector then hands over to the
 
 The frequency loop sums 16 good advances, after skipping three after its own change, and takes the drift as the sum less 128N eighths. A window whose drift exceeds one step moves the code, held in Q8.8, by drift · G. A drift of one step is within the quantization of the total phase, so a window within one step changes nothing, and the next window follows it without a gap. When that window is within one step as well and the two together drift by at most one step over 32 cycles, the true drift is under one step over 16 cycles, and the loop is settled. This is the hand-over condition. A pair that drifts by more moves the code by half its drift times G. A correction that reverses the sign of the last one is halved, down to an eighth, to stop the loop alternating about the code it needs. The code saturates at 0 and 255.
 
-The band is changed only by this loop, and only at a rail. A window measured with the code at 255 that still asks for a higher frequency steps the band up, and one at 0 asking for a lower frequency steps it down. The code stays at the rail for that step, and the next window moves it by the measured frequency step. When the band cannot step (top enabled band, band 0, or a band override), the run-out error is set and the loop stays at the rail.
+The band is changed only by this loop, and only at or near a rail. A window measured with the code at 255 that still asks for a higher frequency steps the band up, and one at 0 asking for a lower frequency steps it down. The code stays at the rail for that step, and the next window moves it by the measured frequency step. When the band cannot step (top enabled band, band 0, or a band override), the run-out error is set and the loop stays at the rail.
+
+A loop that settles with the code above 223 or below 32 is not settled yet. The residual drift is then below what a window resolves, but the phase loop's dither and its proportional steps would reach the rail from there, and the rail trip would hand the loop back on every attempt until the round-trip error. The band steps towards that rail instead, with the code kept, and the next windows move the code by the measured band step before the loop settles again. The same holds during calibration, so a stored code lies within 32 to 223 wherever the bands allow. In the model bench's DCO tables (schematic) a band step taken 32 codes from a rail moves the code by at most 148 codes, so it never lands near the other rail. To avoid alternation with a wider step, such a band step is never taken against the previous one since the last load. With the band fixed or at its end, the loop settles near the rail.
 
 ### 5.5 Loop selection
 
@@ -106,7 +110,7 @@ The first two conditions are blanked for 24 cycles after each hand-over. A start
 
 ### 5.6 Counter gating and harmonic check
 
-In lock `cnt_en` is low except for six cycles in every 256, counted from the lock. Those six cycles give two good advances (three in the first window, since the counter was already running). Sixteen cycles into each window the drift of the summed good advances from 8N eighths a cycle is compared with four steps. In lock the total phase moves only as the sampled phase does, by less than four steps over these cycles, so a drift of four steps or more is a count error or a wrong harmonic, and the selector leaves the phase loop. The frequency loop wakes the counter again when it takes over.
+In lock `cnt_en` is low except for six cycles in every 256, counted from the lock. Those six cycles give two good advances (three in the first window, since the counter was already running). Sixteen cycles into each window the drift of the summed good advances from 8N eighths a cycle is compared with four steps. In lock the total phase moves only as the sampled phase does, by less than four steps over these cycles, so a drift of four steps or more is a count error or a wrong harmonic, and the selector leaves the phase loop. A wrong harmonic drifts by eight steps a good advance. The check relies on the total being exact at every sampled phase, which the later coarse estimate of section 2 provides at every corner. The frequency loop wakes the counter again when it takes over.
 
 ### 5.7 Sequencer states
 
@@ -244,7 +248,7 @@ The testbenches are self-checking and run under Icarus Verilog with `make rtl-te
 
 | Testbench | Cases | Passed | Failed |
 |---|---|---|---|
-| `phase_decode_tb` | Every bin against every target, every single-bit bubble, validity of all 256 words, total phase at the wrap and across a counter-edge sweep of 80 cycles at twelve retimer settings | 61896 | 0 |
+| `phase_decode_tb` | Every bin against every target, every single-bit bubble, validity of all 256 words, total phase at the wrap and across a counter-edge sweep of 80 cycles at twelve retimer settings, and the later estimate across the same sweep at sampler lags of 0.06 to 0.44 cycle | 138698 | 0 |
 | `pi_filter_tb` | Reset, preset load and rounding, hold, step responses, dither, 2000 random errors against a reference model, both saturations and recovery | 2380 | 0 |
 | `ikadro_logic_tb` | Reset with no unknown output, register access, masks, clamping and the sticky errors, enables, band, preset load on run, one cycle of latency, invalid words, status and total phase, restart, counts arriving early and late in the cycle, soft reset | 86 | 0 |
 | `phase_loop_tb` | Manual phase loop closed around a behavioural DCO at N = 16, started a quarter cycle from the target at nominal and ±25% DCO gain, with the total phase checked every cycle | 2015 | 0 |
