@@ -167,12 +167,13 @@ def edge_grid(stop):
     return lines
 
 
-def deck(title, plan):
+def deck(title, plan, extra=()):
+    """extra: further vectors to save and write, after the phases."""
     env = corner()
     vdd = env["vdd"]
     pulse = (f"PULSE(0 {REF_SWING} {REF_START - REF_EDGE / 2 / 0.8:.6g} {REF_EDGE / 0.8:.6g} "
              f"{REF_EDGE / 0.8:.6g} {T_REF / 2 - REF_EDGE / 0.8:.6g} {T_REF:.6g})")
-    phases = [f"v(xtop.p{k})" for k in range(8)]
+    saves = [f"v(xtop.p{k})" for k in range(8)] + list(extra)
     ports = (["ref_in", "pll_en", "dco_en", "cnt_en", "out_en"]
              + bit_names("band", BAND_BITS) + bit_names("fine", FINE_BITS)
              + ["ref"] + [f"q{k}" for k in range(8)] + bit_names("count", 6)
@@ -201,12 +202,12 @@ def deck(title, plan):
         "Cpin     clk_out 0 {20f*cap_spread}",
         "",
         ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap",
-        ".save " + " ".join(phases) + " i(vdd)",
+        ".save " + " ".join(saves) + " i(vdd)",
         ".control",
         f"tran 1p {plan.stop:.6g} 0 {STEP:.4g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata " + title.replace(" ", "_") + ".dat " + " ".join(phases) + " i(vdd)",
+        "wrdata " + title.replace(" ", "_") + ".dat " + " ".join(saves) + " i(vdd)",
         f"echo {DONE_MARK}",
         ".endc",
         ".end",
@@ -362,11 +363,11 @@ def settle_time(edges, change, end, tolerance=0.02):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_plans(workdir, plans):
+def run_plans(workdir, plans, extra=()):
     """plans: {name: Plan}. Returns {name: (rows, edges, data)}, each row
     (band, fine, enabled, frequency, supply current, begin, end)."""
     env = corner()
-    jobs = [(name, deck(name, plan), plan.stop) for name, plan in plans.items()]
+    jobs = [(name, deck(name, plan, extra), plan.stop) for name, plan in plans.items()]
     results = run_all(workdir, jobs)
     out = {}
     for name, plan in plans.items():

@@ -61,6 +61,7 @@ REG = {"CTRL": 0, "BAND": 2, "PRESET_FINE": 8, "PRESET_TARGET": 9, "KP": 10, "KI
 CTRL_BIAS, CTRL_RX, CTRL_DCO, CTRL_CNT, CTRL_OUT, CTRL_RUN = (1 << b for b in range(6))
 
 SPENT = []                  # CPU seconds of every deck run, failed ones too
+AGREE_CASE = {}             # the whole transistor run's case, for the model
 
 # The receiver's coupling (8 ns) has settled to within 1 ps after 20 ns.
 RESET_CYCLES = 5
@@ -385,7 +386,8 @@ def refine_preset(workdir, plan, behavioural, corner, kdco, step):
         # into the integrator's preset.
         if (before + 128) >> 8 == (plan.preset_fine + 128) >> 8:
             break
-    return predicted, {"cpu_s": f"{cpu:.1f}", "last_walk_cpu_s": figures["cpu_s"]}
+    return predicted, {"cpu_s": f"{cpu:.1f}", "last_walk_cpu_s": figures["cpu_s"],
+                       "offset_hz": offsets[-1]}
 
 
 def wrap(cycles):
@@ -482,6 +484,8 @@ def main():
     print(f"step_ps = {step * 1e12:.2f}")
     print(f"loop_cpu_s = {sum(SPENT):.1f}")
     print(f"locked = {int(locked)}")
+    if AGREE_CASE:
+        agreement(corner, workdir, AGREE_CASE)
 
 
 def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
@@ -534,6 +538,9 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
     locked = bool(int(lock["locked"]))
 
     if behavioural is None:
+        AGREE_CASE.update(band=preset["band"], fine_q88=fine_q88, target=target, kp=kp, ki=ki,
+                          offset_hz=walk_figures["offset_hz"], start_ps=float(lock["initial_error_ps"]),
+                          edges=len(rows), csv=os.path.join(workdir, "settle.csv"))
         print_projection(figures, walk_figures, plan.stop_cycles)
         power = -float(figures["supply_current"]) * VDD * 1e3
         print(f"power_mw = {power:.4f}")
@@ -542,6 +549,40 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
     print(f"settling_locked = {int(locked)}")
     threshold = float(lock["final_error_ps"]) * 1e-12 * F_OUT
     return locked and transistors_in_lock(plan, threshold, corner, workdir, kdco, step)
+
+
+# ---------------------------------------------------------------------------
+# Agreement with the model
+# ---------------------------------------------------------------------------
+# The model repeats the whole transistor run's case from the block figures of
+# this corner: the same register writes, the preset frequency error of the
+# last walk and the start error measured on the transistor run.
+
+def agreement(corner, workdir, case):
+    import model
+    try:
+        params = model.block_parameters(workdir, corner, "loop bench", prefix="block_", noise=False)
+        model_csv = os.path.join(workdir, "model.csv")
+        model.model(params, "agree", "--band", str(case["band"]),
+                    "--fine-q88", str(case["fine_q88"]), "--target", str(case["target"]),
+                    "--kp-q12", str(case["kp"]), "--ki-q12", str(case["ki"]),
+                    "--offset-hz", f"{case['offset_hz']:.6g}",
+                    "--start-ps", f"{case['start_ps']:.3f}", "--edges", str(case["edges"]),
+                    "--csv", model_csv)
+        figures, _ = model.run_tool([model.AGREEMEAS, model_csv, case["csv"]])
+    except Exception as error:  # noqa: BLE001
+        fail(f"agreement with the model: {error}")
+    keys = ("settling_ns_model", "settling_ns_transistor", "overshoot_pct_model",
+            "overshoot_pct_transistor", "limit_cycle_cycles", "settling_error_pct",
+            "overshoot_error_pct")
+    missing = [key for key in keys if key not in figures]
+    if missing:
+        fail(f"agreemeas printed no {', '.join(missing)}")
+    print(f"note: agreement of the model's agree run (model.csv) with the whole transistor "
+          f"run (settle.csv), {corner['name']}, preset offset {case['offset_hz'] / 1e6:.3f} MHz, "
+          f"start error {case['start_ps']:.2f} ps")
+    for key in keys:
+        print(f"{key} = {figures[key]}")
 
 
 def print_projection(figures, walk_figures, cycles):

@@ -23,27 +23,27 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - A mid-bin target leaves a dead zone one TDC step wide, so the locked phase wanders across 31 ps (about 9 ps rms).
      - high
      - The target is a sampler threshold and the error takes the odd half-step values, so the loop dithers about one threshold.
-     - ``phase_decode`` unit test (every bin against every target); ``phase_loop`` testbench at a fine fraction of 0.5. The model case and the jitter row are not yet run, because the model is not built.
+     - ``phase_decode`` unit test (every bin against every target); ``phase_loop`` testbench at a fine fraction of 0.5; the hand-over sweep of the ``logic`` testbench, which retargets the nearest threshold from every start phase; the ``model`` bench's jitter row at tt.
    * - DR-2
      - The first gains gave 8.7 MHz and 1.34 dB at nominal gain, and missed bandwidth or peaking at a 25 % gain error.
      - high
      - Kp of 0.115 DCO cycle a cycle of error and Ki of Kp/64 on the discrete-time loop, in Q4.12 fixed point.
-     - ``pi_filter`` unit test. The bandwidth and peaking rows are not yet run, because the model is not built.
+     - ``pi_filter`` unit test; the bandwidth and peaking rows of the ``model`` bench at N = 8, 12 and 16 after the gain trim, at every corner; the trim cases of the ``logic`` testbench with the DCO gain 40 % off.
    * - DR-3
      - A ±32 code trim over 16 cycles in whole counts errs by up to ±49 % at N = 8.
      - medium
      - The trim reads the total phase over 32 cycles about the code in use.
-     - Not yet run: ``gain_trim`` is not built.
+     - ``logic`` testbench: the trim at N = 8 with the DCO gain 40 % low and 40 % high, on the DCO table of every corner, must land within 15 %.
    * - DR-4
      - Four same-sign errors over one step tripped the selector on 42 to 48 % of ordinary hand-overs.
      - high
      - The selector also needs growth, is blanked for 24 cycles, and the hand-over retargets the nearest threshold.
-     - Not yet run: ``loop_select`` is not built.
+     - ``logic`` testbench: a hand-over sweep of the start phase over ±4 steps with no frequency error (no trip, locks) and with a 20 MHz error (one trip, then lock), at N = 8 and 16 on every corner's table; the ``model`` bench's relock row over all 72 moves.
    * - DR-5
      - The band search kept bands that could not reach the target, and band steps inside the phase loop gave false locks.
      - high
      - One more step on the neighbouring band, run-out at the fine rail, band changes only in the frequency loop, writes through a move.
-     - Not yet run: ``band_search``, ``freq_loop`` and ``regs`` are not built.
+     - ``logic`` testbench: targets 6, 7 and 8 % below a band centre, a band step at each fine rail, a BAND write while locked, and start errors of 33, 56, 83 and 125 MHz of both signs at N = 8, 12 and 16, on every corner's table.
    * - DR-6
      - A twisted ring of eight inverters enabled from equal sides latches, and a noiseless run never leaves the latch.
      - high
@@ -63,17 +63,17 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - Near the counter's edge a count and a three-bit phase cannot give the total phase, so one slip is a 20 % trim error at N = 8.
      - medium
      - The counter delivers ``half``, a flop on the opposite DCO edge, and ``phase_decode`` takes the total phase nearest the coarse estimate.
-     - ``counter`` bench (``half_errors`` and ``count_errors`` at every corner) and the ``phase_decode`` sweep of count and half. The counter delay in the model is not yet built.
+     - ``counter`` bench (``half_errors`` and ``count_errors`` at every corner), the ``phase_decode`` sweep of count and half, and the ``logic`` testbench's total phase across counter edges on the model, whose counter takes the retimer point and load delay measured by the ``model`` bench at each corner.
    * - R2-2
      - Wrapped errors never show four growing values, so a 60 MHz supply step slips the loop while STATUS reports lock.
      - high
      - Errors are unwrapped beyond ±7/2 before the test, and growth means never smaller and larger overall.
-     - Not yet run: ``loop_select`` is not built. The rule and its 60 MHz case stand in its pending row.
+     - The rule was replaced by the unwrapped drift of RV-7. ``logic`` testbench: a 60 MHz step in lock must trip the selector, clear the lock flag within two DCO cycles of slip and flag loss of lock, at every corner.
    * - R2-3
      - After calibration a BAND write that disables the needed bands is never reported as run-out.
      - medium
      - Every move checks the stored band against the enabled bands, and ``freq_loop`` reports run-out beyond the last enabled band.
-     - Not yet run: ``sequencer`` and ``freq_loop`` are not built. The rule stands in their pending rows.
+     - ``logic`` testbench: a BAND write after calibration with the top enabled band three below the band in use must report run-out and never lock, at every corner.
    * - RV-1
      - The dco bench gives 3.94 GHz at the top band at ss and stops early at ff, and covering 1.8 to 4.4 GHz everywhere needs a 6.9 to 1 range that 64 bands of 5 % cannot span.
      - high
@@ -108,12 +108,12 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - Above one step the detector gives only 3/2, 5/2 and 7/2 steps, so the growth rule is dead, and read as "never shrinking" it trips under the bandwidth stimulus.
      - high
      - The selector hands back when the unwrapped error stays beyond ±4 steps for four samples.
-     - Not yet run: ``loop_select`` is not built.
+     - ``loop_select`` unit test and the ``logic`` testbench: the bandwidth stimulus (two steps peak at 4, 5.5 and 7 MHz) and the ±62.5 ps step must not trip the selector, and ±20 and ±60 MHz steps must, at every corner.
    * - RV-8
      - A model started from an exact preset gives 56 to 88 ns of settling, but 104 ns at 1 MHz off, so a 20 % agreement needs the transistor deck's own preset error.
      - high
      - The model starts from the preset error, phase and fine fraction of the transistor deck's own walk, and both figures are averaged over one limit cycle.
-     - Not yet run: the model is not built. The ``loop`` bench prints the offset of its last walk.
+     - ``loop`` bench at every corner: after the whole transistor run, the model repeats it from the last walk's frequency offset, the measured start error and the same register writes, and ``agreemeas`` averages both over one limit cycle (agree_settling, agree_overshoot).
    * - RV-9
      - Both fine ends of 128 bands, each from a disabled ring, cost about 2.5 hours a corner.
      - high
@@ -123,12 +123,12 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The count is loaded one to two DCO periods after the reference edge and read 2 ns later, which collide near 0.5 to 1.05 GHz.
      - medium
      - The count is read at the next rising reference edge, paired with the sampler word of the same edge, and the half flag is loaded with the count.
-     - ``counter`` bench at 0.6 GHz at every corner (load at most 3.46 ns after the edge) and at its top frequency (earliest change 185 ps after the edge at ff), and the count pairing case of ``ikadro_logic_tb``. The logic-bench search from band 64 at ss waits for the band search.
+     - ``counter`` bench at 0.6 GHz at every corner (load at most 3.46 ns after the edge) and at its top frequency (earliest change 185 ps after the edge at ff), the count pairing case of ``ikadro_logic_tb``, and the ``logic`` testbench's search from band 64 on the ss table at N = 8 and 16.
    * - RV-11
      - With 128 bands, N = 16 at ss with only the top band disabled still locks, so the run-out report is never exercised.
      - medium
      - The run-out case lowers the top enabled band until the highest enabled band tops out below 3.8 GHz.
-     - Not yet run: the logic bench and the bring-up code are not built.
+     - ``logic`` testbench: N = 16 on the ss table with the top enabled band lowered to 123 (3.76 GHz at fine 255) must report run-out. The bring-up code's report is not built yet.
    * - RV-12
      - The in-lock sign check compared the first errors with the edge threshold at 0 ps, while the loop settles about the samplers' own threshold near −14 ps.
      - high

@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py             block figures and the loop model's rows
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dcolib  # noqa: E402
+import modellib  # noqa: E402
+import noiselib  # noqa: E402
+
+ROOT = os.getcwd()
+MODEL = os.path.join(ROOT, "build/bin/ikadro_model")
+AGREEMEAS = os.path.join(ROOT, "build/bin/agreemeas")
+PARAMS = "params.txt"
+TABLE = "dco_table.txt"
+JITTER_CORNERS = ("tt",)
+OFFSET_TAGS = {1e5: "100k", 1e6: "1m", 1e7: "10m"}
+
+
+class ModelRunError(RuntimeError):
+    pass
+
+
+def tool_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ---------------------------------------------------------------------------
+# Block figures
+# ---------------------------------------------------------------------------
+
+def block_parameters(workdir, env, run, prefix="", noise=True):
+    """Measures every block at this corner, writes the parameter file into
+    workdir, prints the block figures, each name after prefix, and returns
+    the file's path."""
+    figures = modellib.measure(workdir, env, noise)
+    path = os.path.join(workdir, PARAMS)
+    modellib.write_params(path, env, figures, run)
+    modellib.write_table(os.path.join(workdir, TABLE), env, figures, run)
+
+    dco, thresh, noise = figures["dco"], figures["thresholds"], figures["noise"]
+    f = dco["fine"]["f"]
+    print(f"{prefix}table_band_4g = {dco['band']}")
+    print(f"{prefix}table_check_error_pct = {100 * dco['check_error']:.3f}")
+    print(f"{prefix}table_alpha = {dco['alpha']:.4f}")
+    print(f"{prefix}table_error_4g_pct = {100 * dco['band_error']:.3f}")
+    print(f"{prefix}fine_range_pct = {100 * (f[dcolib.FINE_MAX] / f[0] - 1):.3f}")
+    print(f"{prefix}fine_4g = {dco['fine_exact']:.2f}")
+    print(f"{prefix}kdco_mhz_per_lsb = {dco['kdco'] / 1e6:.4f}")
+    print(f"{prefix}fine_step_ratio_128 = {dco['fine']['carry_ratio']:.3f}")
+    dco_power = (dco["fine"]["on_current"] - dco["fine"]["off_current"]) * env["vdd"]
+    print(f"{prefix}dco_power_mw = {dco_power * 1e3:.4f}")
+    print(f"{prefix}dac_tau_ps = {1e12 * dco['fine']['dac_tau']:.2f}")
+    print(f"{prefix}band_tau_ps = {1e12 * dco['band_tau']:.2f}")
+    print(f"{prefix}dco_start_ps = {1e12 * dco['dco_start']:.2f}")
+    print(f"{prefix}refrx_delay_ps = {1e12 * dco['refrx_delay']:.2f}")
+    for k in range(8):
+        print(f"{prefix}sampler{k}_rise_ps = {1e12 * thresh['rise'][k]:.2f}")
+    for k in range(8):
+        print(f"{prefix}sampler{k}_fall_ps = {1e12 * thresh['fall'][k]:.2f}")
+    print(f"{prefix}counter_retime_ps = {1e12 * thresh['retime']:.2f}")
+    print(f"{prefix}counter_load_ps = {1e12 * thresh['load']:.2f}")
+    if noise is not None:
+        for offset, value in noise["offsets"].items():
+            print(f"{prefix}phase_noise_{OFFSET_TAGS[offset]}_dbc = {value:.2f}")
+        print(f"{prefix}noise_ref_ps = {1e12 * figures['ref_jitter']:.3f}")
+        for note in noise["notes"]:
+            print(f"note: {note}", file=sys.stderr)
+    for step, spent in figures["spent"].items():
+        print(f"{prefix}{step}_cpu_s = {spent:.1f}")
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+
+def run_tool(command):
+    """Runs one of the model's executables, returns its name = value lines."""
+    if not os.path.exists(command[0]):
+        raise ModelRunError(f"{command[0]} is missing; run make first")
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        message = result.stderr.strip() or result.stdout.strip()
+        raise ModelRunError(f"{' '.join(os.path.basename(c) for c in command[:3])} failed: {message}")
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M))
+    return figures, result.stdout
+
+
+def model(params, command, *options):
+    return run_tool([MODEL, params, command, *options])
+
+
+def main():
+    env = dcolib.corner()
+    workdir = env["dir"]
+    # The ring's noise feeds only the jitter row, which is set at tt alone.
+    # Relock, bandwidth and peaking are noiseless runs at every corner.
+    noisy = env["name"] in JITTER_CORNERS
+    if not noisy:
+        print(f"note: no noise runs at {env['name']}, whose model runs are all noiseless",
+              file=sys.stderr)
+    try:
+        params = block_parameters(workdir, env, "model bench", noise=noisy)
+    except (modellib.ModelError, dcolib.SimulationError, noiselib.SimulationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        print(f"cpu_s = {modellib.cpu_total():.1f}")
+        return 1
+
+    start = tool_cpu()
+    try:
+        wanted = [("relock", ["--csv", os.path.join(workdir, "relock.csv")],
+                   ["relock_cycles"]),
+                  ("bandwidth", [], ["bandwidth_mhz", "peaking_db"])]
+        if env["name"] in JITTER_CORNERS:
+            wanted.append(("jitter", ["--psd", os.path.join(workdir, "jitter_psd.csv")],
+                           ["jitter_ps"]))
+        for command, options, keys in wanted:
+            figures, output = model(params, command, *options)
+            missing = [key for key in keys if key not in figures]
+            if missing:
+                raise ModelRunError(f"the model's {command} run printed no {', '.join(missing)}")
+            # Each run's own cpu_s and corner lines would repeat the bench's.
+            for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.M):
+                if name == "cpu_s":
+                    print(f"{command}_cpu_s = {value}")
+                elif name != "corner":
+                    print(f"{name} = {value}")
+    except ModelRunError as error:
+        print(f"model: {error}", file=sys.stderr)
+        print(f"cpu_s = {modellib.cpu_total() + tool_cpu() - start:.1f}")
+        return 1
+    print(f"model_cpu_s = {tool_cpu() - start:.1f}")
+    print(f"cpu_s = {modellib.cpu_total() + tool_cpu() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
