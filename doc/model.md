@@ -67,14 +67,14 @@ DCO rising edges and reference edges can be recorded into vectors for the jitter
 
 ## 3 Parameter file
 
-The parameter file is plain text with one `key value...` line each and `#` comments. Times are in seconds and frequencies in hertz. A missing, repeated, unknown or garbled key fails the run. The keys are listed below.
+The parameter file is plain text with one `key value...` line each and `#` comments. Times are in seconds and frequencies in hertz. A missing, repeated, unknown or garbled key fails the run. The four noise keys may be left out together, for a file that serves noiseless runs only, and `jitter` then fails. A band without its line fails only where a run sets the DCO to it. The keys are listed below.
 
 | Key | Values | Meaning |
 |---|---|---|
 | `corner` | name | corner of the benches |
 | `vdd` | V | supply |
 | `f_ref` | Hz | reference frequency |
-| `band` | b, f at fine 0, 128 and 255 | one line for each band 0 to 127, rising with the fine code |
+| `band` | b, f at fine 0, 128 and 255 | one line for each band 0 to 127 in use, rising with the fine code |
 | `dac_tau` | s | first-order settling of the DAC |
 | `band_tau` | s | settling after a band change |
 | `dco_start` | s | `dco_en` rising to the first rising `p0` crossing |
@@ -96,12 +96,12 @@ The executable is called as `ikadro_model PARAMS COMMAND [options]`. It prints `
 |---|---|---|
 | `relock [--csv FILE] [--window 1024] [--noise 0] [--trace FILE]` | Start-up calibration in the automatic mode at N = 16, then all 72 moves between different N from 8 to 16 in one Euler circuit, each from the lock of the move before | `relock_cycles` (worst), `relock_from`, `relock_to` |
 | `bandwidth [--csv FILE]` | At N = 8, 12 and 16, locked and without noise, a reference phase modulation of two TDC steps peak, swept from 0.5 to 30 MHz on a 15-point grid, refined about the peak and bisected ten times on the −3 dB crossing | `bandwidth_mhz`, `peaking_db` and each N's figures |
-| `jitter [--seed 1] [--psd FILE] [--edges 1048576]` | N = 16 locked, DCO edges over about 260 µs, integrated from 10 kHz to 100 MHz, with every source on, each source alone and none | `jitter_ps`, each source's share, `deterministic_ps` |
+| `jitter [--seed 1] [--psd FILE] [--edges 1048576]` | N = 16 locked, DCO edges over about 260 µs, integrated from 10 kHz to 100 MHz, with every source on and with none, then each source's share through the linear loop of the measured bandwidth | `jitter_ps`, `random_estimate_ps`, `random_ps_<source>`, each source's share, `deterministic_ps` |
 | `agree --band --fine-q88 --target --kp-q12 --ki-q12 --offset-hz --start-ps --edges --csv [--n 16]` | The transistor loop's register writes in the manual mode, with the DCO offset to N·f_ref plus the given offset at the preset's rounded code, and the ring's start phase shifted so that the first judged edge sees the given error | per-edge csv `time_ns,error_ps,dco_cycles` |
 
 The relock time is the first reference cycle, counted from the N write, from which the DCO phase stays within one TDC step of its locked point for 64 cycles. The locked point is the circular mean of the phase over the last 64 cycles of the move, and a cycle with a count other than N counts as out of lock. The bandwidth row takes, of the three N, the bandwidth with the least margin to 4 and 10 MHz and the largest peaking. `bandwidth` also prints the cycles that the loop selector spent in the frequency loop under the stimulus, which should be none.
 
-The noiseless `jitter` run has no random jitter, so its figure is printed as `deterministic_ps`, the limit cycle and fine-code quantization alone. A source's share is its run's variance above the noiseless run's, as a share of the sum over sources. Because the bang-bang loop mixes the two, the shares are an estimate.
+The noiseless `jitter` run has no random jitter, so its figure is printed as `deterministic_ps`, the limit cycle and fine-code quantization alone. The bang-bang loop mixes its limit cycle with the noise, so a source's part cannot be read from a run with that source alone. Each source's part is instead its spectrum integrated through the linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain is set so that its −3 dB point is the model's own measured bandwidth at N = 16. The DCO's groups pass through 1 − H and the reference jitter through H. These parts are an estimate, printed as `random_ps_<source>` with their root sum of squares as `random_estimate_ps`, while `jitter_ps` comes from the time-domain run with every source on.
 
 The `agree` command starts the ring twice. The first run finds the error at the first judged edge with the ring started at `dco_phase0`, and the second shifts the start phase by the difference. Both runs are open loop up to that edge, so the start error is set exactly.
 
@@ -126,7 +126,7 @@ The classes of the library are listed below.
 
 | Case | Check |
 |---|---|
-| Parameter file | A whole file reads, and a missing key, a missing band, a repeated or unknown key, a garbled or missing value and noise shares that do not sum to 1 each fail |
+| Parameter file | A whole file reads, a file without the noise keys reads as noiseless, a missing band reads as missing and fails where a run uses it, and a missing key, part of the noise keys, a repeated or unknown key, a garbled or missing value and noise shares that do not sum to 1 each fail |
 | DCO phase | The closed-form phase over a fine and band step matches a 1 fs numerical integral to 10⁻⁶ cycle, and the frequency settles to the table |
 | DCO start | The first rising crossing comes `dco_start` after the enable |
 | Total phase | The PHASE register follows floor(8φ_s) in every one of about 1200 cycles at frequency errors of 0, 3, −7 and 40 MHz with the counter running |
