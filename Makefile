@@ -98,12 +98,18 @@ signoff: all
 tables:
 	python3 tables/make_tables.py
 
-# After signoff sim ... dco --corner tt, make lock and make loop-full
+# After signoff sim ... dco and model --corner tt, make lock and make loop-full
 plots:
 	python3 plots/tuning_curves.py $(foreach c,tt ss ff,build/signoff/ikadro.sim.dco/spec/dco/$(c)/dco_bands.csv)
 	python3 plots/lock_transient.py build/signoff/ikadro.sim.loop/spec/loop/tt/settle.csv \
 	    "Whole transistor loop at N = 16, tt, schematic: loop bench, 48 cycles at a 4 ps step" \
 	    doc/img/lock_transient_tt.png
+	python3 plots/jitter_by_source.py build/signoff/ikadro.sim.model/spec/model/tt/command.log \
+	    "Integrated jitter at 4.0 GHz, tt, model on the model bench's schematic block figures" \
+	    doc/img/jitter_by_source_tt.png
+	python3 plots/lock_agreement.py build/signoff/ikadro.sim.loop/spec/loop/tt \
+	    "Quarter-cycle step at N = 16, tt: whole transistor run (schematic) and the model's repeat" \
+	    doc/img/lock_agreement_tt.png
 	python3 plots/lock_transient.py build/loopfull/spec/loop/tt/settle.csv \
 	    "Whole transistor loop at N = 16, tt, schematic: make loop-full, 300 ns at a 4 ps step" \
 	    doc/img/lock_transient_full_tt.png

@@ -538,7 +538,7 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
     locked = bool(int(lock["locked"]))
 
     if behavioural is None:
-        AGREE_CASE.update(band=preset["band"], fine_q88=fine_q88, target=target, kp=kp, ki=ki,
+        AGREE_CASE.update(band=preset["band"], fine_q88=fine_q88, target=target, kp=kp, ki=ki, kdco=kdco,
                           offset_hz=walk_figures["offset_hz"], start_ps=float(lock["initial_error_ps"]),
                           edges=len(rows), csv=os.path.join(workdir, "settle.csv"))
         print_projection(figures, walk_figures, plan.stop_cycles)
@@ -561,13 +561,17 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
 def agreement(corner, workdir, case):
     import model
     try:
-        params = model.block_parameters(workdir, corner, "loop bench", prefix="block_", noise=False)
+        # The transistor deck has no mismatch, so its samplers are taken
+        # without it, and its own gain about the preset replaces the table's.
+        params = model.block_parameters(workdir, corner, "loop bench", prefix="block_",
+                                        noise=False, seeded=False)
         model_csv = os.path.join(workdir, "model.csv")
         model.model(params, "agree", "--band", str(case["band"]),
                     "--fine-q88", str(case["fine_q88"]), "--target", str(case["target"]),
                     "--kp-q12", str(case["kp"]), "--ki-q12", str(case["ki"]),
                     "--offset-hz", f"{case['offset_hz']:.6g}",
                     "--start-ps", f"{case['start_ps']:.3f}", "--edges", str(case["edges"]),
+                    "--kdco-hz", f"{case['kdco']:.6g}",
                     "--csv", model_csv)
         figures, _ = model.run_tool([model.AGREEMEAS, model_csv, case["csv"]])
     except Exception as error:  # noqa: BLE001

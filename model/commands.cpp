@@ -516,7 +516,7 @@ AgreeRun agree_run(const Params& params, const ManualCase& manual, int n, double
 
 void run_agree(const Params& params, const Options& options) {
     allow(options, {"band", "fine-q88", "target", "kp-q12", "ki-q12", "offset-hz", "start-ps", "edges",
-                    "csv", "n"});
+                    "csv", "n", "kdco-hz"});
     ManualCase manual;
     manual.band = static_cast<int>(whole_option(options, "band", -1));
     manual.fine_q88 = static_cast<int>(whole_option(options, "fine-q88", -1));
@@ -535,10 +535,23 @@ void run_agree(const Params& params, const Options& options) {
     if (edges < 2) throw std::runtime_error("--edges must be 2 or more");
     if (csv_path.empty()) throw std::runtime_error("missing --csv");
 
-    const AgreeRun probe = agree_run(params, manual, n, offset, 0.0, 0);
+    // The transistor deck's own gain about the preset, where it measured one
+    // that the table's fit does not hold to a few percent
+    Params local = params;
+    if (options.count("kdco-hz")) {
+        const double kdco = option(options, "kdco-hz");
+        if (!(kdco > 0)) throw std::runtime_error("--kdco-hz must be positive");
+        const double code = preset_code(manual.fine_q88);
+        const double at_code = params.curve(manual.band).frequency(code);
+        local.band[manual.band] = {at_code - kdco * code, at_code + kdco * (128 - code),
+                                   at_code + kdco * (255 - code)};
+        std::printf("kdco_mhz_per_lsb = %.4f\n", kdco * 1e-6);
+    }
+
+    const AgreeRun probe = agree_run(local, manual, n, offset, 0.0, 0);
     const EdgeSample& seen = probe.samples.at(probe.first);
     const double shift = start / seen.period - seen.error_cycles(manual.target);
-    const AgreeRun run = agree_run(params, manual, n, offset, shift, edges);
+    const AgreeRun run = agree_run(local, manual, n, offset, shift, edges);
     const double initial = run.samples.at(run.first).error(manual.target);
     if (std::fabs(initial - start) > 0.01e-12)
         throw std::runtime_error("the start error could not be set");

@@ -24,7 +24,9 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 | bias | `analog/bias.sp` | beta-multiplier current reference for the DAC |
 | outbuf | `analog/outbuf.sp` | tapered output buffer into a 20 fF clock root |
 | top level | `analog/ikadro.sp` | blocks, phase buffers, kit-cell code drivers and wire loads |
-| logic | `rtl/*.sv` | phase decode, PI filter and registers of the phase loop |
+| logic | `rtl/*.sv` | sequencer, band search, gain trim, loop selector, frequency loop, PI filter, lock detection and registers |
+| loop model | `model/*` | event-driven C++ model of the loop around the Verilated logic |
+| measurement | `measure/*` | C++ lock, phase-spacing, jitter and agreement measurement from edge times |
 
 ## 2 Results
 
@@ -47,6 +49,28 @@ The closed loop at N = 16, with every analog block on transistors and the logic 
 | Whole 300 ns run at tt (`make loop-full`) | locked: start 75.0 ps, settled in 60 ns, overshoot 3.31 %, final mean −16.8 ps, 16 DCO cycles in every reference cycle, 1.54 mW, 3727 s of CPU | | |
 | Closed-loop cost, projected to 300 ns | 9.15 s a ns, 45.8 min | 8.57 s a ns, 42.9 min | 10.0 s a ns, 50.1 min |
 
+The loop model is summarised below. Its parameters come from the `model` bench's own block runs at each corner (a DCO table fitted from two transistor runs of the top level, the DAC and band settling, the thresholds of the eight samplers with the mismatch of seed alder, the counter's retimer point and load delay, and at tt the ring's noise by the noise bench's method). The model then runs the Verilated logic in its automatic mode, from calibration of every N to lock. Relock is the worst of the 72 moves between N = 8 and 16, and bandwidth and peaking are the worst of N = 8, 12 and 16, from a sinusoidal reference phase modulation of two TDC steps peak. Every model figure is a model figure on schematic block parameters.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Relock, worst move | 54 cycles (12 to 9) | 95 cycles (8 to 11) | 55 cycles (12 to 8) |
+| Bandwidth, worst of N = 8, 12, 16 | 5.63 MHz (N = 12) | 5.68 MHz (N = 16) | 5.59 MHz (N = 12) |
+| Peaking, worst of N = 8, 12, 16 | 0.24 dB | 0.25 dB | 0.29 dB |
+| Start-up, enable to lock at N = 16 | 2179 cycles | 2063 cycles | 2243 cycles |
+| Integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (an estimate from device noise) | 2.02 ps | | |
+| Random part by source through the linear loop | 0.78 ps: stage PMOS 32 %, cross-coupled pairs 31 %, stage NMOS 28 %, header 4 %, DAC 3 %, reference 2 % | | |
+| Noiseless run (limit cycle and fine quantization, not random jitter) | 2.08 ps | | |
+
+These figures come from `ikadro_model` on the parameter files that the `model` bench wrote at each corner (`signoff sim ... model`, one run a corner), with the logic as committed. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
+
+The logic's own benches are listed below.
+
+| Bench | Result |
+|---|---|
+| `logic`, self-checking testbench on the model, at the DCO tables of tt, ss and ff | 1252 checks, 0 failures |
+| `reset`, Icarus reset test | 284 output and read-back bits checked, 0 unknown |
+| `rtl-test`, unit testbenches | 7 testbenches, 0 failures |
+
 The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7.
 
 | Figure | tt | ss | ff |
@@ -63,7 +87,7 @@ The DCO is summarised below. The range and overlap come from the `dco` bench's s
 | DCO power at 4.0 GHz (top level) | 1.34 mW (1.53 mW) | 0.83 mW (0.95 mW) | 2.22 mW (2.55 mW) |
 | Bench CPU time | 1107 s | 1030 s | 1266 s |
 
-Every figure in this table is from the clean-clone CI run of the `dco` bench.
+Every figure in this table is from the clean-clone CI run of the `dco` bench at 8ebd23c. Since then CI runs the short sweep alone, and the rows from the carry step down come from `make corners`, which sets `DCO_DETAIL=1`. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner.
 
 The other blocks are summarised below.
 
@@ -95,7 +119,7 @@ make lock
 make test
 ```
 
-`make lock` prints the loop's figures, and exits non-zero while the agreement rows of the same bench have no model to compare with.
+`make lock` prints the loop's figures and its agreement with the model, and exits non-zero while a row of the same bench is missed (section 2).
 
 CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step, at a 4 ps largest step. That costs 42 to 47 minutes of CPU at each corner, past the 30 minute aim of the specification, because the closed loop costs 8.6 to 10 s of CPU a simulated ns. The `dco` bench takes 17 to 21 minutes of CPU a corner with its short sweep, and the `phases` bench 9 to 10. The last clean-clone CI run took 4090 s of wall time and 14409 s of CPU on 8 cores, past both the 60 minute aim on 8 cores and the 200 minute CPU aim, so on 2 cores it would take about two hours. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
@@ -113,3 +137,6 @@ Other targets are listed below.
 | `make tables` | gm/ID and delay tables of the kit, written into `tables/` |
 | `make plots` | tuning curves and lock transient, written into `doc/img/` |
 | `make rtl-test` | unit testbenches of the logic under Icarus |
+| `make model` | the loop model, `build/bin/ikadro_model` |
+| `make test-model` | short tests of the model |
+| `make logic-bench` | self-checking logic testbench on the model |
