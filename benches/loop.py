@@ -561,10 +561,11 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
 def agreement(corner, workdir, case):
     import model
     try:
-        # The transistor deck has no mismatch, so its samplers are taken
-        # without it, and its own gain about the preset replaces the table's.
+        # The deck's own gain about the preset replaces the table's. The
+        # samplers keep the model bench's mismatch seed, because their deck
+        # without mismatch stops on a collapsed step at ff.
         params = model.block_parameters(workdir, corner, "loop bench", prefix="block_",
-                                        noise=False, seeded=False)
+                                        noise=False)
         model_csv = os.path.join(workdir, "model.csv")
         model.model(params, "agree", "--band", str(case["band"]),
                     "--fine-q88", str(case["fine_q88"]), "--target", str(case["target"]),
