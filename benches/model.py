@@ -36,11 +36,11 @@ def tool_cpu():
 # Block figures
 # ---------------------------------------------------------------------------
 
-def block_parameters(workdir, env, run, prefix="", noise=True, seeded=True):
+def block_parameters(workdir, env, run, prefix="", noise=True):
     """Measures every block at this corner, writes the parameter file into
     workdir, prints the block figures, each name after prefix, and returns
     the file's path."""
-    figures = modellib.measure(workdir, env, noise, seeded)
+    figures = modellib.measure(workdir, env, noise)
     path = os.path.join(workdir, PARAMS)
     modellib.write_params(path, env, figures, run)
     modellib.write_table(os.path.join(workdir, TABLE), env, figures, run)

@@ -520,7 +520,7 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
         f"* sampler and retimer thresholds, {env['name']}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {netlist}" if netlist else "* no mismatch",
+        f".include {netlist}",
         "",
         "* supply ramp, since the kit cells' capacitor-only nets defeat the",
         "* operating point",
@@ -595,17 +595,12 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
     return "\n".join(lines)
 
 
-def thresholds(workdir, env, slope, p0_rise, seeded=True):
+def thresholds(workdir, env, slope, p0_rise):
     """Threshold of every sampler at its rising and falling input crossing
     and of the retimer, each against the ref crossing at vdd/2 (positive =
     decides later), and the count's load after the retimed p0 edge."""
     vdd = env["vdd"]
-    if seeded:
-        netlist, names = seeded_netlist(workdir, env)
-    else:
-        netlist = None
-        names = {f"xsampler{k}": "sampler" for k in range(8)}
-        names.update(xrefrx="refrx", xcounter="counter")
+    netlist, names = seeded_netlist(workdir, env)
     edges = [THRESH_FIRST + n * T_REF for n in range(2)]
     stop = edges[1] + 0.45e-9
     period = 1.0 / CLOCK_HZ
@@ -678,8 +673,7 @@ def thresholds(workdir, env, slope, p0_rise, seeded=True):
         raise ModelError("no count bit changed at the load after the first edge")
     return {"rise": rise, "fall": fall, "retime": retime, "load": max(settled) - retimed,
             "load_first": min(settled) - retimed, "ref_spread": spread,
-            "resolution": (THRESH_SPAN[1] - THRESH_SPAN[0]) / 2 ** THRESH_STEPS, "cpu": spent,
-            "seeded": seeded}
+            "resolution": (THRESH_SPAN[1] - THRESH_SPAN[0]) / 2 ** THRESH_STEPS, "cpu": spent}
 
 
 # ---------------------------------------------------------------------------
@@ -757,10 +751,9 @@ def dco_noise(workdir, env, band, fine, f_hz, current):
 # Whole corner
 # ---------------------------------------------------------------------------
 
-def measure(workdir, env, noise=True, seeded=True):
+def measure(workdir, env, noise=True):
     """Every block figure of one corner, with the CPU time of each step. A
-    file for noiseless runs only leaves the two noise runs out, and one for a
-    deck with no mismatch takes the samplers without it."""
+    file for noiseless runs only leaves the two noise runs out."""
     vdd = env["vdd"]
     spent = {}
 
@@ -772,7 +765,7 @@ def measure(workdir, env, noise=True, seeded=True):
                  for _, _, begin, end in code_windows(band_plan())]
         f, begin, end = min(steps, key=lambda step: abs(math.log(step[0] / TARGET_HZ)))
         slope, rise = differential_slope(band_data, vdd, begin, end)
-        return thresholds(workdir, env, slope * TARGET_HZ / f, rise * f / TARGET_HZ, seeded)
+        return thresholds(workdir, env, slope * TARGET_HZ / f, rise * f / TARGET_HZ)
 
     before = cpu_total()
     dco = dco_runs(workdir, vdd, side)
@@ -810,8 +803,7 @@ def write_params(path, env, figures, run):
         f"#   band {dco['band']} measured at fine 0, {FINE_MID} and {FINE_MAX}: "
         f"{f[0] / 1e9:.5f}, {f[FINE_MID] / 1e9:.5f}, {f[FINE_MAX] / 1e9:.5f} GHz, "
         f"the fit {100 * dco['band_error']:+.3f} % off there, the measured figures kept",
-        (f"# samplers: devices offset as in the phases bench, seed {SEED_NAME}; rising input"
-         if thresh.get("seeded", True) else "# samplers: no mismatch; rising input"),
+        f"# samplers: devices offset as in the phases bench, seed {SEED_NAME}; rising input",
         "#   crossing below, falling crossing (ps): "
         + " ".join(f"{1e12 * t:.2f}" for t in thresh["fall"]),
         f"corner        {env['name']}",
