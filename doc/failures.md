@@ -130,3 +130,19 @@ The frequency loop compared its signed wanted code with an unsigned cast of the 
 ### 4.3 Register reads on the clock edge
 
 The unit testbench of the logic top issued its bus reads exactly on the rising clock edge, so a read raced the register update and passed only because of the order in which Icarus scheduled them. Fix: the testbench has a time scale and reads 0.1 ns after the edge.
+
+### 4.4 Total phase late at ss
+
+At ss the samplers decide about 66 ps after the retimer's sampling point at 4.0 GHz, past the quarter cycle within which the total phase was exact, so a word near the bin 5 to 6 threshold with the half flag set decoded eight eighths low. The harmonic check then failed in lock, the loop fell back to the frequency loop, and the model bench gave a worst relock of 344 cycles at ss (move 13 to 16). Fix: in automatic operation the coarse estimate is two eighths later, which is exact for any lag from 0 to half a cycle. The worst relock at ss is then 95 cycles. The manual mode of the transistor loop keeps the old decode.
+
+### 4.5 Overshoot agreement
+
+The loop bench repeats the whole transistor run on the model and compares settling and overshoot after averaging each over one limit cycle. Averaged that way the transistor run hardly overshoots (0.12 % of the step at tt, 0.60 % at ss and 0.03 % at ff), so a model that differs by a picosecond is off by hundreds of percent of the transistor figure. Three attempts were recorded, each on the transistor runs of the last clean-clone CI run (settle.csv at tt, ss and ff) and the block figures of the loop bench.
+
+| Attempt | Model set-up | Settling error (tt, ss, ff) | Overshoot error (tt, ss, ff) |
+|---|---|---|---|
+| 1 | DCO gain from the model's table, samplers with the mismatch of seed alder | 5.2, 11.5, 20.7 % | 1391, 163, 991 % |
+| 2 | gain about the preset from the transistor deck's own point run, samplers as in 1 | 4.6, 8.5, 17.3 % | 321, 222, 2310 % |
+| 3 | gain as in 2, samplers without mismatch | 1.8, 6.6 % (ff stopped) | 443, 178 % (ff stopped) |
+
+The sampler deck without mismatch stopped at ff on a collapsed step at `ref_in`, so attempt 3 has no ff figure. The loop bench keeps attempt 2, which meets agree_settling at every corner. agree_overshoot stays open with these figures. The overshoot of the raw, unaveraged errors (3.3 to 3.9 % on transistors) is set by the limit cycle rather than by the loop's response, and the model's limit cycle runs 7 cycles against the transistors' 10 at tt, from a sub-code difference in the DCO's frequency at the codes it dithers between.
