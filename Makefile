@@ -108,7 +108,7 @@ plots:
 	    "Integrated jitter at 4.0 GHz, tt, model on the model bench's schematic block figures" \
 	    doc/img/jitter_by_source_tt.png
 	python3 plots/lock_agreement.py build/signoff/ikadro.sim.loop/spec/loop/tt \
-	    "Quarter-cycle step at N = 16, tt: whole transistor run (schematic) and the model's repeat" \
+	    "Quarter-cycle step at N = 16, tt: transistors (schematic) and model" \
 	    doc/img/lock_agreement_tt.png
 	python3 plots/lock_transient.py build/loopfull/spec/loop/tt/settle.csv \
 	    "Whole transistor loop at N = 16, tt, schematic: make loop-full, 300 ns at a 4 ps step" \

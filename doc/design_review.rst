@@ -113,7 +113,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - A model started from an exact preset gives 56 to 88 ns of settling, but 104 ns at 1 MHz off, so a 20 % agreement needs the transistor deck's own preset error.
      - high
      - The model starts from the preset error, phase and fine fraction of the transistor deck's own walk, and both figures are averaged over one limit cycle.
-     - ``loop`` bench at every corner: after the whole transistor run, the model repeats it from the last walk's frequency offset, the measured start error and the same register writes, and ``agreemeas`` averages both over one limit cycle (agree_settling, agree_overshoot).
+     - ``loop`` bench at every corner: after the whole transistor run, the model repeats it from the last walk's frequency offset, the deck's own DCO gain, the measured start error and the same register writes, and ``agreemeas`` averages both over one limit cycle. agree_settling is met at every corner. agree_overshoot stays open after three recorded attempts, because the averaged transistor overshoot is 0.03 to 0.6 % of the step (``doc/failures.md``, section 4.5).
    * - RV-9
      - Both fine ends of 128 bands, each from a disabled ring, cost about 2.5 hours a corner.
      - high

@@ -45,9 +45,11 @@ The closed loop at N = 16, with every analog block on transistors and the logic 
 | Locked phase error, mean of the last 32 cycles (about the samplers' own threshold) | −16.5 ps | −20.9 ps | −12.7 ps |
 | DCO cycles in each reference cycle | 16 in every cycle | 16 in every cycle | 16 in every cycle |
 | Supply power in lock at 4.0 GHz | 1.54 mW | 0.96 mW | 2.52 mW |
-| CPU time of the walks and the run (clean-clone CI) | 2695 s | 2609 s | 3021 s |
+| CPU time of the walks and the run (clean-clone CI) | 2240 s | 2210 s | 2502 s |
 | Whole 300 ns run at tt (`make loop-full`) | locked: start 75.0 ps, settled in 60 ns, overshoot 3.31 %, final mean −16.8 ps, 16 DCO cycles in every reference cycle, 1.54 mW, 3727 s of CPU | | |
-| Closed-loop cost, projected to 300 ns | 9.15 s a ns, 45.8 min | 8.57 s a ns, 42.9 min | 10.0 s a ns, 50.1 min |
+| Closed-loop cost, projected to 300 ns | 7.08 s a ns, 35.4 min | 7.07 s a ns, 35.4 min | 8.60 s a ns, 43.0 min |
+| Model's repeat of the run: settling, model against transistors | 61.0 against 58.2 ns, 4.6 % apart | 56.8 against 62.1 ns, 8.5 % apart | 49.3 against 59.5 ns, 17.2 % apart |
+| Model's repeat of the run: overshoot after averaging over one limit cycle | 0.49 against 0.12 %, 317 % apart | 1.94 against 0.60 %, 223 % apart | 0.75 against 0.03 %, 2277 % apart |
 
 The loop model is summarised below. Its parameters come from the `model` bench's own block runs at each corner (a DCO table fitted from two transistor runs of the top level, the DAC and band settling, the thresholds of the eight samplers with the mismatch of seed alder, the counter's retimer point and load delay, and at tt the ring's noise by the noise bench's method). The model then runs the Verilated logic in its automatic mode, from calibration of every N to lock. Relock is the worst of the 72 moves between N = 8 and 16, and bandwidth and peaking are the worst of N = 8, 12 and 16, from a sinusoidal reference phase modulation of two TDC steps peak. Every model figure is a model figure on schematic block parameters.
 
@@ -61,7 +63,7 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 | Random part by source through the linear loop | 0.78 ps: stage PMOS 32 %, cross-coupled pairs 31 %, stage NMOS 28 %, header 4 %, DAC 3 %, reference 2 % | | |
 | Noiseless run (limit cycle and fine quantization, not random jitter) | 2.08 ps | | |
 
-These figures come from `ikadro_model` on the parameter files that the `model` bench wrote at each corner (`signoff sim ... model`, one run a corner), with the logic as committed. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
+These figures come from the clean-clone CI run at 622e06c of the `model` bench, which took 1208 s of CPU at tt (noise included), 835 s at ss and 975 s at ff. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
 
 The logic's own benches are listed below.
 
@@ -70,6 +72,8 @@ The logic's own benches are listed below.
 | `logic`, self-checking testbench on the model, at the DCO tables of tt, ss and ff | 1252 checks, 0 failures |
 | `reset`, Icarus reset test | 284 output and read-back bits checked, 0 unknown |
 | `rtl-test`, unit testbenches | 7 testbenches, 0 failures |
+
+The loop bench then makes the model bench's block runs without noise and repeats the transistor run on the model, from the same register writes, the last walk's frequency offset, the deck's own DCO gain and the measured start error. Both runs are averaged over one limit cycle before settling and overshoot are taken. Settling agrees within the specification's 20 % at every corner. Averaged that way the transistor run hardly overshoots, so the overshoot row is missed by a difference of under 2 ps, and it stays open after three recorded attempts (`doc/failures.md`, section 4.5). Every figure of the table is from the clean-clone CI run at 622e06c. The loop's lock figures and the transistor side of the comparison are the same as in the run before it.
 
 The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7.
 
@@ -108,7 +112,7 @@ The other blocks are summarised below.
 | Bias current and settling | 20.4 µA, 0.35 ns | `bias` bench, tt |
 | Output buffer edges into 20 fF plus 5 fF | 12.7 ps rise, 12.9 ps fall, 75 µW | `outbuf` bench, tt |
 
-The loop locks at tt, ss and ff, and the DCO, phase-spacing, lock and power rows are met at every corner where they apply. Every other open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps the failures met on the way. The tuning curves at three corners, the lock transient and the phase noise by source are plotted in `doc/img/`.
+The loop locks at tt, ss and ff, and the DCO, phase-spacing, lock, power, model, settling-agreement and logic rows are met at every corner where they apply. Every other open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps the failures met on the way. The tuning curves at three corners, the lock transient, the model's repeat of it at tt, the phase noise and the jitter by source are plotted in `doc/img/`.
 
 ## 3 Use
 
@@ -121,7 +125,7 @@ make test
 
 `make lock` prints the loop's figures and its agreement with the model, and exits non-zero while a row of the same bench is missed (section 2).
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step, at a 4 ps largest step. That costs 42 to 47 minutes of CPU at each corner, past the 30 minute aim of the specification, because the closed loop costs 8.6 to 10 s of CPU a simulated ns. The `dco` bench takes 17 to 21 minutes of CPU a corner with its short sweep, and the `phases` bench 9 to 10. The last clean-clone CI run took 4090 s of wall time and 14409 s of CPU on 8 cores, past both the 60 minute aim on 8 cores and the 200 minute CPU aim, so on 2 cores it would take about two hours. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step, at a 4 ps largest step, and then the model's block runs and its repeat of the run. That costs 37 to 42 minutes of CPU for the transistor part and 13 to 18 minutes for the model's part at each corner, past the 30 minute aim of the specification, because the closed loop costs 7 to 8.6 s of CPU a simulated ns. The `model` bench takes 14 to 20 minutes of CPU a corner, the `dco` bench 9 to 11 with its short sweep, and the `phases` bench 9 to 10. The last clean-clone CI run (622e06c) took 4545 s of wall time and 17198 s of CPU on 8 cores. That misses the 60 minute aim on 8 cores and the 200 minute CPU aim, and on 2 cores it would take about 145 minutes, past CI's 120 minute limit. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
 The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
 

@@ -142,7 +142,7 @@ The loop bench repeats the whole transistor run on the model and compares settli
 | Attempt | Model set-up | Settling error (tt, ss, ff) | Overshoot error (tt, ss, ff) |
 |---|---|---|---|
 | 1 | DCO gain from the model's table, samplers with the mismatch of seed alder | 5.2, 11.5, 20.7 % | 1391, 163, 991 % |
-| 2 | gain about the preset from the transistor deck's own point run, samplers as in 1 | 4.6, 8.5, 17.3 % | 321, 222, 2310 % |
+| 2 | gain about the preset from the transistor deck's own point run, samplers as in 1 | 4.6, 8.5, 17.2 % | 317, 223, 2277 % |
 | 3 | gain as in 2, samplers without mismatch | 1.8, 6.6 % (ff stopped) | 443, 178 % (ff stopped) |
 
-The sampler deck without mismatch stopped at ff on a collapsed step at `ref_in`, so attempt 3 has no ff figure. The loop bench keeps attempt 2, which meets agree_settling at every corner. agree_overshoot stays open with these figures. The overshoot of the raw, unaveraged errors (3.3 to 3.9 % on transistors) is set by the limit cycle rather than by the loop's response, and the model's limit cycle runs 7 cycles against the transistors' 10 at tt, from a sub-code difference in the DCO's frequency at the codes it dithers between.
+The sampler deck without mismatch stopped at ff on a collapsed step at `ref_in`, so attempt 3 has no ff figure. The loop bench keeps attempt 2, which meets agree_settling at every corner. The figures of attempt 2 are those of the clean-clone CI run at 622e06c, whose transistor runs gave the same settle.csv as before. Attempts 1 and 3 were run from the same files outside CI. agree_overshoot stays open with these figures. The overshoot of the raw, unaveraged errors (3.3 to 3.9 % on transistors) is set by the limit cycle rather than by the loop's response, and the model's limit cycle runs 7 cycles against the transistors' 10 at tt, from a sub-code difference in the DCO's frequency at the codes it dithers between.
