@@ -10,7 +10,7 @@ mkdir -p "$out" || exit 1
 
 sources=$(make -s --no-print-directory -f rtl/Makefile.inc rtl-sources) || exit 1
 
-if ! iverilog -g2012 -Wall -o "$out/reset_tb.vvp" -s reset_tb rtl/tests/reset_tb.sv $sources \
+if ! iverilog -g2012 -Wall -I rtl/tests -o "$out/reset_tb.vvp" -s reset_tb rtl/tests/reset_tb.sv $sources \
         > "$out/reset_compile.log" 2>&1; then
     cat "$out/reset_compile.log" >&2
     echo "reset test: compile failed" >&2

@@ -33,9 +33,9 @@ rtl-test: $(RTL_TESTS:%=$(RTL_BUILD)/%_tb.vvp)
 	done; \
 	exit $$status
 
-$(RTL_BUILD)/%_tb.vvp: rtl/tests/%_tb.sv $(RTL_SOURCES)
+$(RTL_BUILD)/%_tb.vvp: rtl/tests/%_tb.sv rtl/tests/logic_tb.svh $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -Wall -o $@ -s $*_tb $< $(RTL_SOURCES)
+	iverilog -g2012 -Wall -I rtl/tests -o $@ -s $*_tb $< $(RTL_SOURCES)
 
 # ---------------------------------------------------------------------------
 # Lint and latch check

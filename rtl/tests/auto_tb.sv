@@ -7,33 +7,10 @@
 
 module auto_tb;
 
-    logic        clk = 1'b0;
-    logic        rst;
-    logic        bus_en;
-    logic        bus_we;
-    logic [3:0]  bus_addr;
-    logic [15:0] bus_wdata;
-    logic [15:0] bus_rdata;
-    logic [7:0]  q;
-    logic [5:0]  count;
-    logic        half;
-    logic [6:0]  band;
-    logic [7:0]  fine;
-    logic        bias_en;
-    logic        rx_en;
-    logic        dco_en;
-    logic        cnt_en;
-    logic        out_en;
-    logic [3:0]  err;
-    logic [2:0]  bin;
-    logic        run;
+    `include "logic_tb.svh"
 
     int passed = 0;
     int failed = 0;
-
-    ikadro_logic dut (.*);
-
-    always #2 clk = ~clk;
 
     // -----------------------------------------------------------------------
     // Behavioural DCO, samplers and counter
@@ -66,13 +43,6 @@ module auto_tb;
         real centre;
         centre = F_BOTTOM * $pow(F_TOP / F_BOTTOM, b / 127.0);
         return centre * (1.0 + fine_gain * FINE_SPAN * (f - 127.5) / 255.0);
-    endfunction
-
-    function automatic logic [7:0] word_of(input int b);
-        logic [7:0] word = '0;
-        for (int k = 0; k < 4; k++)
-            word[(b - k + 8) % 8] = 1'b1;
-        return word;
     endfunction
 
     // One reference cycle with the codes of the cycle just ended, then the
@@ -117,21 +87,6 @@ module auto_tb;
             $display("FAIL %s at %0t: band=%0d fine=%0d run=%0d state=%0d", what, $time,
                      band, fine, run, dut.state);
         end
-    endtask
-
-    task automatic cycle;
-        @(posedge clk);
-        #1;
-    endtask
-
-    task automatic write(input logic [3:0] address, input logic [15:0] data);
-        bus_en    = 1'b1;
-        bus_we    = 1'b1;
-        bus_addr  = address;
-        bus_wdata = data;
-        cycle();
-        bus_en    = 1'b0;
-        bus_we    = 1'b0;
     endtask
 
     task automatic read(input logic [3:0] address, output logic [15:0] data);

@@ -7,33 +7,10 @@
 
 module ikadro_logic_tb;
 
-    logic        clk = 1'b0;
-    logic        rst;
-    logic        bus_en;
-    logic        bus_we;
-    logic [3:0]  bus_addr;
-    logic [15:0] bus_wdata;
-    logic [15:0] bus_rdata;
-    logic [7:0]  q;
-    logic [5:0]  count;
-    logic        half;
-    logic [6:0]  band;
-    logic [7:0]  fine;
-    logic        bias_en;
-    logic        rx_en;
-    logic        dco_en;
-    logic        cnt_en;
-    logic        out_en;
-    logic [3:0]  err;
-    logic [2:0]  bin;
-    logic        run;
+    `include "logic_tb.svh"
 
     int passed = 0;
     int failed = 0;
-
-    ikadro_logic dut (.*);
-
-    always #2 clk = ~clk;
 
     // -----------------------------------------------------------------------
     // Helpers
@@ -49,22 +26,6 @@ module ikadro_logic_tb;
         end
     endtask
 
-    // Every input changes one time unit after a rising edge.
-    task automatic cycle;
-        @(posedge clk);
-        #1;
-    endtask
-
-    task automatic write(input logic [3:0] address, input logic [15:0] data);
-        bus_en    = 1'b1;
-        bus_we    = 1'b1;
-        bus_addr  = address;
-        bus_wdata = data;
-        cycle();
-        bus_en    = 1'b0;
-        bus_we    = 1'b0;
-    endtask
-
     task automatic read(input logic [3:0] address, output logic [15:0] data);
         bus_en   = 1'b1;
         bus_we   = 1'b0;
@@ -73,13 +34,6 @@ module ikadro_logic_tb;
         data     = bus_rdata;
         bus_en   = 1'b0;
     endtask
-
-    function automatic logic [7:0] word_of(input int b);
-        logic [7:0] word = '0;
-        for (int k = 0; k < 4; k++)
-            word[(b - k + 8) % 8] = 1'b1;
-        return word;
-    endfunction
 
     // counter and samplers at DCO phase phi, retimer 0.08 cycle after p0
     task automatic counter_sample(input real phase_now, output logic [5:0] c,

@@ -30,7 +30,7 @@ module loop_select_tb;
         q_held <= q;
 
     phase_decode decoder (
-        .q(q_held), .count('0), .half(1'b0), .target, .bin, .valid, .err, .total()
+        .q(q_held), .count('0), .half(1'b0), .late(1'b0), .target, .bin, .valid, .err, .total()
     );
 
     pi_filter filter (

@@ -4,33 +4,10 @@
 
 module phase_loop_tb;
 
-    logic        clk = 1'b0;
-    logic        rst;
-    logic        bus_en;
-    logic        bus_we;
-    logic [3:0]  bus_addr;
-    logic [15:0] bus_wdata;
-    logic [15:0] bus_rdata;
-    logic [7:0]  q;
-    logic [5:0]  count;
-    logic        half;
-    logic [6:0]  band;
-    logic [7:0]  fine;
-    logic        bias_en;
-    logic        rx_en;
-    logic        dco_en;
-    logic        cnt_en;
-    logic        out_en;
-    logic [3:0]  err;
-    logic [2:0]  bin;
-    logic        run;
+    `include "logic_tb.svh"
 
     int passed = 0;
     int failed = 0;
-
-    ikadro_logic dut (.*);
-
-    always #2 clk = ~clk;
 
     // -----------------------------------------------------------------------
     // Behavioural DCO, samplers and counter
@@ -45,13 +22,6 @@ module phase_loop_tb;
     real phase;
     real needed_fine;
     real gain;
-
-    function automatic logic [7:0] word_of(input int b);
-        logic [7:0] word = '0;
-        for (int k = 0; k < 4; k++)
-            word[(b - k + 8) % 8] = 1'b1;
-        return word;
-    endfunction
 
     task automatic sample;
         int  k0;
@@ -79,22 +49,6 @@ module phase_loop_tb;
             $display("FAIL %s at %0t: fine=%0d err=%0d phase=%0f", what, $time, fine,
                      $signed(err), phase - $floor(phase));
         end
-    endtask
-
-    task automatic cycle;
-        @(posedge clk);
-        #1;
-    endtask
-
-    task automatic write(input logic [3:0] address, input logic [15:0] data);
-        bus_en    = 1'b1;
-        bus_we    = 1'b1;
-        bus_addr  = address;
-        bus_wdata = data;
-        cycle();
-        bus_en    = 1'b0;
-        bus_we    = 1'b0;
-        bus_addr  = 4'd12;
     endtask
 
     // -----------------------------------------------------------------------
@@ -131,6 +85,7 @@ module phase_loop_tb;
         write(4'd8, 16'($rtoi(fine_needed * 256.0)));
         sample();
         write(4'd0, 16'h003f);
+        bus_addr = 4'd12;
 
         settled    = 0;
         lock_cycle = -1;

@@ -4,30 +4,7 @@
 
 module reset_tb;
 
-    logic        clk = 1'b0;
-    logic        rst;
-    logic        bus_en;
-    logic        bus_we;
-    logic [3:0]  bus_addr;
-    logic [15:0] bus_wdata;
-    logic [15:0] bus_rdata;
-    logic [7:0]  q;
-    logic [5:0]  count;
-    logic        half;
-    logic [6:0]  band;
-    logic [7:0]  fine;
-    logic        bias_en;
-    logic        rx_en;
-    logic        dco_en;
-    logic        cnt_en;
-    logic        out_en;
-    logic [3:0]  err;
-    logic [2:0]  bin;
-    logic        run;
-
-    ikadro_logic dut (.*);
-
-    always #2 clk = ~clk;
+    `include "logic_tb.svh"
 
     // -----------------------------------------------------------------------
     // Unknown bits

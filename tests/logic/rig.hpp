@@ -19,25 +19,8 @@ using model::Chip;
 using model::EdgeSample;
 using model::Params;
 
-// Sequencer states as STATUS reports them
-namespace state {
-constexpr int idle = 0;
-constexpr int start = 2;
-constexpr int search = 3;
-constexpr int centre = 4;
-constexpr int trim = 5;
-constexpr int store = 6;
-constexpr int move = 7;
-constexpr int track = 8;
-}  // namespace state
-
-namespace error {
-constexpr std::uint16_t runout = 1 << 0;
-constexpr std::uint16_t trim = 1 << 1;
-constexpr std::uint16_t no_oscillation = 1 << 2;
-constexpr std::uint16_t round_trips = 1 << 3;
-constexpr std::uint16_t loss_of_lock = 1 << 4;
-}  // namespace error
+namespace state = model::state;
+namespace error = model::error;
 
 // What the bench sees after one reference cycle
 struct Tick {

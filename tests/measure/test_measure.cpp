@@ -140,7 +140,7 @@ int main() {
         const Loop late = make_loop(100, [](int i) { return i < 10 ? 62.5e-12 : (i % 2 ? 15e-12 : -15e-12); });
         const auto error = phase_errors(late.ref, late.target, t_dco);
         check(error.size() == 100 && near(error[0], 62.5e-12, 0.01e-12) && near(error[11], 15e-12, 0.01e-12),
-              "phase errors read the lead at each edge");
+              "phase errors are positive where the DCO is ahead at each edge");
         check(lock_cycle(error, t_dco / 8) == 10, "within one step from edge 10 locks at 10");
         check(lock_cycle(error, t_dco / 8, 91) == -1, "a run of 90 is short of 91");
         check(lock_cycle(error, t_dco / 8, 90) == 10, "a run of 90 meets 90");
