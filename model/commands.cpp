@@ -12,9 +12,9 @@
 #include <vector>
 
 #include "../measure/jitter.hpp"
-#include "../measure/lock.hpp"
 #include "chip.hpp"
 #include "firmware.hpp"
+#include "relock.hpp"
 
 namespace ikadro::model {
 
@@ -71,58 +71,21 @@ void note_mode(bool manual) {
         std::printf("note: manual phase loop, preset and gains from the DCO table, not the automatic mode's calibration\n");
 }
 
-// Phase of one edge against a locked point, wrapped to half a cycle
-double wrapped(double phase, double centre) {
-    const double offset = phase - centre;
-    return offset - std::floor(offset + 0.5);
-}
-
-double circular_mean(const std::vector<EdgeSample>& samples, size_t from) {
-    double c = 0, s = 0;
-    for (size_t i = from; i < samples.size(); ++i) {
-        c += std::cos(2 * M_PI * samples[i].phase);
-        s += std::sin(2 * M_PI * samples[i].phase);
-    }
-    const double mean = std::atan2(s, c) / (2 * M_PI);
-    return mean - std::floor(mean);
-}
-
 }  // namespace
 
 // ---------------------------------------------------------------------------
 // relock
 // ---------------------------------------------------------------------------
-// Every ordered pair of N from 8 to 16 in one Euler circuit, so that each
-// move starts from the lock of the one before.
+// All 72 moves from the lock of the one before. Each move's relock, lock
+// flag and phase settling come from measure_relock, as in the logic bench.
 
 void run_relock(const Params& params, const Options& options) {
     allow(options, {"csv", "window", "seed", "noise", "trace"});
     const long window = whole_option(options, "window", 1024);
     const bool noise = whole_option(options, "noise", 0) != 0;
-    if (window < 200 + 64 + 64) throw std::runtime_error("--window must hold 328 cycles or more");
-
-    std::vector<std::pair<int, int>> moves;
-    {
-        // Hierholzer on the complete directed graph of N = 8..16
-        std::vector<std::vector<int>> left(17);
-        for (int a = 8; a <= 16; ++a)
-            for (int b = 16; b >= 8; --b)
-                if (a != b) left[a].push_back(b);
-        std::vector<int> stack{16}, circuit;
-        while (!stack.empty()) {
-            const int v = stack.back();
-            if (left[v].empty()) {
-                circuit.push_back(v);
-                stack.pop_back();
-            } else {
-                stack.push_back(left[v].back());
-                left[v].pop_back();
-            }
-        }
-        std::reverse(circuit.begin(), circuit.end());
-        for (size_t i = 0; i + 1 < circuit.size(); ++i) moves.push_back({circuit[i], circuit[i + 1]});
-    }
-    if (moves.size() != 72) throw std::runtime_error("move list is not complete");
+    const int hold = 64;
+    if (window < 200 + 2 * hold) throw std::runtime_error("--window must hold 328 cycles or more");
+    const auto moves = relock_moves();
 
     Chip chip(params, static_cast<std::uint64_t>(whole_option(options, "seed", 1)));
     chip.set_noise(noise);
@@ -130,15 +93,12 @@ void run_relock(const Params& params, const Options& options) {
     start_automatic(bus, 16);
     std::printf("startup_cycles = %ld\n", chip.cycles());
 
-    std::vector<EdgeSample> samples;
-    chip.on_edge = [&](const EdgeSample& sample) { samples.push_back(sample); };
-
     const std::string csv_path = text_option(options, "csv");
     std::ofstream csv;
     if (!csv_path.empty()) {
         csv.open(csv_path);
         if (!csv) throw std::runtime_error("cannot write " + csv_path);
-        csv << "from,to,relock_cycles,relock_ns\n";
+        csv << "from,to,relock_cycles,relock_ns,flag_cycles,settle_cycles,handover_cycles\n";
     }
 
     const std::string trace_path = text_option(options, "trace");
@@ -149,59 +109,87 @@ void run_relock(const Params& params, const Options& options) {
         trace << "from,to,cycle,dco_cycles,phase,band,fine,status\n";
     }
 
-    int worst = -1;
-    std::pair<int, int> worst_move{0, 0};
+    struct Worst {
+        int cycles = -1;
+        int from = 0;
+        int to = 0;
+        void take(int value, int a, int b) {
+            if (value > cycles) *this = {value, a, b};
+        }
+    };
+    Worst relock, flag, settle;
     for (const auto& [from, to] : moves) {
-        samples.clear();
-        bus.write(reg::n, static_cast<std::uint16_t>(to));
-        for (long i = 1; i < window; ++i) {
-            bus.idle();
-            if (trace) {
-                const auto& s = chip.last();
-                trace << from << ',' << to << ',' << i << ',' << s.dco_cycles << ',' << s.phase << ','
-                      << s.band << ',' << s.fine << ',' << bus.read(reg::status) << '\n';
-            }
-        }
+        const std::string name = "move " + std::to_string(from) + " to " + std::to_string(to);
+        const auto each = [&, from = from, to = to](long i) {
+            if (!trace) return;
+            const auto& s = chip.last();
+            trace << from << ',' << to << ',' << i << ',' << s.dco_cycles << ',' << s.phase << ',' << s.band << ','
+                  << s.fine << ',' << bus.read(reg::status) << '\n';
+        };
+        const auto record = record_move(bus, to, window, each);
+        const Relock figures = measure_relock(record, to, hold);
+        if (figures.cycles < 0)
+            throw std::runtime_error(name + " did not relock within " + std::to_string(window) + " cycles");
+        if (figures.flag < 0 || figures.flag > figures.cycles)
+            throw std::runtime_error(name + " lost the lock flag after its relock");
+        for (size_t i = figures.cycles; i < record.size(); ++i)
+            if (record[i].dco_cycles != to) throw std::runtime_error(name + " lost its count after relock");
 
-        const size_t hold = 64;
-        const double centre = circular_mean(samples, samples.size() - hold);
-        // A cycle with the wrong count is out of lock whatever its phase,
-        // because a wrong harmonic holds the phase as well
-        std::vector<double> error;
-        for (const auto& sample : samples)
-            error.push_back(sample.dco_cycles == to ? wrapped(sample.phase, centre) : 1.0);
-        const int lock = lock_cycle(error, 1.0 / 8.0, static_cast<int>(hold));
-        if (lock < 0)
-            throw std::runtime_error("move " + std::to_string(from) + " to " + std::to_string(to) +
-                                     " did not lock within " + std::to_string(window) + " cycles");
-        for (size_t i = lock; i < samples.size(); ++i)
-            if (samples[i].dco_cycles != to)
-                throw std::runtime_error("move " + std::to_string(from) + " to " + std::to_string(to) +
-                                         " lost its count after lock");
-        if (!(bus.read(reg::status) & status::locked))
-            throw std::runtime_error("move " + std::to_string(from) + " to " + std::to_string(to) +
-                                     " ended without the locked flag");
-        if (csv) csv << from << ',' << to << ',' << lock << ',' << lock / params.f_ref * 1e9 << '\n';
-        if (lock > worst) {
-            worst = lock;
-            worst_move = {from, to};
-        }
+        if (csv)
+            csv << from << ',' << to << ',' << figures.cycles << ',' << figures.cycles / params.f_ref * 1e9 << ','
+                << figures.flag << ',' << figures.settle << ',' << figures.handover << '\n';
+        relock.take(figures.cycles, from, to);
+        flag.take(figures.flag, from, to);
+        settle.take(figures.settle, from, to);
     }
 
     std::printf("moves = %zu\n", moves.size());
-    std::printf("relock_from = %d\n", worst_move.first);
-    std::printf("relock_to = %d\n", worst_move.second);
-    std::printf("relock_cycles = %d\n", worst);
+    std::printf("note: relock is the first cycle from the N write from which the lock flag holds and the phase, "
+                "with the phase loop running, stays within one TDC step for %d cycles\n", hold);
+    std::printf("flag_cycles = %d\n", flag.cycles);
+    std::printf("flag_from = %d\n", flag.from);
+    std::printf("flag_to = %d\n", flag.to);
+    std::printf("settle_cycles = %d\n", settle.cycles);
+    std::printf("settle_from = %d\n", settle.from);
+    std::printf("settle_to = %d\n", settle.to);
+    std::printf("relock_from = %d\n", relock.from);
+    std::printf("relock_to = %d\n", relock.to);
+    std::printf("relock_cycles = %d\n", relock.cycles);
 }
 
 // ---------------------------------------------------------------------------
 // bandwidth
 // ---------------------------------------------------------------------------
-// The jitter transfer from a reference phase modulation of two TDC steps
-// peak, on a locked loop with no noise. Each frequency starts its
-// modulation from zero and waits for the loop's slow pole before the fit.
+// The jitter transfer from a sinusoidal reference phase modulation, on a
+// locked loop with no noise, at each N and peak amplitude. Every pair
+// starts from its own lock, so its figures do not depend on the order of
+// the runs. Each frequency starts its modulation from zero and waits for
+// the loop's slow pole before the fit.
 
 namespace {
+
+// Peak amplitudes in TDC steps, each with the top of its frequency grid.
+// Below one step the limit cycle sets the detector's gain and the loop's
+// latency sets the bandwidth, near 20 MHz, so those two are printed but kept
+// out of the rows. Two steps trip the selector above about 40 MHz, where
+// the error transfer peaks, so the row's amplitudes stop at 30 MHz.
+struct Stimulus {
+    double steps;
+    const char* tag;
+    bool row;
+    double top;
+    int grid;
+};
+
+constexpr Stimulus stimuli[] = {
+    {0.25, "0p25step", false, 60e6, 17},
+    {0.5,  "0p5step",  false, 60e6, 17},
+    {1.0,  "1step",    true,  30e6, 15},
+    {1.5,  "1p5step",  true,  30e6, 15},
+    {2.0,  "2step",    true,  30e6, 15},
+};
+
+constexpr int transfer_ns[] = {8, 12, 16};
 
 struct TransferPoint {
     double fm;
@@ -210,11 +198,11 @@ struct TransferPoint {
 
 class TransferProbe {
 public:
-    TransferProbe(Chip& chip, int n) : chip_(chip), n_(n) {}
+    TransferProbe(Chip& chip, int n, double steps) : chip_(chip), n_(n), steps_(steps) {}
 
     double gain(double fm) {
         const double period = 1.0 / chip_.params().f_ref;
-        const double amplitude = 2.0 / 8.0 * period / n_;
+        const double amplitude = steps_ / 8.0 * period / n_;
         const long settle = 512;
         const long periods = std::max(4L, static_cast<long>(std::ceil(1024 * period * fm)));
         const long length = static_cast<long>(std::ceil(periods / (fm * period))) + 8;
@@ -245,24 +233,29 @@ public:
 private:
     Chip& chip_;
     int n_;
+    double steps_;
 };
 
 struct LoopFigures {
-    double bandwidth;
-    double peaking_db;
-    double peak_mhz;
+    double bandwidth = 0;
+    double peaking_db = 0;
+    double peak_mhz = 0;
+    long frequency_loop_cycles = 0;
+    std::vector<TransferPoint> points;
 };
 
-LoopFigures sweep(TransferProbe& probe) {
-    const double low = 0.5e6, high = 30e6;
-    const int grid = 15;
+// A coarse grid from 0.5 MHz with a ratio near 1.34, the peak refined
+// between its neighbours and the -3 dB crossing bisected ten times, to
+// about 0.03 %
+LoopFigures sweep(TransferProbe& probe, double high, int grid) {
+    const double low = 0.5e6;
     std::vector<TransferPoint> coarse;
     for (int i = 0; i < grid; ++i) {
         const double fm = low * std::pow(high / low, i / double(grid - 1));
         coarse.push_back({fm, probe.gain(fm)});
     }
 
-    // peak, refined on a finer grid between its neighbours
+    // peak
     size_t top = 0;
     for (size_t i = 1; i < coarse.size(); ++i)
         if (coarse[i].gain > coarse[top].gain) top = i;
@@ -279,7 +272,7 @@ LoopFigures sweep(TransferProbe& probe) {
         }
     }
 
-    // -3 dB crossing above the peak, by bisection in log frequency
+    // -3 dB crossing above the peak
     const double level = 1.0 / std::sqrt(2.0);
     size_t above = coarse.size();
     for (size_t i = top; i < coarse.size(); ++i)
@@ -288,15 +281,44 @@ LoopFigures sweep(TransferProbe& probe) {
             break;
         }
     if (above == coarse.size() || above == 0)
-        throw std::runtime_error("the jitter transfer does not cross -3 dB between 0.5 and 30 MHz");
+        throw std::runtime_error("the jitter transfer does not cross -3 dB between 0.5 and " +
+                                 std::to_string(static_cast<int>(high * 1e-6)) + " MHz");
     double a = std::log(coarse[above - 1].fm), b = std::log(coarse[above].fm);
     for (int i = 0; i < 10; ++i) {
         const double middle = 0.5 * (a + b);
         if (probe.gain(std::exp(middle)) < level) b = middle;
         else a = middle;
     }
-    return {std::exp(0.5 * (a + b)), 20 * std::log10(std::max(peak, 1e-12)), peak_fm * 1e-6};
+
+    LoopFigures figures;
+    figures.bandwidth = std::exp(0.5 * (a + b));
+    figures.peaking_db = 20 * std::log10(std::max(peak, 1e-12));
+    figures.peak_mhz = peak_fm * 1e-6;
+    figures.frequency_loop_cycles = probe.frequency_loop_cycles;
+    figures.points = probe.points;
+    std::sort(figures.points.begin(), figures.points.end(),
+              [](const TransferPoint& x, const TransferPoint& y) { return x.fm < y.fm; });
+    return figures;
 }
+
+// One N and amplitude, from its own start-up and lock
+LoopFigures transfer(const Params& params, int n, const Stimulus& stimulus, bool manual, std::uint64_t seed) {
+    Chip chip(params, seed);
+    chip.set_noise(false);
+    Bus bus(chip);
+    start_locked(bus, params, n, manual);
+    bus.idle(512);
+    TransferProbe probe(chip, n, stimulus.steps);
+    return sweep(probe, stimulus.top, stimulus.grid);
+}
+
+const Stimulus& two_steps() {
+    for (const auto& stimulus : stimuli)
+        if (stimulus.steps == 2.0) return stimulus;
+    throw std::logic_error("no two-step stimulus");
+}
+
+double band_margin(double bandwidth) { return std::min(bandwidth - 4e6, 10e6 - bandwidth); }
 
 }  // namespace
 
@@ -304,61 +326,72 @@ void run_bandwidth(const Params& params, const Options& options) {
     allow(options, {"mode", "csv", "seed"});
     const bool manual = manual_mode(options);
     note_mode(manual);
+    const auto seed = static_cast<std::uint64_t>(whole_option(options, "seed", 1));
     const std::string csv_path = text_option(options, "csv");
     std::ofstream csv;
     if (!csv_path.empty()) {
         csv.open(csv_path);
         if (!csv) throw std::runtime_error("cannot write " + csv_path);
-        csv << "n,fm_mhz,gain_db\n";
+        csv << "n,steps,fm_mhz,gain_db\n";
     }
 
-    double worst_bandwidth = 0, worst_margin = INFINITY, worst_peaking = -INFINITY;
-    int worst_bandwidth_n = 0, worst_peaking_n = 0;
-    for (int n : {8, 12, 16}) {
-        Chip chip(params, static_cast<std::uint64_t>(whole_option(options, "seed", 1)));
-        chip.set_noise(false);
-        Bus bus(chip);
-        start_locked(bus, params, n, manual);
-        bus.idle(512);
+    struct Worst {
+        double value;
+        int n = 0;
+        double steps = 0;
+    };
+    Worst margin{INFINITY}, low{INFINITY}, high{-INFINITY}, peaking{-INFINITY};
+    double bandwidth_at_margin = 0;
+    std::string tripped;
 
-        TransferProbe probe(chip, n);
-        const LoopFigures figures = sweep(probe);
-        std::printf("bandwidth_mhz_n%d = %.3f\n", n, figures.bandwidth * 1e-6);
-        std::printf("peaking_db_n%d = %.3f\n", n, figures.peaking_db);
-        std::printf("peak_mhz_n%d = %.3f\n", n, figures.peak_mhz);
-        std::printf("frequency_loop_cycles_n%d = %ld\n", n, probe.frequency_loop_cycles);
-        if (csv) {
-            auto points = probe.points;
-            std::sort(points.begin(), points.end(),
-                      [](const TransferPoint& x, const TransferPoint& y) { return x.fm < y.fm; });
-            for (const auto& point : points)
-                csv << n << ',' << point.fm * 1e-6 << ',' << 20 * std::log10(point.gain) << '\n';
+    std::printf("note: bandwidth and peaking by N and peak amplitude in TDC steps; the rows take 1 to 2 steps\n");
+    for (const auto& stimulus : stimuli)
+        for (int n : transfer_ns) {
+            const LoopFigures figures = transfer(params, n, stimulus, manual, seed);
+            const std::string tag = "n" + std::to_string(n) + "_" + stimulus.tag;
+            std::printf("bandwidth_mhz_%s = %.3f\n", tag.c_str(), figures.bandwidth * 1e-6);
+            std::printf("peaking_db_%s = %.3f\n", tag.c_str(), figures.peaking_db);
+            std::printf("peak_mhz_%s = %.3f\n", tag.c_str(), figures.peak_mhz);
+            std::printf("frequency_loop_cycles_%s = %ld\n", tag.c_str(), figures.frequency_loop_cycles);
+            if (csv)
+                for (const auto& point : figures.points)
+                    csv << n << ',' << stimulus.steps << ',' << point.fm * 1e-6 << ','
+                        << 20 * std::log10(point.gain) << '\n';
+            if (!stimulus.row) continue;
+
+            if (figures.frequency_loop_cycles > 0) tripped += (tripped.empty() ? "" : ", ") + tag;
+            const double bandwidth = figures.bandwidth;
+            if (band_margin(bandwidth) < margin.value) {
+                margin = {band_margin(bandwidth), n, stimulus.steps};
+                bandwidth_at_margin = bandwidth;
+            }
+            if (bandwidth < low.value) low = {bandwidth, n, stimulus.steps};
+            if (bandwidth > high.value) high = {bandwidth, n, stimulus.steps};
+            if (figures.peaking_db > peaking.value) peaking = {figures.peaking_db, n, stimulus.steps};
         }
 
-        const double margin = std::min(figures.bandwidth - 4e6, 10e6 - figures.bandwidth);
-        if (margin < worst_margin) {
-            worst_margin = margin;
-            worst_bandwidth = figures.bandwidth;
-            worst_bandwidth_n = n;
-        }
-        if (figures.peaking_db > worst_peaking) {
-            worst_peaking = figures.peaking_db;
-            worst_peaking_n = n;
-        }
-    }
-    std::printf("bandwidth_n = %d\n", worst_bandwidth_n);
-    std::printf("peaking_n = %d\n", worst_peaking_n);
-    std::printf("bandwidth_mhz = %.3f\n", worst_bandwidth * 1e-6);
-    std::printf("peaking_db = %.3f\n", worst_peaking);
+    std::printf("bandwidth_low_mhz = %.3f\n", low.value * 1e-6);
+    std::printf("bandwidth_low_n = %d\n", low.n);
+    std::printf("bandwidth_low_steps = %g\n", low.steps);
+    std::printf("bandwidth_high_mhz = %.3f\n", high.value * 1e-6);
+    std::printf("bandwidth_high_n = %d\n", high.n);
+    std::printf("bandwidth_high_steps = %g\n", high.steps);
+    std::printf("bandwidth_n = %d\n", margin.n);
+    std::printf("bandwidth_steps = %g\n", margin.steps);
+    std::printf("peaking_n = %d\n", peaking.n);
+    std::printf("peaking_steps = %g\n", peaking.steps);
+    std::printf("bandwidth_mhz = %.3f\n", bandwidth_at_margin * 1e-6);
+    std::printf("peaking_db = %.3f\n", peaking.value);
+    if (!tripped.empty())
+        throw std::runtime_error("the selector left the phase loop under the row's stimulus (" + tripped + ")");
 }
 
 // ---------------------------------------------------------------------------
 // jitter
 // ---------------------------------------------------------------------------
-// Integrated jitter at N = 16 from DCO edges, with every source on, then
-// each source alone, then none. The noiseless run's figure is the bang-bang
-// limit cycle and fine-code quantization only, so it is printed as
-// deterministic and never as random jitter.
+// Integrated jitter at N = 16 from DCO edges, once with every source on and
+// once with none. The first is the row's figure, limit cycle included. The
+// second has no random jitter at all, so it is printed as deterministic.
 
 namespace {
 
@@ -388,12 +421,12 @@ double jitter_run(const Params& params, const Options& options, bool manual,
     return result.rms;
 }
 
-// Linear loop matched to the measured bandwidth
+// Linear loop matched to the two-step bandwidth
 // The bang-bang loop mixes its limit cycle with the noise, so a source's share
 // cannot be read from runs with that source alone. Each share is instead the
 // source's spectrum through the linear loop whose -3 dB point is the model's
-// own measured bandwidth at N = 16: the DCO's noise through 1 - H, the
-// reference's through H.
+// own bandwidth at N = 16 under the two-step stimulus: the DCO's noise
+// through 1 - H, the reference's through H.
 
 std::complex<double> linear_transfer(double f, double f_ref, double gain) {
     const std::complex<double> z_inverse = std::polar(1.0, -2 * M_PI * f / f_ref);
@@ -440,15 +473,10 @@ void run_jitter(const Params& params, const Options& options) {
     const double total = jitter_run(params, options, manual, groups, true, text_option(options, "psd"));
     const double deterministic = jitter_run(params, options, manual, {}, false, "");
 
-    // bandwidth of the noiseless loop at N = 16
-    const int n = 16;
-    Chip chip(params, static_cast<std::uint64_t>(whole_option(options, "seed", 1)));
-    chip.set_noise(false);
-    Bus bus(chip);
-    start_locked(bus, params, n, manual);
-    bus.idle(512);
-    TransferProbe probe(chip, n);
-    const double bandwidth = sweep(probe).bandwidth;
+    // The split's loop is matched to the two-step transfer at N = 16, the
+    // same run that the bandwidth command makes
+    const double bandwidth =
+        transfer(params, 16, two_steps(), manual, static_cast<std::uint64_t>(whole_option(options, "seed", 1))).bandwidth;
     const double gain = matched_gain(bandwidth, params.f_ref);
 
     // L(f) = c f0^2/f^2 + d f0^2/f^3 gives a TIE density 2 L / (2 pi f0)^2
@@ -467,18 +495,20 @@ void run_jitter(const Params& params, const Options& options) {
     double sum = 0;
     for (const auto& entry : share) sum += entry.second * entry.second;
 
-    std::printf("note: random jitter is an estimate from the noise bench's sensitivities, integrated 10 kHz to 100 MHz\n");
+    std::printf("note: jitter_ps is the run with device noise, limit cycle included, 10 kHz to 100 MHz\n");
     std::printf("record_us = %.1f\n", record_us);
     std::printf("jitter_ps = %.4f\n", total * 1e12);
-    std::printf("note: each source's part is its spectrum through the linear loop of the measured bandwidth\n");
-    std::printf("linear_bandwidth_mhz = %.3f\n", bandwidth * 1e-6);
+    std::printf("note: deterministic_ps is the noiseless run, limit cycle and fine quantization only\n");
+    std::printf("deterministic_ps = %.4f\n", deterministic * 1e12);
+    std::printf("note: the random part is an estimate, each source's spectrum from the noise bench's sensitivities "
+                "through the linear loop matched to split_bandwidth_mhz_n16_2step\n");
+    std::printf("split_bandwidth_mhz_n16_2step = %.3f\n", bandwidth * 1e-6);
+    std::printf("split_loop_gain = %.4f\n", gain);
     std::printf("random_estimate_ps = %.4f\n", std::sqrt(sum) * 1e12);
     for (const auto& [name, rms] : share) {
         std::printf("random_ps_%s = %.4f\n", name.c_str(), rms * 1e12);
         std::printf("share_pct_%s = %.2f\n", name.c_str(), sum > 0 ? 100 * rms * rms / sum : 0.0);
     }
-    std::printf("note: the noiseless run has no random jitter, its figure is the deterministic limit cycle\n");
-    std::printf("deterministic_ps = %.4f\n", deterministic * 1e12);
 }
 
 // ---------------------------------------------------------------------------

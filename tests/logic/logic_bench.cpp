@@ -17,6 +17,7 @@
 
 #include "firmware.hpp"
 #include "logic.hpp"
+#include "relock.hpp"
 #include "rig.hpp"
 
 using namespace ikadro::bench;
@@ -711,6 +712,41 @@ void requested_moves(Case& c, const Params& params) {
     c.rules(rig);
 }
 
+// ---------------------------------------------------------------------------
+// Relock (RV-16)
+// ---------------------------------------------------------------------------
+// Checks: from lock at N = 16, all 72 moves, each measured by the model's own
+// relock measurement over 1024 cycles. Every move relocks within 200
+// cycles, never before the phase loop's first cycle after the move, and
+// with the lock flag back. The figure of the phase alone, which ignores the
+// loop and the flag, is only noted.
+
+void relock_after_moves(Case& c, const Params& params) {
+    Rig rig(params);
+    if (!lock_from_start(c, rig, 16)) return;
+    int worst = -1, early = 0, earliest = -1;
+    for (const auto& [from, to] : ikadro::model::relock_moves()) {
+        const std::string label = std::to_string(from) + " to " + std::to_string(to) + ": ";
+        const auto record = ikadro::model::record_move(rig.bus(), to, 1024);
+        const auto relock = ikadro::model::measure_relock(record, to);
+        if (!c.check(relock.cycles >= 0 && relock.handover >= 0, label + "no relock or no hand-over")) continue;
+        c.check(relock.cycles <= relock_limit, label + "relock after " + std::to_string(relock.cycles) + " cycles");
+        c.check(relock.cycles >= relock.handover, label + "relocked at cycle " + std::to_string(relock.cycles) +
+                                                      ", before the phase loop ran at " +
+                                                      std::to_string(relock.handover));
+        c.check(relock.flag >= 0 && relock.flag <= relock.cycles, label + "lock flag not back at the relock");
+        worst = std::max(worst, relock.cycles);
+        if (relock.phase_only >= 0 && relock.phase_only < relock.handover) {
+            ++early;
+            earliest = earliest < 0 ? relock.phase_only : std::min(earliest, relock.phase_only);
+        }
+    }
+    c.note("worst relock " + std::to_string(worst) + " cycles");
+    c.note("phase alone within a step before the hand-over in " + std::to_string(early) + " of 72 moves" +
+           (early ? ", earliest at cycle " + std::to_string(earliest) : ""));
+    c.rules(rig);
+}
+
 // Checks, over every cycle of every case above: the locked flag rises
 // exactly after 32 errors of one half-step in a row in the phase loop.
 void lock_rule(Case& c) {
@@ -823,6 +859,8 @@ int main(int argc, char** argv) {
         run("random_writes_seed" + std::to_string(seed), [&](Case& c) { random_writes(c, tt, seed); });
     for (const char* name : {"tt", "ss", "ff"})
         run(std::string("requested_moves_keep_lock_") + name, [&](Case& c) { requested_moves(c, corner[name]); });
+    for (const char* name : {"tt", "ss", "ff"})
+        run(std::string("relock_after_handover_") + name, [&](Case& c) { relock_after_moves(c, corner[name]); });
     run("lock_after_32", lock_rule);
     run("band_only_in_frequency_loop", band_rule);
 

@@ -9,6 +9,7 @@
 
 #include "../../model/chip.hpp"
 #include "../../model/firmware.hpp"
+#include "../../model/relock.hpp"
 #include "../measure/check.hpp"
 
 using namespace harness;
@@ -198,6 +199,29 @@ void manual_loop() {
     check(bus.read(reg::kp) == 0x1234, "a bus write reads back");
 }
 
+// A move recorded by hand: the phase is within a step from cycle 4, the
+// phase loop runs from cycle 41 and the flag returns at cycle 73
+void relock_measure() {
+    std::vector<RelockCycle> record(400);
+    for (int i = 0; i < 400; ++i) {
+        auto& cycle = record[i];
+        cycle.dco_cycles = 12;
+        cycle.phase = i < 4 ? 0.6 : (i < 60 ? 0.35 - 0.002 * (i % 7) : 0.35);
+        cycle.phase_loop = i == 0 || i >= 41;
+        cycle.locked = i == 0 || i >= 73;
+    }
+    const Relock relock = measure_relock(record, 12);
+    check(relock.phase_only == 4, "the phase alone settles at cycle 4");
+    check(relock.handover == 41 && relock.settle == 41, "the phase loop takes over and settles at cycle 41");
+    check(relock.flag == 73 && relock.cycles == 73, "relock waits for the lock flag at cycle 73");
+
+    record[100].dco_cycles = 13;
+    check(measure_relock(record, 12).cycles == 101, "a wrong count restarts the hold");
+    record[100].dco_cycles = 12;
+    for (int i = 100; i < 164; ++i) record[i].phase = 0.35 + 0.13;
+    check(measure_relock(record, 12).cycles == 164, "a phase beyond one step restarts the hold");
+}
+
 // White FM alone: the phase-time variance grows as c t
 void white_noise() {
     WhiteFm white(2e-17, 5);
@@ -222,6 +246,7 @@ int main() {
     dco_start();
     total_phase();
     manual_loop();
+    relock_measure();
     white_noise();
     return summary();
 }
