@@ -108,8 +108,10 @@ void Chip::cycle() {
             sample.phase = dco_.fraction();
             sample.period = 1.0 / dco_.frequency();
             sample.dco_cycles = static_cast<long>(whole - previous_whole_);
+            sample.advance = static_cast<double>(whole - previous_whole_) + sample.phase - previous_fraction_;
             sample.running = dco_.running();
             previous_whole_ = whole;
+            previous_fraction_ = sample.phase;
             break;
         }
 

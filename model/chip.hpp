@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <cmath>
 #include <cstdint>
 #include <functional>
 #include <random>
@@ -21,6 +22,7 @@ struct EdgeSample {
     double phase = 0;                // DCO phase in [0, 1) at that edge
     double period = 0;               // s, DCO period there
     long dco_cycles = 0;             // rising p0 crossings since the previous edge
+    double advance = 0;              // DCO cycles since the previous edge, with the fraction
     std::uint8_t word = 0;           // sampler word
     int band = 0;                    // codes after the edge
     int fine = 0;
@@ -29,6 +31,11 @@ struct EdgeSample {
     // Error against the lower threshold of bin target, positive when the DCO leads
     double error_cycles(int target) const;
     double error(int target) const { return error_cycles(target) * period; }
+
+    // n DCO cycles since the previous edge. The count alone alternates
+    // between n - 1 and n + 1 when the phase at the edges sits on a p0
+    // crossing, so the advance is taken to the nearest cycle.
+    bool counts(long n) const { return std::fabs(advance - n) < 0.5; }
 };
 
 class Chip {
@@ -89,6 +96,7 @@ private:
     std::vector<Load> loads_;
 
     std::int64_t previous_whole_ = 0;
+    double previous_fraction_ = 0;
     EdgeSample last_;
     std::vector<double>* reference_edges_ = nullptr;
 };

@@ -133,7 +133,8 @@ void run_relock(const Params& params, const Options& options) {
         if (figures.flag < 0 || figures.flag > figures.cycles)
             throw std::runtime_error(name + " lost the lock flag after its relock");
         for (size_t i = figures.cycles; i < record.size(); ++i)
-            if (record[i].dco_cycles != to) throw std::runtime_error(name + " lost its count after relock");
+            if (std::fabs(record[i].advance - to) >= 0.5)
+                throw std::runtime_error(name + " lost its count after relock");
 
         if (csv)
             csv << from << ',' << to << ',' << figures.cycles << ',' << figures.cycles / params.f_ref * 1e9 << ','
@@ -431,7 +432,7 @@ double jitter_run(const Params& params, const Options& options, bool manual,
 std::complex<double> linear_transfer(double f, double f_ref, double gain) {
     const std::complex<double> z_inverse = std::polar(1.0, -2 * M_PI * f / f_ref);
     const std::complex<double> accumulate = 1.0 / (1.0 - z_inverse);
-    const std::complex<double> open = gain * (1.0 + accumulate / 64.0) * z_inverse * z_inverse * accumulate;
+    const std::complex<double> open = gain * (1.0 + accumulate / double(ki_share)) * z_inverse * z_inverse * accumulate;
     return open / (1.0 + open);
 }
 

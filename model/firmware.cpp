@@ -51,13 +51,13 @@ ManualCase manual_case(const Params& params, double frequency, int target) {
     if (best < 0) throw std::runtime_error("no band reaches the requested frequency");
 
     const double kdco = params.band[best].slope(best_fine);
-    const double kp = 0.115 / 16.0 * params.f_ref / kdco;
+    const double kp = kp_cycles / 16.0 * params.f_ref / kdco;
     ManualCase manual;
     manual.band = best;
     manual.fine_q88 = static_cast<int>(std::lround(best_fine * 256));
     manual.target = target;
     manual.kp_q12 = static_cast<int>(std::lround(kp * 4096));
-    manual.ki_q12 = static_cast<int>(std::lround(kp / 64 * 4096));
+    manual.ki_q12 = static_cast<int>(std::lround(kp / ki_share * 4096));
     if (manual.kp_q12 > 0xffff) throw std::runtime_error("proportional gain beyond Q4.12");
     return manual;
 }
@@ -74,7 +74,7 @@ void wait_locked(Bus& bus, int n, long timeout) {
     for (long i = 0; i < timeout; ++i) {
         bus.idle();
         const bool locked = (bus.read(reg::status) & status::locked) != 0;
-        held = locked && chip.last().dco_cycles == n ? held + 1 : 0;
+        held = locked && chip.last().counts(n) ? held + 1 : 0;
         if (held >= 64) return;
     }
     throw std::runtime_error("no lock at N = " + std::to_string(n) + " within " +
@@ -98,7 +98,7 @@ void start_locked(Bus& bus, const Params& params, int n, bool manual) {
     long held = 0;
     for (long i = 0; i < 20000 && held < 256; ++i) {
         bus.idle();
-        held = chip.last().dco_cycles == n ? held + 1 : 0;
+        held = chip.last().counts(n) ? held + 1 : 0;
     }
     if (held < 256) throw std::runtime_error("the manual phase loop did not lock at N = " + std::to_string(n));
 }

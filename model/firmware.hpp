@@ -21,6 +21,11 @@ struct ManualCase {
 
 constexpr int reset_cycles = 5;
 
+// Gains of the automatic mode's trim, which the manual mode's case copies:
+// Kp in DCO cycles of correction a cycle of error, and Ki = Kp / ki_share
+constexpr double kp_cycles = 0.13;
+constexpr int ki_share = 64;
+
 // Reset, codes, enables, gains, target and run, one write a cycle as the
 // transistor deck has them. Returns the first cycle whose error the loop acts on.
 long start_manual(Bus& bus, const ManualCase& manual);
@@ -29,7 +34,7 @@ long start_manual(Bus& bus, const ManualCase& manual);
 int preset_code(int fine_q88);
 
 // Band, preset and gains for a frequency from the DCO table: the band whose
-// fine code lies nearest mid-scale, Kp for 0.115 DCO cycle a cycle, Ki = Kp/64
+// fine code lies nearest mid-scale, Kp for kp_cycles and Ki = Kp / ki_share
 ManualCase manual_case(const Params& params, double frequency, int target = 0);
 
 // Reset, then start-up calibration of the automatic mode at N. Waits for the

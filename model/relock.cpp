@@ -51,7 +51,7 @@ Relock measure_relock(const std::vector<RelockCycle>& record, int n, int hold) {
     std::vector<bool> phase(size), settled(size), both(size);
     for (size_t i = 0; i < size; ++i) {
         const auto& cycle = record[i];
-        phase[i] = cycle.dco_cycles == n && std::fabs(wrapped(cycle.phase, relock.centre)) <= 1.0 / 8.0;
+        phase[i] = std::fabs(cycle.advance - n) < 0.5 && std::fabs(wrapped(cycle.phase, relock.centre)) <= 1.0 / 8.0;
         settled[i] = phase[i] && cycle.phase_loop;
         both[i] = settled[i] && cycle.locked;
     }
@@ -77,7 +77,7 @@ std::vector<RelockCycle> record_move(Bus& bus, int n, long window, const std::fu
     const auto keep = [&]() {
         const auto& edge = bus.chip().last();
         const std::uint16_t word = bus.read(reg::status);
-        record.push_back({edge.phase, edge.dco_cycles, (word & status::locked) != 0,
+        record.push_back({edge.phase, edge.advance, (word & status::locked) != 0,
                           (word & status::phase_loop) != 0});
         if (each) each(static_cast<long>(record.size()) - 1);
     };

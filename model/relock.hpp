@@ -14,7 +14,7 @@ namespace ikadro::model {
 // One reference cycle after the N write, as STATUS and the DCO show it
 struct RelockCycle {
     double phase = 0;               // DCO phase at the reference edge, cycles
-    long dco_cycles = 0;            // rising p0 crossings in the cycle
+    double advance = 0;             // DCO cycles in the cycle, with the fraction
     bool locked = false;            // lock flag
     bool phase_loop = false;        // phase loop running
 };
@@ -30,7 +30,7 @@ struct Relock {
 };
 
 // Relock is the first cycle from which, for hold cycles, the lock flag is
-// set, the phase loop runs, the DCO makes n cycles and its phase lies within
+// set, the phase loop runs, the DCO advances n cycles and its phase lies within
 // one TDC step of the locked point. The locked point is the circular mean of
 // the phase over the last hold cycles of the record. The other figures take
 // part of that condition: settle all but the flag, phase_only the count and

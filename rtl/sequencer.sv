@@ -77,9 +77,11 @@ module sequencer (
     localparam logic [5:0] START_CYCLES = 6'd63;
     localparam logic [9:0] CENTRE_LIMIT = 10'd1023;
 
-    // Kp in Q4.12 is 0.115 * 8 * 32 * 64 / 16 * 4096 / D, applied as the
-    // reciprocal 2^24 / D times this constant, shifted down by 24.
-    localparam logic [18:0] KP_SCALE = 19'd482345;
+    // Kp in Q4.12 is 0.13 * 8 * 32 * 64 / 16 * 4096 / D, applied as the
+    // reciprocal 2^24 / D times this constant, shifted down by 24. The 0.13
+    // DCO cycle a cycle of error is set on the model's transfer from one to
+    // two TDC steps peak, where the detector's gain is below its linear gain.
+    localparam logic [19:0] KP_SCALE = 20'd545260;
 
     // -----------------------------------------------------------------------
     // Nominal frequency-loop gain before the trim

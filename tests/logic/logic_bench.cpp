@@ -140,7 +140,7 @@ bool holds_lock(Rig& rig, int n, long cycles) {
     for (long i = 0; i < cycles; ++i) {
         rig.idle();
         const auto& now = rig.now();
-        if (!now.locked || now.edge.dco_cycles != n || std::abs(now.err) > 1) return false;
+        if (!now.locked || !now.edge.counts(n) || std::abs(now.err) > 1) return false;
     }
     return true;
 }
@@ -194,6 +194,12 @@ void gain_trim(Case& c, const Params& params, double scale) {
 //
 // The hand-over targets the bin of the word before it, so the threshold is
 // that bin's lower edge as the samplers see it.
+//
+// The selector takes its first error from the word sampled before the phase
+// is moved, and follows at most four steps a cycle from there. The phase may
+// already lie a bin past the target at the hand-over, so the move is made in
+// two halves one cycle apart; one move of more than four steps would read
+// as a slip of a whole cycle.
 
 double sampler_lead(const Params& params) {
     double lead = 0;
@@ -216,13 +222,18 @@ void handover_sweep(Case& c, const Params& params, int n) {
             which += ", no hand-over at " + fixed(steps, 2);
             continue;
         }
-        const auto& edge = rig.now().edge;
-        const double offset = edge.phase + lead / edge.period - rig.before().bin / 8.0;
-        const double present = offset - std::floor(offset + 0.5);
-        rig.chip().dco().step_phase(steps / 8.0 - present);
-        const int trips = run_counting_trips(rig, 300);
+        const int target = rig.before().bin;
+        const auto present = [&]() {
+            const auto& edge = rig.now().edge;
+            const double offset = edge.phase + lead / edge.period - target / 8.0;
+            return offset - std::floor(offset + 0.5);
+        };
+        rig.chip().dco().step_phase(0.5 * (steps / 8.0 - present()));
+        int trips = run_counting_trips(rig, 1);
+        rig.chip().dco().step_phase(steps / 8.0 - present());
+        trips += run_counting_trips(rig, 299);
         const bool round = rig.read(reg::error) & error::round_trips;
-        const bool locked = rig.now().locked && rig.now().edge.dco_cycles == n;
+        const bool locked = rig.now().locked && rig.now().edge.counts(n);
         const int allowed = quarter == -16 ? 1 : 0;
         if (!c.check(trips <= allowed && !round && locked, "start " + fixed(steps, 2) + " steps: trips " +
                                                          std::to_string(trips) + (locked ? "" : ", no lock"))) {
@@ -538,7 +549,7 @@ void quarter_step(Case& c, const Params& params) {
         rig.chip().dco().step_phase(step);
         const int trips = run_counting_trips(rig, 300, &largest);
         c.check(trips == 0, label + std::to_string(trips) + " trips");
-        c.check(rig.now().locked && rig.now().edge.dco_cycles == n, label + "not locked after 300 cycles");
+        c.check(rig.now().locked && rig.now().edge.counts(n), label + "not locked after 300 cycles");
     }
     c.note("largest error " + std::to_string(largest) + "/2 steps");
     c.rules(rig);

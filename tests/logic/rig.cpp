@@ -143,7 +143,7 @@ long Rig::wait_lock(int n, long limit, int hold) {
     int held = 0;
     for (long i = 0; i < limit + hold; ++i) {
         idle();
-        if (now_.locked && now_.edge.dco_cycles == n) {
+        if (now_.locked && now_.edge.counts(n)) {
             if (held == 0) first = i + 1;
             if (++held >= hold) return first;
         } else {

@@ -188,7 +188,7 @@ void manual_loop() {
         tail /= 32;
         check(near(tail, -params.sampler[0], 31.25e-12 / 2), "the manual loop locks about the samplers' threshold");
         int counts = 0;
-        for (size_t i = first + 100; i < samples.size(); ++i) counts += samples[i].dco_cycles == 16;
+        for (size_t i = first + 100; i < samples.size(); ++i) counts += samples[i].counts(16);
         check(counts == static_cast<int>(samples.size() - first - 100), "16 DCO cycles in every locked cycle");
     }
 
@@ -205,7 +205,7 @@ void relock_measure() {
     std::vector<RelockCycle> record(400);
     for (int i = 0; i < 400; ++i) {
         auto& cycle = record[i];
-        cycle.dco_cycles = 12;
+        cycle.advance = 12;
         cycle.phase = i < 4 ? 0.6 : (i < 60 ? 0.35 - 0.002 * (i % 7) : 0.35);
         cycle.phase_loop = i == 0 || i >= 41;
         cycle.locked = i == 0 || i >= 73;
@@ -215,9 +215,9 @@ void relock_measure() {
     check(relock.handover == 41 && relock.settle == 41, "the phase loop takes over and settles at cycle 41");
     check(relock.flag == 73 && relock.cycles == 73, "relock waits for the lock flag at cycle 73");
 
-    record[100].dco_cycles = 13;
+    record[100].advance = 13;
     check(measure_relock(record, 12).cycles == 101, "a wrong count restarts the hold");
-    record[100].dco_cycles = 12;
+    record[100].advance = 12;
     for (int i = 100; i < 164; ++i) record[i].phase = 0.35 + 0.13;
     check(measure_relock(record, 12).cycles == 164, "a phase beyond one step restarts the hold");
 }
