@@ -98,7 +98,7 @@ void run_relock(const Params& params, const Options& options) {
     if (!csv_path.empty()) {
         csv.open(csv_path);
         if (!csv) throw std::runtime_error("cannot write " + csv_path);
-        csv << "from,to,relock_cycles,relock_ns,flag_cycles,settle_cycles,handover_cycles\n";
+        csv << "from,to,relock_cycles,relock_ns,flag_return_cycles,phase_settling_cycles,handover_cycles\n";
     }
 
     const std::string trace_path = text_option(options, "trace");
@@ -147,12 +147,12 @@ void run_relock(const Params& params, const Options& options) {
     std::printf("moves = %zu\n", moves.size());
     std::printf("note: relock is the first cycle from the N write from which the lock flag holds and the phase, "
                 "with the phase loop running, stays within one TDC step for %d cycles\n", hold);
-    std::printf("flag_cycles = %d\n", flag.cycles);
-    std::printf("flag_from = %d\n", flag.from);
-    std::printf("flag_to = %d\n", flag.to);
-    std::printf("settle_cycles = %d\n", settle.cycles);
-    std::printf("settle_from = %d\n", settle.from);
-    std::printf("settle_to = %d\n", settle.to);
+    std::printf("flag_return_cycles = %d\n", flag.cycles);
+    std::printf("flag_return_from = %d\n", flag.from);
+    std::printf("flag_return_to = %d\n", flag.to);
+    std::printf("phase_settling_cycles = %d\n", settle.cycles);
+    std::printf("phase_settling_from = %d\n", settle.from);
+    std::printf("phase_settling_to = %d\n", settle.to);
     std::printf("relock_from = %d\n", relock.from);
     std::printf("relock_to = %d\n", relock.to);
     std::printf("relock_cycles = %d\n", relock.cycles);
@@ -172,8 +172,9 @@ namespace {
 // Peak amplitudes in TDC steps, each with the top of its frequency grid.
 // Below one step the limit cycle sets the detector's gain and the loop's
 // latency sets the bandwidth, near 20 MHz, so those two are printed but kept
-// out of the rows. Two steps trip the selector above about 40 MHz, where
-// the error transfer peaks, so the row's amplitudes stop at 30 MHz.
+// out of the rows. Two steps trip the selector at 44 MHz though not at
+// 33 MHz, so the row's amplitudes stop at 30 MHz, far above their -3 dB
+// points.
 struct Stimulus {
     double steps;
     const char* tag;
