@@ -55,7 +55,7 @@ I[n] = sat(I[n−1] − Ki · err[n])
 
 fine[n] = sat(round(I[n] − Kp · err[n]))
 
-The proportional term is taken about the updated integrator. Rounding is to the nearest code with halves rounded up. Both saturations are at 0 and 255, and the integrator stops at these ends so that it never winds up. Kp and Ki are unsigned Q4.12 in fine-code LSB per half-step of error. The loop gain in DCO cycles per reference cycle is Kp · 16 · Kdco · Tref, with Kdco in Hz per LSB, so a DCO gain of 1.5 MHz per LSB needs Kp of about 1.2 for the loop gain of 0.11 to 0.12, and Ki = Kp/64.
+The proportional term is taken about the updated integrator. Rounding is to the nearest code with halves rounded up. Both saturations are at 0 and 255, and the integrator stops at these ends so that it never winds up. Kp and Ki are unsigned Q4.12 in fine-code LSB per half-step of error. The loop gain in DCO cycles per reference cycle is Kp · 16 · Kdco · Tref, with Kdco in Hz per LSB, so a DCO gain of 1.5 MHz per LSB needs Kp of about 1.35 for the loop gain of 0.13, and Ki = Kp/64.
 
 While the phase loop is stopped, the integrator is loaded with the preset on every edge and the fine code with its rounded value, so the DCO already runs at the preset code when the loop starts. The `run` flag rises on an edge, where the preset is loaded once more and no error is applied. From the following edge on, the filter steps every cycle. After reset the integrator holds 128.0 and the fine code is 128. The filter never changes the band.
 
@@ -77,11 +77,11 @@ The frequency loop (section 5.4) then centres the fine code from 128.0 with the 
 
 The gain trim measures the total phase over 32 good advances at the centred code less 32 and again at the centred code plus 32, after three skipped advances at each. The window is shifted to stay inside 0 to 255. D is the difference of the two sums, in eighths over 32 cycles for 64 codes. A D below half or above twice the nominal value sets the trim-failure error, and the nominal value is used instead. A restoring divider then forms R = 2^24 / D in 25 cycles. The gains of the phase loop follow from R:
 
-Kp (Q4.12) = R · 482345 / 2^24, which is 0.115 · 8 · 32 · 64 / (16 · D) LSB per half-step
+Kp (Q4.12) = R · 545260 / 2^24, which is 0.13 · 8 · 32 · 64 / (16 · D) LSB per half-step
 
 Ki = Kp / 2^(4 + s), with s from GAIN (s = 2 after reset, so Ki = Kp/64)
 
-The constant sets a correction of 0.115 DCO cycle a cycle of error. At N = 16 with 1.4 MHz a code, D is about 92 and Kp about 1.28 LSB a half-step. The frequency loop's gain is G = R / 2^9 = 2^15 / D in Q8.
+The constant sets a correction of 0.13 DCO cycle a cycle of error. At N = 16 with 1.4 MHz a code, D is about 92 and Kp about 1.45 LSB a half-step. The detector's gain under a reference phase modulation of one to two TDC steps peak lies below its linear gain, and 0.13 places the loop model's jitter transfer over that range within 4 to 10 MHz with even margins at tt, ss and ff (Ikadro loop model, section 4.3). The earlier 0.115 left 4.13 MHz at tt. The frequency loop's gain is G = R / 2^9 = 2^15 / D in Q8.
 
 ### 5.3 Moves and hand-over
 
@@ -258,7 +258,7 @@ The testbenches are self-checking and run under Icarus Verilog with `make rtl-te
 
 In `phase_loop_tb` and `loop_select_tb` the DCO moves 0.006 cycle per reference cycle for each fine-code LSB (1.5 MHz per LSB at 4.0 GHz), with KP = 0x1333 (1.2) and KI = 0x004D (Kp/64). In `phase_loop_tb` every case reached 32 cycles in a row of ±1/2-step errors within 10 cycles of the start, and the phase then stayed within 0.013 to 0.021 cycle (3 to 5 ps) of the threshold. In `loop_select_tb` the unwrapped error peaked at 2.5 steps for the 62.5 ps step and at 1.5 to 2.5 steps for the sinusoids, while the 20 MHz step tripped 15 cycles and the −60 MHz step 7 cycles after it was applied.
 
-In `auto_tb` the DCO spans 0.93 to 6.85 GHz over the 128 bands in equal ratios, with a fine range of 10% of the frequency. Start-up locked 2109 cycles after the enable, the trimmed D of every N lay within 0.7% of the DCO's own step (within 0.2% with the gain 40% low), and the slowest of the 72 moves reached the lock flag 109 cycles after the write of N (N = 8 to 13). The lock flag comes 32 cycles after the last error beyond ±1/2 step. After the BAND write that disables the band in use, the loop locked one band lower 124 cycles after the write.
+In `auto_tb` the DCO spans 0.93 to 6.85 GHz over the 128 bands in equal ratios, with a fine range of 10% of the frequency. Start-up locked 2109 cycles after the enable, the trimmed D of every N lay within 0.7% of the DCO's own step (within 0.2% with the gain 40% low), and the slowest of the 72 moves reached the lock flag 93 cycles after the write of N (N = 8 to 9). The lock flag comes 32 cycles after the last error beyond ±1/2 step. After the BAND write that disables the band in use, the loop locked one band lower 124 cycles after the write.
 
 The unit testbenches also pass when built with Verilator, and the first two pass on the netlists synthesised by Yosys. `make rtl-lint` runs Verilator's lint with all warnings and a Yosys synthesis that fails on any latch.
 

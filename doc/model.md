@@ -59,11 +59,12 @@ At every rising reference edge the model reports an `EdgeSample`, listed below.
 | `phase` | DCO phase at that edge, in [0, 1) |
 | `period` | DCO period there (s) |
 | `dco_cycles` | rising `p0` crossings since the previous edge |
+| `advance` | DCO cycles since the previous edge, whole and fraction |
 | `word` | sampler word |
 | `band`, `fine` | codes after the edge |
 | `error(target)` | phase error against the lower threshold of bin `target`, positive when the DCO leads, as the lock measurement takes it from the transistor run |
 
-DCO rising edges and reference edges can be recorded into vectors for the jitter and transfer measurements.
+A cycle counts N DCO cycles when its advance lies within half a cycle of N. The count of crossings alone alternates between N − 1 and N + 1 when the locked phase sits on a `p0` crossing, so no check of the model takes it cycle by cycle. DCO rising edges and reference edges can be recorded into vectors for the jitter and transfer measurements.
 
 ## 3 Parameter file
 
@@ -90,22 +91,100 @@ The parameter file is plain text with one `key value...` line each and `#` comme
 
 ## 4 Commands
 
+### 4.1 Use
+
 The executable is called as `ikadro_model PARAMS COMMAND [options]`. It prints `name = value` lines ending with `cpu_s`, and exits non-zero when a figure cannot be made. The commands are listed below.
 
 | Command | Run | Main figures |
 |---|---|---|
-| `relock [--csv FILE] [--window 1024] [--noise 0] [--trace FILE]` | Start-up calibration in the automatic mode at N = 16, then all 72 moves between different N from 8 to 16 in one Euler circuit, each from the lock of the move before | `relock_cycles` (worst), `relock_from`, `relock_to` |
-| `bandwidth [--csv FILE]` | At N = 8, 12 and 16, locked and without noise, a reference phase modulation of two TDC steps peak, swept from 0.5 to 30 MHz on a 15-point grid, refined about the peak and bisected ten times on the −3 dB crossing | `bandwidth_mhz`, `peaking_db` and each N's figures |
-| `jitter [--seed 1] [--psd FILE] [--edges 1048576]` | N = 16 locked, DCO edges over about 260 µs, integrated from 10 kHz to 100 MHz, with every source on and with none, then each source's share through the linear loop of the measured bandwidth | `jitter_ps`, `random_estimate_ps`, `random_ps_<source>`, each source's share, `deterministic_ps` |
+| `relock [--csv FILE] [--window 1024] [--noise 0] [--trace FILE]` | Start-up calibration in the automatic mode at N = 16, then all 72 moves between different N from 8 to 16 in one Euler circuit, each from the lock of the move before | `relock_cycles`, `flag_return_cycles` and `phase_settling_cycles`, each the worst move with its `_from` and `_to`, and each move's figures in the csv |
+| `bandwidth [--csv FILE]` | At N = 8, 12 and 16 and at 0.25, 0.5, 1, 1.5 and 2 TDC steps peak, each pair from its own lock and without noise, a sinusoidal reference phase modulation swept from 0.5 MHz on a logarithmic grid, refined about the peak and bisected ten times on the −3 dB crossing | `bandwidth_mhz` and `peaking_db` over 1 to 2 steps, and `bandwidth_mhz_nN_Astep` and `peaking_db_nN_Astep` for every pair |
+| `jitter [--seed 1] [--psd FILE] [--edges 1048576]` | N = 16 locked, DCO edges over about 260 µs, integrated from 10 kHz to 100 MHz, with every source on and with none, then each source's part through the linear loop matched to the two-step bandwidth | `jitter_ps`, `deterministic_ps`, `random_estimate_ps`, `random_ps_<source>`, `share_pct_<source>`, `split_bandwidth_mhz_n16_2step` |
 | `agree --band --fine-q88 --target --kp-q12 --ki-q12 --offset-hz --start-ps --edges --csv [--n 16]` | The transistor loop's register writes in the manual mode, with the DCO offset to N·f_ref plus the given offset at the preset's rounded code, and the ring's start phase shifted so that the first judged edge sees the given error | per-edge csv `time_ns,error_ps,dco_cycles` |
 
-The relock time is the first reference cycle, counted from the N write, from which the DCO phase stays within one TDC step of its locked point for 64 cycles. The locked point is the circular mean of the phase over the last 64 cycles of the move, and a cycle with a count other than N counts as out of lock. The bandwidth row takes, of the three N, the bandwidth with the least margin to 4 and 10 MHz and the largest peaking. `bandwidth` also prints the cycles that the loop selector spent in the frequency loop under the stimulus, which should be none.
+In the bandwidth names the amplitude A is written with p for the point (`0p25step`, `0p5step`, `1step`, `1p5step` and `2step`). `bandwidth` also prints each pair's peak frequency and the cycles that the loop selector spent in the frequency loop under the stimulus.
 
-The noiseless `jitter` run has no random jitter, so its figure is printed as `deterministic_ps`, the limit cycle and fine-code quantization alone. The bang-bang loop mixes its limit cycle with the noise, so a source's part cannot be read from a run with that source alone. Each source's part is instead its spectrum integrated through the linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain is set so that its −3 dB point is the model's own measured bandwidth at N = 16. The DCO's groups pass through 1 − H and the reference jitter through H. These parts are an estimate, printed as `random_ps_<source>` with their root sum of squares as `random_estimate_ps`, while `jitter_ps` comes from the time-domain run with every source on.
+The figures of sections 4.2 to 4.4 come from `ikadro_model` at e20442f on the parameter files of the `model` bench's runs at 174680d, at tt, ss and ff. They are model figures on schematic block parameters. The relock run took 0.1 s of CPU at each corner, the bandwidth run 1.8 to 2.1 s and the jitter run 7.0 s at tt.
+
+### 4.2 Relock
+
+A move is relocked at the first reference cycle, counted from the N write, from which for 64 cycles the lock flag is set, the phase loop runs, the DCO advances N cycles in every reference cycle and its phase stays within one TDC step of the locked point. The locked point is the circular mean of the phase over the last 64 cycles of the move's window. The lock flag's return is the first cycle from which the flag stays set to the end of the window. The phase settling is the first cycle from which the other conditions hold for 64 cycles, the flag aside. A move whose flag falls again, or whose DCO slips a cycle, after its relock fails the run. The logic bench takes the same measurement from `measure_relock` in `relock.hpp`, and its relock cases fail a move that is counted as relocked before the phase loop's first cycle. On the logic bench's own DCO tables at e20442f these cases pass, with a worst relock of 75, 73 and 109 cycles at tt, ss and ff, while the phase alone came within a step before the hand-over in 71, 72 and 72 of the 72 moves.
+
+After a move the frequency loop runs first, the phase loop takes over at cycle 41 at the earliest, and the lock flag follows 32 cycles later. The stored code of every N is close enough that the phase hardly drifts while the frequency loop runs, so a figure from the phase alone would count most moves as relocked at cycle 4, before the phase loop runs. The relock figures are listed below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Relock, worst move | 109 cycles (8 to 10) | 145 cycles (8 to 11) | 109 cycles (8 to 13) |
+| Lock flag's return, worst move | 109 cycles (8 to 10) | 145 cycles (8 to 11) | 109 cycles (8 to 13) |
+| Phase settling, worst move | 77 cycles (8 to 10) | 113 cycles (8 to 11) | 77 cycles (8 to 13) |
+| Moves relocked within 75 cycles | 71 of 72 | 71 of 72 | 71 of 72 |
+
+The worst move of each corner needs more windows of the frequency loop, and its phase loop takes over at cycle 77, 113 and 77. In the other moves it takes over at cycle 41.
+
+### 4.3 Bandwidth and peaking
+
+In lock the detector is a mid-rise quantizer of the phase error with thresholds one TDC step apart, so its gain depends on the size of the error, and the bandwidth on the stimulus. From one to two steps peak the detector uses more than two of its levels, the gain trim sets the bandwidth and the phase loop holds. The bandwidth and peaking rows therefore take the worst of 1, 1.5 and 2 steps at N = 8, 12 and 16. The bandwidth with the least margin to 4 and 10 MHz is printed as `bandwidth_mhz`, with `bandwidth_n` and `bandwidth_steps`, and the largest peaking as `peaking_db`, with `peaking_n` and `peaking_steps`. The least and largest bandwidths of that range are printed as `bandwidth_low_mhz` and `bandwidth_high_mhz`. A selector trip under one of these stimuli fails the run.
+
+Below one step the loop is a bang-bang loop. There the limit cycle sets the detector's gain, and the bandwidth follows the loop's latency rather than the trimmed gains, so the quarter- and half-step figures are printed but kept out of the rows. Their grid reaches 60 MHz. The row's grid stops at 30 MHz, because a modulation of two steps peak trips the selector at 44 MHz, though not at 33 MHz.
+
+The bandwidth and peaking at each amplitude and N are listed below.
+
+| Peak amplitude | N | tt | ss | ff |
+|---|---|---|---|---|
+| 0.25 step | 8 | 16.71 MHz, 1.05 dB | 18.77 MHz, 0.77 dB | 20.45 MHz, 1.29 dB |
+| 0.25 step | 12 | 19.44 MHz, 1.06 dB | 17.22 MHz, 0.77 dB | 22.30 MHz, 1.10 dB |
+| 0.25 step | 16 | 18.77 MHz, 0.80 dB | 21.46 MHz, 1.43 dB | 18.38 MHz, 1.16 dB |
+| 0.5 step | 8 | 8.94 MHz, 0.47 dB | 9.50 MHz, 0.34 dB | 10.27 MHz, 0.34 dB |
+| 0.5 step | 12 | 9.89 MHz, 0.29 dB | 8.71 MHz, 0.47 dB | 11.11 MHz, 0.70 dB |
+| 0.5 step | 16 | 9.48 MHz, 0.42 dB | 10.43 MHz, 0.60 dB | 9.41 MHz, 0.34 dB |
+| 1 step | 8 | 4.71 MHz, 0.28 dB | 5.00 MHz, 0.27 dB | 6.98 MHz, 0.24 dB |
+| 1 step | 12 | 5.08 MHz, 0.18 dB | 4.88 MHz, 0.26 dB | 8.34 MHz, 0.41 dB |
+| 1 step | 16 | 4.71 MHz, 0.11 dB | 7.04 MHz, 0.32 dB | 5.00 MHz, 0.23 dB |
+| 1.5 steps | 8 | 7.82 MHz, 0.24 dB | 7.96 MHz, 0.25 dB | 7.83 MHz, 0.28 dB |
+| 1.5 steps | 12 | 7.68 MHz, 0.24 dB | 7.70 MHz, 0.22 dB | 7.91 MHz, 0.30 dB |
+| 1.5 steps | 16 | 7.65 MHz, 0.16 dB | 7.76 MHz, 0.20 dB | 7.95 MHz, 0.11 dB |
+| 2 steps | 8 | 6.82 MHz, 0.25 dB | 7.16 MHz, 0.24 dB | 6.58 MHz, 0.23 dB |
+| 2 steps | 12 | 7.11 MHz, 0.24 dB | 6.81 MHz, 0.25 dB | 6.73 MHz, 0.25 dB |
+| 2 steps | 16 | 6.58 MHz, 0.17 dB | 6.43 MHz, 0.23 dB | 6.58 MHz, 0.16 dB |
+
+Over one to two steps the bandwidth spans 4.71 to 7.82 MHz at tt, 4.88 to 7.96 MHz at ss and 5.00 to 8.34 MHz at ff, with at most 0.41 dB of peaking. At one step the transfer stays within about 0.6 dB of −3 dB from about 5 to 8 MHz, so its crossing lies either near 5 MHz or near 7 to 8 MHz, depending on where the limit cycle sits against the thresholds.
+
+The automatic mode's gain of 0.13 DCO cycle of correction a cycle of error (Ikadro logic, section 5.2) was chosen on these files for even margins to 4 and 10 MHz. The least and largest bandwidths over one to two steps at each gain tried, from the same command with only the gain constant changed, are listed below.
+
+| Gain | tt | ss | ff |
+|---|---|---|---|
+| 0.115 | 4.13 to 7.09 MHz | 4.20 to 6.94 MHz | 4.30 to 7.01 MHz |
+| 0.125 | 4.47 to 7.56 MHz | 4.66 to 7.70 MHz | 4.90 to 8.48 MHz |
+| 0.13 | 4.71 to 7.82 MHz | 4.88 to 7.96 MHz | 5.00 to 8.34 MHz |
+| 0.135 | 4.76 to 8.17 MHz | 5.03 to 8.35 MHz | 5.20 to 8.58 MHz |
+| 0.14 | 4.76 to 8.99 MHz | 5.16 to 8.58 MHz | 5.43 to 8.62 MHz |
+| 0.145 | 4.78 to 9.50 MHz | 5.36 to 9.19 MHz | 5.28 to 9.01 MHz |
+
+The least bandwidth at tt hardly rises above 0.13, while the largest keeps rising.
+
+### 4.4 Jitter
+
+The jitter row's figure is `jitter_ps`, the integrated jitter from 10 kHz to 100 MHz of the run with every device noise group and the reference jitter on, limit cycle included. The noiseless run has no random jitter, so its figure is printed as `deterministic_ps`, the limit cycle and fine-code quantization alone. Noise dithers the limit cycle, so the run with noise can lie below the noiseless one, and the two do not add in quadrature.
+
+The bang-bang loop mixes its limit cycle with the noise, so a source's part cannot be read from a run with that source alone. Each source's part is instead its spectrum integrated through the linear loop (Kp + Ki/(1 − z⁻¹))·z⁻²/(1 − z⁻¹) with Ki = Kp/64, whose gain is set so that its −3 dB point is the model's own bandwidth at N = 16 under the two-step stimulus. The command measures that bandwidth with the same run as `bandwidth` and prints it as `split_bandwidth_mhz_n16_2step`, with the matched gain as `split_loop_gain`. The DCO's groups pass through 1 − H and the reference jitter through H. These parts are estimates from the noise bench's sensitivities, printed as `random_ps_<source>` with their shares and with their root sum of squares as `random_estimate_ps`. In lock the detector's small-signal gain lies well above its gain under the two-step stimulus (see the quarter-step bandwidths of section 4.3), so the DCO's parts through the two-step loop are larger than those of the locked loop.
+
+The jitter figures at tt are listed below.
+
+| Figure | tt |
+|---|---|
+| Integrated jitter of the run with noise (`jitter_ps`) | 2.19 ps |
+| Noiseless run (`deterministic_ps`) | 2.21 ps |
+| Random part, root sum of squares of the split | 0.76 ps |
+| Two-step bandwidth at N = 16 of the split's loop | 6.58 MHz |
+| Split of the random part | stage PMOS 32.1 %, cross-coupled pairs 30.5 %, stage NMOS 27.9 %, header 4.2 %, DAC 2.6 %, reference 2.6 %, bank and other under 0.1 % |
+
+### 4.5 Agreement
 
 The `agree` command starts the ring twice. The first run finds the error at the first judged edge with the ring started at `dco_phase0`, and the second shifts the start phase by the difference. Both runs are open loop up to that edge, so the start error is set exactly.
 
-`--mode manual` on `bandwidth` and `jitter` replaces the automatic mode's calibration with the manual phase loop, started from the band whose fine code for N·f_ref lies nearest mid-scale, with Kp for 0.115 DCO cycle a cycle from the table's gain there and Ki = Kp/64. It serves bring-up only.
+### 4.6 Manual mode
+
+`--mode manual` on `bandwidth` and `jitter` replaces the automatic mode's calibration with the manual phase loop, started from the band whose fine code for N·f_ref lies nearest mid-scale, with Kp for 0.13 DCO cycle a cycle from the table's gain there and Ki = Kp/64, as in the automatic mode. It serves bring-up only.
 
 ## 5 Library
 
@@ -118,7 +197,8 @@ The classes of the library are listed below.
 | `dco.hpp` | `Dco` | phase accumulator, with `set_table`, `set_offset`, `step_phase`, `set_start_shift` and noise switches for testbenches |
 | `logic.hpp` | `Logic`, `reg`, `ctrl`, `status` | Verilated logic and register names |
 | `chip.hpp` | `Chip`, `Bus`, `EdgeSample` | whole model, one reference cycle a call, and the register bus |
-| `firmware.hpp` | `start_manual`, `manual_case`, `start_automatic`, `wait_locked` | register sequences of both modes |
+| `firmware.hpp` | `start_manual`, `manual_case`, `start_automatic`, `wait_locked`, `kp_cycles`, `ki_share` | register sequences of both modes, and the gains that the manual mode's case copies from the automatic mode |
+| `relock.hpp` | `record_move`, `measure_relock`, `relock_moves` | a move's record, its relock, lock flag's return and phase settling, and the 72 moves in one circuit |
 
 ## 6 Verification
 
@@ -131,6 +211,7 @@ The classes of the library are listed below.
 | DCO start | The first rising crossing comes `dco_start` after the enable |
 | Total phase | The PHASE register follows floor(8φ_s) in every one of about 1200 cycles at frequency errors of 0, 3, −7 and 40 MHz with the counter running |
 | Manual loop | The loop locks about the samplers' threshold with 16 DCO cycles in every cycle, and a bus write reads back |
+| Relock | On a hand-made record of a move, relock waits for the lock flag at cycle 73 while the phase alone settles at cycle 4 and the phase loop at cycle 41, and a wrong count or a phase beyond one step restarts the hold |
 | White FM | The displacement variance grows as c·t within 5 % |
 
-All 23 checks pass.
+All 31 checks pass.
