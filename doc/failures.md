@@ -146,3 +146,15 @@ The loop bench repeats the whole transistor run on the model and compares settli
 | 3 | gain as in 2, samplers without mismatch | 1.8, 6.6 % (ff stopped) | 443, 178 % (ff stopped) |
 
 The sampler deck without mismatch stopped at ff on a collapsed step at `ref_in`, so attempt 3 has no ff figure. The loop bench keeps attempt 2, which meets agree_settling at every corner. The figures of attempt 2 are those of the clean-clone CI run at 622e06c, whose transistor runs gave the same settle.csv as before. Attempts 1 and 3 were run from the same files outside CI. agree_overshoot stays open with these figures. The overshoot of the raw, unaveraged errors (3.3 to 3.9 % on transistors) is set by the limit cycle rather than by the loop's response, and the model's limit cycle runs 7 cycles against the transistors' 10 at tt, from a sub-code difference in the DCO's frequency at the codes it dithers between.
+
+### 4.6 Bandwidth at one TDC step
+
+Swept over one, one and a half and two TDC steps peak instead of two alone, the model's jitter transfer at the old gain of 0.115 DCO cycle a cycle of error fell to 4.13 MHz at tt, 4.20 MHz at ss and 4.30 MHz at ff, each at one step: within the 4 to 10 MHz row by 3 to 7 %. At one step the transfer stays within about 0.6 dB of −3 dB from 5 to 8 MHz, so its crossing jumps with where the limit cycle sits, and a small gain error takes it below 4 MHz. The gains 0.115, 0.125, 0.13, 0.135, 0.14 and 0.145 were run on each corner's parameter file of the model bench. The trim's target is now 0.13 (`KP_SCALE` in the sequencer, and the loop bench's manual gains), which gives 4.71 to 8.34 MHz over the three amplitudes, three N and three corners with at most 0.41 dB of peaking. Above 0.13 the low end at tt stays near 4.76 MHz while the high end rises.
+
+### 4.7 Count about a p0 crossing
+
+At the new gain the model locked at ff with its phase on a `p0` crossing, so the rising crossings counted in one reference cycle alternated between N − 1 and N + 1, and the move from 9 to 8 was judged as never relocked. The phase advance over a cycle is N exactly in lock. Every model and logic-bench check now judges the count from the phase advance (`EdgeSample::advance`).
+
+### 4.8 Hand-over sweep jumped past four steps
+
+The logic testbench's hand-over sweep set its start phase by one jump, which at −3.25 steps exceeded four steps after the selector had taken its first error, so the selector read a one-cycle slip and tripped once at tt. The jump is now made in two halves, so that the selector sees the start phase and not a wrap of the move.
