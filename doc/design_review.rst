@@ -139,3 +139,43 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - medium
      - CI runs the whole transistor loop cut to the length that settling needs, wherever it fits.
      - ``loop`` bench at tt, ss and ff in CI, each printing ``loop_cpu_s`` and ``projected_full_min`` (2502 to 2795 s of CPU for the walks and the run, 8.6 to 10.0 s a simulated ns), and the CI time printed by ``.ci/run``.
+   * - RV-15
+     - The bandwidth taken from a two-step stimulus alone hides the one-step figure, which fell to 3.99 MHz at N = 8, because the mid-rise detector's gain depends on the error's size.
+     - high
+     - The rows take the worst over one, one and a half and two TDC steps peak at N = 8, 12 and 16. The trim's target rose from 0.115 to 0.13 DCO cycle a cycle of error, which left 4.13 to 4.30 MHz at the old gain (``doc/failures.md``, section 4.6). The quarter- and half-step transfer is reported beside the rows, since below one step the limit cycle sets the detector's gain.
+     - ``model`` bench at tt, ss and ff (``bandwidth_mhz``, ``peaking_db`` and each amplitude and N). On the model bench's parameter files: 4.71 to 8.34 MHz and at most 0.41 dB over one to two steps, 16.7 to 22.3 MHz at a quarter step.
+   * - RV-16
+     - Relock counted 66 of the 72 moves at tt as relocked at cycle 4, before the phase loop runs.
+     - medium
+     - Relock is the first cycle from which the lock flag holds and the phase, with the phase loop running, stays within one step for 64 cycles, measured by one library function that the model and the logic testbench share.
+     - ``model`` bench (``relock_cycles``, with each move's flag return and phase settling in its csv), and the ``logic`` testbench's ``relock_after_handover`` case at every corner's table, which fails with 431 failures on the old definition.
+   * - RV-17
+     - The jitter figure is mostly the limit cycle, and was called an estimate from device noise.
+     - medium
+     - The row's figure is named as the integrated jitter of the model's run with device noise, limit cycle included. The noiseless run and the random part are printed beside it, and the split by source runs through a linear loop matched to the two-step bandwidth at N = 16.
+     - ``model`` bench at tt (``jitter_ps``, ``deterministic_ps``, ``random_estimate_ps``, ``split_bandwidth_mhz_n16_2step`` and the share of each source).
+   * - RV-18
+     - The ring runs on vdd less the header's drop, so it pushes about 0.2 % a millivolt, and no bench shows it.
+     - high
+     - The dco bench prints the supply pushing at every corner, and the model gets a supply-step case.
+     - Not yet run: the pushing figure and the model's case come with the circuit repairs that follow.
+   * - RV-19
+     - The DAC's sources work in triode, so the DCO gain halves across the fine range and the linear margin overstates it.
+     - medium
+     - Margins from the measured curve, and a model case that drifts the code 32 codes either way.
+     - Not yet run: it comes with the circuit repairs that follow.
+   * - RV-20
+     - The twisted ring can latch at enable, because p0 is released after p4.
+     - medium
+     - A start-up case at band 127 with a 200 ps enable edge, and p0 and p4 released together.
+     - Not yet run: it comes with the circuit repairs that follow.
+   * - RV-21
+     - ``out_en`` gates ``clk_out`` at an arbitrary point of the output cycle, so a first or last pulse can be a runt.
+     - high
+     - ``out_en`` passes a latch that is transparent only while the clock is low.
+     - Not yet run: it comes with the circuit repairs that follow.
+   * - RV-24
+     - Only the dco bench ran at the crossings.
+     - high
+     - ``make crossings`` runs the shortest case of every block.
+     - Not yet run: it comes with the circuit repairs that follow.
