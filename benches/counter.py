@@ -3,19 +3,18 @@
 # ---------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
+from benchlib import RAMP, crossings  # noqa: E402
 
 T_REF      = 4e-9
 CLOCK_LAG  = 100e-12       # clock source delay
 CLOCK_EDGE = 20e-12
 REF_EDGE   = 15e-12
-RAMP       = 20e-12
 STEP       = 3e-12         # largest time step
 BAND       = 0.1           # settled within 10 % of the supply from a rail
-
-DONE_MARK = "counter_run_complete"
 
 # ---------------------------------------------------------------------------
 # Cases
@@ -54,31 +53,8 @@ GATED_WINDOW = (5, 7)
 OUTPUTS = ["count0", "count1", "count2", "count3", "count4", "count5", "half"]
 
 
-class BenchError(Exception):
+class BenchError(benchlib.SimulationError):
     pass
-
-
-# ---------------------------------------------------------------------------
-# Corner environment
-# ---------------------------------------------------------------------------
-
-def corner():
-    env = os.environ
-    header = env["SIGNOFF_HEADER"]
-    vdd = env.get("SIGNOFF_VDD")
-    if vdd is None:
-        with open(header) as handle:
-            found = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", handle.read(), re.M)
-        if not found:
-            raise BenchError("no supply in the corner header")
-        vdd = found.group(1)
-    return {
-        "name":    env.get("SIGNOFF_CORNER", "tt"),
-        "vdd":     float(vdd),
-        "header":  header,
-        "netlist": env["SIGNOFF_NETLIST"],
-        "dir":     env["SIGNOFF_DIR"],
-    }
 
 
 # ---------------------------------------------------------------------------
@@ -95,149 +71,51 @@ def deck(name, frequency, phase, where):
     en_fall = edge_time(ref_delay, GATED_WINDOW[0]) - 0.5e-9
     en_rise = edge_time(ref_delay, GATED_WINDOW[1]) + 0.5e-9
     stop = edge_time(ref_delay, EDGES) + 0.2e-9
-    loads = "\n".join(
-        f"C{net:7} {net:7} 0 {{1f*cap_spread*wire_scale}}\n"
-        f"Xload{k}  0 vdd {net:7} logic{k} INVx1_ASAP7_75t_R\n"
-        f"Clogic{k} logic{k}  0 {{0.15f*cap_spread*wire_scale}}"
-        for k, net in enumerate(OUTPUTS))
-    text = f"""Ikadro counter testbench, {name} clock
-.include {where['header']}
-.include {where['netlist']}
-
-* ============================================================================
-* Stimulus
-* ============================================================================
-
-Vdd     vdd     0 pwl(0 0 {RAMP} {{vdd}})
-Vcount  vcount  0 pwl(0 0 {RAMP} {{vdd}})
-
-* phase buffer
-Vclock  clock_source 0 pulse(0 {{vdd}} {CLOCK_LAG} {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
-Rclock  clock_source clock_drive {{50*res_spread}}
-Cclock_drive clock_drive 0 {{0.15f*cap_spread*wire_scale}}
-Xclock  0 vdd clock_drive clk BUFx2_ASAP7_75t_R
-Cclk    clk 0 {{0.5f*cap_spread*wire_scale}}
-
-* reference
-Vref    ref_source 0 pulse(0 {{vdd}} {ref_delay} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})
-Rref    ref_source ref_drive {{50*res_spread}}
-Cref_drive ref_drive 0 {{0.15f*cap_spread*wire_scale}}
-Xref    0 vdd ref_drive ref BUFx2_ASAP7_75t_R
-Cref    ref 0 {{2f*cap_spread*wire_scale}}
-
-* enable
-Ven     en_source 0 pwl(0 0 {RAMP} {{vdd}} {en_fall} {{vdd}} {en_fall + 20e-12} 0 {en_rise} 0 {en_rise + 20e-12} {{vdd}})
-Ren     en_source en_drive {{50*res_spread}}
-Cen_drive en_drive 0 {{0.15f*cap_spread*wire_scale}}
-Xen     0 vdd en_drive en BUFx2_ASAP7_75t_R
-Cen     en 0 {{1f*cap_spread*wire_scale}}
-
-* ============================================================================
-* Counter and logic inputs
-* ============================================================================
-
-Xcounter en clk ref count5 count4 count3 count2 count1 count0 half vcount 0 counter
-
-{loads}
-
-* The dynamic nodes of the counter have no operating point, so the run
-* starts from zero behind the supply ramp. A largest step above 3 ps
-* stalled at the clock buffer's input at the slow clock (10 ps at tt, 5 ps
-* at ff).
-.option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap itl4=100
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop} 0 {STEP} uic
-wrdata {name}.dat v(clk) v(ref) v(en) v(xcounter.load) {' '.join(f'v({net})' for net in OUTPUTS)} i(vcount)
-echo "{DONE_MARK}"
-.endc
-
-.end
-"""
-    return text, stop, ref_delay
+    # Times go in at full precision. The 0.6 GHz run collapsed its step at
+    # 5.1 ns on the clock buffer's input with the period rounded to 12 digits.
+    clock = (f"PULSE(0 {{vdd}} {CLOCK_LAG} {CLOCK_EDGE} {CLOCK_EDGE} "
+             f"{period / 2 - CLOCK_EDGE} {period})")
+    reference = (f"PULSE(0 {{vdd}} {ref_delay} {REF_EDGE} {REF_EDGE} "
+                 f"{T_REF / 2 - REF_EDGE} {T_REF})")
+    enable = (f"PWL(0 0 {RAMP} {{vdd}} {en_fall} {{vdd}} {en_fall + 20e-12} 0 "
+              f"{en_rise} 0 {en_rise + 20e-12} {{vdd}})")
+    lines = [
+        f"Ikadro counter testbench, {name} clock",
+        f".include {where['header']}",
+        f".include {where['netlist']}",
+        "",
+        *benchlib.supply(),
+        f"Vcount   vcount 0 PWL(0 0 {RAMP:.4g} {{vdd}})",
+        "",
+        "* p0 through its phase buffer, the reference and the enable, each from 50 ohm",
+        *benchlib.driver("clock", clock, into="clk", ohms=50, wire="0.5f"),
+        *benchlib.driver("reference", reference, into="ref", ohms=50, wire="2f"),
+        *benchlib.driver("enable", enable, into="en", ohms=50),
+        "",
+        "Xcounter en clk ref count5 count4 count3 count2 count1 count0 half vcount 0 counter",
+        "",
+        "* logic inputs",
+    ]
+    for net in OUTPUTS:
+        lines += [f"Cw_{net:<8} {net} 0 {{1f*cap_spread*wire_scale}}",
+                  f"Xrx_{net:<7} 0 vdd {net} r{net} INVx1_ASAP7_75t_R",
+                  f"Cw_r{net:<7} r{net} 0 {{0.15f*cap_spread*wire_scale}}"]
+    saves = (["v(clk)", "v(ref)", "v(en)", "v(xcounter.load)"]
+             + [f"v({net})" for net in OUTPUTS] + ["i(vcount)"])
+    lines += [
+        "",
+        "* The dynamic nodes of the counter have no operating point, so the run",
+        "* starts from zero behind the supply ramp. A largest step above 3 ps",
+        "* stalled at the clock buffer's input at the slow clock (10 ps at tt, 5 ps",
+        "* at ff).",
+        benchlib.SOLVER + " itl4=100",
+        *benchlib.transient(stop, STEP, f"{name}.dat", saves, exact=True),
+    ]
+    return "\n".join(lines), stop, ref_delay
 
 
-# ---------------------------------------------------------------------------
-# Run
-# ---------------------------------------------------------------------------
-
-def run(workdir, name, text, stop):
-    pdk = os.environ["PDK_ROOT"]
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    with open(os.path.join(workdir, name + ".sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(workdir, name + ".log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=workdir,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
-    with open(os.path.join(workdir, name + ".log")) as handle:
-        log = handle.read()
-    collapse = re.search(r"[Tt]imestep too small.*", log)
-    if collapse:
-        raise BenchError(f"{name}: {collapse.group(0).strip()}")
-    if DONE_MARK not in log or os.waitstatus_to_exitcode(status) != 0:
-        raise BenchError(f"{name}: ngspice did not finish, see {name}.log")
-    data = read_data(os.path.join(workdir, name + ".dat"))
-    if data["time"][-1] < 0.999 * stop:
-        raise BenchError(f"{name}: transient stopped early")
-    return data, cpu
-
-
-def read_data(path):
-    if not os.path.exists(path):
-        raise BenchError(f"missing data file {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [[float(x) for x in line.split()] for line in handle if line.strip()]
-    if not rows:
-        raise BenchError(f"empty data file {path}")
-    columns = list(zip(*rows))
-    data = {}
-    for name, column in zip(names, columns):
-        key = re.sub(r"^v\((.*)\)$", r"\1", name)
-        data[key] = list(column)
-    return data
-
-
-# ---------------------------------------------------------------------------
-# Waveform helpers
-# ---------------------------------------------------------------------------
-
-def crossings(time, values, level, rising):
-    found = []
-    for k in range(1, len(time)):
-        a, b = values[k - 1], values[k]
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            found.append(time[k - 1] + (level - a) * (time[k] - time[k - 1]) / (b - a))
-    return found
-
-
-def value_at(time, values, when):
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    if time[high] == time[low]:
-        return values[low]
-    return values[low] + (values[high] - values[low]) * (when - time[low]) / (time[high] - time[low])
-
-
-def average(time, values, start, end):
-    total = 0.0
-    for k in range(1, len(time)):
-        a, b = max(time[k - 1], start), min(time[k], end)
-        if b > a:
-            total += 0.5 * (values[k - 1] + values[k]) * (b - a)
-    return total / (end - start)
+value_at = benchlib.sample
+average = benchlib.mean_between
 
 
 # ---------------------------------------------------------------------------
@@ -248,14 +126,14 @@ def measure(name, frequency, data, vdd, ref_delay):
     period = 1.0 / frequency
     time = data["time"]
     middle = 0.5 * vdd
-    refs = crossings(time, data["ref"], middle, True)
+    refs = crossings(time, data["v(ref)"], middle, True)
     expected_refs = [edge_time(ref_delay, k) for k in range(1, EDGES + 1)]
     if len(refs) != EDGES or any(abs(a - b) > 100e-12 for a, b in zip(refs, expected_refs)):
         raise BenchError(f"{name}: reference edges not found")
     ref_at = {k + 1: t for k, t in enumerate(refs)}
-    clock_rises = crossings(time, data["clk"], middle, True)
-    clock_falls = crossings(time, data["clk"], middle, False)
-    load_rises = crossings(time, data["xcounter.load"], middle, True)
+    clock_rises = crossings(time, data["v(clk)"], middle, True)
+    clock_falls = crossings(time, data["v(clk)"], middle, False)
+    load_rises = crossings(time, data["v(xcounter.load)"], middle, True)
 
     def load_after(edge):
         found = [t for t in load_rises if ref_at[edge] < t < ref_at[edge] + 3 * period]
@@ -267,7 +145,7 @@ def measure(name, frequency, data, vdd, ref_delay):
         """Count and half loaded after edge, as the logic reads them at the
         next rising reference edge, and whether every bit sat at a rail."""
         when = ref_at[edge + 1]
-        levels = [value_at(time, data[net], when) for net in OUTPUTS]
+        levels = [value_at(time, data[f"v({net})"], when) for net in OUTPUTS]
         clean = all(v < BAND * vdd or v > (1 - BAND) * vdd for v in levels)
         bits = [int(v > middle) for v in levels]
         count = sum(bit << k for k, bit in enumerate(bits[:6]))
@@ -320,7 +198,7 @@ def measure(name, frequency, data, vdd, ref_delay):
         settle_time = None
         first_time = None
         for net in OUTPUTS:
-            values = data[net]
+            values = data[f"v({net})"]
             before = value_at(time, values, start) > middle
             after = value_at(time, values, end) > middle
             for k in range(len(time)):
@@ -378,23 +256,22 @@ def measure(name, frequency, data, vdd, ref_delay):
 # ---------------------------------------------------------------------------
 
 def main():
-    where = corner()
+    where = benchlib.corner()
     workdir = where["dir"]
     os.makedirs(workdir, exist_ok=True)
     results = []
-    cpu_total = 0.0
     try:
         for name, frequency, phase in CASES:
             if name == "top":
                 frequency = TOP_AT_CORNER.get(where["name"], frequency)
             text, stop, ref_delay = deck(name, frequency, phase, where)
-            data, cpu = run(workdir, name, text, stop)
-            cpu_total += cpu
+            data = benchlib.run_transient(workdir, name, text, stop)
             figures = measure(name, frequency, data, where["vdd"], ref_delay)
-            figures["cpu_s"] = cpu
+            figures["cpu_s"] = benchlib.CPU_SECONDS[-1]
             results.append((name, figures))
-    except BenchError as error:
+    except benchlib.SimulationError as error:
         print(f"ERROR: {error}")
+        print(f"cpu_s = {benchlib.cpu_total():.1f}")
         return 1
 
     total_errors = 0
@@ -413,7 +290,7 @@ def main():
             print(f"{name}_{key} = {text}")
         total_errors += figures["count_errors"] + figures["half_errors"]
     print(f"count_errors = {total_errors}")
-    print(f"cpu_s = {cpu_total:.1f}")
+    print(f"cpu_s = {benchlib.cpu_total():.1f}")
     return 0
 
 

@@ -8,6 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
 import dcolib  # noqa: E402
 from dcolib import FINE_MAX, Plan  # noqa: E402
 
@@ -32,7 +33,7 @@ def pct(value):
 
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
-    print(f"cpu_s = {sum(dcolib.CPU_SECONDS):.1f}")
+    print(f"cpu_s = {benchlib.cpu_total():.1f}")
     return 1
 
 
@@ -129,9 +130,9 @@ def target_band(table):
 # ---------------------------------------------------------------------------
 
 def main():
-    env = dcolib.corner()
+    env = benchlib.corner()
     workdir = env["dir"]
-    dcolib.write_spiceinit(workdir)
+    benchlib.write_spiceinit(workdir)
 
     # swept bands
     if SWEEP == "full":
@@ -207,7 +208,7 @@ def main():
         print(f"dco_power_mw = {(on_current - off_current) * env['vdd'] * 1e3:.4f}")
     print(f"bands_swept = {len(table)}")
     print(f"sweep_full = {int(SWEEP == 'full')}")
-    print(f"cpu_s = {sum(dcolib.CPU_SECONDS):.1f}")
+    print(f"cpu_s = {benchlib.cpu_total():.1f}")
     return 0
 
 

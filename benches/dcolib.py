@@ -4,22 +4,17 @@
 
 import math
 import os
-import re
-import subprocess
+import sys
 
-BAND_BITS  = 7
-FINE_BITS  = 8
-BANDS      = 1 << BAND_BITS
-FINE_MAX   = (1 << FINE_BITS) - 1
-FINE_MID   = 1 << (FINE_BITS - 1)
-
-TOP        = os.path.join(os.getcwd(), "analog/ikadro.sp")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
+from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MAX, FINE_MID, RAMP, TOP,  # noqa: E402,F401
+                      SimulationError, corner, write_spiceinit)
 
 T_REF      = 4e-9
 REF_START  = 2e-9            # first rising edge of ref_in
 REF_EDGE   = 100e-12         # ref_in 10-90 % edge, as the loop drives it
 REF_SWING  = 0.35
-RAMP       = 20e-12
 EDGE       = 20e-12          # code and enable source edges
 EN_TIME    = 0.3e-9
 START      = 1.0e-9          # ring start after the enable
@@ -31,34 +26,16 @@ GRID_BEGIN = -20e-12
 GRID_END   = 160e-12
 KDCO_SPAN  = 16
 
-DONE_MARK  = "dco_run_complete"
+# Every DCO run takes the ring's short deck (benches/ring.sp), which drops
+# the counter, the output buffer and the kit buffers of held codes. At band
+# 111 and fine 139, 155 and 171 at tt, in the preset search's point run, it
+# ran 95 to 107 kHz (25 ppm) slower than the whole top level, with a DCO gain
+# of 1.2597 against 1.2600 MHz a code and the same receiver delay within
+# 0.002 ps. DCO_DECK=whole runs the whole top level instead.
+WHOLE      = os.environ.get("DCO_DECK", "short") == "whole"
 
-# ---------------------------------------------------------------------------
-# Corner environment
-# ---------------------------------------------------------------------------
-
-def corner():
-    env = os.environ
-    header = env["SIGNOFF_HEADER"]
-    vdd = env.get("SIGNOFF_VDD")
-    if vdd is None:
-        with open(header) as handle:
-            found = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", handle.read(), re.M)
-        vdd = found.group(1) if found else "0.7"
-    return {
-        "name":    env.get("SIGNOFF_CORNER", "tt"),
-        "vdd":     float(vdd),
-        "header":  header,
-        "netlist": env["SIGNOFF_NETLIST"],
-        "dir":     env["SIGNOFF_DIR"],
-    }
-
-
-def write_spiceinit(workdir):
-    pdk = os.environ["PDK_ROOT"]
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+CPU_SECONDS = benchlib.CPU_SECONDS
+DONE_MARK  = benchlib.DONE_MARK
 
 
 # ---------------------------------------------------------------------------
@@ -120,13 +97,10 @@ class Plan:
 # Deck
 # ---------------------------------------------------------------------------
 
-def bit_names(prefix, count):
-    return [f"{prefix}{b}" for b in range(count - 1, -1, -1)]
-
-
-def drivers(plan, vdd):
-    """Every port is driven by a PWL source behind 100 ohm into its wire,
-    as the logic's outputs drive the top level in the loop."""
+def drivers(plan, vdd, whole):
+    """Every port from a PWL source behind 100 ohm into its wire, as the
+    logic's outputs drive the top level in the loop. The short deck places a
+    code's kit buffer only where the code changes."""
     sources = [("dco_en", lambda b, f, e: vdd if e else 0.0)]
     for bit in range(BAND_BITS - 1, -1, -1):
         sources.append((f"band{bit}", lambda b, f, e, bit=bit: vdd * ((b >> bit) & 1)))
@@ -135,14 +109,17 @@ def drivers(plan, vdd):
 
     lines = []
     for net, value_of in sources:
-        text = plan.levels(value_of, EN_TIME if net == "dco_en" else 0.0)
-        lines.append(f"V{net:<8} {net}_s 0 PWL({text})")
-        lines.append(f"R{net:<8} {net}_s {net} {{100*res_spread}}")
-        lines.append(f"C{net:<8} {net} 0 {{0.15f*cap_spread*wire_scale}}")
-    for net, level in (("pll_en", "{vdd}"), ("out_en", "{vdd}"), ("cnt_en", "0")):
-        lines.append(f"V{net:<8} {net}_s 0 PWL(0 0 {RAMP:.4g} {level})")
-        lines.append(f"R{net:<8} {net}_s {net} {{100*res_spread}}")
-        lines.append(f"C{net:<8} {net} 0 {{0.15f*cap_spread*wire_scale}}")
+        wave = "PWL(" + plan.levels(value_of, EN_TIME if net == "dco_en" else 0.0) + ")"
+        if whole or net == "dco_en":
+            lines += benchlib.driver(net, wave)
+        elif len({value_of(b, f, e) for _, b, f, e in plan.steps}) > 1:
+            lines += benchlib.driver(net, wave, into=f"{net}_a")
+        else:
+            lines += benchlib.held(net, wave, f"{net}_a")
+    enables = (("pll_en", "{vdd}"), ("out_en", "{vdd}"), ("cnt_en", "0")) if whole else \
+        (("pll_en", "{vdd}"),)
+    for net, level in enables:
+        lines += benchlib.driver(net, f"PWL(0 0 {RAMP:.4g} {level})")
     return lines
 
 
@@ -167,138 +144,39 @@ def edge_grid(stop):
     return lines
 
 
-def deck(title, plan, extra=()):
-    """extra: further vectors to save and write, after the phases."""
+def deck(title, plan, extra=(), whole=None):
+    """extra: further vectors to save and write, after the phases. whole
+    takes the whole top level in place of the ring's short deck."""
+    whole = WHOLE if whole is None else whole
     env = corner()
     vdd = env["vdd"]
     pulse = (f"PULSE(0 {REF_SWING} {REF_START - REF_EDGE / 2 / 0.8:.6g} {REF_EDGE / 0.8:.6g} "
              f"{REF_EDGE / 0.8:.6g} {T_REF / 2 - REF_EDGE / 0.8:.6g} {T_REF:.6g})")
-    saves = [f"v(xtop.p{k})" for k in range(8)] + list(extra)
-    ports = (["ref_in", "pll_en", "dco_en", "cnt_en", "out_en"]
-             + bit_names("band", BAND_BITS) + bit_names("fine", FINE_BITS)
-             + ["ref"] + [f"q{k}" for k in range(8)] + bit_names("count", 6)
-             + ["half", "clk_out", "vdd", "0"])
+    saves = [f"v(xtop.p{k})" for k in range(8)] + list(extra) + ["i(vdd)"]
     lines = [
-        f"* {title}, {env['name']}",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {TOP}",
+        *benchlib.heading(title, env, TOP if whole else benchlib.RING),
         "",
-        "* supply ramp, since the kit cells' capacitor-only nets defeat the",
-        "* operating point",
-        f"Vdd      vdd 0 PWL(0 0 {RAMP:.4g} {{vdd}})",
+        *benchlib.supply(),
         "",
         "* reference from 50 ohm",
         f"Vref     ref_s 0 {pulse}",
         "Rref     ref_s ref_in {50*res_spread}",
         "",
         "* enables and codes",
-        *drivers(plan, vdd),
+        *drivers(plan, vdd, whole),
         "",
         *edge_grid(plan.stop),
         "",
-        "Xtop " + " ".join(ports[:17]),
-        "+ " + " ".join(ports[17:]) + " ikadro",
-        "Cpin     clk_out 0 {20f*cap_spread}",
+        *(benchlib.top_instance() if whole else benchlib.ring_instance()),
         "",
-        ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap",
-        ".save " + " ".join(saves) + " i(vdd)",
-        ".control",
-        f"tran 1p {plan.stop:.6g} 0 {STEP:.4g} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata " + title.replace(" ", "_") + ".dat " + " ".join(saves) + " i(vdd)",
-        f"echo {DONE_MARK}",
-        ".endc",
-        ".end",
-        "",
+        benchlib.SOLVER,
+        *benchlib.transient(plan.stop, STEP, title.replace(" ", "_") + ".dat", saves),
     ]
     return "\n".join(lines)
 
 
-# ---------------------------------------------------------------------------
-# Running
-# ---------------------------------------------------------------------------
-
-class SimulationError(RuntimeError):
-    pass
-
-
-CPU_SECONDS = []            # ngspice CPU time of every run, from the logs
-
-
-def start(workdir, name, text):
-    write_spiceinit(workdir)
-    with open(os.path.join(workdir, name + ".sp"), "w") as handle:
-        handle.write(text)
-    log = open(os.path.join(workdir, name + ".log"), "w")
-    progress = open(os.path.join(workdir, name + ".err"), "w")
-    return subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=workdir,
-                            stdout=log, stderr=progress)
-
-
-def finish(workdir, name, process, stop):
-    """Waits for one run and checks it reached its stop. The process's own
-    CPU time is appended to its log and kept."""
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    CPU_SECONDS.append(cpu)
-    path = os.path.join(workdir, name + ".log")
-    with open(path, "a") as handle:
-        handle.write(f"\nngspice_cpu_s = {cpu:.2f}\n")
-    with open(path) as handle:
-        log = handle.read()
-    with open(os.path.join(workdir, name + ".err")) as handle:
-        log += handle.read()
-    collapse = re.search(r"Timestep too small.*", log)
-    if collapse:
-        raise SimulationError(f"{name}: {collapse.group(0).strip()}")
-    if DONE_MARK not in log:
-        raise SimulationError(f"{name}: ngspice did not finish, see {name}.log")
-    data = read_data(os.path.join(workdir, name + ".dat"))
-    if not data["time"] or data["time"][-1] < 0.999 * stop:
-        raise SimulationError(f"{name}: transient stopped early")
-    return data
-
-
 def run_all(workdir, jobs, parallel=2):
-    """jobs: list of (name, deck text, stop time); at most two at once."""
-    results = {}
-    pending = list(jobs)
-    running = []
-    failure = None
-    while pending or running:
-        while pending and len(running) < parallel and failure is None:
-            name, text, stop = pending.pop(0)
-            running.append((name, stop, start(workdir, name, text)))
-        if not running:
-            break
-        name, stop, process = running.pop(0)
-        try:
-            results[name] = finish(workdir, name, process, stop)
-        except SimulationError as error:
-            failure = failure or error
-    if failure is not None:
-        raise failure
-    return results
-
-
-def read_data(path):
-    if not os.path.exists(path):
-        raise SimulationError(f"missing data file {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        columns = [[] for _ in names]
-        for line in handle:
-            fields = line.split()
-            if len(fields) != len(names):
-                continue
-            for column, field in zip(columns, fields):
-                column.append(float(field))
-    data = dict(zip(names, columns))
-    data["time"] = data.get(names[0], []) if names else []
-    return data
+    return benchlib.run_all(workdir, jobs, parallel)
 
 
 # ---------------------------------------------------------------------------
@@ -306,12 +184,7 @@ def read_data(path):
 # ---------------------------------------------------------------------------
 
 def rising_edges(time, wave, threshold):
-    edges = []
-    for i in range(1, len(time)):
-        if wave[i - 1] < threshold <= wave[i]:
-            fraction = (threshold - wave[i - 1]) / (wave[i] - wave[i - 1])
-            edges.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
-    return edges
+    return benchlib.crossings(time, wave, threshold)
 
 
 def merged_edges(data, vdd):
@@ -329,13 +202,7 @@ def frequency(edges, begin, end):
     return len(periods) / sum(periods)
 
 
-def mean_current(time, current, begin, end):
-    total = 0.0
-    for i in range(1, len(time)):
-        low, high = max(time[i - 1], begin), min(time[i], end)
-        if high > low:
-            total += 0.5 * (current[i - 1] + current[i]) * (high - low)
-    return total / (end - begin)
+mean_current = benchlib.mean_between
 
 
 def settle_time(edges, change, end, tolerance=0.02):
@@ -363,19 +230,19 @@ def settle_time(edges, change, end, tolerance=0.02):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_plans(workdir, plans, extra=()):
+def run_plans(workdir, plans, extra=(), whole=None):
     """plans: {name: Plan}. Returns {name: (rows, edges, data)}, each row
     (band, fine, enabled, frequency, supply current, begin, end)."""
     env = corner()
-    jobs = [(name, deck(name, plan, extra), plan.stop) for name, plan in plans.items()]
+    jobs = [(name, deck(name, plan, extra, whole), plan.stop) for name, plan in plans.items()]
     results = run_all(workdir, jobs)
     out = {}
     for name, plan in plans.items():
         data = results[name]
         edges = merged_edges(data, env["vdd"])
         rows = []
-        for band, fine, enabled, begin, end, whole in plan.windows:
-            current = -mean_current(data["time"], data["i(vdd)"], whole, end)
+        for band, fine, enabled, begin, end, cycle in plan.windows:
+            current = -mean_current(data["time"], data["i(vdd)"], cycle, end)
             rows.append((band, fine, enabled, frequency(edges, begin, end), current, begin, end))
         out[name] = (rows, edges, data)
     return out
@@ -458,10 +325,10 @@ def band_limits(workdir, f_low, f_high, rounds=10):
 # One continuous run for each fine end, with the band stepped once a
 # reference cycle from the lowest band up.
 
-def sweep(workdir, bands):
+def sweep(workdir, bands, whole=None):
     plans = {f"sweep_fine{fine}": Plan([(band, fine, True, 1) for band in bands])
              for fine in (0, FINE_MAX)}
-    results = run_plans(workdir, plans)
+    results = run_plans(workdir, plans, whole=whole)
     table = {band: {"band": band} for band in bands}
     for fine in (0, FINE_MAX):
         for band, _, _, freq, current, _, _ in results[f"sweep_fine{fine}"][0]:
@@ -544,7 +411,8 @@ def exact_code(found, f_target_hz):
 
 def find_preset(f_target_hz, workdir, table=None, fine_span=0.07):
     """Band and fine code for f_target_hz at the current corner. A band table
-    from sweep() replaces the search."""
+    from sweep() replaces the search. The short deck's 0.1 MHz, under a tenth
+    of a code, is taken up by a walk on the loop's own deck."""
     if table is None:
         band, code = choose(search_band(f_target_hz, workdir), f_target_hz, fine_span)
     else:

@@ -10,9 +10,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import dcolib  # noqa: E402
+import benchlib  # noqa: E402
 import modellib  # noqa: E402
-import noiselib  # noqa: E402
 
 ROOT = os.getcwd()
 MODEL = os.path.join(ROOT, "build/bin/ikadro_model")
@@ -51,7 +50,7 @@ def block_parameters(workdir, env, run, prefix="", noise=True):
     print(f"{prefix}table_check_error_pct = {100 * dco['check_error']:.3f}")
     print(f"{prefix}table_alpha = {dco['alpha']:.4f}")
     print(f"{prefix}table_error_4g_pct = {100 * dco['band_error']:.3f}")
-    print(f"{prefix}fine_range_pct = {100 * (f[dcolib.FINE_MAX] / f[0] - 1):.3f}")
+    print(f"{prefix}fine_range_pct = {100 * (f[benchlib.FINE_MAX] / f[0] - 1):.3f}")
     print(f"{prefix}fine_4g = {dco['fine_exact']:.2f}")
     print(f"{prefix}kdco_mhz_per_lsb = {dco['kdco'] / 1e6:.4f}")
     print(f"{prefix}fine_step_ratio_128 = {dco['fine']['carry_ratio']:.3f}")
@@ -99,7 +98,7 @@ def model(params, command, *options):
 
 
 def main():
-    env = dcolib.corner()
+    env = benchlib.corner()
     workdir = env["dir"]
     # The ring's noise feeds only the jitter row, which is set at tt alone.
     # Relock, bandwidth and peaking are noiseless runs at every corner.
@@ -109,7 +108,7 @@ def main():
               file=sys.stderr)
     try:
         params = block_parameters(workdir, env, "model bench", noise=noisy)
-    except (modellib.ModelError, dcolib.SimulationError, noiselib.SimulationError) as error:
+    except (modellib.ModelError, benchlib.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         print(f"cpu_s = {modellib.cpu_total():.1f}")
         return 1

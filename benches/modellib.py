@@ -9,11 +9,13 @@ import sys
 import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
 import dcolib  # noqa: E402
 import noiselib  # noqa: E402
 import phases  # noqa: E402
 import refsource  # noqa: E402
-from dcolib import BANDS, BAND_BITS, FINE_MAX, FINE_MID, Plan, T_REF  # noqa: E402
+from benchlib import BANDS, BAND_BITS, FINE_MAX, FINE_MID, crossings, sample  # noqa: E402
+from dcolib import Plan, T_REF  # noqa: E402
 
 TARGET_HZ   = 4.0e9
 F_REF       = 1 / T_REF
@@ -30,7 +32,7 @@ START_EDGES = (2, 7)         # p0 rising edges that fix the started ring's phase
 # code at tt (band 111, fine 156) this moves the figure at 1 MHz from -93.00
 # to -92.91 dBc/Hz, and by 0.1 dB at 100 kHz and 10 MHz.
 NOISE_METHOD = dict(phase_kicks=12, phase_stride=5, vring_kicks=4, linear_kicks=[],
-                    bias_points=12)
+                    bias_points=12, whole=False)
 NOISE_OFFSETS = (1e5, 1e6, 1e7)
 
 EXTRA_SAVES = ("v(ref_in)", "v(ref)", "v(dco_en)")
@@ -40,8 +42,7 @@ class ModelError(RuntimeError):
     pass
 
 
-def cpu_total():
-    return sum(dcolib.CPU_SECONDS) + sum(noiselib.CPU_SECONDS)
+cpu_total = benchlib.cpu_total
 
 
 # ---------------------------------------------------------------------------
@@ -55,7 +56,7 @@ def phase_edges(data, vdd):
 
 
 def crossing_times(data, name, level, rising=True):
-    return noiselib.crossings(data["time"], data[name], level, rising)
+    return crossings(data["time"], data[name], level, rising)
 
 
 def window_frequency(edges, begin, end):
@@ -126,6 +127,12 @@ def phase_lag(edges, change):
 # so that the check band comes out right, and the band for 4.0 GHz, measured
 # in the second run, is the independent check of that correction. That band
 # then keeps its measured figures.
+#
+# Both runs take the ring's short deck, which runs 25 ppm slow against the
+# whole top level at the 4.0 GHz band at tt with the same gain (dcolib.py).
+# Its supply current leaves out the counter, the output buffer and the code
+# drivers, so the DCO power here is that of the ring, its bias, samplers and
+# phase buffers.
 
 def flip_bands():
     return [BASE_BAND - (1 << k) for k in range(BAND_BITS)]
@@ -293,8 +300,8 @@ def start_figures(data, vdd):
     if len(points) < 3:
         raise ModelError("too few p0 edges between the enable and the first reference edge")
     intercept, period = fit_line(points)
-    held_p0 = noiselib.sample(data["time"], data["v(xtop.p0)"], enable - 10e-12)
-    held_p4 = noiselib.sample(data["time"], data["v(xtop.p4)"], enable - 10e-12)
+    held_p0 = sample(data["time"], data["v(xtop.p0)"], enable - 10e-12)
+    held_p4 = sample(data["time"], data["v(xtop.p4)"], enable - 10e-12)
     if not (held_p0 < vdd / 2 < held_p4):
         raise ModelError("the disabled ring does not hold p0 low and p4 high")
     return {"dco_start": intercept - enable, "first_edge": p0[0] - enable,
@@ -330,8 +337,8 @@ def differential_slope(data, vdd, begin, end):
                 if d0 < 0 <= d1:
                     slopes.append((d1 - d0) / (time[i] - time[i - 1]))
     rises = []
-    low = noiselib.crossings(time, data["v(xtop.p0)"], 0.1 * vdd)
-    high = noiselib.crossings(time, data["v(xtop.p0)"], 0.9 * vdd)
+    low = crossings(time, data["v(xtop.p0)"], 0.1 * vdd)
+    high = crossings(time, data["v(xtop.p0)"], 0.9 * vdd)
     for t in low:
         if begin <= t <= end:
             later = [h for h in high if t < h < t + 0.2e-9]
@@ -359,7 +366,7 @@ def table_rows(base, weights, alpha, shape, measured):
 def dco_runs(workdir, vdd, side_job=None):
     """Both table runs. side_job(data of the band run) runs beside the fine
     run and its result is returned with the figures."""
-    dcolib.write_spiceinit(workdir)
+    benchlib.write_spiceinit(workdir)
     bands = band_plan()
     band_data = run_plan(workdir, "table_bands", bands)
     figures = band_figures(band_data, bands, vdd)
@@ -437,7 +444,7 @@ CLOCK_TRAIL    = 0.8e-9
 
 def seeded_netlist(workdir, env):
     cells = open(env["netlist"]).read()
-    top = open(dcolib.TOP).read()
+    top = open(benchlib.TOP).read()
     netlist = phases.Netlist(cells, top)
     seed = dict(phases.SEEDS)[SEED_NAME]
     text, top_name, _ = netlist.text(seed)
@@ -517,23 +524,14 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
     count = int((CLOCK_LEAD + CLOCK_TRAIL) / period)
     wire = "{0.15f*cap_spread*wire_scale}"
     lines = [
-        f"* sampler and retimer thresholds, {env['name']}",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {netlist}",
+        *benchlib.heading("sampler and retimer thresholds", env, netlist),
         "",
-        "* supply ramp, since the kit cells' capacitor-only nets defeat the",
-        "* operating point",
-        f"Vdd      vdd 0 PWL(0 0 {dcolib.RAMP:.4g} {{vdd}})",
+        *benchlib.supply(),
         "",
         "* reference from 50 ohm into the receiver",
         f"Vref     ref_s 0 {refsource.reference_pwl(edges[0], stop)}",
         "Rref     ref_s ref_in {50*res_spread}",
-        f"Vpll     pll_s 0 PWL(0 0 {dcolib.RAMP:.4g} {{vdd}})",
-        "Rpll     pll_s pll_en {100*res_spread}",
-        f"Cpll     pll_en 0 {wire}",
-        "Xdrv_pll 0 vdd pll_en pll_en_a BUFx2_ASAP7_75t_R",
-        "Cw_pll   pll_en_a 0 {1f*cap_spread*wire_scale}",
+        *benchlib.driver("pll_en", f"PWL(0 0 {benchlib.RAMP:.4g} {{vdd}})", into="pll_en_a"),
         f"Xrefrx   ref_in pll_en_a ref vdd 0 {names['xrefrx']}",
         "Cw_ref   ref 0 {2f*cap_spread*wire_scale}",
         "",
@@ -563,11 +561,7 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
         "Cw_p0    p0 0 {0.5f*cap_spread*wire_scale}",
         "Xbuf0    0 vdd p0 pb0 BUFx2_ASAP7_75t_R",
         "Cw_pb0   pb0 0 {0.5f*cap_spread*wire_scale}",
-        f"Vcnt     cnt_s 0 PWL(0 0 {dcolib.RAMP:.4g} {{vdd}})",
-        "Rcnt     cnt_s cnt_en {100*res_spread}",
-        f"Ccnt     cnt_en 0 {wire}",
-        "Xdrv_cnt 0 vdd cnt_en cnt_en_a BUFx2_ASAP7_75t_R",
-        "Cw_cnt   cnt_en_a 0 {1f*cap_spread*wire_scale}",
+        *benchlib.driver("cnt_en", f"PWL(0 0 {benchlib.RAMP:.4g} {{vdd}})", into="cnt_en_a"),
         f"Xcounter cnt_en_a pb0 ref {' '.join(counts)} vdd 0 {names['xcounter']}",
     ]
     for net in counts:
@@ -580,17 +574,8 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
         "",
         *grid_lines(edges),
         "",
-        ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap",
-        ".save " + " ".join(saves),
-        ".control",
-        f"tran 1p {stop:.6g} 0 {THRESH_STEP:.4g} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata thresholds.dat " + " ".join(saves),
-        f"echo {dcolib.DONE_MARK}",
-        ".endc",
-        ".end",
-        "",
+        benchlib.SOLVER,
+        *benchlib.transient(stop, THRESH_STEP, "thresholds.dat", saves),
     ]
     return "\n".join(lines)
 
@@ -617,7 +602,7 @@ def thresholds(workdir, env, slope, p0_rise):
                               [middle[("rise", k)] for k in range(8)],
                               [middle[("fall", k)] for k in range(8)],
                               middle[("clock", 0)], slope, p0_rise, edges, stop)
-        data = dcolib.run_all(workdir, [("thresholds", text, stop)], parallel=1)["thresholds"]
+        data = benchlib.run_all(workdir, [("thresholds", text, stop)], parallel=1)["thresholds"]
         with open(os.path.join(workdir, "thresholds.log")) as handle:
             spent += float(re.findall(r"ngspice_cpu_s = ([0-9.]+)", handle.read())[-1])
         ref = crossing_times(data, "v(ref)", vdd / 2)
@@ -625,8 +610,8 @@ def thresholds(workdir, env, slope, p0_rise):
         if any(abs(at[n] - edges[n]) > 0.3e-9 for n in at):
             raise ModelError("the receiver gave no ref edge near a threshold edge")
         for k in range(8):
-            after_rise = noiselib.sample(data["time"], data[f"v(q{k})"], edges[1] - 0.2e-9) > vdd / 2
-            after_fall = noiselib.sample(data["time"], data[f"v(q{k})"], stop - 0.01e-9) > vdd / 2
+            after_rise = sample(data["time"], data[f"v(q{k})"], edges[1] - 0.2e-9) > vdd / 2
+            after_fall = sample(data["time"], data[f"v(q{k})"], stop - 0.01e-9) > vdd / 2
             # q high after the rising crossing: the crossing came before the
             # decision, so the threshold lies later
             brackets[("rise", k)][0 if after_rise else 1] = middle[("rise", k)]
@@ -689,9 +674,7 @@ def thresholds(workdir, env, slope, p0_rise):
 def ref_noise(workdir, env):
     vdd = env["vdd"]
     lines = [
-        f"* reference receiver noise, {env['name']}",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
+        *benchlib.heading("reference receiver noise", env),
         "",
         f"Vdd      vdd 0 DC {vdd:.4g}",
         "Vin      ref_s 0 DC 0 AC 1",
@@ -708,12 +691,12 @@ def ref_noise(workdir, env):
         "noise v(xrefrx.xout) Vin dec 20 1e5 1e12 1",
         "setplot noise2",
         "print onoise_total",
-        f"echo {noiselib.DONE_MARK}",
+        f"echo {benchlib.DONE_MARK}",
         ".endc",
         ".end",
         "",
     ]
-    log = noiselib.run(workdir, "ref_noise", "\n".join(lines))
+    log = benchlib.run(workdir, "ref_noise", "\n".join(lines))
     gain = re.search(r"^gain\s*=\s*([-+0-9.eE]+)", log, re.M)
     total = re.search(r"^onoise_total\s*=\s*([-+0-9.eE]+)", log, re.M)
     if not gain or not total:

@@ -8,6 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
 import noiselib  # noqa: E402
 
 TARGET_HZ = 4.0e9
@@ -20,7 +21,7 @@ def fail(message):
 
 
 def main():
-    env = noiselib.corner()
+    env = benchlib.corner()
     workdir = env["dir"]
     vdd = env["vdd"]
 
@@ -61,7 +62,7 @@ def main():
     print(f"node_cap_ff = {result['c_node'] * 1e15:.2f}")
     print(f"bias_points = {result['bias_points']}")
     print(f"isf_step_ps = {result['step'] * 1e12:.2f}")
-    print(f"cpu_s = {noiselib.total_cpu():.1f}")
+    print(f"cpu_s = {benchlib.cpu_total():.1f}")
     return 0
 
 

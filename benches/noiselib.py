@@ -6,86 +6,31 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
-import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
 import refsource  # noqa: E402
-
-TOP        = os.path.join(os.getcwd(), "analog/ikadro.sp")
-BAND_BITS  = 7
-FINE_BITS  = 8
-BANDS      = 1 << BAND_BITS
-FINE_MAX   = (1 << FINE_BITS) - 1
-FINE_MID   = 1 << (FINE_BITS - 1)
+from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MAX, FINE_MID, RAMP, TOP,  # noqa: E402,F401
+                      SimulationError, corner, crossings, mean_between, sample,
+                      write_spiceinit)
 
 T_REF      = 4e-9
 REF_START  = 2e-9
 REF_EDGE   = 100e-12
 REF_SWING  = 0.35
-RAMP       = 20e-12
 EN_TIME    = 0.3e-9
-DONE_MARK  = "noise_run_complete"
-OSC_OPTIONS = ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap"
+DONE_MARK  = benchlib.DONE_MARK
 
 PHASES     = [f"p{k}" for k in range(8)]
 VRING      = "xtop.xdco.vring"
 
-
-class SimulationError(RuntimeError):
-    pass
-
-
-CPU_SECONDS = []
+CPU_SECONDS = benchlib.CPU_SECONDS
 
 
 # ---------------------------------------------------------------------------
-# Corner environment
+# Drivers
 # ---------------------------------------------------------------------------
-
-def corner():
-    env = os.environ
-    header = env["SIGNOFF_HEADER"]
-    vdd = env.get("SIGNOFF_VDD")
-    if vdd is None:
-        with open(header) as handle:
-            found = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", handle.read(), re.M)
-        if not found:
-            raise SimulationError("no vdd in the corner header")
-        vdd = found.group(1)
-    return {
-        "name":    env.get("SIGNOFF_CORNER", "tt"),
-        "vdd":     float(vdd),
-        "header":  header,
-        "netlist": env["SIGNOFF_NETLIST"],
-        "dir":     env["SIGNOFF_DIR"],
-    }
-
-
-def write_spiceinit(workdir):
-    pdk = os.environ["PDK_ROOT"]
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-
-
-# ---------------------------------------------------------------------------
-# Top-level instance and its drivers
-# ---------------------------------------------------------------------------
-
-def bit_names(prefix, count):
-    return [f"{prefix}{b}" for b in range(count - 1, -1, -1)]
-
-
-def top_instance():
-    ports = (["ref_in", "pll_en", "dco_en", "cnt_en", "out_en"]
-             + bit_names("band", BAND_BITS) + bit_names("fine", FINE_BITS)
-             + ["ref"] + [f"q{k}" for k in range(8)] + bit_names("count", 6)
-             + ["half", "clk_out", "vdd", "0"])
-    return ["Xtop " + " ".join(ports[:17]), "+ " + " ".join(ports[17:]) + " ikadro",
-            "Cpin     clk_out 0 {20f*cap_spread}"]
-
 
 def code_levels(band, fine, vdd):
     levels = {"pll_en": vdd, "out_en": vdd, "cnt_en": 0.0}
@@ -96,10 +41,11 @@ def code_levels(band, fine, vdd):
     return levels
 
 
-def transient_drivers(band, fine, vdd, stop):
+def transient_drivers(band, fine, vdd, stop, whole=True):
     """Codes and enables from PWL sources behind 100 ohm, as the logic
-    drives the top level. The DCO enable comes after the supply ramp."""
-    lines = [f"Vdd      vdd 0 PWL(0 0 {RAMP:.4g} {vdd:.4g})"]
+    drives the top level. The DCO enable comes after the supply ramp. On the
+    ring's short deck the codes hold their level on the code wires."""
+    lines = benchlib.supply()
     pulse = refsource.reference_pwl(REF_START, stop, REF_SWING, REF_EDGE)
     lines += [f"Vref     ref_s 0 {pulse}", "Rref     ref_s ref_in {50*res_spread}"]
     levels = code_levels(band, fine, vdd)
@@ -112,9 +58,10 @@ def transient_drivers(band, fine, vdd, stop):
             text = f"PWL(0 0 {RAMP:.4g} {level:.4g})"
         else:
             text = "PWL(0 0 1 0)"
-        lines.append(f"V{net:<8} {net}_s 0 {text}")
-        lines.append(f"R{net:<8} {net}_s {net} {{100*res_spread}}")
-        lines.append(f"C{net:<8} {net} 0 {{0.15f*cap_spread*wire_scale}}")
+        if whole or net in ("pll_en", "dco_en"):
+            lines += benchlib.driver(net, text)
+        elif net.startswith(("band", "fine")):
+            lines += benchlib.held(net, text, f"{net}_a")
     return lines
 
 
@@ -134,38 +81,25 @@ def kick_source(name, node, kicks, width, scale):
     return f"{name} 0 {node} PWL({text})"
 
 
-def transient_deck(title, band, fine, stop, step, kicks=None, width=4e-12, scale=1.0):
-    """kicks: {node: [(time, weight), ...]}, scale in coulombs a unit weight."""
+def transient_deck(title, band, fine, stop, step, kicks=None, width=4e-12, scale=1.0,
+                   whole=True):
+    """kicks: {node: [(time, weight), ...]}, scale in coulombs a unit weight.
+    whole takes the whole top level, otherwise the ring's short deck."""
     env = corner()
     vdd = env["vdd"]
     nodes = [f"v(xtop.{p})" for p in PHASES] + [f"v({VRING})"]
     lines = [
-        f"* {title}, {env['name']}",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {TOP}",
+        *benchlib.heading(title, env, TOP if whole else benchlib.RING),
         "",
-        *transient_drivers(band, fine, vdd, stop),
+        *transient_drivers(band, fine, vdd, stop, whole),
         "",
-        *top_instance(),
+        *(benchlib.top_instance() if whole else benchlib.ring_instance()),
         "",
     ]
     for index, (node, series) in enumerate(sorted((kicks or {}).items())):
         lines.append(kick_source(f"Ikick{index}", node, series, width, scale))
-    lines += [
-        "",
-        OSC_OPTIONS,
-        ".save " + " ".join(nodes) + " i(vdd)",
-        ".control",
-        f"tran 1p {stop:.6g} 0 {step:.4g} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {title}.dat " + " ".join(nodes) + " i(vdd)",
-        f"echo {DONE_MARK}",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += ["", benchlib.SOLVER,
+              *benchlib.transient(stop, step, f"{title}.dat", nodes + ["i(vdd)"])]
     return "\n".join(lines)
 
 
@@ -174,92 +108,23 @@ def transient_deck(title, band, fine, stop, step, kicks=None, width=4e-12, scale
 # ---------------------------------------------------------------------------
 
 def run(workdir, name, text):
-    """One ngspice run, its CPU time taken from the process itself."""
-    write_spiceinit(workdir)
-    with open(os.path.join(workdir, name + ".sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(workdir, name + ".log"), "w") as log, \
-            open(os.path.join(workdir, name + ".err"), "w") as err:
-        process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=workdir,
-                                   stdout=log, stderr=err)
-        _, _, usage = os.wait4(process.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
-    CPU_SECONDS.append(cpu)
-    with open(os.path.join(workdir, name + ".log"), "a") as handle:
-        handle.write(f"\nngspice_cpu_s = {cpu:.2f}\n")
-    with open(os.path.join(workdir, name + ".log")) as handle:
-        log = handle.read()
-    with open(os.path.join(workdir, name + ".err")) as handle:
-        log += handle.read()
-    for pattern in (r"Timestep too small.*", r"simulation\(s\) aborted.*",
-                    r"doAnalyses:.*", r"\nError:.*"):
-        bad = re.search(pattern, log)
-        if bad:
-            raise SimulationError(f"{name}: {bad.group(0).strip()}")
-    if DONE_MARK not in log:
-        raise SimulationError(f"{name}: ngspice did not finish, see {name}.log")
-    return log
+    return benchlib.run(workdir, name, text)
+
+
+def run_transient(workdir, name, text, stop):
+    return benchlib.run_transient(workdir, name, text, stop)
 
 
 def run_transients(workdir, jobs):
     """Several transients side by side, jobs as (name, text, stop). Returns
     their data in order, or raises the first failure."""
-    results = [None] * len(jobs)
-
-    def one(index, name, text, stop):
-        try:
-            results[index] = run_transient(workdir, name, text, stop)
-        except SimulationError as error:
-            results[index] = error
-
-    threads = [threading.Thread(target=one, args=(i, *job)) for i, job in enumerate(jobs)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    for result in results:
-        if isinstance(result, SimulationError):
-            raise result
-    return results
-
-
-def read_columns(path):
-    if not os.path.exists(path):
-        raise SimulationError(f"missing data file {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        columns = [[] for _ in names]
-        for line in handle:
-            fields = line.split()
-            if len(fields) != len(names):
-                continue
-            for column, field in zip(columns, fields):
-                column.append(float(field))
-    return dict(zip(names, columns)), names
-
-
-def run_transient(workdir, name, text, stop):
-    run(workdir, name, text)
-    data, names = read_columns(os.path.join(workdir, name + ".dat"))
-    data["time"] = data[names[0]]
-    if not data["time"] or data["time"][-1] < 0.999 * stop:
-        raise SimulationError(f"{name}: transient stopped early")
-    return data
+    results = benchlib.run_all(workdir, jobs, parallel=len(jobs))
+    return [results[name] for name, _, _ in jobs]
 
 
 # ---------------------------------------------------------------------------
 # Edges
 # ---------------------------------------------------------------------------
-
-def crossings(time, wave, threshold, rising=True):
-    edges = []
-    for i in range(1, len(time)):
-        low, high = wave[i - 1], wave[i]
-        if (rising and low < threshold <= high) or (not rising and low > threshold >= high):
-            fraction = (threshold - low) / (high - low)
-            edges.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
-    return edges
-
 
 def node_edges(data, vdd, begin=0.0):
     """{(phase, rising): [times]} after begin."""
@@ -286,29 +151,6 @@ def period(edges, begin, end):
 
 # The ISF code below keeps its periods in variables named period.
 period_of = period
-
-
-def mean_between(time, wave, begin, end):
-    total = 0.0
-    for i in range(1, len(time)):
-        low, high = max(time[i - 1], begin), min(time[i], end)
-        if high > low:
-            total += 0.5 * (wave[i - 1] + wave[i]) * (high - low)
-    return total / (end - begin)
-
-
-def sample(time, wave, when):
-    lo, hi = 0, len(time) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if time[mid] <= when:
-            lo = mid
-        else:
-            hi = mid
-    if time[hi] == time[lo]:
-        return wave[lo]
-    fraction = (when - time[lo]) / (time[hi] - time[lo])
-    return wave[lo] + fraction * (wave[hi] - wave[lo])
 
 
 # ---------------------------------------------------------------------------
@@ -357,9 +199,7 @@ def noise_deck(title, band, fine, points, outputs, sweep):
     levels = code_levels(band, fine, vdd)
     levels["en"] = vdd
     lines = [
-        f"* {title}, {env['name']}",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
+        *benchlib.heading(title, env),
         "",
         *core,
         "",
@@ -480,14 +320,7 @@ def preset(f_target, workdir):
     return found
 
 
-def total_cpu():
-    spent = sum(CPU_SECONDS)
-    try:
-        import dcolib
-        spent += sum(getattr(dcolib, "CPU_SECONDS", []))
-    except Exception:  # noqa: BLE001
-        pass
-    return spent
+total_cpu = benchlib.cpu_total
 
 
 # ---------------------------------------------------------------------------
@@ -549,6 +382,7 @@ class Method:
         self.after        = 0.6          # cycles from a kick to its measuring window
         self.bias_points  = 32
         self.sweep        = (2, 1e4, 1e9)   # .noise points a decade, start, stop
+        self.whole        = True         # whole top level, or the ring's short deck
         for key, value in changes.items():
             if not hasattr(self, key):
                 raise AttributeError(f"no phase noise setting {key}")
@@ -704,12 +538,14 @@ def isf_pair(band, fine, series, kicks, stop, step, period, workdir, vdd, method
         c_estimate = supply * period / (8 * vdd)
         return m.kick_share * c_estimate * vdd
 
-    reference = transient_deck("isf_reference", band, fine, stop, step, series, m.kick_width, 0.0)
+    reference = transient_deck("isf_reference", band, fine, stop, step, series, m.kick_width, 0.0,
+                               m.whole)
     if current is None:
         ref_data = run_transient(workdir, "isf_reference", reference, stop)
     else:
         charge = kick_charge(current)
-        kicked = transient_deck("isf_kicked", band, fine, stop, step, series, m.kick_width, charge)
+        kicked = transient_deck("isf_kicked", band, fine, stop, step, series, m.kick_width, charge,
+                                m.whole)
         ref_data, kick_data = run_transients(workdir, [("isf_reference", reference, stop),
                                                        ("isf_kicked", kicked, stop)])
     ref_edges = node_edges(ref_data, vdd, 1.5e-9)
@@ -726,7 +562,8 @@ def isf_pair(band, fine, series, kicks, stop, step, period, workdir, vdd, method
                            m.settle + cycles * period)
     if current is None:
         charge = kick_charge(supply)
-        kicked = transient_deck("isf_kicked", band, fine, stop, step, series, m.kick_width, charge)
+        kicked = transient_deck("isf_kicked", band, fine, stop, step, series, m.kick_width, charge,
+                                m.whole)
         kick_data = run_transient(workdir, "isf_kicked", kicked, stop)
     rows, c_node = measure_isf(kicks, charge, period, ref_data, kick_data, vdd, m)
     return ref_data, kick_data, (ref_edges, period, supply * vdd, charge, rows, c_node)
@@ -867,7 +704,7 @@ def phase_noise(band, fine, f_hz, workdir, vdd, method, current=None):
                                             workdir, vdd, m, current)
             break
         except SimulationError as error:
-            if "Timestep too small" not in str(error) or attempt == m.retries - 1:
+            if not isinstance(error, benchlib.Collapse) or attempt == m.retries - 1:
                 raise
             notes.append(f"{error}; retrying at {step * m.step_shrink * 1e12:.2f} ps")
             step *= m.step_shrink

@@ -7,15 +7,14 @@ import math
 import os
 import random
 import re
-import resource
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
 import refsource  # noqa: E402
+from benchlib import RAMP, ROOT, TOP, crossings  # noqa: E402
 
-ROOT = os.getcwd()
-TOP = os.path.join(ROOT, "analog/ikadro.sp")
 SPACINGMEAS = os.path.join(ROOT, "build/bin/spacingmeas")
 
 # ---------------------------------------------------------------------------
@@ -28,10 +27,9 @@ T_REF      = 1 / F_REF
 REF_START  = 2e-9            # first rising edge of ref_in
 REF_EDGE   = 100e-12         # ref_in 10-90 % edge
 REF_SWING  = 0.35
-RAMP       = 20e-12          # supply and code edges
 EN_TIME    = 0.1e-9          # DCO enable
 START      = 0.6e-9          # enable to the first measured edge
-CYCLES     = 6               # whole cycles measured
+CYCLES     = 6               # whole cycles measured, the reference edge among them
 SETTLE     = 0.2e-9          # after a code step in the search runs
 SEARCH_WINDOW = 1.25e-9      # measured at each search step
 STEP       = 4e-12           # largest time step, shrunk after a collapse
@@ -52,24 +50,12 @@ SEEDS = [
     ("pine",    2801), ("rowan",   2903), ("spruce",  3001), ("willow",  3109),
 ]
 
-DONE_MARK = "phases_run_complete"
-SPENT = []                   # ngspice CPU seconds of every run, failed ones too
+SPENT = benchlib.CPU_SECONDS
 shrinks = 0                  # collapses so far, each shrinking the step
 
 
-class BenchError(RuntimeError):
+class BenchError(benchlib.SimulationError):
     pass
-
-
-def corner():
-    env = os.environ
-    return {
-        "name":    env.get("SIGNOFF_CORNER", "tt"),
-        "vdd":     float(env.get("SIGNOFF_VDD", "0.7")),
-        "header":  env["SIGNOFF_HEADER"],
-        "netlist": env["SIGNOFF_NETLIST"],
-        "dir":     env["SIGNOFF_DIR"],
-    }
 
 
 # ---------------------------------------------------------------------------
@@ -256,23 +242,17 @@ def deck(title, netlist_path, top, ports, schedule, stop, step, datafile, env, c
         f".include {env['header']}",
         f".include {netlist_path}",
         "",
-        "* supply, enables and codes behind 20 ps edges",
-        f"Vdd  vdd     0 PWL(0 0 {RAMP:.4g} {{vdd}})",
-        f"Vpll pll_en_src 0 PWL(0 0 {RAMP:.4g} {{vdd}})",
-        f"Vout out_en_src 0 PWL(0 0 {RAMP:.4g} {{vdd}})",
-        "Vcnt cnt_en_src 0 0",
-        f"Vdco dco_en_src 0 PWL(0 0 {EN_TIME:.4g} 0 {EN_TIME + RAMP:.4g} {{vdd}})",
+        *benchlib.supply(),
+        "",
+        "* enables and codes behind 20 ps edges",
+        *benchlib.driver("pll_en", f"PWL(0 0 {RAMP:.4g} {{vdd}})"),
+        *benchlib.driver("out_en", f"PWL(0 0 {RAMP:.4g} {{vdd}})"),
+        *benchlib.driver("cnt_en", "0"),
+        *benchlib.driver("dco_en", f"PWL(0 0 {EN_TIME:.4g} 0 {EN_TIME + RAMP:.4g} {{vdd}})"),
     ]
     for field in ("band", "fine"):
         for bit in range(code_bits(ports, field)):
-            lines.append(f"V{field}{bit} {field}{bit}_src 0 PWL({bit_pwl(schedule, field, bit, vdd)})")
-    # Each logic-side input is driven through the logic's output resistance.
-    # Straight from an ideal source, the kit buffer's input net stalled the
-    # time step at ff.
-    driven = ["pll_en", "out_en", "cnt_en", "dco_en"] + [
-        f"{field}{bit}" for field in ("band", "fine") for bit in range(code_bits(ports, field))]
-    for net in driven:
-        lines.append(f"R{net} {net}_src {net} {{100*res_spread}}")
+            lines += benchlib.driver(f"{field}{bit}", f"PWL({bit_pwl(schedule, field, bit, vdd)})")
     lines += [
         "",
         "* reference from 50 ohm",
@@ -282,19 +262,8 @@ def deck(title, netlist_path, top, ports, schedule, stop, step, datafile, env, c
         "Xtop " + " ".join(nets) + f" {top}",
         "Cpin clk_out 0 {20f*cap_spread}",
         "",
-        "* KLU, a shunt on every node and looser absolute tolerances, because the",
-        "* default solver stalls on the kit cells' capacitor-only nets",
-        ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap",
-        ".save " + " ".join(saves),
-        ".control",
-        f"tran 1p {stop:.6g} 0 {step:.4g} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {datafile} " + " ".join(saves),
-        f"echo {DONE_MARK}",
-        ".endc",
-        ".end",
-        "",
+        benchlib.SOLVER,
+        *benchlib.transient(stop, step, datafile, saves),
     ]
     return "\n".join(lines)
 
@@ -303,59 +272,17 @@ def deck(title, netlist_path, top, ports, schedule, stop, step, datafile, env, c
 # Running
 # ---------------------------------------------------------------------------
 
-def write_spiceinit(workdir):
-    pdk = os.environ["PDK_ROOT"]
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-
-
-def read_data(path, stop):
-    if not os.path.exists(path):
-        raise BenchError(f"missing data file {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        columns = [[] for _ in names]
-        for line in handle:
-            fields = line.split()
-            if len(fields) != len(names):
-                raise BenchError(f"{path}: short line")
-            for column, field in zip(columns, fields):
-                column.append(float(field))
-    data = dict(zip(names, columns))
-    if not names or not columns[0] or columns[0][-1] < 0.999 * stop:
-        raise BenchError(f"{path}: the transient stopped early")
-    data["time"] = columns[0]
-    return data
-
-
 def simulate(name, make_deck, stop, workdir):
     """Runs one deck, at a smaller largest step each time the step collapses.
     Later decks start at the step that last ran."""
     global shrinks
     while shrinks < RETRIES:
         step = STEP * STEP_SHRINK ** shrinks
-        path = os.path.join(workdir, name + ".sp")
-        datafile = name + ".dat"
-        with open(path, "w") as handle:
-            handle.write(make_deck(step, datafile))
-        log = os.path.join(workdir, name + ".log")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=handle,
-                                    stderr=subprocess.STDOUT).returncode
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        SPENT.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
-        output = open(log).read()
-        if "Timestep too small" in output:
+        try:
+            return benchlib.run_transient(workdir, name, make_deck(step, name + ".dat"), stop)
+        except benchlib.Collapse:
             print(f"note: {name} collapsed its time step at a {step * 1e12:.2f} ps largest step")
             shrinks += 1
-            continue
-        if status != 0 or DONE_MARK not in output:
-            raise BenchError(f"{name}: ngspice did not finish, see {log}")
-        if re.search(r"^Error", output, re.M) or "simulation(s) aborted" in output:
-            raise BenchError(f"{name}: ngspice reported a failure, see {log}")
-        return read_data(os.path.join(workdir, datafile), stop)
     raise BenchError(f"{name}: every step down to {step * 1e12:.2f} ps collapsed")
 
 
@@ -363,13 +290,7 @@ def simulate(name, make_deck, stop, workdir):
 # Edges
 # ---------------------------------------------------------------------------
 
-def rising_edges(time, wave, level):
-    edges = []
-    for i in range(1, len(time)):
-        if wave[i - 1] < level <= wave[i]:
-            fraction = (level - wave[i - 1]) / (wave[i] - wave[i - 1])
-            edges.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
-    return edges
+rising_edges = crossings
 
 
 def phase_edges(data, vdd, begin, end):
@@ -383,8 +304,8 @@ def differential_edges(data, begin, end):
     edges = []
     for k in range(8):
         a, b = data[f"v(xtop.p{k})"], data[f"v(xtop.p{(k + 4) % 8})"]
-        crossings = rising_edges(data["time"], [x - y for x, y in zip(a, b)], 0.0)
-        edges += [(t, k) for t in crossings if begin <= t <= end]
+        zeros = crossings(data["time"], [x - y for x, y in zip(a, b)], 0.0)
+        edges += [(t, k) for t in zeros if begin <= t <= end]
     return sorted(edges)
 
 
@@ -492,7 +413,7 @@ def find_codes(bench):
 
 class Bench:
     def __init__(self):
-        self.env = corner()
+        self.env = benchlib.corner()
         self.workdir = self.env["dir"]
         cells = open(self.env["netlist"]).read()
         self.netlist = Netlist(cells, open(TOP).read())
@@ -518,31 +439,35 @@ def main():
         if not os.path.exists(path):
             raise BenchError(f"{path} is missing; run make first")
     bench = Bench()
-    write_spiceinit(bench.workdir)
+    benchlib.write_spiceinit(bench.workdir)
     vdd = bench.env["vdd"]
 
     band, fine, kdco = find_codes(bench)
     fine_max = (1 << code_bits(bench.netlist.ports, "fine")) - 1
     search_cpu = sum(SPENT)
-    window = (EN_TIME + START, EN_TIME + START + (CYCLES + 1.5) / F_TARGET)
+    # The spacing window ends a fifth of a cycle after its last whole cycle,
+    # and the worst seed at tt read 0.005 ps less with the cycle and a half of
+    # before. The walks still measure the frequency over that longer window,
+    # because the ring is still speeding up by about 1 MHz a cycle there.
+    window = (EN_TIME + START, EN_TIME + START + (CYCLES + 0.2) / F_TARGET)
+    walk_end = EN_TIME + START + (CYCLES + 1.5) / F_TARGET
 
-    def measure(seed_name, seed):
-        data = bench.run(f"phases_{seed_name}", [(0.0, band, fine)], window[1] + 20e-12,
+    def measure(seed_name, seed, end=window[1]):
+        data = bench.run(f"phases_{seed_name}", [(0.0, band, fine)], end + 20e-12,
                          seed_name, seed)
         clocks = [t for t in rising_edges(data["time"], data["v(ref)"], vdd / 2)
                   if window[0] <= t <= window[1]]
         if not clocks:
             raise BenchError(f"{seed_name}: the samplers were not clocked while measured")
-        edges = phase_edges(data, vdd, *window)
         paths = [os.path.join(bench.workdir, f"{seed_name}.{kind}")
                  for kind in ("edges", "differential")]
-        write_edges(paths[0], edges)
+        write_edges(paths[0], phase_edges(data, vdd, *window))
         write_edges(paths[1], differential_edges(data, *window))
-        return paths, frequency(edges, *window)
+        return paths, frequency(phase_edges(data, vdd, window[0], end), window[0], end)
 
     # nominal run, walked to 4.0 GHz
     for walk in range(WALKS):
-        paths, f = measure("nominal", None)
+        paths, f = measure("nominal", None, walk_end)
         if f is None:
             raise BenchError("the nominal run shows no frequency")
         print(f"walk{walk}_fine = {fine}")
@@ -592,7 +517,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except benchlib.SimulationError as error:
         print(f"phases: {error}", file=sys.stderr)
         print(f"cpu_s = {sum(SPENT):.1f}")
         sys.exit(1)

@@ -7,6 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
 import noiselib  # noqa: E402
 
 TARGET_HZ = 4.0e9
@@ -16,7 +17,7 @@ START_UP  = 1.5e-9          # enable at 0.3 ns, ring settled by 1.5 ns
 
 
 def main():
-    env = noiselib.corner()
+    env = benchlib.corner()
     workdir = env["dir"]
     try:
         preset = noiselib.preset(TARGET_HZ, workdir)
@@ -33,20 +34,20 @@ def main():
     for step_ps in STEPS_PS:
         name = f"step_{step_ps:.1f}ps".replace(".", "p")
         text = noiselib.transient_deck(name, band, fine, stop, step_ps * 1e-12)
-        spent = len(noiselib.CPU_SECONDS)
+        spent = len(benchlib.CPU_SECONDS)
         try:
             data = noiselib.run_transient(workdir, name, text, stop)
         except noiselib.SimulationError as error:
             print(f"error: {error}", file=sys.stderr)
-            rows.append((step_ps, None, sum(noiselib.CPU_SECONDS[spent:])))
+            rows.append((step_ps, None, sum(benchlib.CPU_SECONDS[spent:])))
             continue
         edges = noiselib.node_edges(data, env["vdd"], START_UP)
         period = noiselib.period(edges, START_UP, stop)
         if not period:
             print(f"error: {name}: no oscillation", file=sys.stderr)
-            rows.append((step_ps, None, sum(noiselib.CPU_SECONDS[spent:])))
+            rows.append((step_ps, None, sum(benchlib.CPU_SECONDS[spent:])))
             continue
-        rows.append((step_ps, 1.0 / period, sum(noiselib.CPU_SECONDS[spent:])))
+        rows.append((step_ps, 1.0 / period, sum(benchlib.CPU_SECONDS[spent:])))
 
     # table against the 1 ps run
     reference = rows[0][1]
@@ -67,7 +68,7 @@ def main():
         print(f"f_{tag}ps_mhz = {freq / 1e6:.3f}")
         if reference is not None:
             print(f"shift_{tag}ps_ppm = {(freq - reference) / reference * 1e6:.1f}")
-    print(f"cpu_s = {noiselib.total_cpu():.1f}")
+    print(f"cpu_s = {benchlib.cpu_total():.1f}")
     return 1 if any(freq is None for _, freq, _ in rows) else 0
 
 
