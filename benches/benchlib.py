@@ -238,14 +238,6 @@ def driver(net, wave, into=None, ohms=100, wire="1f"):
     return lines
 
 
-def held(net, wave, into):
-    """A code bit that holds one level through the run. Its kit buffer loads
-    nothing measured, so the output resistance drives the code wire alone."""
-    return [f"V{net:<8} {net}_s 0 {wave}",
-            f"R{net:<8} {net}_s {into} {{100*res_spread}}",
-            f"Cw_{net:<6} {into} 0 {{1f*cap_spread*wire_scale}}"]
-
-
 def bit_names(prefix, count):
     return [f"{prefix}{b}" for b in range(count - 1, -1, -1)]
 
@@ -264,12 +256,9 @@ def top_instance():
 
 
 def ring_instance():
-    """The ring with its loads as Xtop, so its nodes keep their top-level
-    names. Its codes arrive on the code wires (band6_a and so on), and the
-    buffers of p0 and p4 drive the dummy inverters of the other six in
-    place of the counter and the output buffer."""
-    codes = [f"{net}_a" for net in code_nets()]
-    ports = ["ref_in", "pll_en", "dco_en"] + codes + ["ref"] + [f"q{k}" for k in range(8)]
+    """The ring's short deck as Xtop, so its nodes keep their top-level
+    names."""
+    ports = ["ref_in", "pll_en", "dco_en"] + code_nets() + ["ref"] + [f"q{k}" for k in range(8)]
     return ["Xtop " + " ".join(ports[:10]), "+ " + " ".join(ports[10:]) + " vdd 0 ikadro_ring"]
 
 

@@ -27,11 +27,11 @@ GRID_END   = 160e-12
 KDCO_SPAN  = 16
 
 # Every DCO run takes the ring's short deck (benches/ring.sp), which drops
-# the counter, the output buffer and the kit buffers of held codes. At band
-# 111 and fine 139, 155 and 171 at tt, in the preset search's point run, it
-# ran 95 to 107 kHz (25 ppm) slower than the whole top level, with a DCO gain
-# of 1.2597 against 1.2600 MHz a code and the same receiver delay within
-# 0.002 ps. DCO_DECK=whole runs the whole top level instead.
+# the counter and the output buffer. At band 111 and fine 139, 155 and 171
+# at tt, in the preset search's point run, it ran 11 to 17 kHz (3 ppm)
+# faster than the whole top level, with a DCO gain of 1.25988 against
+# 1.26006 MHz a code and the same receiver delay within 0.002 ps.
+# DCO_DECK=whole runs the whole top level instead.
 WHOLE      = os.environ.get("DCO_DECK", "short") == "whole"
 
 CPU_SECONDS = benchlib.CPU_SECONDS
@@ -99,8 +99,7 @@ class Plan:
 
 def drivers(plan, vdd, whole):
     """Every port from a PWL source behind 100 ohm into its wire, as the
-    logic's outputs drive the top level in the loop. The short deck places a
-    code's kit buffer only where the code changes."""
+    logic's outputs drive the top level in the loop."""
     sources = [("dco_en", lambda b, f, e: vdd if e else 0.0)]
     for bit in range(BAND_BITS - 1, -1, -1):
         sources.append((f"band{bit}", lambda b, f, e, bit=bit: vdd * ((b >> bit) & 1)))
@@ -110,12 +109,7 @@ def drivers(plan, vdd, whole):
     lines = []
     for net, value_of in sources:
         wave = "PWL(" + plan.levels(value_of, EN_TIME if net == "dco_en" else 0.0) + ")"
-        if whole or net == "dco_en":
-            lines += benchlib.driver(net, wave)
-        elif len({value_of(b, f, e) for _, b, f, e in plan.steps}) > 1:
-            lines += benchlib.driver(net, wave, into=f"{net}_a")
-        else:
-            lines += benchlib.held(net, wave, f"{net}_a")
+        lines += benchlib.driver(net, wave)
     enables = (("pll_en", "{vdd}"), ("out_en", "{vdd}"), ("cnt_en", "0")) if whole else \
         (("pll_en", "{vdd}"),)
     for net, level in enables:
@@ -411,8 +405,8 @@ def exact_code(found, f_target_hz):
 
 def find_preset(f_target_hz, workdir, table=None, fine_span=0.07):
     """Band and fine code for f_target_hz at the current corner. A band table
-    from sweep() replaces the search. The short deck's 0.1 MHz, under a tenth
-    of a code, is taken up by a walk on the loop's own deck."""
+    from sweep() replaces the search. The short deck's offset, a hundredth of
+    a code, is taken up by a walk on the loop's own deck."""
     if table is None:
         band, code = choose(search_band(f_target_hz, workdir), f_target_hz, fine_span)
     else:

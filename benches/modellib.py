@@ -128,11 +128,10 @@ def phase_lag(edges, change):
 # in the second run, is the independent check of that correction. That band
 # then keeps its measured figures.
 #
-# Both runs take the ring's short deck, which runs 25 ppm slow against the
+# Both runs take the ring's short deck, which runs 3 ppm fast against the
 # whole top level at the 4.0 GHz band at tt with the same gain (dcolib.py).
-# Its supply current leaves out the counter, the output buffer and the code
-# drivers, so the DCO power here is that of the ring, its bias, samplers and
-# phase buffers.
+# Its supply current leaves out the counter and the output buffer, so the
+# DCO power here is that of the ring, its bias, samplers and phase buffers.
 
 def flip_bands():
     return [BASE_BAND - (1 << k) for k in range(BAND_BITS)]
@@ -432,8 +431,12 @@ def guarded(job, argument):
 
 SEED_NAME      = "alder"
 THRESH_FIRST   = 1.0e-9      # first rising edge of ref_in in the threshold deck
-THRESH_STEPS   = 8
-THRESH_SPAN    = (-20e-12, 160e-12)   # bracket about each ref_in edge
+# Every threshold and the retimer point lie 8 to 48 ps after their edge at
+# tt, ss and ff, so the bracket ends at 70 ps. It is the lower half of the
+# 180 ps bracket of before, and the bisection reaches the same 0.7 ps with
+# the same runs, less the first.
+THRESH_STEPS   = 7
+THRESH_SPAN    = (-20e-12, 70e-12)    # bracket about each ref_in edge
 THRESH_STEP    = 5e-12       # largest time step away from the edges
 GRID_STEP      = 2e-12       # time step limit about each edge
 GRID_SPANS     = ((-60e-12, 700e-12), (-60e-12, 250e-12))

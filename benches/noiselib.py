@@ -43,8 +43,7 @@ def code_levels(band, fine, vdd):
 
 def transient_drivers(band, fine, vdd, stop, whole=True):
     """Codes and enables from PWL sources behind 100 ohm, as the logic
-    drives the top level. The DCO enable comes after the supply ramp. On the
-    ring's short deck the codes hold their level on the code wires."""
+    drives the top level. The DCO enable comes after the supply ramp."""
     lines = benchlib.supply()
     pulse = refsource.reference_pwl(REF_START, stop, REF_SWING, REF_EDGE)
     lines += [f"Vref     ref_s 0 {pulse}", "Rref     ref_s ref_in {50*res_spread}"]
@@ -58,10 +57,8 @@ def transient_drivers(band, fine, vdd, stop, whole=True):
             text = f"PWL(0 0 {RAMP:.4g} {level:.4g})"
         else:
             text = "PWL(0 0 1 0)"
-        if whole or net in ("pll_en", "dco_en"):
+        if whole or net not in ("cnt_en", "out_en"):
             lines += benchlib.driver(net, text)
-        elif net.startswith(("band", "fine")):
-            lines += benchlib.held(net, text, f"{net}_a")
     return lines
 
 

@@ -1,23 +1,56 @@
 * ---------------------------------------------------------------------------
 * ring.sp                ring with its top-level loads, for short decks
 * ---------------------------------------------------------------------------
-* The codes enter on the code wires, behind kit buffers that the deck places
-* only where a code changes. Phase buffers 0 and 4 drive the same dummy
-* inverter as the other six in place of the counter and the output buffer,
-* and ref carries the counter's two input flops. Against the whole top level
-* at tt this deck runs 25 ppm slow at the 4.0 GHz band, with the same DCO
-* gain and receiver delay.
+* Phase buffers 0 and 4 drive the same dummy inverter as the other six, in
+* place of the counter and the output buffer, and ref carries the counter's
+* two input flops. Against the whole top level at band 111 at tt this deck
+* runs 11 to 17 kHz (3 ppm) fast, with the DCO gain within 0.02 % and the
+* same receiver delay.
 
 .subckt ikadro_ring ref_in pll_en dco_en band6 band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ref q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * ---------------------------------------------------------------------------
-* Enable drivers
+* Code and enable drivers
 * ---------------------------------------------------------------------------
+* The code drivers stay, because their output resistance on the DCO's
+* gates moves the ring by 25 ppm.
 Xdrv_pll_en  vss vdd pll_en  pll_en_a  BUFx2_ASAP7_75t_R
 Xdrv_dco_en  vss vdd dco_en  dco_en_a  BUFx2_ASAP7_75t_R
+Xdrv_band6   vss vdd band6   band6_a   BUFx2_ASAP7_75t_R
+Xdrv_band5   vss vdd band5   band5_a   BUFx2_ASAP7_75t_R
+Xdrv_band4   vss vdd band4   band4_a   BUFx2_ASAP7_75t_R
+Xdrv_band3   vss vdd band3   band3_a   BUFx2_ASAP7_75t_R
+Xdrv_band2   vss vdd band2   band2_a   BUFx2_ASAP7_75t_R
+Xdrv_band1   vss vdd band1   band1_a   BUFx2_ASAP7_75t_R
+Xdrv_band0   vss vdd band0   band0_a   BUFx2_ASAP7_75t_R
+Xdrv_fine7   vss vdd fine7   fine7_a   BUFx2_ASAP7_75t_R
+Xdrv_fine6   vss vdd fine6   fine6_a   BUFx2_ASAP7_75t_R
+Xdrv_fine5   vss vdd fine5   fine5_a   BUFx2_ASAP7_75t_R
+Xdrv_fine4   vss vdd fine4   fine4_a   BUFx2_ASAP7_75t_R
+Xdrv_fine3   vss vdd fine3   fine3_a   BUFx2_ASAP7_75t_R
+Xdrv_fine2   vss vdd fine2   fine2_a   BUFx2_ASAP7_75t_R
+Xdrv_fine1   vss vdd fine1   fine1_a   BUFx2_ASAP7_75t_R
+Xdrv_fine0   vss vdd fine0   fine0_a   BUFx2_ASAP7_75t_R
+
+* code wire
 Cw_pll_en    pll_en_a  vss {1f*cap_spread*wire_scale}
 Cw_dco_en    dco_en_a  vss {1f*cap_spread*wire_scale}
+Cw_band6     band6_a   vss {1f*cap_spread*wire_scale}
+Cw_band5     band5_a   vss {1f*cap_spread*wire_scale}
+Cw_band4     band4_a   vss {1f*cap_spread*wire_scale}
+Cw_band3     band3_a   vss {1f*cap_spread*wire_scale}
+Cw_band2     band2_a   vss {1f*cap_spread*wire_scale}
+Cw_band1     band1_a   vss {1f*cap_spread*wire_scale}
+Cw_band0     band0_a   vss {1f*cap_spread*wire_scale}
+Cw_fine7     fine7_a   vss {1f*cap_spread*wire_scale}
+Cw_fine6     fine6_a   vss {1f*cap_spread*wire_scale}
+Cw_fine5     fine5_a   vss {1f*cap_spread*wire_scale}
+Cw_fine4     fine4_a   vss {1f*cap_spread*wire_scale}
+Cw_fine3     fine3_a   vss {1f*cap_spread*wire_scale}
+Cw_fine2     fine2_a   vss {1f*cap_spread*wire_scale}
+Cw_fine1     fine1_a   vss {1f*cap_spread*wire_scale}
+Cw_fine0     fine0_a   vss {1f*cap_spread*wire_scale}
 
 * ---------------------------------------------------------------------------
 * Reference receiver and bias
@@ -37,8 +70,8 @@ Cw_vbp  vbp vss {1f*cap_spread*wire_scale}
 * ---------------------------------------------------------------------------
 * Ring
 * ---------------------------------------------------------------------------
-Xdco dco_en_a band6 band5 band4 band3 band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
+Xdco dco_en_a band6_a band5_a band4_a band3_a band2_a band1_a band0_a
++ fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a
 + vbp p0 p1 p2 p3 p4 p5 p6 p7 vdd vss dco
 
 * phase wire

@@ -78,6 +78,10 @@ Once the count was read at the next rising reference edge (RV-10 of the review),
 
 With a largest step above 3 ps the counter bench's 0.6 GHz run stalled at the input of the clock buffer (10 ps at tt, 5 ps at ff). The bench runs at 3 ps.
 
+### 2.6 Counter bench's source times
+
+When the counter bench moved to the shared bench module, its source and stop times were first written to 12 significant digits. The 0.6 GHz run at tt then stopped on a collapsed time step at 5.1 ns, on the input node of the clock's kit buffer (`xdrv_clock.n_m0_g`), at the bench's 3 ps largest step. The same deck with the times at full precision runs through and gives the figures of the run before it, so this case sits close to the stall of section 2.5. Fix: the bench writes its times at full precision, as it did before.
+
 ## 3 DCO
 
 ### 3.1 Slow bands stalled the DCO bench
