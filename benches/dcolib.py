@@ -173,6 +173,9 @@ def run_all(workdir, jobs, parallel=2):
     return benchlib.run_all(workdir, jobs, parallel)
 
 
+read_data = benchlib.read_data
+
+
 # ---------------------------------------------------------------------------
 # Measurements
 # ---------------------------------------------------------------------------

@@ -431,12 +431,8 @@ def guarded(job, argument):
 
 SEED_NAME      = "alder"
 THRESH_FIRST   = 1.0e-9      # first rising edge of ref_in in the threshold deck
-# Every threshold and the retimer point lie 8 to 48 ps after their edge at
-# tt, ss and ff, so the bracket ends at 70 ps. It is the lower half of the
-# 180 ps bracket of before, and the bisection reaches the same 0.7 ps with
-# the same runs, less the first.
-THRESH_STEPS   = 7
-THRESH_SPAN    = (-20e-12, 70e-12)    # bracket about each ref_in edge
+THRESH_STEPS   = 8
+THRESH_SPAN    = (-20e-12, 160e-12)   # bracket about each ref_in edge
 THRESH_STEP    = 5e-12       # largest time step away from the edges
 GRID_STEP      = 2e-12       # time step limit about each edge
 GRID_SPANS     = ((-60e-12, 700e-12), (-60e-12, 250e-12))

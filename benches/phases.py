@@ -496,10 +496,9 @@ def main():
                         raise BenchError(f"{kind} edges of {key[:-6]} occur as {value}, not 0 to 7")
 
     nominal, seeds = results["single"]
-    period = float(nominal["nominal.period_ps"]) * 1e-12
     print(f"band = {band}")
     print(f"fine = {fine}")
-    print(f"f_ghz = {1e-9 / period:.4f}")
+    print(f"f_ghz = {f / 1e9:.4f}")
     print(f"mismatched_devices = {bench.devices}")
     for seed_name, _ in SEEDS:
         print(f"spacing_{seed_name}_ps = {float(seeds[seed_name + '.spacing_error_ps']):.3f}")
