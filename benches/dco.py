@@ -21,7 +21,9 @@ CARRIES    = (63, 127, 191)
 # largest, since a band step is one unit against the smallest total
 # capacitance) and both sides of the two upper carries of the bank, where a
 # weighting error would show most. DCO_SWEEP=full sweeps every band that
-# reaches 1.8 to 4.4 GHz and one beyond each end.
+# reaches 1.8 to 4.4 GHz and one beyond each end. The sweeps take the ring's
+# short deck, on which the short sweep at tt gave every figure of the whole
+# top level for a third of its CPU time.
 SHORT_BANDS = (0, 63, 64, 95, 96, 126, 127)
 SWEEP      = os.environ.get("DCO_SWEEP", "short")
 DETAIL     = os.environ.get("DCO_DETAIL", "0") == "1"
@@ -82,7 +84,8 @@ RECEIVER_CYCLES = 4
 
 def preset_runs(workdir, band, code):
     """One run: the carries, then the gain and the supply current. The two
-    parts share the receiver's settling time at the start."""
+    parts share the receiver's settling time at the start. It takes the
+    whole top level, whose supply current the power figures give."""
     carry_steps = [(band, 0, True, RECEIVER_CYCLES), (band, FINE_MAX, True, 1)]
     for carry in CARRIES:
         carry_steps += [(band, carry, True, 1), (band, carry + 1, True, 1)]
@@ -90,7 +93,8 @@ def preset_runs(workdir, band, code):
     point_steps[-1] = (band, code, True, 2)
     point_steps.append((band, code, False, 2))
     name = f"preset_b{band}_f{code}"
-    rows, edges, data = dcolib.run_plans(workdir, {name: Plan(carry_steps + point_steps)})[name]
+    rows, edges, data = dcolib.run_plans(workdir, {name: Plan(carry_steps + point_steps)},
+                                         whole=True)[name]
     return (rows[:len(carry_steps)], edges, data), rows[len(carry_steps):]
 
 
