@@ -28,9 +28,9 @@ KDCO_SPAN  = 16
 
 # Every DCO run takes the ring's short deck (benches/ring.sp), which drops
 # the counter and the output buffer. At band 111 and fine 139, 155 and 171
-# at tt, in the preset search's point run, it ran 11 to 17 kHz (3 ppm)
-# faster than the whole top level, with a DCO gain of 1.25988 against
-# 1.26006 MHz a code and the same receiver delay within 0.002 ps.
+# at tt, in the preset search's point run, it ran 31 to 38 kHz (8 ppm)
+# faster than the whole top level, with a DCO gain of 1.25991 against
+# 1.26006 MHz a code and the same receiver delay within 0.001 ps.
 # DCO_DECK=whole runs the whole top level instead.
 WHOLE      = os.environ.get("DCO_DECK", "short") == "whole"
 
@@ -408,8 +408,8 @@ def exact_code(found, f_target_hz):
 
 def find_preset(f_target_hz, workdir, table=None, fine_span=0.07):
     """Band and fine code for f_target_hz at the current corner. A band table
-    from sweep() replaces the search. The short deck's offset, a hundredth of
-    a code, is taken up by a walk on the loop's own deck."""
+    from sweep() replaces the search. The short deck's offset, three hundredths
+    of a code, is taken up by a walk on the loop's own deck."""
     if table is None:
         band, code = choose(search_band(f_target_hz, workdir), f_target_hz, fine_span)
     else:

@@ -128,7 +128,7 @@ def phase_lag(edges, change):
 # in the second run, is the independent check of that correction. That band
 # then keeps its measured figures.
 #
-# Both runs take the ring's short deck, which runs 3 ppm fast against the
+# Both runs take the ring's short deck, which runs 8 ppm fast against the
 # whole top level at the 4.0 GHz band at tt with the same gain (dcolib.py).
 # Its supply current leaves out the counter and the output buffer, so the
 # DCO power here is that of the ring, its bias, samplers and phase buffers.

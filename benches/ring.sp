@@ -4,7 +4,7 @@
 * Phase buffers 0 and 4 drive the same dummy inverter as the other six, in
 * place of the counter and the output buffer, and ref carries the counter's
 * two input flops. Against the whole top level at band 111 at tt this deck
-* runs 11 to 17 kHz (3 ppm) fast, with the DCO gain within 0.02 % and the
+* runs 31 to 38 kHz (8 ppm) fast, with the DCO gain within 0.02 % and the
 * same receiver delay.
 
 .subckt ikadro_ring ref_in pll_en dco_en band6 band5 band4 band3 band2 band1 band0
@@ -58,9 +58,11 @@ Cw_fine0     fine0_a   vss {1f*cap_spread*wire_scale}
 Xrefrx  ref_in pll_en_a ref vdd vss refrx
 Cw_ref  ref vss {2f*cap_spread*wire_scale}
 
-* counter's retimer and half-flag inputs, clocked as in the counter
-Xretime1 ref pb0 retime1_n vdd vss counter_tspc
-Xhalf1   ref pd0 half_n    vdd vss counter_tspc
+* counter's retimer and half-flag inputs
+* Their clock is held low. Clocked from p0's buffer as in the counter, their
+* bare outputs collapsed the time step at the ring's start at ff.
+Xretime1 ref vss retime1_n vdd vss counter_tspc
+Xhalf1   ref vss half_n    vdd vss counter_tspc
 Cw_retime1_n  retime1_n vss {0.15f*cap_spread*wire_scale}
 Cw_half_n     half_n    vss {0.15f*cap_spread*wire_scale}
 

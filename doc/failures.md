@@ -121,6 +121,10 @@ The `dco` bench's short sweep was run once at each crossing of the specification
 
 The step at slow and cold is not mended, because it breaks no row and the overlap keeps a wide margin. It is listed here as the one crossing figure past the plan.
 
+### 3.8 Short deck of the ring at ff
+
+The DCO's block runs moved to a short deck of the ring with its loads (`benches/ring.sp`), in which the reference net carries the counter's retimer and half-flag input flops. With those two flops clocked from p0's buffer as in the counter, and their outputs bare, the band run of the `model` bench at ff stopped on a collapsed time step at 0.42 ns, as the ring started (node `ref_in`, 4 ps largest step). Without the flops, with their clock held low, or with an inverter on each output, the same deck ran its 40 ns. Fix: the flops' clock is held low, so they load ref as the counter's inputs do and switch nothing. At tt the deck then gives the whole top level's receiver delay within 0.001 ps.
+
 ## 4 Logic and model
 
 ### 4.1 Hand-over on a quantized drift
