@@ -123,7 +123,7 @@ The step at slow and cold is not mended, because it breaks no row and the overla
 
 ### 3.8 Short deck of the ring at ff
 
-The DCO's block runs moved to a short deck of the ring with its loads (`benches/ring.sp`), in which the reference net carries the counter's retimer and half-flag input flops. With those two flops clocked from p0's buffer as in the counter, and their outputs bare, the band run of the `model` bench at ff stopped on a collapsed time step at 0.42 ns, as the ring started (node `ref_in`, 4 ps largest step). Without the flops, with their clock held low, or with an inverter on each output, the same deck ran its 40 ns. Fix: the flops' clock is held low, so they load ref as the counter's inputs do and switch nothing. At tt the deck then gives the whole top level's receiver delay within 0.001 ps.
+The DCO's block runs moved to a short deck of the ring with its loads (`benches/ring.sp`), in which the reference net carries the counter's retimer and half-flag input flops. With those two flops clocked from p0's buffer as in the counter, and their outputs bare, the band run of the `model` bench at ff stopped on a collapsed time step at 0.42 ns, as the ring started (node `ref_in`, 4 ps largest step). The same deck ran past the start without the flops, and its whole 40 ns with their clock held low or with an inverter on each output. Fix: the flops' clock is held low, so they load ref as the counter's inputs do and switch nothing. At tt the deck then gives the whole top level's receiver delay within 0.001 ps.
 
 ## 4 Logic and model
 
