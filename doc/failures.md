@@ -56,7 +56,7 @@ The ring's simulated frequency falls as the largest time step grows, which is wh
 
 Between 4 and 5 ps the ring moves by 2.9 MHz, about two fine codes and more than the proportional path's 1.8 MHz a half-step.
 
-A later run of the same bench at tt, on the top level as it stands with the 100 Ω drivers of section 3.5 and the loads of section 2.3, stopped its 2 ps run on a collapsed time step at 5.94 ns, on the input node of the `pll_en` kit buffer. Its other runs gave 4005.70, 4003.86, 4000.52 and 3997.54 MHz at 1, 2.5, 4 and 5 ps, so the shift from 4 to 5 ps is 3.0 MHz. The collapse was not mended, because no other deck runs at 2 ps.
+A later run of the same bench at tt, on the present top level and at the same code, stopped its 2 ps run on a collapsed time step at 5.94 ns, on the input node of the `pll_en` kit buffer. Its other runs gave 4005.70, 4003.86, 4000.52 and 3997.54 MHz at 1, 2.5, 4 and 5 ps, so the shift from 4 to 5 ps is 3.0 MHz. The collapse was not mended, because no other deck runs at 2 ps.
 
 ## 2 Blocks
 
