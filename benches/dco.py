@@ -21,9 +21,11 @@ CARRIES    = (63, 127, 191)
 # largest, since a band step is one unit against the smallest total
 # capacitance) and both sides of the two upper carries of the bank, where a
 # weighting error would show most. DCO_SWEEP=full sweeps every band that
-# reaches 1.8 to 4.4 GHz and one beyond each end. The sweeps take the ring's
-# short deck, on which the short sweep at tt gave every figure of the whole
-# top level for a third of its CPU time.
+# reaches 1.8 to 4.4 GHz and one beyond each end. The sweeps take the whole
+# top level. On the ring's short deck the short sweep at tt gave the same
+# figures, but at ff the top band ran 0.9 MHz fast and the least overlap read
+# 64.82 against 65.00 %, since p0's and p4's buffers there drive a dummy
+# inverter in place of the counter and the output buffer.
 SHORT_BANDS = (0, 63, 64, 95, 96, 126, 127)
 SWEEP      = os.environ.get("DCO_SWEEP", "short")
 DETAIL     = os.environ.get("DCO_DETAIL", "0") == "1"
@@ -155,7 +157,7 @@ def main():
 
     # band sweep
     try:
-        table = dcolib.sweep(workdir, bands)
+        table = dcolib.sweep(workdir, bands, whole=True)
     except dcolib.SimulationError as error:
         return fail(error)
     missing = [row["band"] for row in table
