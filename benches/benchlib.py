@@ -18,6 +18,9 @@ FINE_MID   = 1 << (FINE_BITS - 1)
 
 RAMP       = 20e-12          # supply ramp and enable edges
 DONE_MARK  = "bench_run_complete"
+
+# KLU, a shunt on every node and looser absolute tolerances, because the
+# default solver stalls on the kit cells' capacitor-only nets
 SOLVER     = ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap"
 
 CPU_SECONDS = []             # every ngspice run, failed ones too
@@ -228,7 +231,9 @@ def supply():
 def driver(net, wave, into=None, ohms=100, wire="1f"):
     """A logic output: the source behind its output resistance into the
     net's wire. With into, the net feeds the kit buffer that stands for the
-    logic's output cell, and the buffer its own wire (a 1 fF code wire)."""
+    logic's output cell, and the buffer its own wire (a 1 fF code wire).
+    Straight from an ideal source, a kit buffer's input net stalled the time
+    step at ff."""
     lines = [f"V{net:<8} {net}_s 0 {wave}",
              f"R{net:<8} {net}_s {net} {{{ohms}*res_spread}}",
              f"C{net:<8} {net} 0 {{0.15f*cap_spread*wire_scale}}"]
