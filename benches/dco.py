@@ -8,6 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
 import dcolib  # noqa: E402
 from dcolib import FINE_MAX, Plan  # noqa: E402
 
@@ -20,7 +21,11 @@ CARRIES    = (63, 127, 191)
 # largest, since a band step is one unit against the smallest total
 # capacitance) and both sides of the two upper carries of the bank, where a
 # weighting error would show most. DCO_SWEEP=full sweeps every band that
-# reaches 1.8 to 4.4 GHz and one beyond each end.
+# reaches 1.8 to 4.4 GHz and one beyond each end. The sweeps take the whole
+# top level. On the ring's short deck the short sweep at tt gave the same
+# figures, but at ff the top band ran 0.9 MHz fast and the least overlap read
+# 64.82 against 65.00 %, since p0's and p4's buffers there drive a dummy
+# inverter in place of the counter and the output buffer.
 SHORT_BANDS = (0, 63, 64, 95, 96, 126, 127)
 SWEEP      = os.environ.get("DCO_SWEEP", "short")
 DETAIL     = os.environ.get("DCO_DETAIL", "0") == "1"
@@ -32,7 +37,7 @@ def pct(value):
 
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
-    print(f"cpu_s = {sum(dcolib.CPU_SECONDS):.1f}")
+    print(f"cpu_s = {benchlib.cpu_total():.1f}")
     return 1
 
 
@@ -81,7 +86,8 @@ RECEIVER_CYCLES = 4
 
 def preset_runs(workdir, band, code):
     """One run: the carries, then the gain and the supply current. The two
-    parts share the receiver's settling time at the start."""
+    parts share the receiver's settling time at the start. It takes the
+    whole top level, whose supply current the power figures give."""
     carry_steps = [(band, 0, True, RECEIVER_CYCLES), (band, FINE_MAX, True, 1)]
     for carry in CARRIES:
         carry_steps += [(band, carry, True, 1), (band, carry + 1, True, 1)]
@@ -89,7 +95,8 @@ def preset_runs(workdir, band, code):
     point_steps[-1] = (band, code, True, 2)
     point_steps.append((band, code, False, 2))
     name = f"preset_b{band}_f{code}"
-    rows, edges, data = dcolib.run_plans(workdir, {name: Plan(carry_steps + point_steps)})[name]
+    rows, edges, data = dcolib.run_plans(workdir, {name: Plan(carry_steps + point_steps)},
+                                         whole=True)[name]
     return (rows[:len(carry_steps)], edges, data), rows[len(carry_steps):]
 
 
@@ -129,9 +136,9 @@ def target_band(table):
 # ---------------------------------------------------------------------------
 
 def main():
-    env = dcolib.corner()
+    env = benchlib.corner()
     workdir = env["dir"]
-    dcolib.write_spiceinit(workdir)
+    benchlib.write_spiceinit(workdir)
 
     # swept bands
     if SWEEP == "full":
@@ -150,7 +157,7 @@ def main():
 
     # band sweep
     try:
-        table = dcolib.sweep(workdir, bands)
+        table = dcolib.sweep(workdir, bands, whole=True)
     except dcolib.SimulationError as error:
         return fail(error)
     missing = [row["band"] for row in table
@@ -207,7 +214,7 @@ def main():
         print(f"dco_power_mw = {(on_current - off_current) * env['vdd'] * 1e3:.4f}")
     print(f"bands_swept = {len(table)}")
     print(f"sweep_full = {int(SWEEP == 'full')}")
-    print(f"cpu_s = {sum(dcolib.CPU_SECONDS):.1f}")
+    print(f"cpu_s = {benchlib.cpu_total():.1f}")
     return 0
 
 

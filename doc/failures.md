@@ -56,6 +56,8 @@ The ring's simulated frequency falls as the largest time step grows, which is wh
 
 Between 4 and 5 ps the ring moves by 2.9 MHz, about two fine codes and more than the proportional path's 1.8 MHz a half-step.
 
+A later run of the same bench at tt, on the present top level and at the same code, stopped its 2 ps run on a collapsed time step at 5.94 ns, on the input node of the `pll_en` kit buffer. Its other runs gave 4005.70, 4003.86, 4000.52 and 3997.54 MHz at 1, 2.5, 4 and 5 ps, so the shift from 4 to 5 ps is 3.0 MHz. The collapse was not mended, because no other deck runs at 2 ps.
+
 ## 2 Blocks
 
 ### 2.1 Counter stack nodes
@@ -77,6 +79,10 @@ Once the count was read at the next rising reference edge (RV-10 of the review),
 ### 2.5 Counter bench at 0.6 GHz
 
 With a largest step above 3 ps the counter bench's 0.6 GHz run stalled at the input of the clock buffer (10 ps at tt, 5 ps at ff). The bench runs at 3 ps.
+
+### 2.6 Counter bench's source times
+
+When the counter bench moved to the shared bench module, its source and stop times were first written to 12 significant digits. The 0.6 GHz run at tt then stopped on a collapsed time step at 5.1 ns, on the input node of the clock's kit buffer (`xdrv_clock.n_m0_g`), at the bench's 3 ps largest step. The same deck with the times at full precision runs through and gives the figures of the run before it, so this case sits close to the stall of section 2.5. Fix: the bench writes its times at full precision, as it did before.
 
 ## 3 DCO
 
@@ -116,6 +122,10 @@ The `dco` bench's short sweep was run once at each crossing of the specification
 | Fast with passives high | ff, −40 °C, `cap_spread` and `res_spread` 1.2 | 1.23 to 9.16 GHz | 56.8 % | 4.04 % | 72.4 codes | 1084 s |
 
 The step at slow and cold is not mended, because it breaks no row and the overlap keeps a wide margin. It is listed here as the one crossing figure past the plan.
+
+### 3.8 Short deck of the ring at ff
+
+The DCO's block runs moved to a short deck of the ring with its loads (`benches/ring.sp`), in which the reference net carries the counter's retimer and half-flag input flops. With those two flops clocked from p0's buffer as in the counter, and their outputs bare, the band run of the `model` bench at ff stopped on a collapsed time step at 0.42 ns, as the ring started (node `ref_in`, 4 ps largest step). The same deck ran past the start without the flops, and its whole 40 ns with their clock held low or with an inverter on each output. Fix: the flops' clock is held low, so they load ref as the counter's inputs do and switch nothing. At tt the deck then gives the whole top level's receiver delay within 0.001 ps.
 
 ## 4 Logic and model
 
