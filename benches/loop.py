@@ -578,8 +578,9 @@ def agreement(corner, workdir, case):
     except Exception as error:  # noqa: BLE001
         fail(f"agreement with the model: {error}")
     keys = ("settling_ns_model", "settling_ns_transistor", "overshoot_pct_model",
-            "overshoot_pct_transistor", "limit_cycle_cycles", "settling_error_pct",
-            "overshoot_error_pct")
+            "overshoot_pct_transistor", "overshoot_raw_pct_model", "overshoot_raw_pct_transistor",
+            "limit_cycle_cycles_model", "limit_cycle_cycles_transistor", "limit_cycle_pp_ps_model",
+            "limit_cycle_pp_ps_transistor", "settling_error_pct", "overshoot_error_pct")
     missing = [key for key in keys if key not in figures]
     if missing:
         fail(f"agreemeas printed no {', '.join(missing)}")

@@ -110,6 +110,23 @@ int limit_cycle_period(const std::vector<double>& error, int hold) {
     throw std::runtime_error("the hold window shows no limit cycle");
 }
 
+double hold_peak_to_peak(const std::vector<double>& error, int hold) {
+    if (hold < 2) throw std::runtime_error("the hold window needs at least two rows");
+    if (static_cast<int>(error.size()) < hold) throw std::runtime_error("fewer rows than the hold window");
+    const auto [low, high] = std::minmax_element(error.end() - hold, error.end());
+    return *high - *low;
+}
+
+double raw_overshoot_pct(const std::vector<double>& error, double final_mean) {
+    if (error.empty()) throw std::runtime_error("no rows for the overshoot");
+    const double offset = error.front() - final_mean;
+    if (!(std::fabs(offset) > 0)) throw std::runtime_error("the first row sits on the final mean");
+    const double sign = offset > 0 ? 1.0 : -1.0;
+    double peak = 0;
+    for (double e : error) peak = std::max(peak, -(e - final_mean) * sign);
+    return 100.0 * peak / std::fabs(offset);
+}
+
 Settling judge_settling(const std::vector<SettleRow>& rows, const AgreeSettings& settings) {
     if (!(settings.band > 0)) throw std::runtime_error("the settling band must be positive");
     const int count = static_cast<int>(rows.size());
@@ -163,6 +180,9 @@ Settling judge_settling(const std::vector<SettleRow>& rows, const AgreeSettings&
     double peak = 0;
     for (double average : result.average) peak = std::max(peak, -(average - result.final_mean) * sign);
     result.overshoot_pct = 100.0 * peak / std::fabs(result.initial_offset);
+
+    result.raw_overshoot_pct = raw_overshoot_pct(error, result.final_mean);
+    result.peak_to_peak = hold_peak_to_peak(error, settings.hold);
     return result;
 }
 

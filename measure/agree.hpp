@@ -31,12 +31,20 @@ struct AgreeSettings {
 // when the autocorrelation shows no such peak up to half the hold window.
 int limit_cycle_period(const std::vector<double>& error, int hold);
 
+// Largest less smallest error over the last hold rows
+double hold_peak_to_peak(const std::vector<double>& error, int hold);
+
+// Peak of the rows past the final mean, against the first row's offset
+// from it, in percent of that offset
+double raw_overshoot_pct(const std::vector<double>& error, double final_mean);
+
 // Each average spans one period of rows and is placed at the mean time of
 // its rows. The final mean is the raw mean over the whole periods that fit
 // in the hold window. Settling runs from the first row to the point, found
 // by linear interpolation, after which every average stays within the band.
 // Overshoot is the peak of the averages past the final mean, against the
-// first row's offset from it.
+// first row's offset from it. The raw overshoot takes the rows themselves,
+// limit cycle included.
 struct Settling {
     int period = 0;                 // rows
     std::vector<double> time;       // s, centre of each average
@@ -45,6 +53,8 @@ struct Settling {
     double initial_offset = 0;      // s, first row less the final mean
     double settling_time = 0;       // s
     double overshoot_pct = 0;
+    double raw_overshoot_pct = 0;
+    double peak_to_peak = 0;        // s, raw error over the hold window
 };
 
 Settling judge_settling(const std::vector<SettleRow>& rows, const AgreeSettings& settings = {});

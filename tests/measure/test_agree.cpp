@@ -88,6 +88,28 @@ int main() {
     check(throws([] { limit_cycle_period(repeat({1, -1}, 20), 32); }), "fewer rows than the hold fails");
 
     // ---------------------------------------------------------------------
+    // Peak to peak and raw overshoot
+    // ---------------------------------------------------------------------
+    check(near(hold_peak_to_peak({100, 1, 4, -5, 2}, 4), 9, 1e-12) &&
+              near(hold_peak_to_peak({100, 1, -5, 4, 2}, 4), 9, 1e-12),
+          "peak to peak of the hold window, largest first and last");
+    check(near(hold_peak_to_peak({-100, 1, 4, -5, 2}, 3), 9, 1e-12) &&
+              near(hold_peak_to_peak({-100, 1, 4, -5, 2}, 2), 7, 1e-12),
+          "peak to peak leaves out the rows before the hold window");
+    check(throws([] { hold_peak_to_peak({1, 2, 3}, 4); }), "peak to peak of too few rows fails");
+    check(throws([] { hold_peak_to_peak({}, 2); }), "peak to peak of no rows fails");
+    check(near(raw_overshoot_pct({10, -3, 0, -1, 0}, 0), 30, 1e-9) &&
+              near(raw_overshoot_pct({10, -1, 0, -3, 0}, 0), 30, 1e-9),
+          "raw overshoot takes the larger excursion in either order");
+    check(near(raw_overshoot_pct({-10, 3, 0, 1, -2}, 0), 30, 1e-9) &&
+              near(raw_overshoot_pct({-10, 1, 0, 3, -2}, 0), 30, 1e-9),
+          "raw overshoot from below counts excursions above the mean");
+    check(near(raw_overshoot_pct({25, 3, 4, 7}, 5), 10, 1e-9), "raw overshoot about a nonzero mean");
+    check(near(raw_overshoot_pct({10, 1, 0, 5}, 0), 0, 1e-12), "no excursion past the mean is no overshoot");
+    check(throws([] { raw_overshoot_pct({}, 0); }), "raw overshoot of no rows fails");
+    check(throws([] { raw_overshoot_pct({2, -1, 1}, 2); }), "a first row on the mean fails");
+
+    // ---------------------------------------------------------------------
     // Settling and overshoot
     // ---------------------------------------------------------------------
     for (const double sign : {1.0, -1.0}) {
@@ -100,6 +122,17 @@ int main() {
         check(near(result.initial_offset, sign * 50 * ps, 1e-18), "initial offset of 50 ps" + name);
         check(near(result.settling_time, 16 * t_ref, 1e-15), "settles 64 ns after the first row" + name);
         check(near(result.overshoot_pct, 8.0, 1e-6), "4 ps past the mean on 50 ps is 8 %" + name);
+        check(near(result.peak_to_peak, 9 * ps, 1e-18), "limit cycle of 9 ps peak to peak" + name);
+    }
+    {
+        // The cycle's lowest row lies 4 ps below the mean and its highest
+        // 5 ps above, so the raw peak over the dip differs by direction.
+        Case c;
+        check(near(judge_settling(make_rows(c)).raw_overshoot_pct, 16.0, 1e-6),
+              "raw overshoot from above is the dip and 4 ps, 16 %");
+        c.sign = -1;
+        check(near(judge_settling(make_rows(c)).raw_overshoot_pct, 18.0, 1e-6),
+              "raw overshoot from below is the dip and 5 ps, 18 %");
     }
     {
         Case c;
@@ -154,13 +187,26 @@ int main() {
               "tool prints both settling times");
         check(prints(output, "overshoot_pct_model = 8.00") && prints(output, "overshoot_pct_transistor = 8.33"),
               "tool prints both overshoots");
-        check(prints(output, "limit_cycle_cycles = 4") && prints(output, "limit_cycle_cycles_model = 6"),
+        check(prints(output, "limit_cycle_cycles_transistor = 4") &&
+                  prints(output, "limit_cycle_cycles_model = 6"),
               "tool prints the transistor run's period and the model's");
+        check(prints(output, "limit_cycle_pp_ps_transistor = 5.000") &&
+                  prints(output, "limit_cycle_pp_ps_model = 9.000"),
+              "tool prints each run's peak to peak");
+        check(prints(output, "overshoot_raw_pct_transistor = 11.67") &&
+                  prints(output, "overshoot_raw_pct_model = 16.00"),
+              "tool prints each run's raw overshoot");
         check(prints(output, "settling_error_pct = 20.00") && prints(output, "overshoot_error_pct = 4.00"),
               "tool prints errors as a share of the transistor figures");
         check(agreemeas(slow_path + " " + fast_path, &output) == 0 &&
                   prints(output, "settling_error_pct = 25.00") && prints(output, "overshoot_error_pct = 4.17"),
               "tool with the files swapped divides by the other run");
+        check(prints(output, "limit_cycle_pp_ps_model = 5.000") &&
+                  prints(output, "limit_cycle_pp_ps_transistor = 9.000") &&
+                  prints(output, "overshoot_raw_pct_model = 11.67") &&
+                  prints(output, "overshoot_raw_pct_transistor = 16.00") &&
+                  prints(output, "limit_cycle_cycles_model = 4"),
+              "tool with the files swapped swaps the limit-cycle and raw figures");
         check(agreemeas(fast_path + " " + slow_path + " --band-ps 7.5", &output) == 0 &&
                   prints(output, "settling_ns_model = 68.000"),
               "a band of 7.5 ps settles one row later");
