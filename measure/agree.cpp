@@ -137,7 +137,13 @@ Settling judge_settling(const std::vector<SettleRow>& rows, const AgreeSettings&
     Settling result;
     std::vector<double> error;
     for (const auto& row : rows) error.push_back(row.error);
-    result.period = limit_cycle_period(error, settings.hold);
+    try {
+        result.period = limit_cycle_period(error, settings.hold);
+    } catch (const std::runtime_error&) {
+        if (!(hold_peak_to_peak(error, settings.hold) <= settings.band)) throw;
+        result.period = 1;
+        result.limit_cycle = false;
+    }
     const int period = result.period;
 
     // averages over one period

@@ -38,6 +38,10 @@ double hold_peak_to_peak(const std::vector<double>& error, int hold);
 // from it, in percent of that offset
 double raw_overshoot_pct(const std::vector<double>& error, double final_mean);
 
+// A hold window that shows no limit cycle but stays within the settling
+// band, as when the phase is held on one side of the threshold while the
+// integral path creeps, is judged without averaging. A wider one fails.
+//
 // Each average spans one period of rows and is placed at the mean time of
 // its rows. The final mean is the raw mean over the whole periods that fit
 // in the hold window. Settling runs from the first row to the point, found
@@ -47,6 +51,7 @@ double raw_overshoot_pct(const std::vector<double>& error, double final_mean);
 // limit cycle included.
 struct Settling {
     int period = 0;                 // rows
+    bool limit_cycle = true;        // false when the hold window shows none
     std::vector<double> time;       // s, centre of each average
     std::vector<double> average;    // s
     double final_mean = 0;          // s

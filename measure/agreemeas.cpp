@@ -67,8 +67,8 @@ int main(int argc, char** argv) {
         std::printf("overshoot_pct_transistor = %.2f\n", transistor.overshoot_pct);
         std::printf("overshoot_raw_pct_model = %.2f\n", model.raw_overshoot_pct);
         std::printf("overshoot_raw_pct_transistor = %.2f\n", transistor.raw_overshoot_pct);
-        std::printf("limit_cycle_cycles_model = %d\n", model.period);
-        std::printf("limit_cycle_cycles_transistor = %d\n", transistor.period);
+        std::printf("limit_cycle_cycles_model = %d\n", model.limit_cycle ? model.period : 0);
+        std::printf("limit_cycle_cycles_transistor = %d\n", transistor.limit_cycle ? transistor.period : 0);
         std::printf("limit_cycle_pp_ps_model = %.3f\n", model.peak_to_peak * 1e12);
         std::printf("limit_cycle_pp_ps_transistor = %.3f\n", transistor.peak_to_peak * 1e12);
         std::printf("initial_error_ps_model = %.3f\n", (model.initial_offset + model.final_mean) * 1e12);

@@ -151,6 +151,24 @@ int main() {
         check(near(result.settling_time, 16 * t_ref, 1e-15), "a plain ramp settles as the averaged one");
     }
     {
+        // The hold window holds one side of the threshold for 20 rows and
+        // the other for 12, with no limit cycle, so the rows are judged as
+        // they are: the final mean is 0.75 ps above -15 ps, and the ramp
+        // meets the band 0.7 of a row after row 15.
+        Case c;
+        c.dip = 0;
+        c.cycle = {0};
+        auto rows = make_rows(c);
+        for (int i = 64; i < 96; ++i) rows[i].error += (i < 84 ? 3 : -3) * ps;
+        const Settling held = judge_settling(rows);
+        check(!held.limit_cycle && held.period == 1, "a held window shows no limit cycle");
+        check(near(held.final_mean, -14.25 * ps, 1e-18), "a held window's final mean is its raw mean");
+        check(near(held.settling_time, 15.7 * t_ref, 1e-15), "a held window settles on the raw rows");
+        check(near(held.peak_to_peak, 6 * ps, 1e-18), "a held window's peak to peak");
+        for (int i = 64; i < 96; ++i) rows[i].error += (i < 84 ? 3 : -3) * ps;
+        check(throws([&] { judge_settling(rows); }), "a held window wider than the band fails");
+    }
+    {
         Case c;
         c.rows = 30;
         check(throws([&] { judge_settling(make_rows(c)); }), "rows that end inside the ramp fail");
@@ -207,6 +225,17 @@ int main() {
                   prints(output, "overshoot_raw_pct_transistor = 16.00") &&
                   prints(output, "limit_cycle_cycles_model = 4"),
               "tool with the files swapped swaps the limit-cycle and raw figures");
+        Case held;
+        held.dip = 0;
+        held.cycle = {0};
+        auto held_rows = make_rows(held);
+        for (int i = 64; i < 96; ++i) held_rows[i].error += (i < 84 ? 3 : -3) * ps;
+        const auto held_path = write_file("agree_held.csv", csv_text(held_rows));
+        check(agreemeas(held_path + " " + slow_path, &output) == 0 &&
+                  prints(output, "limit_cycle_cycles_model = 0") &&
+                  prints(output, "limit_cycle_cycles_transistor = 4") &&
+                  prints(output, "limit_cycle_pp_ps_model = 6.000"),
+              "tool prints no limit cycle for a held window");
         check(agreemeas(fast_path + " " + slow_path + " --band-ps 7.5", &output) == 0 &&
                   prints(output, "settling_ns_model = 68.000"),
               "a band of 7.5 ps settles one row later");
