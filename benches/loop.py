@@ -10,9 +10,12 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dcolib  # noqa: E402
+import modellib  # noqa: E402
+import noiselib  # noqa: E402
 import refsource  # noqa: E402
 
 ROOT = os.getcwd()
@@ -39,13 +42,13 @@ KP_CYCLES = 0.115           # DCO cycles of correction a cycle of error
 KI_SHARE = 64               # Ki = Kp / 64
 STEP_CYCLES = 0.25          # quarter-cycle phase step, 62.5 ps at 4 GHz
 DCO_PHASE0 = 0.75           # behavioural DCO phase when enabled, p0 low
-PRESET_WALKS = 3            # open-loop walks that refine the transistor preset
-PRESET_TOLERANCE = 0.5e6    # Hz, preset offset that needs no further walk
 HOLD = 32                   # reference cycles judged at the end
 START_TOLERANCE = 6e-12     # s, start error must be this close to the step
-TMAX = float(os.environ.get("LOOP_TMAX", "4e-12"))
+TMAX = float(os.environ.get("LOOP_TMAX", "5e-12"))
 RETRIES = 3                 # attempts of the whole sequence, each at a smaller largest step
-STEP_SHRINK = 0.8
+GRID_STEP = 2e-12           # time step limit about the ring's start
+GRID_SPAN = 1.0e-9
+STEP_SHRINK = 0.8           # 5, 4 and 3.2 ps
 MODE = os.environ.get("LOOP_MODE", "full")
 # Bring-up only: blocks replaced by their behavioural stand-ins
 BRINGUP_MODELS = [b for b in os.environ.get("LOOP_MODELS", "").split(",") if b]
@@ -63,8 +66,10 @@ CTRL_BIAS, CTRL_RX, CTRL_DCO, CTRL_CNT, CTRL_OUT, CTRL_RUN = (1 << b for b in ra
 SPENT = []                  # CPU seconds of every deck run, failed ones too
 AGREE_CASE = {}             # the whole transistor run's case, for the model
 
-# The receiver's coupling (8 ns) has settled to within 1 ps after 20 ns.
-RESET_CYCLES = 5
+# At tt the receiver's coupling (8 ns) still moves the ref edge by 0.4 ps a
+# cycle at the align edge, and by under 0.2 ps in all once the loop runs. The
+# ring takes about three cycles from its enable.
+RESET_CYCLES = 2
 DCO_SETTLE_CYCLES = 3
 
 
@@ -88,6 +93,11 @@ def bus_row(when, rst=0, address=None, data=0):
     return f"{when * 1e9:.4f}n " + " ".join(f"{b}s" for b in bits)
 
 
+def band_word(band):
+    """BAND register: override on, every band enabled."""
+    return (1 << 15) | ((BANDS - 1) << 8) | band
+
+
 def edge_time(index):
     """Rising edge of ref_in number index."""
     return REF_START + index * T_REF
@@ -104,6 +114,8 @@ class Plan:
         self.ki = ki                        # Q4.12
         self.run = True
         self.stop_cycles = CYCLES_FULL
+        self.tail = 0.2e-9                  # s, stop after the last judged edge
+        self.steps = None                   # walk only: (fine, band) stepped after the align edge
 
     # edge at which each write is registered
     def schedule(self):
@@ -112,8 +124,7 @@ class Plan:
         enables = CTRL_BIAS | CTRL_RX | CTRL_OUT
 
         # codes before the enable, gains and target while the ring settles
-        for name, value in (("BAND", (1 << 15) | ((BANDS - 1) << 8) | self.band),
-                            ("PRESET_FINE", self.preset_fine)):
+        for name, value in (("BAND", band_word(self.band)), ("PRESET_FINE", self.preset_fine)):
             writes.append((edge, REG[name], value))
             edge += 1
         writes.append((edge, REG["CTRL"], enables | CTRL_DCO))
@@ -126,6 +137,20 @@ class Plan:
         if self.run:
             writes.append((self.align_edge + 1, REG["CTRL"], enables | CTRL_DCO | CTRL_RUN))
         self.first_edge = self.align_edge + 2
+
+        # The fine code follows a PRESET_FINE write one edge later and the
+        # band follows a BAND write at once, so the two steps reach the ring
+        # just after edges align + 1 and align + 2. A walk's target is the
+        # reset value, so its write at the align edge gives way.
+        if self.steps is not None:
+            fine, band = self.steps
+            assert not self.run and self.target == 0
+            assert all(w[1] == REG["PRESET_TARGET"] for w in writes if w[0] == self.align_edge)
+            writes = [w for w in writes if w[0] != self.align_edge]
+            writes.append((self.align_edge, REG["PRESET_FINE"], fine << 8))
+            writes.append((self.align_edge + 2, REG["BAND"], band_word(band)))
+            self.fine_step_edge = self.align_edge + 1
+            self.band_step_edge = self.align_edge + 2
         return writes
 
     def vector_file(self):
@@ -150,9 +175,9 @@ def bits(prefix, count):
     return " ".join(f"{prefix}{b}" for b in range(count - 1, -1, -1))
 
 
-def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
+def deck_text(plan, corner, workdir, behavioural=None):
     vdd = corner["vdd"]
-    stop = edge_time(plan.first_edge + plan.stop_cycles) + 0.2e-9
+    stop = edge_time(plan.first_edge + plan.stop_cycles) + plan.tail
     vectors = os.path.join(workdir, "bus.vec")
     with open(vectors, "w") as handle:
         handle.write(plan.vector_file())
@@ -176,8 +201,19 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
             handle.write(text)
 
     pulse = refsource.reference_pwl(REF_START, stop, REF_SWING, REF_EDGE)
+    start = edge_time(plan.enable_edge)
+    grid = [start + i * GRID_STEP for i in range(int(GRID_SPAN / GRID_STEP) + 1)]
     target_pos = f"v(xtop.p{plan.target})"
     target_neg = f"v(xtop.p{(plan.target + 4) % 8})"
+    saves = list(dict.fromkeys(["v(ref)", target_pos, target_neg, "v(xtop.p0)", "v(xtop.p4)", "i(vdd)"]))
+    saves += [f"v(fine{b})" for b in range(8)] + ["v(ve3)", "v(ve2)", "v(ve1)", "v(ve0)", "v(vrun)"]
+    saves += [f"v(band{b})" for b in range(BAND_BITS)]
+    # a walk also gives the block figures of the model's repeat
+    blocks = []
+    if plan.steps is not None:
+        blocks = (["v(ref_in)", "v(ref)", "v(dco_en)"] + [f"v(xtop.p{k})" for k in range(8)]
+                  + [f"v(fine{b})" for b in range(8)] + [f"v(band{b})" for b in range(BAND_BITS)])
+        saves += [v for v in blocks if v not in saves]
     lines = [
         f"Ikadro closed loop, {corner['name']}",
         f".include {corner['header']}",
@@ -206,6 +242,14 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         "* on the kit buffer's input stalled the time step on ref_in's breakpoints",
         "Vpll pll_en_src 0 PWL(0 0 20p {vdd})",
         "Rpll pll_en_src pll_en {100*res_spread}",
+        "",
+        "* The ring's start collapsed the time step at ff with a 5 ps largest step,",
+        "* so breakpoints on a source that drives only its own resistor hold the",
+        "* step at 2 ps there.",
+        "Vgrid grid 0 PWL(",
+        *["+ " + " ".join(f"{t:.6g} 0" for t in grid[i:i + 8]) for i in range(0, len(grid), 8)],
+        "+ )",
+        "Rgrid grid 0 1k",
         "",
         "Xtop ref_in pll_en dco_en cnt_en out_en " + bits("band", BAND_BITS) + " " + bits("fine", 8),
         "+ ref " + " ".join(f"q{k}" for k in range(8)) + " " + bits("count", 6) + " half clk_out vdd 0 ikadro",
@@ -244,11 +288,10 @@ def deck_text(plan, corner, workdir, behavioural=None, save_all=False):
         "set wr_singlescale",
         "set wr_vecnames",
         "option noinit",
-        f"save v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4) i(vdd) "
-        + " ".join(f"v(fine{b})" for b in range(8)) + " v(ve3) v(ve2) v(ve1) v(ve0) v(vrun)"
-        + " " + " ".join(f"v(band{b})" for b in range(BAND_BITS)),
+        "save " + " ".join(saves),
         f"tran 1p {stop:.6g} 0 STEP uic",
         f"wrdata {workdir}/edges.txt v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4)",
+        *([f"wrdata {workdir}/{BLOCK_WAVES} " + " ".join(blocks)] if blocks else []),
         "let fine_code = " + " + ".join(f"{1 << b}*(v(fine{b}) gt {vdd / 2:.4f})" for b in range(8)),
         "let band_code = " + " + ".join(f"{1 << b}*(v(band{b}) gt {vdd / 2:.4f})" for b in range(BAND_BITS)),
         "let err_code = " + " + ".join(f"{w}*(v(ve{b}) gt {vdd / 2:.4f})"
@@ -281,13 +324,14 @@ def run_deck(name, text, workdir, step):
     with open(path, "w") as handle:
         handle.write(text.replace(" 0 STEP uic", f" 0 {step:.4g} uic"))
     log = path[:-3] + ".log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The process's own usage, since the threshold runs may end beside it
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=workdir, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, wait_status, usage = os.wait4(process.pid, 0)
+    status = process.returncode = os.waitstatus_to_exitcode(wait_status)
+    cpu = usage.ru_utime + usage.ru_stime
     output = open(log).read()
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     SPENT.append(cpu)
     if "Timestep too small" in output:
         raise Collapse(f"{name} stopped on a collapsed time step at a {step * 1e12:.2f} ps "
@@ -333,61 +377,157 @@ def measure_lock(workdir, plan, hold, start_edge, csv_name):
 # The transistor ring cannot be shifted, so its run takes the threshold
 # nearest the predicted phase, which starts it within half a step.
 
-def walk_phases(workdir, plan, behavioural, corner, step, name="walk"):
-    walk = Plan(plan.band, plan.preset_fine, 0, plan.kp, plan.ki)
-    walk.run = False
-    walk.stop_cycles = 0
-    walk.schedule()
-    figures = run_deck(name, deck_text(walk, corner, workdir, behavioural), workdir, step)
-    _, rows = measure_lock(workdir, walk, 2, walk.enable_edge + 2, name + ".csv")
+def edge_phases(workdir, plan, name):
+    """DCO phase against the plan's target at every edge from two after the
+    enable, its advance over the two edges before the loop starts, and the
+    ring's own advance there.
+
+    The receiver's coupling still moves the ref edge by a few tenths of a ps
+    a cycle at the align edge, which reads as a frequency offset of a few
+    tenths of a MHz. The ring's advance takes that move out, and the start
+    phase is extrapolated with it, because the ref edge has nearly settled
+    by the loop's start."""
+    _, rows = measure_lock(workdir, plan, 2, plan.enable_edge + 2, name + ".csv")
     period = T_REF / N
-    phases = {}
+    phases, delays = {}, {}
     for t, e, _ in rows:
         edge = round((t * 1e-9 - REF_START) / T_REF)
         phases[edge] = (e * 1e-12 / period) % 1.0
-    if walk.align_edge not in phases or walk.align_edge - 1 not in phases:
-        fail("the walk run shows no DCO phase at the edges before the loop starts")
-    slope = (phases[walk.align_edge] - phases[walk.align_edge - 1] + 0.5) % 1.0 - 0.5
-    predicted = (phases[walk.align_edge] + (walk.first_edge - walk.align_edge) * slope) % 1.0
-    return predicted, slope, figures
+        delays[edge] = t * 1e-9 - edge_time(edge)
+    if plan.align_edge not in phases or plan.align_edge - 1 not in phases:
+        fail(f"{name} shows no DCO phase at the edges before the loop starts")
+    slope = wrap(phases[plan.align_edge] - phases[plan.align_edge - 1])
+    moved = delays[plan.align_edge] - delays[plan.align_edge - 1]
+    return phases, slope, slope - moved / period
 
 
-def refine_preset(workdir, plan, behavioural, corner, kdco, step):
-    """The DCO bench's preset, corrected by the frequency seen in this deck.
+def walk_phases(workdir, plan, behavioural, corner, step, name="walk", blocks=False):
+    walk = Plan(plan.band, plan.preset_fine, 0, plan.kp, plan.ki)
+    walk.run = False
+    walk.stop_cycles = 0
+    if blocks:
+        walk.steps = step_codes(plan)
+        walk.tail = 1.95e-9
+    walk.schedule()
+    figures = run_deck(name, deck_text(walk, corner, workdir, behavioural), workdir, step)
+    phases, _, ring = edge_phases(workdir, walk, name)
+    predicted = (phases[walk.align_edge] + (walk.first_edge - walk.align_edge) * ring) % 1.0
+    if blocks:
+        figures["blocks"] = walk_blocks(os.path.join(workdir, BLOCK_WAVES), walk, corner["vdd"])
+    return predicted, ring, figures
 
-    A first open-loop walk gives the offset, a second one the local gain, and
-    a secant step lands within a fraction of a code. The last walk sets the
-    start phase."""
-    cpu = 0.0
-    codes, offsets = [], []
-    predicted, slope, figures = None, None, None
-    for attempt in range(PRESET_WALKS):
-        last = attempt == PRESET_WALKS - 1
-        predicted, slope, figures = walk_phases(
-            workdir, plan, behavioural, corner, step, "walk" if last else f"walk_preset{attempt}")
-        cpu += float(figures["cpu_s"])
-        offset = slope * F_REF
-        codes.append(plan.preset_fine / 256)
-        offsets.append(offset)
-        print(f"preset_offset{attempt}_mhz = {offset / 1e6:.3f}")
-        if last or abs(offset) < PRESET_TOLERANCE:
-            break
-        gain = kdco
-        if len(codes) > 1 and codes[-1] != codes[-2]:
-            gain = (offsets[-1] - offsets[-2]) / (codes[-1] - codes[-2])
-            if gain <= 0:
-                gain = kdco
-        correction = -offset / gain
-        before = plan.preset_fine
-        plan.preset_fine = min(max(plan.preset_fine + int(round(correction * 256)), 0), 255 << 8)
-        print(f"preset_correction{attempt}_codes = {correction:.3f}")
-        # The walk runs open loop on the rounded code, so a correction that
-        # keeps the code gives the same walk again. The fraction still goes
-        # into the integrator's preset.
-        if (before + 128) >> 8 == (plan.preset_fine + 128) >> 8:
-            break
-    return predicted, {"cpu_s": f"{cpu:.1f}", "last_walk_cpu_s": figures["cpu_s"],
-                       "offset_hz": offsets[-1]}
+
+def refine_preset(workdir, plan, corner, kdco, step, blocks=False):
+    """The preset, corrected by the frequency that one open-loop walk of
+    this deck sees, and the phase that the corrected code will show at the
+    first edge the loop acts on."""
+    predicted, slope, figures = walk_phases(workdir, plan, None, corner, step, blocks=blocks)
+    offset = slope * F_REF
+    before = plan.preset_fine
+    correction = -offset / kdco
+    plan.preset_fine = min(max(before + int(round(correction * 256)), 0), 255 << 8)
+    print(f"preset_offset0_mhz = {offset / 1e6:.3f}")
+    print(f"preset_correction0_codes = {correction:.3f}")
+
+    # The walk runs open loop on the rounded code, so only a change of that
+    # code moves the ring, from its start on. The fraction still goes into
+    # the integrator's preset.
+    moved = (((plan.preset_fine + 128) >> 8) - ((before + 128) >> 8)) * kdco
+    running = (plan.first_edge - plan.enable_edge) * T_REF
+    if blocks:
+        running -= figures["blocks"]["dco_start"]
+    predicted = (predicted + moved * running) % 1.0
+    return predicted, {"cpu_s": figures["cpu_s"], "last_walk_cpu_s": figures["cpu_s"],
+                       "offset_hz": offset, "blocks": figures.get("blocks")}
+
+
+# ---------------------------------------------------------------------------
+# Block figures from the walk
+# ---------------------------------------------------------------------------
+# After the align edge the walk steps the fine code by STEP_CODES towards
+# mid-scale and then flips the band's lowest bit. The phase lag at each step,
+# less the lag that the samplers alone give at the align edge, gives the DAC
+# and band settling as in the model bench. The same run gives the receiver's
+# delay, the ring's start and the phases' slope for the threshold deck.
+
+STEP_CODES = 64
+BLOCK_WAVES = "blocks.txt"
+
+
+def step_codes(plan):
+    code = (plan.preset_fine + 128) >> 8
+    fine = code - STEP_CODES if code >= 128 else code + STEP_CODES
+    return fine, plan.band ^ 1
+
+
+def code_change(data, prefix, count, edge, vdd):
+    """Mean time at which the bits of a code net that toggle after edge
+    cross half supply."""
+    times = []
+    for bit in range(count):
+        wave = data[f"v({prefix}{bit})"]
+        before = noiselib.sample(data["time"], wave, edge - 0.5e-9) > vdd / 2
+        after = noiselib.sample(data["time"], wave, edge + 1.0e-9) > vdd / 2
+        if before != after:
+            found = [t for t in noiselib.crossings(data["time"], wave, vdd / 2, after)
+                     if edge < t < edge + 1.0e-9]
+            if not found:
+                raise modellib.ModelError(f"{prefix}{bit} toggles without a crossing")
+            times.append(found[0])
+    if not times:
+        raise modellib.ModelError(f"no {prefix} bit changes after the edge at {edge * 1e9:.2f} ns")
+    return sum(times) / len(times)
+
+
+def ring_start(data, vdd, enable_edge):
+    """dco_en rising to the first rising p0 crossing of the started ring's
+    phase line, from the crossings before the next reference edge."""
+    enable = [t for t in noiselib.crossings(data["time"], data["v(dco_en)"], vdd / 2)
+              if t > edge_time(enable_edge)]
+    if not enable:
+        raise modellib.ModelError("dco_en never rises")
+    enable = enable[0]
+    held_p0 = noiselib.sample(data["time"], data["v(xtop.p0)"], enable - 10e-12)
+    held_p4 = noiselib.sample(data["time"], data["v(xtop.p4)"], enable - 10e-12)
+    if not held_p0 < vdd / 2 < held_p4:
+        raise modellib.ModelError("the disabled ring does not hold p0 low and p4 high")
+    p0 = [t for t in dcolib.rising_edges(data["time"], data["v(xtop.p0)"], vdd / 2) if t > enable]
+    first, last = modellib.START_EDGES
+    points = [(n, t) for n, t in enumerate(p0)
+              if first <= n <= last and t < edge_time(enable_edge) + T_REF / 2 - 0.1e-9]
+    if len(points) < 3:
+        raise modellib.ModelError("too few p0 edges between the enable and the next reference edge")
+    intercept, _ = modellib.fit_line(points)
+    return intercept - enable
+
+
+def walk_blocks(path, walk, vdd):
+    try:
+        data = dcolib.read_data(path)
+        per_phase = modellib.phase_edges(data, vdd)
+        fine_at = code_change(data, "fine", 8, edge_time(walk.fine_step_edge), vdd)
+        band_at = code_change(data, "band", BAND_BITS, edge_time(walk.band_step_edge), vdd)
+        held_at = edge_time(walk.align_edge) + fine_at - edge_time(walk.fine_step_edge)
+        lags = [modellib.phase_lag(per_phase, t) for t in (held_at, fine_at, band_at)]
+        if None in lags:
+            raise modellib.ModelError("too few edges about the walk's code steps")
+        (lag_s, before_s, after_s), (lag_f, before_f, after_f), (lag_b, before_b, after_b) = lags
+        drift = after_s - before_s
+
+        # ring at the preset code, scaled to 4.0 GHz as in the model bench
+        begin, end = edge_time(walk.align_edge - 1) + 0.3e-9, edge_time(walk.fine_step_edge)
+        f = dcolib.frequency(dcolib.merged_edges(data, vdd), begin, end)
+        if f is None:
+            raise modellib.ModelError("no ring frequency before the walk's code steps")
+        slope, rise = modellib.differential_slope(data, vdd, begin, end)
+        return {"dac_tau": (lag_f - lag_s) / ((after_f - before_f) - drift),
+                "band_tau": (lag_b - lag_s) / ((after_b - before_b) - drift),
+                "fine_step_hz": after_f - before_f, "band_step_hz": after_b - before_b,
+                "dco_start": ring_start(data, vdd, walk.enable_edge),
+                "refrx_delay": modellib.refrx_delay(data, vdd),
+                "slope": slope * F_OUT / f, "p0_rise": rise * f / F_OUT}
+    except (modellib.ModelError, dcolib.SimulationError) as error:
+        fail(f"block figures of the walk: {error}")
 
 
 def wrap(cycles):
@@ -447,10 +587,12 @@ def main():
     if MODE not in ("full", "split"):
         fail(f"unknown LOOP_MODE {MODE}")
 
+    before = children_cpu()
     if "dco" in BRINGUP_MODELS:
         preset = {"band": 32, "fine": 128, "fine_frac": 0.0, "kdco_hz_per_lsb": 1.25e6}
     else:
         preset = dcolib.find_preset(F_OUT, workdir)
+    preset_cpu = children_cpu() - before
     kdco = preset["kdco_hz_per_lsb"]
     exact = preset["fine"] + preset.get("fine_frac", 0.0)
     if not 1.0 <= exact <= 254.0:
@@ -462,6 +604,7 @@ def main():
     print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
     print(f"kp_q12 = {kp}")
     print(f"ki_q12 = {ki}")
+    print(f"preset_cpu_s = {preset_cpu:.1f}")
 
     behavioural = None
     if "dco" in BRINGUP_MODELS:
@@ -470,8 +613,8 @@ def main():
         behavioural = fit_model(preset, workdir)
         print(f"model_kdco_mhz_per_lsb = {behavioural['kdco'] / 1e6:.4f}")
 
-    # One largest step for every deck of the run, walks included. A collapse
-    # anywhere starts the whole sequence again at a smaller step.
+    # One largest step for every deck of the run, the walk included. A
+    # collapse anywhere starts the whole sequence again at a smaller step.
     for attempt in range(RETRIES):
         step = TMAX * STEP_SHRINK ** attempt
         try:
@@ -485,11 +628,16 @@ def main():
     print(f"loop_cpu_s = {sum(SPENT):.1f}")
     print(f"locked = {int(locked)}")
     if AGREE_CASE:
-        agreement(corner, workdir, AGREE_CASE)
+        agreement(corner, workdir, AGREE_CASE, preset)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
-    """Walks, the settling run and, in the split mode, the cycles on
+    """Walk, the settling run and, in the split mode, the cycles on
     transistors, all at one largest step. Returns whether the loop locked."""
     fine_q88 = int(round((preset["fine"] + preset.get("fine_frac", 0.0)) * 256))
     if behavioural and "dco" not in BRINGUP_MODELS:
@@ -503,7 +651,8 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
     if behavioural:
         predicted, _, walk_figures = walk_phases(workdir, plan, behavioural, corner, step)
     else:
-        predicted, walk_figures = refine_preset(workdir, plan, behavioural, corner, kdco, step)
+        predicted, walk_figures = refine_preset(workdir, plan, corner, kdco, step, blocks=True)
+        THRESHOLDS.start(corner, workdir, walk_figures["blocks"])
     fine_q88 = plan.preset_fine
     if behavioural:
         target = 0
@@ -538,9 +687,18 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
     locked = bool(int(lock["locked"]))
 
     if behavioural is None:
+        # The model takes the offset at the run's code from the run's own
+        # edges before the loop starts. The ring still slows by a few tenths
+        # of a MHz over the next ten cycles, so the offset that the hold
+        # window shows is printed beside it.
+        _, _, slope = edge_phases(workdir, plan, "settle_open")
+        held = held_offset(workdir, plan, rows, kdco)
+        print(f"run_offset_mhz = {slope * F_REF / 1e6:.3f}")
+        print(f"held_offset_mhz = {held / 1e6:.3f}")
         AGREE_CASE.update(band=preset["band"], fine_q88=fine_q88, target=target, kp=kp, ki=ki, kdco=kdco,
-                          offset_hz=walk_figures["offset_hz"], start_ps=float(lock["initial_error_ps"]),
-                          edges=len(rows), csv=os.path.join(workdir, "settle.csv"))
+                          offset_hz=slope * F_REF, start_ps=float(lock["initial_error_ps"]),
+                          edges=len(rows), csv=os.path.join(workdir, "settle.csv"),
+                          blocks=walk_figures["blocks"])
         print_projection(figures, walk_figures, plan.stop_cycles)
         power = -float(figures["supply_current"]) * VDD * 1e3
         print(f"power_mw = {power:.4f}")
@@ -554,18 +712,129 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
 # ---------------------------------------------------------------------------
 # Agreement with the model
 # ---------------------------------------------------------------------------
-# The model repeats the whole transistor run's case from the block figures of
-# this corner: the same register writes, the preset frequency error of the
-# last walk and the start error measured on the transistor run.
+# The model repeats the whole transistor run's case: the same register
+# writes, the offset at the run's own code and the start error measured on
+# the transistor run. Its parameter file holds the preset band alone, on the
+# point run's frequency and gain, the walk's block figures and the sampler
+# and retimer thresholds of the model bench's short deck.
 
-def agreement(corner, workdir, case):
+THRESHOLD_TRIES = 3
+RISE_NUDGE = 0.02
+
+
+class Thresholds:
+    """The threshold deck, run beside the settling deck in its own folder."""
+
+    def __init__(self):
+        self.thread = None
+        self.result = None
+        self.notes = []
+        self.cpu = 0.0
+
+    def start(self, corner, workdir, blocks):
+        if self.thread is not None:
+            return
+        folder = os.path.join(workdir, "thresholds")
+        os.makedirs(folder, exist_ok=True)
+
+        # At ff the threshold deck's time step collapsed on ref_in before
+        # the first edge for one exact clock shape and not for another 2 %
+        # off it, so a collapse is tried again on a clock edge 2 % slower.
+        def job():
+            first = len(dcolib.CPU_SECONDS)
+            try:
+                attempts()
+            finally:
+                self.cpu = sum(dcolib.CPU_SECONDS[first:])
+
+        def attempts():
+            for attempt in range(THRESHOLD_TRIES):
+                rise = blocks["p0_rise"] * (1 + RISE_NUDGE * attempt)
+                try:
+                    self.result = modellib.thresholds(folder, corner, blocks["slope"], rise)
+                    self.result["tries"] = attempt + 1
+                    return
+                except dcolib.SimulationError as error:
+                    self.result = error
+                    if "Timestep too small" not in str(error):
+                        return
+                    self.notes.append(f"threshold deck, clock edge {rise * 1e12:.2f} ps: {error}")
+                except Exception as error:  # noqa: BLE001
+                    self.result = error
+                    return
+
+        self.thread = threading.Thread(target=job)
+        self.thread.start()
+
+    def join(self):
+        if self.thread is None:
+            fail("the threshold deck never started")
+        self.thread.join()
+        for note in self.notes:
+            print(f"note: {note}")
+        if isinstance(self.result, Exception):
+            fail(f"sampler thresholds: {self.result}")
+        return self.result
+
+
+THRESHOLDS = Thresholds()
+
+
+def write_parameters(path, corner, preset, blocks, thresholds):
+    point = preset["point"]
+    line = [point["f"] + point["kdco"] * (code - point["code"]) for code in (0, 128, 255)]
+    lines = [
+        f"# generated by benches/loop.py from the loop bench run at corner {corner['name']},",
+        "# schematic figures (ASAP7 models, stated wire loads)",
+        f"# band {point['band']}: the point run's {point['f'] / 1e9:.5f} GHz at fine {point['code']} "
+        f"and its gain of {point['kdco'] / 1e6:.4f} MHz a code",
+        "# DAC and band settling, ring start and receiver delay: the loop bench's walk",
+        f"# samplers and retimer: the model bench's threshold deck, seed {modellib.SEED_NAME}",
+        f"corner        {corner['name']}",
+        f"vdd           {corner['vdd']:g}",
+        f"f_ref         {F_REF:.6g}",
+        f"band          {point['band']:3d} {line[0]:.6e} {line[1]:.6e} {line[2]:.6e}",
+        f"dac_tau       {blocks['dac_tau']:.4e}",
+        f"band_tau      {blocks['band_tau']:.4e}",
+        f"dco_start     {blocks['dco_start']:.4e}",
+        f"dco_phase0    {DCO_PHASE0:g}",
+        f"refrx_delay   {blocks['refrx_delay']:.4e}",
+    ]
+    lines += [f"sampler       {k} {offset:.4e}" for k, offset in enumerate(thresholds["rise"])]
+    lines += [
+        f"counter_retime {thresholds['retime']:.4e}",
+        f"counter_load  {thresholds['load']:.4e}",
+        "# no noise: this file serves the noiseless runs alone",
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def agreement(corner, workdir, case, preset):
     import model
+    blocks = case["blocks"]
+    thresholds = THRESHOLDS.join()
+    for name, value in (("dac_tau", blocks["dac_tau"]), ("band_tau", blocks["band_tau"]),
+                        ("dco_start", blocks["dco_start"])):
+        if not value > 0:
+            fail(f"the walk gives a {name} of {value * 1e12:.2f} ps")
+    print(f"block_dac_tau_ps = {1e12 * blocks['dac_tau']:.2f}")
+    print(f"block_band_tau_ps = {1e12 * blocks['band_tau']:.2f}")
+    print(f"block_fine_step_mhz = {blocks['fine_step_hz'] / 1e6:.2f}")
+    print(f"block_band_step_mhz = {blocks['band_step_hz'] / 1e6:.2f}")
+    print(f"block_dco_start_ps = {1e12 * blocks['dco_start']:.2f}")
+    print(f"block_refrx_delay_ps = {1e12 * blocks['refrx_delay']:.2f}")
+    for k in range(8):
+        print(f"block_sampler{k}_rise_ps = {1e12 * thresholds['rise'][k]:.2f}")
+    print(f"block_counter_retime_ps = {1e12 * thresholds['retime']:.2f}")
+    print(f"block_counter_load_ps = {1e12 * thresholds['load']:.2f}")
+    print(f"block_thresholds_tries = {thresholds['tries']}")
+    print(f"block_thresholds_cpu_s = {THRESHOLDS.cpu:.1f}")
+
+    before = children_cpu()
     try:
-        # The deck's own gain about the preset replaces the table's. The
-        # samplers keep the model bench's mismatch seed, because their deck
-        # without mismatch stops on a collapsed step at ff.
-        params = model.block_parameters(workdir, corner, "loop bench", prefix="block_",
-                                        noise=False)
+        params = os.path.join(workdir, "agree_params.txt")
+        write_parameters(params, corner, preset, blocks, thresholds)
         model_csv = os.path.join(workdir, "model.csv")
         model.model(params, "agree", "--band", str(case["band"]),
                     "--fine-q88", str(case["fine_q88"]), "--target", str(case["target"]),
@@ -585,10 +854,11 @@ def agreement(corner, workdir, case):
     if missing:
         fail(f"agreemeas printed no {', '.join(missing)}")
     print(f"note: agreement of the model's agree run (model.csv) with the whole transistor "
-          f"run (settle.csv), {corner['name']}, preset offset {case['offset_hz'] / 1e6:.3f} MHz, "
-          f"start error {case['start_ps']:.2f} ps")
+          f"run (settle.csv), {corner['name']}, offset {case['offset_hz'] / 1e6:.3f} MHz at the "
+          f"run's code, start error {case['start_ps']:.2f} ps")
     for key in keys:
         print(f"{key} = {figures[key]}")
+    print(f"model_part_cpu_s = {THRESHOLDS.cpu + children_cpu() - before:.1f}")
 
 
 def print_projection(figures, walk_figures, cycles):
@@ -597,6 +867,19 @@ def print_projection(figures, walk_figures, cycles):
     per_ns = (float(figures["cpu_s"]) - float(walk_figures["last_walk_cpu_s"])) / (cycles * T_REF * 1e9)
     print(f"transistor_cpu_s_per_ns = {per_ns:.2f}")
     print(f"projected_full_min = {per_ns * 300 / 60:.1f}")
+
+
+def held_offset(workdir, plan, rows, kdco):
+    """Frequency offset at the run's rounded code, from the hold window."""
+    codes = [line.split() for line in open(os.path.join(workdir, "codes.txt")).readlines()[1:]]
+    times = [float(c[0]) for c in codes]
+    fines = [float(c[1]) for c in codes]
+    last = len(rows) - 1
+    first = last - HOLD
+    used = [code_at(times, fines, edge_time(plan.first_edge + i) + 1.0e-9) for i in range(first, last)]
+    drift = (rows[last][1] - rows[first][1]) * 1e-12 / ((rows[last][0] - rows[first][0]) * 1e-9)
+    code = (plan.preset_fine + 128) >> 8
+    return drift * F_OUT + kdco * (code - sum(used) / len(used))
 
 
 def code_at(times, values, when):
@@ -623,7 +906,7 @@ def transistors_in_lock(settled, threshold, corner, workdir, kdco, step):
 
     plan = Plan(settled.band, fine_q88, 0, settled.kp, settled.ki)
     plan.schedule()
-    predicted, walk_figures = refine_preset(workdir, plan, None, corner, kdco, step)
+    predicted, walk_figures = refine_preset(workdir, plan, corner, kdco, step)
     fine_q88 = plan.preset_fine
     target = min(range(8), key=lambda t: abs(wrap(predicted - t / 8 - threshold)))
     plan = Plan(settled.band, fine_q88, target, settled.kp, settled.ki)
