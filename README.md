@@ -32,24 +32,30 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 
 Every figure below comes from the schematic (ASAP7 models, stated wire loads, no layout) and names the bench and corner that printed it. Nothing has been extracted, because no analog block is drawn on ASAP7. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 85 °C, passives 20 % high) and ff (0.735 V, −40 °C, passives 20 % low).
 
-The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench, cut to 48 reference cycles after the quarter-cycle phase step, at a 4 ps largest step.
+The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench at a 4 ps largest step. The DCO search's preset is corrected by one open-loop walk of the whole deck, and the run starts nine reference cycles after power-up and is cut to 48 reference cycles after the quarter-cycle phase step. The figures come from one `signoff sim` run of the bench at each corner at 41fed13, not from a clean-clone CI run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Lock at N = 16 | locked | locked | locked |
-| DCO preset, band and fine code | 111, 155.2 | 125, 148.3 | 81, 110.4 |
-| First walk's frequency offset from the DCO search | 0.84 MHz | 1.30 MHz | 0.89 MHz |
-| Start error against the target threshold | 75.0 ps | 65.7 ps | 63.4 ps |
-| Settling time into 10 ps of the final mean | 60 ns | 64 ns | 60 ns |
-| Overshoot past the final mean | 3.33 % | 3.88 % | 3.41 % |
-| Locked phase error, mean of the last 32 cycles (about the samplers' own threshold) | −16.5 ps | −20.9 ps | −12.7 ps |
+| DCO preset from the search, band and fine code | 111, 155.9 | 125, 149.4 | 81, 110.6 |
+| Walk's frequency offset at the search's code | 0.95 MHz | 1.68 MHz | 0.93 MHz |
+| Fine code after the walk | 155.1 | 148.1 | 110.1 |
+| Offset at the run's code, before the step and from the hold window | 0.02 and −0.48 MHz | 0.40 and −0.20 MHz | −1.02 and −0.94 MHz |
+| Start error against the target threshold | 72.2 ps | 63.3 ps | 63.7 ps |
+| Settling time into 10 ps of the final mean | 60 ns | 60 ns | 44 ns |
+| Overshoot past the final mean | 3.48 % | 3.71 % | 4.23 % |
+| Locked phase error, mean of the last 32 cycles (about the samplers' own threshold) | −16.5 ps | −21.0 ps | −12.6 ps |
 | DCO cycles in each reference cycle | 16 in every cycle | 16 in every cycle | 16 in every cycle |
 | Supply power in lock at 4.0 GHz | 1.54 mW | 0.96 mW | 2.52 mW |
-| CPU time of the walks and the run (clean-clone CI) | 2240 s | 2210 s | 2502 s |
-| Whole 300 ns run at tt (`make loop-full`) | locked: start 75.0 ps, settled in 60 ns, overshoot 3.31 %, final mean −16.8 ps, 16 DCO cycles in every reference cycle, 1.54 mW, 3727 s of CPU | | |
-| Closed-loop cost, projected to 300 ns | 7.08 s a ns, 35.4 min | 7.07 s a ns, 35.4 min | 8.60 s a ns, 43.0 min |
-| Model's repeat of the run: settling, model against transistors | 61.0 against 58.2 ns, 4.6 % apart | 56.8 against 62.1 ns, 8.5 % apart | 49.3 against 59.5 ns, 17.2 % apart |
-| Model's repeat of the run: overshoot after averaging over one limit cycle | 0.49 against 0.12 %, 317 % apart | 1.94 against 0.60 %, 223 % apart | 0.75 against 0.03 %, 2277 % apart |
+| CPU time of the DCO search, the walk, the run and the threshold deck | 184, 122, 1011 and 166 s | 188, 139, 925 and 151 s | 184, 152, 1029 and 147 s |
+| Closed-loop cost, projected to 300 ns | 4.63 s a ns, 23.1 min | 4.09 s a ns, 20.5 min | 4.57 s a ns, 22.9 min |
+| Whole 300 ns run at tt (`make loop-full`, the earlier bench with up to three walks) | locked: start 75.0 ps, settled in 60 ns, overshoot 3.31 %, final mean −16.8 ps, 16 DCO cycles in every reference cycle, 1.54 mW, 3727 s of CPU | | |
+| Model's repeat of the run: settling, model against transistors | 63.2 against 58.3 ns, 8.4 % apart | 61.9 against 58.0 ns, 6.6 % apart | 45.4 against 43.7 ns, 4.0 % apart |
+| Model's repeat of the run: overshoot after averaging over one limit cycle | 0.23 against 0.14 %, 67 % apart | 0.38 against 0.60 %, 36 % apart | 1.26 against 0.59 %, 114 % apart |
+| Model's repeat of the run: overshoot of the raw errors | 3.02 against 3.33 % | 4.27 against 3.63 % | 4.96 against 4.14 % |
+| Limit cycle in the hold window, model against transistors | 6 against 10 cycles, 9.7 against 6.5 ps peak to peak | 7 against 7 cycles, 10.2 against 6.7 ps peak to peak | 10 against 9 cycles, 5.7 against 4.9 ps peak to peak |
+
+CPU time on this machine varies by up to a factor of two between runs of one deck, as other work shares it. Run beside the earlier bench at tt at the same step, the cut bench took 1483 s of CPU against 1944 s. Its one walk took 122 s against 325 s for two, its run 1011 s against 1000 s, and the model's part 166 s against 438 s for the two table runs and the threshold deck. The DCO search is the same in both (184 and 181 s). The 5 ps step held at tt but not at ff (`doc/failures.md`, section 1.10).
 
 The loop model is summarised below. Its parameters come from the `model` bench's own block runs at each corner (a DCO table fitted from two transistor runs of the top level, the DAC and band settling, the thresholds of the eight samplers with the mismatch of seed alder, the counter's retimer point and load delay, and at tt the ring's noise by the noise bench's method). The model then runs the Verilated logic in its automatic mode, from calibration of every N to lock. Relock is the worst of the 72 moves between N = 8 and 16, and bandwidth and peaking are the worst of N = 8, 12 and 16, from a sinusoidal reference phase modulation of two TDC steps peak. Every model figure is a model figure on schematic block parameters.
 
@@ -73,7 +79,7 @@ The logic's own benches are listed below.
 | `reset`, Icarus reset test | 284 output and read-back bits checked, 0 unknown |
 | `rtl-test`, unit testbenches | 7 testbenches, 0 failures |
 
-The loop bench then makes the model bench's block runs without noise and repeats the transistor run on the model, from the same register writes, the last walk's frequency offset, the deck's own DCO gain and the measured start error. Both runs are averaged over one limit cycle before settling and overshoot are taken. Settling agrees within the specification's 20 % at every corner. Averaged that way the transistor run hardly overshoots, so the overshoot row is missed by a difference of under 2 ps, and it stays open after three recorded attempts (`doc/failures.md`, section 4.5). Every figure of the table is from the clean-clone CI run at 622e06c. The loop's lock figures and the transistor side of the comparison are the same as in the run before it.
+The loop bench then repeats the transistor run on the model, from the same register writes, the offset at the run's code measured on the run's own edges before the step, the measured start error and the DCO gain of the search's point run. Its parameter file holds the preset band alone, as a line through the point run's frequency and gain. The DAC and band settling, the ring's start and the receiver's delay come from the bench's own walk, which steps the fine code by 64 codes and flips the band's lowest bit after its last judged edge, and the sampler and retimer thresholds come from the model bench's threshold deck with the mismatch of seed alder. Both runs are averaged over one limit cycle before settling and overshoot are taken, and the raw overshoot and the hold window's limit-cycle period and peak to peak are printed beside them. A hold window that holds one side of the threshold without a limit cycle is judged on its raw rows, and its period is printed as 0 (`doc/failures.md`, section 4.6). Settling agrees within the specification's 20 % at every corner. Averaged over one limit cycle the transistor run hardly overshoots, so the overshoot row is missed by a difference of under 2 ps, and it stays open after three recorded attempts (`doc/failures.md`, section 4.5). At tt and ss the ring keeps slowing after the step, by 0.5 and 0.6 MHz by the hold window, which a model with one offset cannot follow. At ff the two offsets lie within 0.1 MHz.
 
 The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7.
 
@@ -125,7 +131,7 @@ make test
 
 `make lock` prints the loop's figures and its agreement with the model, and exits non-zero while a row of the same bench is missed (section 2).
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs the whole transistor loop at each corner, cut to 48 reference cycles after the phase step, at a 4 ps largest step, and then the model's block runs and its repeat of the run. That costs 37 to 42 minutes of CPU for the transistor part and 13 to 18 minutes for the model's part at each corner, past the 30 minute aim of the specification, because the closed loop costs 7 to 8.6 s of CPU a simulated ns. The `model` bench takes 14 to 20 minutes of CPU a corner, the `dco` bench 9 to 11 with its short sweep, and the `phases` bench 9 to 10. The last clean-clone CI run (622e06c) took 4545 s of wall time and 17198 s of CPU on 8 cores. That misses the 60 minute aim on 8 cores and the 200 minute CPU aim, and on 2 cores it would take about 145 minutes, past CI's 120 minute limit. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. The `loop` bench runs, at each corner, the DCO search, one walk and the whole transistor loop cut to 48 reference cycles after the phase step, all at a 4 ps largest step, with the model bench's threshold deck beside the run, and then the model's repeat of the run. In the runs of section 2 that took 1400 to 1510 s of CPU a corner, of which the run took 925 to 1029 s, because the closed loop costs 4.1 to 4.6 s of CPU a simulated ns. The last clean-clone CI run (622e06c), with the earlier bench, took 4545 s of wall time and 17198 s of CPU on 8 cores, and its loop bench took 2210 to 2502 s for the walks and the run and 13 to 18 minutes for the model's part at each corner. That run missed the 60 minute aim on 8 cores and the 200 minute CPU aim, and on 2 cores it would take about 145 minutes, past CI's 120 minute limit. The `model` bench takes 14 to 20 minutes of CPU a corner, the `dco` bench 9 to 11 with its short sweep, and the `phases` bench 9 to 10. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
 The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
 
