@@ -10,7 +10,7 @@ CONFIG     := signoff/ikadro.toml
 MEASURE    := measure/edges.cpp measure/lock.cpp measure/spacing.cpp measure/jitter.cpp \
               measure/agree.cpp
 
-.PHONY: all tools model test-model lock loop-full noise steps corners crossings test test-measure signoff plots tables clean
+.PHONY: all tools model test-model lock loop-full overshoot-attempts noise steps corners crossings test test-measure signoff plots tables clean
 
 all: tools cosim
 
@@ -59,6 +59,14 @@ noise: all
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/noise
 	python3 plots/phase_noise.py build/noise/spec/noise/tt/noise_by_source.csv \
 	    doc/img/phase_noise_tt.png
+
+# The three recorded attempts at the overshoot agreement, at every corner
+overshoot-attempts: all
+	pids=""; for corner in tt ss ff; do \
+	    LOOP_ATTEMPTS=1 $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out build/attempts/$$corner \
+	        > build/attempts-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h "attempt" build/attempts/*/spec/loop/*/command.log; exit $$status
 
 steps: all
 	$(SIGNOFF) sim $(CONFIG) steps --corner tt --out build/steps

@@ -54,6 +54,9 @@ BLOCK_NAMES = {"refrx", "bias", "sampler", "counter", "outbuf"}
 # The whole transistor run is cut to what settling and the hold window need
 # (settled in 44 to 64 ns), and make loop-full runs the whole 300 ns.
 CYCLES_FULL = int(os.environ.get("LOOP_CYCLES", "48"))
+# make overshoot-attempts: the recorded attempts at the overshoot agreement
+# after the shipped comparison, outside CI
+ATTEMPTS = os.environ.get("LOOP_ATTEMPTS", "0") == "1"
 CYCLES_SPLIT = 50           # reference cycles of the behavioural settling run
 CYCLES_IN_LOCK = 10         # transistor cycles of the split mode
 
@@ -714,16 +717,18 @@ RISE_NUDGE = 0.02
 class Thresholds:
     """The threshold deck, run beside the settling deck in its own folder."""
 
-    def __init__(self):
+    def __init__(self, seed_name=modellib.SEED_NAME, folder="thresholds"):
         self.thread = None
         self.result = None
         self.notes = []
         self.cpu = 0.0
+        self.seed_name = seed_name
+        self.folder = folder
 
     def start(self, corner, workdir, blocks):
         if self.thread is not None:
             return
-        folder = os.path.join(workdir, "thresholds")
+        folder = os.path.join(workdir, self.folder)
         os.makedirs(folder, exist_ok=True)
 
         # At ff the threshold deck's time step collapsed on ref_in before
@@ -740,8 +745,10 @@ class Thresholds:
             for attempt in range(THRESHOLD_TRIES):
                 rise = blocks["p0_rise"] * (1 + RISE_NUDGE * attempt)
                 try:
-                    self.result = modellib.thresholds(folder, corner, blocks["slope"], rise)
+                    self.result = modellib.thresholds(folder, corner, blocks["slope"], rise,
+                                                      self.seed_name)
                     self.result["tries"] = attempt + 1
+                    self.result["p0_rise"] = rise
                     return
                 except dcolib.SimulationError as error:
                     self.result = error
@@ -771,7 +778,7 @@ class Thresholds:
 THRESHOLDS = Thresholds()
 
 
-def write_parameters(path, corner, preset, blocks, thresholds):
+def write_parameters(path, corner, preset, blocks, thresholds, seed_name=modellib.SEED_NAME):
     point = preset["point"]
     line = [point["f"] + point["kdco"] * (code - point["code"]) for code in (0, 128, 255)]
     lines = [
@@ -780,7 +787,8 @@ def write_parameters(path, corner, preset, blocks, thresholds):
         f"# band {point['band']}: the point run's {point['f'] / 1e9:.5f} GHz at fine {point['code']} "
         f"and its gain of {point['kdco'] / 1e6:.4f} MHz a code",
         "# DAC and band settling, ring start and receiver delay: the loop bench's walk",
-        f"# samplers and retimer: the model bench's threshold deck, seed {modellib.SEED_NAME}",
+        f"# samplers and retimer: the model bench's threshold deck, "
+        f"{'seed ' + seed_name if seed_name else 'without mismatch'}",
         f"corner        {corner['name']}",
         f"vdd           {corner['vdd']:g}",
         f"f_ref         {F_REF:.6g}",
@@ -802,7 +810,6 @@ def write_parameters(path, corner, preset, blocks, thresholds):
 
 
 def agreement(corner, workdir, case, preset):
-    import model
     blocks = case["blocks"]
     thresholds = THRESHOLDS.join()
     for name, value in (("dac_tau", blocks["dac_tau"]), ("band_tau", blocks["band_tau"]),
@@ -823,33 +830,77 @@ def agreement(corner, workdir, case, preset):
     print(f"block_thresholds_cpu_s = {THRESHOLDS.cpu:.1f}")
 
     before = children_cpu()
-    try:
-        params = os.path.join(workdir, "agree_params.txt")
-        write_parameters(params, corner, preset, blocks, thresholds)
-        model_csv = os.path.join(workdir, "model.csv")
-        model.model(params, "agree", "--band", str(case["band"]),
-                    "--fine-q88", str(case["fine_q88"]), "--target", str(case["target"]),
-                    "--kp-q12", str(case["kp"]), "--ki-q12", str(case["ki"]),
-                    "--offset-hz", f"{case['offset_hz']:.6g}",
-                    "--start-ps", f"{case['start_ps']:.3f}", "--edges", str(case["edges"]),
-                    "--kdco-hz", f"{case['kdco']:.6g}",
-                    "--csv", model_csv)
-        figures, _ = model.run_tool([model.AGREEMEAS, model_csv, case["csv"]])
-    except Exception as error:  # noqa: BLE001
-        fail(f"agreement with the model: {error}")
-    keys = ("settling_ns_model", "settling_ns_transistor", "overshoot_pct_model",
-            "overshoot_pct_transistor", "overshoot_raw_pct_model", "overshoot_raw_pct_transistor",
-            "limit_cycle_cycles_model", "limit_cycle_cycles_transistor", "limit_cycle_pp_ps_model",
-            "limit_cycle_pp_ps_transistor", "settling_error_pct", "overshoot_error_pct")
-    missing = [key for key in keys if key not in figures]
-    if missing:
-        fail(f"agreemeas printed no {', '.join(missing)}")
+    params = os.path.join(workdir, "agree_params.txt")
+    write_parameters(params, corner, preset, blocks, thresholds)
+    figures = agree_run(params, case, "model.csv", own_gain=True)
     print(f"note: agreement of the model's agree run (model.csv) with the whole transistor "
           f"run (settle.csv), {corner['name']}, offset {case['offset_hz'] / 1e6:.3f} MHz at the "
           f"run's code, start error {case['start_ps']:.2f} ps")
-    for key in keys:
+    for key in AGREE_KEYS:
         print(f"{key} = {figures[key]}")
     print(f"model_part_cpu_s = {THRESHOLDS.cpu + children_cpu() - before:.1f}")
+    if ATTEMPTS:
+        overshoot_attempts(corner, workdir, case, preset, blocks)
+
+
+AGREE_KEYS = ("settling_ns_model", "settling_ns_transistor", "overshoot_pct_model",
+              "overshoot_pct_transistor", "overshoot_raw_pct_model", "overshoot_raw_pct_transistor",
+              "limit_cycle_cycles_model", "limit_cycle_cycles_transistor", "limit_cycle_pp_ps_model",
+              "limit_cycle_pp_ps_transistor", "settling_error_pct", "overshoot_error_pct")
+
+
+def agree_run(params, case, csv_name, own_gain):
+    """The model's repeat of the transistor case on one parameter file, held
+    against settle.csv by agreemeas."""
+    import model
+    try:
+        model_csv = os.path.join(os.path.dirname(params), csv_name)
+        options = ["--band", str(case["band"]),
+                   "--fine-q88", str(case["fine_q88"]), "--target", str(case["target"]),
+                   "--kp-q12", str(case["kp"]), "--ki-q12", str(case["ki"]),
+                   "--offset-hz", f"{case['offset_hz']:.6g}",
+                   "--start-ps", f"{case['start_ps']:.3f}", "--edges", str(case["edges"]),
+                   "--csv", model_csv]
+        if own_gain:
+            options += ["--kdco-hz", f"{case['kdco']:.6g}"]
+        model.model(params, "agree", *options)
+        figures, _ = model.run_tool([model.AGREEMEAS, model_csv, case["csv"]])
+    except Exception as error:  # noqa: BLE001
+        fail(f"agreement with the model: {error}")
+    missing = [key for key in AGREE_KEYS if key not in figures]
+    if missing:
+        fail(f"agreemeas printed no {', '.join(missing)}")
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Overshoot attempts
+# ---------------------------------------------------------------------------
+# The three recorded attempts at the overshoot agreement on one transistor
+# run: 1 the model bench's whole table and its seeded samplers, 2 the
+# shipped comparison above, 3 as 2 with samplers without mismatch.
+
+def overshoot_attempts(corner, workdir, case, preset, blocks):
+    import model
+    folder = os.path.join(workdir, "attempt1")
+    os.makedirs(folder, exist_ok=True)
+    try:
+        table = model.block_parameters(folder, corner, "loop bench attempt 1",
+                                       prefix="attempt1_block_", noise=False)
+    except Exception as error:  # noqa: BLE001
+        fail(f"attempt 1 block runs: {error}")
+    first = agree_run(table, case, "model_attempt1.csv", own_gain=False)
+
+    plain = Thresholds(seed_name=None, folder="thresholds_plain")
+    plain.start(corner, workdir, dict(blocks, p0_rise=THRESHOLDS.result["p0_rise"]))
+    thresholds = plain.join()
+    params = os.path.join(workdir, "attempt3_params.txt")
+    write_parameters(params, corner, preset, blocks, thresholds, seed_name=None)
+    third = agree_run(params, case, "model_attempt3.csv", own_gain=True)
+
+    for label, figures in (("attempt1", first), ("attempt3", third)):
+        for key in AGREE_KEYS:
+            print(f"{label}_{key} = {figures[key]}")
 
 
 def print_projection(figures, walk_figures, cycles):
