@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import tempfile
 
 ROOT       = os.getcwd()
 TOP        = os.path.join(ROOT, "analog/ikadro.sp")
@@ -58,10 +59,20 @@ def corner():
 
 
 def write_spiceinit(workdir):
+    """Decks of one folder run side by side, and an ngspice that starts
+    while another run truncates .spiceinit loads no models, so the file is
+    replaced whole and only when it changes."""
     pdk = os.environ["PDK_ROOT"]
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+    path = os.path.join(workdir, ".spiceinit")
+    if os.path.exists(path):
+        with open(path) as handle:
+            if handle.read() == text:
+                return
+    fd, scratch = tempfile.mkstemp(dir=workdir, prefix=".spiceinit.")
+    with os.fdopen(fd, "w") as handle:
+        handle.write(text)
+    os.replace(scratch, path)
 
 
 def cpu_total():

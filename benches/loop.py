@@ -712,6 +712,7 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
 
 THRESHOLD_TRIES = 3
 RISE_NUDGE = 0.02
+FALLBACK_STEP = 4e-12       # last try of the threshold deck
 
 
 class Thresholds:
@@ -733,7 +734,8 @@ class Thresholds:
 
         # At ff the threshold deck's time step collapsed on ref_in before
         # the first edge for one exact clock shape and not for another 2 %
-        # off it, so a collapse is tried again on a clock edge 2 % slower.
+        # off it, so a collapse is tried again on a clock edge 2 % slower,
+        # and last at a 4 ps largest step.
         def job():
             first = len(dcolib.CPU_SECONDS)
             try:
@@ -742,13 +744,16 @@ class Thresholds:
                 self.cpu = sum(dcolib.CPU_SECONDS[first:])
 
         def attempts():
-            for attempt in range(THRESHOLD_TRIES):
-                rise = blocks["p0_rise"] * (1 + RISE_NUDGE * attempt)
+            tries = [(blocks["p0_rise"] * (1 + RISE_NUDGE * attempt), modellib.THRESH_STEP)
+                     for attempt in range(THRESHOLD_TRIES)]
+            tries.append((blocks["p0_rise"], FALLBACK_STEP))
+            for attempt, (rise, step) in enumerate(tries):
                 try:
                     self.result = modellib.thresholds(folder, corner, blocks["slope"], rise,
-                                                      self.seed_name)
+                                                      self.seed_name, step)
                     self.result["tries"] = attempt + 1
                     self.result["p0_rise"] = rise
+                    self.result["step"] = step
                     return
                 except dcolib.SimulationError as error:
                     self.result = error
@@ -756,7 +761,8 @@ class Thresholds:
                         return
                     # signoff voids a run whose output holds ngspice's own message
                     self.notes.append(f"the threshold deck's step collapsed with a clock edge of "
-                                      f"{rise * 1e12:.2f} ps, so it runs again on a slower one")
+                                      f"{rise * 1e12:.2f} ps and a largest step of "
+                                      f"{step * 1e12:.0f} ps, so it runs again")
                 except Exception as error:  # noqa: BLE001
                     self.result = error
                     return
@@ -827,6 +833,7 @@ def agreement(corner, workdir, case, preset):
     print(f"block_counter_retime_ps = {1e12 * thresholds['retime']:.2f}")
     print(f"block_counter_load_ps = {1e12 * thresholds['load']:.2f}")
     print(f"block_thresholds_tries = {thresholds['tries']}")
+    print(f"block_thresholds_step_ps = {thresholds['step'] * 1e12:.0f}")
     print(f"block_thresholds_cpu_s = {THRESHOLDS.cpu:.1f}")
 
     before = children_cpu()
@@ -892,7 +899,7 @@ def overshoot_attempts(corner, workdir, case, preset, blocks):
     first = agree_run(table, case, "model_attempt1.csv", own_gain=False)
 
     plain = Thresholds(seed_name=None, folder="thresholds_plain")
-    plain.start(corner, workdir, dict(blocks, p0_rise=THRESHOLDS.result["p0_rise"]))
+    plain.start(corner, workdir, blocks)
     thresholds = plain.join()
     params = os.path.join(workdir, "attempt3_params.txt")
     write_parameters(params, corner, preset, blocks, thresholds, seed_name=None)

@@ -516,7 +516,8 @@ def grid_lines(edges):
     return lines + ["+ )", "Rgrid    grid 0 1k"]
 
 
-def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, edges, stop):
+def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, edges, stop,
+                   step=THRESH_STEP):
     """rising, falling: crossing times of each sampler's inputs at the two
     edges; clock: time of the p0 crossing nearest the first edge."""
     vdd = env["vdd"]
@@ -577,12 +578,12 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
         *grid_lines(edges),
         "",
         benchlib.SOLVER,
-        *benchlib.transient(stop, THRESH_STEP, "thresholds.dat", saves),
+        *benchlib.transient(stop, step, "thresholds.dat", saves),
     ]
     return "\n".join(lines)
 
 
-def thresholds(workdir, env, slope, p0_rise, seed_name=SEED_NAME):
+def thresholds(workdir, env, slope, p0_rise, seed_name=SEED_NAME, step=THRESH_STEP):
     """Threshold of every sampler at its rising and falling input crossing
     and of the retimer, each against the ref crossing at vdd/2 (positive =
     decides later), and the count's load after the retimed p0 edge."""
@@ -603,7 +604,7 @@ def thresholds(workdir, env, slope, p0_rise, seed_name=SEED_NAME):
         text = threshold_deck(env, netlist, names,
                               [middle[("rise", k)] for k in range(8)],
                               [middle[("fall", k)] for k in range(8)],
-                              middle[("clock", 0)], slope, p0_rise, edges, stop)
+                              middle[("clock", 0)], slope, p0_rise, edges, stop, step)
         data = benchlib.run_all(workdir, [("thresholds", text, stop)], parallel=1)["thresholds"]
         with open(os.path.join(workdir, "thresholds.log")) as handle:
             spent += float(re.findall(r"ngspice_cpu_s = ([0-9.]+)", handle.read())[-1])

@@ -62,6 +62,10 @@ A later run of the same bench at tt, on the present top level and at the same co
 
 The cut loop bench (one walk, two reset cycles) was tried with a largest step of 5 ps, 50 steps a DCO cycle. At tt the walk and the run both held, and the closed loop cost 6.99 s of CPU a simulated ns against 8.24 s for the earlier bench at 4 ps in a run beside it. At ff the walk stopped on a collapsed step at 18.30 ns, about 0.3 ns after the ring's enable, after 73 s of CPU. With breakpoints every 2 ps over the first nanosecond after the enable it stopped at 19.21 ns instead, after 79 s. Both times the sequence went on at 4 ps and ran to the end. Because 5 ps does not hold at every corner, every deck stays at 4 ps, and a collapse still starts the whole sequence again at a smaller step.
 
+### 1.11 Models missing in a side-by-side run
+
+A clean-clone CI run stopped the model bench at ff: its `table_fine` deck found no model for the kit's devices ("Unable to find definition of model nmos_rvt") and ran nothing. The threshold deck had started in the same folder in the same millisecond, and every start rewrote `.spiceinit`, so one ngspice read the file while the other start had truncated it and loaded no OSDI models. Fix: `.spiceinit` is replaced whole through a scratch file, and only when its text changes.
+
 ## 2 Blocks
 
 ### 2.1 Counter stack nodes
