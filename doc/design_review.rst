@@ -139,6 +139,11 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - medium
      - CI runs the whole transistor loop cut to the length that settling needs, wherever it fits.
      - ``loop`` bench at tt, ss and ff in CI, each printing ``loop_cpu_s`` and ``projected_full_min`` (2502 to 2795 s of CPU for the walks and the run, 8.6 to 10.0 s a simulated ns), and the CI time printed by ``.ci/run``.
+   * - RV-14
+     - The clean-clone CI took 4768 s of wall time and 18127 s of CPU on 8 cores, past CI's 120 minutes on a 2-core machine, before the faults and the flow.
+     - high
+     - The loop bench's DCO search probes the ring's short deck with one walk of the whole loop deck, a pre-roll of nine cycles and its model part on its own point run; the model bench's block runs use short decks with their real loads; the phases seeds end a cycle and a half earlier; one bench module holds the shared helpers. The largest step stays 4 ps, since the walk at ff collapsed at 5 ps (``doc/failures.md``, section 1.10).
+     - ``.ci/run`` prints its time: the clean-clone run at 8220cf4 took 1858 s of wall time and 7409 s of user CPU on 8 cores (124 minutes, within 200). The README gives each bench's CPU before and after.
    * - RV-15
      - The bandwidth taken from a two-step stimulus alone hides the one-step figure, which fell to 3.99 MHz at N = 8, because the mid-rise detector's gain depends on the error's size.
      - high
@@ -174,6 +179,16 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - high
      - ``out_en`` passes a latch that is transparent only while the clock is low.
      - Not yet run: it comes with the circuit repairs that follow.
+   * - RV-22
+     - Averaged over one limit cycle the overshoot is a fraction of a picosecond, set by where the limit cycle starts, so the 20 % agreement is out of reach.
+     - medium
+     - The row stays unmet and printed with its best figures, and the three attempts were repeated at the shipped gain of 0.13 at tt, ss and ff (``doc/failures.md``, section 4.5). The loop bench prints the unaveraged overshoot and the limit cycle of both runs.
+     - ``loop`` bench at every corner (``overshoot_error_pct``, ``overshoot_raw_pct_*``, ``limit_cycle_*``) and ``make overshoot-attempts``: best 42 % at tt, 64 % at ss and 38 % at ff. The row stays in ``signoff/pending``.
+   * - RV-23
+     - The corner environment, ``.spiceinit`` writer, ngspice runner and code drivers were written four times in ``benches/``.
+     - low
+     - One module, ``benches/benchlib.py``, holds them, and the decks of fixed text are ``.sp`` files.
+     - ``duplicates --repo benches``, run at this review: one pair of nine lines alike in shape alone (``dco.py`` and ``noise.py``), none identical.
    * - RV-24
      - Only the dco bench ran at the crossings.
      - high

@@ -32,7 +32,7 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 
 Every figure below comes from the schematic (ASAP7 models, stated wire loads, no layout) and names the bench and corner that printed it. Nothing has been extracted, because no analog block is drawn on ASAP7. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 85 °C, passives 20 % high) and ff (0.735 V, −40 °C, passives 20 % low).
 
-The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench at a 4 ps largest step, with the phase loop's gains set from the deck's own DCO gain for 0.13 DCO cycle of correction a cycle of error and Ki = Kp/64. The DCO search runs on the ring's short deck, its preset is corrected by one open-loop walk of the whole deck, and the run starts nine reference cycles after power-up and is cut to 48 reference cycles after the quarter-cycle phase step. Every figure comes from the clean-clone CI run at @CI@.
+The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench at a 4 ps largest step, with the phase loop's gains set from the deck's own DCO gain for 0.13 DCO cycle of correction a cycle of error and Ki = Kp/64. The DCO search runs on the ring's short deck, its preset is corrected by one open-loop walk of the whole deck, and the run starts nine reference cycles after power-up and is cut to 48 reference cycles after the quarter-cycle phase step. Every figure comes from the clean-clone CI run at 8220cf4.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -47,8 +47,8 @@ The closed loop at N = 16, with every analog block on transistors and the logic 
 | Locked phase error, mean of the last 32 cycles (about the samplers' own threshold) | −17.8 ps | −21.4 ps | −13.7 ps |
 | DCO cycles in each reference cycle | 16 in every cycle | 16 in every cycle | 16 in every cycle |
 | Supply power in lock at 4.0 GHz | 1.54 mW | 0.96 mW | 2.52 mW |
-| CPU time of the DCO search, the walk, the run and the threshold deck | 104, 140, 947 and 170 s | 93, 160, 890 and 152 s | 135, 165, 1003 and 142 s |
-| Closed-loop cost, projected to 300 ns | 4.20 s a ns, 21.0 min | 3.80 s a ns, 19.0 min | 4.36 s a ns, 21.8 min |
+| CPU time of the DCO search, the walk, the run and the threshold deck | 112, 147, 964 and 154 s | 107, 148, 960 and 148 s | 128, 151, 1080 and 154 s |
+| Closed-loop cost, projected to 300 ns | 4.26 s a ns, 21.3 min | 4.23 s a ns, 21.2 min | 4.84 s a ns, 24.2 min |
 | Model's repeat of the run: settling, model against transistors | 57.3 against 55.5 ns, 3.2 % apart | 52.1 against 54.5 ns, 4.4 % apart | 39.7 against 44.1 ns, 9.9 % apart |
 | Model's repeat of the run: overshoot after averaging over one limit cycle | 3.48 against 6.01 %, 42 % apart | 1.30 against 0.60 %, 115 % apart | 3.00 against 1.50 %, 100 % apart |
 | Model's repeat of the run: overshoot of the raw errors | 6.50 against 6.01 % | 5.40 against 3.81 % | 6.70 against 7.13 % |
@@ -72,7 +72,7 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 | Noiseless run (limit cycle and fine quantization, not random jitter) | 2.42 ps | | |
 | Random part by source through a linear loop matched to the two-step bandwidth at N = 16 (6.33 MHz) | 0.77 ps: stage PMOS 32 %, cross-coupled pairs 31 %, stage NMOS 28 %, header 4 %, DAC 3 %, reference 2 % | | |
 
-Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at @CI@ of the `model` bench, which took @MODELCPU@ of CPU at tt, ss and ff. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
+Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at 8220cf4 of the `model` bench, which took 503, 359 and 423 s of CPU at tt, ss and ff. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
 
 The logic's own benches are listed below.
 
@@ -134,23 +134,23 @@ make test
 
 `make lock` prints the loop's figures and its agreement with the model, and exits non-zero while a row of the same bench is missed (section 2).
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at @CI@, printed the line below.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at 8220cf4, printed the line below.
 
 ```
-@CITIME@
+CI time: 1858 s wall, 7409 s user and 22 s system CPU on 8 cores
 ```
 
 Each bench's CPU a corner is listed below, before the cost cuts (the clean-clone CI run at 622e06c) and after them (the run above). Every row figure moved by less than its own resolution except where the next sentences say otherwise.
 
 | Bench | Before, tt / ss / ff | After, tt / ss / ff | What changed |
 |---|---|---|---|
-| `loop`, DCO search, walks and run | 2240 / 2210 / 2502 s | @LOOPT@ | one walk instead of up to three, the search's probes on the ring's short deck, a pre-roll of nine cycles instead of twelve |
-| `loop`, model's part | 13 to 18 min a corner | @LOOPM@ | the model's repeat on the bench's own point run and walk, so only the threshold deck runs, instead of the model bench's two table runs and the threshold deck |
-| `model` | 1208 / 835 / 975 s | @MODEL@ | the DCO table, DAC, band, start and receiver runs and the noise runs on the ring's short deck |
-| `dco` | 9 to 11 min a corner | @DCO@ | none, the sweep stays on the whole top level |
-| `phases` | 9 to 10 min a corner | @PHASES@ | each seed's run ends a fifth of a cycle after its sixth whole cycle, a cycle and a half earlier |
+| `loop`, DCO search, walks and run | 2240 / 2210 / 2502 s | 1222 / 1214 / 1359 s | one walk instead of up to three, the search's probes on the ring's short deck, a pre-roll of nine cycles instead of twelve |
+| `loop`, model's part | 13 to 18 min a corner | 154 / 148 / 154 s | the model's repeat on the bench's own point run and walk, so only the threshold deck runs, instead of the model bench's two table runs and the threshold deck |
+| `model` | 1208 / 835 / 975 s | 503 / 359 / 423 s | the DCO table, DAC, band, start and receiver runs and the noise runs on the ring's short deck |
+| `dco` | 9 to 11 min a corner | 287 / 265 / 353 s | none, the sweep stays on the whole top level |
+| `phases` | 9 to 10 min a corner | 293 / 278 / 318 s | each seed's run ends a fifth of a cycle after its sixth whole cycle, a cycle and a half earlier |
 
-The figures that moved are these. The loop's settling, overshoot and agreement moved with the trimmed gain of 0.13 (from 0.115), which the bandwidth over one to two steps needed (`doc/failures.md`, section 4.6), and not with the cuts: run beside the earlier bench at tt at the same gain and step, the cut bench gave the same settling (60 ns), the same final mean (−16.5 ps) and a start error of 72.2 against 75.0 ps. The model's relock rose to 75, 145 and 109 cycles because it is now counted from the lock flag. The short deck runs the ring 8 ppm fast against the whole top level at band 111 at tt (+31 to +38 kHz at fine 139 to 171) with a DCO gain 0.012 % low, and its receiver delay agrees within 0.001 ps; its DCO power leaves out the counter and the output buffer (2.08 against 2.20 mA). The worst phase spacing moved by under 0.01 ps at every corner. The largest step stays 4 ps, because the walk at ff collapsed at 5 ps (`doc/failures.md`, section 1.10). The closed loop costs 3.8 to 4.4 s of CPU a simulated ns, so the loop bench is most of CI. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
+The figures that moved are these. The loop's settling, overshoot and agreement moved with the trimmed gain of 0.13 (from 0.115), which the bandwidth over one to two steps needed (`doc/failures.md`, section 4.6), and not with the cuts: run beside the earlier bench at tt at the same gain and step, the cut bench gave the same settling (60 ns), the same final mean (−16.5 ps) and a start error of 72.2 against 75.0 ps. The model's relock rose to 75, 145 and 109 cycles because it is now counted from the lock flag. The short deck runs the ring 8 ppm fast against the whole top level at band 111 at tt (+31 to +38 kHz at fine 139 to 171) with a DCO gain 0.012 % low, and its receiver delay agrees within 0.001 ps; its DCO power leaves out the counter and the output buffer (2.08 against 2.20 mA). The worst phase spacing moved by under 0.01 ps at every corner. The largest step stays 4 ps, because the walk at ff collapsed at 5 ps (`doc/failures.md`, section 1.10). The closed loop costs 4.2 to 4.8 s of CPU a simulated ns, so the loop bench is most of CI. The specification's two-run method (a behavioural-DCO settling run and ten transistor cycles) cost more here, because the samplers, counter and buffers set the time step either way, so it is kept only as `LOOP_MODE=split`.
 
 The sign-off tool `signoff` is required and comes with the machine image, as do ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/ikadro.toml` judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Rows, blocks and faults that are not met or not built yet stand in `signoff/pending`, each with its reason, and CI prints that list.
 

@@ -165,6 +165,16 @@ The loop bench repeats the whole transistor run on the model and compares settli
 
 The sampler deck without mismatch stopped at ff on a collapsed step at `ref_in`, so attempt 3 has no ff figure. The loop bench keeps attempt 2, which meets agree_settling at every corner. The figures of attempt 2 are those of the clean-clone CI run at 622e06c, whose transistor runs gave the same settle.csv as before. Attempts 1 and 3 were run from the same files outside CI. agree_overshoot stays open with these figures. The overshoot of the raw, unaveraged errors (3.3 to 3.9 % on transistors) is set by the limit cycle rather than by the loop's response, and the model's limit cycle runs 7 cycles against the transistors' 10 at tt, from a sub-code difference in the DCO's frequency at the codes it dithers between.
 
+At the trimmed gain of 0.13 (section 4.6) the three attempts were repeated with `make overshoot-attempts` (`LOOP_ATTEMPTS=1`, one `signoff sim` run of the loop bench a corner at 8220cf4), each on that run's own transistor deck:
+
+| Attempt at gain 0.13 | Settling error (tt, ss, ff) | Overshoot error (tt, ss, ff) |
+|---|---|---|
+| 1 | 19.3, 4.3, 19.5 % | 76, 181, 214 % |
+| 2 | 3.2, 4.4, 9.9 % | 42, 115, 100 % |
+| 3 | 1.4, 11.1, 2.7 % | 76, 64, 38 % |
+
+Attempt 3 ran at ff this time: its threshold deck collapsed at a clock edge of 51.04 ps and again at 52.06 ps, and ran at the third edge. No attempt meets the 20 % overshoot row at every corner; the best at each corner is 42 % at tt (attempt 2), 64 % at ss and 38 % at ff (attempt 3). Attempt 3 has the smallest worst case (76 %), but its model's samplers lack the mismatch that the transistor deck carries, and its threshold deck needs nudged clock edges at ff; the loop bench keeps attempt 2, whose model holds the same samplers as the deck it is compared with.
+
 The cut loop bench (section 1.10) keeps the set-up of attempt 2 on its own parameter file: the preset band alone on the point run's gain, the DAC and band settling, ring start and receiver delay from its walk, and the threshold deck of the model bench. In one `signoff sim` run at each corner at 41fed13 it gave 8.4, 6.6 and 4.0 % in settling and 67, 36 and 114 % in averaged overshoot at tt, ss and ff. The raw overshoot was 3.02 against 3.33 %, 4.27 against 3.63 % and 4.96 against 4.14 %, and the limit cycle in the hold window ran 6 against 10, 7 against 7 and 10 against 9 cycles (model against transistors). The same bench at 5 ps at tt, with the model on the offset from the hold window in place of the one before the step, gave 11.9 % in settling and 15.4 % in overshoot, against 4.3 and 63 % on the offset before the step. It keeps the offset before the step, on which settling agrees best.
 
 ### 4.6 Bandwidth at one TDC step
