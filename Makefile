@@ -87,6 +87,29 @@ crossings: all
 	$(SIGNOFF) sim $(CONFIG) dco --corner ff --at cap_spread=1.2 --at res_spread=1.2 --out build/crossings/ff_passives_high
 
 # ---------------------------------------------------------------------------
+# Doubled-wire study
+# ---------------------------------------------------------------------------
+# Every bench with a row, at each corner its rows judge, with the wire loads
+# doubled, then the margin table of doc/wire_study.md against the one-times
+# run in WIRE_BASE. WIRE_BENCHES and WIRE_CORNERS take a subset.
+WIRE_BASE    ?= build/signoff/ikadro
+WIRE_BENCHES ?=
+WIRE_CORNERS ?=
+
+.PHONY: wire-study wire-table wire-sensitivity
+
+wire-study: all
+	python3 doc/wire_study.py run --base $(WIRE_BASE) --benches "$(WIRE_BENCHES)" \
+	    --corners "$(WIRE_CORNERS)"
+
+wire-table:
+	python3 doc/wire_study.py table --base $(WIRE_BASE)
+
+# One group of nets at a time with its wire loads doubled, at tt
+wire-sensitivity: all
+	$(SIGNOFF) sim $(CONFIG) wires --corner tt --out build/wires
+
+# ---------------------------------------------------------------------------
 # Tests, then the whole sign-off
 # ---------------------------------------------------------------------------
 test: all test-measure test-model rtl-test signoff
