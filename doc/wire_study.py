@@ -127,9 +127,13 @@ def run_one(bench, corner, out, config_rows, commit):
                "--at", f"wire_scale={SCALE}", "--out", str(folder)]
     started = time.time()
     with open(out / f"{bench}-{corner}.log", "w") as log:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
+        try:
+            process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            code, cpu = os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+        except OSError as error:
+            log.write(f"error: {error}\n")
+            code, cpu = -1, 0.0
 
     # signoff sim exits 1 for a missed row too, so a run counts as failed
     # only when a row that gates something got no figure from it.
@@ -143,7 +147,7 @@ def run_one(bench, corner, out, config_rows, commit):
         "failed": failed, "missing": missing, "commit": commit,
         "started": time.strftime("%Y-%m-%d %H:%M:%S", time.localtime(started)),
         "wall_s": round(time.time() - started, 1),
-        "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
+        "cpu_s": round(cpu, 1),
     }
     record_path.write_text(json.dumps(record, indent=1) + "\n")
     verdict = "failed" if failed else "made its figures"
@@ -206,9 +210,9 @@ def worst(row, values):
 def limit_text(row):
     parts = []
     if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
+        parts.append(f"≥ {number(row['min'])}")
     if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
+        parts.append(f"≤ {number(row['max'])}")
     return " and ".join(parts)
 
 
@@ -216,22 +220,26 @@ def share(row, value, margin):
     """Margin as a share of the bound it is measured to."""
     bounds = [row[key] for key in ("max", "min") if key in row]
     bound = min(bounds, key=lambda b: abs(b - value))
-    return f"{100 * margin / abs(bound):.1f} %" if bound else "n/a"
+    return f"{100 * margin / abs(bound):.1f} %".replace("-", "−") if bound else "n/a"
 
 
 def number(value):
-    return f"{value:.6g}"
+    return f"{value:.6g}".replace("-", "−")
 
 
 def cell(row, values, key):
-    """Figure, margin and share, or why there is none."""
+    """Figure and margin with its share, or why there is none."""
     if values is None:
-        return ["", "", ""]
+        return ["", ""]
     if key not in values:
-        return ["no figure", "", ""]
+        return ["no figure", ""]
     value, margin = worst(row, values[key])
     status = "" if margin >= 0 else " (missed)"
-    return [number(value) + status, number(margin), share(row, value, margin)]
+    return [number(value) + status, f"{number(margin)} ({share(row, value, margin)})"]
+
+
+def words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def display(path):
@@ -257,15 +265,16 @@ def generate(base, doubled, base_commit):
         source = (f"No one-times run was found at `{display(base)}` (it holds no "
                   "spec/values.csv), so the one-times columns are empty.")
     else:
-        source = f"The one-times figures come from `{display(base)}` at {base_commit}."
+        source = (f"The one-times figures come from the run in `{display(base)}` at "
+                  f"{base_commit}, each from its `spec/BENCH/CORNER` folder.")
     lines = [BEGIN, "",
              f"{source} Each twice-the-load figure comes from its own `signoff sim` run under "
-             f"`{display(doubled)}`, named with its commit in the last column. Margin is the "
-             "distance to the limit in the row's unit, and its share is taken of that limit. "
-             "A negative margin is a missed row.", "",
-             "| Row | Corner | Limit | Unit | 1× figure | 1× margin | Share | 2× figure | 2× margin "
-             "| Share | Move | 2× run |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             f"`{display(doubled)}`. The last column names the bench's folder of each run, with "
+             "its commit. Margin is the distance to the limit in the row's unit, followed by its "
+             "share of that limit. A negative margin is a missed row.", "",
+             "| Row | Corner | Limit | Unit | 1× figure | 1× margin | 2× figure | 2× margin "
+             "| Move | Runs at 1× and 2× |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     missed, not_run = [], []
     for row in config["spec"]:
         bench = row["figure"].split(".")[0]
@@ -275,22 +284,28 @@ def generate(base, doubled, base_commit):
             key = (row["name"], corner)
             record = records.get((bench, corner))
             twice = None
+            once_text = f"`{bench}/{corner}`" if base_values and key in base_values else "none"
             if record is None:
-                run_text = "not run"
+                twice_text = "not run"
                 not_run.append((bench, corner))
             elif record["failed"]:
-                run_text = f"`{bench}-{corner}` at {record['commit']}, failed"
+                twice_text = f"`{bench}-{corner}` at {record['commit']}, failed"
             else:
                 twice = row_values(doubled / f"{bench}-{corner}")
-                run_text = f"`{bench}-{corner}` at {record['commit']}"
+                twice_text = f"`{bench}-{corner}` at {record['commit']}"
+            run_text = f"{once_text} at {base_commit}, {twice_text}" if once_text != "none" \
+                else f"none, {twice_text}"
             once_cells = cell(row, base_values, key)
-            twice_cells = ["run failed", "", ""] if record and record["failed"] else \
+            twice_cells = ["run failed", ""] if record and record["failed"] else \
                 cell(row, twice, key)
             move = ""
             if base_values and key in base_values and twice and key in twice:
                 move = number(worst(row, twice[key])[0] - worst(row, base_values[key])[0])
-                if worst(row, twice[key])[1] < 0:
-                    missed.append(f"{row['name']} at {corner} ({twice_cells[0]} {row.get('unit', '')})")
+                value, margin = worst(row, twice[key])
+                if margin < 0:
+                    unit = " " + row["unit"] if row.get("unit") else ""
+                    missed.append(f"{row['name']} at {corner} with {number(value)}{unit} "
+                                  f"against {limit_text(row)}")
             name = row["name"] + " (stretch)" * bool(row.get("stretch"))
             lines.append("| " + " | ".join([name, corner, limit_text(row), row.get("unit", "")]
                                            + once_cells + twice_cells + [move, run_text]) + " |")
@@ -299,9 +314,12 @@ def generate(base, doubled, base_commit):
     if missed:
         lines += [f"At twice the wire load these rows are missed: {'; '.join(missed)}.", ""]
     if not_run:
-        benches = list(dict.fromkeys(bench for bench, _ in not_run))
-        lines += ["These benches have not been run at twice the wire load yet: "
-                  f"{', '.join(benches)} ({len(not_run)} bench and corner pairs in all).", ""]
+        corners = {}
+        for bench, corner in not_run:
+            if corner not in corners.setdefault(bench, []):
+                corners[bench].append(corner)
+        pairs = [f"{bench} at {words(names)}" for bench, names in corners.items()]
+        lines += ["Not yet run at twice the wire load: " + "; ".join(pairs) + ".", ""]
     failed = [f"{bench} at {corner}" for (bench, corner), r in sorted(records.items()) if r["failed"]]
     if failed:
         lines += [f"These runs failed at twice the wire load: {', '.join(failed)}.", ""]

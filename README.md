@@ -164,6 +164,8 @@ Other targets are listed below.
 | `make steps` | ring frequency against the largest time step at tt |
 | `make corners` | `dco`, `counter` and `phases` benches at tt, ss and ff |
 | `make crossings` | `dco` bench at the four crossings of the specification's ranges |
+| `make wire-study` | every bench with a row at tt, ss and ff with the wire loads doubled, then the margin table of `doc/wire_study.md` against the one-times run in `WIRE_BASE` (`make wire-table` writes the table alone) |
+| `make wire-sensitivity` | ring frequency, DCO gain and sampler figures at tt with one group of nets at twice its wire load |
 | `make tables` | gm/ID and delay tables of the kit, written into `tables/` |
 | `make plots` | tuning curves and lock transient, written into `doc/img/` |
 | `make rtl-test` | unit testbenches of the logic under Icarus |
