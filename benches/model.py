@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
@@ -20,6 +21,8 @@ PARAMS = "params.txt"
 TABLE = "dco_table.txt"
 JITTER_CORNERS = ("tt",)
 OFFSET_TAGS = {1e5: "100k", 1e6: "1m", 1e7: "10m"}
+LIMITS = os.path.join(ROOT, "signoff/ikadro.limits.toml")
+TONE_MHZ = "1,5,20,50"
 
 
 class ModelRunError(RuntimeError):
@@ -35,11 +38,13 @@ def tool_cpu():
 # Block figures
 # ---------------------------------------------------------------------------
 
-def block_parameters(workdir, env, run, prefix="", noise=True):
+def block_parameters(workdir, env, run, prefix="", noise=True, keep=None):
     """Measures every block at this corner, writes the parameter file into
     workdir, prints the block figures, each name after prefix, and returns
-    the file's path."""
+    the file's path. keep, a dict, takes the figures."""
     figures = modellib.measure(workdir, env, noise)
+    if keep is not None:
+        keep.update(figures)
     path = os.path.join(workdir, PARAMS)
     modellib.write_params(path, env, figures, run)
     modellib.write_table(os.path.join(workdir, TABLE), env, figures, run)
@@ -97,6 +102,64 @@ def model(params, command, *options):
     return run_tool([MODEL, params, command, *options])
 
 
+def jitter_limit():
+    """The jitter row's limit in ps, as the locked limits give it."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    found = [spec["max"] for spec in limits.get("spec", [])
+             if spec.get("name") == "jitter" and spec.get("figure") == "model.jitter_ps"]
+    if len(found) != 1:
+        raise ModelRunError("no single jitter row in the limits")
+    return float(found[0])
+
+
+def print_run(command, output):
+    """A model run's lines, its cpu_s under the command's name."""
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.M):
+        if name == "cpu_s":
+            print(f"{command}_cpu_s = {value}")
+        elif name != "corner":
+            print(f"{name} = {value}")
+    for note in re.findall(r"^note: .*", output, re.M):
+        print(note, file=sys.stderr)
+
+
+# ---------------------------------------------------------------------------
+# Supply and drift cases
+# ---------------------------------------------------------------------------
+# Figures beside the rows, run after them so that none can move a row. The
+# pushing comes from the ring's short deck at the table's 4.0 GHz code.
+
+def cases(workdir, env, params, figures, jitter_ps):
+    dco = figures["dco"]
+    fine = int(round(dco["fine_exact"]))
+    push = modellib.pushing(workdir, env["vdd"], dco["band"], fine)
+    share = 100 * push["pushing"]
+    mean = (push["f_low"] + push["f_high"]) / 2
+    print(f"pushing_band = {push['band']}")
+    print(f"pushing_fine = {push['fine']}")
+    print(f"pushing_f_low_ghz = {push['f_low'] / 1e9:.5f}")
+    print(f"pushing_f_high_ghz = {push['f_high'] / 1e9:.5f}")
+    print(f"pushing_pct_per_mv = {share:.4f}")
+    print(f"pushing_mhz_per_mv = {push['pushing'] * mean / 1e6:.3f}")
+    print(f"pushing_codes_per_mv = {push['pushing'] * mean / dco['kdco']:.2f}")
+    print(f"pushing_settle_drift_pct = {100 * push['settle_drift']:.4f}")
+    print(f"pushing_cpu_s = {push['cpu']:.1f}")
+
+    pushing = f"{share:.6f}"
+    _, output = model(params, "supply", "--pushing-pct-per-mv", pushing)
+    print_run("supply_step", output)
+    _, output = model(params, "drift")
+    print_run("drift", output)
+    if jitter_ps is not None:
+        limit = jitter_limit()
+        _, output = model(params, "tone", "--pushing-pct-per-mv", pushing,
+                          "--tone-mhz", TONE_MHZ, "--limit-ps", f"{limit:g}",
+                          "--base-ps", jitter_ps,
+                          "--csv", os.path.join(workdir, "supply_tone.csv"))
+        print_run("supply_tone", output)
+
+
 def main():
     env = benchlib.corner()
     workdir = env["dir"]
@@ -106,8 +169,9 @@ def main():
     if not noisy:
         print(f"note: no noise runs at {env['name']}, whose model runs are all noiseless",
               file=sys.stderr)
+    figures = {}
     try:
-        params = block_parameters(workdir, env, "model bench", noise=noisy)
+        params = block_parameters(workdir, env, "model bench", noise=noisy, keep=figures)
     except (modellib.ModelError, benchlib.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         print(f"cpu_s = {modellib.cpu_total():.1f}")
@@ -121,22 +185,25 @@ def main():
         if env["name"] in JITTER_CORNERS:
             wanted.append(("jitter", ["--psd", os.path.join(workdir, "jitter_psd.csv")],
                            ["jitter_ps"]))
+        jitter_ps = None
         for command, options, keys in wanted:
-            figures, output = model(params, command, *options)
-            missing = [key for key in keys if key not in figures]
+            printed, output = model(params, command, *options)
+            missing = [key for key in keys if key not in printed]
             if missing:
                 raise ModelRunError(f"the model's {command} run printed no {', '.join(missing)}")
+            jitter_ps = printed.get("jitter_ps", jitter_ps)
             # Each run's own cpu_s and corner lines would repeat the bench's.
             for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.M):
                 if name == "cpu_s":
                     print(f"{command}_cpu_s = {value}")
                 elif name != "corner":
                     print(f"{name} = {value}")
-    except ModelRunError as error:
+        print(f"model_cpu_s = {tool_cpu() - start:.1f}")
+        cases(workdir, env, params, figures, jitter_ps)
+    except (ModelRunError, modellib.ModelError, benchlib.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         print(f"cpu_s = {modellib.cpu_total() + tool_cpu() - start:.1f}")
         return 1
-    print(f"model_cpu_s = {tool_cpu() - start:.1f}")
     print(f"cpu_s = {modellib.cpu_total() + tool_cpu() - start:.1f}")
     return 0
 

@@ -412,6 +412,60 @@ def guarded(job, argument):
 
 
 # ---------------------------------------------------------------------------
+# Supply pushing
+# ---------------------------------------------------------------------------
+# The ring's short deck at the table's 4.0 GHz code, its supply stepped from
+# vdd - 10 mV to vdd + 10 mV at a code-change instant. Each level is measured
+# over the last whole window before the next change, so each window holds
+# one sampler decision, as in the table runs. The first slot holds the
+# ring's start.
+
+PUSH_MV     = 10.0
+PUSH_SLOTS  = 3
+
+
+def pushing_plan(band, fine):
+    return Plan([(band, fine, True, 1)] * PUSH_SLOTS)
+
+
+def pushing_deck(plan):
+    text = dcolib.deck("pushing", plan, ())
+    ramp = benchlib.supply()[0]
+    if text.count(ramp) != 1:
+        raise ModelError("the DCO deck's supply line is not the one the pushing run replaces")
+    low, high = f"{{vdd-{PUSH_MV / 1e3:g}}}", f"{{vdd+{PUSH_MV / 1e3:g}}}"
+    step = dcolib.change_time(PUSH_SLOTS - 2)
+    stepped = (f"Vdd      vdd 0 PWL(0 0 {benchlib.RAMP:.4g} {low} {step:.6g} {low} "
+               f"{step + benchlib.RAMP:.6g} {high})")
+    return text.replace(ramp, stepped)
+
+
+def pushing(workdir, vdd, band, fine):
+    """Frequency at vdd -/+ PUSH_MV at (band, fine), and the pushing as a
+    share of their mean frequency a millivolt."""
+    plan = pushing_plan(band, fine)
+    before = cpu_total()
+    data = benchlib.run_all(workdir, [("pushing", pushing_deck(plan), plan.stop)],
+                            parallel=1)["pushing"]
+    spent = cpu_total() - before
+    edges = dcolib.merged_edges(data, vdd)
+    windows = []
+    for slot in (PUSH_SLOTS - 2, PUSH_SLOTS - 1):
+        change = dcolib.change_time(slot - 1)
+        windows.append((change + dcolib.SETTLE, dcolib.change_time(slot)))
+    (low_begin, low_end), (high_begin, high_end) = windows
+    f_low = window_frequency(edges, low_begin, low_end)
+    f_high = window_frequency(edges, high_begin, high_end)
+
+    # the step's window split in halves, to show it settled
+    middle = (high_begin + high_end) / 2
+    drift = window_frequency(edges, middle, high_end) / window_frequency(edges, high_begin, middle) - 1
+    share = (f_high - f_low) / ((f_high + f_low) / 2) / (2 * PUSH_MV)
+    return {"f_low": f_low, "f_high": f_high, "pushing": share, "settle_drift": drift,
+            "band": band, "fine": fine, "cpu": spent}
+
+
+# ---------------------------------------------------------------------------
 # Sampler and retimer thresholds
 # ---------------------------------------------------------------------------
 # A short deck holds the reference receiver, the eight samplers and the

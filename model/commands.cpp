@@ -8,6 +8,8 @@
 #include <complex>
 #include <cstdio>
 #include <fstream>
+#include <functional>
+#include <sstream>
 #include <stdexcept>
 #include <vector>
 
@@ -222,6 +224,8 @@ public:
         chip_.record_reference(nullptr);
         chip_.dco().record_edges(nullptr);
         chip_.set_modulation(0, 0);
+        if (frequency_loop_cycles > counted_) trips.push_back(fm);
+        counted_ = frequency_loop_cycles;
 
         const Transfer transfer =
             sinusoidal_transfer(reference, period, output, period / n_, fm, reference.front());
@@ -231,11 +235,13 @@ public:
 
     std::vector<TransferPoint> points;
     long frequency_loop_cycles = 0;
+    std::vector<double> trips;       // modulation frequencies that left the phase loop
 
 private:
     Chip& chip_;
     int n_;
     double steps_;
+    long counted_ = 0;
 };
 
 struct LoopFigures {
@@ -244,6 +250,7 @@ struct LoopFigures {
     double peak_mhz = 0;
     long frequency_loop_cycles = 0;
     std::vector<TransferPoint> points;
+    std::vector<double> trips;
 };
 
 // A coarse grid from 0.5 MHz with a ratio near 1.34, the peak refined
@@ -298,17 +305,23 @@ LoopFigures sweep(TransferProbe& probe, double high, int grid) {
     figures.peak_mhz = peak_fm * 1e-6;
     figures.frequency_loop_cycles = probe.frequency_loop_cycles;
     figures.points = probe.points;
+    figures.trips = probe.trips;
     std::sort(figures.points.begin(), figures.points.end(),
               [](const TransferPoint& x, const TransferPoint& y) { return x.fm < y.fm; });
     return figures;
 }
 
-// One N and amplitude, from its own start-up and lock
-LoopFigures transfer(const Params& params, int n, const Stimulus& stimulus, bool manual, std::uint64_t seed) {
+// One N and amplitude, from its own start-up and lock. A case's setup runs
+// on the locked chip before the settling cycles.
+using Setup = std::function<void(Bus&)>;
+
+LoopFigures transfer(const Params& params, int n, const Stimulus& stimulus, bool manual, std::uint64_t seed,
+                     const Setup& setup = nullptr) {
     Chip chip(params, seed);
     chip.set_noise(false);
     Bus bus(chip);
     start_locked(bus, params, n, manual);
+    if (setup) setup(bus);
     bus.idle(512);
     TransferProbe probe(chip, n, stimulus.steps);
     return sweep(probe, stimulus.top, stimulus.grid);
@@ -399,8 +412,11 @@ namespace {
 
 double record_us = 0;
 
+// held, when given, tells whether the lock flag and the count of N held
+// in every cycle of the record
 double jitter_run(const Params& params, const Options& options, bool manual,
-                  const std::vector<std::string>& on, bool reference, const std::string& psd) {
+                  const std::vector<std::string>& on, bool reference, const std::string& psd,
+                  const std::function<void(Chip&)>& setup = nullptr, bool* held = nullptr) {
     const int n = 16;
     const long edges = whole_option(options, "edges", 1L << 20) + 2048;
     Chip chip(params, static_cast<std::uint64_t>(whole_option(options, "seed", 1)));
@@ -409,12 +425,17 @@ double jitter_run(const Params& params, const Options& options, bool manual,
     chip.set_reference_noise(reference);
     Bus bus(chip);
     start_locked(bus, params, n, manual);
+    if (setup) setup(chip);
     bus.idle(2048);
 
     std::vector<double> times;
     times.reserve(edges + 64);
     chip.dco().record_edges(&times);
-    while (static_cast<long>(times.size()) < edges) chip.cycle();
+    if (held) *held = true;
+    while (static_cast<long>(times.size()) < edges) {
+        chip.cycle();
+        if (held && (!(chip.logic().read(reg::status) & status::locked) || !chip.last().counts(n))) *held = false;
+    }
     chip.dco().record_edges(nullptr);
 
     const JitterResult result = integrated_jitter(times, 1.0 / (n * params.f_ref));
@@ -607,6 +628,519 @@ void run_agree(const Params& params, const Options& options) {
     std::printf("initial_error_ps = %.3f\n", initial * 1e12);
     std::printf("final_error_ps = %.3f\n", tail / hold * 1e12);
     std::printf("edges = %ld\n", edges);
+}
+
+// ---------------------------------------------------------------------------
+// supply and drift
+// ---------------------------------------------------------------------------
+// Both cases start from calibration and lock at N = 16 in the automatic
+// mode, with no noise, and move the ring through the DCO's frequency
+// offset. A supply step is a step of the pushing times the step, applied
+// half a reference cycle before cycle 0. A drift is a ramp of the frequency
+// change that moves the locked code by the given codes on the band's
+// measured curve, slow against the loop.
+
+namespace {
+
+constexpr int case_n = 16;
+constexpr int case_hold = 64;
+constexpr long case_settle = 512;
+
+struct CodePoint {
+    int band = 0;
+    double fine = 0;
+};
+
+// Mean fine code over the next cycles, and the band at their end
+CodePoint mean_code(Bus& bus, long cycles) {
+    double sum = 0;
+    for (long i = 0; i < cycles; ++i) {
+        bus.idle();
+        sum += bus.chip().last().fine;
+    }
+    return {bus.chip().last().band, sum / cycles};
+}
+
+// Worst bandwidth and peaking of the row's stimuli at each N, the case's
+// setup run from each pair's own lock
+struct RowPoint {
+    double bandwidth = 0;
+    int bandwidth_n = 0;
+    double bandwidth_steps = 0;
+    double low = INFINITY;
+    double high = -INFINITY;
+    double peaking = -INFINITY;
+    int peaking_n = 0;
+    double peaking_steps = 0;
+    std::string tripped;
+};
+
+RowPoint row_point(const Params& params, const std::vector<int>& ns, const std::function<void(Bus&, int)>& setup,
+                   std::uint64_t seed) {
+    RowPoint point;
+    double margin = INFINITY;
+    for (const auto& stimulus : stimuli) {
+        if (!stimulus.row) continue;
+        for (int n : ns) {
+            const LoopFigures figures =
+                transfer(params, n, stimulus, false, seed, [&, n](Bus& bus) { setup(bus, n); });
+            const std::string tag = "n" + std::to_string(n) + "_" + stimulus.tag;
+            if (figures.frequency_loop_cycles > 0) {
+                std::string at;
+                for (const double fm : figures.trips) {
+                    char text[24];
+                    std::snprintf(text, sizeof text, "%s%.2f", at.empty() ? "" : " and ", fm * 1e-6);
+                    at += text;
+                }
+                point.tripped += (point.tripped.empty() ? "" : ", ") + tag + " at " + at + " MHz";
+            }
+            if (band_margin(figures.bandwidth) < margin) {
+                margin = band_margin(figures.bandwidth);
+                point.bandwidth = figures.bandwidth;
+                point.bandwidth_n = n;
+                point.bandwidth_steps = stimulus.steps;
+            }
+            point.low = std::min(point.low, figures.bandwidth);
+            point.high = std::max(point.high, figures.bandwidth);
+            if (figures.peaking_db > point.peaking) {
+                point.peaking = figures.peaking_db;
+                point.peaking_n = n;
+                point.peaking_steps = stimulus.steps;
+            }
+        }
+    }
+    return point;
+}
+
+void print_row_point(const std::string& prefix, const RowPoint& point) {
+    std::printf("%s_bandwidth_mhz = %.3f\n", prefix.c_str(), point.bandwidth * 1e-6);
+    std::printf("%s_bandwidth_n = %d\n", prefix.c_str(), point.bandwidth_n);
+    std::printf("%s_bandwidth_steps = %g\n", prefix.c_str(), point.bandwidth_steps);
+    std::printf("%s_bandwidth_low_mhz = %.3f\n", prefix.c_str(), point.low * 1e-6);
+    std::printf("%s_bandwidth_high_mhz = %.3f\n", prefix.c_str(), point.high * 1e-6);
+    std::printf("%s_peaking_db = %.3f\n", prefix.c_str(), point.peaking);
+    std::printf("%s_peaking_n = %d\n", prefix.c_str(), point.peaking_n);
+    std::printf("%s_peaking_steps = %g\n", prefix.c_str(), point.peaking_steps);
+    std::printf("%s_selector_trips = %d\n", prefix.c_str(), point.tripped.empty() ? 0 : 1);
+    if (!point.tripped.empty())
+        std::printf("note: %s: the selector left the phase loop under %s\n", prefix.c_str(), point.tripped.c_str());
+}
+
+// A case's cycles from cycle 0, with the codes after each edge
+struct CaseTrace {
+    std::vector<RelockCycle> record;
+    std::vector<int> band;
+    std::vector<int> fine;
+    std::uint16_t errors = 0;
+
+    void keep(const Chip& chip) {
+        band.push_back(chip.last().band);
+        fine.push_back(chip.last().fine);
+    }
+};
+
+// Lock, drops and relock of a case. Relock is counted from from, the
+// first cycle of the record that it judges.
+struct CaseFigures {
+    bool held = true;
+    int drops = 0;
+    long first_drop = -1;
+    Relock relock;
+    bool lost_after = false;
+    int band_after = 0;
+    double fine_after = 0;
+};
+
+CaseFigures judge(const CaseTrace& trace, long from, long tail) {
+    CaseFigures figures;
+    const auto& record = trace.record;
+    bool previous = true;
+    for (size_t i = 0; i < record.size(); ++i) {
+        if (previous && !record[i].locked) {
+            ++figures.drops;
+            if (figures.first_drop < 0) figures.first_drop = static_cast<long>(i);
+        }
+        if (!record[i].locked || !record[i].phase_loop) figures.held = false;
+        previous = record[i].locked;
+    }
+    const std::vector<RelockCycle> judged(record.begin() + from, record.end());
+    figures.relock = measure_relock(judged, case_n, case_hold);
+    if (figures.relock.cycles >= 0) {
+        for (size_t i = figures.relock.cycles; i < judged.size(); ++i)
+            if (!judged[i].locked || std::fabs(judged[i].advance - case_n) >= 0.5) figures.lost_after = true;
+    }
+    double sum = 0;
+    for (size_t i = trace.fine.size() - tail; i < trace.fine.size(); ++i) sum += trace.fine[i];
+    figures.fine_after = sum / tail;
+    figures.band_after = trace.band.back();
+    return figures;
+}
+
+void print_errors(const std::string& prefix, std::uint16_t errors) {
+    std::printf("%s_error_flags = %d\n", prefix.c_str(), errors);
+    std::string names;
+    const std::pair<std::uint16_t, const char*> flags[] = {{error::runout, "band run-out"},
+                                                           {error::trim, "trim failure"},
+                                                           {error::round_trips, "round trips"},
+                                                           {error::loss_of_lock, "loss of lock"}};
+    for (const auto& [bit, name] : flags)
+        if (errors & bit) names += (names.empty() ? "" : ", ") + std::string(name);
+    if (!names.empty()) std::printf("note: %s sets %s\n", prefix.c_str(), names.c_str());
+}
+
+void print_case(const std::string& prefix, const CaseFigures& figures) {
+    std::printf("%s_lock_held = %d\n", prefix.c_str(), figures.held ? 1 : 0);
+    std::printf("%s_lock_drops = %d\n", prefix.c_str(), figures.drops);
+    if (figures.first_drop >= 0) std::printf("%s_first_drop_cycle = %ld\n", prefix.c_str(), figures.first_drop);
+    std::printf("%s_relocked = %d\n", prefix.c_str(), figures.relock.cycles >= 0 && !figures.lost_after ? 1 : 0);
+    if (figures.relock.cycles >= 0) {
+        std::printf("%s_relock_cycles = %d\n", prefix.c_str(), figures.relock.cycles);
+        std::printf("%s_flag_return_cycles = %d\n", prefix.c_str(), figures.relock.flag);
+        std::printf("%s_phase_settling_cycles = %d\n", prefix.c_str(), figures.relock.settle);
+    }
+    std::printf("%s_band_after = %d\n", prefix.c_str(), figures.band_after);
+    std::printf("%s_fine_after = %.2f\n", prefix.c_str(), figures.fine_after);
+}
+
+std::ofstream open_trace(const Options& options) {
+    const std::string path = text_option(options, "csv");
+    std::ofstream csv;
+    if (path.empty()) return csv;
+    csv.open(path);
+    if (!csv) throw std::runtime_error("cannot write " + path);
+    csv << "case,cycle,offset_mhz,phase,advance,band,fine,locked,phase_loop\n";
+    return csv;
+}
+
+void write_trace(std::ofstream& csv, const std::string& name, const CaseTrace& trace,
+                 const std::vector<double>& offsets) {
+    if (!csv) return;
+    for (size_t i = 0; i < trace.record.size(); ++i) {
+        const auto& cycle = trace.record[i];
+        csv << name << ',' << i << ',' << offsets[i] * 1e-6 << ',' << cycle.phase << ',' << cycle.advance << ','
+            << trace.band[i] << ',' << trace.fine[i] << ',' << cycle.locked << ',' << cycle.phase_loop << '\n';
+    }
+}
+
+}  // namespace
+
+void run_supply(const Params& params, const Options& options) {
+    allow(options, {"pushing-pct-per-mv", "step-mv", "window", "seed", "csv"});
+    const double pushing = option(options, "pushing-pct-per-mv") / 100;
+    const double step_mv = option(options, "step-mv", 10);
+    const long window = whole_option(options, "window", 8192);
+    const auto seed = static_cast<std::uint64_t>(whole_option(options, "seed", 1));
+    if (!(pushing > 0) || !(step_mv > 0)) throw std::runtime_error("supply needs a positive pushing and step");
+    if (window < 4 * case_settle) throw std::runtime_error("--window must hold 2048 cycles or more");
+    std::ofstream csv = open_trace(options);
+
+    const double f_dco = case_n * params.f_ref;
+    std::printf("note: supply steps from lock at N = %d, as a DCO frequency step of the pushing times the step; "
+                "relock counted from the step\n", case_n);
+    std::printf("supply_step_mv = %g\n", step_mv);
+    std::printf("supply_step_offset_mhz = %.3f\n", pushing * step_mv * f_dco * 1e-6);
+    for (const double sign : {1.0, -1.0}) {
+        const std::string prefix = sign > 0 ? "supply_step_up" : "supply_step_down";
+        const double offset = sign * pushing * step_mv * f_dco;
+
+        Chip chip(params, seed);
+        chip.set_noise(false);
+        Bus bus(chip);
+        start_automatic(bus, case_n);
+        bus.write(reg::error, 0x1f);
+        const CodePoint before = mean_code(bus, case_settle);
+
+        CaseTrace trace;
+        chip.dco().set_offset(offset);
+        trace.record = record_cycles(bus, window, [&](long) { trace.keep(chip); });
+        trace.errors = bus.read(reg::error);
+        const CaseFigures figures = judge(trace, 0, case_settle);
+        write_trace(csv, prefix, trace, std::vector<double>(trace.record.size(), offset));
+
+        std::printf("%s_band_before = %d\n", prefix.c_str(), before.band);
+        std::printf("%s_fine_before = %.2f\n", prefix.c_str(), before.fine);
+        print_case(prefix, figures);
+        print_errors(prefix, trace.errors);
+
+        const RowPoint point = row_point(
+            params, {case_n},
+            [&](Bus& on, int n) {
+                on.chip().dco().set_offset(sign * pushing * step_mv * n * on.chip().params().f_ref);
+                on.idle(window);
+                wait_locked(on, n, window);
+            },
+            seed);
+        print_row_point(prefix, point);
+    }
+
+    // The row's stimuli at offsets of an eighth to seven eighths of a code
+    // about each N's own lock, which moves the limit cycle against the
+    // thresholds with the DCO gain unchanged
+    RowPoint spread;
+    spread.bandwidth = NAN;
+    double margin = INFINITY;
+    for (int eighth = 1; eighth < 8; ++eighth) {
+        const RowPoint point = row_point(
+            params, {8, 12, 16},
+            [&](Bus& on, int n) {
+                const CodePoint locked = mean_code(on, case_settle);
+                on.chip().dco().set_offset(eighth / 8.0 * params.curve(locked.band).slope(locked.fine));
+                on.idle(case_settle);
+                wait_locked(on, n, window);
+            },
+            seed);
+        if (band_margin(point.bandwidth) < margin) {
+            margin = band_margin(point.bandwidth);
+            spread.bandwidth = point.bandwidth;
+            spread.bandwidth_n = point.bandwidth_n;
+            spread.bandwidth_steps = point.bandwidth_steps;
+        }
+        spread.low = std::min(spread.low, point.low);
+        spread.high = std::max(spread.high, point.high);
+        if (point.peaking > spread.peaking) {
+            spread.peaking = point.peaking;
+            spread.peaking_n = point.peaking_n;
+            spread.peaking_steps = point.peaking_steps;
+        }
+        if (!point.tripped.empty())
+            spread.tripped += (spread.tripped.empty() ? "" : ", ") + std::to_string(eighth) + "/8: " + point.tripped;
+    }
+    std::printf("note: subcode figures take the row's stimuli at N = 8, 12 and 16 with the DCO offset by 1/8 "
+                "to 7/8 of a code from each lock\n");
+    print_row_point("subcode", spread);
+}
+
+void run_drift(const Params& params, const Options& options) {
+    allow(options, {"codes", "ramp-us", "hold", "seed", "csv"});
+    const double codes = option(options, "codes", 32);
+    const double ramp_us = option(options, "ramp-us", 100);
+    const long hold = whole_option(options, "hold", 8192);
+    const auto seed = static_cast<std::uint64_t>(whole_option(options, "seed", 1));
+    const long ramp = std::lround(ramp_us * 1e-6 * params.f_ref);
+    if (!(codes > 0) || ramp < 1) throw std::runtime_error("drift needs positive codes and ramp");
+    if (hold < 4 * case_settle) throw std::runtime_error("--hold must hold 2048 cycles or more");
+    std::ofstream csv = open_trace(options);
+
+    // Frequency change that moves the locked code by the codes, and its ramp
+    const auto change = [&](const CodePoint& at, double sign) {
+        const auto& curve = params.curve(at.band);
+        return curve.frequency(at.fine) - curve.frequency(at.fine + sign * codes);
+    };
+    const auto ramped = [&](long cycle, double full) {
+        return full * std::min(1.0, static_cast<double>(cycle + 1) / ramp);
+    };
+
+    std::printf("note: drift from lock at N = %d, a ramp of the DCO frequency over %ld cycles that moves the "
+                "locked code on the band's curve, held for %ld more; relock counted from the first drop\n",
+                case_n, ramp, hold);
+    std::printf("drift_codes = %g\n", codes);
+    std::printf("drift_ramp_us = %g\n", ramp / params.f_ref * 1e6);
+    for (const double sign : {1.0, -1.0}) {
+        const std::string prefix = sign > 0 ? "drift_up" : "drift_down";
+
+        Chip chip(params, seed);
+        chip.set_noise(false);
+        Bus bus(chip);
+        start_automatic(bus, case_n);
+        bus.write(reg::error, 0x1f);
+        const CodePoint before = mean_code(bus, case_settle);
+        const double full = change(before, sign);
+        const auto& curve = params.curve(before.band);
+
+        CaseTrace trace;
+        std::vector<double> offsets;
+        chip.dco().set_offset(ramped(0, full));
+        trace.record = record_cycles(bus, ramp + hold, [&](long i) {
+            trace.keep(chip);
+            offsets.push_back(chip.dco().offset());
+            chip.dco().set_offset(ramped(i + 1, full));
+        });
+        trace.errors = bus.read(reg::error);
+        const CaseTrace& judged = trace;
+        CaseFigures figures = judge(judged, 0, case_settle);
+        if (figures.first_drop >= 0) figures = judge(judged, figures.first_drop, case_settle);
+        else figures.relock = Relock{};
+        write_trace(csv, prefix, trace, offsets);
+
+        std::printf("%s_band_before = %d\n", prefix.c_str(), before.band);
+        std::printf("%s_fine_before = %.2f\n", prefix.c_str(), before.fine);
+        std::printf("%s_offset_mhz = %.3f\n", prefix.c_str(), full * 1e-6);
+        std::printf("%s_kdco_before_mhz_per_lsb = %.4f\n", prefix.c_str(), curve.slope(before.fine) * 1e-6);
+        print_case(prefix, figures);
+        std::printf("%s_kdco_after_mhz_per_lsb = %.4f\n", prefix.c_str(),
+                    params.curve(figures.band_after).slope(figures.fine_after) * 1e-6);
+        print_errors(prefix, trace.errors);
+
+        const RowPoint point = row_point(
+            params, {8, 12, 16},
+            [&](Bus& on, int n) {
+                Chip& at = on.chip();
+                const CodePoint locked = mean_code(on, case_settle);
+                const double target = change(locked, sign);
+                for (long i = 0; i < ramp; ++i) {
+                    at.dco().set_offset(ramped(i, target));
+                    on.idle();
+                }
+                on.idle(case_settle);
+                wait_locked(on, n, hold);
+            },
+            seed);
+        print_row_point(prefix, point);
+    }
+}
+
+// ---------------------------------------------------------------------------
+// supply tone
+// ---------------------------------------------------------------------------
+// The jitter run of the row, every noise source on and the same seed, with
+// a sinusoidal supply tone seen as the DCO's frequency modulation of the
+// pushing times the tone. For each tone frequency the amplitude that takes
+// the integrated jitter to the limit is found from a few runs, each next
+// amplitude scaled as if the tone's part added in quadrature.
+
+namespace {
+
+std::vector<double> frequency_list(const std::string& text) {
+    std::vector<double> list;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, ',')) {
+        size_t used = 0;
+        double value = 0;
+        try {
+            value = std::stod(item, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || used != item.size() || !(value > 0)) throw std::runtime_error("bad --tone-mhz list");
+        list.push_back(value * 1e6);
+    }
+    if (list.empty()) throw std::runtime_error("empty --tone-mhz list");
+    return list;
+}
+
+std::string number_tag(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", value);
+    std::string tag = text;
+    std::replace(tag.begin(), tag.end(), '.', 'p');
+    return tag;
+}
+
+}  // namespace
+
+void run_tone(const Params& params, const Options& options) {
+    allow(options, {"pushing-pct-per-mv", "tone-mhz", "limit-ps", "tolerance", "runs", "seed", "edges", "csv", "base-ps"});
+    if (!params.has_noise) throw std::runtime_error("the parameter file holds no noise, so it gives no jitter");
+    const double pushing = option(options, "pushing-pct-per-mv") / 100;
+    const double limit = option(options, "limit-ps", 5) * 1e-12;
+    const double tolerance = option(options, "tolerance", 0.02);
+    const long runs = whole_option(options, "runs", 8);
+    const std::string list = text_option(options, "tone-mhz");
+    const auto tones = frequency_list(list.empty() ? "1,5,20,50" : list);
+    if (!(pushing > 0) || !(limit > 0) || !(tolerance > 0) || runs < 1)
+        throw std::runtime_error("tone needs a positive pushing, limit, tolerance and run count");
+    const std::string path = text_option(options, "csv");
+    std::ofstream csv;
+    if (!path.empty()) {
+        csv.open(path);
+        if (!csv) throw std::runtime_error("cannot write " + path);
+        csv << "tone_mhz,amplitude_mv,jitter_ps,lock_held\n";
+    }
+
+    std::vector<std::string> groups;
+    for (const auto& source : params.sources) groups.push_back(source.name);
+    const double f_dco = case_n * params.f_ref;
+
+    // The jitter command's own figure may be passed in, as the same run
+    double base = option(options, "base-ps", 0) * 1e-12;
+    if (base <= 0) {
+        bool base_held = false;
+        base = jitter_run(params, options, false, groups, true, "", nullptr, &base_held);
+        if (!base_held) throw std::runtime_error("the jitter run without a tone lost lock");
+    }
+    if (base >= limit) throw std::runtime_error("the jitter run without a tone is at the limit already");
+    std::printf("note: supply tone at the DCO as pushing times the tone; jitter of the row's run with every "
+                "noise source on, 10 kHz to 100 MHz\n");
+    std::printf("supply_tone_base_jitter_ps = %.4f\n", base * 1e12);
+
+    // First guesses through the linear loop of the jitter split. Inside the
+    // loop's band the bang-bang loop rejects a tone far better than that, so
+    // a tone there starts from the amplitude found at the next higher one.
+    const auto seed = static_cast<std::uint64_t>(whole_option(options, "seed", 1));
+    const double split = transfer(params, case_n, two_steps(), false, seed).bandwidth;
+    const double split_gain = matched_gain(split, params.f_ref);
+    std::vector<double> order = tones;
+    std::sort(order.begin(), order.end(), std::greater<double>());
+
+    const std::string limit_tag = number_tag(limit * 1e12);
+    const auto tone_part = [&](double jitter) { return std::sqrt(std::max(jitter * jitter - base * base, 0.0)); };
+    const double wanted = tone_part(limit);
+    double above = INFINITY;
+    for (const double fm : order) {
+        const std::string tag = number_tag(fm * 1e-6) + "mhz";
+        const double open = std::sqrt(2.0) * wanted * 2 * M_PI * fm / pushing;
+        double amplitude = open / std::abs(1.0 - linear_transfer(fm, params.f_ref, split_gain));
+        if (fm < split && std::isfinite(above)) amplitude = std::max(amplitude, above);
+
+        // The tone's part is taken to add to the base in quadrature. Without
+        // a bracket each step scales the amplitude by the part still
+        // wanted; with one, log amplitude is interpolated against log part.
+        // A run that loses lock counts as above the limit.
+        struct Run {
+            double amplitude;
+            double jitter;
+        };
+        Run low{0, 0}, high{INFINITY, INFINITY};
+        long used = 0;
+        double found = -1, found_jitter = 0;
+        while (found < 0) {
+            if (used == runs)
+                throw std::runtime_error("no tone amplitude at " + tag + " gave the limit within " +
+                                         std::to_string(runs) + " runs");
+            bool held = false;
+            double jitter = INFINITY;
+            const double hz = pushing * amplitude * f_dco;
+            try {
+                jitter = jitter_run(params, options, false, groups, true, "",
+                                    [&](Chip& chip) { chip.dco().set_tone(hz, fm); }, &held);
+            } catch (const std::runtime_error&) {
+                held = false;
+            }
+            ++used;
+            if (!held) jitter = INFINITY;
+            if (csv) csv << fm * 1e-6 << ',' << amplitude << ',' << jitter * 1e12 << ',' << held << '\n';
+            if (std::fabs(jitter - limit) <= tolerance * limit) {
+                found = amplitude;
+                found_jitter = jitter;
+                break;
+            }
+            if (jitter < limit) low = {amplitude, jitter};
+            else high = {amplitude, jitter};
+
+            const bool bracket = low.amplitude > 0 && std::isfinite(high.amplitude);
+            const double low_part = tone_part(low.jitter);
+            if (bracket && std::isfinite(high.jitter) && low_part > 0.02 * wanted) {
+                const double share = std::log(wanted / low_part) / std::log(tone_part(high.jitter) / low_part);
+                amplitude = low.amplitude * std::pow(high.amplitude / low.amplitude, std::clamp(share, 0.15, 0.85));
+                if (high.amplitude / low.amplitude < 1 + tolerance) {
+                    found = low.amplitude * std::pow(high.amplitude / low.amplitude, std::clamp(share, 0.0, 1.0));
+                    found_jitter = limit;
+                }
+            } else if (bracket) {
+                amplitude = std::sqrt(low.amplitude * high.amplitude);
+            } else if (!std::isfinite(jitter)) {
+                amplitude /= 3;
+            } else {
+                const double part = tone_part(jitter);
+                amplitude *= part > 0.02 * wanted ? std::clamp(wanted / part, 0.5, 1.25) : 3.0;
+            }
+        }
+        above = found;
+        std::printf("supply_tone_runs_%s = %ld\n", tag.c_str(), used);
+        std::printf("supply_tone_jitter_ps_%s = %.4f\n", tag.c_str(), found_jitter * 1e12);
+        std::printf("supply_tone_mv_at_%sps_%s = %.4f\n", limit_tag.c_str(), tag.c_str(), found);
+    }
 }
 
 }  // namespace ikadro::model

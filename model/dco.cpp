@@ -74,14 +74,24 @@ void Dco::set_all_noise(bool on) {
 // ---------------------------------------------------------------------------
 // Frequency and its integral
 // ---------------------------------------------------------------------------
-// f(s) = F_band(x(s)) + B e^(-s/band_tau) + offset, with the effective fine
-// code x(s) = x_t + U e^(-s/dac_tau). With F quadratic the integral has a
-// closed form.
+// f(s) = F_band(x(s)) + B e^(-s/band_tau) + offset + A sin(w (t + s - t_a)),
+// with the effective fine code x(s) = x_t + U e^(-s/dac_tau). With F
+// quadratic the integral has a closed form.
+
+void Dco::set_tone(double hz, double frequency) {
+    tone_hz_ = frequency > 0 ? hz : 0.0;
+    tone_omega_ = 2.0 * M_PI * frequency;
+    tone_start_ = time_;
+}
+
+double Dco::tone(double s) const {
+    return tone_hz_ != 0 ? tone_hz_ * std::sin(tone_omega_ * (time_ + s - tone_start_)) : 0.0;
+}
 
 double Dco::rate(double s) const {
     const double residual = dac_residual_ != 0 ? dac_residual_ * std::exp(-s / dac_tau_) : 0.0;
     const double band_part = band_residual_ != 0 ? band_residual_ * std::exp(-s / band_tau_) : 0.0;
-    return curves_[band_].at(fine_target_ + residual) + band_part + offset_;
+    return curves_[band_].at(fine_target_ + residual) + band_part + offset_ + tone(s);
 }
 
 double Dco::frequency() const { return rate(0); }
@@ -98,13 +108,19 @@ double Dco::integral(double h) const {
     }
     if (band_residual_ != 0)
         cycles += band_residual_ * band_tau_ * -std::expm1(-h / band_tau_);
+    // cos a - cos b written as a product, which keeps short steps exact
+    if (tone_hz_ != 0) {
+        const double half = 0.5 * tone_omega_ * h;
+        const double middle = tone_omega_ * (time_ - tone_start_) + half;
+        cycles += 2.0 * tone_hz_ / tone_omega_ * std::sin(middle) * std::sin(half);
+    }
     return cycles;
 }
 
 double Dco::time_to_advance(double cycles) const {
     if (cycles <= 0) return 0;
     double h = cycles / rate(0);
-    if (dac_residual_ == 0 && band_residual_ == 0) return h;
+    if (dac_residual_ == 0 && band_residual_ == 0 && tone_hz_ == 0) return h;
     for (int i = 0; i < 50; ++i) {
         const double step = (integral(h) - cycles) / rate(h);
         h -= step;

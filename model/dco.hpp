@@ -57,12 +57,14 @@ public:
     const std::array<BandCurve, bands>& table() const { return table_; }
     void set_offset(double hz) { offset_ = hz; }
     double offset() const { return offset_; }
+    void set_tone(double hz, double frequency);   // sinusoidal FM, hz peak, from zero now
     void step_phase(double cycles) { fraction_ += cycles; }
     void set_start_shift(double cycles) { start_shift_ = cycles; }
 
 private:
     double rate(double s) const;             // Hz, s after now, noise left out
     double integral(double h) const;         // cycles over the next h
+    double tone(double s) const;             // Hz, s after now
     void evolve(double h);                   // codes' lag and phase over h
     void normalise();
 
@@ -81,6 +83,9 @@ private:
     double phase0_;
     double offset_ = 0;
     double start_shift_ = 0;
+    double tone_hz_ = 0;
+    double tone_omega_ = 0;                  // rad/s
+    double tone_start_ = 0;
 
     double time_ = 0;
     std::int64_t whole_ = 0;

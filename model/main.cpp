@@ -20,7 +20,10 @@ const char* usage =
     "  bandwidth [--csv FILE] [--mode auto|manual]\n"
     "  jitter    [--seed S] [--psd FILE] [--edges COUNT] [--mode auto|manual]\n"
     "  agree     --band B --fine-q88 F --target T --kp-q12 P --ki-q12 I --offset-hz X\n"
-    "            --start-ps E --edges K --csv FILE [--n 16]\n";
+    "            --start-ps E --edges K --csv FILE [--n 16]\n"
+    "  supply    --pushing-pct-per-mv P [--step-mv 10] [--window CYCLES] [--csv FILE]\n"
+    "  drift     [--codes 32] [--ramp-us 100] [--hold CYCLES] [--csv FILE]\n"
+    "  tone      --pushing-pct-per-mv P [--tone-mhz 1,5,20,50] [--limit-ps 5] [--csv FILE]\n";
 
 }  // namespace
 
@@ -43,6 +46,9 @@ int main(int argc, char** argv) {
         else if (command == "bandwidth") run_bandwidth(params, options);
         else if (command == "jitter") run_jitter(params, options);
         else if (command == "agree") run_agree(params, options);
+        else if (command == "supply") run_supply(params, options);
+        else if (command == "drift") run_drift(params, options);
+        else if (command == "tone") run_tone(params, options);
         else throw std::runtime_error("unknown command " + command + "\n" + usage);
     } catch (const std::exception& error) {
         std::fflush(stdout);

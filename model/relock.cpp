@@ -70,22 +70,37 @@ Relock measure_relock(const std::vector<RelockCycle>& record, int n, int hold) {
     return relock;
 }
 
+namespace {
+
+void keep_cycle(Bus& bus, std::vector<RelockCycle>& record, const std::function<void(long)>& each) {
+    const auto& edge = bus.chip().last();
+    const std::uint16_t word = bus.read(reg::status);
+    record.push_back({edge.phase, edge.advance, (word & status::locked) != 0, (word & status::phase_loop) != 0});
+    if (each) each(static_cast<long>(record.size()) - 1);
+}
+
+}  // namespace
+
 std::vector<RelockCycle> record_move(Bus& bus, int n, long window, const std::function<void(long)>& each) {
     if (window < 1) throw std::runtime_error("a move must be recorded for at least one cycle");
     std::vector<RelockCycle> record;
     record.reserve(window);
-    const auto keep = [&]() {
-        const auto& edge = bus.chip().last();
-        const std::uint16_t word = bus.read(reg::status);
-        record.push_back({edge.phase, edge.advance, (word & status::locked) != 0,
-                          (word & status::phase_loop) != 0});
-        if (each) each(static_cast<long>(record.size()) - 1);
-    };
     bus.write(reg::n, static_cast<std::uint16_t>(n));
-    keep();
+    keep_cycle(bus, record, each);
     for (long i = 1; i < window; ++i) {
         bus.idle();
-        keep();
+        keep_cycle(bus, record, each);
+    }
+    return record;
+}
+
+std::vector<RelockCycle> record_cycles(Bus& bus, long window, const std::function<void(long)>& each) {
+    if (window < 1) throw std::runtime_error("a record must hold at least one cycle");
+    std::vector<RelockCycle> record;
+    record.reserve(window);
+    for (long i = 0; i < window; ++i) {
+        bus.idle();
+        keep_cycle(bus, record, each);
     }
     return record;
 }

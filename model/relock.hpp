@@ -42,6 +42,11 @@ Relock measure_relock(const std::vector<RelockCycle>& record, int n, int hold = 
 std::vector<RelockCycle> record_move(Bus& bus, int n, long window,
                                      const std::function<void(long)>& each = nullptr);
 
+// Records window cycles from the next one, which is cycle 0, with no write.
+// A testbench changes the chip first, for example the DCO's offset.
+std::vector<RelockCycle> record_cycles(Bus& bus, long window,
+                                       const std::function<void(long)>& each = nullptr);
+
 // Every ordered pair of N from 8 to 16 in one Euler circuit from 16, so that
 // each move starts from the lock of the one before
 std::vector<std::pair<int, int>> relock_moves();

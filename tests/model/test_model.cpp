@@ -123,6 +123,34 @@ void dco_integral() {
     check(near(dco.frequency(), params.band[61].frequency(180), 1.0), "the DCO settles to its table");
 }
 
+// A supply tone's closed-form phase against the same numerical integral
+void dco_tone() {
+    const Params params = parameters(parameter_text());
+    Dco dco(params, 1), reference(params, 1);
+    for (Dco* ring : {&dco, &reference}) {
+        ring->set_codes(60, 100);
+        ring->set_enable(true);
+        ring->advance(2e-9);
+        ring->set_tone(20e6, 50e6);
+        ring->advance(3.3e-9);
+    }
+    const double begin = dco.whole() + dco.fraction();
+
+    double expected = 0;
+    const double step = 1e-15;
+    for (int i = 0; i < 200000; ++i) {
+        const double before = reference.frequency();
+        reference.advance(reference.time() + step);
+        expected += 0.5 * (before + reference.frequency()) * step;
+    }
+    dco.advance(reference.time());
+    const double advanced = dco.whole() + dco.fraction() - begin;
+    check(near(advanced, expected, 1e-6), "the DCO phase under a supply tone matches its integral");
+
+    const double swing = 20e6 * std::sin(2 * M_PI * 50e6 * (dco.time() - 2e-9));
+    check(near(dco.frequency(), params.band[60].frequency(100) + swing, 1.0), "the tone adds to the table's frequency");
+}
+
 // The first rising crossing comes dco_start after the enable
 void dco_start() {
     const Params params = parameters(parameter_text());
@@ -243,6 +271,7 @@ void white_noise() {
 int main() {
     reader();
     dco_integral();
+    dco_tone();
     dco_start();
     total_phase();
     manual_loop();
