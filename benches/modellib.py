@@ -457,9 +457,14 @@ def pushing(workdir, vdd, band, fine):
     f_low = window_frequency(edges, low_begin, low_end)
     f_high = window_frequency(edges, high_begin, high_end)
 
-    # the step's window split in halves, to show it settled
-    middle = (high_begin + high_end) / 2
-    drift = window_frequency(edges, middle, high_end) / window_frequency(edges, high_begin, middle) - 1
+    # Settling: each window split in halves. The ring slows at every rising
+    # reference edge, which falls in the first half, so the step's window is
+    # compared against the same split of the window before it.
+    def halves(begin, end):
+        middle = (begin + end) / 2
+        return window_frequency(edges, middle, end) / window_frequency(edges, begin, middle)
+
+    drift = halves(high_begin, high_end) / halves(low_begin, low_end) - 1
     share = (f_high - f_low) / ((f_high + f_low) / 2) / (2 * PUSH_MV)
     return {"f_low": f_low, "f_high": f_high, "pushing": share, "settle_drift": drift,
             "band": band, "fine": fine, "cpu": spent}
