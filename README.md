@@ -74,6 +74,8 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 
 Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at 8220cf4 of the `model` bench, which took 503, 359 and 423 s of CPU at tt, ss and ff. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
 
+Beside these rows the `model` bench measures the ring's supply pushing at its 4.0 GHz code, 0.264, 0.274 and 0.237 % a millivolt at tt, ss and ff, and runs a ±10 mV supply step, a drift of 32 fine codes either way and a supply tone, without changing any row (Ikadro loop model, sections 4.7 and 4.8). A 10 mV step drops lock at every corner, the relock after −10 mV takes 254 to 274 cycles, and the bandwidth at the new code reaches 13.2 MHz, since the gain is trimmed only at calibration. A drift of 32 codes holds lock but moves the bandwidth to between 3.81 and 11.3 MHz. At tt the jitter row's 5 ps allows a supply tone of 0.232, 0.222, 0.197 and 0.612 mV at 1, 5, 20 and 50 MHz. These are model figures on schematic block parameters from the bench at 9de5470, and they add 94, 41 and 52 s of CPU at tt, ss and ff.
+
 The logic's own benches are listed below.
 
 | Bench | Result |

@@ -197,3 +197,6 @@ The cut bench at tt (5 ps) settled in 60 ns and then held its phase at −21.5 t
 
 The loop bench takes the slope and rise time of the threshold deck from its own walk. At ff (39.4 V/ns and 51.0 ps) the deck's first run stopped on a collapsed step on `ref_in` at 0.74 ns, before the first reference edge. A clock edge 2 % or 5 % slower, or 5 % faster, ran, and 2 % slower ran all eight runs. Fix: a collapse of the threshold deck is tried again with the clock edge 2 % slower, up to twice. The bench's note of a retry leaves out ngspice's message, because signoff voids a run whose output holds it. At tt (4 ps walk) the first run of the deck then stopped at 1.35 ns on the input of the kit buffer of `pll_en`, and the retry ran all eight.
 
+### 4.11 Supply step and code drift at the trimmed gain
+
+The model's supply step and drift cases (`model` bench at 9de5470, tt, ss and ff, model figures on schematic block parameters) miss three rows. The ring pushes 0.24 to 0.27 % a millivolt, so a 10 mV step moves it by 95 to 109 MHz and drops lock at every corner. After −10 mV the frequency loop steps the band before the hand-over, and the relock takes 254 to 274 cycles against the 200 of the relock row. After +10 mV the code lands 56 to 71 codes lower, and after −10 mV at tt and ss one band up at fine 101 to 115, where the DCO gain is 27 to 39 % higher than at the trim, and the bandwidth reaches 10.4 to 13.2 MHz. A drift of 32 codes holds lock but moves the DCO gain by 17 to 20 %, which gives 3.81 MHz at tt after +32 and 11.3 MHz at ss and ff after −32. The cause is that the gain is trimmed once, at calibration, while the fine DAC's gain halves across its range (its sources work in triode on the header's drop). An offset of a fraction of a code alone, with the gain unchanged, spreads the bandwidth over 4.30 to 9.13 MHz at tt and lets the two-step stimulus trip the selector at 30 MHz. No fix is in the design yet. A gain trim repeated in lock, or a DAC whose gain holds over its range with the regulated ring of the redesign, would be needed. Until then the cases print these figures beside the rows (Ikadro loop model, section 4.7).

@@ -18,7 +18,7 @@ The phase φ is kept in cycles, with a whole part that counts rising `p0` crossi
 
 Δφ = (F_b(x_t) + f_off)·h + F_b′(x_t)·U·τ_d·(1 − e^(−h/τ_d)) + c₂·U²·(τ_d/2)·(1 − e^(−2h/τ_d)) + B·τ_b·(1 − e^(−h/τ_b)),
 
-where c₂ is the quadratic coefficient of the band and f_off a forced frequency offset (zero unless a testbench or the `agree` command sets it). Edge times are found by Newton's method on this expression.
+where c₂ is the quadratic coefficient of the band and f_off a forced frequency offset (zero unless a testbench or the `agree` command sets it). A supply tone, set by the `tone` command, adds A·sin(ω(t − t_a)) to the frequency from the time t_a at which it is set, and (2A/ω)·sin(ω(t − t_a) + ωh/2)·sin(ωh/2) to Δφ over the interval from t. Edge times are found by Newton's method on this expression.
 
 While `dco_en` is low the ring is held at φ = `dco_phase0` (0.75, `p0` low and `p4` high), which makes no rising crossing of `p0`. After `dco_en` rises the phase stays held until it can reach its first rising crossing exactly `dco_start` after the enable.
 
@@ -101,6 +101,9 @@ The executable is called as `ikadro_model PARAMS COMMAND [options]`. It prints `
 | `bandwidth [--csv FILE]` | At N = 8, 12 and 16 and at 0.25, 0.5, 1, 1.5 and 2 TDC steps peak, each pair from its own lock and without noise, a sinusoidal reference phase modulation swept from 0.5 MHz on a logarithmic grid, refined about the peak and bisected ten times on the −3 dB crossing | `bandwidth_mhz` and `peaking_db` over 1 to 2 steps, and `bandwidth_mhz_nN_Astep` and `peaking_db_nN_Astep` for every pair |
 | `jitter [--seed 1] [--psd FILE] [--edges 1048576]` | N = 16 locked, DCO edges over about 260 µs, integrated from 10 kHz to 100 MHz, with every source on and with none, then each source's part through the linear loop matched to the two-step bandwidth | `jitter_ps`, `deterministic_ps`, `random_estimate_ps`, `random_ps_<source>`, `share_pct_<source>`, `split_bandwidth_mhz_n16_2step` |
 | `agree --band --fine-q88 --target --kp-q12 --ki-q12 --offset-hz --start-ps --edges --csv [--n 16]` | The transistor loop's register writes in the manual mode, with the DCO offset to N·f_ref plus the given offset at the preset's rounded code, and the ring's start phase shifted so that the first judged edge sees the given error | per-edge csv `time_ns,error_ps,dco_cycles` |
+| `supply --pushing-pct-per-mv [--step-mv 10] [--window 8192] [--csv FILE]` | A supply step of either sign from lock at N = 16, and the row's stimuli at offsets of a fraction of a code | `supply_step_up_*`, `supply_step_down_*`, `subcode_*` |
+| `drift [--codes 32] [--ramp-us 100] [--hold 8192] [--csv FILE]` | A slow drift that moves the locked code by the given codes either way | `drift_up_*`, `drift_down_*` |
+| `tone --pushing-pct-per-mv [--tone-mhz 1,5,20,50] [--limit-ps 5] [--base-ps] [--csv FILE]` | The jitter run with a sinusoidal supply tone, its amplitude searched at each tone frequency | `supply_tone_mv_at_5ps_<f>mhz` |
 
 In the bandwidth names the amplitude A is written with p for the point (`0p25step`, `0p5step`, `1step`, `1p5step` and `2step`). `bandwidth` also prints each pair's peak frequency and the cycles that the loop selector spent in the frequency loop under the stimulus.
 
@@ -186,6 +189,69 @@ The `agree` command starts the ring twice. The first run finds the error at the 
 
 `--mode manual` on `bandwidth` and `jitter` replaces the automatic mode's calibration with the manual phase loop, started from the band whose fine code for N·f_ref lies nearest mid-scale, with Kp for 0.13 DCO cycle a cycle from the table's gain there and Ki = Kp/64, as in the automatic mode. It serves bring-up only.
 
+### 4.7 Supply step and drift
+
+The ring's header has its gate at ground, so the ring runs on the supply less the header's drop and its frequency follows the supply. The `model` bench measures this pushing on the ring's short deck at the table's 4.0 GHz code (`pushing_band` and `pushing_fine`, the rounded `fine_4g`). The supply is held at vdd − 10 mV for two reference cycles and stepped to vdd + 10 mV for a third, and each level is measured over the window that ends at the next code-change instant, so each window holds one sampler decision. The pushing is the difference over 20 mV as a share of the mean frequency (`pushing_pct_per_mv`). The ring slows at each rising reference edge, so the step's window is split in halves and compared with the same split of the window before it (`pushing_settle_drift_pct`, under 0.005 % at every corner).
+
+Both cases start from calibration and lock at N = 16 in the automatic mode, without noise, and reach the ring through the DCO's frequency offset. The receiver, samplers and counter see no supply change. The cases are listed below.
+
+| Case | Stimulus | Figures |
+|---|---|---|
+| Supply step | An offset step of the pushing times ±10 mV at 4.0 GHz, half a reference cycle before cycle 0, held for 8192 cycles | lock held or dropped, relock from the step (`measure_relock`, as in the relock row), lock flag's return, band and mean fine code over 512 cycles before the step and at the end, the sticky error flags |
+| Drift | An offset ramp over 100 µs (25,000 reference cycles) to F_b(x) − F_b(x ± 32), with x the mean locked code and F_b the band's curve through the measured fine 0, 128 and 255, then held for 8192 cycles | as above, with relock counted from the first drop, and the DCO gain on the curve before and after |
+
+The ramp moves the code by 0.0013 code a reference cycle, against about 0.02 code a cycle that the integral path moves at the smallest error, so the phase loop follows it. The bandwidth and peaking at the new point are the row's measurement (one, one and a half and two TDC steps peak, the worst of them), each pair from its own lock with the case applied before the sweep. The drift is taken at N = 8, 12 and 16, each N moving its own locked code by 32. The supply step is taken at N = 16 alone, because the pushing is measured at 4.0 GHz only, and two more ring runs at 2.0 and 3.0 GHz would add about 70 s of CPU to each corner.
+
+The `supply` command also runs the row's stimuli at N = 8, 12 and 16 with the DCO offset by one eighth to seven eighths of a code from each lock (`subcode_*`). This moves the limit cycle against the thresholds with the DCO gain unchanged, as a supply change of 0.02 to 0.11 mV does.
+
+The figures of the cases are listed below. They come from the `model` bench at 9de5470, run by `signoff sim` at tt, ss and ff, and are model figures on schematic block parameters. The supply step's offset is 105.7, 109.4 and 94.8 MHz, and the drift ramps to 47.2 and −39.1 MHz at tt, 45.2 and −38.0 MHz at ss and 50.7 and −41.7 MHz at ff. A selector trip is a return from the phase loop under the two-step stimulus, at 30 MHz, the top of the row's grid, and once more near 1 MHz as the loop recovers.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Pushing at 4.0 GHz | 0.264 %/mV (10.55 MHz, 7.8 codes) | 0.274 %/mV (10.93 MHz, 8.4 codes) | 0.237 %/mV (9.47 MHz, 6.6 codes) |
+| Lock point at N = 16 | band 111, fine 152.4 | band 125, fine 146.2 | band 80, fine 146.6 |
+| +10 mV step: lock | dropped (loss of lock) | dropped (loss of lock) | dropped (loss of lock) |
+| +10 mV step: relock | 143 cycles | 184 cycles | 138 cycles |
+| +10 mV step: code after | band 111, fine 86.6 | band 125, fine 75.5 | band 80, fine 90.6 |
+| +10 mV step: bandwidth, peaking at N = 16 | 11.16 to 13.20 MHz, 0.32 dB, selector trip | 6.16 to 10.63 MHz, 0.17 dB, selector trip | 11.10 to 12.77 MHz, 0.12 dB, selector trip |
+| −10 mV step: lock | dropped (loss of lock) | dropped (loss of lock) | dropped (loss of lock) |
+| −10 mV step: relock | 254 cycles | 274 cycles | 270 cycles |
+| −10 mV step: code after | band 112, fine 114.7 | band 126, fine 101.3 | band 81, fine 144.4 |
+| −10 mV step: bandwidth, peaking at N = 16 | 10.37 to 12.42 MHz, 0.28 dB | 9.77 to 12.31 MHz, 0.30 dB | 5.14 to 8.11 MHz, 0.16 dB |
+| Drift +32 codes: lock, code reached | held, fine 184.4 | held, fine 178.2 | held, fine 178.6 |
+| Drift +32 codes: DCO gain before and after | 1.35 and 1.10 MHz a code | 1.30 and 1.08 MHz a code | 1.44 and 1.16 MHz a code |
+| Drift +32 codes: bandwidth, peaking at N = 8, 12 and 16 | 3.81 to 6.33 MHz, 0.29 dB | 4.07 to 6.71 MHz, 0.29 dB | 3.85 to 6.63 MHz, 0.39 dB |
+| Drift −32 codes: lock, code reached | held, fine 120.4 | held, fine 114.2 | held, fine 114.6 |
+| Drift −32 codes: DCO gain after | 1.60 MHz a code | 1.52 MHz a code | 1.73 MHz a code |
+| Drift −32 codes: bandwidth, peaking at N = 8, 12 and 16 | 5.98 to 9.49 MHz, 0.27 dB, selector trip | 8.89 to 11.28 MHz, 0.36 dB, selector trip | 8.86 to 11.31 MHz, 0.46 dB, selector trip |
+| Offsets of 1/8 to 7/8 code: bandwidth, peaking at N = 8, 12 and 16 | 4.30 to 9.13 MHz, 0.51 dB, selector trip | 4.53 to 9.26 MHz, 0.48 dB, selector trip | 4.42 to 8.97 MHz, 0.47 dB, selector trip |
+
+The rows that a case misses, and the causes, are these.
+
+- A supply step of 10 mV moves the DCO by 95 to 109 MHz, about eight times the proportional path's reach of 12.6 MHz, so the lock flag falls within 7 to 17 cycles and the loss-of-lock flag is set at every corner. The loop relocks through the frequency loop. After −10 mV the code would pass 223, so the frequency loop steps the band up and measures the step before the hand-over, and the relock takes 254, 274 and 270 cycles, beyond the relock row's 200.
+- After a supply step the bandwidth reaches 10.4 to 13.2 MHz at tt, above the row's 10 MHz, and up to 12.3 and 12.8 MHz at ss and ff. The gains trimmed at calibration stay, while the DCO gain at the new code is 27 to 39 % higher (1.87 against 1.35 MHz a code after +10 mV at tt), since the fine DAC's gain halves across its range. The logic trims the gain only at calibration, and a relock after a loss of lock keeps the stored gains. Only −10 mV at ff holds the row (5.14 to 8.11 MHz), because its band step brings the code back to 144, where the gain is within 4 % of the trimmed one.
+- A drift that raises the code by 32 lowers the DCO gain by 17 to 20 %, and the least bandwidth falls to 3.81 MHz at tt and 3.85 MHz at ff, below the row's 4 MHz. A drift that lowers the code by 32 raises the gain by as much, and the bandwidth reaches 11.3 MHz at ss and ff, above 10 MHz. Lock holds in every drift, so nothing in the logic trims again. A drift on to the rail is met by the selector at code 255, which drops lock and steps the band: in the `drift` command with 120 codes on the ss parameter file of the same run, lock dropped at cycle 23479 and relocked at band 126 in 187 cycles.
+- Within one code, with the DCO gain unchanged, the bandwidth over one to two steps spans 4.30 to 9.13 MHz at tt, against the row's 4.70 to 7.78 MHz at the calibrated point, and the two-step stimulus trips the selector at 30 MHz at most offsets. The row's figures are therefore those of one sub-code offset.
+
+Peaking stays at or under 0.51 dB in every case. At ss the model's lock point at N = 16 lies at fine 146, so a drift of 32 codes ends at 178, 77 codes from the rail. The fine margin of about 40 codes on the measured curve belongs to the least favourable frequency of a band's overlap, which this lock point does not meet.
+
+### 4.8 Supply tone
+
+The `tone` command repeats the jitter row's run (every noise source and the reference jitter on, seed 1, 2^20 DCO edges at N = 16, 10 kHz to 100 MHz) with a sinusoidal supply tone of amplitude A at f_m, seen as the DCO's frequency modulation of the pushing times A at 4.0 GHz. The DCO adds the tone's phase in closed form, so no time step is involved. For each f_m the amplitude is searched until the integrated jitter lies within 2 % of the jitter row's 5 ps limit, starting from the linear loop of the jitter split and scaling the tone's part as if it added in quadrature to the jitter without a tone, or interpolating between a run below and a run above. Every run is listed in the run folder's `supply_tone.csv`.
+
+The amplitudes that take the jitter to 5 ps at tt are listed below. They come from the `model` bench at 9de5470 at tt, with the pushing of that run (0.264 %/mV), and are model figures on schematic block parameters.
+
+| Tone | Amplitude at 5 ps | Runs | Peak frequency deviation |
+|---|---|---|---|
+| 1 MHz | 0.232 mV | 5 | 2.45 MHz |
+| 5 MHz | 0.222 mV | 3 | 2.34 MHz |
+| 20 MHz | 0.197 mV | 2 | 2.08 MHz |
+| 50 MHz | 0.612 mV | 2 | 6.46 MHz |
+
+At 20 and 50 MHz the response is linear: the tone's part in quadrature grows with the amplitude to within 3 % over the runs of the search. At 1 and 5 MHz the jitter rises steeply once the tone's frequency deviation nears 2.4 MHz peak (at 1 MHz, 4.09 ps at 0.221 mV and 16.8 ps at 0.277 mV), so these amplitudes come from the runs and not from scaling. The receiver's delay and the samplers' thresholds also move with the supply, and the model leaves them out.
+
+The pushing run took 38, 34 and 45 s of CPU at tt, ss and ff (`pushing_cpu_s`), the `supply` and `drift` commands 7 s together at each corner, and the `tone` command 49 s at tt, so the bench's additions come to 94, 41 and 52 s.
+
 ## 5 Library
 
 The classes of the library are listed below.
@@ -194,11 +260,11 @@ The classes of the library are listed below.
 |---|---|---|
 | `params.hpp` | `Params::read`, `BandCurve` | parameter file and band quadratics |
 | `noise.hpp` | `WhiteFm`, `FlickerFm` | seeded noise processes |
-| `dco.hpp` | `Dco` | phase accumulator, with `set_table`, `set_offset`, `step_phase`, `set_start_shift` and noise switches for testbenches |
+| `dco.hpp` | `Dco` | phase accumulator, with `set_table`, `set_offset`, `set_tone`, `step_phase`, `set_start_shift` and noise switches for testbenches |
 | `logic.hpp` | `Logic`, `reg`, `ctrl`, `status` | Verilated logic and register names |
 | `chip.hpp` | `Chip`, `Bus`, `EdgeSample` | whole model, one reference cycle a call, and the register bus |
 | `firmware.hpp` | `start_manual`, `manual_case`, `start_automatic`, `wait_locked`, `kp_cycles`, `ki_share` | register sequences of both modes, and the gains that the manual mode's case copies from the automatic mode |
-| `relock.hpp` | `record_move`, `measure_relock`, `relock_moves` | a move's record, its relock, lock flag's return and phase settling, and the 72 moves in one circuit |
+| `relock.hpp` | `record_move`, `record_cycles`, `measure_relock`, `relock_moves` | a move's record, a record without a write (after a supply step or during a drift), its relock, lock flag's return and phase settling, and the 72 moves in one circuit |
 
 ## 6 Verification
 
@@ -208,10 +274,11 @@ The classes of the library are listed below.
 |---|---|
 | Parameter file | A whole file reads, a file without the noise keys reads as noiseless, a missing band reads as missing and fails where a run uses it, and a missing key, part of the noise keys, a repeated or unknown key, a garbled or missing value and noise shares that do not sum to 1 each fail |
 | DCO phase | The closed-form phase over a fine and band step matches a 1 fs numerical integral to 10⁻⁶ cycle, and the frequency settles to the table |
+| DCO tone | The closed-form phase under a 50 MHz supply tone matches a 1 fs numerical integral to 10⁻⁶ cycle, and the tone adds to the table's frequency |
 | DCO start | The first rising crossing comes `dco_start` after the enable |
 | Total phase | The PHASE register follows floor(8φ_s) in every one of about 1200 cycles at frequency errors of 0, 3, −7 and 40 MHz with the counter running |
 | Manual loop | The loop locks about the samplers' threshold with 16 DCO cycles in every cycle, and a bus write reads back |
 | Relock | On a hand-made record of a move, relock waits for the lock flag at cycle 73 while the phase alone settles at cycle 4 and the phase loop at cycle 41, and a wrong count or a phase beyond one step restarts the hold |
 | White FM | The displacement variance grows as c·t within 5 % |
 
-All 31 checks pass.
+All 33 checks pass.
