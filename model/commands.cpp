@@ -792,7 +792,8 @@ void print_case(const std::string& prefix, const CaseFigures& figures) {
     std::printf("%s_lock_held = %d\n", prefix.c_str(), figures.held ? 1 : 0);
     std::printf("%s_lock_drops = %d\n", prefix.c_str(), figures.drops);
     if (figures.first_drop >= 0) std::printf("%s_first_drop_cycle = %ld\n", prefix.c_str(), figures.first_drop);
-    std::printf("%s_relocked = %d\n", prefix.c_str(), figures.relock.cycles >= 0 && !figures.lost_after ? 1 : 0);
+    if (figures.drops > 0)
+        std::printf("%s_relocked = %d\n", prefix.c_str(), figures.relock.cycles >= 0 && !figures.lost_after ? 1 : 0);
     if (figures.relock.cycles >= 0) {
         std::printf("%s_relock_cycles = %d\n", prefix.c_str(), figures.relock.cycles);
         std::printf("%s_flag_return_cycles = %d\n", prefix.c_str(), figures.relock.flag);
@@ -956,9 +957,8 @@ void run_drift(const Params& params, const Options& options) {
             chip.dco().set_offset(ramped(i + 1, full));
         });
         trace.errors = bus.read(reg::error);
-        const CaseTrace& judged = trace;
-        CaseFigures figures = judge(judged, 0, case_settle);
-        if (figures.first_drop >= 0) figures = judge(judged, figures.first_drop, case_settle);
+        CaseFigures figures = judge(trace, 0, case_settle);
+        if (figures.first_drop >= 0) figures = judge(trace, figures.first_drop, case_settle);
         else figures.relock = Relock{};
         write_trace(csv, prefix, trace, offsets);
 

@@ -229,7 +229,7 @@ The figures of the cases are listed below. They come from the `model` bench at 9
 The rows that a case misses, and the causes, are these.
 
 - A supply step of 10 mV moves the DCO by 95 to 109 MHz, about eight times the proportional path's reach of 12.6 MHz, so the lock flag falls within 7 to 17 cycles and the loss-of-lock flag is set at every corner. The loop relocks through the frequency loop. After −10 mV the code would pass 223, so the frequency loop steps the band up and measures the step before the hand-over, and the relock takes 254, 274 and 270 cycles, beyond the relock row's 200.
-- After a supply step the bandwidth reaches 10.4 to 13.2 MHz at tt, above the row's 10 MHz, and up to 12.3 and 12.8 MHz at ss and ff. The gains trimmed at calibration stay, while the DCO gain at the new code is 27 to 39 % higher (1.87 against 1.35 MHz a code after +10 mV at tt), since the fine DAC's gain halves across its range. The logic trims the gain only at calibration, and a relock after a loss of lock keeps the stored gains. Only −10 mV at ff holds the row (5.14 to 8.11 MHz), because its band step brings the code back to 144, where the gain is within 4 % of the trimmed one.
+- After a supply step the bandwidth reaches 10.4 to 13.2 MHz at tt, above the row's 10 MHz, and up to 12.3 and 12.8 MHz at ss and ff. The gains trimmed at calibration stay, while the DCO gain at the new code is 27 to 39 % higher (1.87 against 1.35 MHz a code after +10 mV at tt), since the fine DAC's gain halves across its range. The logic trims the gain only at calibration, and a relock after a loss of lock keeps the stored gains. Only −10 mV at ff holds the row (5.14 to 8.11 MHz), because its band step brings the code back to 144, where the gain is within 4 % of the trimmed one. These figures move with the sub-code offset as well. Run on the same files with the pushing rounded to four digits (an offset 10 to 20 kHz away), +10 mV at tt gave 11.10 to 12.26 MHz in place of 11.16 to 13.20 MHz, and −10 mV at ss and ff tripped the selector, while every least bandwidth beyond 10 MHz stayed beyond it.
 - A drift that raises the code by 32 lowers the DCO gain by 17 to 20 %, and the least bandwidth falls to 3.81 MHz at tt and 3.85 MHz at ff, below the row's 4 MHz. A drift that lowers the code by 32 raises the gain by as much, and the bandwidth reaches 11.3 MHz at ss and ff, above 10 MHz. Lock holds in every drift, so nothing in the logic trims again. A drift on to the rail is met by the selector at code 255, which drops lock and steps the band: in the `drift` command with 120 codes on the ss parameter file of the same run, lock dropped at cycle 23479 and relocked at band 126 in 187 cycles.
 - Within one code, with the DCO gain unchanged, the bandwidth over one to two steps spans 4.30 to 9.13 MHz at tt, against the row's 4.70 to 7.78 MHz at the calibrated point, and the two-step stimulus trips the selector at 30 MHz at most offsets. The row's figures are therefore those of one sub-code offset.
 
