@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
 import dcolib  # noqa: E402
-from dcolib import FINE_MAX, Plan  # noqa: E402
+from dcolib import FINE_MAX, FINE_MID, Plan  # noqa: E402
 
 TARGET_HZ  = 4.0e9
 RANGE_LOW  = 1.8e9
@@ -29,6 +29,28 @@ CARRIES    = (63, 127, 191)
 SHORT_BANDS = (0, 63, 64, 95, 96, 126, 127)
 SWEEP      = os.environ.get("DCO_SWEEP", "short")
 DETAIL     = os.environ.get("DCO_DETAIL", "0") == "1"
+
+# DCO_CASE=start runs the start case alone, while the enable is designed.
+CASE       = os.environ.get("DCO_CASE", "all")
+
+# The start race is three stage delays, shortest on the fastest ring, so
+# the case takes the top band at the top fine code.
+START_BAND = dcolib.BANDS - 1
+START_FINE = FINE_MAX
+
+# Fine curve and supply pushing at the 4.0 GHz point, in one run whose
+# windows each sit inside one half of the reference cycle, because a
+# sampler that holds a decision slows the ring by several tenths of a
+# percent. The pushing takes the first half with the reference high, the
+# curve the halves with it low. The DAC's bias is still settling in the
+# lead-in before the first reference edge, which moved fine 64 by 0.1 % at
+# tt, so only fine 0, with the DAC off, is measured there. Times in ns:
+# (code or supply step, change, measuring from, to).
+CURVE_WINDOWS = ((0, 0.00, 0.75, 1.92), (64, 4.08, 4.25, 4.545), (128, 4.545, 4.715, 5.01),
+                 (192, 5.01, 5.18, 5.475), (FINE_MAX, 5.475, 5.645, 5.94))
+PUSH_MV      = 10
+PUSH_WINDOWS = ((0, 1.92, 2.28, 2.70), (-PUSH_MV, 2.70, 2.90, 3.32), (PUSH_MV, 3.32, 3.52, 3.94))
+PRESET_STOP  = 5.94e-9
 
 
 def pct(value):
@@ -68,6 +90,60 @@ def table_figures(table):
         margins.append((span_this / 2 - (above["f_fine0"] - this["f_fine0"]) / 2) / lsb)
     return {"overlap": min(overlaps), "step": max(steps), "range": min(ranges),
             "margin": min(margins)}
+
+
+class Curve:
+    """Measured fine curve of one band as a shape between its ends, f(code)
+    = f(0) + shape(code) * (f(255) - f(0)), linear between the measured
+    codes and extended along the end segments."""
+
+    def __init__(self, points):
+        points = sorted(points)
+        low, high = points[0][1], points[-1][1]
+        if points[0][0] != 0 or points[-1][0] != FINE_MAX or high <= low:
+            raise dcolib.SimulationError("the fine curve does not rise from code 0 to 255")
+        self.codes = [code for code, _ in points]
+        self.shape = [(freq - low) / (high - low) for _, freq in points]
+        if any(b <= a for a, b in zip(self.shape, self.shape[1:])):
+            raise dcolib.SimulationError("the fine curve is not monotonic")
+
+    def segment(self, index):
+        index = min(max(index, 0), len(self.codes) - 2)
+        return self.codes[index], self.codes[index + 1], self.shape[index], self.shape[index + 1]
+
+    def at(self, code):
+        index = sum(1 for c in self.codes[1:-1] if c <= code)
+        c0, c1, s0, s1 = self.segment(index)
+        return s0 + (code - c0) * (s1 - s0) / (c1 - c0)
+
+    def code(self, share):
+        index = sum(1 for s in self.shape[1:-1] if s <= share)
+        c0, c1, s0, s1 = self.segment(index)
+        return c0 + (share - s0) * (c1 - c0) / (s1 - s0)
+
+
+def curve_margin(table, curve):
+    """Fine margin of every measured band pair on the measured curve. The
+    band search keeps the band whose mid-code frequency lies nearer the
+    target, so the worst target lies halfway between two bands' mid-code
+    frequencies. The margin is the distance in codes from the code that
+    reaches it to the nearer rail, in the lower band up and in the upper
+    band down. Every band is taken to have the preset band's curve shape
+    between its own measured ends. Returns the least margin in codes and,
+    as a share of the target, in frequency."""
+    codes, shares = [], []
+    for this, above in zip(table, table[1:]):
+        if above["band"] != this["band"] + 1:
+            continue
+        spans = [row["f_fine255"] - row["f_fine0"] for row in (this, above)]
+        middles = [row["f_fine0"] + curve.at(FINE_MID) * span
+                   for row, span in zip((this, above), spans)]
+        target = sum(middles) / 2
+        up = curve.code((target - this["f_fine0"]) / spans[0])
+        down = curve.code((target - above["f_fine0"]) / spans[1])
+        codes.append(min(FINE_MAX - up, down))
+        shares.append(min(this["f_fine255"] - target, target - above["f_fine0"]) / target)
+    return min(codes), min(shares)
 
 
 # ---------------------------------------------------------------------------
@@ -132,6 +208,77 @@ def target_band(table):
 
 
 # ---------------------------------------------------------------------------
+# Fine curve and supply pushing at the 4.0 GHz point
+# ---------------------------------------------------------------------------
+
+def preset_schedule(band, code):
+    segments = [(0.0, band, 0, 0.0)]
+    segments += [(change, band, code, mv * 1e-3) for mv, change, _, _ in PUSH_WINDOWS]
+    segments.append((PUSH_WINDOWS[-1][3], band, code, 0.0))
+    segments += [(change, band, fine, 0.0) for fine, change, _, _ in CURVE_WINDOWS[1:]]
+    return [(time * 1e-9, b, f, offset) for time, b, f, offset in segments]
+
+
+def preset_job(band, code):
+    name = f"curve_b{band}_f{code}"
+    return name, dcolib.timed_deck(name, preset_schedule(band, code), PRESET_STOP), PRESET_STOP
+
+
+def preset_figures(data, vdd):
+    edges = dcolib.merged_edges(data, vdd)
+
+    def measure(begin, end):
+        freq = dcolib.frequency(edges, begin * 1e-9, end * 1e-9)
+        if freq is None:
+            raise dcolib.SimulationError(f"no frequency from {begin} to {end} ns")
+        return freq
+
+    curve = [(fine, measure(begin, end)) for fine, _, begin, end in CURVE_WINDOWS]
+    push = {mv: measure(begin, end) for mv, _, begin, end in PUSH_WINDOWS}
+    return curve, push
+
+
+def print_pushing(push):
+    nominal = push[0]
+    sides = {"down": (nominal - push[-PUSH_MV]) / PUSH_MV,
+             "up": (push[PUSH_MV] - nominal) / PUSH_MV}
+    worst = max(sides.values(), key=abs)
+    print(f"f_pushing_nominal_ghz = {nominal / 1e9:.5f}")
+    print(f"f_vdd_minus_{PUSH_MV}mv_ghz = {push[-PUSH_MV] / 1e9:.5f}")
+    print(f"f_vdd_plus_{PUSH_MV}mv_ghz = {push[PUSH_MV] / 1e9:.5f}")
+    for side, slope in sides.items():
+        print(f"pushing_{side}_pct_per_mv = {pct(slope / nominal):.4f}")
+        print(f"pushing_{side}_mhz_per_mv = {slope / 1e6:.3f}")
+    print(f"pushing_pct_per_mv = {pct(worst / nominal):.4f}")
+    print(f"pushing_mhz_per_mv = {worst / 1e6:.3f}")
+    return worst / nominal
+
+
+# ---------------------------------------------------------------------------
+# Start at the top band
+# ---------------------------------------------------------------------------
+
+def start_job():
+    name = f"start_b{START_BAND}_f{START_FINE}"
+    return name, dcolib.start_deck(name, START_BAND, START_FINE), dcolib.START_STOP
+
+
+def print_start(data, vdd):
+    """The start time exists only for a ring that starts. A latched ring
+    prints the release skew and a note."""
+    found = dcolib.start_figures(data, vdd)
+    skew = found["release_p0"] - found["release_p4"]
+    print(f"start_skew_ps = {skew * 1e12:.2f}")
+    if found["done"] is None:
+        print(f"note: band {START_BAND} fine {START_FINE} did not start: no "
+              f"{dcolib.START_CYCLES} full-swing cycles in phase order by "
+              f"{dcolib.START_STOP * 1e9:.2f} ns, p0 at {found['end_p0']:.3f} V and "
+              f"p4 at {found['end_p4']:.3f} V at the end", file=sys.stderr)
+        return
+    print(f"start_top_ns = {(found['done'] - found['enable']) * 1e9:.3f}")
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
@@ -139,6 +286,17 @@ def main():
     env = benchlib.corner()
     workdir = env["dir"]
     benchlib.write_spiceinit(workdir)
+
+    if CASE == "start":
+        try:
+            name, text, stop = start_job()
+            print_start(dcolib.run_all(workdir, [(name, text, stop)])[name], env["vdd"])
+        except dcolib.SimulationError as error:
+            return fail(error)
+        print(f"cpu_s = {benchlib.cpu_total():.1f}")
+        return 0
+    if CASE != "all":
+        return fail(f"unknown DCO_CASE {CASE}")
 
     # swept bands
     if SWEEP == "full":
@@ -180,7 +338,26 @@ def main():
     print(f"overlap_pct = {pct(figures['overlap']):.2f}")
     print(f"band_step_max_pct = {pct(figures['step']):.3f}")
     print(f"fine_range_min_pct = {pct(figures['range']):.3f}")
-    print(f"fine_margin_codes = {figures['margin']:.1f}")
+
+    # start, fine curve and pushing
+    band, code = target_band(table) if SWEEP == "short" else dcolib.choose_from_table(table, TARGET_HZ)
+    jobs = [start_job(), preset_job(band, code)]
+    try:
+        results = dcolib.run_all(workdir, jobs)
+        print_start(results[jobs[0][0]], env["vdd"])
+        curve, push = preset_figures(results[jobs[1][0]], env["vdd"])
+        margin_codes, margin_share = curve_margin(table, Curve(curve))
+    except dcolib.SimulationError as error:
+        return fail(error)
+    print(f"pushing_band = {band}")
+    print(f"pushing_fine = {code}")
+    pushing = print_pushing(push)
+    for fine, freq in curve:
+        print(f"f_fine{fine}_ghz = {freq / 1e9:.5f}")
+    print(f"fine_margin_codes = {margin_codes:.1f}")
+    print(f"fine_margin_linear_codes = {figures['margin']:.1f}")
+    print(f"fine_margin_pct = {pct(margin_share):.3f}")
+    print(f"fine_margin_mv = {margin_share / abs(pushing):.1f}")
 
     # The preset, gain, settling, carry and power figures cost more than the
     # sweep, and no row reads them, so CI leaves them to make corners.

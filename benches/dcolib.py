@@ -138,23 +138,27 @@ def edge_grid(stop):
     return lines
 
 
+def reference():
+    pulse = (f"PULSE(0 {REF_SWING} {REF_START - REF_EDGE / 2 / 0.8:.6g} {REF_EDGE / 0.8:.6g} "
+             f"{REF_EDGE / 0.8:.6g} {T_REF / 2 - REF_EDGE / 0.8:.6g} {T_REF:.6g})")
+    return ["* reference from 50 ohm",
+            f"Vref     ref_s 0 {pulse}",
+            "Rref     ref_s ref_in {50*res_spread}"]
+
+
 def deck(title, plan, extra=(), whole=None):
     """extra: further vectors to save and write, after the phases. whole
     takes the whole top level in place of the ring's short deck."""
     whole = WHOLE if whole is None else whole
     env = corner()
     vdd = env["vdd"]
-    pulse = (f"PULSE(0 {REF_SWING} {REF_START - REF_EDGE / 2 / 0.8:.6g} {REF_EDGE / 0.8:.6g} "
-             f"{REF_EDGE / 0.8:.6g} {T_REF / 2 - REF_EDGE / 0.8:.6g} {T_REF:.6g})")
     saves = [f"v(xtop.p{k})" for k in range(8)] + list(extra) + ["i(vdd)"]
     lines = [
         *benchlib.heading(title, env, TOP if whole else benchlib.RING),
         "",
         *benchlib.supply(),
         "",
-        "* reference from 50 ohm",
-        f"Vref     ref_s 0 {pulse}",
-        "Rref     ref_s ref_in {50*res_spread}",
+        *reference(),
         "",
         "* enables and codes",
         *drivers(plan, vdd, whole),
@@ -167,6 +171,146 @@ def deck(title, plan, extra=(), whole=None):
         *benchlib.transient(plan.stop, STEP, title.replace(" ", "_") + ".dat", saves),
     ]
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Timed decks
+# ---------------------------------------------------------------------------
+# A schedule is a list of segments (time, band, fine, supply offset), the
+# first at time 0. Codes change with EDGE, the supply with SUPPLY_EDGE, and
+# dco_en rises once from EN_TIME with the given 10-90 % edge. The whole top
+# level takes the supply, as it would on a chip, and the code sources keep
+# their nominal levels into the kit buffers.
+
+SUPPLY_EDGE = 50e-12
+
+
+def timed_deck(title, schedule, stop, enable_edge=EDGE, extra=()):
+    env = corner()
+    vdd = env["vdd"]
+
+    def points(value_of, edge):
+        found = []
+        level = None
+        for time, band, fine, offset in schedule:
+            value = value_of(band, fine, offset)
+            if level is None:
+                found.append((0.0, value))
+            elif value != level:
+                found += [(time, level), (time + edge, value)]
+            level = value
+        found.append((stop + 1e-9, level))
+        return found
+
+    def wave(value_of, edge):
+        return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points(value_of, edge)) + ")"
+
+    # supply ramp first, then the steps
+    supply = points(lambda b, f, o: vdd + o, SUPPLY_EDGE)
+    supply = [(0.0, 0.0), (RAMP, supply[0][1])] + supply[1:]
+    ramp = enable_edge / 0.8
+    lines = ["Vdd      vdd 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in supply) + ")",
+             "",
+             *reference(),
+             "",
+             "* enables and codes"]
+    lines += benchlib.driver("dco_en", f"PWL(0 0 {EN_TIME:.6g} 0 {EN_TIME + ramp:.6g} {vdd:.4g})")
+    for bit in range(BAND_BITS - 1, -1, -1):
+        lines += benchlib.driver(f"band{bit}", wave(
+            lambda b, f, o, bit=bit: vdd * ((b >> bit) & 1), EDGE))
+    for bit in range(FINE_BITS - 1, -1, -1):
+        lines += benchlib.driver(f"fine{bit}", wave(
+            lambda b, f, o, bit=bit: vdd * ((f >> bit) & 1), EDGE))
+    for net, level in (("pll_en", "{vdd}"), ("out_en", "{vdd}"), ("cnt_en", "0")):
+        lines += benchlib.driver(net, f"PWL(0 0 {RAMP:.4g} {level})")
+    saves = [f"v(xtop.p{k})" for k in range(8)] + list(extra) + ["i(vdd)"]
+    return "\n".join([
+        *benchlib.heading(title, env, TOP),
+        "",
+        *lines,
+        "",
+        *edge_grid(stop),
+        "",
+        *benchlib.top_instance(),
+        "",
+        benchlib.SOLVER,
+        *benchlib.transient(stop, STEP, title + ".dat", saves),
+    ])
+
+
+# ---------------------------------------------------------------------------
+# Start at the top band
+# ---------------------------------------------------------------------------
+# The ring is enabled from its held state with a slow edge on dco_en, which
+# reaches the DCO through the top level's kit buffer. The hold devices'
+# gates are saved, so the release of p0 and p4 can be timed even when the
+# ring latches.
+
+START_EDGE   = 200e-12       # dco_en 10-90 % edge
+START_STOP   = 2.45e-9
+START_CYCLES = 4
+RELEASE_P0   = "xtop.xdco.enb"
+RELEASE_P4   = "xtop.dco_en_a"
+
+
+def start_deck(title, band, fine):
+    return timed_deck(title, [(0.0, band, fine, 0.0)], START_STOP, START_EDGE,
+                      [f"v({RELEASE_P0})", f"v({RELEASE_P4})", "v(dco_en)"])
+
+
+def full_swing_edges(time, wave, vdd):
+    """Rising mid-rail crossings of a node that came from below 10 % of the
+    supply and goes on past 90 % before it falls again."""
+    edges = []
+    low_seen = False
+    pending = None
+    for i in range(1, len(time)):
+        value = wave[i]
+        if value < 0.1 * vdd:
+            low_seen = True
+            pending = None
+        if wave[i - 1] < vdd / 2 <= value and low_seen:
+            share = (vdd / 2 - wave[i - 1]) / (value - wave[i - 1])
+            pending = time[i - 1] + share * (time[i] - time[i - 1])
+            low_seen = False
+        if pending is not None and value > 0.9 * vdd:
+            edges.append(pending)
+            pending = None
+    return edges
+
+
+def start_figures(data, vdd, cycles=START_CYCLES):
+    """Enable midpoint, release times of p0 and p4 (the mid-rail crossing of
+    each hold gate) and the p0 edge that closes the given number of
+    consecutive full-swing cycles in the order p0 to p7. That edge is None
+    when the ring latches or is still starting at the end of the run."""
+    time = data["time"]
+    enable = benchlib.crossings(time, data["v(dco_en)"], vdd / 2)
+    release_p4 = benchlib.crossings(time, data[f"v({RELEASE_P4})"], vdd / 2)
+    release_p0 = benchlib.crossings(time, data[f"v({RELEASE_P0})"], vdd / 2, rising=False)
+    if not enable or not release_p4 or not release_p0:
+        raise SimulationError("the enable never reached the hold devices")
+    edges = sorted((t, k) for k in range(8)
+                   for t in full_swing_edges(time, data[f"v(xtop.p{k})"], vdd)
+                   if t > enable[0])
+    done = None
+    started, count, expected = False, 0, 0
+    for t, k in edges:
+        if not started:
+            started, count, expected = k == 0, 0, 1
+            continue
+        if k != expected:
+            started, count, expected = k == 0, 0, 1
+            continue
+        if k == 0:
+            count += 1
+            if count == cycles:
+                done = t
+                break
+        expected = (k + 1) % 8
+    last = {k: data[f"v(xtop.p{k})"][-1] for k in (0, 4)}
+    return {"enable": enable[0], "release_p0": release_p0[0], "release_p4": release_p4[0],
+            "done": done, "edges": len(edges), "end_p0": last[0], "end_p4": last[4]}
 
 
 def run_all(workdir, jobs, parallel=2):
