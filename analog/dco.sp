@@ -9,8 +9,28 @@
 * Enable and supply
 * ----------------------------------------------------------------------------
 
-Nenp    enb    en     vdd    vdd  pmos_rvt L=20n nfin=16   $ drives the Ncut0 and Nhold0 gates, delay table, rvt L=20n
-Nenn    enb    en     vss    vss  nmos_rvt L=20n nfin=16   $ as Nenp
+* p0 and p4 are released together by two matched paths from en, each a
+* taper into 600 fins of cut and hold gates. The true path starts with an
+* always-on pass gate where the complement path has an inverter, and their
+* later stages are equal. If p4 were freed first, p3 could rise before p0
+* is free, and the twisted ring's latch state is a stable point.
+
+* complement, releases p0
+Nec1p   enc1   en     vdd    vdd  pmos_rvt L=20n nfin=4    $ fan-out of four into the second stage, delay table, rvt L=20n
+Nec1n   enc1   en     vss    vss  nmos_rvt L=20n nfin=4    $ as Nec1p
+Nec2p   enc2   enc1   vdd    vdd  pmos_rvt L=20n nfin=16   $ fan-out of four into the last stage, delay table, rvt L=20n
+Nec2n   enc2   enc1   vss    vss  nmos_rvt L=20n nfin=16   $ as Nec2p
+Nec3p   enb    enc2   vdd    vdd  pmos_rvt L=20n nfin=64   $ 600 fins of Ncut0 and Nhold0 at a fan-out near five, delay table, rvt L=20n
+Nec3n   enb    enc2   vss    vss  nmos_rvt L=20n nfin=64   $ as Nec3p
+
+* true, releases p4
+Netgn   ent1   vdd    en     vss  nmos_rvt L=20n nfin=3    $ always on, its delay into the second stage matches Nec1p and Nec1n, delay table, rvt L=20n
+Netgp   ent1   vss    en     vdd  pmos_rvt L=20n nfin=3    $ as Netgn, passes the high level
+Net2p   ent2   ent1   vdd    vdd  pmos_rvt L=20n nfin=16   $ as Nec2p
+Net2n   ent2   ent1   vss    vss  nmos_rvt L=20n nfin=16   $ as Nec2n
+Net3p   ent    ent2   vdd    vdd  pmos_rvt L=20n nfin=64   $ as Nec3p, into the 600 fins of Ncut4 and Nhold4
+Net3n   ent    ent2   vss    vss  nmos_rvt L=20n nfin=64   $ as Nec3n
+
 * The header stays on while disabled. A starved ring cannot carry the held
 * state round the loop, and its cross-coupled pairs then start from a
 * balanced point that stalls the simulator.
@@ -24,9 +44,9 @@ Cring   vring  vss    {120f*cap_spread}                    $ supply ripple at ei
 * lose the pull-up and pull-down the hold would fight. A fought hold leaves
 * the ring creeping near its balanced point, which stalls the simulator.
 Ncut0   sp0    enb    vring  vdd  pmos_rvt L=20n nfin=576  $ in series with Nrp7, eight times its fins keep the p0 edge within 2 ps, gm/ID table, pmos_rvt L=20n
-Ncut4   sn4    en     vss    vss  nmos_rvt L=20n nfin=576  $ in series with Nrn3, eight times its fins keep the p4 edge within 2 ps, gm/ID table, nmos_rvt L=20n
+Ncut4   sn4    ent    vss    vss  nmos_rvt L=20n nfin=576  $ in series with Nrn3, eight times its fins keep the p4 edge within 2 ps, gm/ID table, nmos_rvt L=20n
 Nhold0  p0     enb    vss    vss  nmos_rvt L=20n nfin=24   $ unopposed once Nrp7 is cut, gm/ID table, nmos_rvt L=20n
-Nhold4  p4     en     vdd    vdd  pmos_rvt L=20n nfin=24   $ unopposed once Nrn3 is cut, gm/ID table, pmos_rvt L=20n
+Nhold4  p4     ent    vdd    vdd  pmos_rvt L=20n nfin=24   $ unopposed once Nrn3 is cut, gm/ID table, pmos_rvt L=20n
 
 * hold dummies, equal drain load on every phase
 Ndp0    p0     vdd    vdd    vdd  pmos_rvt L=20n nfin=24   $ off, matches Nhold4
@@ -309,6 +329,11 @@ Cwbb4     bb4    vss    {0.15f*cap_spread*wire_scale}
 Cwbb5     bb5    vss    {0.15f*cap_spread*wire_scale}
 Cwbb6     bb6    vss    {0.15f*cap_spread*wire_scale}
 Cwenb     enb    vss    {0.15f*cap_spread*wire_scale}
+Cwenc1    enc1   vss    {0.15f*cap_spread*wire_scale}
+Cwenc2    enc2   vss    {0.15f*cap_spread*wire_scale}
+Cwent     ent    vss    {0.15f*cap_spread*wire_scale}
+Cwent1    ent1   vss    {0.15f*cap_spread*wire_scale}
+Cwent2    ent2   vss    {0.15f*cap_spread*wire_scale}
 Cwvring   vring  vss    {0.15f*cap_spread*wire_scale}
 Cwsp0     sp0    vss    {0.15f*cap_spread*wire_scale}
 Cwsn4     sn4    vss    {0.15f*cap_spread*wire_scale}

@@ -258,9 +258,50 @@ def print_pushing(push):
 # Start at the top band
 # ---------------------------------------------------------------------------
 
-def start_job():
-    name = f"start_b{START_BAND}_f{START_FINE}"
-    return name, dcolib.start_deck(name, START_BAND, START_FINE), dcolib.START_STOP
+# The ring's start at ff collapsed the time step at 4 ps on node ref_in, and
+# ran at 3 and 2 ps. The start figures do not depend on the step, so the
+# start run alone steps down and retries.
+START_SHRINK  = 0.75
+START_RETRIES = 3
+START_NAME    = f"start_b{START_BAND}_f{START_FINE}"
+
+
+def start_job(shrinks=0):
+    step = dcolib.STEP * START_SHRINK ** shrinks
+    return START_NAME, dcolib.start_deck(START_NAME, START_BAND, START_FINE, step), dcolib.START_STOP
+
+
+def run_side_by_side(workdir, jobs):
+    """Runs the jobs at once and returns {name: data or the error}."""
+    running = [(name, stop, benchlib.start(workdir, name, text)) for name, text, stop in jobs]
+    outcome = {}
+    for name, stop, process in running:
+        try:
+            benchlib.finish(workdir, name, process)
+            outcome[name] = benchlib.check_stop(
+                name, benchlib.read_data(os.path.join(workdir, name + ".dat")), stop)
+        except dcolib.SimulationError as error:
+            outcome[name] = error
+    return outcome
+
+
+def run_with_start(workdir, other=()):
+    """The start run beside the other jobs, then the start run alone at a
+    smaller step for as long as it collapses."""
+    jobs = [start_job()] + list(other)
+    outcome = run_side_by_side(workdir, jobs)
+    for name, _, _ in jobs[1:]:
+        if isinstance(outcome[name], Exception):
+            raise outcome[name]
+    shrinks = 0
+    while isinstance(outcome[START_NAME], benchlib.Collapse) and shrinks < START_RETRIES:
+        print(f"note: {outcome[START_NAME]}, the start run retries at a smaller step",
+              file=sys.stderr)
+        shrinks += 1
+        outcome.update(run_side_by_side(workdir, [start_job(shrinks)]))
+    if isinstance(outcome[START_NAME], Exception):
+        raise outcome[START_NAME]
+    return outcome
 
 
 def print_start(data, vdd):
@@ -289,8 +330,7 @@ def main():
 
     if CASE == "start":
         try:
-            name, text, stop = start_job()
-            print_start(dcolib.run_all(workdir, [(name, text, stop)])[name], env["vdd"])
+            print_start(run_with_start(workdir)[START_NAME], env["vdd"])
         except dcolib.SimulationError as error:
             return fail(error)
         print(f"cpu_s = {benchlib.cpu_total():.1f}")
@@ -341,11 +381,11 @@ def main():
 
     # start, fine curve and pushing
     band, code = target_band(table) if SWEEP == "short" else dcolib.choose_from_table(table, TARGET_HZ)
-    jobs = [start_job(), preset_job(band, code)]
+    curve_run = preset_job(band, code)
     try:
-        results = dcolib.run_all(workdir, jobs)
-        print_start(results[jobs[0][0]], env["vdd"])
-        curve, push = preset_figures(results[jobs[1][0]], env["vdd"])
+        results = run_with_start(workdir, [curve_run])
+        print_start(results[START_NAME], env["vdd"])
+        curve, push = preset_figures(results[curve_run[0]], env["vdd"])
         margin_codes, margin_share = curve_margin(table, Curve(curve))
     except dcolib.SimulationError as error:
         return fail(error)

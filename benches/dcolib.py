@@ -185,7 +185,7 @@ def deck(title, plan, extra=(), whole=None):
 SUPPLY_EDGE = 50e-12
 
 
-def timed_deck(title, schedule, stop, enable_edge=EDGE, extra=()):
+def timed_deck(title, schedule, stop, enable_edge=EDGE, extra=(), step=STEP):
     env = corner()
     vdd = env["vdd"]
 
@@ -234,7 +234,7 @@ def timed_deck(title, schedule, stop, enable_edge=EDGE, extra=()):
         *benchlib.top_instance(),
         "",
         benchlib.SOLVER,
-        *benchlib.transient(stop, STEP, title + ".dat", saves),
+        *benchlib.transient(stop, step, title + ".dat", saves),
     ])
 
 
@@ -250,12 +250,12 @@ START_EDGE   = 200e-12       # dco_en 10-90 % edge
 START_STOP   = 2.45e-9
 START_CYCLES = 4
 RELEASE_P0   = "xtop.xdco.enb"
-RELEASE_P4   = "xtop.dco_en_a"
+RELEASE_P4   = "xtop.xdco.ent"
 
 
-def start_deck(title, band, fine):
+def start_deck(title, band, fine, step=STEP):
     return timed_deck(title, [(0.0, band, fine, 0.0)], START_STOP, START_EDGE,
-                      [f"v({RELEASE_P0})", f"v({RELEASE_P4})", "v(dco_en)"])
+                      [f"v({RELEASE_P0})", f"v({RELEASE_P4})", "v(dco_en)"], step)
 
 
 def full_swing_edges(time, wave, vdd):
