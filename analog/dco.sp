@@ -9,27 +9,29 @@
 * Enable and supply
 * ----------------------------------------------------------------------------
 
-* p0 and p4 are released together by two matched paths from en, each a
-* taper into 600 fins of cut and hold gates. The true path starts with an
-* always-on pass gate where the complement path has an inverter, and their
-* later stages are equal. If p4 were freed first, p3 could rise before p0
-* is free, and the twisted ring's latch state is a stable point.
+* p0 and p4 are released together by two matched paths from en, each of
+* three stages into 600 fins of cut and hold gates. The true path starts
+* with an always-on pass gate where the complement path has an inverter,
+* and their later stages are equal. If p4 were freed first, p3 could rise
+* before p0 is free, and the twisted ring's latch state is a stable point.
+* The last stages give edges near 20 ps. With edges near 6 ps from 64-fin
+* stages, the band sweep at ff collapsed its 4 ps time step at the release.
 
 * complement, releases p0
-Nec1p   enc1   en     vdd    vdd  pmos_rvt L=20n nfin=4    $ fan-out of four into the second stage, delay table, rvt L=20n
-Nec1n   enc1   en     vss    vss  nmos_rvt L=20n nfin=4    $ as Nec1p
-Nec2p   enc2   enc1   vdd    vdd  pmos_rvt L=20n nfin=16   $ fan-out of four into the last stage, delay table, rvt L=20n
-Nec2n   enc2   enc1   vss    vss  nmos_rvt L=20n nfin=16   $ as Nec2p
-Nec3p   enb    enc2   vdd    vdd  pmos_rvt L=20n nfin=64   $ 600 fins of Ncut0 and Nhold0 at a fan-out near five, delay table, rvt L=20n
-Nec3n   enb    enc2   vss    vss  nmos_rvt L=20n nfin=64   $ as Nec3p
+Nec1p   enc1   en     vdd    vdd  pmos_rvt L=20n nfin=4    $ PMOS a third wider in every stage, so rise and fall match, delay table, rvt L=20n
+Nec1n   enc1   en     vss    vss  nmos_rvt L=20n nfin=3    $ fan-out of two, a light load on the kit buffer
+Nec2p   enc2   enc1   vdd    vdd  pmos_rvt L=20n nfin=8    $ fan-out of four into the last stage, delay table, rvt L=20n
+Nec2n   enc2   enc1   vss    vss  nmos_rvt L=20n nfin=6    $ as Nec2p
+Nec3p   enb    enc2   vdd    vdd  pmos_rvt L=20n nfin=32   $ 600 fins of Ncut0 and Nhold0 at a fan-out near eleven, delay table, rvt L=20n
+Nec3n   enb    enc2   vss    vss  nmos_rvt L=20n nfin=24   $ as Nec3p
 
 * true, releases p4
-Netgn   ent1   vdd    en     vss  nmos_rvt L=20n nfin=3    $ always on, its delay into the second stage matches Nec1p and Nec1n, delay table, rvt L=20n
+Netgn   ent1   vdd    en     vss  nmos_rvt L=20n nfin=3    $ always on, three fins match its delay to Nec1p and Nec1n, delay table, rvt L=20n
 Netgp   ent1   vss    en     vdd  pmos_rvt L=20n nfin=3    $ as Netgn, passes the high level
-Net2p   ent2   ent1   vdd    vdd  pmos_rvt L=20n nfin=16   $ as Nec2p
-Net2n   ent2   ent1   vss    vss  nmos_rvt L=20n nfin=16   $ as Nec2n
-Net3p   ent    ent2   vdd    vdd  pmos_rvt L=20n nfin=64   $ as Nec3p, into the 600 fins of Ncut4 and Nhold4
-Net3n   ent    ent2   vss    vss  nmos_rvt L=20n nfin=64   $ as Nec3n
+Net2p   ent2   ent1   vdd    vdd  pmos_rvt L=20n nfin=8    $ as Nec2p
+Net2n   ent2   ent1   vss    vss  nmos_rvt L=20n nfin=6    $ as Nec2n
+Net3p   ent    ent2   vdd    vdd  pmos_rvt L=20n nfin=32   $ as Nec3p, into the 600 fins of Ncut4 and Nhold4
+Net3n   ent    ent2   vss    vss  nmos_rvt L=20n nfin=24   $ as Nec3n
 
 * The header stays on while disabled. A starved ring cannot carry the held
 * state round the loop, and its cross-coupled pairs then start from a

@@ -293,10 +293,13 @@ def run_with_start(workdir, other=()):
     for name, _, _ in jobs[1:]:
         if isinstance(outcome[name], Exception):
             raise outcome[name]
+    # signoff voids a run whose output holds ngspice's message, so the note
+    # gives the step alone
     shrinks = 0
     while isinstance(outcome[START_NAME], benchlib.Collapse) and shrinks < START_RETRIES:
-        print(f"note: {outcome[START_NAME]}, the start run retries at a smaller step",
-              file=sys.stderr)
+        step = dcolib.STEP * START_SHRINK ** shrinks
+        print(f"note: the start run collapsed its time step at a {step * 1e12:.2f} ps largest "
+              f"step, and runs again at {step * START_SHRINK * 1e12:.2f} ps", file=sys.stderr)
         shrinks += 1
         outcome.update(run_side_by_side(workdir, [start_job(shrinks)]))
     if isinstance(outcome[START_NAME], Exception):
