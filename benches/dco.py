@@ -94,8 +94,11 @@ def table_figures(table):
 
 class Curve:
     """Measured fine curve of one band as a shape between its ends, f(code)
-    = f(0) + shape(code) * (f(255) - f(0)), linear between the measured
-    codes and extended along the end segments."""
+    = f(0) + shape(code) * (f(255) - f(0)), a monotone cubic through the
+    measured codes, extended along its end slopes. The curve bends most at
+    the top, where the margin is read. At ss, against nine codes in whole
+    reference cycles, the cubic through five codes was within 0.4 MHz, and
+    straight segments 1.6 MHz low."""
 
     def __init__(self, points):
         points = sorted(points)
@@ -104,22 +107,50 @@ class Curve:
             raise dcolib.SimulationError("the fine curve does not rise from code 0 to 255")
         self.codes = [code for code, _ in points]
         self.shape = [(freq - low) / (high - low) for _, freq in points]
-        if any(b <= a for a, b in zip(self.shape, self.shape[1:])):
+        widths = [b - a for a, b in zip(self.codes, self.codes[1:])]
+        slopes = [(b - a) / w for a, b, w in zip(self.shape, self.shape[1:], widths)]
+        if any(slope <= 0 for slope in slopes):
             raise dcolib.SimulationError("the fine curve is not monotonic")
 
-    def segment(self, index):
-        index = min(max(index, 0), len(self.codes) - 2)
-        return self.codes[index], self.codes[index + 1], self.shape[index], self.shape[index + 1]
+        # Fritsch-Carlson tangents, three-point ends held within the
+        # monotone range
+        first = ((2 * widths[0] + widths[1]) * slopes[0] - widths[0] * slopes[1]) \
+            / (widths[0] + widths[1])
+        last = ((2 * widths[-1] + widths[-2]) * slopes[-1] - widths[-1] * slopes[-2]) \
+            / (widths[-1] + widths[-2])
+        self.tangents = [min(max(first, 0.0), 3 * slopes[0])]
+        for i in range(1, len(slopes)):
+            near, far = 2 * widths[i] + widths[i - 1], widths[i] + 2 * widths[i - 1]
+            self.tangents.append((near + far) / (near / slopes[i - 1] + far / slopes[i]))
+        self.tangents.append(min(max(last, 0.0), 3 * slopes[-1]))
+        self.widths = widths
 
     def at(self, code):
-        index = sum(1 for c in self.codes[1:-1] if c <= code)
-        c0, c1, s0, s1 = self.segment(index)
-        return s0 + (code - c0) * (s1 - s0) / (c1 - c0)
+        if code <= 0:
+            return code * self.tangents[0]
+        if code >= FINE_MAX:
+            return 1 + (code - FINE_MAX) * self.tangents[-1]
+        i = sum(1 for c in self.codes[1:-1] if c <= code)
+        width = self.widths[i]
+        t = (code - self.codes[i]) / width
+        return ((2 * t ** 3 - 3 * t ** 2 + 1) * self.shape[i]
+                + (t ** 3 - 2 * t ** 2 + t) * width * self.tangents[i]
+                + (-2 * t ** 3 + 3 * t ** 2) * self.shape[i + 1]
+                + (t ** 3 - t ** 2) * width * self.tangents[i + 1])
 
     def code(self, share):
-        index = sum(1 for s in self.shape[1:-1] if s <= share)
-        c0, c1, s0, s1 = self.segment(index)
-        return c0 + (share - s0) * (c1 - c0) / (s1 - s0)
+        if share <= 0:
+            return share / self.tangents[0]
+        if share >= 1:
+            return FINE_MAX + (share - 1) / self.tangents[-1]
+        low, high = 0.0, float(FINE_MAX)
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.at(middle) < share:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
 
 
 def curve_margin(table, curve):
