@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# dco.py               DCO band table, overlap, gain and power
+# dco.py               DCO band table, start, pushing, margin and power
 # ---------------------------------------------------------------------------
 
 import csv
