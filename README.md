@@ -92,7 +92,12 @@ The DCO is summarised below. The range and overlap come from the `dco` bench's s
 | Least band overlap, as a share of a fine range | 55.5 % | 48.0 % | 65.0 % |
 | Largest band step (at the top band) | 4.13 % | 4.95 % | 3.18 % |
 | Least fine range | 9.07 % | 9.28 % | 8.43 % |
-| Fine margin (half the fine range less half the step) | 70.8 codes | 61.2 codes | 81.6 codes |
+| Fine margin with a linear LSB (half the fine range less half the step) | 70.8 codes | 61.2 codes | 81.6 codes |
+| Fine margin on the measured fine curve | 48.6 codes | 33.5 codes | 67.7 codes |
+| Supply pushing at the 4.0 GHz point, vdd −10 and +10 mV | 0.265 and 0.259 % a mV (10.8 and 10.5 MHz a mV) | 0.267 and 0.268 % a mV (11.1 and 11.1 MHz a mV) | 0.240 and 0.232 % a mV (9.8 and 9.5 MHz a mV) |
+| Supply drift that the fine margin covers | 3.4 mV | 2.3 mV | 5.1 mV |
+| Start at band 127 fine 255, enable midpoint to four cycles in phase order | 0.693 ns | 1.044 ns | 0.461 ns |
+| Release of p0 after p4 at the start | 0.37 ps | 1.11 ps | −0.04 ps |
 | Largest carry step against its neighbours | 0.84 | 0.86 | 0.79 |
 | Band and fine code for 4.0 GHz | 112, 74.6 | 126, 12.8 | 82, 72.4 |
 | DCO gain there | 1.41 MHz a code | 1.31 MHz a code | 1.45 MHz a code |
@@ -100,7 +105,9 @@ The DCO is summarised below. The range and overlap come from the `dco` bench's s
 | DCO power at 4.0 GHz (top level) | 1.34 mW (1.53 mW) | 0.83 mW (0.95 mW) | 2.22 mW (2.55 mW) |
 | Bench CPU time | 1107 s | 1030 s | 1266 s |
 
-Every figure in this table is from the clean-clone CI run of the `dco` bench at 8ebd23c. Since then CI runs the short sweep alone, and the rows from the carry step down come from `make corners`, which sets `DCO_DETAIL=1`. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner.
+The rows of the measured fine margin, the supply pushing, the drift and the start come from one `signoff sim` run of the `dco` bench at each corner at 89a9541, on the schematic. Every other figure in this table is from the clean-clone CI run of the `dco` bench at 8ebd23c. Since then CI runs the short sweep alone, and the rows from the carry step down come from `make corners`, which sets `DCO_DETAIL=1`.
+
+The 4.0 GHz point of these rows is the band the short sweep interpolates for 4.0 GHz at fine 128 (112, 126 and 82 at tt, ss and ff). One run there measures the fine curve at codes 0, 64, 128, 192 and 255 and steps the whole top level's supply by 10 mV each way with the codes held, each window inside one half of a reference cycle, since a sampler that holds a decision slows the ring. The pushing row gives both sides. The measured margin is read on a monotone cubic through the five codes, with every swept band taken to have that shape between its own measured ends. Its worst target lies halfway between the mid-code frequencies of two adjacent bands, where the band search may keep either, and the margin is the distance from that target's code to the nearer rail. At ss it stands just above the 32 codes that the gain trim needs (Ikadro design failures, section 3.10). The drift row divides the margin, as a share of the frequency, by the worse side of the pushing. The start case enables the ring from its held state through the top level's kit buffer with a 200 ps edge on `dco_en`, at the fastest code, where the start race is shortest. The release is the mid-rail crossing of the hold devices' gates, and the `dco_start_top` row allows 2 ns, half a reference cycle. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner.
 
 The other blocks are summarised below.
 

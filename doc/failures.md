@@ -135,6 +135,16 @@ The step at slow and cold is not mended, because it breaks no row and the overla
 
 The DCO's block runs moved to a short deck of the ring with its loads (`benches/ring.sp`), in which the reference net carries the counter's retimer and half-flag input flops. With those two flops clocked from p0's buffer as in the counter, and their outputs bare, the band run of the `model` bench at ff stopped on a collapsed time step at 0.42 ns, as the ring started (node `ref_in`, 4 ps largest step). The same deck ran past the start without the flops, and its whole 40 ns with their clock held low or with an inverter on each output. Fix: the flops' clock is held low, so they load ref as the counter's inputs do and switch nothing. At tt the deck then gives the whole top level's receiver delay within 0.001 ps.
 
+### 3.9 Start at the top band
+
+While disabled the ring holds p0 low and p4 high. The first enable freed p4 straight from `en` (Ncut4 and Nhold4), while p0 waited for `enb` from a 16-fin inverter loaded by the 600 fins of Ncut0 and Nhold0. Once p4 falls, p3 rises three stages later, and if p0 were still held then, the stage inverters, which outdrive the cross-coupled pairs 2.7 to 1, would keep p0 low and p4 low, the latch state of the twisted ring. The `dco` bench enabled the ring only at band 0, where this race is longest. Its start case now enables band 127 at fine 255, the fastest ring, with a 200 ps edge on `dco_en` through the top level's kit buffer, from `uic` behind the supply ramp. It prints the time from the enable's midpoint to the p0 edge that closes four full-swing cycles in phase order, and the release skew, taken between the mid-rail crossings of the two hold gates. On the first enable the ring started at tt, ss, ff and the four crossings of section 3.7, with p0 freed 39 to 79 ps after p4: 56 ps at tt, 78 ps at ss and 39 ps at ff. At ff p0 crossed mid-rail 34 ps before p3 rose, because Ncut0 conducts well before `enb` reaches mid-rail, so the ring started on the devices' thresholds rather than by design.
+
+Fix: `en` feeds two matched three-stage tapers into the cut and hold gates. The complement path starts with an inverter and the true path with an always-on pass gate of three fins, and their other stages are equal (8 and 6 fins, then 32 and 24) and equally loaded. In one `signoff sim` run of the `dco` bench at each corner and crossing (schematic, d216cb2, and 89a9541 at tt, ss and ff, which gave the same start figures), the skew is −0.04 to 1.11 ps, and the start takes 0.69, 1.04 and 0.46 ns at tt, ss and ff, against 0.75, 1.12 and 0.50 ns before. The first tapers ended in 64-fin stages with edges near 6 ps at ff, and the band sweep at ff then collapsed its 4 ps step on `ref_in` at the release. The last stages now give edges near 20 ps, and a start run that collapses is tried again at a 3 ps step. At tt, band 112 at fine 128 ran at 4.07321 GHz before the fix and 4.07317 GHz after, and one run of the `phases` bench at tt at d57f5ca gave a spacing error of 1.82 ps over its 20 seeds, against 1.89 ps before.
+
+### 3.10 Fine margin on the measured curve
+
+The fine DAC's sources have only the header's drop across them, so the DCO gain halves across the fine range, and the bench's fine margin, read with a linear LSB, overstated it. The `dco` bench now measures the fine curve at the 4.0 GHz band (fine 0, 64, 128, 192 and 255) and reads the margin on a monotone cubic through those codes, taking every swept band to have that shape between its own measured ends. The band search keeps the band whose mid-code frequency lies nearer the target, so the worst target lies halfway between two bands' mid-code frequencies, and the margin is the distance from its code to the nearer rail. At the top band pair, where the band step is largest, the margin is 48.6, 33.5 and 67.7 codes at tt, ss and ff, against 70.8, 61.2 and 81.9 codes with a linear LSB (the runs at 89a9541 of section 3.9). At ss this is just above the 32 codes that keep the gain trim's window off the rails. A separate run at ss of nine fine codes, each a whole reference cycle, gave 32.7 codes on the cubic through all nine, while straight segments through the bench's five codes gave 31.2. The bench's curve run also steps the whole top level's supply by 10 mV each way at the 4.0 GHz point, which gives 0.24 to 0.33 % a millivolt at the corners and crossings, so the margin covers only 2.2 to 5.1 mV of supply drift. No fix is made here, because headroom for the sources needs the supply redesign that the pushing calls for (RV-18 and RV-19 of the review).
+
 ## 4 Logic and model
 
 ### 4.1 Hand-over on a quantized drift
