@@ -285,9 +285,13 @@ def start_figures(data, vdd, cycles=START_CYCLES):
     consecutive full-swing cycles in the order p0 to p7. That edge is None
     when the ring latches or is still starting at the end of the run."""
     time = data["time"]
-    enable = benchlib.crossings(time, data["v(dco_en)"], vdd / 2)
-    release_p4 = benchlib.crossings(time, data[f"v({RELEASE_P4})"], vdd / 2)
-    release_p0 = benchlib.crossings(time, data[f"v({RELEASE_P0})"], vdd / 2, rising=False)
+
+    def after_enable(wave, rising=True):
+        return [t for t in benchlib.crossings(time, wave, vdd / 2, rising) if t > EN_TIME]
+
+    enable = after_enable(data["v(dco_en)"])
+    release_p4 = after_enable(data[f"v({RELEASE_P4})"])
+    release_p0 = after_enable(data[f"v({RELEASE_P0})"], rising=False)
     if not enable or not release_p4 or not release_p0:
         raise SimulationError("the enable never reached the hold devices")
     edges = sorted((t, k) for k in range(8)
