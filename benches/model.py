@@ -181,7 +181,8 @@ def main():
     try:
         wanted = [("relock", ["--csv", os.path.join(workdir, "relock.csv")],
                    ["relock_cycles"]),
-                  ("bandwidth", [], ["bandwidth_mhz", "peaking_db"])]
+                  ("bandwidth", ["--csv", os.path.join(workdir, "bandwidth.csv")],
+                   ["bandwidth_mhz", "peaking_db"])]
         if env["name"] in JITTER_CORNERS:
             wanted.append(("jitter", ["--psd", os.path.join(workdir, "jitter_psd.csv")],
                            ["jitter_ps"]))

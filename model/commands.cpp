@@ -7,8 +7,10 @@
 #include <cmath>
 #include <complex>
 #include <cstdio>
+#include <ctime>
 #include <fstream>
 #include <functional>
+#include <memory>
 #include <sstream>
 #include <stdexcept>
 #include <vector>
@@ -164,9 +166,10 @@ void run_relock(const Params& params, const Options& options) {
 // bandwidth
 // ---------------------------------------------------------------------------
 // The jitter transfer from a sinusoidal reference phase modulation, on a
-// locked loop with no noise, at each N and peak amplitude. Every pair
-// starts from its own lock, so its figures do not depend on the order of
-// the runs. Each frequency starts its modulation from zero and waits for
+// locked loop with no noise, at each N, peak amplitude and sub-code offset
+// of the lock point. Every frequency builds its chip afresh and starts from
+// its own lock, so no figure depends on the order of the runs or on a trip
+// before it. Each frequency starts its modulation from zero and waits for
 // the loop's slow pole before the fit.
 
 namespace {
@@ -174,58 +177,93 @@ namespace {
 // Peak amplitudes in TDC steps, each with the top of its frequency grid.
 // Below one step the limit cycle sets the detector's gain and the loop's
 // latency sets the bandwidth, near 20 MHz, so those two are printed but kept
-// out of the rows. Two steps trip the selector at 44 MHz though not at
-// 33 MHz, so the row's amplitudes stop at 30 MHz, far above their -3 dB
-// points.
+// out of the rows. From a clean lock two steps trip the selector from about
+// 26 MHz up, so that grid stops at 20 MHz, twice the row's upper limit, and
+// the lowest trip above it is searched for and printed.
 struct Stimulus {
     double steps;
     const char* tag;
     bool row;
     double top;
     int grid;
+    bool trip_search;
 };
 
 constexpr Stimulus stimuli[] = {
-    {0.25, "0p25step", false, 60e6, 17},
-    {0.5,  "0p5step",  false, 60e6, 17},
-    {1.0,  "1step",    true,  30e6, 15},
-    {1.5,  "1p5step",  true,  30e6, 15},
-    {2.0,  "2step",    true,  30e6, 15},
+    {0.25, "0p25step", false, 60e6, 17, false},
+    {0.5,  "0p5step",  false, 60e6, 17, false},
+    {1.0,  "1step",    true,  30e6, 15, false},
+    {1.5,  "1p5step",  true,  30e6, 15, false},
+    {2.0,  "2step",    true,  20e6, 14, true},
 };
 
 constexpr int transfer_ns[] = {8, 12, 16};
+constexpr int offset_eighths = 8;
+
+// Trip search above the grid
+constexpr double trip_ceiling = 60e6;
+constexpr double trip_ratio = 1.02;
+constexpr int trip_starts = 8;
 
 struct TransferPoint {
     double fm;
     double gain;
 };
 
+struct CodePoint {
+    int band = 0;
+    double fine = 0;
+};
+
+// Mean fine code over the next cycles, and the band at their end
+CodePoint mean_code(Bus& bus, long cycles) {
+    double sum = 0;
+    for (long i = 0; i < cycles; ++i) {
+        bus.idle();
+        sum += bus.chip().last().fine;
+    }
+    return {bus.chip().last().band, sum / cycles};
+}
+
+// The DCO's frequency offset by eighths of a code at the locked code, with
+// the DCO gain unchanged, as a supply change of a fraction of a millivolt
+// gives. The loop then locks again a fraction of a code away.
+void offset_lock(Bus& bus, int n, int eighths) {
+    const CodePoint locked = mean_code(bus, 512);
+    const auto& curve = bus.chip().params().curve(locked.band);
+    bus.chip().dco().set_offset(eighths / 8.0 * curve.slope(locked.fine));
+    bus.idle(512);
+    wait_locked(bus, n, 8192);
+}
+
+// A case's setup runs on the locked chip before the settling cycles
+using Setup = std::function<void(Bus&)>;
+
 class TransferProbe {
 public:
-    TransferProbe(Chip& chip, int n, double steps) : chip_(chip), n_(n), steps_(steps) {}
+    TransferProbe(const Params& params, int n, double steps, bool manual, std::uint64_t seed, Setup setup)
+        : params_(params), n_(n), steps_(steps), manual_(manual), seed_(seed), setup_(std::move(setup)) {}
 
     double gain(double fm) {
-        const double period = 1.0 / chip_.params().f_ref;
-        const double amplitude = steps_ / 8.0 * period / n_;
+        const auto chip = locked_chip(0);
+        const double period = 1.0 / params_.f_ref;
         const long settle = 512;
-        const long periods = std::max(4L, static_cast<long>(std::ceil(1024 * period * fm)));
-        const long length = static_cast<long>(std::ceil(periods / (fm * period))) + 8;
-
-        chip_.set_modulation(amplitude, fm);
         std::vector<double> reference, output;
-        for (long i = 0; i < settle + length; ++i) {
+        long left = 0;
+
+        chip->set_modulation(amplitude(), fm);
+        for (long i = 0; i < settle + length(fm); ++i) {
             if (i == settle) {
-                chip_.record_reference(&reference);
-                chip_.dco().record_edges(&output);
+                chip->record_reference(&reference);
+                chip->dco().record_edges(&output);
             }
-            chip_.cycle();
-            if (!(chip_.logic().read(reg::status) & status::phase_loop)) ++frequency_loop_cycles;
+            chip->cycle();
+            if (!in_phase_loop(*chip)) ++left;
         }
-        chip_.record_reference(nullptr);
-        chip_.dco().record_edges(nullptr);
-        chip_.set_modulation(0, 0);
-        if (frequency_loop_cycles > counted_) trips.push_back(fm);
-        counted_ = frequency_loop_cycles;
+        chip->record_reference(nullptr);
+        chip->dco().record_edges(nullptr);
+        if (left > 0) trips.push_back(fm);
+        frequency_loop_cycles += left;
 
         const Transfer transfer =
             sinusoidal_transfer(reference, period, output, period / n_, fm, reference.front());
@@ -233,15 +271,51 @@ public:
         return transfer.gain;
     }
 
+    // The same run without the fit, the modulation started on each of
+    // trip_starts consecutive cycles, which covers the limit cycle's phases
+    bool trips_at(double fm) {
+        for (int start = 0; start < trip_starts; ++start) {
+            const auto chip = locked_chip(start);
+            chip->set_modulation(amplitude(), fm);
+            for (long i = 0; i < 512 + length(fm); ++i) {
+                chip->cycle();
+                if (!in_phase_loop(*chip)) return true;
+            }
+        }
+        return false;
+    }
+
     std::vector<TransferPoint> points;
     long frequency_loop_cycles = 0;
     std::vector<double> trips;       // modulation frequencies that left the phase loop
 
 private:
-    Chip& chip_;
+    std::unique_ptr<Chip> locked_chip(long delay) {
+        auto chip = std::make_unique<Chip>(params_, seed_);
+        chip->set_noise(false);
+        Bus bus(*chip);
+        start_locked(bus, params_, n_, manual_);
+        if (setup_) setup_(bus);
+        bus.idle(512 + delay);
+        return chip;
+    }
+
+    double amplitude() const { return steps_ / 8.0 / (params_.f_ref * n_); }
+
+    long length(double fm) const {
+        const double period = 1.0 / params_.f_ref;
+        const long periods = std::max(4L, static_cast<long>(std::ceil(1024 * period * fm)));
+        return static_cast<long>(std::ceil(periods / (fm * period))) + 8;
+    }
+
+    static bool in_phase_loop(Chip& chip) { return chip.logic().read(reg::status) & status::phase_loop; }
+
+    const Params& params_;
     int n_;
     double steps_;
-    long counted_ = 0;
+    bool manual_;
+    std::uint64_t seed_;
+    Setup setup_;
 };
 
 struct LoopFigures {
@@ -253,7 +327,7 @@ struct LoopFigures {
     std::vector<double> trips;
 };
 
-// A coarse grid from 0.5 MHz with a ratio near 1.34, the peak refined
+// A coarse grid from 0.5 MHz with a ratio near 1.33, the peak refined
 // between its neighbours and the -3 dB crossing bisected ten times, to
 // about 0.03 %
 LoopFigures sweep(TransferProbe& probe, double high, int grid) {
@@ -311,19 +385,20 @@ LoopFigures sweep(TransferProbe& probe, double high, int grid) {
     return figures;
 }
 
-// One N and amplitude, from its own start-up and lock. A case's setup runs
-// on the locked chip before the settling cycles.
-using Setup = std::function<void(Bus&)>;
+// Lowest frequency of the grid top times 1.02^k, k from 1, below the limit
+// that trips the selector; 0 when none does
+double lowest_trip(TransferProbe& probe, double top, double below) {
+    for (int k = 1;; ++k) {
+        const double fm = top * std::pow(trip_ratio, k);
+        if (fm >= below) return 0;
+        if (probe.trips_at(fm)) return fm;
+    }
+}
 
+// One N and amplitude, from its own start-up and lock
 LoopFigures transfer(const Params& params, int n, const Stimulus& stimulus, bool manual, std::uint64_t seed,
                      const Setup& setup = nullptr) {
-    Chip chip(params, seed);
-    chip.set_noise(false);
-    Bus bus(chip);
-    start_locked(bus, params, n, manual);
-    if (setup) setup(bus);
-    bus.idle(512);
-    TransferProbe probe(chip, n, stimulus.steps);
+    TransferProbe probe(params, n, stimulus.steps, manual, seed, setup);
     return sweep(probe, stimulus.top, stimulus.grid);
 }
 
@@ -334,6 +409,21 @@ const Stimulus& two_steps() {
 }
 
 double band_margin(double bandwidth) { return std::min(bandwidth - 4e6, 10e6 - bandwidth); }
+
+Setup offset_setup(int n, int eighths) {
+    if (eighths == 0) return nullptr;
+    return [n, eighths](Bus& bus) { offset_lock(bus, n, eighths); };
+}
+
+std::string trip_list(const std::vector<double>& trips) {
+    std::string at;
+    for (const double fm : trips) {
+        char text[24];
+        std::snprintf(text, sizeof text, "%s%.2f", at.empty() ? "" : " and ", fm * 1e-6);
+        at += text;
+    }
+    return at + " MHz";
+}
 
 }  // namespace
 
@@ -347,58 +437,107 @@ void run_bandwidth(const Params& params, const Options& options) {
     if (!csv_path.empty()) {
         csv.open(csv_path);
         if (!csv) throw std::runtime_error("cannot write " + csv_path);
-        csv << "n,steps,fm_mhz,gain_db\n";
+        csv << "n,steps,offset_eighths,fm_mhz,gain_db\n";
     }
 
     struct Worst {
         double value;
         int n = 0;
         double steps = 0;
+        int offset = 0;
     };
     Worst margin{INFINITY}, low{INFINITY}, high{-INFINITY}, peaking{-INFINITY};
     double bandwidth_at_margin = 0;
+    std::vector<Worst> offset_low(offset_eighths, {INFINITY}), offset_high(offset_eighths, {-INFINITY}),
+        offset_peaking(offset_eighths, {-INFINITY});
     std::string tripped;
 
-    std::printf("note: bandwidth and peaking by N and peak amplitude in TDC steps; the rows take 1 to 2 steps\n");
+    std::printf("note: bandwidth and peaking by N, peak amplitude in TDC steps and sub-code offset; the rows take "
+                "1 to 2 steps at every offset\n");
+    std::printf("note: an offset of k eighths is the DCO's frequency offset by k/8 of the DCO gain at the locked "
+                "code, the gain unchanged, applied after lock; the loop locks again before the sweep\n");
     for (const auto& stimulus : stimuli)
-        for (int n : transfer_ns) {
-            const LoopFigures figures = transfer(params, n, stimulus, manual, seed);
-            const std::string tag = "n" + std::to_string(n) + "_" + stimulus.tag;
-            std::printf("bandwidth_mhz_%s = %.3f\n", tag.c_str(), figures.bandwidth * 1e-6);
-            std::printf("peaking_db_%s = %.3f\n", tag.c_str(), figures.peaking_db);
-            std::printf("peak_mhz_%s = %.3f\n", tag.c_str(), figures.peak_mhz);
-            std::printf("frequency_loop_cycles_%s = %ld\n", tag.c_str(), figures.frequency_loop_cycles);
-            if (csv)
-                for (const auto& point : figures.points)
-                    csv << n << ',' << stimulus.steps << ',' << point.fm * 1e-6 << ','
-                        << 20 * std::log10(point.gain) << '\n';
-            if (!stimulus.row) continue;
+        for (int offset = 0; offset < (stimulus.row ? offset_eighths : 1); ++offset)
+            for (int n : transfer_ns) {
+                const LoopFigures figures = transfer(params, n, stimulus, manual, seed, offset_setup(n, offset));
+                std::string tag = "n" + std::to_string(n) + "_" + stimulus.tag;
+                if (offset > 0) tag += "_offset" + std::to_string(offset);
+                std::printf("bandwidth_mhz_%s = %.3f\n", tag.c_str(), figures.bandwidth * 1e-6);
+                std::printf("peaking_db_%s = %.3f\n", tag.c_str(), figures.peaking_db);
+                if (offset == 0) {
+                    std::printf("peak_mhz_%s = %.3f\n", tag.c_str(), figures.peak_mhz);
+                    std::printf("frequency_loop_cycles_%s = %ld\n", tag.c_str(), figures.frequency_loop_cycles);
+                }
+                if (csv)
+                    for (const auto& point : figures.points)
+                        csv << n << ',' << stimulus.steps << ',' << offset << ',' << point.fm * 1e-6 << ','
+                            << 20 * std::log10(point.gain) << '\n';
+                if (!stimulus.row) continue;
 
-            if (figures.frequency_loop_cycles > 0) tripped += (tripped.empty() ? "" : ", ") + tag;
-            const double bandwidth = figures.bandwidth;
-            if (band_margin(bandwidth) < margin.value) {
-                margin = {band_margin(bandwidth), n, stimulus.steps};
-                bandwidth_at_margin = bandwidth;
+                if (figures.frequency_loop_cycles > 0)
+                    tripped += (tripped.empty() ? "" : ", ") + tag + " at " + trip_list(figures.trips);
+                const double bandwidth = figures.bandwidth;
+                const Worst here_bandwidth{bandwidth, n, stimulus.steps, offset};
+                const Worst here_peaking{figures.peaking_db, n, stimulus.steps, offset};
+                if (band_margin(bandwidth) < margin.value) {
+                    margin = {band_margin(bandwidth), n, stimulus.steps, offset};
+                    bandwidth_at_margin = bandwidth;
+                }
+                if (bandwidth < low.value) low = here_bandwidth;
+                if (bandwidth > high.value) high = here_bandwidth;
+                if (figures.peaking_db > peaking.value) peaking = here_peaking;
+                if (bandwidth < offset_low[offset].value) offset_low[offset] = here_bandwidth;
+                if (bandwidth > offset_high[offset].value) offset_high[offset] = here_bandwidth;
+                if (figures.peaking_db > offset_peaking[offset].value) offset_peaking[offset] = here_peaking;
             }
-            if (bandwidth < low.value) low = {bandwidth, n, stimulus.steps};
-            if (bandwidth > high.value) high = {bandwidth, n, stimulus.steps};
-            if (figures.peaking_db > peaking.value) peaking = {figures.peaking_db, n, stimulus.steps};
-        }
 
+    for (int offset = 0; offset < offset_eighths; ++offset) {
+        std::printf("bandwidth_low_mhz_offset%d = %.3f\n", offset, offset_low[offset].value * 1e-6);
+        std::printf("bandwidth_high_mhz_offset%d = %.3f\n", offset, offset_high[offset].value * 1e-6);
+        std::printf("peaking_db_offset%d = %.3f\n", offset, offset_peaking[offset].value);
+    }
+    const auto print_worst = [](const char* name, const Worst& worst) {
+        std::printf("%s_n = %d\n", name, worst.n);
+        std::printf("%s_steps = %g\n", name, worst.steps);
+        std::printf("%s_offset_eighths = %d\n", name, worst.offset);
+    };
     std::printf("bandwidth_low_mhz = %.3f\n", low.value * 1e-6);
-    std::printf("bandwidth_low_n = %d\n", low.n);
-    std::printf("bandwidth_low_steps = %g\n", low.steps);
+    print_worst("bandwidth_low", low);
     std::printf("bandwidth_high_mhz = %.3f\n", high.value * 1e-6);
-    std::printf("bandwidth_high_n = %d\n", high.n);
-    std::printf("bandwidth_high_steps = %g\n", high.steps);
-    std::printf("bandwidth_n = %d\n", margin.n);
-    std::printf("bandwidth_steps = %g\n", margin.steps);
-    std::printf("peaking_n = %d\n", peaking.n);
-    std::printf("peaking_steps = %g\n", peaking.steps);
+    print_worst("bandwidth_high", high);
+    print_worst("bandwidth", margin);
+    print_worst("peaking", peaking);
     std::printf("bandwidth_mhz = %.3f\n", bandwidth_at_margin * 1e-6);
     std::printf("peaking_db = %.3f\n", peaking.value);
     if (!tripped.empty())
         throw std::runtime_error("the selector left the phase loop under the row's stimulus (" + tripped + ")");
+
+    // Lowest trip above a grid that stops short of it, least over N and
+    // offsets. The walk of a later pair stops at the least found so far.
+    const std::clock_t search_begin = std::clock();
+    for (const auto& stimulus : stimuli) {
+        if (!stimulus.trip_search) continue;
+        Worst trip{trip_ceiling};
+        for (int offset = 0; offset < offset_eighths; ++offset)
+            for (int n : transfer_ns) {
+                TransferProbe probe(params, n, stimulus.steps, manual, seed, offset_setup(n, offset));
+                const double fm = lowest_trip(probe, stimulus.top, trip.value);
+                if (fm > 0) trip = {fm, n, stimulus.steps, offset};
+            }
+        const std::string tag = stimulus.tag;
+        if (trip.n == 0) {
+            std::printf("note: no selector trip under %s from %g to %g MHz\n", tag.c_str(), stimulus.top * 1e-6,
+                        trip_ceiling * 1e-6);
+            continue;
+        }
+        std::printf("note: selector_trip_mhz_%s is the lowest of %g MHz times 1.02^k that leaves the phase loop "
+                    "from a clean lock, the modulation started on each of %d cycles\n",
+                    tag.c_str(), stimulus.top * 1e-6, trip_starts);
+        std::printf("selector_trip_mhz_%s = %.3f\n", tag.c_str(), trip.value * 1e-6);
+        std::printf("selector_trip_n_%s = %d\n", tag.c_str(), trip.n);
+        std::printf("selector_trip_offset_eighths_%s = %d\n", tag.c_str(), trip.offset);
+    }
+    std::printf("selector_trip_cpu_s = %.2f\n", double(std::clock() - search_begin) / CLOCKS_PER_SEC);
 }
 
 // ---------------------------------------------------------------------------
@@ -646,21 +785,6 @@ constexpr int case_n = 16;
 constexpr int case_hold = 64;
 constexpr long case_settle = 512;
 
-struct CodePoint {
-    int band = 0;
-    double fine = 0;
-};
-
-// Mean fine code over the next cycles, and the band at their end
-CodePoint mean_code(Bus& bus, long cycles) {
-    double sum = 0;
-    for (long i = 0; i < cycles; ++i) {
-        bus.idle();
-        sum += bus.chip().last().fine;
-    }
-    return {bus.chip().last().band, sum / cycles};
-}
-
 // Worst bandwidth and peaking of the row's stimuli at each N, the case's
 // setup run from each pair's own lock
 struct RowPoint {
@@ -685,15 +809,8 @@ RowPoint row_point(const Params& params, const std::vector<int>& ns, const std::
             const LoopFigures figures =
                 transfer(params, n, stimulus, false, seed, [&, n](Bus& bus) { setup(bus, n); });
             const std::string tag = "n" + std::to_string(n) + "_" + stimulus.tag;
-            if (figures.frequency_loop_cycles > 0) {
-                std::string at;
-                for (const double fm : figures.trips) {
-                    char text[24];
-                    std::snprintf(text, sizeof text, "%s%.2f", at.empty() ? "" : " and ", fm * 1e-6);
-                    at += text;
-                }
-                point.tripped += (point.tripped.empty() ? "" : ", ") + tag + " at " + at + " MHz";
-            }
+            if (figures.frequency_loop_cycles > 0)
+                point.tripped += (point.tripped.empty() ? "" : ", ") + tag + " at " + trip_list(figures.trips);
             if (band_margin(figures.bandwidth) < margin) {
                 margin = band_margin(figures.bandwidth);
                 point.bandwidth = figures.bandwidth;
@@ -873,42 +990,6 @@ void run_supply(const Params& params, const Options& options) {
             seed);
         print_row_point(prefix, point);
     }
-
-    // The row's stimuli at offsets of an eighth to seven eighths of a code
-    // about each N's own lock, which moves the limit cycle against the
-    // thresholds with the DCO gain unchanged
-    RowPoint spread;
-    spread.bandwidth = NAN;
-    double margin = INFINITY;
-    for (int eighth = 1; eighth < 8; ++eighth) {
-        const RowPoint point = row_point(
-            params, {8, 12, 16},
-            [&](Bus& on, int n) {
-                const CodePoint locked = mean_code(on, case_settle);
-                on.chip().dco().set_offset(eighth / 8.0 * params.curve(locked.band).slope(locked.fine));
-                on.idle(case_settle);
-                wait_locked(on, n, window);
-            },
-            seed);
-        if (band_margin(point.bandwidth) < margin) {
-            margin = band_margin(point.bandwidth);
-            spread.bandwidth = point.bandwidth;
-            spread.bandwidth_n = point.bandwidth_n;
-            spread.bandwidth_steps = point.bandwidth_steps;
-        }
-        spread.low = std::min(spread.low, point.low);
-        spread.high = std::max(spread.high, point.high);
-        if (point.peaking > spread.peaking) {
-            spread.peaking = point.peaking;
-            spread.peaking_n = point.peaking_n;
-            spread.peaking_steps = point.peaking_steps;
-        }
-        if (!point.tripped.empty())
-            spread.tripped += (spread.tripped.empty() ? "" : ", ") + std::to_string(eighth) + "/8: " + point.tripped;
-    }
-    std::printf("note: subcode figures take the row's stimuli at N = 8, 12 and 16 with the DCO offset by 1/8 "
-                "to 7/8 of a code from each lock\n");
-    print_row_point("subcode", spread);
 }
 
 void run_drift(const Params& params, const Options& options) {
