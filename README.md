@@ -56,14 +56,14 @@ The closed loop at N = 16, with every analog block on transistors and the logic 
 
 At tt the transistor run's hold window sat on one side of the threshold with no limit cycle, so its averaged figures are those of the raw rows (`doc/failures.md`, section 4.9). The whole 300 ns run (`make loop-full`) was last made with the earlier bench at Kp of 0.115: it locked from 75.0 ps, settled in 60 ns with 3.31 % of overshoot, held a final mean of −16.8 ps with 16 DCO cycles in every reference cycle, and drew 1.54 mW in 3727 s of CPU. It has not been run at the trimmed gain.
 
-The loop model is summarised below. Its parameters come from the `model` bench's own block runs at each corner: a DCO table fitted from two transistor runs of the ring's short deck, the DAC and band settling, the thresholds of the eight samplers with the mismatch of seed alder, the counter's retimer point and load delay, and at tt the ring's noise by the noise bench's method. The model then runs the Verilated logic in its automatic mode, from calibration of every N to lock. Relock is the worst of the 72 moves between N = 8 and 16, counted from the write of N to the first reference cycle from which the lock flag holds and the phase, with the phase loop running, stays within one TDC step for 64 cycles. Bandwidth and peaking are the worst of N = 8, 12 and 16 and of a sinusoidal reference phase modulation of one, one and a half and two TDC steps peak, the range in which the detector has more than two levels and the gain trim sets the bandwidth. Every model figure is a model figure on schematic block parameters.
+The loop model is summarised below. Its parameters come from the `model` bench's own block runs at each corner: a DCO table fitted from two transistor runs of the ring's short deck, the DAC and band settling, the thresholds of the eight samplers with the mismatch of seed alder, the counter's retimer point and load delay, and at tt the ring's noise by the noise bench's method. The model then runs the Verilated logic in its automatic mode, from calibration of every N to lock. Relock is the worst of the 72 moves between N = 8 and 16, counted from the write of N to the first reference cycle from which the lock flag holds and the phase, with the phase loop running, stays within one TDC step for 64 cycles. Bandwidth and peaking are the worst of N = 8, 12 and 16, of a sinusoidal reference phase modulation of one, one and a half and two TDC steps peak, the range in which the detector has more than two levels and the gain trim sets the bandwidth, and of the lock point's sub-code offset (0 and 1/8 to 7/8 of a fine code, as the DCO's frequency offset with its gain unchanged). The offset and amplitude that set each are given with it. Every model figure is a model figure on schematic block parameters.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Relock, worst move | 75 cycles (13 to 10) | 145 cycles (8 to 11) | 109 cycles (8 to 11) |
-| Bandwidth, least over one to two steps | 4.70 MHz (N = 16, one step) | 5.10 MHz (N = 8, one step) | 4.86 MHz (N = 16, one step) |
-| Bandwidth, greatest over one to two steps | 7.78 MHz (N = 8, 1.5 steps) | 8.71 MHz (N = 16, one step) | 8.19 MHz (N = 12, one step) |
-| Peaking, worst over one to two steps | 0.26 dB | 0.34 dB | 0.43 dB |
+| Bandwidth, least over one to two steps and every sub-code offset | 4.30 MHz (N = 12, one step, 3/8 code) | 4.53 MHz (N = 16, one step, 6/8 code) | 4.42 MHz (N = 12, one step, 5/8 code) |
+| Bandwidth, greatest over one to two steps and every sub-code offset | 9.13 MHz (N = 16, one step, 3/8 code) | 9.32 MHz (N = 16, one step, 1/8 code) | 8.91 MHz (N = 12, one step, 1/8 code) |
+| Peaking, worst over one to two steps and every sub-code offset | 0.55 dB (N = 16, one step, 3/8 code) | 0.49 dB (N = 16, one step, 2/8 code) | 0.52 dB (N = 16, one step, 5/8 code) |
 | Bandwidth at half a step, N = 8, 12 and 16 | 8.9, 9.8 and 9.4 MHz | 9.5, 8.7 and 10.5 MHz | 10.2, 11.2 and 9.5 MHz |
 | Bandwidth at a quarter step, N = 8, 12 and 16 | 16.8, 19.3 and 18.8 MHz | 18.7, 17.2 and 21.6 MHz | 20.2, 22.3 and 18.8 MHz |
 | Peaking at a quarter step, worst | 1.30 dB | 1.44 dB | 1.58 dB |
@@ -72,7 +72,7 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 | Noiseless run (limit cycle and fine quantization, not random jitter) | 2.42 ps | | |
 | Random part by source through a linear loop matched to the two-step bandwidth at N = 16 (6.33 MHz) | 0.77 ps: stage PMOS 32 %, cross-coupled pairs 31 %, stage NMOS 28 %, header 4 %, DAC 3 %, reference 2 % | | |
 
-Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at 8220cf4 of the `model` bench, which took 503, 359 and 423 s of CPU at tt, ss and ff. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
+Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at 8220cf4 of the `model` bench, which took 503, 359 and 423 s of CPU at tt, ss and ff, apart from the three rows over the sub-code offset. These come from the `model` bench at 6bf751b, run by `signoff sim` at each corner, whose bandwidth command took 23 to 25 s of CPU (Ikadro loop model, section 4.3). In that run a modulation of two steps peak first trips the loop selector out of the phase loop at 25.9 MHz at ss and 26.9 MHz at tt and ff, far above every −3 dB point. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
 
 Beside these rows the `model` bench measures the ring's supply pushing at its 4.0 GHz code, 0.264, 0.274 and 0.237 % a millivolt at tt, ss and ff, and runs a ±10 mV supply step, a drift of 32 fine codes either way and a supply tone, without changing any row (Ikadro loop model, sections 4.7 and 4.8). A 10 mV step drops lock at every corner, the relock after −10 mV takes 254 to 274 cycles, and the bandwidth at the new code reaches 13.2 MHz, since the gain is trimmed only at calibration. A drift of 32 codes holds lock but moves the bandwidth to between 3.81 and 11.3 MHz. At tt the jitter row's 5 ps allows a supply tone of 0.232, 0.222, 0.197 and 0.612 mV at 1, 5, 20 and 50 MHz. These are model figures on schematic block parameters from the bench at 9de5470, and they add 94, 41 and 52 s of CPU at tt, ss and ff.
 

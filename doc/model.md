@@ -98,16 +98,16 @@ The executable is called as `ikadro_model PARAMS COMMAND [options]`. It prints `
 | Command | Run | Main figures |
 |---|---|---|
 | `relock [--csv FILE] [--window 1024] [--noise 0] [--trace FILE]` | Start-up calibration in the automatic mode at N = 16, then all 72 moves between different N from 8 to 16 in one Euler circuit, each from the lock of the move before | `relock_cycles`, `flag_return_cycles` and `phase_settling_cycles`, each the worst move with its `_from` and `_to`, and each move's figures in the csv |
-| `bandwidth [--csv FILE]` | At N = 8, 12 and 16 and at 0.25, 0.5, 1, 1.5 and 2 TDC steps peak, each pair from its own lock and without noise, a sinusoidal reference phase modulation swept from 0.5 MHz on a logarithmic grid, refined about the peak and bisected ten times on the −3 dB crossing | `bandwidth_mhz` and `peaking_db` over 1 to 2 steps, and `bandwidth_mhz_nN_Astep` and `peaking_db_nN_Astep` for every pair |
+| `bandwidth [--csv FILE]` | At N = 8, 12 and 16, at 0.25, 0.5, 1, 1.5 and 2 TDC steps peak and, from 1 to 2 steps, at sub-code offsets of 0 to 7/8 of a code, a sinusoidal reference phase modulation swept from 0.5 MHz on a logarithmic grid, refined about the peak and bisected ten times on the −3 dB crossing, every frequency from its own lock and without noise, then the lowest two-step modulation above the grid that trips the selector | `bandwidth_mhz` and `peaking_db` over 1 to 2 steps and every offset, `bandwidth_mhz_nN_Astep` and `peaking_db_nN_Astep` for every pair, `selector_trip_mhz_2step` |
 | `jitter [--seed 1] [--psd FILE] [--edges 1048576]` | N = 16 locked, DCO edges over about 260 µs, integrated from 10 kHz to 100 MHz, with every source on and with none, then each source's part through the linear loop matched to the two-step bandwidth | `jitter_ps`, `deterministic_ps`, `random_estimate_ps`, `random_ps_<source>`, `share_pct_<source>`, `split_bandwidth_mhz_n16_2step` |
 | `agree --band --fine-q88 --target --kp-q12 --ki-q12 --offset-hz --start-ps --edges --csv [--n 16]` | The transistor loop's register writes in the manual mode, with the DCO offset to N·f_ref plus the given offset at the preset's rounded code, and the ring's start phase shifted so that the first judged edge sees the given error | per-edge csv `time_ns,error_ps,dco_cycles` |
-| `supply --pushing-pct-per-mv [--step-mv 10] [--window 8192] [--csv FILE]` | A supply step of either sign from lock at N = 16, and the row's stimuli at offsets of a fraction of a code | `supply_step_up_*`, `supply_step_down_*`, `subcode_*` |
+| `supply --pushing-pct-per-mv [--step-mv 10] [--window 8192] [--csv FILE]` | A supply step of either sign from lock at N = 16 | `supply_step_up_*`, `supply_step_down_*` |
 | `drift [--codes 32] [--ramp-us 100] [--hold 8192] [--csv FILE]` | A slow drift that moves the locked code by the given codes either way | `drift_up_*`, `drift_down_*` |
 | `tone --pushing-pct-per-mv [--tone-mhz 1,5,20,50] [--limit-ps 5] [--base-ps] [--csv FILE]` | The jitter run with a sinusoidal supply tone, its amplitude searched at each tone frequency | `supply_tone_mv_at_5ps_<f>mhz` |
 
-In the bandwidth names the amplitude A is written with p for the point (`0p25step`, `0p5step`, `1step`, `1p5step` and `2step`). `bandwidth` also prints each pair's peak frequency and the cycles that the loop selector spent in the frequency loop under the stimulus.
+In the bandwidth names the amplitude A is written with p for the point (`0p25step`, `0p5step`, `1step`, `1p5step` and `2step`), and a sub-code offset of k eighths of a code adds `_offsetk` (`bandwidth_mhz_n12_1step_offset3`). `bandwidth` also prints each pair's peak frequency and the cycles that the loop selector spent in the frequency loop under the stimulus at offset 0, and the csv holds every transfer point with its offset.
 
-The figures of sections 4.2 to 4.4 come from `ikadro_model` at e20442f on the parameter files of the `model` bench's runs at 174680d, at tt, ss and ff. They are model figures on schematic block parameters. The relock run took 0.1 s of CPU at each corner, the bandwidth run 1.8 to 2.1 s and the jitter run 7.0 s at tt.
+The figures of sections 4.2 and 4.4 come from `ikadro_model` at e20442f on the parameter files of the `model` bench's runs at 174680d, at tt, ss and ff. Those of section 4.3 come from the `model` bench at 6bf751b, run by `signoff sim` at tt, ss and ff, apart from its table of gains. All are model figures on schematic block parameters. The relock run took 0.1 s of CPU at each corner and the jitter run 7.0 s at tt. The bandwidth run took 23.8, 23.3 and 24.4 s at tt, ss and ff (`bandwidth_cpu_s`), of which the trip search took 11.1, 10.6 and 11.7 s (`selector_trip_cpu_s`).
 
 ### 4.2 Relock
 
@@ -126,33 +126,73 @@ The worst move of each corner needs more windows of the frequency loop, and its 
 
 ### 4.3 Bandwidth and peaking
 
-In lock the detector is a mid-rise quantizer of the phase error with thresholds one TDC step apart, so its gain depends on the size of the error, and the bandwidth on the stimulus. From one to two steps peak the detector uses more than two of its levels, the gain trim sets the bandwidth and the phase loop holds. The bandwidth and peaking rows therefore take the worst of 1, 1.5 and 2 steps at N = 8, 12 and 16. The bandwidth with the least margin to 4 and 10 MHz is printed as `bandwidth_mhz`, with `bandwidth_n` and `bandwidth_steps`, and the largest peaking as `peaking_db`, with `peaking_n` and `peaking_steps`. The least and largest bandwidths of that range are printed as `bandwidth_low_mhz` and `bandwidth_high_mhz`. A selector trip under one of these stimuli fails the run.
+In lock the detector is a mid-rise quantizer of the phase error with thresholds one TDC step apart, so its gain depends on the size of the error, and the bandwidth on the stimulus. From one to two steps peak the detector uses more than two of its levels, the gain trim sets the bandwidth and the phase loop holds. Where the limit cycle sits against the thresholds also depends on where the locked frequency falls between two fine codes, which a supply change of 0.02 to 0.13 mV moves by an eighth to seven eighths of a code at the pushing of section 4.7. The bandwidth and peaking rows therefore take the worst of 1, 1.5 and 2 steps, of N = 8, 12 and 16 and of sub-code offsets of 0 and 1/8 to 7/8 of a code. Offset 0 is the lock point of calibration. For an offset of k/8 the mean fine code is taken over 512 cycles after lock, and the DCO's frequency is then offset by k/8 of the band curve's gain at that code, with the gain itself unchanged, as the `supply` command applies a supply step. The loop locks again (lock flag and N DCO cycles in every cycle for 64 cycles) before the sweep.
 
-Below one step the loop is a bang-bang loop. There the limit cycle sets the detector's gain, and the bandwidth follows the loop's latency rather than the trimmed gains, so the quarter- and half-step figures are printed but kept out of the rows. Their grid reaches 60 MHz. The row's grid stops at 30 MHz, because a modulation of two steps peak trips the selector at 44 MHz, though not at 33 MHz.
+The bandwidth with the least margin to 4 and 10 MHz is printed as `bandwidth_mhz`, with `bandwidth_n`, `bandwidth_steps` and `bandwidth_offset_eighths`, and the largest peaking as `peaking_db`, with `peaking_n`, `peaking_steps` and `peaking_offset_eighths`. The least and largest bandwidths of the same range are printed as `bandwidth_low_mhz` and `bandwidth_high_mhz`, each with its N, steps and offset. Each offset's least and largest bandwidth and largest peaking are printed as `bandwidth_low_mhz_offsetk`, `bandwidth_high_mhz_offsetk` and `peaking_db_offsetk`.
 
-The bandwidth and peaking at each amplitude and N are listed below.
+Every frequency of a sweep starts from its own start-up, lock and offset, 512 cycles before its modulation starts. The modulation starts at zero, runs 512 cycles, and is fitted over the next 1024 cycles or four of its periods, whichever is longer. No frequency inherits the state of the one before it, so a trip of the selector at one frequency cannot move the next. A selector trip under any of the row's stimuli fails the run.
+
+Below one step the loop is a bang-bang loop. There the limit cycle sets the detector's gain, and the bandwidth follows the loop's latency rather than the trimmed gains, so the quarter- and half-step figures are printed at offset 0 but kept out of the rows. Their grid reaches 60 MHz. The grid reaches 30 MHz at one and one and a half steps, and 20 MHz at two steps, because two steps trip the selector from about 26 MHz up. At 20 MHz, twice the row's upper limit, the grid still holds every −3 dB crossing and peak of the row.
+
+The rows at each corner, with the N, amplitude and offset that set them, are listed below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bandwidth, least (`bandwidth_mhz`) | 4.30 MHz (N = 12, 1 step, 3/8) | 4.53 MHz (N = 16, 1 step, 6/8) | 4.42 MHz (N = 12, 1 step, 5/8) |
+| Bandwidth, largest | 9.13 MHz (N = 16, 1 step, 3/8) | 9.32 MHz (N = 16, 1 step, 1/8) | 8.91 MHz (N = 12, 1 step, 1/8) |
+| Peaking, largest (`peaking_db`) | 0.55 dB (N = 16, 1 step, 3/8) | 0.49 dB (N = 16, 1 step, 2/8) | 0.52 dB (N = 16, 1 step, 5/8) |
+| Same figures at offset 0 alone | 4.69 to 7.76 MHz, 0.29 dB | 5.03 to 8.66 MHz, 0.37 dB | 4.87 to 8.32 MHz, 0.41 dB |
+| Rows of the bench's run at 9de5470, one offset, each grid run in order | 4.70 to 7.78 MHz, 0.26 dB | 5.10 to 8.71 MHz, 0.34 dB | 4.86 to 8.19 MHz, 0.43 dB |
+| Lowest two-step trip (`selector_trip_mhz_2step`) | 26.9 MHz (N = 8, 2/8) | 25.9 MHz (N = 16, 5/8) | 26.9 MHz (N = 8, 1/8) |
+
+Every row is met at every offset and corner. The sub-code offset widens the range of the bandwidth by 0.39 to 0.50 MHz at its low end and by 0.59 to 1.37 MHz at its high end, and every extreme is set at one step, where the transfer stays within about 0.6 dB of −3 dB from about 5 to 8 MHz. The least margin is 0.30 MHz, to 4 MHz at tt. The least and largest bandwidth and the largest peaking of each offset are listed below.
+
+| Offset | tt | ss | ff |
+|---|---|---|---|
+| 0 | 4.69 to 7.76 MHz, 0.29 dB | 5.03 to 8.66 MHz, 0.37 dB | 4.87 to 8.32 MHz, 0.41 dB |
+| 1/8 | 4.76 to 7.77 MHz, 0.29 dB | 5.03 to 9.32 MHz, 0.45 dB | 4.68 to 8.91 MHz, 0.44 dB |
+| 2/8 | 4.52 to 8.54 MHz, 0.47 dB | 4.98 to 9.20 MHz, 0.49 dB | 4.51 to 8.06 MHz, 0.40 dB |
+| 3/8 | 4.30 to 9.13 MHz, 0.55 dB | 4.93 to 9.07 MHz, 0.35 dB | 4.56 to 8.10 MHz, 0.28 dB |
+| 4/8 | 4.76 to 8.63 MHz, 0.41 dB | 5.00 to 8.19 MHz, 0.29 dB | 4.57 to 8.03 MHz, 0.45 dB |
+| 5/8 | 4.72 to 7.91 MHz, 0.33 dB | 4.57 to 8.24 MHz, 0.26 dB | 4.42 to 8.90 MHz, 0.52 dB |
+| 6/8 | 4.68 to 7.84 MHz, 0.27 dB | 4.53 to 8.14 MHz, 0.27 dB | 4.74 to 7.94 MHz, 0.42 dB |
+| 7/8 | 4.66 to 7.76 MHz, 0.28 dB | 4.87 to 8.16 MHz, 0.31 dB | 6.03 to 7.87 MHz, 0.34 dB |
+
+The bandwidth and peaking at each amplitude and N at offset 0 are listed below.
 
 | Peak amplitude | N | tt | ss | ff |
 |---|---|---|---|---|
-| 0.25 step | 8 | 16.71 MHz, 1.05 dB | 18.77 MHz, 0.77 dB | 20.45 MHz, 1.29 dB |
-| 0.25 step | 12 | 19.44 MHz, 1.06 dB | 17.22 MHz, 0.77 dB | 22.30 MHz, 1.10 dB |
-| 0.25 step | 16 | 18.77 MHz, 0.80 dB | 21.46 MHz, 1.43 dB | 18.38 MHz, 1.16 dB |
-| 0.5 step | 8 | 8.94 MHz, 0.47 dB | 9.50 MHz, 0.34 dB | 10.27 MHz, 0.34 dB |
-| 0.5 step | 12 | 9.89 MHz, 0.29 dB | 8.71 MHz, 0.47 dB | 11.11 MHz, 0.70 dB |
-| 0.5 step | 16 | 9.48 MHz, 0.42 dB | 10.43 MHz, 0.60 dB | 9.41 MHz, 0.34 dB |
-| 1 step | 8 | 4.71 MHz, 0.28 dB | 5.00 MHz, 0.27 dB | 6.98 MHz, 0.24 dB |
-| 1 step | 12 | 5.08 MHz, 0.18 dB | 4.88 MHz, 0.26 dB | 8.34 MHz, 0.41 dB |
-| 1 step | 16 | 4.71 MHz, 0.11 dB | 7.04 MHz, 0.32 dB | 5.00 MHz, 0.23 dB |
-| 1.5 steps | 8 | 7.82 MHz, 0.24 dB | 7.96 MHz, 0.25 dB | 7.83 MHz, 0.28 dB |
-| 1.5 steps | 12 | 7.68 MHz, 0.24 dB | 7.70 MHz, 0.22 dB | 7.91 MHz, 0.30 dB |
-| 1.5 steps | 16 | 7.65 MHz, 0.16 dB | 7.76 MHz, 0.20 dB | 7.95 MHz, 0.11 dB |
-| 2 steps | 8 | 6.82 MHz, 0.25 dB | 7.16 MHz, 0.24 dB | 6.58 MHz, 0.23 dB |
-| 2 steps | 12 | 7.11 MHz, 0.24 dB | 6.81 MHz, 0.25 dB | 6.73 MHz, 0.25 dB |
-| 2 steps | 16 | 6.58 MHz, 0.17 dB | 6.43 MHz, 0.23 dB | 6.58 MHz, 0.16 dB |
+| 0.25 step | 8 | 16.80 MHz, 1.14 dB | 18.73 MHz, 0.81 dB | 20.19 MHz, 1.59 dB |
+| 0.25 step | 12 | 19.29 MHz, 0.91 dB | 17.19 MHz, 0.82 dB | 22.32 MHz, 1.05 dB |
+| 0.25 step | 16 | 18.82 MHz, 0.95 dB | 21.62 MHz, 1.64 dB | 18.77 MHz, 0.83 dB |
+| 0.5 step | 8 | 8.94 MHz, 0.52 dB | 9.49 MHz, 0.30 dB | 10.21 MHz, 0.48 dB |
+| 0.5 step | 12 | 9.79 MHz, 0.34 dB | 8.71 MHz, 0.47 dB | 11.24 MHz, 0.68 dB |
+| 0.5 step | 16 | 9.41 MHz, 0.41 dB | 10.49 MHz, 0.65 dB | 9.53 MHz, 0.41 dB |
+| 1 step | 8 | 4.76 MHz, 0.29 dB | 5.03 MHz, 0.28 dB | 6.46 MHz, 0.24 dB |
+| 1 step | 12 | 5.02 MHz, 0.21 dB | 6.29 MHz, 0.25 dB | 8.32 MHz, 0.41 dB |
+| 1 step | 16 | 4.69 MHz, 0.15 dB | 8.66 MHz, 0.37 dB | 4.87 MHz, 0.14 dB |
+| 1.5 steps | 8 | 7.76 MHz, 0.22 dB | 8.10 MHz, 0.27 dB | 7.86 MHz, 0.28 dB |
+| 1.5 steps | 12 | 7.57 MHz, 0.25 dB | 7.81 MHz, 0.21 dB | 7.84 MHz, 0.30 dB |
+| 1.5 steps | 16 | 7.50 MHz, 0.12 dB | 7.85 MHz, 0.21 dB | 7.97 MHz, 0.13 dB |
+| 2 steps | 8 | 6.93 MHz, 0.24 dB | 6.67 MHz, 0.26 dB | 6.57 MHz, 0.23 dB |
+| 2 steps | 12 | 7.41 MHz, 0.23 dB | 7.60 MHz, 0.25 dB | 6.58 MHz, 0.24 dB |
+| 2 steps | 16 | 6.31 MHz, 0.17 dB | 6.43 MHz, 0.22 dB | 6.73 MHz, 0.16 dB |
 
-Over one to two steps the bandwidth spans 4.71 to 7.82 MHz at tt, 4.88 to 7.96 MHz at ss and 5.00 to 8.34 MHz at ff, with at most 0.41 dB of peaking. At one step the transfer stays within about 0.6 dB of −3 dB from about 5 to 8 MHz, so its crossing lies either near 5 MHz or near 7 to 8 MHz, depending on where the limit cycle sits against the thresholds.
+At one step the crossing lies either near 5 MHz or near 7 to 9 MHz, depending on where the limit cycle sits against the thresholds. At ss the one-step figure at N = 12 therefore lies 1.2 MHz above that of the bench's run at 9de5470 (6.29 against 5.13 MHz), which ran every frequency of a pair on one chip in turn.
 
-The automatic mode's gain of 0.13 DCO cycle of correction a cycle of error (Ikadro logic, section 5.2) was chosen on these files for even margins to 4 and 10 MHz. The least and largest bandwidths over one to two steps at each gain tried, from the same command with only the gain constant changed, are listed below.
+A selector trip is a return from the phase loop to the frequency loop. The `model` bench at 9de5470 ran every frequency of a pair on one chip in turn, up to 30 MHz at two steps. In its `supply` command the two-step stimulus tripped the selector at 30 MHz at most sub-code offsets, and at several of them again near 0.97 or 1.29 MHz. Those were the first points of the refinement about the peak, which came right after the 30 MHz point. Repeated in the same order on the same parameter files (N = 12 at 3/8 at tt, N = 12 at 5/8 at ss and N = 16 at 4/8 at ff), each of these points began with the lock flag low and the frequency loop running, or with the phase loop handed over a few cycles before, and left the phase loop within its first 25 cycles. From a clean lock the same modulation at 0.97, 1.0 and 1.29 MHz did not trip the selector at these N and offsets, and no two-step point from 0.5 to 15 MHz tripped it at any N, offset or corner (below). The trips near 1 MHz were therefore an artefact of the order of the runs, which the clean lock of every frequency removes. The trips near 30 MHz are real.
+
+Each row amplitude was then run from a clean lock at every N, offset and corner, with the modulation started on each of eight consecutive reference cycles (about one limit cycle) and held for the same cycles as a point of the sweep. They were made with the model library of 6bf751b in a testbench kept outside the repository, on the parameter files of the bench's run at 9de5470, which the run at 6bf751b reproduced exactly. The lowest modulation frequencies that trip the selector are listed below.
+
+| Peak amplitude | Frequencies run | tt | ss | ff |
+|---|---|---|---|---|
+| 1 step | 0.5 to 60 MHz, 49 points | no trip | no trip | no trip |
+| 1.5 steps | 0.5 to 60 MHz, 49 points, and 40 to 60 MHz, 41 points | 49.0 MHz | 49.0 MHz | 49.0 MHz |
+| 2 steps | 0.5 to 15 MHz, 25 points, and 15 to 35 MHz, 41 points | 27.1 MHz | 26.0 MHz | 26.0 MHz |
+
+At one and a half steps the trips lie within 49.0 to 51.5 MHz, about a fifth of the reference frequency, and at tt also at 54.8 and 55.9 MHz at N = 16. At one step the selector held at every point, and at tt with a single start cycle up to 124 MHz. At two steps no point below 26 MHz tripped, and every point from 30.8 to 35 MHz did. The `bandwidth` command searches the two-step trip in every run: from a clean lock at each N and offset it walks up from the grid's top in steps of 2 %, with the modulation started on each of eight consecutive cycles, and prints the least frequency that trips as `selector_trip_mhz_2step`, with its N and offset. These figures are the loop's tolerance of reference phase modulation in the model. At every corner it stays in the phase loop under two TDC steps peak (125 ps at 2.0 GHz, 62.5 ps at 4.0 GHz) up to 25.4 MHz, the walk's last point below the least trip of 25.9 MHz, under one and a half steps at every point run up to 48.5 MHz, and under one step at every point run up to 60 MHz.
+
+The automatic mode's gain of 0.13 DCO cycle of correction a cycle of error (Ikadro logic, section 5.2) was chosen for even margins to 4 and 10 MHz with `ikadro_model` at e20442f, at offset 0 alone and with every frequency of a pair run in turn on one chip. The least and largest bandwidths over one to two steps at each gain tried, from that command with only the gain constant changed, are listed below.
 
 | Gain | tt | ss | ff |
 |---|---|---|---|
@@ -200,11 +240,9 @@ Both cases start from calibration and lock at N = 16 in the automatic mode, with
 | Supply step | An offset step of the pushing times ±10 mV at 4.0 GHz, half a reference cycle before cycle 0, held for 8192 cycles | lock held or dropped, relock from the step (`measure_relock`, as in the relock row), lock flag's return, band and mean fine code over 512 cycles before the step and at the end, the sticky error flags |
 | Drift | An offset ramp over 100 µs (25,000 reference cycles) to F_b(x) − F_b(x ± 32), with x the mean locked code and F_b the band's curve through the measured fine 0, 128 and 255, then held for 8192 cycles | as above, with relock counted from the first drop, and the DCO gain on the curve before and after |
 
-The ramp moves the code by 0.0013 code a reference cycle, against about 0.02 code a cycle that the integral path moves at the smallest error, so the phase loop follows it. The bandwidth and peaking at the new point are the row's measurement (one, one and a half and two TDC steps peak, the worst of them), each pair from its own lock with the case applied before the sweep. The drift is taken at N = 8, 12 and 16, each N moving its own locked code by 32. The supply step is taken at N = 16 alone, because the pushing is measured at 4.0 GHz only, and two more ring runs at 2.0 and 3.0 GHz would add about 70 s of CPU to each corner.
+The ramp moves the code by 0.0013 code a reference cycle, against about 0.02 code a cycle that the integral path moves at the smallest error, so the phase loop follows it. The bandwidth and peaking at the new point are the row's measurement at the case's own point (one, one and a half and two TDC steps peak, the worst of them, without the sub-code offsets), each frequency from its own lock with the case applied before it. The drift is taken at N = 8, 12 and 16, each N moving its own locked code by 32. The supply step is taken at N = 16 alone, because the pushing is measured at 4.0 GHz only, and two more ring runs at 2.0 and 3.0 GHz would add about 70 s of CPU to each corner.
 
-The `supply` command also runs the row's stimuli at N = 8, 12 and 16 with the DCO offset by one eighth to seven eighths of a code from each lock (`subcode_*`). This moves the limit cycle against the thresholds with the DCO gain unchanged, as a supply change of 0.02 to 0.11 mV does.
-
-The figures of the cases are listed below. They come from the `model` bench at 9de5470, run by `signoff sim` at tt, ss and ff, and are model figures on schematic block parameters. The supply step's offset is 105.7, 109.4 and 94.8 MHz, and the drift ramps to 47.2 and −39.1 MHz at tt, 45.2 and −38.0 MHz at ss and 50.7 and −41.7 MHz at ff. A selector trip is a return from the phase loop under the two-step stimulus, at 30 MHz, the top of the row's grid, and once more near 1 MHz as the loop recovers.
+The figures of the cases are listed below. They come from the `model` bench at 6bf751b, run by `signoff sim` at tt, ss and ff, and are model figures on schematic block parameters. The block parameters, and every figure of the table other than bandwidth and peaking, are those of the bench's run at 9de5470. The supply step's offset is 105.7, 109.4 and 94.8 MHz, and the drift ramps to 47.2 and −39.1 MHz at tt, 45.2 and −38.0 MHz at ss and 50.7 and −41.7 MHz at ff. No case tripped the selector on the grids of section 4.3. The run at 9de5470, whose sweeps ran every frequency of a pair on one chip in turn up to 30 MHz, reported two-step trips at 30 MHz after +10 mV and after −32 codes at every corner, and near 1 MHz in four of these six cases. The trips near 1 MHz were an artefact of that order (section 4.3).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -213,27 +251,25 @@ The figures of the cases are listed below. They come from the `model` bench at 9
 | +10 mV step: lock | dropped (loss of lock) | dropped (loss of lock) | dropped (loss of lock) |
 | +10 mV step: relock | 143 cycles | 184 cycles | 138 cycles |
 | +10 mV step: code after | band 111, fine 86.6 | band 125, fine 75.5 | band 80, fine 90.6 |
-| +10 mV step: bandwidth, peaking at N = 16 | 11.16 to 13.20 MHz, 0.32 dB, selector trip | 6.16 to 10.63 MHz, 0.17 dB, selector trip | 11.10 to 12.77 MHz, 0.12 dB, selector trip |
+| +10 mV step: bandwidth, peaking at N = 16 | 11.14 to 13.30 MHz, 0.22 dB | 6.15 to 10.44 MHz, 0.16 dB | 11.12 to 12.78 MHz, 0.17 dB |
 | −10 mV step: lock | dropped (loss of lock) | dropped (loss of lock) | dropped (loss of lock) |
 | −10 mV step: relock | 254 cycles | 274 cycles | 270 cycles |
 | −10 mV step: code after | band 112, fine 114.7 | band 126, fine 101.3 | band 81, fine 144.4 |
-| −10 mV step: bandwidth, peaking at N = 16 | 10.37 to 12.42 MHz, 0.28 dB | 9.77 to 12.31 MHz, 0.30 dB | 5.14 to 8.11 MHz, 0.16 dB |
+| −10 mV step: bandwidth, peaking at N = 16 | 10.37 to 12.59 MHz, 0.27 dB | 9.78 to 12.34 MHz, 0.28 dB | 5.11 to 8.12 MHz, 0.15 dB |
 | Drift +32 codes: lock, code reached | held, fine 184.4 | held, fine 178.2 | held, fine 178.6 |
 | Drift +32 codes: DCO gain before and after | 1.35 and 1.10 MHz a code | 1.30 and 1.08 MHz a code | 1.44 and 1.16 MHz a code |
-| Drift +32 codes: bandwidth, peaking at N = 8, 12 and 16 | 3.81 to 6.33 MHz, 0.29 dB | 4.07 to 6.71 MHz, 0.29 dB | 3.85 to 6.63 MHz, 0.39 dB |
+| Drift +32 codes: bandwidth, peaking at N = 8, 12 and 16 | 3.81 to 6.33 MHz, 0.31 dB | 4.04 to 6.71 MHz, 0.26 dB | 3.85 to 6.64 MHz, 0.38 dB |
 | Drift −32 codes: lock, code reached | held, fine 120.4 | held, fine 114.2 | held, fine 114.6 |
 | Drift −32 codes: DCO gain after | 1.60 MHz a code | 1.52 MHz a code | 1.73 MHz a code |
-| Drift −32 codes: bandwidth, peaking at N = 8, 12 and 16 | 5.98 to 9.49 MHz, 0.27 dB, selector trip | 8.89 to 11.28 MHz, 0.36 dB, selector trip | 8.86 to 11.31 MHz, 0.46 dB, selector trip |
-| Offsets of 1/8 to 7/8 code: bandwidth, peaking at N = 8, 12 and 16 | 4.30 to 9.13 MHz, 0.51 dB, selector trip | 4.53 to 9.26 MHz, 0.48 dB, selector trip | 4.42 to 8.97 MHz, 0.47 dB, selector trip |
+| Drift −32 codes: bandwidth, peaking at N = 8, 12 and 16 | 5.96 to 9.43 MHz, 0.28 dB | 8.65 to 11.28 MHz, 0.34 dB | 9.01 to 11.33 MHz, 0.48 dB |
 
 The rows that a case misses, and the causes, are these.
 
 - A supply step of 10 mV moves the DCO by 95 to 109 MHz, about eight times the proportional path's reach of 12.6 MHz, so the lock flag falls within 7 to 17 cycles and the loss-of-lock flag is set at every corner. The loop relocks through the frequency loop. After −10 mV the code would pass 223, so the frequency loop steps the band up and measures the step before the hand-over, and the relock takes 254, 274 and 270 cycles, beyond the relock row's 200.
-- After a supply step the bandwidth reaches 10.4 to 13.2 MHz at tt, above the row's 10 MHz, and up to 12.3 and 12.8 MHz at ss and ff. The gains trimmed at calibration stay, while the DCO gain at the new code is 27 to 39 % higher (1.87 against 1.35 MHz a code after +10 mV at tt), since the fine DAC's gain halves across its range. The logic trims the gain only at calibration, and a relock after a loss of lock keeps the stored gains. Only −10 mV at ff holds the row (5.14 to 8.11 MHz), because its band step brings the code back to 144, where the gain is within 4 % of the trimmed one. These figures move with the sub-code offset as well. Run on the same files with the pushing rounded to four digits (an offset 10 to 20 kHz away), +10 mV at tt gave 11.10 to 12.26 MHz in place of 11.16 to 13.20 MHz, and −10 mV at ss and ff tripped the selector, while every least bandwidth beyond 10 MHz stayed beyond it.
+- After a supply step the bandwidth reaches 10.4 to 13.3 MHz at tt, above the row's 10 MHz, and up to 12.3 and 12.8 MHz at ss and ff. The gains trimmed at calibration stay, while the DCO gain at the new code is 27 to 39 % higher (1.87 against 1.35 MHz a code after +10 mV at tt), since the fine DAC's gain halves across its range. The logic trims the gain only at calibration, and a relock after a loss of lock keeps the stored gains. Only −10 mV at ff holds the row (5.11 to 8.12 MHz), because its band step brings the code back to 144, where the gain is within 4 % of the trimmed one. These figures move with the sub-code offset as well. Run with `ikadro_model` at 6bf751b on the same files with the pushing rounded to four digits (an offset 10 to 20 kHz away), +10 mV at tt gave 11.09 to 12.18 MHz in place of 11.14 to 13.30 MHz, while every least bandwidth beyond 10 MHz stayed beyond it.
 - A drift that raises the code by 32 lowers the DCO gain by 17 to 20 %, and the least bandwidth falls to 3.81 MHz at tt and 3.85 MHz at ff, below the row's 4 MHz. A drift that lowers the code by 32 raises the gain by as much, and the bandwidth reaches 11.3 MHz at ss and ff, above 10 MHz. Lock holds in every drift, so nothing in the logic trims again. A drift on to the rail is met by the selector at code 255, which drops lock and steps the band: in the `drift` command with 120 codes on the ss parameter file of the same run, lock dropped at cycle 23479 and relocked at band 126 in 187 cycles.
-- Within one code, with the DCO gain unchanged, the bandwidth over one to two steps spans 4.30 to 9.13 MHz at tt, against the row's 4.70 to 7.78 MHz at the calibrated point, and the two-step stimulus trips the selector at 30 MHz at most offsets. The row's figures are therefore those of one sub-code offset.
 
-Peaking stays at or under 0.51 dB in every case. At ss the model's lock point at N = 16 lies at fine 146, so a drift of 32 codes ends at 178, 77 codes from the rail. The fine margin of about 40 codes on the measured curve belongs to the least favourable frequency of a band's overlap, which this lock point does not meet.
+Peaking stays at or under 0.48 dB in every case. At ss the model's lock point at N = 16 lies at fine 146, so a drift of 32 codes ends at 178, 77 codes from the rail. The fine margin of about 40 codes on the measured curve belongs to the least favourable frequency of a band's overlap, which this lock point does not meet.
 
 ### 4.8 Supply tone
 
@@ -250,7 +286,7 @@ The amplitudes that take the jitter to 5 ps at tt are listed below. They come fr
 
 At 20 and 50 MHz the response is linear: the tone's part in quadrature grows with the amplitude to within 3 % over the runs of the search. At 1 and 5 MHz the jitter rises steeply once the tone's frequency deviation nears 2.4 MHz peak (at 1 MHz, 4.09 ps at 0.221 mV and 16.8 ps at 0.277 mV), so these amplitudes come from the runs and not from scaling. The receiver's delay and the samplers' thresholds also move with the supply, and the model leaves them out.
 
-The pushing run took 38, 34 and 45 s of CPU at tt, ss and ff (`pushing_cpu_s`), the `supply` and `drift` commands 7 s together at each corner, and the `tone` command 49 s at tt, so the bench's additions come to 94, 41 and 52 s.
+In the bench's run at 6bf751b the pushing run took 38, 36 and 44 s of CPU at tt, ss and ff (`pushing_cpu_s`), the `supply` and `drift` commands 13 to 15 s together at each corner, most of it in the drift's ramp before every frequency of its sweeps, and the `tone` command 47 s at tt, so the bench's additions come to 99, 49 and 58 s.
 
 ## 5 Library
 
