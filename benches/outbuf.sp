@@ -1,4 +1,4 @@
-* outbuf testbench: edges, delay, duty cycle and power of the output buffer
+* outbuf testbench: edges, delay, duty cycle, power and enable of the output buffer
 * ---------------------------------------------------------------------------
 * outbuf.sp             output buffer at 4 GHz into the SoC root
 * ---------------------------------------------------------------------------
@@ -7,10 +7,12 @@
 * Supplies
 * ---------------------------------------------------------------------------
 * The buffer has its own source, so the power read includes its load but
-* not the cells that drive it.
+* not the cells that drive it. The kit cells' capacitor-only nets defeat the
+* operating point once the sweep is in, so the run starts with uic behind a
+* 20 ps supply ramp.
 
-Vdd     vdd      0  {vdd}
-Vlogic  vlogic   0  {vdd}
+Vdd     vdd      0  pwl(0 0 20p {vdd})
+Vlogic  vlogic   0  pwl(0 0 20p {vdd})
 
 * ---------------------------------------------------------------------------
 * Clock in through a phase buffer
@@ -39,10 +41,124 @@ Xout    in en out vdd 0 outbuf
 Cpin    out      0  {20f*cap_spread}
 Cwout   out      0  {5f*cap_spread*wire_scale}
 
-* The kit cells hold nodes tied only through capacitors, and the operating
-* point fails at cold corners without a shunt. 10 GOhm draws under 0.1 nA
-* a node.
-.option method=trap rshunt=1e10
+* ---------------------------------------------------------------------------
+* Enable sweep
+* ---------------------------------------------------------------------------
+* Eight more buffers, each with its own phase buffer and enable cell, take
+* out_en at 32 alignments both ways. They run from vsweep, so the power
+* figures above hold the main buffer alone. Each enable source is a logic
+* output of 100 Ohm with 24 ps edges, enabled on cycles 1, 5, 9 and 13 and
+* disabled on cycles 3, 7, 11 and 15. The offsets below are taken from the
+* rising edge of clk_src (ps), which is 125 ps ahead of its falling edge.
+*
+*   copy   enable offsets         disable offsets
+*   1      -8    3  125   65       2  124   45  230
+*   2      -5    5  126   85     130  165   -1  120
+*   3      -3    8  127  105      -5    5  126   85
+*   4      -2  117  128  145     123   25  205    1
+*   5      -1  120  130  165     145   -2  117  128
+*   6       0  122  133  185       3  125   65   -8
+*   7       1  123   25  205     133  185    0  122
+*   8       2  124   45  230      -3    8  127  105
+
+Vsweep  vsweep   0  pwl(0 0 20p {vdd})
+
+Xclk1   0 vlogic clk_src in1 BUFx2_ASAP7_75t_R
+Xclk2   0 vlogic clk_src in2 BUFx2_ASAP7_75t_R
+Xclk3   0 vlogic clk_src in3 BUFx2_ASAP7_75t_R
+Xclk4   0 vlogic clk_src in4 BUFx2_ASAP7_75t_R
+Xclk5   0 vlogic clk_src in5 BUFx2_ASAP7_75t_R
+Xclk6   0 vlogic clk_src in6 BUFx2_ASAP7_75t_R
+Xclk7   0 vlogic clk_src in7 BUFx2_ASAP7_75t_R
+Xclk8   0 vlogic clk_src in8 BUFx2_ASAP7_75t_R
+Cwin1   in1      0  {0.5f*cap_spread*wire_scale}
+Cwin2   in2      0  {0.5f*cap_spread*wire_scale}
+Cwin3   in3      0  {0.5f*cap_spread*wire_scale}
+Cwin4   in4      0  {0.5f*cap_spread*wire_scale}
+Cwin5   in5      0  {0.5f*cap_spread*wire_scale}
+Cwin6   in6      0  {0.5f*cap_spread*wire_scale}
+Cwin7   in7      0  {0.5f*cap_spread*wire_scale}
+Cwin8   in8      0  {0.5f*cap_spread*wire_scale}
+
+Ven1    en_src1  0  pwl(0 0 345p 0 369p {vdd} 855p {vdd} 879p 0 1356p 0 1380p {vdd} 1977p {vdd} 2001p 0
++                       2478p 0 2502p {vdd} 2898p {vdd} 2922p 0 3418p 0 3442p {vdd} 4083p {vdd} 4107p 0)
+Ven2    en_src2  0  pwl(0 0 348p 0 372p {vdd} 983p {vdd} 1007p 0 1358p 0 1382p {vdd} 2018p {vdd} 2042p 0
++                       2479p 0 2503p {vdd} 2852p {vdd} 2876p 0 3438p 0 3462p {vdd} 3973p {vdd} 3997p 0)
+Ven3    en_src3  0  pwl(0 0 350p 0 374p {vdd} 848p {vdd} 872p 0 1361p 0 1385p {vdd} 1858p {vdd} 1882p 0
++                       2480p 0 2504p {vdd} 2979p {vdd} 3003p 0 3458p 0 3482p {vdd} 3938p {vdd} 3962p 0)
+Ven4    en_src4  0  pwl(0 0 351p 0 375p {vdd} 976p {vdd} 1000p 0 1470p 0 1494p {vdd} 1878p {vdd} 1902p 0
++                       2481p 0 2505p {vdd} 3058p {vdd} 3082p 0 3498p 0 3522p {vdd} 3854p {vdd} 3878p 0)
+Ven5    en_src5  0  pwl(0 0 352p 0 376p {vdd} 998p {vdd} 1022p 0 1473p 0 1497p {vdd} 1851p {vdd} 1875p 0
++                       2483p 0 2507p {vdd} 2970p {vdd} 2994p 0 3518p 0 3542p {vdd} 3981p {vdd} 4005p 0)
+Ven6    en_src6  0  pwl(0 0 353p 0 377p {vdd} 856p {vdd} 880p 0 1475p 0 1499p {vdd} 1978p {vdd} 2002p 0
++                       2486p 0 2510p {vdd} 2918p {vdd} 2942p 0 3538p 0 3562p {vdd} 3845p {vdd} 3869p 0)
+Ven7    en_src7  0  pwl(0 0 354p 0 378p {vdd} 986p {vdd} 1010p 0 1476p 0 1500p {vdd} 2038p {vdd} 2062p 0
++                       2378p 0 2402p {vdd} 2853p {vdd} 2877p 0 3558p 0 3582p {vdd} 3975p {vdd} 3999p 0)
+Ven8    en_src8  0  pwl(0 0 355p 0 379p {vdd} 850p {vdd} 874p 0 1477p 0 1501p {vdd} 1861p {vdd} 1885p 0
++                       2398p 0 2422p {vdd} 2980p {vdd} 3004p 0 3583p 0 3607p {vdd} 3958p {vdd} 3982p 0)
+Ren1    en_src1  en_drv1  {100*res_spread}
+Ren2    en_src2  en_drv2  {100*res_spread}
+Ren3    en_src3  en_drv3  {100*res_spread}
+Ren4    en_src4  en_drv4  {100*res_spread}
+Ren5    en_src5  en_drv5  {100*res_spread}
+Ren6    en_src6  en_drv6  {100*res_spread}
+Ren7    en_src7  en_drv7  {100*res_spread}
+Ren8    en_src8  en_drv8  {100*res_spread}
+Cwdrv1  en_drv1  0  {0.15f*cap_spread*wire_scale}
+Cwdrv2  en_drv2  0  {0.15f*cap_spread*wire_scale}
+Cwdrv3  en_drv3  0  {0.15f*cap_spread*wire_scale}
+Cwdrv4  en_drv4  0  {0.15f*cap_spread*wire_scale}
+Cwdrv5  en_drv5  0  {0.15f*cap_spread*wire_scale}
+Cwdrv6  en_drv6  0  {0.15f*cap_spread*wire_scale}
+Cwdrv7  en_drv7  0  {0.15f*cap_spread*wire_scale}
+Cwdrv8  en_drv8  0  {0.15f*cap_spread*wire_scale}
+Xen1    0 vlogic en_drv1 en1 BUFx2_ASAP7_75t_R
+Xen2    0 vlogic en_drv2 en2 BUFx2_ASAP7_75t_R
+Xen3    0 vlogic en_drv3 en3 BUFx2_ASAP7_75t_R
+Xen4    0 vlogic en_drv4 en4 BUFx2_ASAP7_75t_R
+Xen5    0 vlogic en_drv5 en5 BUFx2_ASAP7_75t_R
+Xen6    0 vlogic en_drv6 en6 BUFx2_ASAP7_75t_R
+Xen7    0 vlogic en_drv7 en7 BUFx2_ASAP7_75t_R
+Xen8    0 vlogic en_drv8 en8 BUFx2_ASAP7_75t_R
+Cwen1   en1      0  {1f*cap_spread*wire_scale}
+Cwen2   en2      0  {1f*cap_spread*wire_scale}
+Cwen3   en3      0  {1f*cap_spread*wire_scale}
+Cwen4   en4      0  {1f*cap_spread*wire_scale}
+Cwen5   en5      0  {1f*cap_spread*wire_scale}
+Cwen6   en6      0  {1f*cap_spread*wire_scale}
+Cwen7   en7      0  {1f*cap_spread*wire_scale}
+Cwen8   en8      0  {1f*cap_spread*wire_scale}
+
+Xsweep1 in1 en1 out1 vsweep 0 outbuf
+Xsweep2 in2 en2 out2 vsweep 0 outbuf
+Xsweep3 in3 en3 out3 vsweep 0 outbuf
+Xsweep4 in4 en4 out4 vsweep 0 outbuf
+Xsweep5 in5 en5 out5 vsweep 0 outbuf
+Xsweep6 in6 en6 out6 vsweep 0 outbuf
+Xsweep7 in7 en7 out7 vsweep 0 outbuf
+Xsweep8 in8 en8 out8 vsweep 0 outbuf
+Cpin1   out1     0  {20f*cap_spread}
+Cpin2   out2     0  {20f*cap_spread}
+Cpin3   out3     0  {20f*cap_spread}
+Cpin4   out4     0  {20f*cap_spread}
+Cpin5   out5     0  {20f*cap_spread}
+Cpin6   out6     0  {20f*cap_spread}
+Cpin7   out7     0  {20f*cap_spread}
+Cpin8   out8     0  {20f*cap_spread}
+Cwout1  out1     0  {5f*cap_spread*wire_scale}
+Cwout2  out2     0  {5f*cap_spread*wire_scale}
+Cwout3  out3     0  {5f*cap_spread*wire_scale}
+Cwout4  out4     0  {5f*cap_spread*wire_scale}
+Cwout5  out5     0  {5f*cap_spread*wire_scale}
+Cwout6  out6     0  {5f*cap_spread*wire_scale}
+Cwout7  out7     0  {5f*cap_spread*wire_scale}
+Cwout8  out8     0  {5f*cap_spread*wire_scale}
+
+* The kit cells hold nodes tied only through capacitors. A 10 GOhm shunt,
+* which draws under 0.1 nA a node, keeps them defined at cold corners. The
+* default solver and tolerances took 25 iterations a time point from uic
+* with the sweep in, and stalled.
+.option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap
 .control
 set num_threads=1
 
@@ -50,7 +166,7 @@ set num_threads=1
 * Run
 * ---------------------------------------------------------------------------
 
-tran 1p 5n 0 1p
+tran 1p 5n 0 1p uic
 if time[length(time)-1] < 4.99e-9
   echo "error: outbuf transient stopped early"
   quit 1
@@ -67,6 +183,18 @@ let lo  = 0.1*vsup
 let hi  = 0.9*vsup
 let mid = 0.5*vsup
 
+* A failed meas keeps the value it had, so every edge starts at -1.
+let t_in      = -1
+let t_r10     = -1
+let t_r90     = -1
+let t_up      = -1
+let t_f90     = -1
+let t_f10     = -1
+let t_dn      = -1
+let t_next    = -1
+let t_in_dn   = -1
+let t_in_next = -1
+
 meas tran t_in      when v(in)=$&mid  rise=1 td=2n
 meas tran t_r10     when v(out)=$&lo  rise=1 td=$&t_in
 meas tran t_r90     when v(out)=$&hi  rise=1 td=$&t_in
@@ -80,6 +208,15 @@ meas tran t_in_next when v(in)=$&mid  rise=1 td=$&t_in_dn
 meas tran idd       avg  i(Vdd) from=2n to=3n
 meas tran idd_off   avg  i(Vdd) from=4n to=5n
 meas tran out_off   max  v(out) from=4n to=5n
+
+if (t_in < 0) | (t_r10 < 0) | (t_r90 < 0) | (t_up < 0) | (t_f90 < 0) | (t_f10 < 0)
+  echo "error: outbuf edge measure failed"
+  quit 1
+end
+if (t_dn < 0) | (t_next < 0) | (t_in_dn < 0) | (t_in_next < 0)
+  echo "error: outbuf edge measure failed"
+  quit 1
+end
 
 let rise_ps      = (t_r90 - t_r10)*1e12
 let fall_ps      = (t_f10 - t_f90)*1e12
@@ -98,6 +235,82 @@ echo "duty_in_pct = $&duty_in_pct"
 echo "power_uw = $&power_uw"
 echo "gated_uw = $&gated_uw"
 echo "gated_out_mv = $&gated_out_mv"
+
+* ---------------------------------------------------------------------------
+* Shortest pulse of the enable sweep
+* ---------------------------------------------------------------------------
+* Every high and low pulse of the sweep outputs from 0.3 ns on is timed
+* between mid-supply crossings. An output that leaves a rail band and
+* returns to it without reaching the other band has made a runt, which may
+* never cross mid, so the counts at 10, 50 and 90 % must agree or the
+* figure is zero. The scan runs in a plot of its own, because a loop over
+* the transient's thousands of kit-cell vectors is slow.
+
+set source = $curplot
+setplot new
+let lo       = {$source}.lo
+let mid      = {$source}.mid
+let hi       = {$source}.hi
+let full     = {$source}.time
+let points   = length(full)
+let first    = floor(mean(full lt 300p)*points + 0.5)
+let stamp    = full[first, points-1]
+let samples  = length(stamp)
+let period   = 250p
+let shortest = 4*period
+let copy     = 0
+let worst    = 0
+let at       = 0
+let pulses   = 0
+let runts    = 0
+
+foreach node out1 out2 out3 out4 out5 out6 out7 out8
+  let copy      = copy + 1
+  let full      = {$source}.$node
+  let wave      = full[first, points-1]
+  let band_lo   = wave gt lo
+  let band_mid  = wave gt mid
+  let band_hi   = wave gt hi
+  let flip      = band_mid[1, samples-1] - band_mid[0, samples-2]
+  let count_lo  = floor(mean(abs(band_lo[1, samples-1] - band_lo[0, samples-2]))*(samples-1) + 0.5)
+  let count_mid = floor(mean(abs(flip))*(samples-1) + 0.5)
+  let count_hi  = floor(mean(abs(band_hi[1, samples-1] - band_hi[0, samples-2]))*(samples-1) + 0.5)
+
+  if count_mid < 8
+    echo "error: $node crossed mid supply only $&count_mid times"
+    quit 1
+  end
+  if (count_lo ne count_mid) | (count_hi ne count_mid)
+    echo "runt on $node: $&count_lo, $&count_mid and $&count_hi crossings at 10, 50 and 90 %"
+    let runts = runts + 1
+  end
+
+  let last = -1
+  let i    = 0
+  while i < samples-1
+    if flip[i] ne 0
+      let cross = stamp[i] + (mid - wave[i])/(wave[i+1] - wave[i])*(stamp[i+1] - stamp[i])
+      if last > 0
+        let pulses = pulses + 1
+        if cross - last < shortest
+          let shortest = cross - last
+          let worst    = copy
+          let at       = last
+        end
+      end
+      let last = cross
+    end
+    let i = i + 1
+  end
+end
+
+let timed_pct = shortest/period*100
+echo "shortest of $&pulses pulses on copy $&worst from $&at s, $&timed_pct % of the period"
+if runts > 0
+  let shortest = 0
+end
+let min_pulse_pct = shortest/period*100
+echo "min_pulse_pct = $&min_pulse_pct"
 .endc
 
 .end
