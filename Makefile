@@ -85,6 +85,10 @@ crossings: all
 	$(SIGNOFF) sim $(CONFIG) dco --corner ff --at temp=85 --at vdd=0.665 --out build/crossings/ff_hot_low
 	$(SIGNOFF) sim $(CONFIG) dco --corner ss --at cap_spread=0.8 --at res_spread=0.8 --out build/crossings/ss_passives_low
 	$(SIGNOFF) sim $(CONFIG) dco --corner ff --at cap_spread=1.2 --at res_spread=1.2 --out build/crossings/ff_passives_high
+	$(SIGNOFF) sim $(CONFIG) outbuf --corner ss --at temp=-40 --out build/crossings/outbuf_ss_cold
+	$(SIGNOFF) sim $(CONFIG) outbuf --corner ff --at temp=85 --at vdd=0.665 --out build/crossings/outbuf_ff_hot_low
+	$(SIGNOFF) sim $(CONFIG) outbuf --corner ss --at cap_spread=0.8 --at res_spread=0.8 --out build/crossings/outbuf_ss_passives_low
+	$(SIGNOFF) sim $(CONFIG) outbuf --corner ff --at cap_spread=1.2 --at res_spread=1.2 --out build/crossings/outbuf_ff_passives_high
 
 # ---------------------------------------------------------------------------
 # Tests, then the whole sign-off
