@@ -47,8 +47,8 @@ Cwout   out      0  {5f*cap_spread*wire_scale}
 * Eight more buffers, each with its own phase buffer and enable cell, take
 * out_en at 32 alignments both ways. They run from vsweep, so the power
 * figures above hold the main buffer alone. Each enable source is a logic
-* output of 100 Ohm with 24 ps edges, enabled on cycles 1, 5, 9 and 13 and
-* disabled on cycles 3, 7, 11 and 15. The offsets below are taken from the
+* output of 100 Ohm with 24 ps edges, enabled on cycles 2, 6, 10 and 14 and
+* disabled on cycles 4, 8, 12 and 16. The offsets below are taken from the
 * rising edge of clk_src (ps), which is 125 ps ahead of its falling edge.
 *
 *   copy   enable offsets         disable offsets
@@ -80,22 +80,22 @@ Cwin6   in6      0  {0.5f*cap_spread*wire_scale}
 Cwin7   in7      0  {0.5f*cap_spread*wire_scale}
 Cwin8   in8      0  {0.5f*cap_spread*wire_scale}
 
-Ven1    en_src1  0  pwl(0 0 345p 0 369p {vdd} 855p {vdd} 879p 0 1356p 0 1380p {vdd} 1977p {vdd} 2001p 0
-+                       2478p 0 2502p {vdd} 2898p {vdd} 2922p 0 3418p 0 3442p {vdd} 4083p {vdd} 4107p 0)
-Ven2    en_src2  0  pwl(0 0 348p 0 372p {vdd} 983p {vdd} 1007p 0 1358p 0 1382p {vdd} 2018p {vdd} 2042p 0
-+                       2479p 0 2503p {vdd} 2852p {vdd} 2876p 0 3438p 0 3462p {vdd} 3973p {vdd} 3997p 0)
-Ven3    en_src3  0  pwl(0 0 350p 0 374p {vdd} 848p {vdd} 872p 0 1361p 0 1385p {vdd} 1858p {vdd} 1882p 0
-+                       2480p 0 2504p {vdd} 2979p {vdd} 3003p 0 3458p 0 3482p {vdd} 3938p {vdd} 3962p 0)
-Ven4    en_src4  0  pwl(0 0 351p 0 375p {vdd} 976p {vdd} 1000p 0 1470p 0 1494p {vdd} 1878p {vdd} 1902p 0
-+                       2481p 0 2505p {vdd} 3058p {vdd} 3082p 0 3498p 0 3522p {vdd} 3854p {vdd} 3878p 0)
-Ven5    en_src5  0  pwl(0 0 352p 0 376p {vdd} 998p {vdd} 1022p 0 1473p 0 1497p {vdd} 1851p {vdd} 1875p 0
-+                       2483p 0 2507p {vdd} 2970p {vdd} 2994p 0 3518p 0 3542p {vdd} 3981p {vdd} 4005p 0)
-Ven6    en_src6  0  pwl(0 0 353p 0 377p {vdd} 856p {vdd} 880p 0 1475p 0 1499p {vdd} 1978p {vdd} 2002p 0
-+                       2486p 0 2510p {vdd} 2918p {vdd} 2942p 0 3538p 0 3562p {vdd} 3845p {vdd} 3869p 0)
-Ven7    en_src7  0  pwl(0 0 354p 0 378p {vdd} 986p {vdd} 1010p 0 1476p 0 1500p {vdd} 2038p {vdd} 2062p 0
-+                       2378p 0 2402p {vdd} 2853p {vdd} 2877p 0 3558p 0 3582p {vdd} 3975p {vdd} 3999p 0)
-Ven8    en_src8  0  pwl(0 0 355p 0 379p {vdd} 850p {vdd} 874p 0 1477p 0 1501p {vdd} 1861p {vdd} 1885p 0
-+                       2398p 0 2422p {vdd} 2980p {vdd} 3004p 0 3583p 0 3607p {vdd} 3958p {vdd} 3982p 0)
+Ven1    en_src1  0  pwl(0 0 595p 0 619p {vdd} 1105p {vdd} 1129p 0 1606p 0 1630p {vdd} 2227p {vdd} 2251p 0
++                       2728p 0 2752p {vdd} 3148p {vdd} 3172p 0 3668p 0 3692p {vdd} 4333p {vdd} 4357p 0)
+Ven2    en_src2  0  pwl(0 0 598p 0 622p {vdd} 1233p {vdd} 1257p 0 1608p 0 1632p {vdd} 2268p {vdd} 2292p 0
++                       2729p 0 2753p {vdd} 3102p {vdd} 3126p 0 3688p 0 3712p {vdd} 4223p {vdd} 4247p 0)
+Ven3    en_src3  0  pwl(0 0 600p 0 624p {vdd} 1098p {vdd} 1122p 0 1611p 0 1635p {vdd} 2108p {vdd} 2132p 0
++                       2730p 0 2754p {vdd} 3229p {vdd} 3253p 0 3708p 0 3732p {vdd} 4188p {vdd} 4212p 0)
+Ven4    en_src4  0  pwl(0 0 601p 0 625p {vdd} 1226p {vdd} 1250p 0 1720p 0 1744p {vdd} 2128p {vdd} 2152p 0
++                       2731p 0 2755p {vdd} 3308p {vdd} 3332p 0 3748p 0 3772p {vdd} 4104p {vdd} 4128p 0)
+Ven5    en_src5  0  pwl(0 0 602p 0 626p {vdd} 1248p {vdd} 1272p 0 1723p 0 1747p {vdd} 2101p {vdd} 2125p 0
++                       2733p 0 2757p {vdd} 3220p {vdd} 3244p 0 3768p 0 3792p {vdd} 4231p {vdd} 4255p 0)
+Ven6    en_src6  0  pwl(0 0 603p 0 627p {vdd} 1106p {vdd} 1130p 0 1725p 0 1749p {vdd} 2228p {vdd} 2252p 0
++                       2736p 0 2760p {vdd} 3168p {vdd} 3192p 0 3788p 0 3812p {vdd} 4095p {vdd} 4119p 0)
+Ven7    en_src7  0  pwl(0 0 604p 0 628p {vdd} 1236p {vdd} 1260p 0 1726p 0 1750p {vdd} 2288p {vdd} 2312p 0
++                       2628p 0 2652p {vdd} 3103p {vdd} 3127p 0 3808p 0 3832p {vdd} 4225p {vdd} 4249p 0)
+Ven8    en_src8  0  pwl(0 0 605p 0 629p {vdd} 1100p {vdd} 1124p 0 1727p 0 1751p {vdd} 2111p {vdd} 2135p 0
++                       2648p 0 2672p {vdd} 3230p {vdd} 3254p 0 3833p 0 3857p {vdd} 4208p {vdd} 4232p 0)
 Ren1    en_src1  en_drv1  {100*res_spread}
 Ren2    en_src2  en_drv2  {100*res_spread}
 Ren3    en_src3  en_drv3  {100*res_spread}
@@ -239,8 +239,9 @@ echo "gated_out_mv = $&gated_out_mv"
 * ---------------------------------------------------------------------------
 * Shortest pulse of the enable sweep
 * ---------------------------------------------------------------------------
-* Every high and low pulse of the sweep outputs from 0.3 ns on is timed
-* between mid-supply crossings. An output that leaves a rail band and
+* Every high and low pulse of the sweep outputs from 0.5 ns on is timed
+* between mid-supply crossings. The latches power up in either state, so
+* the first clock cycle may pass a pulse, which the window leaves out. An output that leaves a rail band and
 * returns to it without reaching the other band has made a runt, which may
 * never cross mid, so the counts at 10, 50 and 90 % must agree or the
 * figure is zero. The scan runs in a plot of its own, because a loop over
@@ -253,7 +254,7 @@ let mid      = {$source}.mid
 let hi       = {$source}.hi
 let full     = {$source}.time
 let points   = length(full)
-let first    = floor(mean(full lt 300p)*points + 0.5)
+let first    = floor(mean(full lt 500p)*points + 0.5)
 let stamp    = full[first, points-1]
 let samples  = length(stamp)
 let period   = 250p
