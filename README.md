@@ -22,7 +22,7 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 | sampler | `analog/sampler.sp` | StrongARM latch with NAND SR latch, eight instances |
 | counter | `analog/counter.sp` | gated six-bit TSPC counter with retimed capture of the count and a half-cycle flag |
 | bias | `analog/bias.sp` | beta-multiplier current reference for the DAC |
-| outbuf | `analog/outbuf.sp` | tapered output buffer into a 20 fF clock root |
+| outbuf | `analog/outbuf.sp` | tapered output buffer into a 20 fF clock root, its enable retimed and latched while the clock is low |
 | top level | `analog/ikadro.sp` | blocks, phase buffers, kit-cell code drivers and wire loads |
 | logic | `rtl/*.sv` | sequencer, band search, gain trim, loop selector, frequency loop, PI filter, lock detection and registers |
 | loop model | `model/*` | event-driven C++ model of the loop around the Verilated logic |
@@ -119,7 +119,8 @@ The other blocks are summarised below.
 | Sampler decision on ±1 mV | right both ways, 85 ps to resolve | `sampler` bench, tt |
 | Sampler aperture after its clock edge | 15.7 ps | `sampler` bench, tt |
 | Bias current and settling | 20.4 µA, 0.35 ns | `bias` bench, tt |
-| Output buffer edges into 20 fF plus 5 fF | 12.7 ps rise, 12.9 ps fall, 75 µW | `outbuf` bench, tt |
+| Output buffer edges into 20 fF plus 5 fF | 12.6 ps rise, 12.9 ps fall, 78 µW | `outbuf` bench, tt |
+| Output buffer's shortest pulse over 32 enable and 32 disable offsets | 49.0 % of the period (tt), 48.3 % (ss), 49.4 % (ff) | `outbuf` bench, each corner |
 
 The loop locks at tt, ss and ff, and the DCO, phase-spacing, lock, power, model, settling-agreement and logic rows are met at every corner where they apply. Every other open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps the failures met on the way. The tuning curves at three corners, the lock transient, the model's repeat of it at tt, the phase noise and the jitter by source are plotted in `doc/img/`.
 

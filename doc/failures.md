@@ -92,6 +92,24 @@ With a largest step above 3 ps the counter bench's 0.6 GHz run stalled at the in
 
 When the counter bench moved to the shared bench module, its source and stop times were first written to 12 significant digits. The 0.6 GHz run at tt then stopped on a collapsed time step at 5.1 ns, on the input node of the clock's kit buffer (`xdrv_clock.n_m0_g`), at the bench's 3 ps largest step. The same deck with the times at full precision runs through and gives the figures of the run before it, so this case sits close to the stall of section 2.5. Fix: the bench writes its times at full precision, as it did before.
 
+### 2.7 Output enable cut the clock
+
+The output gate took `out_en` straight from its kit buffer, so an enable or disable inside the clock's high phase cut the first or last pulse short. The `outbuf` bench's enable sweep shows it: eight more buffers, each with its own phase buffer and enable cell, are enabled and disabled four times at 32 offsets across the 250 ps period, from sources of 100 Ω with 24 ps edges, and every pulse between the first enabled edge and the last is timed. On the old buffer (`signoff sim` at d2a4618) an enable that reached the gate 21 ps before the clock's falling edge gave a pulse of 16.0 ps at tt, which never reached 90 % of the supply, so `min_pulse_pct` read 0. At ss a disable 29 ps after the rising edge left 29.2 ps (11.7 % of the period), and at ff an enable 21 ps before the falling edge left 20.3 ps (8.1 %). Offsets closer to an edge gave pulses too narrow to cross mid supply, which the bench counts as runts when the output leaves a rail band and returns without reaching the other.
+
+Fix: the gate takes the clock two inverters late (`in_late`), and `out_en` passes two latches. The enable latch is transparent while `in` is low. Its disabling side closes on `in` itself and its enabling side opens only once `in_late` has fallen, so its output moves only while the gate is held by a low clock. With that latch alone, scratch runs of the bench's deck with offsets 1 fs apart (outside CI) found a decision point 27.5 ps before the rising edge at tt at which the latch closed mid-swing and handed the gate a late edge, and the first pulse fell to 74 ps (30 %) within 0.05 ps of it. A retiming latch ahead of it, transparent while `in_late` is high, now takes the asynchronous edge and has the low phase to settle. The same scratch runs across its decision point, at 1 fs steps at tt and 0.03 ps steps at ss, cut no pulse by more than 0.3 ps. The phase buffer now drives 3 + 3 fins (2 + 3 before), as each INVx1 dummy does.
+
+The bench figures before and after the fix are listed below, from `signoff sim` of the `outbuf` bench at d2a4618 and 79a4a76. After the fix the shortest pulse is the output's own low phase.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `min_pulse_pct` before | 0 (runt of 16.0 ps) | 11.7 % | 8.1 % |
+| `min_pulse_pct` after | 49.0 % | 48.3 % | 49.4 % |
+| `delay_ps` before and after | 31.8 and 43.3 ps | 45.1 and 61.6 ps | 22.8 and 31.0 ps |
+| `power_uw` before and after | 75.1 and 78.1 µW | 74.6 and 77.3 µW | 75.5 and 78.9 µW |
+| `gated_uw` before and after | 0.005 and 2.7 µW | 0.017 and 2.5 µW | 0.003 and 3.1 µW |
+
+The gated power rose because the clock inverters keep switching while the output is held low. The latches have no reset, so until the phase buffer's first falling edge after power-up `clk_out` can pass the clock or rest high. The bench's sweep therefore starts on the second clock cycle and its scan at 0.5 ns. With the eight extra buffers the deck's operating point failed and the default solver stalled at 25 iterations a time point, so the bench starts with `uic` behind a 20 ps supply ramp and takes the loop deck's solver options (sections 1.1 and 1.2). It then costs 33 to 37 s of CPU a corner, against about 8 s before.
+
 ## 3 DCO
 
 ### 3.1 Slow bands stalled the DCO bench
