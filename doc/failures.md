@@ -94,9 +94,9 @@ When the counter bench moved to the shared bench module, its source and stop tim
 
 ### 2.7 Output enable cut the clock
 
-The output gate took `out_en` straight from its kit buffer, so an enable or disable inside the clock's high phase cut the first or last pulse short. The `outbuf` bench's enable sweep shows it: eight more buffers, each with its own phase buffer and enable cell, are enabled and disabled four times at 32 offsets across the 250 ps period, from sources of 100 Ω with 24 ps edges, and every pulse between the first enabled edge and the last is timed. On the old buffer (`signoff sim` at d2a4618) an enable that reached the gate 21 ps before the clock's falling edge gave a pulse of 16.0 ps at tt, which never reached 90 % of the supply, so `min_pulse_pct` read 0. At ss a disable 29 ps after the rising edge left 29.2 ps (11.7 % of the period), and at ff an enable 21 ps before the falling edge left 20.3 ps (8.1 %). Offsets closer to an edge gave pulses too narrow to cross mid supply, which the bench counts as runts when the output leaves a rail band and returns without reaching the other.
+The output gate took `out_en` straight from its kit buffer, so an enable or disable inside the clock's high phase cut the first or last pulse short. The `outbuf` bench's enable sweep shows it: eight more buffers, each with its own phase buffer and enable cell, are enabled and disabled four times each, at 32 offsets in all across the 250 ps period, from sources of 100 Ω with 24 ps edges, and every pulse between the first enabled edge and the last is timed. On the old buffer (`signoff sim` at d2a4618) an enable that reached the gate 21 ps before the clock's falling edge gave a pulse of 16.0 ps at tt, which never reached 90 % of the supply, so `min_pulse_pct` read 0. At ss a disable 29 ps after the rising edge left 29.2 ps (11.7 % of the period), and at ff an enable 21 ps before the falling edge left 20.3 ps (8.1 %). Offsets closer to an edge gave pulses too narrow to cross mid supply, which the bench counts as runts when the output leaves a rail band and returns without reaching the other.
 
-Fix: the gate takes the clock two inverters late (`in_late`), and `out_en` passes two latches. The enable latch is transparent while `in` is low. Its disabling side closes on `in` itself and its enabling side opens only once `in_late` has fallen, so its output moves only while the gate is held by a low clock. With that latch alone, scratch runs of the bench's deck with offsets 1 fs apart (outside CI) found a decision point 27.5 ps before the rising edge at tt at which the latch closed mid-swing and handed the gate a late edge, and the first pulse fell to 74 ps (30 %) within 0.05 ps of it. A retiming latch ahead of it, transparent while `in_late` is high, now takes the asynchronous edge and has the low phase to settle. The same scratch runs across its decision point, at 1 fs steps at tt and 0.03 ps steps at ss, cut no pulse by more than 0.3 ps. The phase buffer now drives 3 + 3 fins (2 + 3 before), as each INVx1 dummy does.
+Fix: the gate takes the clock two inverters late (`in_late`), and `out_en` passes two latches. The enable latch is transparent while `in` is low. Its disabling side closes on `in` itself and its enabling side opens only once `in_late` has fallen, so its output moves only while the gate is held by a low clock. With that latch alone, scratch runs of the bench's deck with offsets 2 fs apart (outside CI) found a decision point 27.5 ps before the rising edge at tt at which the latch closed mid-swing and handed the gate a late edge, and the first pulse fell to 74 ps (30 %) within 0.05 ps of it. A retiming latch ahead of it, transparent while `in_late` is high, now takes the asynchronous edge and has the low phase to settle. The same scratch runs across its decision point, in steps down to 1 fs at tt and of 0.03 ps at ss, cut no pulse by more than 0.3 ps. The phase buffer now drives 3 + 3 fins (2 + 3 before), as each INVx1 dummy does.
 
 The bench figures before and after the fix are listed below, from `signoff sim` of the `outbuf` bench at d2a4618 and 79a4a76. After the fix the shortest pulse is the output's own low phase.
 
