@@ -201,7 +201,7 @@ Cw_rcount1  rcount1  vss {0.15f*cap_spread*wire_scale}
 Cw_rcount0  rcount0  vss {0.15f*cap_spread*wire_scale}
 Cw_rhalf    rhalf    vss {0.15f*cap_spread*wire_scale}
 
-Xoutbuf pb4 out_en_a clk_out vdd vss outbuf
+Xoutbuf pb4 out_en_a dco_en_a clk_out vdd vss outbuf
 Cw_out  clk_out vss {5f*cap_spread*wire_scale}
 
 .ends ikadro

@@ -2,7 +2,7 @@
 * outbuf.sp             gated output clock buffer for the SoC root
 * ---------------------------------------------------------------------------
 
-.subckt outbuf in en out vdd vss
+.subckt outbuf in en run out vdd vss
 
 * ---------------------------------------------------------------------------
 * Clock
@@ -55,6 +55,12 @@ Nk1p   keep_up   en_held   vdd       vdd  pmos_rvt L=20n nfin=1   $ keeper, one 
 Nk2p   latch_n   in_n      keep_up   vdd  pmos_rvt L=20n nfin=1   $ keeps while in_n is low, delay table, rvt L=20n
 Nk3n   latch_n   in        keep_dn   vss  nmos_rvt L=20n nfin=1   $ keeps while in is high, one fin on the phase buffer, delay table, rvt L=20n
 Nk4n   keep_dn   en_held   vss       vss  nmos_rvt L=20n nfin=1   $ keeper, one fin, delay table, rvt L=20n
+
+* clear while the ring is held
+* The latch powers up in either state. While run (the DCO's enable) is low
+* the ring holds p4 high, so the clock is static and forcing the latch to
+* disable cuts no pulse.
+Ncl1p  latch_n   run       vdd       vdd  pmos_rvt L=20n nfin=2   $ two fins beat the one-fin keeper's two-high pull-down, delay table, rvt L=20n
 
 * ---------------------------------------------------------------------------
 * Gate

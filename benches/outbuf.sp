@@ -34,10 +34,19 @@ Xenbuf  0 vlogic en_src en BUFx2_ASAP7_75t_R
 Cwen    en       0  {1f*cap_spread*wire_scale}
 
 * ---------------------------------------------------------------------------
+* DCO enable through a logic cell
+* ---------------------------------------------------------------------------
+* run rises before the clock starts, as dco_en does on the chip.
+
+Vrun    run_src  0  pwl(0 0 40p 0 64p {vdd})
+Xrunbuf 0 vlogic run_src run BUFx2_ASAP7_75t_R
+Cwrun   run      0  {1f*cap_spread*wire_scale}
+
+* ---------------------------------------------------------------------------
 * Buffer under test and the SoC clock root
 * ---------------------------------------------------------------------------
 
-Xout    in en out vdd 0 outbuf
+Xout    in en run out vdd 0 outbuf
 Cpin    out      0  {20f*cap_spread}
 Cwout   out      0  {5f*cap_spread*wire_scale}
 
@@ -129,14 +138,14 @@ Cwen6   en6      0  {1f*cap_spread*wire_scale}
 Cwen7   en7      0  {1f*cap_spread*wire_scale}
 Cwen8   en8      0  {1f*cap_spread*wire_scale}
 
-Xsweep1 in1 en1 out1 vsweep 0 outbuf
-Xsweep2 in2 en2 out2 vsweep 0 outbuf
-Xsweep3 in3 en3 out3 vsweep 0 outbuf
-Xsweep4 in4 en4 out4 vsweep 0 outbuf
-Xsweep5 in5 en5 out5 vsweep 0 outbuf
-Xsweep6 in6 en6 out6 vsweep 0 outbuf
-Xsweep7 in7 en7 out7 vsweep 0 outbuf
-Xsweep8 in8 en8 out8 vsweep 0 outbuf
+Xsweep1 in1 en1 run out1 vsweep 0 outbuf
+Xsweep2 in2 en2 run out2 vsweep 0 outbuf
+Xsweep3 in3 en3 run out3 vsweep 0 outbuf
+Xsweep4 in4 en4 run out4 vsweep 0 outbuf
+Xsweep5 in5 en5 run out5 vsweep 0 outbuf
+Xsweep6 in6 en6 run out6 vsweep 0 outbuf
+Xsweep7 in7 en7 run out7 vsweep 0 outbuf
+Xsweep8 in8 en8 run out8 vsweep 0 outbuf
 Cpin1   out1     0  {20f*cap_spread}
 Cpin2   out2     0  {20f*cap_spread}
 Cpin3   out3     0  {20f*cap_spread}
@@ -153,6 +162,25 @@ Cwout5  out5     0  {5f*cap_spread*wire_scale}
 Cwout6  out6     0  {5f*cap_spread*wire_scale}
 Cwout7  out7     0  {5f*cap_spread*wire_scale}
 Cwout8  out8     0  {5f*cap_spread*wire_scale}
+
+* ---------------------------------------------------------------------------
+* Power-up with the ring held
+* ---------------------------------------------------------------------------
+* The held ring keeps p4 high, so the clock is static high from power-up.
+* run rises at 1 ns and the clock starts at 1.5 ns, with out_en low
+* throughout, so clk_out must stay low.
+
+Vclkh   clkh_src 0  pulse({vdd} 0 1.5n 30p 30p 95p 250p)
+Xclkh   0 vlogic clkh_src inh BUFx2_ASAP7_75t_R
+Cwinh   inh      0  {0.5f*cap_spread*wire_scale}
+Vrunh   runh_src 0  pwl(0 0 1n 0 1.024n {vdd})
+Xrunh   0 vlogic runh_src runh BUFx2_ASAP7_75t_R
+Cwrunh  runh     0  {1f*cap_spread*wire_scale}
+Xenh    0 vlogic 0 enh BUFx2_ASAP7_75t_R
+Cwenh   enh      0  {1f*cap_spread*wire_scale}
+Xheld   inh enh runh outh vsweep 0 outbuf
+Cpinh   outh     0  {20f*cap_spread}
+Cwouth  outh     0  {5f*cap_spread*wire_scale}
 
 * The kit cells hold nodes tied only through capacitors. A 10 GOhm shunt,
 * which draws under 0.1 nA a node, keeps them defined at cold corners. The
@@ -208,6 +236,8 @@ meas tran t_in_next when v(in)=$&mid  rise=1 td=$&t_in_dn
 meas tran idd       avg  i(Vdd) from=2n to=3n
 meas tran idd_off   avg  i(Vdd) from=4n to=5n
 meas tran out_off   max  v(out) from=4n to=5n
+let out_held = 1
+meas tran out_held  max  v(outh) from=100p to=5n
 
 if (t_in < 0) | (t_r10 < 0) | (t_r90 < 0) | (t_up < 0) | (t_f90 < 0) | (t_f10 < 0)
   echo "error: outbuf edge measure failed"
@@ -235,13 +265,14 @@ echo "duty_in_pct = $&duty_in_pct"
 echo "power_uw = $&power_uw"
 echo "gated_uw = $&gated_uw"
 echo "gated_out_mv = $&gated_out_mv"
+let powerup_out_pct = out_held/vsup*100
+echo "powerup_out_pct = $&powerup_out_pct"
 
 * ---------------------------------------------------------------------------
 * Shortest pulse of the enable sweep
 * ---------------------------------------------------------------------------
 * Every high and low pulse of the sweep outputs from 0.5 ns on is timed
-* between mid-supply crossings. The latches power up in either state, so
-* the first clock cycle may pass a pulse, which the window leaves out. An output that leaves a rail band and
+* between mid-supply crossings, after the first clock cycle. An output that leaves a rail band and
 * returns to it without reaching the other band has made a runt, which may
 * never cross mid, so the counts at 10, 50 and 90 % must agree or the
 * figure is zero. The scan runs in a plot of its own, because a loop over

@@ -108,7 +108,7 @@ The bench figures before and after the fix are listed below, from `signoff sim` 
 | `power_uw` before and after | 75.1 and 78.1 µW | 74.6 and 77.3 µW | 75.5 and 78.9 µW |
 | `gated_uw` before and after | 0.005 and 2.7 µW | 0.017 and 2.5 µW | 0.003 and 3.1 µW |
 
-The gated power rose because the clock inverters keep switching while the output is held low. The latches have no reset, so until the phase buffer's first falling edge after power-up `clk_out` can pass the clock or rest high. The bench's sweep therefore starts on the second clock cycle and its scan at 0.5 ns. With the eight extra buffers the deck's operating point failed and the default solver stalled at 25 iterations a time point, so the bench starts with `uic` behind a 20 ps supply ramp and takes the loop deck's solver options (sections 1.1 and 1.2). It then costs 33 to 37 s of CPU a corner, against about 8 s before.
+The gated power rose because the clock inverters keep switching while the output is held low. The enable latch first had no clear. While the DCO is disabled its hold keeps `p4`, and so the clock, static high, and the latch's keeper then holds whichever state it powered up in. A tenth buffer in the bench, powered up with its clock held high, `out_en` low, the DCO's enable rising at 1 ns and the clock starting at 1.5 ns, showed `clk_out` resting high until the first falling clock edge at every corner (`powerup_out_pct` of 103.0, 102.4 and 103.8 % at tt, ss and ff, from `signoff sim` of a scratch copy without the clear). Fix: a two-fin PMOS forces the latch to disable while `dco_en` is low, when the clock is static and no pulse can be cut. The same bench then gave 0.001 to 0.002 % at every corner, held by the row `outbuf_powerup` (at most 10 % of the supply), with `min_pulse_pct` and the other figures unchanged to 0.01 ps. The bench's sweep starts on the second clock cycle and its scan at 0.5 ns. With the eight extra buffers the deck's operating point failed and the default solver stalled at 25 iterations a time point, so the bench starts with `uic` behind a 20 ps supply ramp and takes the loop deck's solver options (sections 1.1 and 1.2). It then costs 33 to 37 s of CPU a corner, against about 8 s before.
 
 ## 3 DCO
 
