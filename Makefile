@@ -72,7 +72,7 @@ steps: all
 	$(SIGNOFF) sim $(CONFIG) steps --corner tt --out build/steps
 
 # Block benches at every corner, the dco bench with its preset, gain, carry
-# and power figures, and the dco bench at the crossings
+# and power figures
 corners: all
 	export DCO_DETAIL=1; for bench in dco counter phases; do \
 	    for corner in tt ss ff; do \
@@ -80,11 +80,85 @@ corners: all
 	    done; \
 	done
 
+# ---------------------------------------------------------------------------
+# Crossings of the specification's ranges
+# ---------------------------------------------------------------------------
+# Each block's shortest case once at every crossing, outside CI. A run goes
+# in build/crossings/BENCH_CROSSING with its log beside it. Up to
+# CROSSING_JOBS decks run at once, and a dco run counts as two because the
+# bench runs two decks side by side.
+
+CROSSING_JOBS ?= $(shell nproc)
+CROSSING_DIR  := build/crossings
+
+crossings: export CROSSING_ss_cold          = --corner ss --at temp=-40
+crossings: export CROSSING_ff_hot_low       = --corner ff --at temp=85 --at vdd=0.665
+crossings: export CROSSING_ss_passives_low  = --corner ss --at cap_spread=0.8 --at res_spread=0.8
+crossings: export CROSSING_ff_passives_high = --corner ff --at cap_spread=1.2 --at res_spread=1.2
+
+# Counter's top case up to the DCO's top there or 6.6 GHz, whichever is lower
+crossings: export COUNTER_TOP_ss_cold          = 5.35
+crossings: export COUNTER_TOP_ff_hot_low       = 6.6
+crossings: export COUNTER_TOP_ss_passives_low  = 5.28
+crossings: export COUNTER_TOP_ff_passives_high = 6.6
+crossings: export COUNTER_CASES                = top
+crossings: export PHASES_SEED                  = aspen
+
+# dco bench, short sweep
+CROSSING_RUNS := dco/ss_cold
+CROSSING_RUNS += dco/ff_hot_low
+CROSSING_RUNS += dco/ss_passives_low
+CROSSING_RUNS += dco/ff_passives_high
+
+# block benches
+CROSSING_RUNS += counter/ss_cold
+CROSSING_RUNS += counter/ff_hot_low
+CROSSING_RUNS += counter/ss_passives_low
+CROSSING_RUNS += counter/ff_passives_high
+CROSSING_RUNS += sampler/ss_cold
+CROSSING_RUNS += sampler/ff_hot_low
+CROSSING_RUNS += sampler/ss_passives_low
+CROSSING_RUNS += sampler/ff_passives_high
+CROSSING_RUNS += refrx/ss_cold
+CROSSING_RUNS += refrx/ff_hot_low
+CROSSING_RUNS += refrx/ss_passives_low
+CROSSING_RUNS += refrx/ff_passives_high
+CROSSING_RUNS += bias/ss_cold
+CROSSING_RUNS += bias/ff_hot_low
+CROSSING_RUNS += bias/ss_passives_low
+CROSSING_RUNS += bias/ff_passives_high
+CROSSING_RUNS += phases/ss_cold
+CROSSING_RUNS += phases/ff_hot_low
+CROSSING_RUNS += phases/ss_passives_low
+CROSSING_RUNS += phases/ff_passives_high
+
+# A run fails on a non-zero exit or on a row that signoff does not print as
+# met. Each verdict is printed as its run ends and again in list order.
 crossings: all
-	$(SIGNOFF) sim $(CONFIG) dco --corner ss --at temp=-40 --out build/crossings/ss_cold
-	$(SIGNOFF) sim $(CONFIG) dco --corner ff --at temp=85 --at vdd=0.665 --out build/crossings/ff_hot_low
-	$(SIGNOFF) sim $(CONFIG) dco --corner ss --at cap_spread=0.8 --at res_spread=0.8 --out build/crossings/ss_passives_low
-	$(SIGNOFF) sim $(CONFIG) dco --corner ff --at cap_spread=1.2 --at res_spread=1.2 --out build/crossings/ff_passives_high
+	@mkdir -p $(CROSSING_DIR); rm -f $(CROSSING_DIR)/*.verdict; \
+	free=$(CROSSING_JOBS); status=0; declare -A decks; \
+	reap() { local pid; wait -n -p pid; [ $$? -eq 0 ] || status=1; free=$$((free + decks[$$pid])); }; \
+	for run in $(CROSSING_RUNS); do \
+	    bench=$${run%%/*}; crossing=$${run#*/}; name=$${bench}_$$crossing; \
+	    settings=CROSSING_$$crossing; top=COUNTER_TOP_$$crossing; \
+	    [ -n "$${!settings}" ] || { echo "no settings for crossing $$crossing"; exit 1; }; \
+	    need=1; [ $$bench = dco ] && need=2; (( need > $(CROSSING_JOBS) )) && need=$(CROSSING_JOBS); \
+	    while (( free < need )); do reap; done; \
+	    ( COUNTER_TOP_GHZ=$${!top} $(SIGNOFF) sim $(CONFIG) $$bench $${!settings} \
+	          --out $(CROSSING_DIR)/$$name > $(CROSSING_DIR)/$$name.log 2>&1; code=$$?; \
+	      missed=$$(grep '^row ' $(CROSSING_DIR)/$$name.log | grep -vc '^row [^,]*, met '); \
+	      if (( code == 0 && missed == 0 )); then verdict=passed; \
+	      elif (( code == 0 )); then verdict="FAILED, $$missed row(s) not met"; code=1; \
+	      else verdict="FAILED, exit $$code"; fi; \
+	      { echo "$$bench $$crossing: $$verdict ($(CROSSING_DIR)/$$name.log)"; \
+	        grep '^row ' $(CROSSING_DIR)/$$name.log | sed 's/^/    /'; } > $(CROSSING_DIR)/$$name.verdict; \
+	      cat $(CROSSING_DIR)/$$name.verdict; exit $$code ) & \
+	    decks[$$!]=$$need; free=$$((free - need)); \
+	done; \
+	while (( free < $(CROSSING_JOBS) )); do reap; done; \
+	echo; echo "Crossing runs:"; \
+	for run in $(CROSSING_RUNS); do cat $(CROSSING_DIR)/$${run/\//_}.verdict || status=1; done; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests, then the whole sign-off

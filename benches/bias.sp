@@ -7,17 +7,22 @@
 * Supplies
 * ---------------------------------------------------------------------------
 * The block, the logic cells and the DCO mirror each have their own source,
-* so the block's power is read alone.
+* so the block's power is read alone. Every run starts from zero (uic)
+* behind these ramps, because at ss and -40 C the transient crawled for
+* minutes from the operating point that gmin stepping found.
 
-Vdd     vdd     0      {vdd}
-Vlogic  vlogic  0      {vdd}
-Vdco    vdco    0      {vdd}
+Vdd     vdd     0      pwl(0 0 20p {vdd})
+Vlogic  vlogic  0      pwl(0 0 20p {vdd})
+Vdco    vdco    0      pwl(0 0 20p {vdd})
 
 * ---------------------------------------------------------------------------
 * Enable through a logic cell
 * ---------------------------------------------------------------------------
 
-Ven     en_src  0      pulse(0 {vdd} 10n 30p 30p 1u 2u)
+* from 100 ohm, the logic's output resistance
+Ven     en_drv  0      pulse(0 {vdd} 10n 30p 30p 1u 2u)
+Ren     en_drv  en_src {100*res_spread}
+Cwsrc   en_src  0      {0.15f*cap_spread*wire_scale}
 Xenbuf  0 vlogic en_src en BUFx2_ASAP7_75t_R
 Cwen    en      0      {1f*cap_spread*wire_scale}
 
@@ -65,10 +70,10 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 * Start from all off, enable at 10 ns
 * ---------------------------------------------------------------------------
-* No initial condition or nodeset is given, so the operating point is the
-* off state and the start-up path alone must bring the core up.
+* Every node starts at zero with en low, so the start-up path alone must
+* bring the core up.
 
-tran 5p 130n 0 5p
+tran 5p 130n 0 5p uic
 if time[length(time)-1] < 129.9e-9
   echo "error: bias transient stopped early"
   quit 1
@@ -104,6 +109,11 @@ echo "power_uw = $&power_uw"
 echo "off_nw = $&off_nw"
 echo "startup_ok = $&startup_ok"
 echo "vbp_v = $&vbp_final"
+
+if startup_ok = 0
+  echo "error: the bias current is outside 10 to 40 uA or settles after 100 ns"
+  quit 1
+end
 .endc
 
 .end

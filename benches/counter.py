@@ -2,6 +2,7 @@
 # counter.py           counter counts, capture time and power
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import sys
 
@@ -43,6 +44,13 @@ CASES = [
 # therefore runs at 5.625 GHz (22.5 periods a cycle).
 TOP_AT_CORNER = {"ss": 5.625e9}
 
+# Crossing runs give the top frequency there in COUNTER_TOP_GHZ. It is
+# raised to the next whole number and a half of periods a reference cycle,
+# which keeps the top case's edge placement. COUNTER_CASES picks cases by
+# name.
+TOP_GHZ = os.environ.get("COUNTER_TOP_GHZ")
+PICKED  = os.environ.get("COUNTER_CASES")
+
 EDGES        = 11
 RUN_LOADS    = [2, 3, 4]
 GATED_LOADS  = [5, 6]
@@ -60,6 +68,30 @@ class BenchError(benchlib.SimulationError):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+
+def top_clock(corner_name):
+    if TOP_GHZ is None:
+        return TOP_AT_CORNER.get(corner_name, CASES[0][1])
+    try:
+        wanted = float(TOP_GHZ) * 1e9
+    except ValueError:
+        raise BenchError(f"COUNTER_TOP_GHZ is not a number: {TOP_GHZ}")
+    if not 0.6e9 < wanted < 10e9:
+        raise BenchError(f"COUNTER_TOP_GHZ {TOP_GHZ} is outside 0.6 to 10 GHz")
+    periods = math.ceil(wanted * T_REF - 0.5 - 1e-9) + 0.5
+    return periods / T_REF
+
+
+def picked_cases():
+    if PICKED is None:
+        return CASES
+    names = PICKED.split(",")
+    known = [case[0] for case in CASES]
+    unknown = [name for name in names if name not in known]
+    if unknown or not names:
+        raise BenchError(f"COUNTER_CASES names no case of {', '.join(known)}: {PICKED}")
+    return [case for case in CASES if case[0] in names]
+
 
 def edge_time(ref_delay, edge):
     return ref_delay + REF_EDGE / 2 + (edge - 1) * T_REF
@@ -261,9 +293,9 @@ def main():
     os.makedirs(workdir, exist_ok=True)
     results = []
     try:
-        for name, frequency, phase in CASES:
+        for name, frequency, phase in picked_cases():
             if name == "top":
-                frequency = TOP_AT_CORNER.get(where["name"], frequency)
+                frequency = top_clock(where["name"])
             text, stop, ref_delay = deck(name, frequency, phase, where)
             data = benchlib.run_transient(workdir, name, text, stop)
             figures = measure(name, frequency, data, where["vdd"], ref_delay)
@@ -291,6 +323,9 @@ def main():
         total_errors += figures["count_errors"] + figures["half_errors"]
     print(f"count_errors = {total_errors}")
     print(f"cpu_s = {benchlib.cpu_total():.1f}")
+    if total_errors:
+        print(f"ERROR: {total_errors} counts or half flags wrong")
+        return 1
     return 0
 
 

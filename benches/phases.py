@@ -50,6 +50,10 @@ SEEDS = [
     ("pine",    2801), ("rowan",   2903), ("spruce",  3001), ("willow",  3109),
 ]
 
+# The crossing runs take one named seed (PHASES_SEED=aspen, the worst at
+# tt, ss and ff) in place of all twenty.
+ONE_SEED = os.environ.get("PHASES_SEED")
+
 SPENT = benchlib.CPU_SECONDS
 shrinks = 0                  # collapses so far, each shrinking the step
 
@@ -434,10 +438,20 @@ class Bench:
             clocked), stop, self.workdir)
 
 
+def chosen_seeds():
+    if ONE_SEED is None:
+        return SEEDS
+    chosen = [(name, seed) for name, seed in SEEDS if name == ONE_SEED]
+    if not chosen:
+        raise BenchError(f"PHASES_SEED names no seed: {ONE_SEED}")
+    return chosen
+
+
 def main():
     for path in (SPACINGMEAS, TOP):
         if not os.path.exists(path):
             raise BenchError(f"{path} is missing; run make first")
+    runs = chosen_seeds()
     bench = Bench()
     benchlib.write_spiceinit(bench.workdir)
     vdd = bench.env["vdd"]
@@ -479,7 +493,7 @@ def main():
     single, differential = [paths[0]], [paths[1]]
 
     # one run a seed
-    for seed_name, seed in SEEDS:
+    for seed_name, seed in runs:
         paths, _ = measure(seed_name, seed)
         single.append(paths[0])
         differential.append(paths[1])
@@ -500,7 +514,7 @@ def main():
     print(f"fine = {fine}")
     print(f"f_ghz = {f / 1e9:.4f}")
     print(f"mismatched_devices = {bench.devices}")
-    for seed_name, _ in SEEDS:
+    for seed_name, _ in runs:
         print(f"spacing_{seed_name}_ps = {float(seeds[seed_name + '.spacing_error_ps']):.3f}")
     print(f"spacing_error_differential_nominal_ps = "
           f"{float(results['differential'][0]['spacing_error_ps']):.3f}")
@@ -508,7 +522,7 @@ def main():
     print(f"spacing_error_nominal_ps = {float(nominal['spacing_error_ps']):.3f}")
     print(f"spacing_error_ps = {float(seeds['spacing_error_ps']):.3f}")
     print(f"worst_seed = {seeds['worst_run']}")
-    print(f"seeds = {len(SEEDS)}")
+    print(f"seeds = {len(runs)}")
     print(f"search_cpu_s = {search_cpu:.1f}")
     print(f"cpu_s = {sum(SPENT):.1f}")
 

@@ -118,6 +118,11 @@ echo "duty_pct = $&duty_pct"
 echo "period_ps = $&period_ps"
 echo "power_uw = $&power_uw"
 echo "gated_ref_mv = $&gated_ref_mv"
+
+* one output edge a reference edge, edges under 20 ps, and ref low when gated
+let works = (abs(period_ps - 4000) lt 100) * (rise_ps lt 20) * (fall_ps lt 20) * (gated_ref_mv lt 100*vsup)
+set works = "$&works"
+echo "works = $&works"
 let supply = vsup
 
 * ---------------------------------------------------------------------------
@@ -130,6 +135,11 @@ alter @Ven[pulse] = [ 0 0 46n 30p 30p 1u 2u ]
 op
 let gated_uw = -i(Vdd)*tran1.supply*1e6
 echo "gated_uw = $&gated_uw"
+
+if $works = 0
+  echo "error: ref misses an edge, has edges of 20 ps or more, or stays high when gated"
+  quit 1
+end
 .endc
 
 .end

@@ -147,8 +147,13 @@ let power_uw  = 1e6*vsup*qdut/8n
 meas tran qclk   integ i(vclkm) from=4.1n to=4.6n
 let clock_load_ff = 1e15*qclk/vsup
 
+* The logic reads q at the falling clock edge, 2 ns after the decision
+let decides = decide_pos_1mv * decide_neg_1mv * (resolution_ps lt 2000)
+set decides = "$&decides"
+
 echo "decide_pos_1mv = $&decide_pos_1mv"
 echo "decide_neg_1mv = $&decide_neg_1mv"
+echo "decides = $&decides"
 echo "resolution_ps = $&resolution_ps"
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_diff_mv = $&kickback_diff_mv"
@@ -206,6 +211,15 @@ if (abs($aprise) lt 39) and (abs($apfall) lt 39)
   echo "aperture_skew_ps = $&aperture_skew_ps"
 else
   echo "error: aperture search not bracketed ($aprise ps, $apfall ps)"
+end
+
+* ----------------------------------------------------------------------------
+* Checks
+* ----------------------------------------------------------------------------
+
+if $decides = 0
+  echo "error: a 1 mV decision is wrong or resolves after the 2 ns half cycle"
+  quit 1
 end
 .endc
 
