@@ -135,13 +135,15 @@ CROSSING_RUNS += phases/ff_passives_high
 # A run fails on a non-zero exit or on a row that signoff does not print as
 # met. Each verdict is printed as its run ends and again in list order.
 crossings: all
-	@mkdir -p $(CROSSING_DIR); rm -f $(CROSSING_DIR)/*.verdict; \
+	@for run in $(CROSSING_RUNS); do \
+	    settings=CROSSING_$${run#*/}; [ -n "$${!settings}" ] || { echo "no crossing for $$run"; exit 1; }; \
+	done; \
+	mkdir -p $(CROSSING_DIR); rm -f $(CROSSING_DIR)/*.verdict; \
 	free=$(CROSSING_JOBS); status=0; declare -A decks; \
 	reap() { local pid; wait -n -p pid; [ $$? -eq 0 ] || status=1; free=$$((free + decks[$$pid])); }; \
 	for run in $(CROSSING_RUNS); do \
 	    bench=$${run%%/*}; crossing=$${run#*/}; name=$${bench}_$$crossing; \
 	    settings=CROSSING_$$crossing; top=COUNTER_TOP_$$crossing; \
-	    [ -n "$${!settings}" ] || { echo "no settings for crossing $$crossing"; exit 1; }; \
 	    need=1; [ $$bench = dco ] && need=2; (( need > $(CROSSING_JOBS) )) && need=$(CROSSING_JOBS); \
 	    while (( free < need )); do reap; done; \
 	    ( COUNTER_TOP_GHZ=$${!top} $(SIGNOFF) sim $(CONFIG) $$bench $${!settings} \

@@ -163,7 +163,7 @@ Other targets are listed below.
 | `make noise` | ring phase noise by source at tt, and its PNG |
 | `make steps` | ring frequency against the largest time step at tt |
 | `make corners` | `dco`, `counter` and `phases` benches at tt, ss and ff |
-| `make crossings` | `dco` bench at the four crossings of the specification's ranges |
+| `make crossings` | every block's shortest case at the four crossings of the specification's ranges: the `dco` bench, the counter's top case, the `sampler`, `refrx` and `bias` benches and the `phases` bench on seed aspen |
 | `make tables` | gm/ID and delay tables of the kit, written into `tables/` |
 | `make plots` | tuning curves and lock transient, written into `doc/img/` |
 | `make rtl-test` | unit testbenches of the logic under Icarus |
