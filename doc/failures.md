@@ -197,3 +197,32 @@ The cut bench at tt (5 ps) settled in 60 ns and then held its phase at −21.5 t
 
 The loop bench takes the slope and rise time of the threshold deck from its own walk. At ff (39.4 V/ns and 51.0 ps) the deck's first run stopped on a collapsed step on `ref_in` at 0.74 ns, before the first reference edge. A clock edge 2 % or 5 % slower, or 5 % faster, ran, and 2 % slower ran all eight runs. Fix: a collapse of the threshold deck is tried again with the clock edge 2 % slower, up to twice. The bench's note of a retry leaves out ngspice's message, because signoff voids a run whose output holds it. At tt (4 ps walk) the first run of the deck then stopped at 1.35 ns on the input of the kit buffer of `pll_en`, and the retry ran all eight.
 
+
+## 5 Blocks at the crossings
+
+### 5.1 Shortest cases
+
+Each block's shortest case was run once at every crossing of the specification's ranges, outside CI, with `make crossings` at 19a4bb5 (`CROSSING_JOBS=2`). Every figure comes from the schematic. The crossings and their settings are those of section 3.7. The counter's top case runs at the DCO's top at the crossing or at 6.6 GHz, whichever is lower, raised to the next whole number and a half of clock periods in a reference cycle so that its edges keep their placement. That gives 5.375 GHz for the 5.35 and 5.28 GHz tops of the slow crossings and 6.625 GHz for 6.6 GHz. The phases bench runs seed aspen alone, the worst of the twenty seeds at tt, ss and ff, so its figure is that seed's and not a worst of twenty. A block bench fails its run when the block misses its check, and signoff holds the dco and phases benches to their rows. The results are listed below, each cell with the outcome and its figures.
+
+| Block and case | Check or row | Slow and cold | Fast and hot at low supply | Slow with passives low | Fast with passives high |
+|---|---|---|---|---|---|
+| dco, short sweep | `dco_low`, `dco_high` and `band_overlap` rows | met, 0.600 to 5.35 GHz, 50.6 % (section 3.7) | met, 1.25 to 7.52 GHz, 63.1 % (section 3.7) | met, 0.755 to 5.28 GHz, 56.1 % (section 3.7) | met, 1.23 to 9.16 GHz, 56.8 % (section 3.7) |
+| counter, top case | every count and half flag right | works at 5.375 GHz, capture 436 ps, 25.2 µW | works at 6.625 GHz, capture 341 ps, 30.8 µW | works at 5.375 GHz, capture 433 ps, 22.2 µW | works at 6.625 GHz, capture 332 ps, 43.9 µW |
+| sampler | both 1 mV decisions right, resolved within the 2 ns before the logic reads them | works, 131 ps to resolve, aperture 21.5 ps | works, 66 ps, aperture 13.4 ps | works, 99 ps, aperture 19.3 ps | works, 75 ps, aperture 12.6 ps |
+| refrx | one output edge a reference edge, 10 to 90 % edges under 20 ps, `ref` low while gated | works, 14.9 ps rise, 14.8 ps fall, 51.7 ps delay | works, 12.1 and 11.9 ps, 18.2 ps delay | works, 16.9 and 15.9 ps, 35.0 ps delay | works, 9.8 and 10.1 ps, 26.1 ps delay |
+| bias | 10 to 40 µA, settled within 100 ns of the enable | works, 12.8 µA, 0.57 ns | works, 30.3 µA, 0.30 ns | works, 31.6 µA, 0.39 ns | works, 12.8 µA, 0.33 ns |
+| phases, seed aspen | `phase_spacing` row, at most 4 ps | met, 1.93 ps (band 121, fine 161) | met, 1.93 ps (band 102, fine 172) | met, 1.81 ps (band 120, fine 132) | met, 1.97 ps (band 98, fine 158) |
+
+Every block works and meets its check or row at every crossing. The dco bench's rerun gave the range, overlap, band step and fine margin of section 3.7 again. The output buffer's enable case and the DCO's start-up case are not in this table, because neither had been run at the crossings at 19a4bb5.
+
+The bias current follows the resistor and the temperature, so it is lowest at slow and cold and with high passives (12.8 µA) and highest with low passives (31.6 µA), against 20.4 µA at tt. The counter's bottom case (0.6 GHz, the DCO's lowest frequency at slow and cold) was also run once there at 8fd6ea0, with the same bench code. It counted right and loaded its count 3.36 ns after the reference edge, with 554 ps of setup margin.
+
+The whole target took 1197 s of wall time and 2354 s of CPU with two runs at a time. The dco bench took 258 to 323 s of CPU a crossing, the counter's top case 63 to 70 s and the phases bench 68 to 87 s, and the twelve deck runs about 680 s together with signoff's own time.
+
+### 5.2 Bias bench at slow and cold
+
+At ss and −40 °C the bias bench found its operating point by gmin stepping, and its transient then ran for more than 10 minutes of CPU without ending (8 s at tt) and was stopped. The same deck from zero with `uic` behind 20 ps supply ramps ran in 7 s, as did the deck from the operating point with a 10 GΩ shunt on every node, which adds about 0.9 nW to the gated power. Fix: every run starts from zero behind the supply ramps, as the other decks do, and the start-up path alone brings the core up when the enable rises at 10 ns. At tt the bench still gives 20.4 µA, settled 0.35 ns after the enable, and the gated power reads 0.40 against 0.38 nW. It passes at tt, ss and ff.
+
+### 5.3 Bias bench at the passive crossings
+
+At both passive crossings signoff refused the bias deck before simulating it ("the deck of bench bias never uses {res_spread}"), because the deck's only resistor sits inside the block. Its enable also reached the kit buffer straight from an ideal source, which section 3.5 rules out for the other benches. Fix: the enable is driven through 100 Ω scaled by `res_spread`, the logic's output resistance, with its 0.15 fF wire.
