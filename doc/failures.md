@@ -237,7 +237,7 @@ The model's jitter transfer ran every frequency of an N and amplitude on one chi
 
 ### 5.1 Shortest cases
 
-Each block's shortest case was run once at every crossing of the specification's ranges, outside CI, with `make crossings` at 19a4bb5 (`CROSSING_JOBS=2`). Every figure comes from the schematic. The crossings and their settings are those of section 3.7. The counter's top case runs at the DCO's top at the crossing or at 6.6 GHz, whichever is lower, raised to the next whole number and a half of clock periods in a reference cycle so that its edges keep their placement. That gives 5.375 GHz for the 5.35 and 5.28 GHz tops of the slow crossings and 6.625 GHz for 6.6 GHz. The phases bench runs seed aspen alone, the worst of the twenty seeds at tt, ss and ff, so its figure is that seed's and not a worst of twenty. A block bench fails its run when the block misses its check, and signoff holds the dco and phases benches to their rows. The results are listed below, each cell with the outcome and its figures.
+Each block's shortest case was run at every crossing of the specification's ranges, outside CI, with `make crossings` at 19a4bb5 (`CROSSING_JOBS=2`) and again, with the output buffer's runs and the DCO's start-up case added, at 612ee5c (`CROSSING_JOBS=3`). The table gives the run at 612ee5c, whose counter, sampler, receiver and bias figures equal those at 19a4bb5. Every figure comes from the schematic. The crossings and their settings are those of section 3.7. The counter's top case runs at the DCO's top at the crossing or at 6.6 GHz, whichever is lower, raised to the next whole number and a half of clock periods in a reference cycle so that its edges keep their placement. That gives 5.375 GHz for the 5.35 and 5.28 GHz tops of the slow crossings and 6.625 GHz for 6.6 GHz. The phases bench runs seed aspen alone, the worst of the twenty seeds at tt, ss and ff, so its figure is that seed's and not a worst of twenty. A block bench fails its run when the block misses its check, and signoff holds the dco and phases benches to their rows. The results are listed below, each cell with the outcome and its figures.
 
 | Block and case | Check or row | Slow and cold | Fast and hot at low supply | Slow with passives low | Fast with passives high |
 |---|---|---|---|---|---|
@@ -246,9 +246,12 @@ Each block's shortest case was run once at every crossing of the specification's
 | sampler | both 1 mV decisions right, resolved within the 2 ns before the logic reads them | works, 131 ps to resolve, aperture 21.5 ps | works, 66 ps, aperture 13.4 ps | works, 99 ps, aperture 19.3 ps | works, 75 ps, aperture 12.6 ps |
 | refrx | one output edge a reference edge, 10 to 90 % edges under 20 ps, `ref` low while gated | works, 14.9 ps rise, 14.8 ps fall, 51.7 ps delay | works, 12.1 and 11.9 ps, 18.2 ps delay | works, 16.9 and 15.9 ps, 35.0 ps delay | works, 9.8 and 10.1 ps, 26.1 ps delay |
 | bias | 10 to 40 µA, settled within 100 ns of the enable | works, 12.8 µA, 0.57 ns | works, 30.3 µA, 0.30 ns | works, 31.6 µA, 0.39 ns | works, 12.8 µA, 0.33 ns |
-| phases, seed aspen | `phase_spacing` row, at most 4 ps | met, 1.93 ps (band 121, fine 161) | met, 1.93 ps (band 102, fine 172) | met, 1.81 ps (band 120, fine 132) | met, 1.97 ps (band 98, fine 158) |
+| dco, start-up case at band 127 and fine 255 | `dco_start_top` row, at most 2 ns | met, 0.896 ns, p0 released 0.65 ps after p4 | met, 0.634 ns, 0.83 ps | met, 0.902 ns, 0.94 ps | met, 0.519 ns, 0.16 ps |
+| dco, supply pushing and fine margin on the measured curve | printed | 0.335 % a mV, 37.5 codes, 2.2 mV | 0.273 % a mV, 64.7 codes, 4.6 mV | 0.272 % a mV, 51.0 codes, 3.6 mV | 0.244 % a mV, 50.1 codes, 3.7 mV |
+| outbuf, enable sweep and power-up | `outbuf_pulse` row, at least 40 %, and `outbuf_powerup` row, at most 10 % | met, 48.7 % and 0.001 %, delay 54.6 ps | met, 49.1 % and 0.002 %, delay 39.8 ps | met, 48.4 % and 0.002 %, delay 55.1 ps | met, 49.3 % and 0.001 %, delay 33.9 ps |
+| phases, seed aspen | `phase_spacing` row, at most 4 ps | met, 1.78 ps | met, 1.87 ps | met, 1.71 ps | met, 1.98 ps |
 
-Every block works and meets its check or row at every crossing. The dco bench's rerun gave the range, overlap, band step and fine margin of section 3.7 again. The output buffer's enable case and the DCO's start-up case are not in this table, because neither had been run at the crossings at 19a4bb5.
+Every block works and meets its check or row at every crossing. The dco bench's rerun gave the range, overlap, band step and fine margin of section 3.7 again. At 19a4bb5, before the DCO's matched enable tapers, the phases bench gave 1.93, 1.93, 1.81 and 1.97 ps at the four crossings.
 
 The bias current follows the resistor and the temperature, so it is lowest at slow and cold and with high passives (12.8 µA) and highest with low passives (31.6 µA), against 20.4 µA at tt. The counter's bottom case (0.6 GHz, the DCO's lowest frequency at slow and cold) was also run once there at 8fd6ea0, with the same bench code. It counted right and loaded its count 3.36 ns after the reference edge, with 554 ps of setup margin.
 
