@@ -143,7 +143,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The clean-clone CI took 4768 s of wall time and 18127 s of CPU on 8 cores, past CI's 120 minutes on a 2-core machine, before the faults and the flow.
      - high
      - The loop bench's DCO search probes the ring's short deck with one walk of the whole loop deck, a pre-roll of nine cycles and its model part on its own point run; the model bench's block runs use short decks with their real loads; the phases seeds end a cycle and a half earlier; one bench module holds the shared helpers. The largest step stays 4 ps, since the walk at ff collapsed at 5 ps (``doc/failures.md``, section 1.10).
-     - ``.ci/run`` prints its time: the clean-clone run at 8220cf4 took 1858 s of wall time and 7409 s of user CPU on 8 cores (124 minutes, within 200). The README gives each bench's CPU before and after.
+     - ``.ci/run`` prints its time: the clean-clone run at 8220cf4 took 1858 s of wall time and 7409 s of user CPU on 8 cores (124 minutes, within 200), and the run at bf7ecc2, with the start-up, pushing, output-enable and model cases added, 1921 s and 8557 s (143 minutes). The README gives each bench's CPU before and after.
    * - RV-15
      - The bandwidth taken from a two-step stimulus alone hides the one-step figure, which fell to 3.99 MHz at N = 8, because the mid-rise detector's gain depends on the error's size.
      - high
@@ -160,25 +160,25 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The row's figure is named as the integrated jitter of the model's run with device noise, limit cycle included. The noiseless run and the random part are printed beside it, and the split by source runs through a linear loop matched to the two-step bandwidth at N = 16.
      - ``model`` bench at tt (``jitter_ps``, ``deterministic_ps``, ``random_estimate_ps``, ``split_bandwidth_mhz_n16_2step`` and the share of each source).
    * - RV-18
-     - The ring runs on vdd less the header's drop, so it pushes about 0.2 % a millivolt, and no bench shows it.
+     - The ring runs on vdd less the header's drop, so it pushes about 0.2 % a mV, and no bench shows it.
      - high
-     - The dco bench prints the supply pushing at every corner, and the model gets a supply-step case.
-     - Not yet run: the pushing figure and the model's case come with the circuit repairs that follow.
+     - Measured, not repaired: a regulated or current-starved ring is a redesign beyond the specification. The dco bench prints the pushing at the 4.0 GHz point, and the model runs a ±10 mV supply step and a supply tone. A 10 mV step drops lock at every corner, and the relock after −10 mV takes 238 to 254 cycles, past the relock row's 200 (``doc/failures.md``, section 4.11). At tt the jitter row allows a supply tone of 0.20 to 0.62 mV from 1 to 50 MHz.
+     - ``dco`` bench at tt, ss and ff (``pushing_pct_per_mv``: 0.265, 0.268 and 0.239 % a mV, ``fine_margin_mv``: 3.4, 2.3 and 5.1 mV) and ``model`` bench (``supply_step_*``, ``supply_tone_mv_at_5ps_*``), both in the clean-clone CI run at bf7ecc2.
    * - RV-19
      - The DAC's sources work in triode, so the DCO gain halves across the fine range and the linear margin overstates it.
      - medium
-     - Margins from the measured curve, and a model case that drifts the code 32 codes either way.
-     - Not yet run: it comes with the circuit repairs that follow.
+     - Margins come from the measured curve (a monotone cubic through five measured codes), and the model drifts the locked code by 32 codes either way. Lock holds in every drift, but the gain trimmed at calibration stays, so the bandwidth moves to between 3.83 and 10.50 MHz, past the 4 to 10 MHz row at tt, ss and ff in one direction or the other (``doc/failures.md``, section 4.11).
+     - ``dco`` bench at tt, ss and ff (``fine_margin_codes``: 48.6, 33.5 and 67.6 on the curve against 70.8, 61.2 and 81.6 linear) and ``model`` bench (``drift_*``), clean-clone CI run at bf7ecc2.
    * - RV-20
      - The twisted ring can latch at enable, because p0 is released after p4.
      - medium
-     - A start-up case at band 127 with a 200 ps enable edge, and p0 and p4 released together.
-     - Not yet run: it comes with the circuit repairs that follow.
+     - A start-up case at band 127 and fine 255 with a 200 ps enable edge. The old ring started at every corner and crossing but released p0 39 to 79 ps after p4. p0 and p4 are now released by matched true and complement enable tapers (``doc/failures.md``, section 3.9).
+     - ``dco`` bench at tt, ss and ff, row ``dco_start_top`` (at most 2 ns): 0.693, 1.044 and 0.461 ns, with p0 released within 1.14 ps of p4, in the clean-clone CI run at bf7ecc2, and at the four crossings (``doc/failures.md``, section 5.1).
    * - RV-21
      - ``out_en`` gates ``clk_out`` at an arbitrary point of the output cycle, so a first or last pulse can be a runt.
      - high
-     - ``out_en`` passes a latch that is transparent only while the clock is low.
-     - Not yet run: it comes with the circuit repairs that follow.
+     - ``out_en`` passes a retiming latch and an enable latch that is transparent only while the clock is low, and the gate takes the clock two inverters late. The enable latch is cleared while ``dco_en`` is low, so ``clk_out`` rests low from power-up (``doc/failures.md``, section 2.7).
+     - ``outbuf`` bench at tt, ss and ff, 32 enable and 32 disable offsets: row ``outbuf_pulse`` (at least 40 %) at 49.0, 48.3 and 49.4 % against 0, 11.7 and 8.1 % before, and row ``outbuf_powerup`` (at most 10 %) at 0.002 % or less against 102 to 104 % without the clear, in the clean-clone CI run at bf7ecc2 and at the four crossings.
    * - RV-22
      - Averaged over one limit cycle the overshoot is a fraction of a picosecond, set by where the limit cycle starts, so the 20 % agreement is out of reach.
      - medium
@@ -192,5 +192,5 @@ The plan was reviewed twice before design work by reviewers who had only the spe
    * - RV-24
      - Only the dco bench ran at the crossings.
      - high
-     - ``make crossings`` runs the shortest case of every block.
-     - Not yet run: it comes with the circuit repairs that follow.
+     - ``make crossings`` runs the shortest case of every block: the dco bench with its start-up case, the outbuf bench, the counter's top case at the lower of 6.6 GHz and the DCO's top there, the sampler, receiver and bias benches and the phases bench on its worst seed. Every block works and meets its check or row at every crossing. Two bias testbench faults were mended (``doc/failures.md``, sections 5.2 and 5.3).
+     - ``make crossings`` at 612ee5c, all 28 runs passed, with the table in ``doc/failures.md``, section 5.1.

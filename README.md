@@ -32,49 +32,50 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 
 Every figure below comes from the schematic (ASAP7 models, stated wire loads, no layout) and names the bench and corner that printed it. Nothing has been extracted, because no analog block is drawn on ASAP7. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 85 °C, passives 20 % high) and ff (0.735 V, −40 °C, passives 20 % low).
 
-The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench at a 4 ps largest step, with the phase loop's gains set from the deck's own DCO gain for 0.13 DCO cycle of correction a cycle of error and Ki = Kp/64. The DCO search runs on the ring's short deck, its preset is corrected by one open-loop walk of the whole deck, and the run starts nine reference cycles after power-up and is cut to 48 reference cycles after the quarter-cycle phase step. Every figure comes from the clean-clone CI run at 8220cf4.
+The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench at a 4 ps largest step, with the phase loop's gains set from the deck's own DCO gain for 0.13 DCO cycle of correction a cycle of error and Ki = Kp/64. The DCO search runs on the ring's short deck, its preset is corrected by one open-loop walk of the whole deck, and the run starts nine reference cycles after power-up and is cut to 48 reference cycles after the quarter-cycle phase step. Every figure comes from the clean-clone CI run at bf7ecc2.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Lock at N = 16 | locked | locked | locked |
-| DCO preset from the search, band and fine code | 111, 155.9 | 125, 149.3 | 81, 110.6 |
-| Walk's frequency offset at the search's code | 0.95 MHz | 1.68 MHz | 0.93 MHz |
-| Fine code after the walk | 155.1 | 148.0 | 110.1 |
-| Offset at the run's code, before the step and from the hold window | 0.02 and −0.50 MHz | 0.40 and −0.19 MHz | −1.02 and −0.93 MHz |
-| Start error against the target threshold | 72.2 ps | 63.3 ps | 63.7 ps |
-| Settling time into 10 ps of the final mean | 56 ns | 56 ns | 40 ns |
-| Overshoot past the final mean | 6.00 % | 3.58 % | 7.13 % |
-| Locked phase error, mean of the last 32 cycles (about the samplers' own threshold) | −17.8 ps | −21.4 ps | −13.7 ps |
+| DCO preset from the search, band and fine code | 111, 155.8 | 125, 149.4 | 81, 110.6 |
+| Walk's frequency offset at the search's code | 0.88 MHz | 1.66 MHz | 0.83 MHz |
+| Fine code after the walk | 155.1 | 148.2 | 110.1 |
+| Offset at the run's code, before the step and from the hold window | −0.06 and −0.56 MHz | 0.30 and −0.27 MHz | −1.07 and −0.91 MHz |
+| Start error against the target threshold | 72.8 ps | 58.7 ps | 47.4 ps |
+| Settling time into 10 ps of the final mean | 56 ns | 60 ns | 48 ns |
+| Overshoot past the final mean | 5.09 % | 3.95 % | 8.38 % |
+| Locked phase error, mean of the last 32 cycles (about the samplers' own threshold) | −17.5 ps | −21.5 ps | −13.2 ps |
 | DCO cycles in each reference cycle | 16 in every cycle | 16 in every cycle | 16 in every cycle |
-| Supply power in lock at 4.0 GHz | 1.54 mW | 0.96 mW | 2.52 mW |
-| CPU time of the DCO search, the walk, the run and the threshold deck | 112, 147, 964 and 154 s | 107, 148, 960 and 148 s | 128, 151, 1080 and 154 s |
-| Closed-loop cost, projected to 300 ns | 4.26 s a ns, 21.3 min | 4.23 s a ns, 21.2 min | 4.84 s a ns, 24.2 min |
-| Model's repeat of the run: settling, model against transistors | 57.3 against 55.5 ns, 3.2 % apart | 52.1 against 54.5 ns, 4.4 % apart | 39.7 against 44.1 ns, 9.9 % apart |
-| Model's repeat of the run: overshoot after averaging over one limit cycle | 3.48 against 6.01 %, 42 % apart | 1.30 against 0.60 %, 115 % apart | 3.00 against 1.50 %, 100 % apart |
-| Model's repeat of the run: overshoot of the raw errors | 6.50 against 6.01 % | 5.40 against 3.81 % | 6.70 against 7.13 % |
-| Limit cycle in the hold window, model against transistors | 6 against none, 8.9 against 9.2 ps peak to peak | 7 against 7 cycles, 7.8 against 6.2 ps peak to peak | 10 against 14 cycles, 5.7 against 8.9 ps peak to peak |
+| Supply power in lock at 4.0 GHz | 1.54 mW | 0.96 mW | 2.53 mW |
+| CPU time of the DCO search, the walk, the run and the threshold deck | 126, 157, 1003 and 168 s | 119, 150, 991 and 153 s | 130, 172, 1125 and 155 s |
+| Closed-loop cost, projected to 300 ns | 4.41 s a ns, 22.1 min | 4.38 s a ns, 21.9 min | 4.96 s a ns, 24.8 min |
+| Model's repeat of the run: settling, model against transistors | 54.3 against 53.0 ns, 2.5 % apart | 55.5 against 57.5 ns, 3.5 % apart | 39.2 against 42.2 ns, 7.1 % apart |
+| Model's repeat of the run: overshoot after averaging over one limit cycle | 1.12 against 2.65 %, 58 % apart | 1.30 against 0.96 %, 35 % apart | 3.94 against 4.17 %, 5.4 % apart |
+| Model's repeat of the run: overshoot of the raw errors | 4.04 against 6.06 % | 4.79 against 3.96 % | 9.18 against 9.02 % |
+| Limit cycle in the hold window, model against transistors | 6 against 11 cycles, 6.5 against 8.3 ps peak to peak | 6 against 7 cycles, 6.8 against 6.3 ps peak to peak | 12 against 9 cycles, 6.6 against 6.5 ps peak to peak |
 
-At tt the transistor run's hold window sat on one side of the threshold with no limit cycle, so its averaged figures are those of the raw rows (`doc/failures.md`, section 4.9). The whole 300 ns run (`make loop-full`) was last made with the earlier bench at Kp of 0.115: it locked from 75.0 ps, settled in 60 ns with 3.31 % of overshoot, held a final mean of −16.8 ps with 16 DCO cycles in every reference cycle, and drew 1.54 mW in 3727 s of CPU. It has not been run at the trimmed gain.
+The figures moved from the run at 8220cf4 (start error 72.2, 63.3 and 63.7 ps, overshoot agreement 42, 115 and 100 %) because the DCO's enable tapers and the output buffer's latches changed the whole deck's preset and start. The overshoot agreement now meets the 20 % row at ff alone, and the row stays open (`doc/failures.md`, section 4.5). The whole 300 ns run (`make loop-full`) was last made with the earlier bench at Kp of 0.115: it locked from 75.0 ps, settled in 60 ns with 3.31 % of overshoot, held a final mean of −16.8 ps with 16 DCO cycles in every reference cycle, and drew 1.54 mW in 3727 s of CPU. It has not been run at the trimmed gain.
 
 The loop model is summarised below. Its parameters come from the `model` bench's own block runs at each corner: a DCO table fitted from two transistor runs of the ring's short deck, the DAC and band settling, the thresholds of the eight samplers with the mismatch of seed alder, the counter's retimer point and load delay, and at tt the ring's noise by the noise bench's method. The model then runs the Verilated logic in its automatic mode, from calibration of every N to lock. Relock is the worst of the 72 moves between N = 8 and 16, counted from the write of N to the first reference cycle from which the lock flag holds and the phase, with the phase loop running, stays within one TDC step for 64 cycles. Bandwidth and peaking are the worst of N = 8, 12 and 16, of a sinusoidal reference phase modulation of one, one and a half and two TDC steps peak, the range in which the detector has more than two levels and the gain trim sets the bandwidth, and of the lock point's sub-code offset (0 and 1/8 to 7/8 of a fine code, as the DCO's frequency offset with its gain unchanged). The offset and amplitude that set each are given with it. Every model figure is a model figure on schematic block parameters.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Relock, worst move | 75 cycles (13 to 10) | 145 cycles (8 to 11) | 109 cycles (8 to 11) |
-| Bandwidth, least over one to two steps and every sub-code offset | 4.30 MHz (N = 12, one step, 3/8 code) | 4.53 MHz (N = 16, one step, 6/8 code) | 4.42 MHz (N = 12, one step, 5/8 code) |
-| Bandwidth, greatest over one to two steps and every sub-code offset | 9.13 MHz (N = 16, one step, 3/8 code) | 9.32 MHz (N = 16, one step, 1/8 code) | 8.91 MHz (N = 12, one step, 1/8 code) |
-| Peaking, worst over one to two steps and every sub-code offset | 0.55 dB (N = 16, one step, 3/8 code) | 0.49 dB (N = 16, one step, 2/8 code) | 0.52 dB (N = 16, one step, 5/8 code) |
-| Bandwidth at half a step, N = 8, 12 and 16 | 8.9, 9.8 and 9.4 MHz | 9.5, 8.7 and 10.5 MHz | 10.2, 11.2 and 9.5 MHz |
-| Bandwidth at a quarter step, N = 8, 12 and 16 | 16.8, 19.3 and 18.8 MHz | 18.7, 17.2 and 21.6 MHz | 20.2, 22.3 and 18.8 MHz |
-| Peaking at a quarter step, worst | 1.30 dB | 1.44 dB | 1.58 dB |
-| Start-up, enable to lock at N = 16 | 2074 cycles | 2063 cycles | 2249 cycles |
-| Integrated jitter at 4.0 GHz, 10 kHz to 100 MHz, of the run with device noise, limit cycle included | 2.28 ps | | |
-| Noiseless run (limit cycle and fine quantization, not random jitter) | 2.42 ps | | |
-| Random part by source through a linear loop matched to the two-step bandwidth at N = 16 (6.33 MHz) | 0.77 ps: stage PMOS 32 %, cross-coupled pairs 31 %, stage NMOS 28 %, header 4 %, DAC 3 %, reference 2 % | | |
+| Relock, worst move | 73 cycles (16 to 8) | 109 cycles (8 to 10) | 109 cycles (8 to 12) |
+| Bandwidth, least over one to two steps and every sub-code offset | 4.30 MHz (N = 12, one step, 2/8 code) | 4.51 MHz (N = 16, one step, 6/8 code) | 4.45 MHz (N = 8, one step, 5/8 code) |
+| Bandwidth, greatest over one to two steps and every sub-code offset | 9.12 MHz (N = 16, one step, 3/8 code) | 8.74 MHz (N = 16, one step, 2/8 code) | 8.01 MHz (N = 16, one step, 5/8 code) |
+| Peaking, worst over one to two steps and every sub-code offset | 0.52 dB (N = 16, one step, 3/8 code) | 0.52 dB (N = 16, one step, 2/8 code) | 0.53 dB (N = 16, one step, 6/8 code) |
+| Lowest modulation that trips the selector at two steps peak | 26.9 MHz | 26.9 MHz | 26.9 MHz |
+| Bandwidth at half a step, N = 8, 12 and 16 | 8.7, 9.5 and 9.5 MHz | 9.1, 9.3 and 10.7 MHz | 10.1, 9.5 and 9.3 MHz |
+| Bandwidth at a quarter step, N = 8, 12 and 16 | 15.8, 18.7 and 19.0 MHz | 18.1, 18.5 and 21.4 MHz | 19.8, 18.7 and 18.2 MHz |
+| Peaking at a quarter step, worst | 1.05 dB | 1.57 dB | 1.35 dB |
+| Start-up, enable to lock at N = 16 | 2159 cycles | 2007 cycles | 2135 cycles |
+| Integrated jitter at 4.0 GHz, 10 kHz to 100 MHz, of the run with device noise, limit cycle included | 2.23 ps | | |
+| Noiseless run (limit cycle and fine quantization, not random jitter) | 2.26 ps | | |
+| Random part by source through a linear loop matched to the two-step bandwidth at N = 16 (6.50 MHz) | 0.71 ps: stage PMOS 32 %, cross-coupled pairs 30 %, stage NMOS 27 %, header 5 %, DAC 3 %, reference 3 % | | |
 
-Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at 8220cf4 of the `model` bench, which took 503, 359 and 423 s of CPU at tt, ss and ff, apart from the three rows over the sub-code offset. These come from the `model` bench at 6bf751b, run by `signoff sim` at each corner, whose bandwidth command took 23 to 25 s of CPU (Ikadro loop model, section 4.3). In that run a modulation of two steps peak first trips the loop selector out of the phase loop at 25.9 MHz at ss and 26.9 MHz at tt and ff, far above every −3 dB point. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
+Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at bf7ecc2 of the `model` bench, which took 733, 518 and 591 s of CPU at tt, ss and ff, of which the bandwidth sweep over sub-code offsets, with its search for the lowest trip, takes about 24 s a corner (Ikadro loop model, section 4.3). Every −3 dB point lies far below the lowest trip. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
 
-Beside these rows the `model` bench measures the ring's supply pushing at its 4.0 GHz code, 0.264, 0.274 and 0.237 % a millivolt at tt, ss and ff, and runs a ±10 mV supply step, a drift of 32 fine codes either way and a supply tone, without changing any row (Ikadro loop model, sections 4.7 and 4.8). A 10 mV step drops lock at every corner, the relock after −10 mV takes 254 to 274 cycles, and the bandwidth at the new code reaches 13.2 MHz, since the gain is trimmed only at calibration. A drift of 32 codes holds lock but moves the bandwidth to between 3.81 and 11.3 MHz. At tt the jitter row's 5 ps allows a supply tone of 0.232, 0.222, 0.197 and 0.612 mV at 1, 5, 20 and 50 MHz. These are model figures on schematic block parameters from the bench at 9de5470, and they add 94, 41 and 52 s of CPU at tt, ss and ff.
+Beside these rows the `model` bench measures the ring's supply pushing at its 4.0 GHz code, 0.264, 0.274 and 0.237 % a millivolt at tt, ss and ff, and runs a ±10 mV supply step, a drift of 32 fine codes either way and a supply tone, without changing any row (Ikadro loop model, sections 4.7 and 4.8). A 10 mV step drops lock at every corner, the relock after −10 mV takes 238 to 254 cycles, past the relock row's 200, and the bandwidth at the new code reaches 13.2 MHz, since the gain is trimmed only at calibration. A drift of 32 codes holds lock but moves the bandwidth to between 3.83 and 10.50 MHz. At tt the jitter row's 5 ps allows a supply tone of 0.235, 0.221, 0.201 and 0.616 mV at 1, 5, 20 and 50 MHz. These figures come from the same CI run, as model figures on schematic block parameters.
 
 The logic's own benches are listed below.
 
@@ -84,7 +85,7 @@ The logic's own benches are listed below.
 | `reset`, Icarus reset test | 284 output and read-back bits checked, 0 unknown |
 | `rtl-test`, unit testbenches | 7 testbenches, 0 failures |
 
-The loop bench then repeats the transistor run on the model, from the same register writes, the offset at the run's code measured on the run's own edges before the step, the measured start error and the DCO gain of the search's point run. Its parameter file holds the preset band alone, as a line through the point run's frequency and gain. The DAC and band settling, the ring's start and the receiver's delay come from the bench's own walk, which steps the fine code by 64 codes and flips the band's lowest bit after its last judged edge, and the sampler and retimer thresholds come from the model bench's threshold deck with the mismatch of seed alder. Both runs are averaged over one limit cycle before settling and overshoot are taken, and the raw overshoot and the hold window's limit-cycle period and peak to peak are printed beside them. Settling agrees within the specification's 20 % at every corner. Averaged over one limit cycle the transistor run overshoots by 0.6 to 6 % of the step, and the model differs from it by at most 1.6 ps, which is 42 to 115 % of the transistor figure. The overshoot row stays open after three recorded attempts at the trimmed gain (`doc/failures.md`, section 4.5). At tt and ss the ring keeps slowing after the step, by 0.5 and 0.6 MHz by the hold window, which a model with one offset cannot follow. At ff the two offsets lie within 0.1 MHz.
+The loop bench then repeats the transistor run on the model, from the same register writes, the offset at the run's code measured on the run's own edges before the step, the measured start error and the DCO gain of the search's point run. Its parameter file holds the preset band alone, as a line through the point run's frequency and gain. The DAC and band settling, the ring's start and the receiver's delay come from the bench's own walk, which steps the fine code by 64 codes and flips the band's lowest bit after its last judged edge, and the sampler and retimer thresholds come from the model bench's threshold deck with the mismatch of seed alder. Both runs are averaged over one limit cycle before settling and overshoot are taken, and the raw overshoot and the hold window's limit-cycle period and peak to peak are printed beside them. Settling agrees within the specification's 20 % at every corner. Averaged over one limit cycle the transistor run overshoots by 1.0 to 4.2 % of the step, and the model differs from it by at most 1.0 ps, which is 5.4 to 58 % of the transistor figure. The overshoot row stays open after three recorded attempts at the trimmed gain (`doc/failures.md`, section 4.5). At tt and ss the ring keeps slowing after the step, by 0.5 and 0.6 MHz by the hold window, which a model with one offset cannot follow. At ff the two offsets lie within 0.2 MHz.
 
 The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7, and every block's shortest case there in section 5.1.
 
@@ -95,11 +96,11 @@ The DCO is summarised below. The range and overlap come from the `dco` bench's s
 | Largest band step (at the top band) | 4.13 % | 4.95 % | 3.18 % |
 | Least fine range | 9.07 % | 9.28 % | 8.43 % |
 | Fine margin with a linear LSB (half the fine range less half the step) | 70.8 codes | 61.2 codes | 81.6 codes |
-| Fine margin on the measured fine curve | 48.6 codes | 33.5 codes | 67.7 codes |
+| Fine margin on the measured fine curve | 48.6 codes | 33.5 codes | 67.6 codes |
 | Supply pushing at the 4.0 GHz point, vdd −10 and +10 mV | 0.265 and 0.259 % a mV (10.8 and 10.5 MHz a mV) | 0.267 and 0.268 % a mV (11.1 and 11.1 MHz a mV) | 0.240 and 0.232 % a mV (9.8 and 9.5 MHz a mV) |
 | Supply drift that the fine margin covers | 3.4 mV | 2.3 mV | 5.1 mV |
 | Start at band 127 fine 255, enable midpoint to four cycles in phase order | 0.693 ns | 1.044 ns | 0.461 ns |
-| Release of p0 after p4 at the start | 0.37 ps | 1.11 ps | −0.04 ps |
+| Release of p0 after p4 at the start | 0.18 ps | 1.14 ps | −0.06 ps |
 | Largest carry step against its neighbours | 0.84 | 0.86 | 0.79 |
 | Band and fine code for 4.0 GHz | 112, 74.6 | 126, 12.8 | 82, 72.4 |
 | DCO gain there | 1.41 MHz a code | 1.31 MHz a code | 1.45 MHz a code |
@@ -107,7 +108,7 @@ The DCO is summarised below. The range and overlap come from the `dco` bench's s
 | DCO power at 4.0 GHz (top level) | 1.34 mW (1.53 mW) | 0.83 mW (0.95 mW) | 2.22 mW (2.55 mW) |
 | Bench CPU time | 1107 s | 1030 s | 1266 s |
 
-The rows of the measured fine margin, the supply pushing, the drift and the start come from one `signoff sim` run of the `dco` bench at each corner at 89a9541, on the schematic. Every other figure in this table is from the clean-clone CI run of the `dco` bench at 8ebd23c. Since then CI runs the short sweep alone, and the rows from the carry step down come from `make corners`, which sets `DCO_DETAIL=1`.
+The rows of the range, overlap, band step, fine range, both fine margins, the supply pushing, the drift and the start come from the clean-clone CI run of the `dco` bench at bf7ecc2, on the schematic, which took 372, 332 and 463 s of CPU at tt, ss and ff. Every other figure in this table is from the clean-clone CI run of the `dco` bench at 8ebd23c, before the enable tapers, which leave the running ring within 45 ppm. Since then CI runs the short sweep alone, and the rows from the carry step down come from `make corners`, which sets `DCO_DETAIL=1`.
 
 The 4.0 GHz point of these rows is the band the short sweep interpolates for 4.0 GHz at fine 128 (112, 126 and 82 at tt, ss and ff). One run there measures the fine curve at codes 0, 64, 128, 192 and 255 and steps the whole top level's supply by 10 mV each way with the codes held, each window inside one half of a reference cycle, since a sampler that holds a decision slows the ring. The pushing row gives both sides. The measured margin is read on a monotone cubic through the five codes, with every swept band taken to have that shape between its own measured ends. Its worst target lies halfway between the mid-code frequencies of two adjacent bands, where the band search may keep either, and the margin is the distance from that target's code to the nearer rail. At ss it stands just above the 32 codes that the gain trim needs (Ikadro design failures, section 3.10). The drift row divides the margin, as a share of the frequency, by the worse side of the pushing. The start case enables the ring from its held state through the top level's kit buffer with a 200 ps edge on `dco_en`, at the fastest code, where the start race is shortest. The release is the mid-rail crossing of the hold devices' gates, and the `dco_start_top` row allows 2 ns, half a reference cycle. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner.
 
@@ -117,7 +118,7 @@ The other blocks are summarised below.
 |---|---|---|
 | Ring phase noise at 4.0 GHz, 100 kHz, 1 MHz and 10 MHz | −68.8, −93.0 and −113.8 dBc/Hz (an estimate from the impulse sensitivity function and `.noise`) | `noise` bench, tt, band 111 fine 156, 1.54 mW of top-level power |
 | Phase noise at 1 MHz by source | stage PMOS 35.9 %, stage NMOS 29.6 %, cross-coupled pairs 27.3 %, header and bias 4.3 %, DAC 2.9 % | `noise` bench, tt |
-| Phase spacing error at 4.0 GHz, worst of 20 mismatch seeds | 1.89 ps (tt), 1.81 ps (ss), 1.94 ps (ff), all from seed aspen | `phases` bench, each corner |
+| Phase spacing error at 4.0 GHz, worst of 20 mismatch seeds | 1.82 ps (tt), 1.70 ps (ss), 1.94 ps (ff) | `phases` bench, each corner, clean-clone CI run at bf7ecc2 |
 | Phase spacing error with no mismatch | 1.49 ps | `phases` bench, tt |
 | Ring frequency at a 1, 2.5, 4 and 5 ps largest step | 4005.7, 4003.9, 4000.5 and 3997.5 MHz; the 2 ps run stopped on a collapsed step (`doc/failures.md`, section 1.9) | `steps` bench, tt |
 | Counter at its top case and at 0.6 GHz | every count and half flag right at tt, ss and ff; 6.625 GHz at tt and ff, 5.625 GHz at ss | `counter` bench, each corner |
@@ -129,9 +130,11 @@ The other blocks are summarised below.
 | Sampler aperture after its clock edge | 15.7 ps | `sampler` bench, tt |
 | Bias current and settling | 20.4 µA, 0.35 ns | `bias` bench, tt |
 | Output buffer edges into 20 fF plus 5 fF | 12.6 ps rise, 12.9 ps fall, 78 µW | `outbuf` bench, tt |
-| Output buffer's shortest pulse over 32 enable and 32 disable offsets | 49.0 % of the period (tt), 48.3 % (ss), 49.4 % (ff) | `outbuf` bench, each corner |
+| Output buffer's shortest pulse over 32 enable and 32 disable offsets | 49.0 % of the period (tt), 48.3 % (ss), 49.4 % (ff) | `outbuf` bench, each corner, clean-clone CI run at bf7ecc2 |
+| Highest `clk_out` from power-up with the ring held and `out_en` low | 0.001 % of the supply (tt), 0.001 % (ss), 0.002 % (ff) | `outbuf` bench, each corner, clean-clone CI run at bf7ecc2 |
+| Output buffer delay and power, gated power | 43.3 ps, 78 µW, 2.7 µW | `outbuf` bench, tt |
 
-The loop locks at tt, ss and ff, and the DCO, phase-spacing, lock, power, model, settling-agreement and logic rows are met at every corner where they apply. Every other open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps the failures met on the way. The tuning curves at three corners, the lock transient, the model's repeat of it at tt, the phase noise and the jitter by source are plotted in `doc/img/`.
+The loop locks at tt, ss and ff, and the DCO, phase-spacing, output-buffer, lock, power, model, settling-agreement and logic rows are met at every corner where they apply. With every wire load doubled, the bandwidth at tt (3.93 MHz) and the lock at ss (locked phase 29.5 ps from the target) are missed (`doc/wire_study.md`). Every other open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps the failures met on the way. The tuning curves at three corners, the lock transient, the model's repeat of it at tt, the phase noise and the jitter by source are plotted in `doc/img/`.
 
 ## 3 Use
 
@@ -144,11 +147,13 @@ make test
 
 `make lock` prints the loop's figures and its agreement with the model, and exits non-zero while a row of the same bench is missed (section 2).
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at 8220cf4, printed the line below.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at bf7ecc2, printed the line below.
 
 ```
-CI time: 1858 s wall, 7409 s user and 22 s system CPU on 8 cores
+CI time: 1921 s wall, 8520 s user and 37 s system CPU on 8 cores
 ```
+
+The run at 8220cf4, the first after the cost cuts, took 1858 s of wall time and 7431 s of CPU. Since then the dco bench's start-up and pushing runs, the outbuf bench's enable sweep and the model's supply, drift, tone and sub-code cases have added about 19 minutes of CPU: at bf7ecc2 the `dco` bench took 372, 332 and 463 s at tt, ss and ff, `phases` 335, 321 and 360 s, `model` 733, 518 and 591 s, and the `loop` bench's search, walk and run 1286, 1260 and 1427 s with 168, 153 and 155 s for its threshold deck.
 
 Each bench's CPU a corner is listed below, before the cost cuts (the clean-clone CI run at 622e06c) and after them (the run above). Every row figure moved by less than its own resolution except where the next sentences say otherwise.
 
