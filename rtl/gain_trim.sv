@@ -87,7 +87,9 @@ module gain_trim (
         end else begin
             done <= 1'b0;
 
-            case (state)
+            // A start restarts the trim from any state through the branch
+            // of IDLE, so a calibration restarted mid-trim measures afresh.
+            case (start ? IDLE : state)
                 IDLE:
                     if (start) begin
                         state   <= LOW;

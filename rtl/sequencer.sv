@@ -268,8 +268,10 @@ module sequencer (
                         end
                     end
 
+                    // A done in the cycle of trim_start ends the trim that
+                    // this start replaces, so it is ignored.
                     TRIM:
-                        if (trim_done) begin
+                        if (trim_done && !trim_start) begin
                             state        <= STORE;
                             error_set[1] <= trim_fail;
                         end

@@ -651,6 +651,102 @@ void runout_ss(Case& c, const Params& params) {
 }
 
 // ---------------------------------------------------------------------------
+// Restart during a trim (RV-29)
+// ---------------------------------------------------------------------------
+// Checks: a start write at every cycle of the first gain trim (N = 8), and
+// a write four cycles into that trim followed by a second one eight cycles
+// before the end of the restarted trim. Each run must store for N = 8 a D
+// within 2 eighths of the clean calibration's D where the restarted trim
+// ran on the clean run's band, and within 2 eighths of the DCO's own step
+// over the trim's window in every run, with no trim failure flagged. A D
+// is the difference of two sums that are each exact to one eighth at either
+// end, so 2 eighths is the trim's resolution, and the clean run is held to
+// it too. The search may keep the neighbouring band after a restart,
+// because its one-cycle advance depends on the DCO phase, and the step over
+// the window then stands in for the clean D.
+//
+// Before the trim took a start outside IDLE, 1 of 101 single writes missed
+// at tt (D 46 with a trim failure against 56.0), 3 at ss (D 91 against
+// 49.0) and 10 at ff (D 46 with a trim failure against 53.1). With that
+// alone, the write at cycle 3 at ss still missed, because the old trim's
+// done came with the restarted trim's start.
+
+struct TrimResult {
+    int d = -1;
+    int writes = 0;
+    long cycles = 0;                  // cycles in TRIM of the last trim
+    int band = 0;
+    bool failed = false;
+    double step = 0;                  // DCO's own D over the trim's window
+};
+
+// Calibration at N = 8 with start writes at the given cycles of successive
+// trims, up to the store of N = 8 that follows the last write
+TrimResult trim_with_restarts(const Params& params, const std::vector<long>& writes) {
+    Rig rig(params);
+    TrimResult result;
+    const int planned = static_cast<int>(writes.size());
+    long in_trim = 0;
+    bool restarted = planned == 0;
+    rig.watch = [&](const Tick& tick) {
+        in_trim = tick.state == state::trim ? in_trim + 1 : 0;
+        if (tick.state == state::trim) result.cycles = in_trim;
+        if (tick.state == state::start && result.writes == planned) restarted = true;
+    };
+    rig.start(8);
+    for (long i = 0; i < calibration_limit; ++i) {
+        rig.idle();
+        const int now = rig.now().state;
+        if (now == state::store && (restarted || result.writes < planned)) break;
+        if (now == state::trim && result.writes < planned && in_trim == writes[result.writes]) {
+            ++result.writes;
+            rig.write(reg::ctrl, ctrl::enable | ctrl::start);
+        }
+    }
+    rig.watch = nullptr;
+    if (rig.now().state != state::store || rig.calibrations.empty()) return result;
+
+    // the table takes D on the edge after STORE
+    rig.idle();
+    const auto& entry = rig.calibrations.front();
+    const auto& curve = rig.chip().dco().table()[entry.trim_band];
+    result.d = rig.read(reg::kdco);
+    result.band = entry.trim_band;
+    result.failed = (entry.error & error::trim) != 0;
+    result.step = 8.0 * 32.0 / params.f_ref * (curve.frequency(entry.trim_high) - curve.frequency(entry.trim_high - 64));
+    return result;
+}
+
+void restart_in_trim(Case& c, const Params& params) {
+    const auto clean = trim_with_restarts(params, {});
+    int other_band = 0;
+    const auto judge = [&](const TrimResult& run, const std::string& label) {
+        const bool same_band = run.band == clean.band;
+        bool ok = run.d >= 0 && std::fabs(run.d - run.step) <= 2.0 && !run.failed;
+        if (same_band) ok = ok && std::abs(run.d - clean.d) <= 2;
+        else ++other_band;
+        return c.check(ok, label + ": D " + std::to_string(run.d) + " against " + fixed(run.step, 1) + " on band " +
+                               std::to_string(run.band) + (run.failed ? ", trim failure" : ""));
+    };
+    if (!judge(clean, "clean calibration") || !c.check(clean.cycles > 16, "clean trim too short")) return;
+
+    int missed = 0;
+    for (long at = 1; at <= clean.cycles; ++at)
+        if (!judge(trim_with_restarts(params, {at}), "write at trim cycle " + std::to_string(at))) ++missed;
+
+    const long late = clean.cycles - 8;
+    const auto twice = trim_with_restarts(params, {4, late});
+    c.check(twice.writes == 2, "second write not made, restarted trim of " + std::to_string(twice.cycles) + " cycles");
+    judge(twice, "writes at trim cycles 4 and " + std::to_string(late));
+
+    c.note("clean D " + std::to_string(clean.d) + " against " + fixed(clean.step, 1) + " on band " +
+           std::to_string(clean.band) + " over " + std::to_string(clean.cycles) + " cycles of TRIM");
+    c.note(std::to_string(missed) + " of " + std::to_string(clean.cycles) + " single writes missed, " +
+           std::to_string(other_band) + " runs trimmed on another band, two writes D " + std::to_string(twice.d) +
+           " against " + fixed(twice.step, 1));
+}
+
+// ---------------------------------------------------------------------------
 // Random register writes
 // ---------------------------------------------------------------------------
 // Checks: from lock at N = 16, 400 writes of any data to any address, with
@@ -865,6 +961,8 @@ int main(int argc, char** argv) {
             search(c, corner[name], {8, 9, 10, 11, 12, 13, 14, 15, 16});
         });
     run("runout_ss_n16", [&](Case& c) { runout_ss(c, corner["ss"]); });
+    for (const char* name : {"tt", "ss", "ff"})
+        run(std::string("restart_in_trim_") + name, [&](Case& c) { restart_in_trim(c, corner[name]); });
 
     for (std::uint32_t seed : {11u, 23u, 37u, 41u, 59u, 67u, 73u, 89u, 97u, 101u})
         run("random_writes_seed" + std::to_string(seed), [&](Case& c) { random_writes(c, tt, seed); });
