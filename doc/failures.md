@@ -233,6 +233,10 @@ The model's supply step and drift cases (`model` bench at 9de5470, tt, ss and ff
 
 The model's jitter transfer ran every frequency of an N and amplitude on one chip in turn, up to 30 MHz. Under two TDC steps peak the 30 MHz point tripped the loop selector at most sub-code offsets (`model` bench at 9de5470), and the refinement about the peak, which came next, then started on a loop still in the frequency loop or just handed over, so it reported a second trip near 0.97 or 1.29 MHz. From a clean lock no two-step modulation below 26 MHz trips the selector at any N, offset or corner. The rows were also taken at the calibrated lock point alone, while an offset of a fraction of a code moved the bandwidth over 4.30 to 9.13 MHz at tt. Fix: every frequency starts from its own start-up and lock, the rows take the worst over sub-code offsets of 0 to 7/8 of a code, and the two-step grid stops at 20 MHz with the lowest trip above it printed (`model` bench at 6bf751b: 4.30 to 9.13, 4.53 to 9.32 and 4.42 to 8.91 MHz with at most 0.55 dB of peaking at tt, ss and ff, and a first two-step trip at 25.9 MHz; Ikadro loop model, section 4.3).
 
+### 4.13 End of a replaced trim
+
+With the gain trim restarted by every start from the sequencer, a start written three cycles into the first trim at ss still stored D = 46 for N = 8 with a trim failure, against 49.0 eighths for the DCO over the trim's window. The restarted calibration reached TRIM in the cycle in which the old trim ended, so the sequencer took the old trim's end in the same cycle as its start of the new one. Fix: TRIM ignores an end of the trim in the cycle in which the sequencer starts it. The logic bench's restart case then passes at every start cycle of the trim at tt, ss and ff. The hand-off from the band search has the same race and is not changed. In a probe run of the logic bench at tt, not kept as a case, a start written 30 cycles into the search of N = 12 passed that search's band 98 to the centring of N = 8, and the frequency loop stepped down from there until N = 8 was stored on band 77, against band 73 or 74 for a start at any other of the search's first 40 cycles.
+
 ## 5 Blocks at the crossings
 
 ### 5.1 Shortest cases
