@@ -758,6 +758,76 @@ void relock_after_moves(Case& c, const Params& params) {
     c.rules(rig);
 }
 
+// ---------------------------------------------------------------------------
+// Table band after a band step (RV-25)
+// ---------------------------------------------------------------------------
+// Checks: locked at N = 16, the DCO drifts down by 0.02 MHz a cycle until
+// the frequency loop steps the band up at the top rail, and the drift then
+// returns to zero at the same rate with the loop locked on the new band. The
+// moves to N = 12 and back to 16 each relock within 200 cycles, and the move
+// back loads the band last in use at N = 16. The drift is taken back because
+// an offset of about 100 MHz would put the stored codes of every other N out
+// of reach as well.
+//
+// Before the table took the band in lock, the move back loaded the old band
+// with the code learned on the new one (band 111 at fine 59 at tt), and it
+// relocked in 194, 210 and 226 cycles at tt, ss and ff.
+
+void table_band_after_step(Case& c, const Params& params) {
+    const int n = 16;
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    clear_errors(rig);
+    const int band = rig.now().band;
+
+    // drift to the band step and back
+    const double rate = 0.02e6;
+    double offset = 0;
+    for (long i = 0; i < 20000 && rig.now().band == band; ++i) {
+        offset -= rate;
+        rig.chip().dco().set_offset(offset);
+        rig.idle();
+    }
+    const double peak = offset;
+    const long stepped = rig.wait_lock(n, 3000);
+    while (offset < 0) {
+        offset = std::min(0.0, offset + rate);
+        rig.chip().dco().set_offset(offset);
+        rig.idle();
+    }
+    const long settled = rig.wait_lock(n, 3000);
+    const int in_use = rig.now().band;
+    if (!c.check(stepped >= 0 && settled >= 0 && in_use > band,
+                 "no lock above band " + std::to_string(band) + " after the drift"))
+        return;
+    std::string detail = "band " + std::to_string(band) + " to " + std::to_string(in_use) + " at " +
+                         fixed(-peak * 1e-6, 0) + " MHz, fine " + std::to_string(rig.now().fine) + " after the drift";
+
+    // band loaded by each move, one cycle into TRACK
+    int loaded = -1, ticks = -1;
+    rig.watch = [&](const Tick& tick) {
+        if (tick.state == state::move) ticks = 0;
+        else if (ticks >= 0 && ++ticks == 2) {
+            loaded = tick.band;
+            ticks = -1;
+        }
+    };
+    for (int to : {12, 16}) {
+        const std::string label = "N " + std::to_string(to) + ": ";
+        loaded = -1;
+        rig.write(reg::n, static_cast<std::uint16_t>(to));
+        const long relock = rig.wait_lock(to, 3000);
+        const long cycles = relock < 0 ? relock : relock + 1;
+        c.check(relock >= 0 && relock < relock_limit, label + "relock after " + cycles_text(cycles) + " cycles");
+        if (to == n)
+            c.check(loaded == in_use, label + "band " + std::to_string(loaded) + " loaded");
+        detail += ", " + label + "band " + std::to_string(loaded) + " loaded, relock " + cycles_text(cycles);
+    }
+    rig.watch = nullptr;
+    c.note(detail);
+    c.rules(rig);
+}
+
 // Checks, over every cycle of every case above: the locked flag rises
 // exactly after 32 errors of one half-step in a row in the phase loop.
 void lock_rule(Case& c) {
@@ -872,6 +942,8 @@ int main(int argc, char** argv) {
         run(std::string("requested_moves_keep_lock_") + name, [&](Case& c) { requested_moves(c, corner[name]); });
     for (const char* name : {"tt", "ss", "ff"})
         run(std::string("relock_after_handover_") + name, [&](Case& c) { relock_after_moves(c, corner[name]); });
+    for (const char* name : {"tt", "ss", "ff"})
+        run(std::string("table_band_after_step_") + name, [&](Case& c) { table_band_after_step(c, corner[name]); });
     run("lock_after_32", lock_rule);
     run("band_only_in_frequency_loop", band_rule);
 
