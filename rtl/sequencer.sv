@@ -312,14 +312,19 @@ module sequencer (
                         move_now       <= 1'b1;
                     end
 
-                    // The entry follows the locked integrator, so a later
-                    // move to this N starts from the code last in use.
+                    // The entry follows the locked integrator and band, so a
+                    // later move to this N starts from the pair last in use.
+                    // The band is skipped under an override and on a move
+                    // request, which covers the write that clears an
+                    // override while its band is still in use.
                     TRACK: begin
                         if (freq_runout)
                             error_set[0] <= 1'b1;
                         if (locked) begin
                             out_en                <= 1'b1;
                             table_code[run_index] <= filter_code;
+                            if (!band_override && !move)
+                                table_band[run_index] <= freq_band;
                         end
                         if (move)
                             state <= MOVE;
