@@ -233,6 +233,10 @@ The model's supply step and drift cases (`model` bench at 9de5470, tt, ss and ff
 
 The model's jitter transfer ran every frequency of an N and amplitude on one chip in turn, up to 30 MHz. Under two TDC steps peak the 30 MHz point tripped the loop selector at most sub-code offsets (`model` bench at 9de5470), and the refinement about the peak, which came next, then started on a loop still in the frequency loop or just handed over, so it reported a second trip near 0.97 or 1.29 MHz. From a clean lock no two-step modulation below 26 MHz trips the selector at any N, offset or corner. The rows were also taken at the calibrated lock point alone, while an offset of a fraction of a code moved the bandwidth over 4.30 to 9.13 MHz at tt. Fix: every frequency starts from its own start-up and lock, the rows take the worst over sub-code offsets of 0 to 7/8 of a code, and the two-step grid stops at 20 MHz with the lowest trip above it printed (`model` bench at 6bf751b: 4.30 to 9.13, 4.53 to 9.32 and 4.42 to 8.91 MHz with at most 0.55 dB of peaking at tt, ss and ff, and a first two-step trip at 25.9 MHz; Ikadro loop model, section 4.3).
 
+### 4.13 Override band stored on the write that clears it
+
+The table entry of the N in use first took the band in lock whenever the override bit of BAND was clear. The bit falls on the edge of the write that clears it, one cycle before the sequencer leaves TRACK for the move, so in that cycle the entry took the override band, and the move loaded it again. The logic bench's band write case then relocked on the override band and missed its return to the stored band at tt, ss and ff. Fix: the band is not stored in a cycle with a move request, so the move loads the band stored before the override.
+
 ## 5 Blocks at the crossings
 
 ### 5.1 Shortest cases

@@ -87,7 +87,7 @@ The constant sets a correction of 0.13 DCO cycle a cycle of error. At N = 16 wit
 
 After the last N, and after every write of N, BAND or GAIN once calibrated, the sequencer moves to the N register's value. It loads the frequency loop with the stored band, clamped to the top enabled band (or the override band), and the stored code, takes the gains of that N (or the GAIN override), and the selector starts in the frequency loop. A move is never reported as a loss of lock.
 
-The frequency loop runs until it is settled. The selector then hands over to the phase loop: the integrator is loaded with the frequency loop's code, and the target becomes the bin of the current word, the threshold just below the sampled phase, so the first error is +1/2 step. Lock is declared after 32 valid errors of ±1/2 step in a row, and the selector then resets its count of round trips. `out_en` rises at the first lock and stays high until the enable bit is cleared. While locked, the table entry of the current N follows the integrator, so a later move to that N starts from the code last in use.
+The frequency loop runs until it is settled. The selector then hands over to the phase loop: the integrator is loaded with the frequency loop's code, and the target becomes the bin of the current word, the threshold just below the sampled phase, so the first error is +1/2 step. Lock is declared after 32 valid errors of ±1/2 step in a row, and the selector then resets its count of round trips. `out_en` rises at the first lock and stays high until the enable bit is cleared. While locked, the table entry of the current N follows the integrator and the band in use, so a later move to that N starts from the band and code last in use, also after the frequency loop has stepped the band at a rail.
 
 ### 5.4 Frequency loop
 
@@ -126,14 +126,14 @@ The state is read in STATUS. The states are listed below.
 | 5 | TRIM | Gain trim |
 | 6 | STORE | Table entry written |
 | 7 | MOVE | Table entry of the N register loaded |
-| 8 | TRACK | Frequency and phase loops under the selector |
+| 8 | TRACK | Frequency and phase loops under the selector, table entry following the lock |
 | 9 | FAULT | Stopped after a no-oscillation error |
 
 ## 6 Special cases
 
 A run-out during calibration (for example N = 16 with the top bands disabled at the slow corner) sets the run-out error, and that N is trimmed and stored at the rail so that calibration goes on. A move to that N then runs out again, and the loop stays in the frequency loop at the rail with the error set. A BAND write that disables the band in use acts through a move, which clamps the stored band to the top enabled band, and the frequency loop steps down from there or reports run-out.
 
-With the override bit of BAND set, the search is skipped, every N is calibrated and moved on the override band, and the frequency loop never steps the band. With the override bit of GAIN set, Kp is GAIN[11:0] (Q4.8) at the next move. The integral shift s of GAIN applies in both cases.
+With the override bit of BAND set, the search is skipped, every N is calibrated and moved on the override band, and the frequency loop never steps the band. In lock the table entry then keeps its stored band and takes only the code. The band is also not stored in the cycle of a write that starts a move, because on the write that clears the override the override band is still in use, and the move then loads the band stored before it. With the override bit of GAIN set, Kp is GAIN[11:0] (Q4.8) at the next move. The integral shift s of GAIN applies in both cases.
 
 Writes of N, BAND or GAIN during calibration take effect at the move that ends it. Setting the start bit of CTRL after power-up reruns the oscillation check and the whole calibration, and it also leaves the stopped state. Clearing the enable bit returns the outputs to the registers of manual mode at once and the sequencer to IDLE. The soft-reset bit resets the whole logic, registers included, on the next edge, as `rst` does.
 
