@@ -237,6 +237,10 @@ The model's jitter transfer ran every frequency of an N and amplitude on one chi
 
 With the gain trim restarted by every start from the sequencer, a start written three cycles into the first trim at ss still stored D = 46 for N = 8 with a trim failure, against 49.0 eighths for the DCO over the trim's window. The restarted calibration reached TRIM in the cycle in which the old trim ended, so the sequencer took the old trim's end in the same cycle as its start of the new one. Fix: TRIM ignores an end of the trim in the cycle in which the sequencer starts it. The logic bench's restart case then passes at every start cycle of the trim at tt, ss and ff. The hand-off from the band search has the same race and is not changed. In a probe run of the logic bench at tt, not kept as a case, a start written 30 cycles into the search of N = 12 passed that search's band 98 to the centring of N = 8, and the frequency loop stepped down from there until N = 8 was stored on band 77, against band 73 or 74 for a start at any other of the search's first 40 cycles.
 
+### 4.14 Override band stored on the write that clears it
+
+The table entry of the N in use first took the band in lock whenever the override bit of BAND was clear. The bit falls on the edge of the write that clears it, one cycle before the sequencer leaves TRACK for the move, so in that cycle the entry took the override band, and the move loaded it again. The logic bench's band write case then relocked on the override band and missed its return to the stored band at tt, ss and ff. Fix: the band is not stored in a cycle with a move request, so the move loads the band stored before the override.
+
 ## 5 Blocks at the crossings
 
 ### 5.1 Shortest cases
