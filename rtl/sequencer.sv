@@ -316,15 +316,18 @@ module sequencer (
 
                     // The entry follows the locked integrator and band, so a
                     // later move to this N starts from the pair last in use.
-                    // The band is skipped under an override and on a move
-                    // request, which covers the write that clears an
-                    // override while its band is still in use.
+                    // Both are skipped on a move request, which covers the
+                    // write that clears an override while its band is still
+                    // in use. Under an override the band is never stored and
+                    // the code only when it belongs to the stored band, so
+                    // clearing the override finds a matched pair.
                     TRACK: begin
                         if (freq_runout)
                             error_set[0] <= 1'b1;
                         if (locked) begin
-                            out_en                <= 1'b1;
-                            table_code[run_index] <= filter_code;
+                            out_en <= 1'b1;
+                            if (!move && (!band_override || table_band[run_index] == freq_band))
+                                table_code[run_index] <= filter_code;
                             if (!band_override && !move)
                                 table_band[run_index] <= freq_band;
                         end

@@ -364,9 +364,14 @@ void band_write(Case& c, const Params& params) {
     c.check(rig.now().band == other, "locked on band " + std::to_string(rig.now().band));
     c.check(!(rig.read(reg::error) & error::loss_of_lock), "loss of lock flagged on the write");
 
+    // The table kept the code learned on the override band until the
+    // override matched its stored band, so the move back loaded a mismatched
+    // pair and took 194, 210 and 206 cycles at tt, ss and ff.
     rig.write(reg::band, 0x7f00);
     const long back = rig.wait_lock(n, 1500);
     c.check(back >= 0 && rig.now().band == band, "no lock back on band " + std::to_string(band));
+    c.check(back >= 0 && back + 1 <= 200, "lock back on band " + std::to_string(band) + " after " +
+                                              cycles_text(back < 0 ? back : back + 1) + " cycles");
     c.note("band " + std::to_string(band) + " to " + std::to_string(other) + " in " +
            cycles_text(first < 0 ? first : first + 1) + " cycles, back in " + cycles_text(back < 0 ? back : back + 1));
     c.rules(rig);

@@ -241,6 +241,8 @@ With the gain trim restarted by every start from the sequencer, a start written 
 
 The table entry of the N in use first took the band in lock whenever the override bit of BAND was clear. The bit falls on the edge of the write that clears it, one cycle before the sequencer leaves TRACK for the move, so in that cycle the entry took the override band, and the move loaded it again. The logic bench's band write case then relocked on the override band and missed its return to the stored band at tt, ss and ff. Fix: the band is not stored in a cycle with a move request, so the move loads the band stored before the override.
 
+The code was still stored under the override, so the move back loaded the band stored before the override with the code learned on the override band, and relocked in 194, 210 and 206 cycles at tt, ss and ff, past the 200 cycles of the relock row. Fix: neither band nor code is stored in a cycle with a move request, and under an override the code is stored only when the override band is the stored band. The band write case now requires the move back within 200 cycles, and takes 74 at every corner.
+
 ## 5 Blocks at the crossings
 
 ### 5.1 Shortest cases

@@ -135,7 +135,7 @@ A run-out during calibration (for example N = 16 with the top bands disabled at 
 
 A start written during a gain trim sends the sequencer back to the oscillation check, while the trim runs on unused. The sequencer's next start of a trim restarts it from its low window in whatever state it has reached, and an end of the old trim in the cycle of that start is ignored. The D stored is therefore the one measured on the band and code chosen after the start.
 
-With the override bit of BAND set, the search is skipped, every N is calibrated and moved on the override band, and the frequency loop never steps the band. In lock the table entry then keeps its stored band and takes only the code. The band is also not stored in the cycle of a write that starts a move, because on the write that clears the override the override band is still in use, and the move then loads the band stored before it. With the override bit of GAIN set, Kp is GAIN[11:0] (Q4.8) at the next move. The integral shift s of GAIN applies in both cases.
+With the override bit of BAND set, the search is skipped, every N is calibrated and moved on the override band, and the frequency loop never steps the band. In lock the table entry then keeps its stored band, and takes the code only when the override band is that band. Neither is stored in the cycle of a write that starts a move, because on the write that clears the override the override band is still in use, and the move then loads the pair stored before it. With the override bit of GAIN set, Kp is GAIN[11:0] (Q4.8) at the next move. The integral shift s of GAIN applies in both cases.
 
 Writes of N, BAND or GAIN during calibration take effect at the move that ends it. Setting the start bit of CTRL after power-up reruns the oscillation check and the whole calibration, and it also leaves the stopped state. Clearing the enable bit returns the outputs to the registers of manual mode at once and the sequencer to IDLE. The soft-reset bit resets the whole logic, registers included, on the next edge, as `rst` does.
 
