@@ -427,6 +427,15 @@ std::string trip_list(const std::vector<double>& trips) {
 
 }  // namespace
 
+TransferFigures measure_transfer(const Params& params, int n, double steps, std::uint64_t seed) {
+    for (const auto& stimulus : stimuli) {
+        if (stimulus.steps != steps) continue;
+        const LoopFigures figures = transfer(params, n, stimulus, false, seed);
+        return {figures.bandwidth, figures.peaking_db, figures.frequency_loop_cycles};
+    }
+    throw std::invalid_argument("no stimulus of " + std::to_string(steps) + " steps");
+}
+
 void run_bandwidth(const Params& params, const Options& options) {
     allow(options, {"mode", "csv", "seed"});
     const bool manual = manual_mode(options);

@@ -34,7 +34,8 @@ module gain_trim (
     // Nominal gain and limits
     // -----------------------------------------------------------------------
     // D is nominally 5.75 N, rounded. A trimmed D outside half to twice the
-    // nominal value is a failure, and the nominal value is used instead.
+    // nominal value is a failure, and D is clamped to the bound it crossed.
+    // The clamped gain stays nearer the DCO's own than the nominal would.
 
     logic [9:0] nominal;
 
@@ -121,10 +122,12 @@ module gain_trim (
                     bit_index  <= 5'd24;
                     remainder  <= '0;
                     reciprocal <= '0;
-                    if (difference < signed'(15'(nominal >> 1)) ||
-                        difference > signed'(15'(nominal << 1))) begin
+                    if (difference < signed'(15'(nominal >> 1))) begin
                         fail <= 1'b1;
-                        d    <= nominal;
+                        d    <= nominal >> 1;
+                    end else if (difference > signed'(15'(nominal << 1))) begin
+                        fail <= 1'b1;
+                        d    <= nominal << 1;
                     end else
                         d <= difference[9:0];
                 end

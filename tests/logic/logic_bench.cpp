@@ -15,6 +15,7 @@
 #include <sys/stat.h>
 #include <vector>
 
+#include "commands.hpp"
 #include "firmware.hpp"
 #include "logic.hpp"
 #include "relock.hpp"
@@ -175,6 +176,69 @@ void gain_trim(Case& c, const Params& params, double scale) {
     c.note("D " + std::to_string(trimmed) + " against " + fixed(truth, 1) + " (" + fixed(100 * deviation, 1) +
            " %), band " + std::to_string(entry.trim_band) + " fine " + std::to_string(entry.trim_high - 64) + " to " +
            std::to_string(entry.trim_high));
+    c.rules(rig);
+}
+
+// ---------------------------------------------------------------------------
+// Gain trim beyond its bounds (RV-26)
+// ---------------------------------------------------------------------------
+// Checks: with the DCO's fine gain scaled far enough that the trim of some N
+// falls below half or above twice the nominal D (5.75 N, rounded), KDCO of
+// every N from 8 to 16 lies within those bounds and within 15 % of the D of
+// the scaled table over that N's trim window, clamped to the bounds. Where
+// that D lies more than 15 % beyond a bound, KDCO is the bound itself, and
+// the trim failure is flagged exactly when such an N exists. The bandwidth
+// that the stored gains give is then taken from the model's jitter transfer
+// at N = 16 under one TDC step peak, and printed.
+//
+// With the nominal D stored on a failure, every N beyond a bound read its
+// nominal D (92 at N = 16 at tt, where the table gives 26.5 at 0.4 and 240.7
+// at 2.5), and 85 checks missed. The one-step bandwidth at N = 16 at tt was
+// then 1.55 MHz at 0.4, and at 2.5 it had no -3 dB crossing below 30 MHz.
+
+void gain_trim_clamp(Case& c, const Params& params, double scale, const std::string& name) {
+    Rig rig(params);
+    rig.chip().dco().set_table(scale_gain(params.band, scale));
+    if (!lock_from_start(c, rig, 16)) return;
+    if (!c.check(rig.calibrations.size() == 9, std::to_string(rig.calibrations.size()) + " of 9 N calibrated"))
+        return;
+    const bool flagged = rig.read(reg::error) & error::trim;
+
+    int beyond = 0;
+    std::string detail;
+    for (const auto& entry : rig.calibrations) {
+        const int nominal = (23 * entry.n + 2) >> 2;
+        const int low = nominal >> 1, high = nominal << 1;
+        const auto& curve = rig.chip().dco().table()[entry.trim_band];
+        const double truth = 8.0 * 32.0 / params.f_ref *
+                             (curve.frequency(entry.trim_high) - curve.frequency(entry.trim_high - 64));
+        const double expected = std::clamp(truth, double(low), double(high));
+        rig.write(reg::n, static_cast<std::uint16_t>(entry.n));
+        const int trimmed = rig.read(reg::kdco);
+
+        const std::string label = "N " + std::to_string(entry.n) + ": D " + std::to_string(trimmed);
+        c.check(trimmed >= low && trimmed <= high, label + " outside " + std::to_string(low) + " to " +
+                                                      std::to_string(high));
+        c.check(std::fabs(trimmed / expected - 1.0) <= 0.15, label + " against " + fixed(expected, 1));
+        if (truth < 0.85 * low || truth > 1.15 * high) {
+            ++beyond;
+            const int bound = truth < low ? low : high;
+            c.check(trimmed == bound, label + " where the bound is " + std::to_string(bound));
+        }
+        detail += (detail.empty() ? "" : ", ") + std::to_string(entry.n) + ": " + std::to_string(trimmed) + " against " +
+                  fixed(truth, 1);
+    }
+    c.check(beyond > 0, "set-up: no N beyond its bounds");
+    c.check(flagged == (beyond > 0), flagged ? "trim failure flagged" : "no trim failure flagged");
+    c.note("KDCO against the table's D by N " + detail);
+
+    Params scaled = params;
+    scaled.band = scale_gain(params.band, scale);
+    const auto transfer = ikadro::model::measure_transfer(scaled, 16, 1.0);
+    c.note("bandwidth " + fixed(transfer.bandwidth * 1e-6) + " MHz, peaking " + fixed(transfer.peaking_db) +
+           " dB at N = 16 and one step, " + std::to_string(transfer.frequency_loop_cycles) +
+           " cycles in the frequency loop");
+    std::printf("%s_bandwidth_mhz_n16_1step = %.3f\n", name.c_str(), transfer.bandwidth * 1e-6);
     c.rules(rig);
 }
 
@@ -819,6 +883,11 @@ int main(int argc, char** argv) {
         for (double scale : {0.6, 1.4})
             run(std::string("gain_trim_") + name + (scale < 1 ? "_low" : "_high"),
                 [&](Case& c) { gain_trim(c, corner[name], scale); });
+    for (const char* name : {"tt", "ss", "ff"})
+        for (double scale : {0.4, 2.5}) {
+            const std::string label = std::string("gain_trim_clamp_") + name + (scale < 1 ? "_low" : "_high");
+            run(label, [&](Case& c) { gain_trim_clamp(c, corner[name], scale, label); });
+        }
 
     for (const char* name : {"tt", "ss", "ff"}) {
         const Params& params = corner[name];
