@@ -75,7 +75,7 @@ The band search sets the fine code to 128 and finds the band by successive appro
 
 The frequency loop (section 5.4) then centres the fine code from 128.0 with the nominal gain of D = 5.75 N (rounded), and the centring ends when the loop is settled, at run-out, or after 1024 cycles.
 
-The gain trim measures the total phase over 32 good advances at the centred code less 32 and again at the centred code plus 32, after three skipped advances at each. The window is shifted to stay inside 0 to 255. D is the difference of the two sums, in eighths over 32 cycles for 64 codes. A D below half or above twice the nominal value sets the trim-failure error, and the nominal value is used instead. A restoring divider then forms R = 2^24 / D in 25 cycles. The gains of the phase loop follow from R:
+The gain trim measures the total phase over 32 good advances at the centred code less 32 and again at the centred code plus 32, after three skipped advances at each. The window is shifted to stay inside 0 to 255. D is the difference of the two sums, in eighths over 32 cycles for 64 codes. A D below half or above twice the nominal value sets the trim-failure error, and D is clamped to the bound it crossed, so the stored D always lies within half to twice the nominal value (23 to 184 over N = 8 to 16). A restoring divider then forms R = 2^24 / D in 25 cycles. The gains of the phase loop follow from R:
 
 Kp (Q4.12) = R · 545260 / 2^24, which is 0.13 · 8 · 32 · 64 / (16 · D) LSB per half-step
 
@@ -137,6 +137,8 @@ With the override bit of BAND set, the search is skipped, every N is calibrated 
 
 Writes of N, BAND or GAIN during calibration take effect at the move that ends it. Setting the start bit of CTRL after power-up reruns the oscillation check and the whole calibration, and it also leaves the stopped state. Clearing the enable bit returns the outputs to the registers of manual mode at once and the sequencer to IDLE. The soft-reset bit resets the whole logic, registers included, on the next edge, as `rst` does.
 
+A DCO whose fine gain lies beyond the trim's range sets the trim-failure error, and the N concerned runs with D at the bound it crossed. Its gain is then nearer the DCO's own than the nominal value would give, but the loop gain still differs from 0.13 by the ratio of the true D to the bound. In the logic bench's `gain_trim_clamp` cases, with the fine gain of its DCO tables scaled by 0.4, the model's one-step bandwidth at N = 16 is 2.71, 2.95 and 3.15 MHz at tt, ss and ff, against 1.55 MHz at tt when the nominal D was stored instead. Scaled by 2.5 it is 10.78, 10.57 and 14.53 MHz. The bandwidth row can therefore be missed at an N whose trim failed.
+
 An N written outside 8 to 16 is clamped to the nearer end. In manual mode writes of N and GAIN and the fields of BAND other than the band act on nothing.
 
 ## 7 Register map
@@ -190,7 +192,7 @@ The fields of these registers are listed below. Bits not listed read as 0.
 | ERROR | 2 | No oscillation |
 | ERROR | 3 | More than four round trips |
 | ERROR | 4 | Loss of lock |
-| KDCO | 9:0 | D in eighths over 32 cycles for 64 codes, 0 before calibration |
+| KDCO | 9:0 | D in eighths over 32 cycles for 64 codes, clamped to half to twice 5.75 N, 0 before calibration |
 | PRESET_FINE | 15:0 | Fine code and fraction, Q8.8 |
 | PRESET_TARGET | 2:0 | Target threshold |
 | KP | 15:0 | Kp, Q4.12 |

@@ -300,6 +300,7 @@ The classes of the library are listed below.
 | `logic.hpp` | `Logic`, `reg`, `ctrl`, `status` | Verilated logic and register names |
 | `chip.hpp` | `Chip`, `Bus`, `EdgeSample` | whole model, one reference cycle a call, and the register bus |
 | `firmware.hpp` | `start_manual`, `manual_case`, `start_automatic`, `wait_locked`, `kp_cycles`, `ki_share` | register sequences of both modes, and the gains that the manual mode's case copies from the automatic mode |
+| `commands.hpp` | `measure_transfer` | bandwidth and peaking of the automatic mode at one N and amplitude, offset 0, as the `bandwidth` command measures them |
 | `relock.hpp` | `record_move`, `record_cycles`, `measure_relock`, `relock_moves` | a move's record, a record without a write (after a supply step or during a drift), its relock, lock flag's return and phase settling, and the 72 moves in one circuit |
 
 ## 6 Verification
