@@ -758,6 +758,78 @@ void relock_after_moves(Case& c, const Params& params) {
     c.rules(rig);
 }
 
+// ---------------------------------------------------------------------------
+// Output clock during recalibration (RV-27)
+// ---------------------------------------------------------------------------
+// Checks: locked at N = 16, a write of the start bit. From the write to 512
+// cycles after the output returns, no reference cycle runs with the output
+// enabled and the DCO more than 0.5 % above N f_ref (20 MHz at N = 16). The
+// output returns after the calibration, with the lock flag set and N DCO
+// cycles in that cycle, and stays locked at N with the output on for the
+// 512 cycles. A cycle counts as enabled when out_en was high in it or in
+// the cycle before, because the output buffer still passes one or two DCO
+// edges after out_en falls. The DCO's frequency in a cycle is its advance
+// over that cycle times f_ref. In lock it stays within 0.08 % of N f_ref.
+//
+// On the logic before the fix out_en stayed high through the calibration,
+// with 91, 75 and 108 enabled cycles above the limit at tt, ss and ff, up to
+// 4.128, 4.152 and 5.124 GHz.
+
+void output_in_calibration(Case& c, const Params& params) {
+    const int n = 16;
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    const double limit = 1.005 * rig.target(n);
+    auto& logic = rig.chip().logic();
+
+    bool before = logic.out().out_en, enabled = before;
+    bool calibrating = false, calibrated = false, returned = false;
+    long cycle = 0, fell = -1, back = -1, over = 0, unlocked = 0, fastest_cycle = -1;
+    double fastest = 0, fastest_enabled = 0;
+    const auto step = [&]() {
+        ++cycle;
+        const auto& now = rig.now();
+        const double frequency = now.edge.advance * params.f_ref;
+        const bool output = enabled || before;
+        before = enabled;
+        enabled = logic.out().out_en;
+        if (fell < 0 && !enabled) fell = cycle;
+        if (frequency > fastest) fastest = frequency;
+        if (output && frequency > limit) {
+            ++over;
+            if (frequency > fastest_enabled) {
+                fastest_enabled = frequency;
+                fastest_cycle = cycle;
+            }
+        }
+        if (now.state != state::track) calibrating = true;
+        else if (calibrating) calibrated = true;
+        if (calibrated && !returned && enabled) {
+            returned = true;
+            back = cycle;
+            c.check(now.locked && now.edge.counts(n), "output back at cycle " + std::to_string(cycle) +
+                                                          " without lock at N");
+        }
+        if (returned && (!enabled || !now.locked || !now.edge.counts(n))) ++unlocked;
+    };
+
+    rig.write(reg::ctrl, ctrl::enable | ctrl::start);
+    step();
+    for (long i = 0; i < calibration_limit && (!returned || cycle < back + 512); ++i) {
+        rig.idle();
+        step();
+    }
+
+    c.check(fastest > limit, "set-up: the DCO never ran above " + fixed(limit * 1e-9, 3) + " GHz");
+    c.check(over == 0, std::to_string(over) + " enabled cycles above " + fixed(limit * 1e-9, 3) + " GHz, up to " +
+                           fixed(fastest_enabled * 1e-9, 3) + " GHz at cycle " + std::to_string(fastest_cycle));
+    c.check(returned, "output not back within " + std::to_string(calibration_limit) + " cycles");
+    c.check(unlocked == 0, std::to_string(unlocked) + " of 512 cycles after the return off lock at N or with the output off");
+    c.note("out_en low from cycle " + cycles_text(fell) + ", back at cycle " + cycles_text(back) + ", DCO up to " +
+           fixed(fastest * 1e-9, 3) + " GHz");
+    c.rules(rig);
+}
+
 // Checks, over every cycle of every case above: the locked flag rises
 // exactly after 32 errors of one half-step in a row in the phase loop.
 void lock_rule(Case& c) {
@@ -872,6 +944,8 @@ int main(int argc, char** argv) {
         run(std::string("requested_moves_keep_lock_") + name, [&](Case& c) { requested_moves(c, corner[name]); });
     for (const char* name : {"tt", "ss", "ff"})
         run(std::string("relock_after_handover_") + name, [&](Case& c) { relock_after_moves(c, corner[name]); });
+    for (const char* name : {"tt", "ss", "ff"})
+        run(std::string("output_off_in_calibration_") + name, [&](Case& c) { output_in_calibration(c, corner[name]); });
     run("lock_after_32", lock_rule);
     run("band_only_in_frequency_loop", band_rule);
 
