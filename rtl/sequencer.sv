@@ -162,6 +162,7 @@ module sequencer (
     logic        override_held;
     logic [2:0]  shift_held;
     logic [11:0] kp_held;
+    logic        restart;
 
     assign check_band = band_override ? override_band :
                         (top_band < CHECK_BAND ? top_band : CHECK_BAND);
@@ -188,6 +189,7 @@ module sequencer (
             freq_gain      <= nominal_gain(N_HIGH);
             error_set      <= '0;
             out_en         <= 1'b0;
+            restart        <= 1'b0;
             for (int k = 0; k < 9; k++) begin
                 table_band[k]       <= 7'd64;
                 table_code[k]       <= 16'h8000;
@@ -200,11 +202,12 @@ module sequencer (
             freq_load    <= 1'b0;
             move_now     <= 1'b0;
             error_set    <= '0;
+            restart      <= start;
 
             if (!enable) begin
                 state  <= IDLE;
                 out_en <= 1'b0;
-            end else if (start && state != IDLE && state != POWER) begin
+            end else if (restart && state != IDLE && state != POWER) begin
                 state       <= START;
                 timer       <= '0;
                 oscillating <= '0;
@@ -327,6 +330,13 @@ module sequencer (
 
                     default: ;
                 endcase
+
+            // A restart stops the output and leaves the phase loop a cycle
+            // before the codes change, because the output buffer passes one
+            // or two DCO edges after out_en falls, and the lock flag then
+            // drops with the codes.
+            if (start)
+                out_en <= 1'b0;
         end
 
     // -----------------------------------------------------------------------
@@ -374,7 +384,7 @@ module sequencer (
             cnt_en  <= enable && running && (state != TRACK || !phase || wake);
         end
 
-    assign track      = state == TRACK;
+    assign track      = state == TRACK && !start && !restart;
     assign loop_n     = state == TRACK ? run_n : cal_n;
     assign freq_run   = state == CENTRE || (state == TRACK && !phase);
     assign band_fixed = band_override;

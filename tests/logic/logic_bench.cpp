@@ -773,7 +773,8 @@ void relock_after_moves(Case& c, const Params& params) {
 //
 // On the logic before the fix out_en stayed high through the calibration,
 // with 91, 75 and 108 enabled cycles above the limit at tt, ss and ff, up to
-// 4.128, 4.152 and 5.124 GHz.
+// 4.128, 4.152 and 5.124 GHz, and it was on and off lock for 70 of the 512
+// cycles after the calibration.
 
 void output_in_calibration(Case& c, const Params& params) {
     const int n = 16;

@@ -233,6 +233,14 @@ The model's supply step and drift cases (`model` bench at 9de5470, tt, ss and ff
 
 The model's jitter transfer ran every frequency of an N and amplitude on one chip in turn, up to 30 MHz. Under two TDC steps peak the 30 MHz point tripped the loop selector at most sub-code offsets (`model` bench at 9de5470), and the refinement about the peak, which came next, then started on a loop still in the frequency loop or just handed over, so it reported a second trip near 0.97 or 1.29 MHz. From a clean lock no two-step modulation below 26 MHz trips the selector at any N, offset or corner. The rows were also taken at the calibrated lock point alone, while an offset of a fraction of a code moved the bandwidth over 4.30 to 9.13 MHz at tt. Fix: every frequency starts from its own start-up and lock, the rows take the worst over sub-code offsets of 0 to 7/8 of a code, and the two-step grid stops at 20 MHz with the lowest trip above it printed (`model` bench at 6bf751b: 4.30 to 9.13, 4.53 to 9.32 and 4.42 to 8.91 MHz with at most 0.55 dB of peaking at tt, ss and ff, and a first two-step trip at 25.9 MHz; Ikadro loop model, section 4.3).
 
+### 4.13 Output clock through a recalibration
+
+A write of the start bit in lock left `out_en` high through the whole recalibration, so the output ran at whatever the calibration set. The logic bench's case for it (locked at N = 16, start bit written) counted 91, 75 and 108 reference cycles with the output on and the DCO more than 0.5 % above 4.0 GHz at tt, ss and ff, up to 5.124 GHz at ff, where the oscillation check runs band 96. A first fix, tried in a scratch build, cleared `out_en` on the edge that entered START. That is the edge on which the codes change, and the output buffer still passes one or two DCO edges after `out_en` falls, so the case, which counts a cycle as enabled when `out_en` was high in it or in the cycle before, still found one cycle at 5.118 GHz at ff.
+
+The same case also made the bench's rule that the band changes only in the frequency loop miss once at each corner, on the logic before the fix as well. The selector leaves the phase loop one edge after the sequencer leaves TRACK, so STATUS still read the phase loop and lock while the DCO ran at the check band.
+
+Fix: `start` clears `out_en` and takes the selector out of the phase loop on the next edge, and the sequencer enters START one edge later, where the lock flag falls. The case then passes at every corner, with the output back and locked at N 1950, 1978 and 2030 cycles after the write, and the rule holds.
+
 ## 5 Blocks at the crossings
 
 ### 5.1 Shortest cases

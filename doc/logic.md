@@ -87,7 +87,7 @@ The constant sets a correction of 0.13 DCO cycle a cycle of error. At N = 16 wit
 
 After the last N, and after every write of N, BAND or GAIN once calibrated, the sequencer moves to the N register's value. It loads the frequency loop with the stored band, clamped to the top enabled band (or the override band), and the stored code, takes the gains of that N (or the GAIN override), and the selector starts in the frequency loop. A move is never reported as a loss of lock.
 
-The frequency loop runs until it is settled. The selector then hands over to the phase loop: the integrator is loaded with the frequency loop's code, and the target becomes the bin of the current word, the threshold just below the sampled phase, so the first error is +1/2 step. Lock is declared after 32 valid errors of ±1/2 step in a row, and the selector then resets its count of round trips. `out_en` rises at the first lock and stays high until the enable bit is cleared. While locked, the table entry of the current N follows the integrator, so a later move to that N starts from the code last in use.
+The frequency loop runs until it is settled. The selector then hands over to the phase loop: the integrator is loaded with the frequency loop's code, and the target becomes the bin of the current word, the threshold just below the sampled phase, so the first error is +1/2 step. Lock is declared after 32 valid errors of ±1/2 step in a row, and the selector then resets its count of round trips. `out_en` rises at the first lock and stays high until the enable bit is cleared or the calibration is restarted (section 6). While locked, the table entry of the current N follows the integrator, so a later move to that N starts from the code last in use.
 
 ### 5.4 Frequency loop
 
@@ -135,7 +135,7 @@ A run-out during calibration (for example N = 16 with the top bands disabled at 
 
 With the override bit of BAND set, the search is skipped, every N is calibrated and moved on the override band, and the frequency loop never steps the band. With the override bit of GAIN set, Kp is GAIN[11:0] (Q4.8) at the next move. The integral shift s of GAIN applies in both cases.
 
-Writes of N, BAND or GAIN during calibration take effect at the move that ends it. Setting the start bit of CTRL after power-up reruns the oscillation check and the whole calibration, and it also leaves the stopped state. Clearing the enable bit returns the outputs to the registers of manual mode at once and the sequencer to IDLE. The soft-reset bit resets the whole logic, registers included, on the next edge, as `rst` does.
+Writes of N, BAND or GAIN during calibration take effect at the move that ends it. Setting the start bit of CTRL after power-up reruns the oscillation check and the whole calibration, and it also leaves the stopped state. On the edge after the write the logic clears `out_en` and leaves the phase loop, and the sequencer enters START on the next edge, where the lock flag falls. The output returns at the next lock. The output buffer retimes `out_en` and still passes one or two DCO edges after it falls, so the codes are held for that cycle to keep those edges at the locked frequency and not at the check band (5.12 GHz in the ff table of the logic bench). Clearing the enable bit returns the outputs to the registers of manual mode at once and the sequencer to IDLE. The soft-reset bit resets the whole logic, registers included, on the next edge, as `rst` does.
 
 An N written outside 8 to 16 is clamped to the nearer end. In manual mode writes of N and GAIN and the fields of BAND other than the band act on nothing.
 
@@ -171,7 +171,7 @@ The fields of these registers are listed below. Bits not listed read as 0.
 | CTRL | 4 | `out_en` in manual mode |
 | CTRL | 5 | Run of the phase loop in manual mode |
 | CTRL | 8 | Enable of automatic operation |
-| CTRL | 9 | Start calibration, self-clearing, reads 0 |
+| CTRL | 9 | Start calibration, clears `out_en` until the next lock, self-clearing, reads 0 |
 | CTRL | 10 | Soft reset, self-clearing, reads 0 |
 | N | 4:0 | N, 8 to 16, a write starts a move |
 | BAND | 6:0 | Override band, and the band driven in manual mode |
