@@ -243,6 +243,14 @@ The table entry of the N in use first took the band in lock whenever the overrid
 
 The code was still stored under the override, so the move back loaded the band stored before the override with the code learned on the override band, and relocked in 194, 210 and 206 cycles at tt, ss and ff, past the 200 cycles of the relock row. Fix: neither band nor code is stored in a cycle with a move request, and under an override the code is stored only when the override band is the stored band. The band write case now requires the move back within 200 cycles, and takes 74 at every corner.
 
+### 4.15 Output clock through a recalibration
+
+A write of the start bit in lock left `out_en` high through the whole recalibration, so the output ran at whatever the calibration set. The logic bench's case for it (locked at N = 16, start bit written) counted 91, 75 and 108 reference cycles with the output on and the DCO more than 0.5 % above 4.0 GHz at tt, ss and ff, up to 5.124 GHz at ff, where the oscillation check runs band 96. A first fix, tried in a scratch build, cleared `out_en` on the edge that entered START. That is the edge on which the codes change, and the output buffer still passes one or two DCO edges after `out_en` falls, so the case, which counts a cycle as enabled when `out_en` was high in it or in the cycle before, still found one cycle at 5.118 GHz at ff.
+
+The same case also made the bench's rule that the band changes only in the frequency loop miss once at each corner, on the logic before the fix as well. The selector leaves the phase loop one edge after the sequencer leaves TRACK, so STATUS still read the phase loop and lock while the DCO ran at the check band.
+
+Fix: `start` clears `out_en` and takes the selector out of the phase loop on the next edge, and the sequencer enters START one edge later, where the lock flag falls. The case then passes at every corner, with the output back and locked at N 1950, 1978 and 2030 cycles after the write, and the rule holds.
+
 ## 5 Blocks at the crossings
 
 ### 5.1 Shortest cases

@@ -87,7 +87,7 @@ The constant sets a correction of 0.13 DCO cycle a cycle of error. At N = 16 wit
 
 After the last N, and after every write of N, BAND or GAIN once calibrated, the sequencer moves to the N register's value. It loads the frequency loop with the stored band, clamped to the top enabled band (or the override band), and the stored code, takes the gains of that N (or the GAIN override), and the selector starts in the frequency loop. A move is never reported as a loss of lock.
 
-The frequency loop runs until it is settled. The selector then hands over to the phase loop: the integrator is loaded with the frequency loop's code, and the target becomes the bin of the current word, the threshold just below the sampled phase, so the first error is +1/2 step. Lock is declared after 32 valid errors of ±1/2 step in a row, and the selector then resets its count of round trips. `out_en` rises at the first lock and stays high until the enable bit is cleared. While locked, the table entry of the current N follows the integrator and the band in use, so a later move to that N starts from the band and code last in use, also after the frequency loop has stepped the band at a rail.
+The frequency loop runs until it is settled. The selector then hands over to the phase loop: the integrator is loaded with the frequency loop's code, and the target becomes the bin of the current word, the threshold just below the sampled phase, so the first error is +1/2 step. Lock is declared after 32 valid errors of ±1/2 step in a row, and the selector then resets its count of round trips. `out_en` rises at the first lock and stays high until the enable bit is cleared or the calibration is restarted (section 6). While locked, the table entry of the current N follows the integrator and the band in use, so a later move to that N starts from the band and code last in use, also after the frequency loop has stepped the band at a rail.
 
 ### 5.4 Frequency loop
 
@@ -137,7 +137,7 @@ A start written during a gain trim sends the sequencer back to the oscillation c
 
 With the override bit of BAND set, the search is skipped, every N is calibrated and moved on the override band, and the frequency loop never steps the band. In lock the table entry then keeps its stored band, and takes the code only when the override band is that band. Neither is stored in the cycle of a write that starts a move, because on the write that clears the override the override band is still in use, and the move then loads the pair stored before it. With the override bit of GAIN set, Kp is GAIN[11:0] (Q4.8) at the next move. The integral shift s of GAIN applies in both cases.
 
-Writes of N, BAND or GAIN during calibration take effect at the move that ends it. Setting the start bit of CTRL after power-up reruns the oscillation check and the whole calibration, and it also leaves the stopped state. Clearing the enable bit returns the outputs to the registers of manual mode at once and the sequencer to IDLE. The soft-reset bit resets the whole logic, registers included, on the next edge, as `rst` does.
+Writes of N, BAND or GAIN during calibration take effect at the move that ends it. Setting the start bit of CTRL after power-up reruns the oscillation check and the whole calibration, and it also leaves the stopped state. On the edge after the write the logic clears `out_en` and leaves the phase loop, and the sequencer enters START on the next edge, where the lock flag falls. The output returns at the next lock. The output buffer retimes `out_en` and still passes one or two DCO edges after it falls, so the codes are held for that cycle to keep those edges at the locked frequency and not at the check band (5.12 GHz in the ff table of the logic bench). Clearing the enable bit returns the outputs to the registers of manual mode at once and the sequencer to IDLE. The soft-reset bit resets the whole logic, registers included, on the next edge, as `rst` does.
 
 A DCO whose fine gain lies beyond the trim's range sets the trim-failure error, and the N concerned runs with D at the bound it crossed. Its gain is then nearer the DCO's own than the nominal value would give, but the loop gain still differs from 0.13 by the ratio of the true D to the bound. In the logic bench's `gain_trim_clamp` cases, with the fine gain of its DCO tables scaled by 0.4, the model's one-step bandwidth at N = 16 is 2.71, 2.95 and 3.15 MHz at tt, ss and ff, against 1.55 MHz at tt when the nominal D was stored instead. Scaled by 2.5 it is 10.78, 10.57 and 14.53 MHz. The bandwidth row can therefore be missed at an N whose trim failed.
 
@@ -175,7 +175,7 @@ The fields of these registers are listed below. Bits not listed read as 0.
 | CTRL | 4 | `out_en` in manual mode |
 | CTRL | 5 | Run of the phase loop in manual mode |
 | CTRL | 8 | Enable of automatic operation |
-| CTRL | 9 | Start calibration, self-clearing, reads 0 |
+| CTRL | 9 | Start calibration, clears `out_en` until the next lock, self-clearing, reads 0 |
 | CTRL | 10 | Soft reset, self-clearing, reads 0 |
 | N | 4:0 | N, 8 to 16, a write starts a move |
 | BAND | 6:0 | Override band, and the band driven in manual mode |
