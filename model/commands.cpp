@@ -899,7 +899,8 @@ void print_errors(const std::string& prefix, std::uint16_t errors) {
     const std::pair<std::uint16_t, const char*> flags[] = {{error::runout, "band run-out"},
                                                            {error::trim, "trim failure"},
                                                            {error::round_trips, "round trips"},
-                                                           {error::loss_of_lock, "loss of lock"}};
+                                                           {error::loss_of_lock, "loss of lock"},
+                                                           {error::request, "refused request"}};
     for (const auto& [bit, name] : flags)
         if (errors & bit) names += (names.empty() ? "" : ", ") + std::string(name);
     if (!names.empty()) std::printf("note: %s sets %s\n", prefix.c_str(), names.c_str());
@@ -965,7 +966,7 @@ void run_supply(const Params& params, const Options& options) {
         chip.set_noise(false);
         Bus bus(chip);
         start_automatic(bus, case_n);
-        bus.write(reg::error, 0x1f);
+        bus.write(reg::error, 0x3f);
         const CodePoint before = mean_code(bus, case_settle);
 
         CaseTrace trace;
@@ -1024,7 +1025,7 @@ void run_drift(const Params& params, const Options& options) {
         chip.set_noise(false);
         Bus bus(chip);
         start_automatic(bus, case_n);
-        bus.write(reg::error, 0x1f);
+        bus.write(reg::error, 0x3f);
         const CodePoint before = mean_code(bus, case_settle);
         const double full = change(before, sign);
         const auto& curve = params.curve(before.band);

@@ -60,6 +60,7 @@ constexpr std::uint16_t trim = 1 << 1;
 constexpr std::uint16_t no_oscillation = 1 << 2;
 constexpr std::uint16_t round_trips = 1 << 3;
 constexpr std::uint16_t loss_of_lock = 1 << 4;
+constexpr std::uint16_t request = 1 << 5;
 }  // namespace error
 
 struct LogicInputs {

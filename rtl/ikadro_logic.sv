@@ -43,6 +43,7 @@ module ikadro_logic (
     logic        band_override;
     logic [6:0]  top_band;
     logic [6:0]  manual_band;
+    logic [6:0]  override_band;
     logic        gain_override;
     logic [2:0]  gain_shift;
     logic [11:0] gain_kp;
@@ -59,7 +60,7 @@ module ikadro_logic (
         .clk, .rst, .bus_en, .bus_we, .bus_addr, .bus_wdata, .bus_rdata,
         .status, .fine, .kdco, .total, .error_set,
         .soft_reset, .ctrl, .enable(automatic_mode), .start, .move, .n,
-        .band_override, .top_band, .band(manual_band),
+        .band_override, .top_band, .band(manual_band), .override_band,
         .gain_override, .gain_shift, .gain_kp,
         .preset_fine, .preset_target, .kp(manual_kp), .ki(manual_ki)
     );
@@ -178,7 +179,7 @@ module ikadro_logic (
 
     sequencer control (
         .clk, .rst(reset), .enable(automatic_mode), .start, .move, .n,
-        .band_override, .override_band(manual_band), .top_band,
+        .band_override, .override_band, .top_band,
         .gain_override, .gain_shift, .gain_kp,
         .advance, .good,
         .freq_band, .freq_code, .freq_fine, .freq_settled, .freq_runout,

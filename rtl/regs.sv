@@ -26,6 +26,7 @@ module regs (
     output logic        band_override,
     output logic [6:0]  top_band,
     output logic [6:0]  band,
+    output logic [6:0]  override_band,
     output logic        gain_override,
     output logic [2:0]  gain_shift,
     output logic [11:0] gain_kp,
@@ -82,7 +83,34 @@ module regs (
 
     logic [15:0] band_field;
     logic [15:0] gain;
-    logic [4:0]  error;
+    logic [5:0]  error;
+
+    // A refused write leaves its register and the loop as they were. BAND is
+    // refused in automatic mode only, because manual mode drives the band as
+    // written and ignores the top enabled band. An override beyond the top
+    // enabled band that manual mode left in place is flagged at every start
+    // and move, and the top enabled band is used in its place.
+
+    logic n_refused;
+    logic band_refused;
+    logic beyond;
+    logic enabling;
+    logic check;
+    logic request;
+
+    assign n_refused    = bus_wdata[4:0] < N_LOW || bus_wdata[4:0] > N_HIGH;
+    assign band_refused = enable && bus_wdata[15] && bus_wdata[6:0] > bus_wdata[14:8];
+    assign beyond       = band_field[15] && band_field[6:0] > band_field[14:8];
+
+    always_ff @(posedge clk)
+        if (reset)
+            enabling <= 1'b0;
+        else
+            enabling <= write && bus_addr == CTRL && bus_wdata[8] && !enable;
+
+    assign check   = enable && beyond && (enabling || start || move);
+    assign request = (write && bus_addr == N && n_refused) ||
+                     (write && bus_addr == BAND && band_refused) || check;
 
     always_ff @(posedge clk)
         if (reset) begin
@@ -102,13 +130,11 @@ module regs (
                     enable <= bus_wdata[8];
                 end
                 N:
-                    if (bus_wdata[4:0] < N_LOW)
-                        n <= N_LOW;
-                    else if (bus_wdata[4:0] > N_HIGH)
-                        n <= N_HIGH;
-                    else
+                    if (!n_refused)
                         n <= bus_wdata[4:0];
-                BAND:          band_field    <= bus_wdata & 16'hff7f;
+                BAND:
+                    if (!band_refused)
+                        band_field <= bus_wdata & 16'hff7f;
                 GAIN:          gain          <= bus_wdata;
                 PRESET_FINE:   preset_fine   <= bus_wdata;
                 PRESET_TARGET: preset_target <= bus_wdata[2:0];
@@ -120,11 +146,11 @@ module regs (
     // An event in the same cycle as a clearing write stays flagged.
     always_ff @(posedge clk)
         if (reset)
-            error <= 5'd0;
+            error <= 6'd0;
         else if (write && bus_addr == ERROR)
-            error <= (error & ~bus_wdata[4:0]) | error_set;
+            error <= (error & ~bus_wdata[5:0]) | {request, error_set};
         else
-            error <= error | error_set;
+            error <= error | {request, error_set};
 
     always_ff @(posedge clk)
         if (reset) begin
@@ -132,12 +158,14 @@ module regs (
             move  <= 1'b0;
         end else begin
             start <= write && bus_addr == CTRL && bus_wdata[9];
-            move  <= write && (bus_addr == N || bus_addr == BAND || bus_addr == GAIN);
+            move  <= write && ((bus_addr == N && !n_refused) || (bus_addr == BAND && !band_refused) ||
+                               bus_addr == GAIN);
         end
 
     assign band_override = band_field[15];
     assign top_band      = band_field[14:8];
     assign band          = band_field[6:0];
+    assign override_band = beyond ? band_field[14:8] : band_field[6:0];
     assign gain_override = gain[15];
     assign gain_shift    = gain[14:12];
     assign gain_kp       = gain[11:0];
@@ -154,7 +182,7 @@ module regs (
             GAIN:          bus_rdata = gain;
             STATUS:        bus_rdata = status;
             FINE:          bus_rdata = {8'h00, fine};
-            ERROR:         bus_rdata = {11'h000, error};
+            ERROR:         bus_rdata = {10'h000, error};
             KDCO:          bus_rdata = {6'h00, kdco};
             PRESET_FINE:   bus_rdata = preset_fine;
             PRESET_TARGET: bus_rdata = {13'h0000, preset_target};

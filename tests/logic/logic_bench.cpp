@@ -120,7 +120,7 @@ bool lock_from_start(Case& c, Rig& rig, int n) {
     return c.check(cycles >= 0, "no lock at N = " + std::to_string(n) + " after start-up");
 }
 
-void clear_errors(Rig& rig) { rig.write(reg::error, 0x1f); }
+void clear_errors(Rig& rig) { rig.write(reg::error, 0x3f); }
 
 // Cycles run with the selector leaving the phase loop counted, and the
 // largest error seen in the phase loop (half-steps)
@@ -758,6 +758,134 @@ void relock_after_moves(Case& c, const Params& params) {
     c.rules(rig);
 }
 
+// ---------------------------------------------------------------------------
+// Requests the logic cannot serve
+// ---------------------------------------------------------------------------
+// One request written in lock at N: the request flag is set, the register
+// reads back as before, and over the next 256 cycles the loop stays locked
+// at N on the same band with its mean fine code within one code of the 128
+// cycles before.
+
+void refused(Case& c, Rig& rig, int n, int address, std::uint16_t data, const std::string& label) {
+    const std::uint16_t before = rig.read(address);
+    const int band = rig.now().band;
+    double fine_before = 0;
+    for (int i = 0; i < 128; ++i) {
+        rig.idle();
+        fine_before += rig.now().fine / 128.0;
+    }
+
+    rig.write(reg::error, 0x3f);
+    rig.write(address, data);
+    bool held = true;
+    int other_band = band;
+    double fine_after = 0;
+    for (int i = 0; i < 256; ++i) {
+        rig.idle();
+        const auto& now = rig.now();
+        if (!now.locked || !now.edge.counts(n) || std::abs(now.err) > 1) held = false;
+        if (now.band != band) other_band = now.band;
+        fine_after += now.fine / 256.0;
+    }
+
+    const std::uint16_t flags = rig.read(reg::error);
+    const std::uint16_t after = rig.read(address);
+    c.check(flags & error::request, label + ": no request flagged");
+    c.check(after == before, label + ": reads " + hex(after) + " against " + hex(before));
+    c.check(held, label + ": lock at N = " + std::to_string(n) + " not held");
+    c.check(other_band == band, label + ": band " + std::to_string(other_band) + " after band " + std::to_string(band));
+    c.check(std::fabs(fine_after - fine_before) <= 1.0,
+            label + ": mean fine " + fixed(fine_before, 1) + " to " + fixed(fine_after, 1));
+    c.note(label + " ERROR " + hex(flags) + " reads " + hex(after) + " band " + std::to_string(rig.now().band) +
+           " fine " + fixed(fine_after, 1) + (held ? "" : " lock lost"));
+}
+
+// Checks: locked at N = 16, writes of N = 17 and N = 7 and a band override
+// of 120 with the top enabled band at 100 are refused as above. A legal
+// override of the band in use locks on it and reads back, and the top
+// enabled band written one below that override is refused in turn. The
+// override cleared then brings back lock on the stored band, and N = 12
+// relocks within 200 cycles, neither flagging a request.
+//
+// The logic that clamped N and drove any override missed 18 checks at each
+// corner. At tt N = 17 raised no flag and dropped the lock for a move to 16,
+// N = 7 moved to 8 on band 74, and the override read back 0xe478 and drove
+// band 120 to fine 10 with run-out.
+
+void unserved_requests(Case& c, const Params& params) {
+    const int n = 16;
+    Rig rig(params);
+    if (!lock_from_start(c, rig, n)) return;
+    const int band = rig.now().band;
+    refused(c, rig, n, reg::n, 17, "N 17");
+    refused(c, rig, n, reg::n, 7, "N 7");
+    refused(c, rig, n, reg::band, 0x8000 | (100 << 8) | 120, "override 120 over top 100");
+
+    // Top enabled band lowered below an override in force
+    const auto fixed_band = static_cast<std::uint16_t>(0x8000 | (127 << 8) | band);
+    rig.write(reg::band, fixed_band);
+    const long fixed_lock = rig.wait_lock(n, 1500);
+    c.check(fixed_lock >= 0 && rig.now().band == band, "no lock on the override of band " + std::to_string(band));
+    c.check(rig.read(reg::band) == fixed_band, "override of band " + std::to_string(band) + " reads " +
+                                                   hex(rig.read(reg::band)));
+    refused(c, rig, n, reg::band, static_cast<std::uint16_t>(0x8000 | ((band - 1) << 8) | band),
+            "top " + std::to_string(band - 1) + " below the override");
+
+    // Legal writes afterwards
+    rig.write(reg::error, 0x3f);
+    rig.write(reg::band, 0x7f00);
+    const long back = rig.wait_lock(n, 1500);
+    c.check(back >= 0 && rig.now().band == band, "no lock back on band " + std::to_string(band));
+    rig.write(reg::n, 12);
+    const long relock = rig.wait_lock(12, relock_limit - 1);
+    c.check(relock >= 0, "N 12: no relock within 200 cycles");
+    c.check(rig.read(reg::n) == 12, "N 12 reads " + std::to_string(rig.read(reg::n)));
+    c.check(!(rig.read(reg::error) & error::request), "legal writes flagged as a request");
+    c.note("override " + cycles_text(fixed_lock < 0 ? fixed_lock : fixed_lock + 1) + " cycles, cleared " +
+           cycles_text(back < 0 ? back : back + 1) + ", N 12 " + cycles_text(relock < 0 ? relock : relock + 1));
+    c.rules(rig);
+}
+
+// Checks: BAND written in manual mode with an override of 120 over a top
+// enabled band of 100 is kept, since manual mode drives the band as
+// written. The enable then flags the request within four cycles and no
+// band above 100 is driven in automatic mode. BAND cleared and a start
+// write then calibrate and lock at N = 16 with no request flagged.
+//
+// The logic that drove any override missed both checks at every corner. It
+// raised no flag and drove band 120 (at tt to fine 0 with run-out).
+
+void override_beyond_top_at_start(Case& c, const Params& params) {
+    const int n = 16;
+    const auto written = static_cast<std::uint16_t>(0x8000 | (100 << 8) | 120);
+    Rig rig(params);
+    rig.start(n, written);
+    c.check(rig.read(reg::band) == written, "BAND of manual mode reads " + hex(rig.read(reg::band)));
+
+    int highest = 0;
+    long flagged = -1, locked = 0, tracked = -1;
+    for (long i = 0; i < calibration_limit; ++i) {
+        rig.idle();
+        highest = std::max(highest, rig.now().band);
+        if (flagged < 0 && (rig.now().error & error::request)) flagged = i + 1;
+        if (rig.now().locked) ++locked;
+        if (tracked < 0 && rig.now().state == state::track) tracked = i;
+        if (tracked >= 0 && i > tracked + 2000) break;
+    }
+    c.check(flagged >= 0 && flagged <= 4, "request flagged after " + cycles_text(flagged) + " cycles");
+    c.check(highest <= 100, "band " + std::to_string(highest) + " above the top enabled band");
+    c.note("band " + std::to_string(rig.now().band) + " fine " + std::to_string(rig.now().fine) + ", locked in " +
+           std::to_string(locked) + " cycles, ERROR " + hex(rig.read(reg::error)));
+
+    rig.write(reg::band, 0x7f00);
+    rig.write(reg::error, 0x3f);
+    rig.write(reg::ctrl, ctrl::enable | ctrl::start);
+    const long lock = rig.wait_lock(n, calibration_limit);
+    c.check(lock >= 0, "no lock after the start with BAND cleared");
+    c.check(!(rig.read(reg::error) & error::request), "legal start flagged as a request");
+    c.rules(rig);
+}
+
 // Checks, over every cycle of every case above: the locked flag rises
 // exactly after 32 errors of one half-step in a row in the phase loop.
 void lock_rule(Case& c) {
@@ -872,6 +1000,11 @@ int main(int argc, char** argv) {
         run(std::string("requested_moves_keep_lock_") + name, [&](Case& c) { requested_moves(c, corner[name]); });
     for (const char* name : {"tt", "ss", "ff"})
         run(std::string("relock_after_handover_") + name, [&](Case& c) { relock_after_moves(c, corner[name]); });
+    for (const char* name : {"tt", "ss", "ff"}) {
+        run(std::string("unserved_requests_") + name, [&](Case& c) { unserved_requests(c, corner[name]); });
+        run(std::string("override_beyond_top_at_start_") + name,
+            [&](Case& c) { override_beyond_top_at_start(c, corner[name]); });
+    }
     run("lock_after_32", lock_rule);
     run("band_only_in_frequency_loop", band_rule);
 

@@ -85,7 +85,7 @@ The constant sets a correction of 0.13 DCO cycle a cycle of error. At N = 16 wit
 
 ### 5.3 Moves and hand-over
 
-After the last N, and after every write of N, BAND or GAIN once calibrated, the sequencer moves to the N register's value. It loads the frequency loop with the stored band, clamped to the top enabled band (or the override band), and the stored code, takes the gains of that N (or the GAIN override), and the selector starts in the frequency loop. A move is never reported as a loss of lock.
+After the last N, and after every write of N, BAND or GAIN once calibrated, the sequencer moves to the N register's value. It loads the frequency loop with the stored band, clamped to the top enabled band (or the override band, which is never above the top enabled band, section 6), and the stored code, takes the gains of that N (or the GAIN override), and the selector starts in the frequency loop. A move is never reported as a loss of lock.
 
 The frequency loop runs until it is settled. The selector then hands over to the phase loop: the integrator is loaded with the frequency loop's code, and the target becomes the bin of the current word, the threshold just below the sampled phase, so the first error is +1/2 step. Lock is declared after 32 valid errors of ±1/2 step in a row, and the selector then resets its count of round trips. `out_en` rises at the first lock and stays high until the enable bit is cleared. While locked, the table entry of the current N follows the integrator, so a later move to that N starts from the code last in use.
 
@@ -137,7 +137,9 @@ With the override bit of BAND set, the search is skipped, every N is calibrated 
 
 Writes of N, BAND or GAIN during calibration take effect at the move that ends it. Setting the start bit of CTRL after power-up reruns the oscillation check and the whole calibration, and it also leaves the stopped state. Clearing the enable bit returns the outputs to the registers of manual mode at once and the sequencer to IDLE. The soft-reset bit resets the whole logic, registers included, on the next edge, as `rst` does.
 
-An N written outside 8 to 16 is clamped to the nearer end. In manual mode writes of N and GAIN and the fields of BAND other than the band act on nothing.
+A request that the logic cannot serve is refused and flagged in the request bit of ERROR. These requests are a write of N outside 8 to 16 (in bits 4:0) and, in automatic mode, a BAND write with the override bit set and an override band above the top enabled band in the same word. A refused write changes no register and starts no move, so the loop stays locked where it was and the register reads back its previous value. The top enabled band cannot be lowered below an override in force either, because that write carries the override and is refused whole. The override must be cleared or lowered first.
+
+In manual mode writes of N and GAIN and the fields of BAND other than the band act on nothing. A BAND write there is never refused, because manual mode drives the band as written. An override beyond the top enabled band can therefore be left in place when the enable bit is set. Every start (the enable bit set, or the start bit) and every move then flags the request, and the sequencer uses the top enabled band as the override band, so no band above it is driven. The register keeps the value written.
 
 ## 7 Register map
 
@@ -173,10 +175,10 @@ The fields of these registers are listed below. Bits not listed read as 0.
 | CTRL | 8 | Enable of automatic operation |
 | CTRL | 9 | Start calibration, self-clearing, reads 0 |
 | CTRL | 10 | Soft reset, self-clearing, reads 0 |
-| N | 4:0 | N, 8 to 16, a write starts a move |
+| N | 4:0 | N, 8 to 16, a write starts a move, a write outside is refused |
 | BAND | 6:0 | Override band, and the band driven in manual mode |
 | BAND | 14:8 | Top enabled band |
-| BAND | 15 | Override enable |
+| BAND | 15 | Override enable, a write with the override band above the top enabled band is refused in automatic mode |
 | GAIN | 11:0 | Kp override, Q4.8 LSB per half-step |
 | GAIN | 14:12 | Integral shift s, Ki = Kp / 2^(4+s) |
 | GAIN | 15 | Override enable |
@@ -190,6 +192,7 @@ The fields of these registers are listed below. Bits not listed read as 0.
 | ERROR | 2 | No oscillation |
 | ERROR | 3 | More than four round trips |
 | ERROR | 4 | Loss of lock |
+| ERROR | 5 | Request the logic cannot serve (`request`) |
 | KDCO | 9:0 | D in eighths over 32 cycles for 64 codes, 0 before calibration |
 | PRESET_FINE | 15:0 | Fine code and fraction, Q8.8 |
 | PRESET_TARGET | 2:0 | Target threshold |
@@ -250,7 +253,7 @@ The testbenches are self-checking and run under Icarus Verilog with `make rtl-te
 |---|---|---|---|
 | `phase_decode_tb` | Every bin against every target, every single-bit bubble, validity of all 256 words, total phase at the wrap and across a counter-edge sweep of 80 cycles at twelve retimer settings, and the later estimate across the same sweep at sampler lags of 0.06 to 0.44 cycle | 138698 | 0 |
 | `pi_filter_tb` | Reset, preset load and rounding, hold, step responses, dither, 2000 random errors against a reference model, both saturations and recovery | 2380 | 0 |
-| `ikadro_logic_tb` | Reset with no unknown output, register access, masks, clamping and the sticky errors, enables, band, preset load on run, one cycle of latency, invalid words, status and total phase, restart, counts arriving early and late in the cycle, soft reset | 86 | 0 |
+| `ikadro_logic_tb` | Reset with no unknown output, register access, masks, refused writes of N and the sticky errors, enables, band, preset load on run, one cycle of latency, invalid words, status and total phase, restart, counts arriving early and late in the cycle, soft reset | 89 | 0 |
 | `phase_loop_tb` | Manual phase loop closed around a behavioural DCO at N = 16, started a quarter cycle from the target at nominal and ±25% DCO gain, with the total phase checked every cycle | 2015 | 0 |
 | `band_search_tb` | Every N with all bands enabled and with the top band at 100, 80, 63, 40 and 0, on a table of uneven steps with the old band running for the first 0.5 ns of each step | 24 | 0 |
 | `loop_select_tb` | Phase loop locked at N = 16, then steps of ±62.5 ps, two steps peak at 4.0, 5.5 and 7.0 MHz (no trip), and frequency steps of 20 MHz and ±60 MHz (trip) | 16 | 0 |
