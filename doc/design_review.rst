@@ -8,7 +8,7 @@ Ikadro design review
 1 Review cases
 --------------
 
-The plan was reviewed twice before design work by reviewers who had only the specification and the plan, and again after the first transistor loop against its netlists, decks and runs (cases RV-1 to RV-13). The table below holds every case that applies to the design, its severity, the fix taken into the plan or the design, and the test or run that covers it. A case marked "not yet run" has its reason in the same cell, and its part stands in ``signoff/pending``.
+The plan was reviewed twice before design work by reviewers who had only the specification and the plan, and again after the first transistor loop against its netlists, decks and runs (cases RV-1 to RV-13), and after the model, corner and logic landings (cases RV-14 to RV-29). The table below holds every case that applies to the design, its severity, the fix taken into the plan or the design, and the test or run that covers it. A case marked "not yet run" has its reason in the same cell, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +194,28 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - high
      - ``make crossings`` runs the shortest case of every block: the dco bench with its start-up case, the outbuf bench, the counter's top case at the lower of 6.6 GHz and the DCO's top there, the sampler, receiver and bias benches and the phases bench on its worst seed. Every block works and meets its check or row at every crossing. Two bias testbench faults were mended (``doc/failures.md``, sections 5.2 and 5.3).
      - ``make crossings`` at 612ee5c, all 28 runs passed, with the table in ``doc/failures.md``, section 5.1.
+   * - RV-25
+     - While locked the table stored only the code, so after a band step at the rail a move back loaded the old band with the new band's code.
+     - high
+     - While locked with no band override the table stores the band in use with the code. Under an override the band is never stored and the code only when the override band is the stored band, and neither is stored on a move request (``doc/failures.md``, section 4.14).
+     - ``logic`` testbench, ``table_band_after_step`` at tt, ss and ff: the move back to N = 16 relocked in 194, 210 and 226 cycles before and in 74 after. ``band_write_in_lock`` now requires the return from an override within 200 cycles: 194, 210 and 206 before, 74 after.
+   * - RV-26
+     - A failed gain trim stored the nominal D, so the loop gain could fall to under half of what the trim sets.
+     - medium
+     - A trim outside half to twice the nominal flags the failure and clamps D to the bound it crossed. The testbench reads KDCO for every N.
+     - ``logic`` testbench, ``gain_trim_clamp`` at tt, ss and ff with the fine gain at 0.4 and 2.5 of nominal: KDCO at the bound wherever the true D lies beyond it. The clamped gain gives 2.7 to 3.2 MHz and 10.6 to 14.5 MHz at N = 16 and one step on the model, outside the bandwidth row, which ``doc/logic.md``, section 6, states for an N whose trim failed.
+   * - RV-27
+     - A start write in lock left ``out_en`` high through the recalibration, so the SoC was clocked above the requested frequency.
+     - high
+     - ``start`` clears ``out_en`` and takes the selector out of the phase loop on the next edge, and the sequencer enters START one edge later. The output returns at the next lock (``doc/failures.md``, section 4.15).
+     - ``logic`` testbench, ``output_off_in_calibration`` at tt, ss and ff: 91, 75 and 108 enabled cycles above 1.005 N f_ref before (up to 5.12 GHz at ff), none after, and the output back locked at N.
+   * - RV-28
+     - N outside 8 to 16 was clamped and a band override beyond the top enabled band was driven, both without a flag.
+     - medium
+     - Such a write is refused and sets the ``request`` flag (ERROR bit 5), and the register reads back unchanged. An override left from manual mode beyond the top enabled band is flagged at every start and move and clamped to the top enabled band.
+     - ``logic`` testbench, ``unserved_requests`` and ``override_beyond_top_at_start`` at tt, ss and ff: 18 and 2 missed checks a corner before, none after. ``ikadro_logic_tb`` checks the refusals.
+   * - RV-29
+     - A start write early in a gain trim let the old trim's result be stored.
+     - medium
+     - ``start`` restarts the trim from any state, and the sequencer ignores a trim's end in the cycle it starts a trim (``doc/failures.md``, section 4.13).
+     - ``logic`` testbench, ``restart_in_trim`` at tt, ss and ff, a start at every cycle of the first trim: 1, 3 and 10 of 101 writes stored a stale D before, none after.
