@@ -747,6 +747,122 @@ void restart_in_trim(Case& c, const Params& params) {
 }
 
 // ---------------------------------------------------------------------------
+// Restart during a band search
+// ---------------------------------------------------------------------------
+// Checks: a start write at every cycle of the first calibration's searches
+// of N = 8, 12 and 16, each run up to the move that ends the calibration
+// the write starts. Every N must be stored on the clean calibration's band
+// and code, or on a band and code that meet the bounds below, to which the
+// clean run is held too. The search's one-cycle advance and the centring's
+// windows depend on the DCO phase, so a restart can legitimately keep a
+// neighbouring band or end a code or two away. The band's mid-scale
+// frequency must then lie no further from N f_ref than the best band's plus
+// 31.25 MHz (the search's resolution), and the frequency at the stored code
+// within 1.95 MHz (one step over 16 cycles, the centring's resolution) plus
+// half the table's own step of one code.
+//
+// While SEARCH took a done in the cycle of its start, the write at cycle 30
+// of the searches of N = 12 and 16 missed at every corner. N = 8 was stored
+// on band 77 fine 33 at tt (clean 74 fine 110), 105 fine 67 at ss (clean 104
+// fine 120) and 15 fine 26 or 30 fine 0 at ff (clean 7 fine 128).
+
+struct StoredEntry {
+    int band = -1;
+    int fine = -1;
+};
+
+struct SearchRun {
+    std::vector<StoredEntry> entries;  // stored by the calibration after the write
+    bool written = false;
+    long cycles = 0;                   // cycles in SEARCH of the N searched
+};
+
+// Whole calibration with a start write at the given cycle of the first
+// search of N, up to the move that ends the calibration after the write
+SearchRun search_with_restart(const Params& params, int n, long at) {
+    Rig rig(params);
+    SearchRun result;
+    int last_state = -1;
+    long in_search = 0;
+    rig.watch = [&](const Tick& tick) {
+        if (tick.state == state::start && last_state != state::start) result.entries.clear();
+        if (tick.state == state::store && last_state != state::store) result.entries.push_back({tick.band, tick.fine});
+        in_search = tick.state == state::search ? in_search + 1 : 0;
+        if (in_search > 0 && !result.written && 8 + static_cast<int>(result.entries.size()) == n)
+            result.cycles = in_search;
+        last_state = tick.state;
+    };
+    rig.start(8);
+    for (long i = 0; i < calibration_limit; ++i) {
+        rig.idle();
+        const int now = rig.now().state;
+        if (now == state::move && (result.written || at <= 0)) break;
+        if (at > 0 && !result.written && now == state::search && in_search == at &&
+            8 + static_cast<int>(result.entries.size()) == n) {
+            result.written = true;
+            rig.write(reg::ctrl, ctrl::enable | ctrl::start);
+        }
+    }
+    rig.watch = nullptr;
+    if (rig.now().state != state::move) result.entries.clear();
+    return result;
+}
+
+void restart_in_search(Case& c, const Params& params) {
+    const auto& table = params.band;
+    double worst = 0;
+    const auto reaches = [&](int n, const StoredEntry& entry) {
+        const double target = n * params.f_ref;
+        const auto& curve = table[entry.band];
+        const double ratio = std::fabs(curve.frequency(entry.fine) - target) /
+                             (params.f_ref / 128 + 0.5 * curve.slope(entry.fine));
+        if (std::fabs(curve.at128 - target) > best_offset(table, target) + params.f_ref / 8 || ratio > 1.0) return false;
+        worst = std::max(worst, ratio);
+        return true;
+    };
+
+    const auto clean = search_with_restart(params, 8, 0);
+    if (!c.check(clean.entries.size() == 9, std::to_string(clean.entries.size()) + " of 9 N stored by the clean calibration"))
+        return;
+    for (int k = 0; k < 9; ++k)
+        c.check(reaches(8 + k, clean.entries[k]), "clean calibration: N " + std::to_string(8 + k) + " on band " +
+                                                      std::to_string(clean.entries[k].band) + " fine " +
+                                                      std::to_string(clean.entries[k].fine));
+
+    int equal = 0, other_band = 0, other_code = 0, missed = 0, runs = 0;
+    std::string lengths;
+    for (int n : {8, 12, 16}) {
+        const long length = search_with_restart(params, n, 0).cycles;
+        lengths += (lengths.empty() ? "" : ", ") + std::to_string(length);
+        for (long at = 1; at <= length; ++at, ++runs) {
+            const auto run = search_with_restart(params, n, at);
+            std::string detail = run.written ? "" : ", write not made";
+            if (run.entries.size() != 9) detail += ", " + std::to_string(run.entries.size()) + " of 9 N stored";
+            for (int k = 0; k < static_cast<int>(run.entries.size()) && k < 9; ++k) {
+                const auto& entry = run.entries[k];
+                const auto& reference = clean.entries[k];
+                if (entry.band == reference.band && entry.fine == reference.fine) {
+                    ++equal;
+                    continue;
+                }
+                ++(entry.band == reference.band ? other_code : other_band);
+                if (!reaches(8 + k, entry))
+                    detail += ", N " + std::to_string(8 + k) + " on band " + std::to_string(entry.band) + " fine " +
+                              std::to_string(entry.fine) + " against band " + std::to_string(reference.band) +
+                              " fine " + std::to_string(reference.fine);
+            }
+            if (!c.check(detail.empty(), "write at cycle " + std::to_string(at) + " of the search of N = " +
+                                             std::to_string(n) + detail))
+                ++missed;
+        }
+    }
+    c.note("searches of N = 8, 12 and 16 in " + lengths + " cycles, " + std::to_string(missed) + " of " +
+           std::to_string(runs) + " writes missed");
+    c.note(std::to_string(equal) + " entries as clean, " + std::to_string(other_band) + " on another band, " +
+           std::to_string(other_code) + " with another code, worst code error " + fixed(worst, 2) + " of its bound");
+}
+
+// ---------------------------------------------------------------------------
 // Random register writes
 // ---------------------------------------------------------------------------
 // Checks: from lock at N = 16, 400 writes of any data to any address, with
@@ -963,6 +1079,8 @@ int main(int argc, char** argv) {
     run("runout_ss_n16", [&](Case& c) { runout_ss(c, corner["ss"]); });
     for (const char* name : {"tt", "ss", "ff"})
         run(std::string("restart_in_trim_") + name, [&](Case& c) { restart_in_trim(c, corner[name]); });
+    for (const char* name : {"tt", "ss", "ff"})
+        run(std::string("restart_in_search_") + name, [&](Case& c) { restart_in_search(c, corner[name]); });
 
     for (std::uint32_t seed : {11u, 23u, 37u, 41u, 59u, 67u, 73u, 89u, 97u, 101u})
         run("random_writes_seed" + std::to_string(seed), [&](Case& c) { random_writes(c, tt, seed); });
