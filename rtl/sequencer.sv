@@ -249,8 +249,10 @@ module sequencer (
                         end
                     end
 
+                    // A done in the cycle of search_start ends the search
+                    // that this start replaces, so it is ignored.
                     SEARCH:
-                        if (search_done) begin
+                        if (search_done && !search_start) begin
                             state          <= CENTRE;
                             timer          <= '0;
                             freq_load      <= 1'b1;
