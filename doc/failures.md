@@ -235,7 +235,9 @@ The model's jitter transfer ran every frequency of an N and amplitude on one chi
 
 ### 4.13 End of a replaced trim
 
-With the gain trim restarted by every start from the sequencer, a start written three cycles into the first trim at ss still stored D = 46 for N = 8 with a trim failure, against 49.0 eighths for the DCO over the trim's window. The restarted calibration reached TRIM in the cycle in which the old trim ended, so the sequencer took the old trim's end in the same cycle as its start of the new one. Fix: TRIM ignores an end of the trim in the cycle in which the sequencer starts it. The logic bench's restart case then passes at every start cycle of the trim at tt, ss and ff. The hand-off from the band search has the same race and is not changed. In a probe run of the logic bench at tt, not kept as a case, a start written 30 cycles into the search of N = 12 passed that search's band 98 to the centring of N = 8, and the frequency loop stepped down from there until N = 8 was stored on band 77, against band 73 or 74 for a start at any other of the search's first 40 cycles.
+With the gain trim restarted by every start from the sequencer, a start written three cycles into the first trim at ss still stored D = 46 for N = 8 with a trim failure, against 49.0 eighths for the DCO over the trim's window. The restarted calibration reached TRIM in the cycle in which the old trim ended, so the sequencer took the old trim's end in the same cycle as its start of the new one. Fix: TRIM ignores an end of the trim in the cycle in which the sequencer starts it. The logic bench's restart case then passes at every start cycle of the trim at tt, ss and ff.
+
+The hand-off from the band search had the same race. A start written 30 cycles into the search of N = 12 at tt passed that search's band 98 to the centring of N = 8, and the frequency loop stepped down from there until N = 8 was stored on band 77, against band 73 or 74 for a start at any other cycle. The logic bench's restart case for the search writes a start at every cycle of the searches of N = 8, 12 and 16 and compares the whole calibration that follows with a clean one. At ed15d4c the write at cycle 30 of the searches of N = 12 and 16 missed at every corner, with N = 8 stored on band 77 fine 33 at tt (clean 74 fine 110), 105 fine 67 at ss (clean 104 fine 120) and 15 fine 26 or 30 fine 0 at ff (clean 7 fine 128). Fix: SEARCH ignores an end of the search in the cycle in which the sequencer starts it, as TRIM does, and at dea7df8 all 105 writes pass at each corner. CENTRE, STORE and MOVE do not have this race. The frequency loop's settled and run-out flags last one cycle and are low in the first cycle of CENTRE, because the loop does not run in the state before, and STORE and MOVE wait for no block. A probe run at dea7df8, not kept as a case, with a start at every cycle of the centring of N = 8, 12 and 16, at the store of each of these N and at the move, stored every N within the case's bounds at every corner.
 
 ## 5 Blocks at the crossings
 

@@ -135,6 +135,8 @@ A run-out during calibration (for example N = 16 with the top bands disabled at 
 
 A start written during a gain trim sends the sequencer back to the oscillation check, while the trim runs on unused. The sequencer's next start of a trim restarts it from its low window in whatever state it has reached, and an end of the old trim in the cycle of that start is ignored. The D stored is therefore the one measured on the band and code chosen after the start.
 
+A start written during a band search is handled in the same way. The sequencer's next start of a search restarts the search in progress, and an end of the old search in the cycle of that start is ignored, so the centring always begins on a band measured after the start.
+
 With the override bit of BAND set, the search is skipped, every N is calibrated and moved on the override band, and the frequency loop never steps the band. With the override bit of GAIN set, Kp is GAIN[11:0] (Q4.8) at the next move. The integral shift s of GAIN applies in both cases.
 
 Writes of N, BAND or GAIN during calibration take effect at the move that ends it. Setting the start bit of CTRL after power-up reruns the oscillation check and the whole calibration, and it also leaves the stopped state. Clearing the enable bit returns the outputs to the registers of manual mode at once and the sequencer to IDLE. The soft-reset bit resets the whole logic, registers included, on the next edge, as `rst` does.
