@@ -217,5 +217,5 @@ The plan was reviewed twice before design work by reviewers who had only the spe
    * - RV-29
      - A start write early in a gain trim let the old trim's result be stored.
      - medium
-     - ``start`` restarts the trim from any state, and the sequencer ignores a trim's end in the cycle it starts a trim (``doc/failures.md``, section 4.13).
-     - ``logic`` testbench, ``restart_in_trim`` at tt, ss and ff, a start at every cycle of the first trim: 1, 3 and 10 of 101 writes stored a stale D before, none after.
+     - ``start`` restarts the trim from any state, and the sequencer ignores a trim's or a band search's end in the cycle it starts one, since the band search had the same race (``doc/failures.md``, section 4.13).
+     - ``logic`` testbench, ``restart_in_trim`` at tt, ss and ff, a start at every cycle of the first trim: 1, 3 and 10 of 101 writes stored a stale D before, none after. ``restart_in_search`` at tt, ss and ff, a start at every cycle of the searches of N = 8, 12 and 16: 2 of 105 writes stored N = 8 on another band before, none after.

@@ -81,7 +81,7 @@ The logic's own benches are listed below.
 
 | Bench | Result |
 |---|---|
-| `logic`, self-checking testbench on the model, at the DCO tables of tt, ss and ff | 2125 checks, 0 failures |
+| `logic`, self-checking testbench on the model, at the DCO tables of tt, ss and ff | 3111 checks, 0 failures |
 | `reset`, Icarus reset test | 284 output and read-back bits checked, 0 unknown |
 | `rtl-test`, unit testbenches | 7 testbenches, 0 failures |
 
