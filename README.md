@@ -60,7 +60,7 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Relock, worst move | 73 cycles (16 to 8) | 109 cycles (8 to 10) | 109 cycles (8 to 12) |
+| Relock, worst move | 73 cycles (16 to 8) | 111 cycles (8 to 11) | 109 cycles (8 to 13) |
 | Bandwidth, least over one to two steps and every sub-code offset | 4.30 MHz (N = 12, one step, 2/8 code) | 4.51 MHz (N = 16, one step, 6/8 code) | 4.45 MHz (N = 8, one step, 5/8 code) |
 | Bandwidth, greatest over one to two steps and every sub-code offset | 9.12 MHz (N = 16, one step, 3/8 code) | 8.74 MHz (N = 16, one step, 2/8 code) | 8.01 MHz (N = 16, one step, 5/8 code) |
 | Peaking, worst over one to two steps and every sub-code offset | 0.52 dB (N = 16, one step, 3/8 code) | 0.52 dB (N = 16, one step, 2/8 code) | 0.53 dB (N = 16, one step, 6/8 code) |
@@ -73,7 +73,7 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 | Noiseless run (limit cycle and fine quantization, not random jitter) | 2.26 ps | | |
 | Random part by source through a linear loop matched to the two-step bandwidth at N = 16 (6.50 MHz) | 0.71 ps: stage PMOS 32 %, cross-coupled pairs 30 %, stage NMOS 27 %, header 5 %, DAC 3 %, reference 3 % | | |
 
-Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at bf7ecc2 of the `model` bench, which took 733, 518 and 591 s of CPU at tt, ss and ff, of which the bandwidth sweep over sub-code offsets, with its search for the lowest trip, takes about 24 s a corner (Ikadro loop model, section 4.3). Every −3 dB point lies far below the lowest trip. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
+Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at bf7ecc2 of the `model` bench, which took 733, 518 and 591 s of CPU at tt, ss and ff, except the relock row, which is from the run at 5a617b7 after the logic repairs of the table, trim, output enable and requests (every other model figure was the same in both runs), of which the bandwidth sweep over sub-code offsets, with its search for the lowest trip, takes about 24 s a corner (Ikadro loop model, section 4.3). Every −3 dB point lies far below the lowest trip. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
 
 Beside these rows the `model` bench measures the ring's supply pushing at its 4.0 GHz code, 0.264, 0.274 and 0.237 % a millivolt at tt, ss and ff, and runs a ±10 mV supply step, a drift of 32 fine codes either way and a supply tone, without changing any row (Ikadro loop model, sections 4.7 and 4.8). A 10 mV step drops lock at every corner, the relock after −10 mV takes 238 to 254 cycles, past the relock row's 200, and the bandwidth at the new code reaches 13.2 MHz, since the gain is trimmed only at calibration. A drift of 32 codes holds lock but moves the bandwidth to between 3.83 and 10.50 MHz. At tt the jitter row's 5 ps allows a supply tone of 0.235, 0.221, 0.201 and 0.616 mV at 1, 5, 20 and 50 MHz. These figures come from the same CI run, as model figures on schematic block parameters.
 
@@ -147,10 +147,10 @@ make test
 
 `make lock` prints the loop's figures and its agreement with the model, and exits non-zero while a row of the same bench is missed (section 2).
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at bf7ecc2, printed the line below.
+CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at 5a617b7, printed the line below.
 
 ```
-CI time: 1921 s wall, 8520 s user and 37 s system CPU on 8 cores
+CI time: 1977 s wall, 8355 s user and 39 s system CPU on 8 cores
 ```
 
 The run at 8220cf4, the first after the cost cuts, took 1858 s of wall time and 7431 s of CPU. Since then the dco bench's start-up and pushing runs, the outbuf bench's enable sweep and the model's supply, drift, tone and sub-code cases have added about 19 minutes of CPU: at bf7ecc2 the `dco` bench took 372, 332 and 463 s at tt, ss and ff, `phases` 335, 321 and 360 s, `model` 733, 518 and 591 s, and the `loop` bench's search, walk and run 1286, 1260 and 1427 s with 168, 153 and 155 s for its threshold deck.
