@@ -10,7 +10,7 @@ CONFIG     := signoff/ikadro.toml
 MEASURE    := measure/edges.cpp measure/lock.cpp measure/spacing.cpp measure/jitter.cpp \
               measure/agree.cpp
 
-.PHONY: all tools model test-model lock loop-full overshoot-attempts noise steps corners crossings test test-measure signoff plots tables clean
+.PHONY: all tools model test-model lock loop-full overshoot-attempts noise steps corners crossings test test-measure test-flow signoff plots tables clean
 
 all: tools cosim
 
@@ -194,7 +194,7 @@ wire-sensitivity: all
 # ---------------------------------------------------------------------------
 # Tests, then the whole sign-off
 # ---------------------------------------------------------------------------
-test: all test-measure test-model rtl-test signoff
+test: all test-measure test-model test-flow rtl-test signoff
 
 # The tests run the tools, so they run from the root
 MEASURE_TESTS := test_measure test_spacing test_jitter test_agree
@@ -202,8 +202,30 @@ MEASURE_TESTS := test_measure test_spacing test_jitter test_agree
 test-measure: $(addprefix build/tests/,$(MEASURE_TESTS)) build/bin/spacingmeas build/bin/agreemeas
 	for test in $(MEASURE_TESTS); do build/tests/$$test || exit 1; done
 
+test-flow:
+	python3 tests/flow/test_report.py
+
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# OpenROAD flow of the logic
+# ---------------------------------------------------------------------------
+# The flow bench runs the same script in its own folder under signoff.
+
+FLOW_WORK  := build/flow
+FLOW_GDS   := $(FLOW_WORK)/results/asap7/ikadro_logic/base/6_final.gds
+PYTHON_EXE ?= python3
+
+.PHONY: flow flow-plot
+
+flow:
+	bash flow/run.sh $(FLOW_WORK)
+	$(MAKE) flow-plot
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp \
+	    doc/img/logic_layout.png
 
 # ---------------------------------------------------------------------------
 # Generated tables and plots
