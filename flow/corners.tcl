@@ -20,9 +20,10 @@ close $report
 # ---------------------------------------------------------------------------
 # Power
 # ---------------------------------------------------------------------------
-# Slow corner, with the timer's default activity on every input
+# Slow corner, every data input toggling once in ten clock cycles
 
-report_power -scene slow -format json > $::env(REPORTS_DIR)/6_power_slow.json
+set_power_activity -input -activity 0.1 -duty 0.5
+report_power -scene slow -format json -digits 4 > $::env(REPORTS_DIR)/6_power_slow.json
 
 # ---------------------------------------------------------------------------
 # Size

@@ -284,3 +284,13 @@ At ss and −40 °C the bias bench found its operating point by gmin stepping, a
 ### 5.3 Bias bench at the passive crossings
 
 At both passive crossings signoff refused the bias deck before simulating it ("the deck of bench bias never uses {res_spread}"), because the deck's only resistor sits inside the block. Its enable also reached the kit buffer straight from an ideal source, which section 3.5 rules out for the other benches. Fix: the enable is driven through 100 Ω scaled by `res_spread`, the logic's output resistance, with its 0.15 fF wire.
+
+## 6 Logic flow
+
+### 6.1 Ripple adders in the half-cycle path
+
+The sampler word is taken on the falling edge, so the decode and the PI filter from `q_held` to the fine-code register have half a period, 1.98 ns after the clock uncertainty. In the first run of the stock flow, with the platform's adder map, synthesis built every adder as a ripple chain of FAx1 and HAxp5 cells, and this path took 4.48 ns at the slow corner (kit SS library at 0.63 V and 100 °C, 5 % late derate, ideal clock). Repair at the floorplan left −2306 ps. Fix: the flow leaves the adder map out, so Yosys maps the adders as carry-lookahead logic, and ABC targets 2000 ps, the half period. The path then took 2.75 ns after synthesis, −799 ps.
+
+### 6.2 Half-cycle path on RVT cells
+
+With RVT cells alone the same path stood at −767 ps after repair at the floorplan and −825 ps after placement, with about 60 cells in series, so no sizing could close it. With LVT cells added, the flow swapped the whole path to LVT and still ended routed at −131 ps at the slow corner (setup +448 ps at the fast corner, hold +22 ps). Fix: the flow may use RVT, LVT and SLVT cells (`ASAP7_USE_VT`), so synthesis and the repair steps put SLVT cells on the slow paths. The routed block then meets setup by 58 ps at the slow corner, where the worst path is now the decoder's `err` outputs. The cost is leakage: 167 µW of the block's 1126 µW at the slow corner, against about 1.5 µW for the RVT netlist. The RTL was not changed. More time for this path, for example a later capture of the word or a register stage in the filter, would change the loop's latency and is left to the logic.
