@@ -42,7 +42,7 @@ def number(text, where):
 
 
 def metric(metrics, key, where):
-    if key not in metrics:
+    if not isinstance(metrics, dict) or key not in metrics:
         raise ReportError(f"{where} has no {key}")
     return number(metrics[key], f"{key} of {where}")
 

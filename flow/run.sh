@@ -2,8 +2,8 @@
 # ---------------------------------------------------------------------------
 # run.sh                 ORFS run of the logic and its figures
 # ---------------------------------------------------------------------------
-# usage: flow/run.sh [WORK]; WORK defaults to the bench's folder under
-# signoff. NUM_CORES sets the flow's threads (default: every core).
+# The flow runs in the folder given, or else in the bench's folder under
+# signoff, on NUM_CORES threads or every core.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -87,6 +87,19 @@ The logic's own benches are listed below.
 
 The loop bench then repeats the transistor run on the model, from the same register writes, the offset at the run's code measured on the run's own edges before the step, the measured start error and the DCO gain of the search's point run. Its parameter file holds the preset band alone, as a line through the point run's frequency and gain. The DAC and band settling, the ring's start and the receiver's delay come from the bench's own walk, which steps the fine code by 64 codes and flips the band's lowest bit after its last judged edge, and the sampler and retimer thresholds come from the model bench's threshold deck with the mismatch of seed alder. Both runs are averaged over one limit cycle before settling and overshoot are taken, and the raw overshoot and the hold window's limit-cycle period and peak to peak are printed beside them. Settling agrees within the specification's 20 % at every corner. Averaged over one limit cycle the transistor run overshoots by 1.0 to 4.2 % of the step, and the model differs from it by at most 1.0 ps, which is 5.4 to 58 % of the transistor figure. The overshoot row stays open after three recorded attempts at the trimmed gain (`doc/failures.md`, section 4.5). At tt and ss the ring keeps slowing after the step, by 0.5 and 0.6 MHz by the hold window, which a model with one offset cannot follow. At ff the two offsets lie within 0.2 MHz.
 
+The logic goes through the kit's stock OpenROAD flow at 250 MHz with `make flow`, and the `flow` bench runs the same script. Synthesis maps on the slow library, and every later step repairs and times at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together, with the SDC's 5 % early and late derate on cells and wires. The figures below come from `signoff sim signoff/ikadro.toml flow` at 2ad329d, on four threads, after routing and parasitic extraction. RVT cells alone missed the half-period path from the falling-edge register of the sampler word at the slow corner, so the flow may use LVT and SLVT cells (Ikadro design failures, section 6.2). `flow/plot_layout.py` draws the routed block in `doc/img/logic_layout.png`.
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow and fast | 64.3 ps and 485.4 ps |
+| Worst hold slack, slow and fast | 53.8 ps and 19.2 ps |
+| Violations left by the detailed router | 0 |
+| Cells, without fill, decap and taps | 13499, of which 1436 flip-flops (11183 RVT, 644 LVT, 1672 SLVT) |
+| Cell area and utilisation of the core | 1763 µm², 41.1 % with the taps |
+| Core and die | 4347 µm² and 4628 µm² (68 µm square) |
+| Power at 250 MHz, slow corner, inputs toggling once in ten cycles | 1124 µW, of which 167 µW leakage |
+| Flow time | 912 s of wall time and 2507 s of CPU |
+
 The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7, and every block's shortest case there in section 5.1.
 
 | Figure | tt | ss | ff |
@@ -134,7 +147,7 @@ The other blocks are summarised below.
 | Highest `clk_out` from power-up with the ring held and `out_en` low | 0.001 % of the supply (tt), 0.001 % (ss), 0.002 % (ff) | `outbuf` bench, each corner, clean-clone CI run at bf7ecc2 |
 | Output buffer delay and power, gated power | 43.3 ps, 78 µW, 2.7 µW | `outbuf` bench, tt |
 
-The loop locks at tt, ss and ff, and the DCO, phase-spacing, output-buffer, lock, power, model, settling-agreement and logic rows are met at every corner where they apply. With every wire load doubled, the bandwidth at tt (3.93 MHz) and the lock at ss (locked phase 29.5 ps from the target) are missed (`doc/wire_study.md`). Every other open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps the failures met on the way. The tuning curves at three corners, the lock transient, the model's repeat of it at tt, the phase noise and the jitter by source are plotted in `doc/img/`.
+The loop locks at tt, ss and ff, and the DCO, phase-spacing, output-buffer, lock, power, model, settling-agreement and logic rows are met at every corner where they apply. The flow rows are met in the flow run above. With every wire load doubled, the bandwidth at tt (3.93 MHz) and the lock at ss (locked phase 29.5 ps from the target) are missed (`doc/wire_study.md`). Every other open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps the failures met on the way. The tuning curves at three corners, the lock transient, the model's repeat of it at tt, the phase noise and the jitter by source are plotted in `doc/img/`.
 
 ## 3 Use
 
@@ -187,3 +200,4 @@ Other targets are listed below.
 | `make model` | the loop model, `build/bin/ikadro_model` |
 | `make test-model` | short tests of the model |
 | `make logic-bench` | self-checking logic testbench on the model |
+| `make flow` | stock OpenROAD flow of the logic at 250 MHz in `build/flow`, then the layout PNG (`make flow-plot` redraws it) |

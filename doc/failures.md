@@ -293,4 +293,8 @@ The sampler word is taken on the falling edge, so the decode and the PI filter f
 
 ### 6.2 Half-cycle path on RVT cells
 
-With RVT cells alone the same path stood at −767 ps after repair at the floorplan and −825 ps after placement, with about 60 cells in series, so no sizing could close it. With LVT cells added, the flow swapped the whole path to LVT and still ended routed at −131 ps at the slow corner (setup +448 ps at the fast corner, hold +22 ps). Fix: the flow may use RVT, LVT and SLVT cells (`ASAP7_USE_VT`), so synthesis and the repair steps put SLVT cells on the slow paths. The routed block then meets setup by 58 ps at the slow corner, where the worst path is now the decoder's `err` outputs. The cost is leakage: 167 µW of the block's 1126 µW at the slow corner, against about 1.5 µW for the RVT netlist. The RTL was not changed. More time for this path, for example a later capture of the word or a register stage in the filter, would change the loop's latency and is left to the logic.
+With RVT cells alone the same path stood at −767 ps after repair at the floorplan and −825 ps after placement, with about 60 cells in series, so no sizing could close it. With LVT cells added, the flow swapped the whole path to LVT and still ended routed at −131 ps at the slow corner (setup +448 ps at the fast corner, hold +22 ps). Fix: the flow may use RVT, LVT and SLVT cells (`ASAP7_USE_VT`), so synthesis and the repair steps put SLVT cells on the slow paths. The routed block then meets setup by 64 ps at the slow corner (the `flow` bench at 2ad329d), where the worst path is now the decoder's `err` outputs. The cost is leakage, 167 µW of the block's 1124 µW at the slow corner, against 1.5 µW for the RVT netlist at its floorplan. The RTL was not changed. More time for this path, for example a later capture of the word or a register stage in the filter, would change the loop's latency and is left to the logic.
+
+### 6.3 Cost of detailed routing
+
+With the platform's global routing, which takes a quarter off every layer, the detailed router left 3196 violations after its first pass at 41 % utilisation and its step took 32.5 of the flow's 44 minutes of CPU on two threads. Half of the violations were end-of-line keep-outs on M2. Fix: the flow's own global routing script takes half off M2 and M3, which moves about 13 % of the global router's demand to M4 and M5. The first pass then left 2711 violations and the step took 27.1 minutes of CPU, with the slacks within 7 ps of the run before. A placement density near the utilisation instead of 10 % above it saved nothing.

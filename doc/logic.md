@@ -274,3 +274,35 @@ The unit testbenches also pass when built with Verilator, and the first two pass
 The reset test `benches/reset.sh` compiles `reset_tb` with Icarus, applies reset and checks every output and every bit of the 16 register reads in reset and after its release, 284 bits in all. It prints `unknown_outputs`, the number of those bits that were ever x or z, as its last line. A register whose reset is removed shows as unknown bits in this count.
 
 The ngspice demo `make cosim-demo` drives the library from a 250 MHz pulse source and a vector file of register writes. It presets the fine code to 150.25, Kp to 2 and Ki to 1/16, and sets run with target 4 against a static sampler word in bin 6, an error of +5 half-steps. The fine code is 150 before and at the load, 135 after 16 steps and 65 after 1 µs, as computed from the filter equations. The deck simulated 1 µs with a 5 ps step in 2.3 to 3.5 s, of which about 1.2 s is the clock and bus sources and bridges without the logic.
+
+## 10 Implementation
+
+The logic is placed and routed on ASAP7 by the kit's stock OpenROAD flow (ORFS) at 250 MHz, from the RTL without the `ikadro_cosim` wrapper. Synthesis maps on the slow library. Floorplan, placement, clock tree, routing and the final report then repair and time at the slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) NLDM libraries together, on parasitics extracted from the routed wires. The SDC is in ps and fF and carries a 5 % early and late derate on cells and wires and 20 ps of clock uncertainty, and the flow repairs setup and hold to a margin of 20 ps. The port budgets are listed below, each counted from the rising edge at the clock port.
+
+| Ports | Input delay, min and max | Output delay, min and max | Reason |
+|---|---|---|---|
+| `q[7:0]` | 0 and 500 ps | | sampler word, settled 500 ps after the rising edge, taken on the falling edge |
+| `count[5:0]`, `half` | 200 and 3500 ps | | counter load 0.2 to 3.5 ns after the edge, taken on the next rising edge |
+| `rst`, bus inputs | 0 and 1000 ps | | SoC registers on the same clock |
+| `band`, `fine`, enables | | 0 and 2000 ps | codes settle within half a period |
+| `bus_rdata`, `err`, `bin`, `run` | | 0 and 1000 ps | taken by SoC registers on the next rising edge |
+
+Each output drives 2 fF (a kit BUFx2 over a 1 fF wire). The sampler and counter inputs are driven by INVx1 and the bus by BUFx2. A read of `bus_rdata` from `bus_addr` has half the period.
+
+The decoder and the PI filter, from the falling-edge register of the sampler word to the fine-code register, have half a period. On RVT cells this path missed by about 800 ps at the slow corner, so the flow maps adders without the platform's ripple-carry map, has ABC target 2 ns, and may use LVT and SLVT cells (Ikadro design failures, sections 6.1 and 6.2). The worst setup path of the routed block is now the decoder's `err` outputs at the slow corner, and the worst hold path is at the fast corner. The results of the `flow` bench at 2ad329d, on four threads, are listed below.
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow and fast | 64.3 ps and 485.4 ps |
+| Worst hold slack, slow and fast | 53.8 ps and 19.2 ps |
+| Violations left by the detailed router | 0 |
+| Cells, without fill, decap and taps | 13499, of which 1436 flip-flops |
+| Cells by threshold | 11183 RVT, 644 LVT, 1672 SLVT |
+| Cell area | 1763 µm² |
+| Core and die | 4347 µm² and 4628 µm², square |
+| Utilisation, cells and taps over the core | 41.1 % |
+| Routed wire length | 50.4 mm |
+| Power at 250 MHz, slow corner, every data input toggling once in ten cycles | 1124 µW (internal 700, switching 257, leakage 167) |
+| Flow time, wall and CPU | 912 s and 2507 s |
+
+`make flow` runs the flow in `build/flow` and draws the routed block into `doc/img/logic_layout.png` with `flow/plot_layout.py`. The `flow` bench runs the same script in its own folder and prints the worst slack over both corners, the router's count, the power as `logic_power_uw` and the size. `make test-flow` runs the short tests of the report reader. The stock flow's `make lvs` was not run, and no DRC deck beyond the router's own check was run on the layout.
