@@ -211,7 +211,8 @@ signoff: all
 # ---------------------------------------------------------------------------
 # OpenROAD flow of the logic
 # ---------------------------------------------------------------------------
-# The flow bench runs the same script in its own folder under signoff.
+# The flow bench runs the same script, which keeps its stages in build/flow
+# until the flow's inputs change.
 
 FLOW_WORK  := build/flow
 FLOW_GDS   := $(FLOW_WORK)/results/asap7/ikadro_logic/base/6_final.gds

@@ -2,23 +2,35 @@
 # ---------------------------------------------------------------------------
 # run.sh                 ORFS run of the logic and its figures
 # ---------------------------------------------------------------------------
-# The flow runs in the folder given, or else in the bench's folder under
-# signoff, on NUM_CORES threads or every core.
+# The flow runs in the folder given, or else in build/flow, on NUM_CORES
+# threads or at most four (the detailed router's memory grows with its
+# threads, and CI runs the benches beside it).
+#
+# The folder keeps its stages between runs, as make does. It is emptied
+# when the flow's inputs differ from those of its last finished run, and
+# ORFS's own make then redoes each stage older than the one before it.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${1:-${SIGNOFF_DIR:+$SIGNOFF_DIR/orfs}}
-[ -n "$work" ] || { echo "run.sh: no work folder and no SIGNOFF_DIR" >&2; exit 2; }
+work=${1:-$root/build/flow}
 
-for tool in make yosys openroad klayout python3; do
+for tool in make yosys openroad klayout python3 sha256sum; do
     command -v "$tool" >/dev/null || { echo "run.sh: missing tool $tool" >&2; exit 1; }
 done
 [ -f "${FLOW_HOME:-}/Makefile" ] || { echo "run.sh: no ORFS Makefile under FLOW_HOME" >&2; exit 1; }
 
-# A stale result must never be read as this run's
-rm -rf "$work"
+# Every file that config.mk names, and the platform's path
+inputs=$( { ls "$root"/rtl/*.sv | grep -v '/ikadro_cosim\.sv$'
+            echo "$root/flow/config.mk" "$root/flow/ikadro_logic.sdc" \
+                 "$root/flow/fastroute.tcl" "$root/flow/corners.tcl"; } | tr ' ' '\n')
+stamp=$( { echo "$FLOW_HOME"; for f in $inputs; do sha256sum < "$f"; done; } | sha256sum | cut -c1-16)
+
+if [ ! -f "$work/inputs.sha" ] || [ "$(cat "$work/inputs.sha")" != "$stamp" ]; then
+    rm -rf "$work"
+fi
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
+rm -f "$work/inputs.sha"
 
 # Yosys's abc hangs with a long TMPDIR where TERM is unset
 export TMPDIR=/tmp
@@ -31,7 +43,7 @@ TIMEFORMAT="%R %U %S"
 status=0
 { time make -C "$work" -f "$FLOW_HOME/Makefile" \
       DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-      NUM_CORES="${NUM_CORES:-$(nproc)}" finish \
+      NUM_CORES="${NUM_CORES:-$(( $(nproc) < 4 ? $(nproc) : 4 ))}" finish \
       > "$work/flow.log" 2>&1 || status=$?; } 2> "$work/time.txt"
 
 if [ $status -ne 0 ]; then
@@ -39,6 +51,7 @@ if [ $status -ne 0 ]; then
     echo "run.sh: the flow stopped with exit $status, log in $work/flow.log" >&2
     exit 1
 fi
+echo "$stamp" > "$work/inputs.sha"
 
 # ---------------------------------------------------------------------------
 # Figures
