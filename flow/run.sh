@@ -3,8 +3,9 @@
 # run.sh                 ORFS run of the logic and its figures
 # ---------------------------------------------------------------------------
 # The flow runs in the folder given, or else in build/flow, on NUM_CORES
-# threads or at most four (the detailed router's memory grows with its
-# threads, and CI runs the benches beside it).
+# threads or at most four. The count is taken from the machine and not from
+# nproc, which follows the OMP_NUM_THREADS of one core that signoff sets:
+# the flow is CI's longest serial run, and its router is threaded.
 #
 # The folder keeps its stages between runs, as make does. It is emptied
 # when the flow's inputs differ from those of its last finished run, and
@@ -32,6 +33,9 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 rm -f "$work/inputs.sha"
 
+online=$(getconf _NPROCESSORS_ONLN)
+threads=$(( online < 4 ? online : 4 ))
+
 # Yosys's abc hangs with a long TMPDIR where TERM is unset
 export TMPDIR=/tmp
 
@@ -43,7 +47,7 @@ TIMEFORMAT="%R %U %S"
 status=0
 { time make -C "$work" -f "$FLOW_HOME/Makefile" \
       DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-      NUM_CORES="${NUM_CORES:-$(( $(nproc) < 4 ? $(nproc) : 4 ))}" finish \
+      NUM_CORES="${NUM_CORES:-$threads}" finish \
       > "$work/flow.log" 2>&1 || status=$?; } 2> "$work/time.txt"
 
 if [ $status -ne 0 ]; then
