@@ -87,7 +87,7 @@ The logic's own benches are listed below.
 
 The loop bench then repeats the transistor run on the model, from the same register writes, the offset at the run's code measured on the run's own edges before the step, the measured start error and the DCO gain of the search's point run. Its parameter file holds the preset band alone, as a line through the point run's frequency and gain. The DAC and band settling, the ring's start and the receiver's delay come from the bench's own walk, which steps the fine code by 64 codes and flips the band's lowest bit after its last judged edge, and the sampler and retimer thresholds come from the model bench's threshold deck with the mismatch of seed alder. Both runs are averaged over one limit cycle before settling and overshoot are taken, and the raw overshoot and the hold window's limit-cycle period and peak to peak are printed beside them. Settling agrees within the specification's 20 % at every corner. Averaged over one limit cycle the transistor run overshoots by 1.0 to 4.2 % of the step, and the model differs from it by at most 1.0 ps, which is 5.4 to 58 % of the transistor figure. The overshoot row stays open after three recorded attempts at the trimmed gain (`doc/failures.md`, section 4.5). At tt and ss the ring keeps slowing after the step, by 0.5 and 0.6 MHz by the hold window, which a model with one offset cannot follow. At ff the two offsets lie within 0.2 MHz.
 
-The logic goes through the kit's stock OpenROAD flow at 250 MHz with `make flow`, and the `flow` bench runs the same script. Synthesis maps on the slow library, and every later step repairs and times at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together, with the SDC's 5 % early and late derate on cells and wires. The figures below come from `signoff sim signoff/ikadro.toml flow` at 2ad329d, on four threads, after routing and parasitic extraction. RVT cells alone missed the half-period path from the falling-edge register of the sampler word at the slow corner, so the flow may use LVT and SLVT cells (Ikadro design failures, section 6.2). `flow/plot_layout.py` draws the routed block in `doc/img/logic_layout.png`.
+The logic goes through the kit's stock OpenROAD flow at 250 MHz with `make flow`, and the `flow` bench runs the same script. Synthesis maps on the slow library, and every later step repairs and times at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together, with the SDC's 5 % early and late derate on cells and wires. The flow keeps its stages in `build/flow` and starts afresh whenever the RTL or one of its own inputs (configuration, SDC, global routing and report scripts) has changed since its last finished run, so a second run only redoes what ORFS finds out of date. RVT cells alone missed the half-period path from the falling-edge register of the sampler word at the slow corner, so the flow may use LVT and SLVT cells (Ikadro design failures, section 6.2). The figures below, after routing and parasitic extraction, come from the `flow` bench in the clean-clone CI run at f3e03b5, where it ran on one thread, and are the same as in the flow's first run at 2ad329d on four threads. `flow/plot_layout.py` draws the routed block in `doc/img/logic_layout.png`.
 
 | Figure | Value |
 |---|---|
@@ -98,7 +98,19 @@ The logic goes through the kit's stock OpenROAD flow at 250 MHz with `make flow`
 | Cell area and utilisation of the core | 1763 µm², 41.1 % with the taps |
 | Core and die | 4347 µm² and 4628 µm² (68 µm square) |
 | Power at 250 MHz, slow corner, inputs toggling once in ten cycles | 1124 µW, of which 167 µW leakage |
-| Flow time | 912 s of wall time and 2507 s of CPU |
+| Flow time | 2143 s of wall time and 2129 s of CPU on one thread (CI at f3e03b5), 852 s and 2322 s on four threads (`bash flow/run.sh` with the script of f3e03b5) |
+
+Five planted faults show that the benches catch a slip that a designer could make. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs the fault's build step if it has one, and reruns the named row at every corner of that row. A fault is caught when an item of the row goes from met to missed. The faults and their figures from the clean-clone CI run at f3e03b5 are listed below.
+
+| Fault | Slip | Bench and row | Figure with the fault | Outcome |
+|---|---|---|---|---|
+| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth` | 3.95, 3.74 and 4.28 MHz at tt, ss and ff | caught at tt and ss |
+| `dac_mirror` | fine DAC's bias mirror `Nmir` drawn with the 48 fins of its diode, 1 to 1 instead of 4 to 1 | `model`, `bandwidth` | 4.06 and 4.04 MHz at tt and ss, no figure at ff | not caught, listed in `signoff/pending` |
+| `outbuf_latch_phase` | output buffer's enable latch clocked on the wrong phase (`in` and `in_n` swapped on its gates and its keeper's) | `outbuf`, `outbuf_pulse` | 0 % at tt, ss and ff | caught at every corner |
+| `lock_count` | lock counter compared with 32 instead of 31, so the flag rises one error late | `logic`, `logic_bench` | 98 failed checks | caught |
+| `leakage_eco` | leakage recovery on the routed block swaps every LVT and SLVT cell for its RVT twin and writes the routed database back without timing it | `flow`, `flow_setup` | −946.8 ps at the slow corner (1 min of flow from the fill on) | caught |
+
+The longer header conducts less, so the DAC's share of the ring's supply and the fine range grow by half, and the least one-step bandwidth falls below 4 MHz at tt and ss. The DAC's sources have only the header's drop across them, so the mirror's fourfold bias raised the DCO gain at the 4.0 GHz code by 31 % alone, the gain trim took it up, and the bandwidth row stayed met. At ff the model bench's threshold deck stopped on a collapsed time step (node `xdrv_pll_en.n_m0_g`), which signoff counts as no catch. The layout fault's build runs on the copy's routed block (the copy carries `build/flow`), and the flow bench then redoes only the fill and the final report. The model faults took 599, 410 and 479 s (`header_length`) and 619, 415 and 271 s (`dac_mirror`) of the model bench's CPU at tt, ss and ff.
 
 The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7, and every block's shortest case there in section 5.1.
 

@@ -298,3 +298,7 @@ With RVT cells alone the same path stood at −767 ps after repair at the floorp
 ### 6.3 Cost of detailed routing
 
 With the platform's global routing, which takes a quarter off every layer, the detailed router left 3196 violations after its first pass at 41 % utilisation and its step took 32.5 of the flow's 44 minutes of CPU on two threads. Half of the violations were end-of-line keep-outs on M2. Fix: the flow's own global routing script takes half off M2 and M3, which moves about 13 % of the global router's demand to M4 and M5. The first pass then left 2711 violations and the step took 27.1 minutes of CPU, with the slacks within 7 ps of the run before. A placement density near the utilisation instead of 10 % above it saved nothing.
+
+### 6.4 Flow on one thread in CI
+
+The first clean-clone CI with the flow and the faults (at f3e03b5) took 61.6 minutes of wall time on 8 cores, past the 55 allowed, with 201.5 minutes of CPU. signoff gives each bench one core and sets `OMP_NUM_THREADS` to 1, and `nproc` follows that variable, so the flow ran on one thread. Its rows come after every other row of the specification, so it started 6 minutes into the run and its detailed routing took 25.8 minutes alone. The flow ended 16 minutes after the last loop bench, and the faults could only start then. Fix: the flow takes its thread count from the machine (`getconf _NPROCESSORS_ONLN`, at most four), because it is CI's longest serial run and the router is threaded.

@@ -289,7 +289,7 @@ The logic is placed and routed on ASAP7 by the kit's stock OpenROAD flow (ORFS) 
 
 Each output drives 2 fF (a kit BUFx2 over a 1 fF wire). The sampler and counter inputs are driven by INVx1 and the bus by BUFx2. A read of `bus_rdata` from `bus_addr` has half the period.
 
-The decoder and the PI filter, from the falling-edge register of the sampler word to the fine-code register, have half a period. On RVT cells this path missed by about 800 ps at the slow corner, so the flow maps adders without the platform's ripple-carry map, has ABC target 2 ns, and may use LVT and SLVT cells (Ikadro design failures, sections 6.1 and 6.2). The worst setup path of the routed block is now the decoder's `err` outputs at the slow corner. The results of the `flow` bench at 2ad329d, on four threads, are listed below.
+The decoder and the PI filter, from the falling-edge register of the sampler word to the fine-code register, have half a period. On RVT cells this path missed by about 800 ps at the slow corner, so the flow maps adders without the platform's ripple-carry map, has ABC target 2 ns, and may use LVT and SLVT cells (Ikadro design failures, sections 6.1 and 6.2). The worst setup path of the routed block is now the decoder's `err` outputs at the slow corner. The results of the `flow` bench at 2ad329d, on four threads, are listed below. The clean-clone CI run at f3e03b5 gave the same figures on one thread.
 
 | Figure | Value |
 |---|---|
