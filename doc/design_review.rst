@@ -143,7 +143,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The clean-clone CI took 4768 s of wall time and 18127 s of CPU on 8 cores, past CI's 120 minutes on a 2-core machine, before the faults and the flow.
      - high
      - The loop bench's DCO search probes the ring's short deck with one walk of the whole loop deck, a pre-roll of nine cycles and its model part on its own point run; the model bench's block runs use short decks with their real loads; the phases seeds end a cycle and a half earlier; one bench module holds the shared helpers. The largest step stays 4 ps, since the walk at ff collapsed at 5 ps (``doc/failures.md``, section 1.10).
-     - ``.ci/run`` prints its time: the clean-clone run at 8220cf4 took 1858 s of wall time and 7409 s of user CPU on 8 cores (124 minutes, within 200), and the run at bf7ecc2, with the start-up, pushing, output-enable and model cases added, 1921 s and 8557 s (143 minutes). The README gives each bench's CPU before and after.
+     - ``.ci/run`` prints its time: the clean-clone run at 8220cf4 took 1858 s of wall time and 7409 s of user CPU on 8 cores (124 minutes, within 200), and the run at bf7ecc2, with the start-up, pushing, output-enable and model cases added, 1921 s and 8557 s (143 minutes). The README gives each bench's CPU before and after. With the flow and the five planted faults, the run at 71c8116 took 46.4 minutes of wall time and 204.5 minutes of CPU, of which 27.5 and 128.2 before the faults and the flow. No 2-core run has been made.
    * - RV-15
      - The bandwidth taken from a two-step stimulus alone hides the one-step figure, which fell to 3.99 MHz at N = 8, because the mid-rise detector's gain depends on the error's size.
      - high

@@ -172,11 +172,17 @@ make test
 
 `make lock` prints the loop's figures and its agreement with the model, and exits non-zero while a row of the same bench is missed (section 2).
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` on a clean clone and prints its wall and CPU time. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at 5a617b7, printed the line below.
+CI runs `.ci/run`, which installs what is missing, calls `make clean` and `make test` on a clean clone through `.ci/budget.py` and prints their wall and CPU time, with the share of the faults and the flow. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores before the faults and the flow, 250 and 55 with them, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at 71c8116, printed the lines below.
 
 ```
-CI time: 1977 s wall, 8355 s user and 39 s system CPU on 8 cores
+CI time: 2786 s wall, 12069 s user and 203 s system CPU on 8 cores
+CI time with the faults and the flow: 46.4 min wall and 204.5 min CPU
+Faults: 1135 s wall after the rows, 5 runs of 2323 s in all
+Flow bench: 872 s wall and 2259 s CPU, beside the other benches
+CI time before the faults and the flow: 27.5 min wall (the flow runs inside it) and 128.2 min CPU
 ```
+
+The faults' CPU is the sum of their own runs' wall times, since no report keeps it apart. The run before it, at f3e03b5, took 61.6 minutes of wall time, past the 55 allowed, because the flow ran on one thread (Ikadro design failures, section 6.4). No run on a 2-core machine has been made. At 204.5 minutes of CPU a perfect split over two cores would take about 102 minutes, so such a run would stand close to its 120-minute limit.
 
 The run at 8220cf4, the first after the cost cuts, took 1858 s of wall time and 7431 s of CPU. Since then the dco bench's start-up and pushing runs, the outbuf bench's enable sweep and the model's supply, drift, tone and sub-code cases have added about 19 minutes of CPU: at bf7ecc2 the `dco` bench took 372, 332 and 463 s at tt, ss and ff, `phases` 335, 321 and 360 s, `model` 733, 518 and 591 s, and the `loop` bench's search, walk and run 1286, 1260 and 1427 s with 168, 153 and 155 s for its threshold deck.
 

@@ -301,4 +301,4 @@ With the platform's global routing, which takes a quarter off every layer, the d
 
 ### 6.4 Flow on one thread in CI
 
-The first clean-clone CI with the flow and the faults (at f3e03b5) took 61.6 minutes of wall time on 8 cores, past the 55 allowed, with 201.5 minutes of CPU. signoff gives each bench one core and sets `OMP_NUM_THREADS` to 1, and `nproc` follows that variable, so the flow ran on one thread. Its rows come after every other row of the specification, so it started 6 minutes into the run and its detailed routing took 25.8 minutes alone. The flow ended 16 minutes after the last loop bench, and the faults could only start then. Fix: the flow takes its thread count from the machine (`getconf _NPROCESSORS_ONLN`, at most four), because it is CI's longest serial run and the router is threaded.
+The first clean-clone CI with the flow and the faults (at f3e03b5) took 61.6 minutes of wall time on 8 cores, past the 55 allowed, with 201.5 minutes of CPU. signoff gives each bench one core and sets `OMP_NUM_THREADS` to 1, and `nproc` follows that variable, so the flow ran on one thread. Its rows come after every other row of the specification, so it started 6 minutes into the run and its detailed routing took 25.8 minutes alone. The flow ended 16 minutes after the last loop bench, and the faults could only start then. Fix: the flow takes its thread count from the machine (`getconf _NPROCESSORS_ONLN`, at most four), because it is CI's longest serial run and the router is threaded. The clean-clone CI run at 71c8116 then took 46.4 minutes of wall time and 204.5 minutes of CPU, with the flow at 872 s of wall time on four threads.
