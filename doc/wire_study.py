@@ -242,10 +242,19 @@ def words(names):
 
 
 def display(path):
+    """A run's folder under build/, never a path of the machine that made it.
+    A run made in another clone is named by its folder from build/ on, and
+    its commit says which tree that was."""
+    path = path.resolve()
     try:
-        return str(path.resolve().relative_to(ROOT))
+        return str(path.relative_to(ROOT))
     except ValueError:
-        return str(path)
+        pass
+    parts = path.parts
+    if "build" not in parts:
+        raise StudyError(f"{path}: a run folder must lie under a build/ folder")
+    top = len(parts) - 1 - parts[::-1].index("build")
+    return str(Path(*parts[top:]))
 
 
 def generate(base, doubled, base_commit):
@@ -264,7 +273,7 @@ def generate(base, doubled, base_commit):
         source = (f"No one-times run was found at `{display(base)}` (it holds no "
                   "spec/values.csv), so the one-times columns are empty.")
     else:
-        source = (f"The one-times figures come from the run in `{display(base)}` at "
+        source = (f"The one-times figures come from the run in `{display(base)}` of the tree at "
                   f"{base_commit}, each from its `spec/BENCH/CORNER` folder.")
     lines = [BEGIN, "",
              f"{source} Each twice-the-load figure comes from its own `signoff sim` run under "

@@ -42,7 +42,7 @@ Every bench with a row ran at tt, ss and ff at twice the wire load with `make wi
 
 <!-- begin generated table: python3 doc/wire_study.py table; do not edit -->
 
-The one-times figures come from the run in `/tmp/ci14/build/signoff/ikadro` at bf7ecc2, each from its `spec/BENCH/CORNER` folder. Each twice-the-load figure comes from its own `signoff sim` run under `/work/runs/study/build/wire2`. The last column names the bench's folder of each run, with its commit. Margin is the distance to the limit in the row's unit, followed by its share of that limit. A negative margin is a missed row.
+The one-times figures come from the run in `build/signoff/ikadro` of the tree at bf7ecc2, each from its `spec/BENCH/CORNER` folder. Each twice-the-load figure comes from its own `signoff sim` run under `build/wire2`. The last column names the bench's folder of each run, with its commit. Margin is the distance to the limit in the row's unit, followed by its share of that limit. A negative margin is a missed row.
 
 | Row | Corner | Limit | Unit | 1× figure | 1× margin | 2× figure | 2× margin | Move | Runs at 1× and 2× |
 |---|---|---|---|---|---|---|---|---|---|
