@@ -695,9 +695,7 @@ void search(Case& c, const Params& params, const std::vector<int>& list) {
 // band that tops out below 3.8 GHz flags band run-out, never reports lock
 // and never drives a band above the top enabled band.
 void runout_ss(Case& c, const Params& params) {
-    int top = -1;
-    for (int b = 0; b < ikadro::model::bands; ++b)
-        if (params.band[b].at255 < 3.8e9) top = b;
+    const int top = ikadro::model::highest_band_below(params, 3.8e9);
     if (!c.check(top >= 0, "set-up: no band tops out below 3.8 GHz")) return;
     Rig rig(params);
     rig.start(16, static_cast<std::uint16_t>(top << 8));

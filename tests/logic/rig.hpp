@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "chip.hpp"
+#include "corner.hpp"
 #include "params.hpp"
 
 namespace ikadro::bench {
@@ -100,9 +101,7 @@ private:
     bool stored_ = false;
 };
 
-// Parameter set of one corner: the DCO table file with the bench's own
-// values for every key that file leaves out
-Params load_corner(const std::string& table_dir, const std::string& corner, const std::string& scratch_dir);
+using model::load_corner;
 
 // Copy of a DCO table with the fine-code gain scaled about fine 128
 std::array<model::BandCurve, model::bands> scale_gain(const std::array<model::BandCurve, model::bands>& table,
