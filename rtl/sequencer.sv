@@ -325,15 +325,17 @@ module sequencer (
                     // write that clears an override while its band is still
                     // in use. Under an override the band is never stored and
                     // the code only when it belongs to the stored band, so
-                    // clearing the override finds a matched pair.
+                    // clearing the override finds a matched pair. They are
+                    // also skipped in the first cycle after a move, where
+                    // the lock flag and the pair are still the old N's.
                     TRACK: begin
                         if (freq_runout)
                             error_set[0] <= 1'b1;
                         if (locked) begin
                             out_en <= 1'b1;
-                            if (!move && (!band_override || table_band[run_index] == freq_band))
+                            if (!move && !move_now && (!band_override || table_band[run_index] == freq_band))
                                 table_code[run_index] <= filter_code;
-                            if (!band_override && !move)
+                            if (!band_override && !move && !move_now)
                                 table_band[run_index] <= freq_band;
                         end
                         if (move)

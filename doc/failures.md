@@ -253,6 +253,12 @@ The same case also made the bench's rule that the band changes only in the frequ
 
 Fix: `start` clears `out_en` and takes the selector out of the phase loop on the next edge, and the sequencer enters START one edge later, where the lock flag falls. The case then passes at every corner, with the output back and locked at N 1950, 1978 and 2030 cycles after the write, and the rule holds.
 
+### 4.16 Entry of the new N written with the old lock
+
+The bring-up firmware at 7f437a1 (model on the logic bench's DCO tables, ss) lowered the top enabled band to 123, requested N = 16, read the run-out and restored the band. The loop relocked at N = 16 292 cycles after the restoring write, against 73 for the moves before it, because the move loaded band 118 and code 124, the entry of N = 12. The sequencer enters TRACK with the new N one cycle before the lock flag of the old N falls, and in that cycle it wrote the old band and code into the entry of the new N. A lock at the new N overwrites the entry, so only a move that ended without lock kept it. A move from lock at N = 12 to 16, overwritten by a write of N = 12 two to 72 cycles later, made the next move to 16 relock in 429, 309 and 649 cycles at tt, ss and ff, past the 200 cycles of the relock row.
+
+Fix: the entry is not written in the first cycle after a move. The same cases then relock in 73 to 75 cycles at every corner, the restoring write at ss in 72, and the logic bench's output is unchanged. The bring-up test requires the restoring write to relock within 200 cycles.
+
 ## 5 Blocks at the crossings
 
 ### 5.1 Shortest cases
