@@ -194,7 +194,7 @@ wire-sensitivity: all
 # ---------------------------------------------------------------------------
 # Tests, then the whole sign-off
 # ---------------------------------------------------------------------------
-test: all test-measure test-model test-flow rtl-test signoff
+test: all test-measure test-model test-bringup test-flow rtl-test signoff
 
 # The tests run the tools, so they run from the root
 MEASURE_TESTS := test_measure test_spacing test_jitter test_agree
@@ -272,3 +272,31 @@ build/bin/logic_bench: $(LOGIC_BENCH_SOURCES) tests/logic/*.hpp \
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Imodel -o $@ $(LOGIC_BENCH_SOURCES) \
 	    $(filter %.o,$^) $(MODEL_LIBRARY) -pthread
+
+# ---------------------------------------------------------------------------
+# Bring-up firmware on the loop model
+# ---------------------------------------------------------------------------
+# Like the logic bench it reads the DCO tables in tests/cases and writes its
+# parameter files to build/bringup, so it runs from the root.
+
+BRINGUP_SOURCES := bringup/bringup.cpp
+BRINGUP_OBJECTS := $(MODEL_CORE:model/%.cpp=$(MODEL_BUILD)/%.o)
+
+.PHONY: bringup test-bringup
+
+bringup: build/bin/ikadro_bringup
+	build/bin/ikadro_bringup tt ss ff
+
+test-bringup: build/tests/test_bringup
+	build/tests/test_bringup
+
+build/bin/ikadro_bringup: bringup/main.cpp $(BRINGUP_SOURCES) bringup/*.hpp $(BRINGUP_OBJECTS) $(MODEL_LIBRARY)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Imodel -o $@ bringup/main.cpp $(BRINGUP_SOURCES) \
+	    $(filter %.o,$^) $(MODEL_LIBRARY) -pthread
+
+build/tests/test_bringup: tests/bringup/test_bringup.cpp tests/measure/check.hpp $(BRINGUP_SOURCES) bringup/*.hpp \
+                          $(BRINGUP_OBJECTS) $(MODEL_LIBRARY)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Imodel -o $@ $< $(BRINGUP_SOURCES) $(filter %.o,$^) \
+	    $(MODEL_LIBRARY) -pthread
