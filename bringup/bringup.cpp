@@ -134,9 +134,8 @@ std::uint16_t Firmware::take_errors() {
 // ---------------------------------------------------------------------------
 // Lock
 // ---------------------------------------------------------------------------
-// The lock flag of the old N still reads set for three reads after a write
-// that starts a move, the write's own cycle and two more, so the flag counts
-// only once it has been seen clear.
+// The lock flag falls with the write that starts a move. It counts only
+// once it has been seen clear, so a lock of the old N never ends a wait.
 
 long Firmware::wait_relock(long timeout, long* runout) {
     bool fallen = false;

@@ -221,7 +221,7 @@ module ikadro_logic (
 
     lock_detect lock (
         .clk, .rst(reset),
-        .phase(run), .err, .valid, .n(loop_n), .advance, .good,
+        .phase(run), .clear(automatic_mode && move), .err, .valid, .n(loop_n), .advance, .good,
         .locked, .wake, .harmonic_fail
     );
 
@@ -273,6 +273,8 @@ module ikadro_logic (
     assign cnt_en  = automatic_mode ? auto_cnt_en  : ctrl[3];
     assign out_en  = automatic_mode ? auto_out_en  : ctrl[4];
 
-    assign status = {locked, run, state, 1'b0, band};
+    // The flag reads clear from the cycle after a write that starts a move,
+    // while the DCO still runs at the old N
+    assign status = {locked && !(automatic_mode && move), run, state, 1'b0, band};
 
 endmodule

@@ -6,6 +6,7 @@ module lock_detect (
     input  logic              clk,
     input  logic              rst,
     input  logic              phase,
+    input  logic              clear,
     input  logic signed [3:0] err,
     input  logic              valid,
     input  logic [4:0]        n,
@@ -24,7 +25,8 @@ module lock_detect (
     // Lock
     // -----------------------------------------------------------------------
     // Thirty-two valid errors of one half-step in a row. An invalid word
-    // neither counts nor breaks the run.
+    // neither counts nor breaks the run. A move clears the flag at once,
+    // because the phase loop leaves only two cycles later.
 
     logic [5:0] run_length;
 
@@ -32,7 +34,7 @@ module lock_detect (
         if (rst) begin
             run_length <= '0;
             locked     <= 1'b0;
-        end else if (!phase) begin
+        end else if (!phase || clear) begin
             run_length <= '0;
             locked     <= 1'b0;
         end else if (valid) begin

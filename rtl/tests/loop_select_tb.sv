@@ -44,7 +44,7 @@ module loop_select_tb;
     );
 
     lock_detect lock (
-        .clk, .rst, .phase, .err, .valid, .n(5'd16), .advance('0), .good(1'b0),
+        .clk, .rst, .phase, .clear(1'b0), .err, .valid, .n(5'd16), .advance('0), .good(1'b0),
         .locked, .wake(), .harmonic_fail()
     );
 

@@ -19,7 +19,6 @@ namespace {
 
 constexpr long relock_limit = 200;    // reference cycles, from the write of N
 constexpr long window = 64;           // cycles checked from the lock flag's rise
-constexpr long write_grace = 2;       // cycles after an N change that may show the old lock
 
 // What the harness sees after each reference cycle, with the STATUS and N
 // the firmware would read then
@@ -38,14 +37,11 @@ long first_off(const std::vector<Seen>& log, long first, long cycles, int n) {
 }
 
 // Cycles where STATUS reads lock while the DCO does not run the N register's
-// value, outside the grace after a change of N
+// value. The flag falls with the write that changes N, so there is no grace.
 std::vector<long> false_locks(const std::vector<Seen>& log) {
     std::vector<long> found;
-    long changed = -write_grace - 1;
-    for (long i = 0; i < static_cast<long>(log.size()); ++i) {
-        if (i > 0 && log[i].n != log[i - 1].n) changed = i;
-        if (log[i].locked && !log[i].edge.counts(log[i].n) && i - changed > write_grace) found.push_back(i);
-    }
+    for (long i = 0; i < static_cast<long>(log.size()); ++i)
+        if (log[i].locked && !log[i].edge.counts(log[i].n)) found.push_back(i);
     return found;
 }
 
@@ -88,11 +84,16 @@ void checker() {
     log = locked_log(100, 16);
     for (long i = 30; i < 100; ++i) {
         log[i].n = 8;
+        log[i].locked = i >= 40;
         if (i >= 33) log[i].edge.advance = 8;
     }
-    check(false_locks(log).empty(), "lock at the old N passes for two cycles after the write");
+    check(false_locks(log).empty(), "a flag clear from the write to the new lock passes");
+    log[30].locked = true;
+    check(false_locks(log) == std::vector<long>{30}, "lock at the old N fails in the cycle of the write");
+    log[30].locked = false;
     log[33].edge.advance = 16;
-    check(false_locks(log) == std::vector<long>{33}, "lock at the old N fails from the third cycle after the write");
+    log[33].locked = true;
+    check(false_locks(log) == std::vector<long>{33}, "lock at the old N fails after the write");
     log[33].locked = false;
     check(false_locks(log).empty(), "a clear flag at the old N passes");
     log[60].edge.advance = 7.4;

@@ -4,7 +4,7 @@
 
 The bring-up firmware starts the clock generator and moves it between multiplication factors through the register bus alone, as SoC firmware does. It writes, reads and waits on the reference clock and never sees the DCO. A write takes one reference cycle and a read takes none. The registers and their fields are those of Ikadro logic, section 7.
 
-The firmware reads STATUS once a reference cycle while it waits, and every wait ends after a fixed count of cycles. A lock counts when the lock flag (STATUS bit 15) is read set after it has been read clear, and it is confirmed by 64 further reads with the flag set. After a write of N or BAND the flag of the old N still reads set in the write's own cycle and the two cycles after it, while the DCO runs at the old N, so a flag read just after the write says nothing about the new N. ERROR is sticky and is cleared by writing 1 to a bit. The firmware reads it after each step, reports every bit set by name and writes the word it read back to clear it.
+The firmware reads STATUS once a reference cycle while it waits, and every wait ends after a fixed count of cycles. A lock counts when the lock flag (STATUS bit 15) is read set after it has been read clear, and it is confirmed by 64 further reads with the flag set. The flag reads clear from the cycle after a write of N, BAND or GAIN that starts a move, so a lock of the old N never ends a wait. ERROR is sticky and is cleared by writing 1 to a bit. The firmware reads it after each step, reports every bit set by name and writes the word it read back to clear it.
 
 ## 2 Sequence
 
@@ -47,7 +47,7 @@ The three corners take 0.2 s of CPU together.
 
 - a move of N, or the write that restores BAND, does not bring the lock flag back within 200 reference cycles;
 - in any of the 64 cycles from the flag's return the flag is clear or the DCO does not advance N cycles to within half a cycle;
-- STATUS reads lock with the DCO off N in any cycle more than two cycles after a change of N;
+- STATUS reads lock with the DCO off N in any cycle, the cycles just after a change of N included;
 - at ss the run-out bit is not read or the flag is read at N = 16 with the band lowered, and at tt or ff the loop does not lock there;
 - a refused write is not flagged in the request bit, changes its register or drops lock;
 - a DCO table cannot be read or a parameter file cannot be written.

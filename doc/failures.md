@@ -259,6 +259,10 @@ The bring-up firmware at 7f437a1 (model on the logic bench's DCO tables, ss) low
 
 Fix: the entry is not written in the first cycle after a move. The same cases then relock in 73 to 75 cycles at every corner, the restoring write at ss in 72, and the logic bench's output is unchanged. The bring-up test requires the restoring write to relock within 200 cycles.
 
+### 4.17 Lock flag of the old N after a write of N
+
+The same bring-up run found the lock flag (STATUS bit 15) still set for three reads after a write of N or BAND, the write's own cycle and two more, while the DCO ran at the old N: the write's move pulse reaches the sequencer a cycle later, the selector leaves the phase loop a cycle after that, and the flag fell only then. Firmware that polls STATUS right after the write would take the old lock for the new one. Fix: the move pulse clears the lock detector's flag on its edge, and STATUS masks the flag in the cycle of the pulse, so it reads clear from the cycle after the write. Both act in automatic mode alone, so manual mode is unchanged. The bring-up test now allows no cycle of lock off N after a write, and the relock figures and the logic bench's output did not move.
+
 ## 5 Blocks at the crossings
 
 ### 5.1 Shortest cases

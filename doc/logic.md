@@ -87,7 +87,7 @@ The constant sets a correction of 0.13 DCO cycle a cycle of error. At N = 16 wit
 
 After the last N, and after every write of N, BAND or GAIN once calibrated, the sequencer moves to the N register's value. It loads the frequency loop with the stored band, clamped to the top enabled band (or the override band, which is never above the top enabled band, section 6), and the stored code, takes the gains of that N (or the GAIN override), and the selector starts in the frequency loop. A move is never reported as a loss of lock.
 
-The frequency loop runs until it is settled. The selector then hands over to the phase loop: the integrator is loaded with the frequency loop's code, and the target becomes the bin of the current word, the threshold just below the sampled phase, so the first error is +1/2 step. Lock is declared after 32 valid errors of ±1/2 step in a row, and the selector then resets its count of round trips. `out_en` rises at the first lock and stays high until the enable bit is cleared or the calibration is restarted (section 6). While locked, the table entry of the current N follows the integrator and the band in use, so a later move to that N starts from the band and code last in use, also after the frequency loop has stepped the band at a rail. The lock flag of the previous N is still set in the first cycle after a move loads its entry, so the entry is not written in that cycle. A move that ends without lock, at a run-out or on another write, therefore leaves the entry of its N as it was.
+The frequency loop runs until it is settled. The selector then hands over to the phase loop: the integrator is loaded with the frequency loop's code, and the target becomes the bin of the current word, the threshold just below the sampled phase, so the first error is +1/2 step. Lock is declared after 32 valid errors of ±1/2 step in a row, and the selector then resets its count of round trips. `out_en` rises at the first lock and stays high until the enable bit is cleared or the calibration is restarted (section 6). While locked, the table entry of the current N follows the integrator and the band in use, so a later move to that N starts from the band and code last in use, also after the frequency loop has stepped the band at a rail. A write that starts a move clears the lock flag on its next edge, and STATUS reads it clear from the cycle after the write. The sequencer loads the move's entry one cycle later, when the previous N's pair is still in the integrator, so the entry is not written in that cycle either. A move that ends without lock, at a run-out or on another write, therefore leaves the entry of its N as it was.
 
 ### 5.4 Frequency loop
 
