@@ -8,7 +8,7 @@ SIGNOFF    := signoff
 CONFIG     := signoff/ikadro.toml
 
 MEASURE    := measure/edges.cpp measure/lock.cpp measure/spacing.cpp measure/jitter.cpp \
-              measure/agree.cpp
+              measure/agree.cpp measure/spur.cpp
 
 .PHONY: all tools model test-model lock loop-full overshoot-attempts noise steps corners crossings test test-measure test-flow signoff plots tables clean
 
@@ -197,9 +197,9 @@ wire-sensitivity: all
 test: all test-measure test-model test-flow rtl-test signoff
 
 # The tests run the tools, so they run from the root
-MEASURE_TESTS := test_measure test_spacing test_jitter test_agree
+MEASURE_TESTS := test_measure test_spacing test_jitter test_agree test_spur
 
-test-measure: $(addprefix build/tests/,$(MEASURE_TESTS)) build/bin/spacingmeas build/bin/agreemeas
+test-measure: $(addprefix build/tests/,$(MEASURE_TESTS)) build/bin/lockmeas build/bin/spacingmeas build/bin/agreemeas
 	for test in $(MEASURE_TESTS); do build/tests/$$test || exit 1; done
 
 test-flow:

@@ -338,7 +338,7 @@ def run_deck(name, text, workdir, step):
     return figures
 
 
-def measure_lock(workdir, plan, hold, start_edge, csv_name):
+def measure_lock(workdir, plan, hold, start_edge, csv_name, spur=False):
     command = [LOCKMEAS, os.path.join(workdir, "edges.txt"), "--ref", "v(ref)",
                "--target-pos", f"v(xtop.p{plan.target})",
                "--target-neg", f"v(xtop.p{(plan.target + 4) % 8})",
@@ -346,6 +346,11 @@ def measure_lock(workdir, plan, hold, start_edge, csv_name):
                "--vth", f"{VDD / 2:.4f}", "--n", str(N), "--hold", str(hold),
                "--start", f"{edge_time(start_edge) - T_REF / 4:.6g}",
                "--csv", os.path.join(workdir, csv_name)]
+    # The reference spur is read on the rising edges of p4 - p0, the ring
+    # phase that the output buffer takes, because the deck does not save
+    # clk_out.
+    if spur:
+        command += ["--out-pos", "v(xtop.p4)", "--out-neg", "v(xtop.p0)"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         fail(f"lock measurement failed: {result.stderr.strip()}")
@@ -660,7 +665,7 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
     figures = run_deck("settle", deck_text(plan, corner, workdir, behavioural), workdir, step)
     if int(float(figures["band_at_enable"])) != preset["band"]:
         fail("the band code on the DCO is not the one written")
-    lock, rows = measure_lock(workdir, plan, HOLD, plan.first_edge, "settle.csv")
+    lock, rows = measure_lock(workdir, plan, HOLD, plan.first_edge, "settle.csv", spur=behavioural is None)
 
     run = "settling run, behavioural DCO" if behavioural else "whole transistor run"
     print(f"note: {run}, {corner['name']}, {plan.stop_cycles} reference cycles after the step, "
@@ -674,6 +679,11 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
         print(f"{key} = {lock[key]}")
     if "settling_ns" in lock:
         print(f"settling_ns = {lock['settling_ns']}")
+    if "spur_dbc" in lock:
+        print(f"spur_dbc = {lock['spur_dbc']}")
+        print(f"spur_tie_fs = {lock['spur_tie_fs']}")
+    elif behavioural is None:
+        print("note: no reference spur, the loop is not locked over the hold window")
     print(f"settle_cpu_s = {figures['cpu_s']}")
     print(f"walk_cpu_s = {walk_figures['cpu_s']}")
     locked = bool(int(lock["locked"]))

@@ -14,24 +14,6 @@ namespace ikadro {
 
 namespace {
 
-// Edge k against k * period, checked for missing and doubled edges
-std::vector<double> raw_error(const std::vector<double>& edges, double period) {
-    if (!(period > 0) || !std::isfinite(period)) throw std::runtime_error("the period must be positive");
-    if (edges.size() < 2) throw std::runtime_error("fewer than two edges");
-    for (size_t k = 0; k < edges.size(); ++k) {
-        if (!std::isfinite(edges[k])) throw std::runtime_error("an edge time is not finite");
-        if (k == 0) continue;
-        const double interval = edges[k] - edges[k - 1];
-        if (interval <= 0) throw std::runtime_error("edge times are not in order");
-        if (interval < 0.5 * period || interval > 1.5 * period)
-            throw std::runtime_error("edge " + std::to_string(k) +
-                                     " is more than half a period off, an edge is missing or doubled");
-    }
-    std::vector<double> error(edges.size());
-    for (size_t k = 0; k < edges.size(); ++k) error[k] = edges[k] - edges[0] - k * period;
-    return error;
-}
-
 void remove_line(std::vector<double>& values) {
     const double n = static_cast<double>(values.size());
     const double mid = (n - 1) / 2;
@@ -72,10 +54,29 @@ void fft(std::vector<std::complex<double>>& data) {
 
 bool power_of_two(int n) { return n > 0 && (n & (n - 1)) == 0; }
 
-// Complex amplitude c of x ~ offset + slope * t + Re(c exp(j w t)), t from
-// from, over the samples in [from, to)
+}  // namespace
+
+std::vector<double> edge_error(const std::vector<double>& edges, double period) {
+    if (!(period > 0) || !std::isfinite(period)) throw std::runtime_error("the period must be positive");
+    if (edges.size() < 2) throw std::runtime_error("fewer than two edges");
+    for (size_t k = 0; k < edges.size(); ++k) {
+        if (!std::isfinite(edges[k])) throw std::runtime_error("an edge time is not finite");
+        if (k == 0) continue;
+        const double interval = edges[k] - edges[k - 1];
+        if (interval <= 0) throw std::runtime_error("edge times are not in order");
+        if (interval < 0.5 * period || interval > 1.5 * period)
+            throw std::runtime_error("edge " + std::to_string(k) +
+                                     " is more than half a period off, an edge is missing or doubled");
+    }
+    std::vector<double> error(edges.size());
+    for (size_t k = 0; k < edges.size(); ++k) error[k] = edges[k] - edges[0] - k * period;
+    return error;
+}
+
 std::complex<double> fit_tone(const std::vector<double>& time, const std::vector<double>& value,
-                              double fm, double from, double to) {
+                              double fm, double from, double to, bool hann) {
+    if (value.size() != time.size()) throw std::runtime_error("times and values differ in number");
+    if (!(fm > 0) || !(to > from)) throw std::runtime_error("bad tone fit settings");
     std::array<std::array<double, 5>, 4> system{};
     int used = 0;
     for (size_t i = 0; i < time.size(); ++i) {
@@ -83,9 +84,11 @@ std::complex<double> fit_tone(const std::vector<double>& time, const std::vector
         const double t = time[i] - from;
         const double w = 2 * M_PI * fm * t;
         const std::array<double, 4> basis{1.0, t / (to - from), std::cos(w), std::sin(w)};
+        const double edge = std::sin(M_PI * t / (to - from));
+        const double weight = hann ? edge * edge : 1.0;
         for (int r = 0; r < 4; ++r) {
-            for (int c = 0; c < 4; ++c) system[r][c] += basis[r] * basis[c];
-            system[r][4] += basis[r] * value[i];
+            for (int c = 0; c < 4; ++c) system[r][c] += weight * basis[r] * basis[c];
+            system[r][4] += weight * basis[r] * value[i];
         }
         ++used;
     }
@@ -110,10 +113,8 @@ std::complex<double> fit_tone(const std::vector<double>& time, const std::vector
     return {a, -b};
 }
 
-}  // namespace
-
 std::vector<double> time_interval_error(const std::vector<double>& edges, double period) {
-    std::vector<double> error = raw_error(edges, period);
+    std::vector<double> error = edge_error(edges, period);
     remove_line(error);
     return error;
 }
@@ -228,8 +229,8 @@ Transfer sinusoidal_transfer(const std::vector<double>& input_edges, double inpu
                              const std::vector<double>& output_edges, double output_period,
                              double fm, double start) {
     if (!(fm > 0)) throw std::runtime_error("the modulation frequency must be positive");
-    const std::vector<double> input = raw_error(input_edges, input_period);
-    const std::vector<double> output = raw_error(output_edges, output_period);
+    const std::vector<double> input = edge_error(input_edges, input_period);
+    const std::vector<double> output = edge_error(output_edges, output_period);
 
     // whole modulation periods that both records cover
     const double from = std::max({start, input_edges.front(), output_edges.front()});

@@ -3,10 +3,21 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <complex>
 #include <string>
 #include <vector>
 
 namespace ikadro {
+
+// Edge k against edge 0 plus k * period, positive when late. Fails on an
+// edge that is missing, doubled or out of order.
+std::vector<double> edge_error(const std::vector<double>& edges, double period);
+
+// Complex amplitude c of value ~ offset + slope * t + Re(c exp(j 2 pi fm t)),
+// t from from, over the samples with time in [from, to). A Hann weight over
+// [from, to) keeps tones that do not fit whole periods out of c.
+std::complex<double> fit_tone(const std::vector<double>& time, const std::vector<double>& value,
+                              double fm, double from, double to, bool hann = false);
 
 // Edge k against k * period, positive when late, with the least-squares
 // line removed, so a start phase or a frequency offset is not jitter.

@@ -9,9 +9,11 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "edges.hpp"
 #include "lock.hpp"
+#include "spur.hpp"
 
 using namespace ikadro;
 
@@ -19,7 +21,8 @@ namespace {
 
 const char* usage =
     "usage: lockmeas WAVES --ref NET --target-pos NET --target-neg NET --dco-pos NET\n"
-    "                --dco-neg NET --vth V [--n 16] [--hold 32] [--start S] [--csv FILE]\n";
+    "                --dco-neg NET --vth V [--n 16] [--hold 32] [--start S] [--csv FILE]\n"
+    "                [--out-pos NET [--out-neg NET]]\n";
 
 double number(const std::string& text, const std::string& option) {
     char* end = nullptr;
@@ -58,6 +61,15 @@ int main(int argc, char** argv) {
                                                 waves.column(options["dco-neg"]), Edge::rising);
         const LockResult lock = judge_lock(ref, target, dco, settings);
 
+        if (options.count("out-neg") && !options.count("out-pos"))
+            throw std::runtime_error("--out-neg needs --out-pos");
+        std::vector<double> output;
+        if (options.count("out-neg"))
+            output = differential_crossings(waves.time, waves.column(options["out-pos"]),
+                                            waves.column(options["out-neg"]), Edge::rising);
+        else if (options.count("out-pos"))
+            output = crossings(waves.time, waves.column(options["out-pos"]), vth, Edge::rising);
+
         if (options.count("csv")) {
             std::ofstream csv(options["csv"]);
             if (!csv) throw std::runtime_error("cannot write " + options["csv"]);
@@ -78,6 +90,23 @@ int main(int argc, char** argv) {
         std::printf("overshoot_pct = %.2f\n", lock.overshoot_pct);
         if (lock.settling_time >= 0) std::printf("settling_ns = %.3f\n", lock.settling_time * 1e9);
         else std::printf("note: the error never settled within the band about its final mean\n");
+
+        // reference spur over the hold window, from its first output edge on
+        if (options.count("out-pos")) {
+            if (!lock.locked) {
+                std::printf("note: no reference spur, the loop is not locked over the hold window\n");
+                return 0;
+            }
+            const double window_start = *(lock.edge_time.end() - 1 - settings.hold_cycles);
+            const size_t count = static_cast<size_t>(settings.hold_cycles) * settings.n;
+            const auto first = std::lower_bound(output.begin(), output.end(), window_start);
+            if (static_cast<size_t>(output.end() - first) < count)
+                throw std::runtime_error("the output edges end before the hold window does");
+            const std::vector<double> record(first, first + count);
+            const Spur spur = reference_spur(record, lock.dco_period, 1 / (settings.n * lock.dco_period));
+            std::printf("spur_dbc = %.2f\n", spur.dbc);
+            std::printf("spur_tie_fs = %.2f\n", spur.tie_amplitude * 1e15);
+        }
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "lockmeas: " << error.what() << '\n';
