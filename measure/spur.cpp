@@ -39,8 +39,9 @@ Spur reference_spur(const std::vector<double>& edges, double period, double f_re
 
     // The tone is fitted on the nominal edge times k * period, so the record
     // holds exactly `periods` cycles of it. The fit is Hann weighted because
-    // the loop's limit cycle need not fit whole periods into the record, and
-    // unweighted it leaked into the fit only 36 dB below its own level.
+    // the loop's limit cycle need not fit whole periods into the record.
+    // Unweighted, a tone at f_ref / 6 over 32 periods leaked in only 36 dB
+    // below its own level.
     const std::vector<double> error = edge_error(edges, period);
     std::vector<double> time(edges.size());
     for (size_t k = 0; k < edges.size(); ++k) time[k] = k * period;
