@@ -205,7 +205,8 @@ def deck_text(plan, corner, workdir, behavioural=None):
     pulse = refsource.reference_pwl(REF_START, stop, REF_SWING, REF_EDGE)
     target_pos = f"v(xtop.p{plan.target})"
     target_neg = f"v(xtop.p{(plan.target + 4) % 8})"
-    saves = list(dict.fromkeys(["v(ref)", target_pos, target_neg, "v(xtop.p0)", "v(xtop.p4)", "i(vdd)"]))
+    saves = list(dict.fromkeys(["v(ref)", target_pos, target_neg, "v(xtop.p0)", "v(xtop.p4)", "v(clk_out)",
+                                "i(vdd)"]))
     saves += [f"v(fine{b})" for b in range(8)] + ["v(ve3)", "v(ve2)", "v(ve1)", "v(ve0)", "v(vrun)"]
     saves += [f"v(band{b})" for b in range(BAND_BITS)]
     # a walk also gives the block figures of the model's repeat
@@ -282,7 +283,7 @@ def deck_text(plan, corner, workdir, behavioural=None):
         "option noinit",
         "save " + " ".join(saves),
         f"tran 1p {stop:.6g} 0 STEP uic",
-        f"wrdata {workdir}/edges.txt v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4)",
+        f"wrdata {workdir}/edges.txt v(ref) {target_pos} {target_neg} v(xtop.p0) v(xtop.p4) v(clk_out)",
         *([f"wrdata {workdir}/{BLOCK_WAVES} " + " ".join(blocks)] if blocks else []),
         "let fine_code = " + " + ".join(f"{1 << b}*(v(fine{b}) gt {vdd / 2:.4f})" for b in range(8)),
         "let band_code = " + " + ".join(f"{1 << b}*(v(band{b}) gt {vdd / 2:.4f})" for b in range(BAND_BITS)),
@@ -346,11 +347,10 @@ def measure_lock(workdir, plan, hold, start_edge, csv_name, spur=False):
                "--vth", f"{VDD / 2:.4f}", "--n", str(N), "--hold", str(hold),
                "--start", f"{edge_time(start_edge) - T_REF / 4:.6g}",
                "--csv", os.path.join(workdir, csv_name)]
-    # The reference spur is read on the rising edges of p4 - p0, the ring
-    # phase that the output buffer takes, because the deck does not save
-    # clk_out.
+    # The reference spur is read on the rising edges of clk_out, the output
+    # buffer's output into its clock root, at half the supply
     if spur:
-        command += ["--out-pos", "v(xtop.p4)", "--out-neg", "v(xtop.p0)"]
+        command += ["--out-pos", "v(clk_out)"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         fail(f"lock measurement failed: {result.stderr.strip()}")
