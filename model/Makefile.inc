@@ -6,7 +6,8 @@ MODEL_BUILD     ?= build/model
 MODEL_BIN       ?= build/bin/ikadro_model
 MODEL_VERILATED := $(MODEL_BUILD)/verilated
 MODEL_CORE      := model/params.cpp model/noise.cpp model/dco.cpp model/logic.cpp \
-                   model/chip.cpp model/firmware.cpp model/relock.cpp
+                   model/chip.cpp model/firmware.cpp model/relock.cpp \
+                   model/supply.cpp
 MODEL_SOURCES   := $(MODEL_CORE) model/commands.cpp
 MODEL_MEASURE   := $(filter-out %meas.cpp,$(wildcard measure/*.cpp))
 VERILATOR_ROOT  ?= $(shell verilator --getenv VERILATOR_ROOT)

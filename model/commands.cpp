@@ -19,6 +19,7 @@
 #include "chip.hpp"
 #include "firmware.hpp"
 #include "relock.hpp"
+#include "supply.hpp"
 
 namespace ikadro::model {
 
@@ -953,13 +954,15 @@ void write_trace(std::ofstream& csv, const std::string& name, const CaseTrace& t
 }  // namespace
 
 void run_supply(const Params& params, const Options& options) {
-    allow(options, {"pushing-pct-per-mv", "step-mv", "window", "seed", "csv"});
+    allow(options, {"pushing-pct-per-mv", "step-mv", "window", "seed", "csv", "bracket-cycles"});
     const double pushing = option(options, "pushing-pct-per-mv") / 100;
     const double step_mv = option(options, "step-mv", 10);
     const long window = whole_option(options, "window", 8192);
+    const long bracket_cycles = whole_option(options, "bracket-cycles", 2048);
     const auto seed = static_cast<std::uint64_t>(whole_option(options, "seed", 1));
     if (!(pushing > 0) || !(step_mv > 0)) throw std::runtime_error("supply needs a positive pushing and step");
     if (window < 4 * case_settle) throw std::runtime_error("--window must hold 2048 cycles or more");
+    if (bracket_cycles < 4 * case_settle) throw std::runtime_error("--bracket-cycles must be 2048 or more");
     std::ofstream csv = open_trace(options);
 
     const double f_dco = case_n * params.f_ref;
@@ -1000,6 +1003,48 @@ void run_supply(const Params& params, const Options& options) {
             seed);
         print_row_point(prefix, point);
     }
+
+    // Largest step held and smallest dropped, each way
+    const std::clock_t bracket_begin = std::clock();
+    std::printf("note: supply_hold and supply_drop bracket the step that drops the lock flag, to 0.25 mV; a step "
+                "holds when the flag stays set for %ld cycles after it\n", bracket_cycles);
+    for (const double sign : {1.0, -1.0}) {
+        const std::string way = sign > 0 ? "up" : "down";
+        const auto run = [&](double mv) {
+            return supply_step(params, sign * pushing * mv * f_dco, bracket_cycles, seed);
+        };
+        const StepBracket bracket = bracket_step([&](double mv) { return flag_held(run(mv)); });
+
+        const auto record = run(bracket.drop);
+        long first_drop = -1;
+        for (size_t i = 0; i < record.size() && first_drop < 0; ++i)
+            if (!record[i].locked) first_drop = static_cast<long>(i);
+        const Relock relock = measure_relock(record, case_n, case_hold);
+
+        std::printf("supply_hold_%s_mv = %.2f\n", way.c_str(), bracket.hold);
+        std::printf("supply_drop_%s_mv = %.2f\n", way.c_str(), bracket.drop);
+        std::printf("supply_drop_%s_first_drop_cycle = %ld\n", way.c_str(), first_drop);
+        if (relock.cycles >= 0) std::printf("supply_drop_%s_relock_cycles = %d\n", way.c_str(), relock.cycles);
+        else std::printf("note: the drop at %.2f mV %s did not relock within %ld cycles\n", bracket.drop, way.c_str(),
+                         bracket_cycles);
+        std::printf("supply_bracket_%s_trials = %zu\n", way.c_str(), bracket.trials.size());
+        std::printf("supply_bracket_%s_crossings = %d\n", way.c_str(), bracket.crossings);
+        if (bracket.crossings != 1) {
+            double smallest = INFINITY;
+            for (const auto& trial : bracket.trials)
+                if (!trial.held) smallest = std::min(smallest, trial.step);
+            std::string held;
+            for (const auto& trial : bracket.trials)
+                if (trial.held && trial.step > smallest) {
+                    char text[24];
+                    std::snprintf(text, sizeof text, "%s%.2f", held.empty() ? "" : ", ", trial.step);
+                    held += text;
+                }
+            std::printf("note: the lock flag held a step %s of %s mV, above the %.2f mV that dropped it\n",
+                        way.c_str(), held.c_str(), smallest);
+        }
+    }
+    std::printf("supply_bracket_cpu_s = %.2f\n", double(std::clock() - bracket_begin) / CLOCKS_PER_SEC);
 }
 
 void run_drift(const Params& params, const Options& options) {

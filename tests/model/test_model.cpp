@@ -10,6 +10,7 @@
 #include "../../model/chip.hpp"
 #include "../../model/firmware.hpp"
 #include "../../model/relock.hpp"
+#include "../../model/supply.hpp"
 #include "../measure/check.hpp"
 
 using namespace harness;
@@ -250,6 +251,39 @@ void relock_measure() {
     check(measure_relock(record, 12).cycles == 164, "a phase beyond one step restarts the hold");
 }
 
+// The bracket of a known boundary, a second crossing near it, and searches
+// that cannot bracket
+void step_bracket() {
+    for (const double edge : {1.6, 3.1}) {
+        const StepBracket bracket = bracket_step([&](double mv) { return mv < edge; });
+        check(near(bracket.hold, std::floor(edge * 4) / 4, 1e-9) && near(bracket.drop, bracket.hold + 0.25, 1e-9),
+              "the bracket of a boundary at " + std::to_string(edge) + " mV is the grid step below it and above");
+        check(bracket.crossings == 1 && bracket.trials.front().step == 0, "a single boundary crosses once");
+    }
+
+    const StepBracket twice = bracket_step([](double mv) { return mv < 1.6 || (mv >= 2.0 && mv < 2.3); });
+    check(twice.hold == 2.25 && twice.drop == 2.5 && twice.crossings == 3,
+          "a step held above a smaller step that drops shows as three crossings");
+
+    check(throws([] { bracket_step([](double) { return false; }); }), "a flag that falls without a step fails");
+    check(throws([] { bracket_step([](double mv) { return mv < 100; }); }), "no drop up to the ceiling fails");
+}
+
+// The model's bracket either way, on the synthetic table
+void supply_bracket() {
+    const Params params = parameters(parameter_text());
+    const double hz_per_mv = 0.264e-2 * 16 * params.f_ref;
+    for (const double sign : {1.0, -1.0}) {
+        const auto run = [&](double mv) { return supply_step(params, sign * hz_per_mv * mv, 2048); };
+        const StepBracket bracket = bracket_step([&](double mv) { return flag_held(run(mv)); });
+        const std::string way = sign > 0 ? "up" : "down";
+        check(bracket.hold < bracket.drop && bracket.drop - bracket.hold <= 0.25 + 1e-9,
+              "the supply step " + way + " is bracketed to 0.25 mV");
+        check(flag_held(run(bracket.hold)) && !flag_held(run(bracket.drop)),
+              "the step " + way + " at the hold figure holds and at the drop figure drops");
+    }
+}
+
 // White FM alone: the phase-time variance grows as c t
 void white_noise() {
     WhiteFm white(2e-17, 5);
@@ -276,6 +310,8 @@ int main() {
     total_phase();
     manual_loop();
     relock_measure();
+    step_bracket();
+    supply_bracket();
     white_noise();
     return summary();
 }
