@@ -227,7 +227,7 @@ The loop bench takes the slope and rise time of the threshold deck from its own 
 
 ### 4.11 Supply step and code drift at the trimmed gain
 
-The model's supply step and drift cases (`model` bench at 9de5470, tt, ss and ff, model figures on schematic block parameters) miss three rows. The ring pushes 0.24 to 0.27 % a millivolt, so a 10 mV step moves it by 95 to 109 MHz and drops lock at every corner. After −10 mV the frequency loop steps the band before the hand-over, and the relock takes 254 to 274 cycles against the 200 of the relock row. After +10 mV the code lands 56 to 71 codes lower, and after −10 mV at tt and ss one band up at fine 101 to 115, where the DCO gain is 27 to 39 % higher than at the trim, and the bandwidth reaches 10.4 to 13.2 MHz. A drift of 32 codes holds lock but moves the DCO gain by 17 to 20 %, which gives 3.81 MHz at tt after +32 and 11.3 MHz at ss and ff after −32. The cause is that the gain is trimmed once, at calibration, while the fine DAC's gain halves across its range (its sources work in triode on the header's drop). An offset of a fraction of a code alone, with the gain unchanged, spreads the bandwidth over 4.30 to 9.13 MHz at tt, which the bandwidth and peaking rows now take (section 4.12). No fix is in the design yet. A gain trim repeated in lock, or a DAC whose gain holds over its range with the regulated ring of the redesign, would be needed. Until then the cases print these figures beside the rows (Ikadro loop model, section 4.7).
+The model's supply step and drift cases (`model` bench at 9de5470, tt, ss and ff, model figures on schematic block parameters) miss three rows. The ring pushes 0.24 to 0.27 % a millivolt, so a 10 mV step moves it by 95 to 109 MHz and drops lock at every corner. The largest step that still holds the lock flag is 1.5 to 1.75 mV either way (`model` bench at b4ba2e3, Ikadro loop model, section 4.9). After −10 mV the frequency loop steps the band before the hand-over, and the relock takes 254 to 274 cycles against the 200 of the relock row. After +10 mV the code lands 56 to 71 codes lower, and after −10 mV at tt and ss one band up at fine 101 to 115, where the DCO gain is 27 to 39 % higher than at the trim, and the bandwidth reaches 10.4 to 13.2 MHz. A drift of 32 codes holds lock but moves the DCO gain by 17 to 20 %, which gives 3.81 MHz at tt after +32 and 11.3 MHz at ss and ff after −32. The cause is that the gain is trimmed once, at calibration, while the fine DAC's gain halves across its range (its sources work in triode on the header's drop). An offset of a fraction of a code alone, with the gain unchanged, spreads the bandwidth over 4.30 to 9.13 MHz at tt, which the bandwidth and peaking rows now take (section 4.12). No fix is in the design yet. A gain trim repeated in lock, or a DAC whose gain holds over its range with the regulated ring of the redesign, would be needed. Until then the cases print these figures beside the rows (Ikadro loop model, section 4.7).
 
 ### 4.12 Jitter transfer swept on one chip
 

@@ -101,7 +101,7 @@ The executable is called as `ikadro_model PARAMS COMMAND [options]`. It prints `
 | `bandwidth [--csv FILE]` | At N = 8, 12 and 16, at 0.25, 0.5, 1, 1.5 and 2 TDC steps peak and, from 1 to 2 steps, at sub-code offsets of 0 to 7/8 of a code, a sinusoidal reference phase modulation swept from 0.5 MHz on a logarithmic grid, refined about the peak and bisected ten times on the −3 dB crossing, every frequency from its own lock and without noise, then the lowest two-step modulation above the grid that trips the selector | `bandwidth_mhz` and `peaking_db` over 1 to 2 steps and every offset, `bandwidth_mhz_nN_Astep` and `peaking_db_nN_Astep` for every pair, `selector_trip_mhz_2step` |
 | `jitter [--seed 1] [--psd FILE] [--edges 1048576]` | N = 16 locked, DCO edges over about 260 µs, integrated from 10 kHz to 100 MHz, with every source on and with none, then each source's part through the linear loop matched to the two-step bandwidth | `jitter_ps`, `deterministic_ps`, `random_estimate_ps`, `random_ps_<source>`, `share_pct_<source>`, `split_bandwidth_mhz_n16_2step` |
 | `agree --band --fine-q88 --target --kp-q12 --ki-q12 --offset-hz --start-ps --edges --csv [--n 16]` | The transistor loop's register writes in the manual mode, with the DCO offset to N·f_ref plus the given offset at the preset's rounded code, and the ring's start phase shifted so that the first judged edge sees the given error | per-edge csv `time_ns,error_ps,dco_cycles` |
-| `supply --pushing-pct-per-mv [--step-mv 10] [--window 8192] [--csv FILE]` | A supply step of either sign from lock at N = 16 | `supply_step_up_*`, `supply_step_down_*` |
+| `supply --pushing-pct-per-mv [--step-mv 10] [--window 8192] [--bracket-cycles 2048] [--csv FILE]` | A supply step of either sign from lock at N = 16, then a search each way for the largest step that holds the lock flag | `supply_step_up_*`, `supply_step_down_*`, `supply_hold_up_mv`, `supply_drop_up_mv`, `supply_hold_down_mv`, `supply_drop_down_mv` |
 | `drift [--codes 32] [--ramp-us 100] [--hold 8192] [--csv FILE]` | A slow drift that moves the locked code by the given codes either way | `drift_up_*`, `drift_down_*` |
 | `tone --pushing-pct-per-mv [--tone-mhz 1,5,20,50] [--limit-ps 5] [--base-ps] [--csv FILE]` | The jitter run with a sinusoidal supply tone, its amplitude searched at each tone frequency | `supply_tone_mv_at_5ps_<f>mhz` |
 
@@ -288,6 +288,41 @@ At 20 and 50 MHz the response is linear: the tone's part in quadrature grows wit
 
 In the bench's run at 6bf751b the pushing run took 38, 36 and 44 s of CPU at tt, ss and ff (`pushing_cpu_s`), the `supply` and `drift` commands 13 to 15 s together at each corner, most of it in the drift's ramp before every frequency of its sweeps, and the `tone` command 47 s at tt, so the bench's additions come to 99, 49 and 58 s.
 
+### 4.9 Supply step held in lock
+
+The `supply` command also finds, for a step up and a step down, the largest supply step that holds the lock flag and the smallest that drops it, to 0.25 mV. A step holds when the lock flag stays set in every one of the 2048 reference cycles after it. Each run starts from its own start-up and lock at N = 16, clears the sticky errors and runs 512 cycles before the step, as the step case does, so the runs differ in the step alone. The 2048 cycles span eight windows of the harmonic check (Ikadro logic, section 5.6) and more than ten times the loop's response to a step that it holds. At tt a step of 1.5 mV either way moves the fine code by 11 to 12 codes, and the code's 32-cycle mean is within half a code of its final value by cycle 180, while every step that drops the flag does so within 84 cycles.
+
+The search runs on a grid of 0.25 mV. A run without a step must hold. The step doubles from 1 mV until one drops (64 mV at most) and is then bisected to one grid step. Every grid step from zero to twice the dropped step is run as well, and the count of changes between holding and dropping over all runs is printed. A count other than one adds a note that lists the steps held above the smallest step dropped. The dropped step is run once more for its first fall of the flag and its relock, counted from the step (`measure_relock`, as in the relock row). The search is `bracket_step` in `supply.hpp`, and a search that cannot bracket (the flag falls without a step, or no step up to 64 mV drops it) fails the command. The printed figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| `supply_hold_up_mv`, `supply_hold_down_mv` | Largest step held, mV |
+| `supply_drop_up_mv`, `supply_drop_down_mv` | Smallest step dropped, one grid step above |
+| `supply_drop_<way>_first_drop_cycle` | First cycle without the lock flag at the dropped step |
+| `supply_drop_<way>_relock_cycles` | Relock from the dropped step |
+| `supply_bracket_<way>_trials` | Runs of the search, the check included |
+| `supply_bracket_<way>_crossings` | Changes between holding and dropping over those runs |
+| `supply_bracket_cpu_s` | CPU time of both searches |
+
+The results at each corner are listed below. They come from the `model` bench at b4ba2e3, run by `signoff sim` at tt, ss and ff, and are model figures on schematic block parameters. The supply tone comes from the same run at tt, the one corner at which the jitter row is measured (section 4.8).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Pushing at 4.0 GHz | 0.264 %/mV (10.55 MHz) | 0.274 %/mV (10.93 MHz) | 0.237 %/mV (9.47 MHz) |
+| Step up: held, dropped | 1.75 mV, 2.00 mV | 1.50 mV, 1.75 mV | 1.75 mV, 2.00 mV |
+| Step up held, as a frequency step | 18.5 MHz | 16.4 MHz | 16.6 MHz |
+| Step up dropped: flag falls, relock | cycle 16, 107 cycles | cycle 24, 115 cycles | cycle 20, 111 cycles |
+| Step down: held, dropped | 1.50 mV, 1.75 mV | 1.50 mV, 1.75 mV | 1.75 mV, 2.00 mV |
+| Step down held, as a frequency step | 15.8 MHz | 16.4 MHz | 16.6 MHz |
+| Step down dropped: flag falls, relock | cycle 20, 111 cycles | cycle 18, 109 cycles | cycle 20, 147 cycles |
+| Crossings (runs up, down) | 1 (17, 15) | 1 (15, 15) | 1 (17, 17) |
+| Supply tone at the 5 ps jitter limit, 1 to 50 MHz | 0.201 to 0.616 mV | not run | not run |
+| CPU of both searches | 0.13 s | 0.19 s | 0.14 s |
+
+The held step is a limit of this DCO. The ring runs on the supply less the header's drop and pushes 9.5 to 10.9 MHz a millivolt at 4.0 GHz, while the proportional path corrects about 12.6 MHz. A step of 1.5 to 1.75 mV is held because the integral path takes up the rest before the unwrapped error passes four steps, and a step of 1.75 to 2 mV (18.5 to 21.1 MHz) drops the lock flag, sets the loss-of-lock error and relocks through the frequency loop in 107 to 147 cycles, within the relock row's 200. A supply change slower than the loop's response is followed, as the drift case of section 4.7 shows. The supply tone that the jitter row allows at tt (0.20 to 0.23 mV from 1 to 20 MHz) lies well below the held step, and every run of that search held the lock flag, up to 0.28 mV at 1 MHz (15.6 ps). A supply that meets the jitter row therefore holds lock through its ripple, and the jitter row, not lock, sets its limit. The receiver's delay and the samplers' thresholds, which also move with the supply, are left out of the model.
+
+The bracket did not change with the length of the runs. Run with `ikadro_model` at b4ba2e3 on the same parameter files with the pushing as printed, 8192 cycles in place of 2048 gave the same bracket at every corner, and so did 32768 cycles at tt and ss. A scan of every 0.25 mV step from 0.25 to 15 mV either way over 8192 cycles, made once with the library at the same commit on those files, changed from holding to dropping once at each corner, with the flag's first fall at cycle 84 at the latest.
+
 ## 5 Library
 
 The classes of the library are listed below.
@@ -302,6 +337,7 @@ The classes of the library are listed below.
 | `firmware.hpp` | `start_manual`, `manual_case`, `start_automatic`, `wait_locked`, `kp_cycles`, `ki_share` | register sequences of both modes, and the gains that the manual mode's case copies from the automatic mode |
 | `commands.hpp` | `measure_transfer` | bandwidth and peaking of the automatic mode at one N and amplitude, offset 0, as the `bandwidth` command measures them |
 | `relock.hpp` | `record_move`, `record_cycles`, `measure_relock`, `relock_moves` | a move's record, a record without a write (after a supply step or during a drift), its relock, lock flag's return and phase settling, and the 72 moves in one circuit |
+| `supply.hpp` | `bracket_step`, `supply_step`, `flag_held` | the search for the step that drops the lock flag, one supply step's record from lock at N = 16, and whether the flag held through a record |
 
 ## 6 Verification
 
@@ -316,6 +352,8 @@ The classes of the library are listed below.
 | Total phase | The PHASE register follows floor(8φ_s) in every one of about 1200 cycles at frequency errors of 0, 3, −7 and 40 MHz with the counter running |
 | Manual loop | The loop locks about the samplers' threshold with 16 DCO cycles in every cycle, and a bus write reads back |
 | Relock | On a hand-made record of a move, relock waits for the lock flag at cycle 73 while the phase alone settles at cycle 4 and the phase loop at cycle 41, and a wrong count or a phase beyond one step restarts the hold |
+| Step search | Boundaries at 1.6 and 3.1 mV are bracketed by 1.5 and 1.75 and by 3.0 and 3.25 mV with one crossing, a step held above a smaller dropped step shows three crossings, and a flag that falls without a step or a step that never drops fails |
+| Supply bracket | On the synthetic table at 0.264 %/mV, the bracket either way is a single grid step of 0.25 mV, the step at the hold figure holds the lock flag for 2048 cycles and the step at the drop figure drops it |
 | White FM | The displacement variance grows as c·t within 5 % |
 
-All 33 checks pass.
+All 44 checks pass.
