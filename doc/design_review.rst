@@ -8,7 +8,7 @@ Ikadro design review
 1 Review cases
 --------------
 
-The plan was reviewed twice before design work by reviewers who had only the specification and the plan, and again after the first transistor loop against its netlists, decks and runs (cases RV-1 to RV-13), and after the model, corner and logic landings (cases RV-14 to RV-29). The table below holds every case that applies to the design, its severity, the fix taken into the plan or the design, and the test or run that covers it. A case marked "not yet run" has its reason in the same cell, and its part stands in ``signoff/pending``.
+The plan was reviewed twice before design work by reviewers who had only the specification and the plan, and again after the first transistor loop against its netlists, decks and runs (cases RV-1 to RV-13), after the model, corner and logic landings (cases RV-14 to RV-29), and after the flow, fault and repair landings, with a reading of the plan's work beyond the specification (cases RV-30 to RV-42). The table below holds every case that applies to the design, its severity, the fix taken into the plan or the design, and the test or run that covers it. A case marked "not yet run" has its reason in the same cell, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +219,68 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - medium
      - ``start`` restarts the trim from any state, and the sequencer ignores a trim's or a band search's end in the cycle it starts one, since the band search had the same race (``doc/failures.md``, section 4.13).
      - ``logic`` testbench, ``restart_in_trim`` at tt, ss and ff, a start at every cycle of the first trim: 1, 3 and 10 of 101 writes stored a stale D before, none after. ``restart_in_search`` at tt, ss and ff, a start at every cycle of the searches of N = 8, 12 and 16: 2 of 105 writes stored N = 8 on another band before, none after.
+   * - RV-30
+     - The overshoot row's out-of-reach entries were sentences, and signoff reads each as the path of a record file, so the row could not be read as out of reach.
+     - medium
+     - The locked row names three record files, and each attempt has its record with its method, gains, runs by commit, figures at tt, ss and ff and the best figure over the three (58 %, attempt 2, at bf7ecc2).
+     - ``doc/attempts/agree_overshoot_1.md`` to ``_3.md``; ``signoff run`` in the clean-clone CI run prints the row as unmet and recorded out of reach, and ``signoff/pending`` gives its best figure.
+   * - RV-31
+     - At tt a supply step of 2 mV moves the ring by 21 MHz, past the proportional path's reach, and drops the lock flag.
+     - high
+     - Not repaired in this DCO: the regulated DCO of the plan, section 7.1, removes it. The model's supply case finds by bisection, to 0.25 mV, the largest step that holds the flag and the smallest that drops it, each way, and the datasheet states them as a limit of this DCO beside the supply tone that the jitter row allows.
+     - ``model`` bench at b4ba2e3 (``supply_hold_*_mv``, ``supply_drop_*_mv``): held 1.75, 1.50 and 1.75 mV up and 1.50, 1.50 and 1.75 mV down at tt, ss and ff, dropped 0.25 mV above each, relock after a drop 107 to 147 cycles; model test ``supply_bracket``.
+   * - RV-32
+     - The lock point's sub-code offset alone spreads the bandwidth at tt over 4.30 to 9.12 MHz, 0.30 MHz inside the row, and at twice the wire load it falls to 3.93 MHz.
+     - high
+     - No fix in the design that the specification closes: the bandwidth and peaking rows already take the worst over every offset. The first-order modulator on the fine code (plan, section 7.2) is the later work that holds the bandwidth within 15 %.
+     - ``model`` bench at every corner, bandwidth over one to two steps and eight sub-code offsets (least 4.30, 4.51 and 4.45 MHz at bf7ecc2); ``doc/wire_study.md`` for twice the load. Not yet run with a modulator, which is work beyond the specification.
+   * - RV-33
+     - The DAC's sources work in triode, so the DCO gain halves over the fine range, and a drift of 32 codes after the trim moves the bandwidth to 3.81 MHz at tt and 11.3 MHz at ss and ff.
+     - medium
+     - Not repaired in this DCO, written down as a limit (``doc/failures.md``, section 4.11). The regulated DCO's current DAC on the reference node (plan, section 7.1) is to hold the gain over codes 32 to 223 within ±15 %.
+     - ``model`` bench drift case at tt, ss and ff; ``dco`` bench's fine margin on the measured curve. The gain row of the regulated DCO is not yet run, because that DCO is work beyond the specification.
+   * - RV-34
+     - The routed logic draws 1.12 mW at 250 MHz at the slow corner, 167 µW of it leakage of the LVT and SLVT cells, near the DCO's own power.
+     - low
+     - None now. The datasheet gives the logic's power beside the analog power. Gating the calibration blocks' clocks after calibration is later work.
+     - ``flow`` bench in every CI run (``logic_power_uw``, with the leakage read from its power report); ``doc/datasheet.md``, section 6.
+   * - RV-35
+     - The doubled-wire table named its runs by absolute paths of the machine that made them.
+     - low
+     - ``doc/wire_study.py`` names each run by its folder from ``build/`` on and by its commit, and refuses a folder outside a ``build/`` tree. The table's text was changed to match.
+     - ``doc/wire_study.md``, section 3; ``make wire-table``.
+   * - RV-36
+     - CI took 69.2 minutes of wall time and 288.8 of CPU on the review's machine, past the budget, and the two model faults reran the model bench at three corners one after another.
+     - medium
+     - Each model fault aims at the project row ``bandwidth_tt``, the bandwidth row's figure and limits at tt alone, so it reruns one model bench. ``.ci/run`` prints the faults' wall time apart.
+     - The clean-clone CI run's ``CI time`` lines in the README, section 3: @@CI@@.
+   * - RV-37
+     - Under the DAC-mirror fault the model bench's threshold deck at ff stopped on a collapsed time step at the kit buffer of ``pll_en``, so the row had no figure, and the loop bench retried the same deck with a nudged clock edge.
+     - medium
+     - @@RV37FIX@@
+     - @@RV37RUN@@
+   * - RV-38
+     - With the regulator's reference a low-passed fraction of the supply, the ring still follows the supply below 10 kHz, and the code reaches its rail 4.5 to 12.6 µs after a 10 mV step.
+     - high
+     - Plan, section 7.1: a supply-independent reference, RC-filtered for noise and precharged at start, a DC pushing row, and an 80 µs supply-step case in the model with the filter in it.
+     - Not yet run: the regulated DCO is work beyond the specification, with its rows in the project's own configuration.
+   * - RV-39
+     - At ss the ring reaches 4.48 GHz only through the fully-on header, which leaves no headroom for a regulator or for DAC sources in saturation.
+     - high
+     - Plan, section 7.1: the ring must reach 4.4 GHz at ss at a regulated node near 0.61 V, by cutting the bank's fixed capacitance and switch parasitics, and the DAC sources from the supply into the ring node are dropped. A short feasibility bench at ss comes first.
+     - Not yet run: work beyond the specification.
+   * - RV-40
+     - A code current ahead of the reference filter settles in 16 µs, and a DAC on the regulated node is cancelled by the regulator's loop, so the trim would see an eighth of the gain.
+     - high
+     - Plan, section 7.1: the code enters after a buffer of the filtered reference, into a series resistor, with the ring-node DAC removed, and a 32-code step reaches 90 % within 2 ns.
+     - Not yet run: work beyond the specification.
+   * - RV-41
+     - A fast move trusted a table entry stored before a drift, and could raise the lock flag at the wrong harmonic for up to 256 cycles.
+     - high
+     - Plan, section 7.2: the stored code is shifted by the present N's drift since it was stored, a harmonic check runs at the start of every fast move with the flag held low until it passes, and the 45-cycle target is judged after the drift case.
+     - Not yet run: fast moves are work beyond the specification. The present moves take the frequency loop before the phase loop and relock within the relock row (``model`` bench, ``make test-bringup``).
+   * - RV-42
+     - With a modulator on the fine code, integer plus carry at code 255 wraps to 0 and drops the DCO by its whole fine range for a cycle.
+     - medium
+     - Plan, section 7.2: integer plus carry is clamped at the top code, the rail rule reads the PI filter's integer part, and the trim's target follows the modulator's CTRL bit.
+     - Not yet run: the modulator is work beyond the specification. The present PI filter saturates at 0 and 255 (``pi_filter`` unit test).
