@@ -27,7 +27,7 @@ Step 2 moves from 16 to 8, back to 16 and on to 12, and then from 12 to every ot
 
 ## 3 Results
 
-The figures below come from `make bringup` at 34b5c4f, which runs the firmware on the loop model without noise, with each corner's parameters made from the logic bench's DCO tables (the model bench's schematic block runs). Cycles are reference cycles from the write to the read that saw the lock flag.
+The figures below come from `make bringup` at 7d1742b, which runs the firmware on the loop model without noise, with each corner's parameters made from the logic bench's DCO tables (the model bench's schematic block runs). Cycles are reference cycles from the write to the read that saw the lock flag.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

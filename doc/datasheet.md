@@ -155,13 +155,13 @@ In manual mode the band, preset fine code, gains, target threshold and enables c
 
 ### 2.4 Bring-up code
 
-The bring-up code powers up, calibrates and locks the clock through the register bus with the sequence of section 2.1, changes N in both directions while the clock runs, and reports a band search that runs out (N = 16 requested at ss with the top enabled band lowered). Its runs against the model at each corner, from @@FILL(bring-up run, bench and commit)@@, are listed below.
+The bring-up code powers up, calibrates and locks the clock through the register bus with the sequence of section 2.1, changes N in both directions while the clock runs, and reports a band search that runs out (N = 16 requested at ss with the top enabled band lowered). Its runs against the model at each corner, from `make bringup` at 7d1742b (the loop model without noise, on the logic bench's DCO tables from the model bench's schematic block runs), are listed below.
 
 | Corner | Worst relock over its moves | Errors reported |
 |---|---|---|
-| tt | @@FILL(bring-up worst relock cycles at tt)@@ | @@FILL(bring-up errors reported at tt)@@ |
-| ss | @@FILL(bring-up worst relock cycles at ss)@@ | @@FILL(bring-up errors reported at ss)@@ |
-| ff | @@FILL(bring-up worst relock cycles at ff)@@ | @@FILL(bring-up errors reported at ff)@@ |
+| tt | 73 cycles (19 moves, 73 each) | none after power-up and the moves; request bit for N = 7, N = 17 and the override, lock held; N = 16 locks in 73 cycles with the top band at 123, which reaches 5.93 GHz here |
+| ss | 109 cycles (12 to 15) | none after power-up and the moves; request bit for N = 7, N = 17 and the override, lock held; run-out bit read 46 cycles after N = 16 with the top band at 123 (3.759 GHz at fine 255), relock in 72 cycles once BAND is restored |
+| ff | 109 cycles (12 to 13) | none after power-up and the moves; request bit for N = 7, N = 17 and the override, lock held; N = 16 locks in 73 cycles with the top band at 123, which reaches 9.40 GHz here |
 
 ## 3 Results
 
@@ -301,13 +301,15 @@ The ring runs from the supply through a header that is fully on, so its frequenc
 
 ### 4.4 Supply tolerance
 
-A supply step moves this DCO by about 10 MHz a millivolt, against about 12.6 MHz that the phase loop's proportional path reaches, and this sets the supply steps that the loop can hold. They are a limit of this DCO, which is measured and not repaired in this release. On the model a step of ±10 mV drops lock at every corner, the relock after −10 mV takes 238 to 254 cycles, past the relock row's 200, and the bandwidth at the new code reaches 13.2 MHz, because the gain is trimmed only at calibration (`model` bench, CI at bf7ecc2). The largest step that holds lock and the smallest that drops it at each corner, from @@FILL(supply step run, bench and commit)@@, are listed below as model figures on schematic block parameters.
+A supply step moves this DCO by about 10 MHz a millivolt, against about 12.6 MHz that the phase loop's proportional path reaches, and this sets the supply steps that the loop can hold. They are a limit of this DCO, which is measured and not repaired in this release. On the model a step of ±10 mV drops lock at every corner, the relock after −10 mV takes 238 to 254 cycles, past the relock row's 200, and the bandwidth at the new code reaches 13.2 MHz, because the gain is trimmed only at calibration (`model` bench, CI at bf7ecc2). The largest step that holds lock and the smallest that drops it at each corner, from the `model` bench at b4ba2e3 (a bisection to 0.25 mV each way, each step held for 2048 reference cycles after it), are listed below as model figures on schematic block parameters.
 
 | Corner | Largest step that holds lock | Smallest step that drops lock |
 |---|---|---|
-| tt | @@FILL(largest supply step held at tt, mV)@@ | @@FILL(smallest supply step dropped at tt, mV)@@ |
-| ss | @@FILL(largest supply step held at ss, mV)@@ | @@FILL(smallest supply step dropped at ss, mV)@@ |
-| ff | @@FILL(largest supply step held at ff, mV)@@ | @@FILL(smallest supply step dropped at ff, mV)@@ |
+| tt | +1.75 mV and −1.50 mV | +2.00 mV and −1.75 mV, relock in 107 and 111 cycles |
+| ss | +1.50 mV and −1.50 mV | +1.75 mV and −1.75 mV, relock in 115 and 109 cycles |
+| ff | +1.75 mV and −1.75 mV | +2.00 mV and −2.00 mV, relock in 111 and 147 cycles |
+
+Each search crossed from hold to drop once. A supply step of more than 1.5 mV at the clock generator's supply therefore drops the lock flag at some corner, sets the loss-of-lock error and relocks within 147 cycles, inside the relock row. The supply must be filtered or regulated for this DCO to hold lock through load steps. For a periodic ripple the jitter row is the tighter limit, as the next table shows.
 
 The supply tone that takes the integrated jitter to the jitter row's 5 ps at tt is listed below. The figures come from the `model` bench in CI at bf7ecc2, as model figures on schematic block parameters, with the receiver's and samplers' supply dependence left out.
 
