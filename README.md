@@ -26,7 +26,8 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 | top level | `analog/ikadro.sp` | blocks, phase buffers, kit-cell code drivers and wire loads |
 | logic | `rtl/*.sv` | sequencer, band search, gain trim, loop selector, frequency loop, PI filter, lock detection and registers |
 | loop model | `model/*` | event-driven C++ model of the loop around the Verilated logic |
-| measurement | `measure/*` | C++ lock, phase-spacing, jitter and agreement measurement from edge times |
+| measurement | `measure/*` | C++ lock, phase-spacing, jitter, spur and agreement measurement from edge times |
+| bring-up | `bringup/*` | C++ firmware that starts, locks and moves the clock through the register bus, run on the loop model |
 
 ## 2 Results
 
@@ -213,9 +214,11 @@ Other targets are listed below.
 | `make wire-study` | every bench with a row at tt, ss and ff with the wire loads doubled, then the margin table of `doc/wire_study.md` against the one-times run in `WIRE_BASE` (`make wire-table` writes the table alone) |
 | `make wire-sensitivity` | ring frequency, DCO gain and sampler figures at tt with one group of nets at twice its wire load |
 | `make tables` | gm/ID and delay tables of the kit, written into `tables/` |
-| `make plots` | tuning curves and lock transient, written into `doc/img/` |
+| `make plots` | tuning curves and lock transient, written into `doc/img/` (needs Python's matplotlib, `pip install matplotlib`) |
 | `make rtl-test` | unit testbenches of the logic under Icarus |
 | `make model` | the loop model, `build/bin/ikadro_model` |
 | `make test-model` | short tests of the model |
 | `make logic-bench` | self-checking logic testbench on the model |
+| `make bringup` | bring-up firmware on the loop model at tt, ss and ff, with every register step, relock and error it read |
+| `make test-bringup` | short test of the bring-up firmware, part of `make test` |
 | `make flow` | stock OpenROAD flow of the logic at 250 MHz in `build/flow`, then the layout PNG (`make flow-plot` redraws it) |
