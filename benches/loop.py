@@ -710,18 +710,12 @@ def sequence(preset, kp, ki, kdco, behavioural, corner, workdir, step):
 # point run's frequency and gain, the walk's block figures and the sampler
 # and retimer thresholds of the model bench's short deck.
 
-THRESHOLD_TRIES = 3
-RISE_NUDGE = 0.02
-FALLBACK_STEP = 4e-12       # last try of the threshold deck
-
-
 class Thresholds:
     """The threshold deck, run beside the settling deck in its own folder."""
 
     def __init__(self, seed_name=modellib.SEED_NAME, folder="thresholds"):
         self.thread = None
         self.result = None
-        self.notes = []
         self.cpu = 0.0
         self.seed_name = seed_name
         self.folder = folder
@@ -732,40 +726,15 @@ class Thresholds:
         folder = os.path.join(workdir, self.folder)
         os.makedirs(folder, exist_ok=True)
 
-        # At ff the threshold deck's time step collapsed on ref_in before
-        # the first edge for one exact clock shape and not for another 2 %
-        # off it, so a collapse is tried again on a clock edge 2 % slower,
-        # and last at a 4 ps largest step.
         def job():
             first = len(dcolib.CPU_SECONDS)
             try:
-                attempts()
+                self.result = modellib.thresholds(folder, corner, blocks["slope"],
+                                                  blocks["p0_rise"], self.seed_name)
+            except Exception as error:  # noqa: BLE001
+                self.result = error
             finally:
                 self.cpu = sum(dcolib.CPU_SECONDS[first:])
-
-        def attempts():
-            tries = [(blocks["p0_rise"] * (1 + RISE_NUDGE * attempt), modellib.THRESH_STEP)
-                     for attempt in range(THRESHOLD_TRIES)]
-            tries.append((blocks["p0_rise"], FALLBACK_STEP))
-            for attempt, (rise, step) in enumerate(tries):
-                try:
-                    self.result = modellib.thresholds(folder, corner, blocks["slope"], rise,
-                                                      self.seed_name, step)
-                    self.result["tries"] = attempt + 1
-                    self.result["p0_rise"] = rise
-                    self.result["step"] = step
-                    return
-                except dcolib.SimulationError as error:
-                    self.result = error
-                    if "Timestep too small" not in str(error):
-                        return
-                    # signoff voids a run whose output holds ngspice's own message
-                    self.notes.append(f"the threshold deck's step collapsed with a clock edge of "
-                                      f"{rise * 1e12:.2f} ps and a largest step of "
-                                      f"{step * 1e12:.0f} ps, so it runs again")
-                except Exception as error:  # noqa: BLE001
-                    self.result = error
-                    return
 
         self.thread = threading.Thread(target=job)
         self.thread.start()
@@ -774,8 +743,6 @@ class Thresholds:
         if self.thread is None:
             fail("the threshold deck never started")
         self.thread.join()
-        for note in self.notes:
-            print(f"note: {note}")
         if isinstance(self.result, Exception):
             fail(f"sampler thresholds: {self.result}")
         return self.result
@@ -832,8 +799,6 @@ def agreement(corner, workdir, case, preset):
         print(f"block_sampler{k}_rise_ps = {1e12 * thresholds['rise'][k]:.2f}")
     print(f"block_counter_retime_ps = {1e12 * thresholds['retime']:.2f}")
     print(f"block_counter_load_ps = {1e12 * thresholds['load']:.2f}")
-    print(f"block_thresholds_tries = {thresholds['tries']}")
-    print(f"block_thresholds_step_ps = {thresholds['step'] * 1e12:.0f}")
     print(f"block_thresholds_cpu_s = {THRESHOLDS.cpu:.1f}")
 
     before = children_cpu()

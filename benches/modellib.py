@@ -487,14 +487,20 @@ def pushing(workdir, vdd, band, fine):
 # crossing of its own run, and the receiver's coupling may still be settling.
 # The first reference edge bisects the rising input crossings and the
 # retimer, the second the falling input crossings.
+#
+# The deck takes one largest step of 2 ps through the whole run and the
+# default sparse solver. A step of 5 ps taken while the counter's flops still
+# switched after a clock edge left NaN in the solution, and every retry
+# started from it. With KLU the run also stopped after the time step had
+# landed exactly on a source's breakpoint by its own stride, which the old
+# breakpoint grid about each edge made likely.
 
 SEED_NAME      = "alder"
 THRESH_FIRST   = 1.0e-9      # first rising edge of ref_in in the threshold deck
 THRESH_STEPS   = 8
 THRESH_SPAN    = (-20e-12, 160e-12)   # bracket about each ref_in edge
-THRESH_STEP    = 5e-12       # largest time step away from the edges
-GRID_STEP      = 2e-12       # time step limit about each edge
-GRID_SPANS     = ((-60e-12, 700e-12), (-60e-12, 250e-12))
+THRESH_STEP    = 2e-12       # largest time step, through the whole run
+THRESH_SOLVER  = ".option rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap"
 CLOCK_HZ       = TARGET_HZ
 CLOCK_LEAD     = 0.5e-9      # clock burst about the first edge, before and after
 CLOCK_TRAIL    = 0.8e-9
@@ -561,22 +567,7 @@ def clock_points(first, period, count, vdd, width):
     return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
 
-def grid_lines(edges):
-    times = []
-    for edge, (begin, end) in zip(edges, GRID_SPANS):
-        when = edge + begin
-        while when <= edge + end:
-            times.append(when)
-            when += GRID_STEP
-    lines = ["* breakpoints that hold the time step about each decision",
-             "Vgrid    grid 0 PWL("]
-    for index in range(0, len(times), 8):
-        lines.append("+ " + " ".join(f"{t:.6g} 0" for t in times[index:index + 8]))
-    return lines + ["+ )", "Rgrid    grid 0 1k"]
-
-
-def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, edges, stop,
-                   step=THRESH_STEP):
+def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, edges, stop):
     """rising, falling: crossing times of each sampler's inputs at the two
     edges; clock: time of the p0 crossing nearest the first edge."""
     vdd = env["vdd"]
@@ -634,15 +625,13 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
              + [f"v(q{k})" for k in range(8)] + [f"v({net})" for net in counts])
     lines += [
         "",
-        *grid_lines(edges),
-        "",
-        benchlib.SOLVER,
-        *benchlib.transient(stop, step, "thresholds.dat", saves),
+        THRESH_SOLVER,
+        *benchlib.transient(stop, THRESH_STEP, "thresholds.dat", saves),
     ]
     return "\n".join(lines)
 
 
-def thresholds(workdir, env, slope, p0_rise, seed_name=SEED_NAME, step=THRESH_STEP):
+def thresholds(workdir, env, slope, p0_rise, seed_name=SEED_NAME):
     """Threshold of every sampler at its rising and falling input crossing
     and of the retimer, each against the ref crossing at vdd/2 (positive =
     decides later), and the count's load after the retimed p0 edge."""
@@ -663,7 +652,7 @@ def thresholds(workdir, env, slope, p0_rise, seed_name=SEED_NAME, step=THRESH_ST
         text = threshold_deck(env, netlist, names,
                               [middle[("rise", k)] for k in range(8)],
                               [middle[("fall", k)] for k in range(8)],
-                              middle[("clock", 0)], slope, p0_rise, edges, stop, step)
+                              middle[("clock", 0)], slope, p0_rise, edges, stop)
         data = benchlib.run_all(workdir, [("thresholds", text, stop)], parallel=1)["thresholds"]
         with open(os.path.join(workdir, "thresholds.log")) as handle:
             spent += float(re.findall(r"ngspice_cpu_s = ([0-9.]+)", handle.read())[-1])
