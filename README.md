@@ -142,8 +142,8 @@ The other blocks are summarised below.
 
 | Figure | Value | Run |
 |---|---|---|
-| Ring phase noise at 4.0 GHz, 100 kHz, 1 MHz and 10 MHz | −68.8, −93.0 and −113.8 dBc/Hz (an estimate from the impulse sensitivity function and `.noise`) | `noise` bench, tt, band 111 fine 156, 1.54 mW of top-level power |
-| Phase noise at 1 MHz by source | stage PMOS 35.9 %, stage NMOS 29.6 %, cross-coupled pairs 27.3 %, header and bias 4.3 %, DAC 2.9 % | `noise` bench, tt |
+| Ring phase noise at 4.0 GHz, 100 kHz, 1 MHz and 10 MHz | −68.7, −92.9 and −113.7 dBc/Hz (an estimate from the impulse sensitivity function and `.noise`) | `noise` bench (`make noise`) at 21f4ecb, tt, band 111 fine 156, 1.54 mW of top-level power, 619 s of CPU |
+| Phase noise at 1 MHz by source | stage PMOS 34.1 %, stage NMOS 32.1 %, cross-coupled pairs 26.6 %, header and bias 4.2 %, DAC 2.9 % | `noise` bench at 21f4ecb, tt |
 | Phase spacing error at 4.0 GHz, worst of 20 mismatch seeds | 1.82 ps (tt), 1.70 ps (ss), 1.94 ps (ff) | `phases` bench, each corner, clean-clone CI run at bf7ecc2 |
 | Phase spacing error with no mismatch | 1.49 ps | `phases` bench, tt |
 | Ring frequency at a 1, 2.5, 4 and 5 ps largest step | 4005.7, 4003.9, 4000.5 and 3997.5 MHz; the 2 ps run stopped on a collapsed step (`doc/failures.md`, section 1.9) | `steps` bench, tt |

@@ -352,17 +352,17 @@ Note that outside the judged range the quarter-step peaking at ss (1.57 dB) and 
 
 ### 5.2 Phase noise
 
-The ring's phase noise is an estimate from the impulse sensitivity function and `.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient. It is listed below, from the `noise` bench at tt at band 111 and fine 156 with 1.54 mW of top-level power (schematic, recorded at b6fe900).
+The ring's phase noise is an estimate from the impulse sensitivity function and `.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient. It is listed below, from the `noise` bench at tt at band 111 and fine 156 with 1.54 mW of top-level power (schematic, `make noise` at 21f4ecb).
 
 | Offset | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|
-| Free-running phase noise at 4.0 GHz | −68.8 dBc/Hz | −93.0 dBc/Hz | −113.8 dBc/Hz |
+| Free-running phase noise at 4.0 GHz | −68.7 dBc/Hz | −92.9 dBc/Hz | −113.7 dBc/Hz |
 
-At 1 MHz the noise splits into stage PMOS 35.9 %, stage NMOS 29.6 %, cross-coupled pairs 27.3 %, header and bias 4.3 % and DAC 2.9 %. The spectrum by source is plotted below.
+At 1 MHz the noise splits into stage PMOS 34.1 %, stage NMOS 32.1 %, cross-coupled pairs 26.6 %, header and bias 4.2 % and DAC 2.9 %. The spectrum by source is plotted below.
 
 ![Ring phase noise by source at tt](img/phase_noise_tt.png)
 
-*Figure 3. Free-running ring phase noise at 4.0 GHz by device group at tt, from the `noise` bench, an estimate from the impulse sensitivity function and `.noise` on the schematic, drawn at a434622 before the DCO's enable tapers. The triangle marks the ring's target of −88 dBc/Hz at 1 MHz (Ikadro architecture, section 3.3).*
+*Figure 3. Free-running ring phase noise at 4.0 GHz by device group at tt, from the `noise` bench, an estimate from the impulse sensitivity function and `.noise` on the schematic, run and drawn with `make noise` at 21f4ecb. The triangle marks the ring's target of −88 dBc/Hz at 1 MHz (Ikadro architecture, section 3.3).*
 
 ### 5.3 Integrated jitter by source
 
