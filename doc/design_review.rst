@@ -253,12 +253,12 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - CI took 69.2 minutes of wall time and 288.8 of CPU on the review's machine, past the budget, and the two model faults reran the model bench at three corners one after another.
      - medium
      - Each model fault aims at the project row ``bandwidth_tt``, the bandwidth row's figure and limits at tt alone, so it reruns one model bench. ``.ci/run`` prints the faults' wall time apart.
-     - The clean-clone CI run's ``CI time`` lines in the README, section 3: @@CI@@.
+     - The clean-clone CI run at b64bac9: faults 563 s of wall time after the rows (1135 s at 71c8116), ``header_length`` caught at tt at 3.955 MHz. That run shared the machine with four model bench runs and took 59.6 minutes of wall time and 292.3 of CPU, past the budget (README, section 3).
    * - RV-37
      - Under the DAC-mirror fault the model bench's threshold deck at ff stopped on a collapsed time step at the kit buffer of ``pll_en``, so the row had no figure, and the loop bench retried the same deck with a nudged clock edge.
      - medium
-     - @@RV37FIX@@
-     - @@RV37RUN@@
+     - The deck's step collapsed because a 5 ps step taken while the counter's flops still switched after a clock edge left NaN in the solution, and every retry started from it. The deck now runs at a 2 ps largest step throughout, on the default solver, without its breakpoint grid, and the loop bench's retry with a nudged clock edge is gone.
+     - Threshold deck alone at 40 slopes and rise times a corner, 0 collapses at tt, ss and ff (20 of 40 at ff before); ``model`` bench with and without the DAC-mirror fault at tt, ss and ff at d2e9ed5, every run complete; the clean-clone CI run at b64bac9, where the loop bench's deck ran first time at every corner.
    * - RV-38
      - With the regulator's reference a low-passed fraction of the supply, the ring still follows the supply below 10 kHz, and the code reaches its rail 4.5 to 12.6 µs after a 10 mV step.
      - high
