@@ -187,7 +187,7 @@ Every row of the specification's limits is listed below with its figure at each 
 | power at 4.0 GHz in lock | ≤ 32 mW | 1.54 mW | not judged | not judged | 30.5 mW | `loop` bench, CI at bf7ecc2 | schematic |
 | agree_settling, model against transistors | ≤ 20 % | 2.5 % | 3.5 % | 7.1 % | 12.9 points at ff | `loop` bench, CI at bf7ecc2 | model and schematic |
 | agree_overshoot, model against transistors | ≤ 20 % | 58 % (missed) | 35 % (missed) | 5.4 % | open, missed by 38 points at tt | `loop` bench, CI at bf7ecc2 | model and schematic |
-| spur (stretch), reference spur at 4.0 GHz | ≤ −35 dBc | @@FILL(reference spur at tt, dBc)@@ | not judged | not judged | @@FILL(reference spur margin to −35 dBc at tt)@@ | @@FILL(spur run, bench and commit)@@ | schematic |
+| spur (stretch), reference spur at 4.0 GHz | ≤ −35 dBc | −42.5 dBc | not judged | not judged | 7.5 dB | the `loop` bench in the clean-clone CI run at b64bac9 (rising edges of `clk_out` over the 32-cycle hold window of the whole transistor run) | schematic |
 | logic_bench, failed checks | 0 | 0 of 3111, on the DCO tables of tt, ss and ff | | | met | `logic` bench, recorded at 5a617b7 | RTL on the model |
 | logic_reset, unknown outputs after reset | 0 | 0 of 284 bits | | | met | `reset` bench (Icarus), recorded at 2321212 | RTL |
 | flow_setup, worst setup slack | ≥ 0 ps | 64.3 ps slow, 485.4 ps fast | | | 64.3 ps | `flow` bench, CI at f3e03b5 | flow |
@@ -384,11 +384,11 @@ The jitter by source is plotted below.
 
 ### 5.4 Reference spur
 
-The reference spur at 4.0 GHz, from @@FILL(spur run, bench and commit)@@ on the schematic, is listed below against the stretch limit of −35 dBc.
+The reference spur at 4.0 GHz, from the `loop` bench in the clean-clone CI run at b64bac9 (rising edges of `clk_out` over the 32-cycle hold window of the whole transistor run) on the schematic, is listed below against the stretch limit of −35 dBc.
 
 | Corner | tt | ss | ff |
 |---|---|---|---|
-| Reference spur at 4.0 GHz | @@FILL(reference spur at tt, dBc)@@ | @@FILL(reference spur at ss, dBc)@@ | @@FILL(reference spur at ff, dBc)@@ |
+| Reference spur at 4.0 GHz | −42.5 dBc | −40.7 dBc | −44.9 dBc |
 
 ## 6 Power
 
@@ -442,17 +442,17 @@ The stock flow's LVS was not run, and no DRC deck beyond the router's own check 
 
 ### 7.2 Planted faults
 
-Five planted faults show that the benches catch a slip that a designer could make. Each is a patch applied to a copy of the project, which then reruns the named row at every corner of that row. A fault is caught when an item of the row goes from met to missed. The faults are listed below, from CI at f3e03b5 except `dac_mirror`.
+Five planted faults show that the benches catch a slip that a designer could make. Each is a patch applied to a copy of the project, which then reruns the named row at every corner of that row. A fault is caught when an item of the row goes from met to missed. The faults are listed below, from the clean-clone CI run at b64bac9 where no other run is named. The model faults aim at the project row `bandwidth_tt`, the bandwidth row's limits at tt alone, so each reruns one model bench.
 
 | Fault | Slip | Bench and row | Figure with the fault | Outcome |
 |---|---|---|---|---|
-| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth` | 3.95, 3.74 and 4.28 MHz at tt, ss and ff | caught at tt and ss |
-| `dac_mirror` | Fine DAC's bias mirror `Nmir` drawn 1 to 1 instead of 4 to 1 | `model`, `bandwidth` | @@FILL(dac_mirror bandwidth at tt)@@, @@FILL(dac_mirror bandwidth at ss)@@ and @@FILL(dac_mirror bandwidth at ff)@@ at tt, ss and ff | @@FILL(dac_mirror outcome at tt, ss and ff)@@ |
+| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt (3.74 and 4.28 MHz at ss and ff in CI at f3e03b5, when it ran every corner) | caught |
+| `dac_mirror` | Fine DAC's bias mirror `Nmir` drawn 1 to 1 instead of 4 to 1 | `model`, `bandwidth_tt` | 4.06, 4.04 and 4.49 MHz at tt, ss and ff | not caught at any corner, listed in the pending list |
 | `outbuf_latch_phase` | Output buffer's enable latch clocked on the wrong phase | `outbuf`, `outbuf_pulse` | 0 % at tt, ss and ff | caught at every corner |
 | `lock_count` | Lock counter compared with 32 instead of 31, so the flag rises one error late | `logic`, `logic_bench` | 98 failed checks | caught |
-| `leakage_eco` | Every LVT and SLVT cell of the routed block swapped for its RVT twin without timing | `flow`, `flow_setup` | −946.8 ps at the slow corner | caught |
+| `leakage_eco` | Every LVT and SLVT cell of the routed block swapped for its RVT twin without timing | `flow`, `flow_setup` | −1132.8 ps at the slow corner | caught |
 
-The `dac_mirror` figures at every corner come from @@FILL(dac_mirror run, bench and commit)@@. In CI at f3e03b5 this fault left the bandwidth row met at tt and ss (4.06 and 4.04 MHz), and at ff the model bench's threshold deck stopped on a collapsed time step, which counts as no catch. The DAC's sources have only the header's drop across them, so the fourfold bias raised the DCO gain at the 4.0 GHz code by only 31 %, and the gain trim took it up. The longer header of `header_length` conducts less, so the DAC's share of the ring's supply and the fine range grow by half, and the least one-step bandwidth falls below 4 MHz at tt and ss.
+The `dac_mirror` figures at every corner come from the fault's run on the `bandwidth_tt` row in the clean-clone CI run at b64bac9 (tt) and from `model` bench runs of the patched project at d2e9ed5 (ss and ff), with 4.30, 4.51 and 4.45 MHz without the fault. Before the threshold deck's repair (Ikadro design failures, section 4.18) the deck stopped at ff under this fault, which gave no figure there. The DAC's sources have only the header's drop across them, so the fourfold bias raised the DCO gain at the 4.0 GHz code by only 31 %, and the gain trim took it up. The longer header of `header_length` conducts less, so the DAC's share of the ring's supply and the fine range grow by half, and the least one-step bandwidth falls below 4 MHz at tt and ss.
 
 ## 8 Open items
 

@@ -223,7 +223,7 @@ The cut bench at tt (5 ps) settled in 60 ns and then held its phase at −21.5 t
 
 ### 4.10 Threshold deck at ff on the walk's slope
 
-The loop bench takes the slope and rise time of the threshold deck from its own walk. At ff (39.4 V/ns and 51.0 ps) the deck's first run stopped on a collapsed step on `ref_in` at 0.74 ns, before the first reference edge. A clock edge 2 % or 5 % slower, or 5 % faster, ran, and 2 % slower ran all eight runs. Fix: a collapse of the threshold deck is tried again with the clock edge 2 % slower, up to twice. The bench's note of a retry leaves out ngspice's message, because signoff voids a run whose output holds it. At tt (4 ps walk) the first run of the deck then stopped at 1.35 ns on the input of the kit buffer of `pll_en`, and the retry ran all eight.
+The loop bench takes the slope and rise time of the threshold deck from its own walk. At ff (39.4 V/ns and 51.0 ps) the deck's first run stopped on a collapsed step on `ref_in` at 0.74 ns, before the first reference edge. A clock edge 2 % or 5 % slower, or 5 % faster, ran, and 2 % slower ran all eight runs. Fix: a collapse of the threshold deck is tried again with the clock edge 2 % slower, up to twice. The bench's note of a retry leaves out ngspice's message, because signoff voids a run whose output holds it. At tt (4 ps walk) the first run of the deck then stopped at 1.35 ns on the input of the kit buffer of `pll_en`, and the retry ran all eight. The retry treated the symptom, and it is gone since the cause was removed (section 4.18).
 
 ### 4.11 Supply step and code drift at the trimmed gain
 
@@ -262,6 +262,10 @@ Fix: the entry is not written in the first cycle after a move. The same cases th
 ### 4.17 Lock flag of the old N after a write of N
 
 The same bring-up run found the lock flag (STATUS bit 15) still set for three reads after a write of N or BAND, the write's own cycle and two more, while the DCO ran at the old N: the write's move pulse reaches the sequencer a cycle later, the selector leaves the phase loop a cycle after that, and the flag fell only then. Firmware that polls STATUS right after the write would take the old lock for the new one. Fix: the move pulse clears the lock detector's flag on its edge, and STATUS masks the flag in the cycle of the pulse, so it reads clear from the cycle after the write. Both act in automatic mode alone, so manual mode is unchanged. The bring-up test now allows no cycle of lock off N after a write, and the relock figures and the logic bench's output did not move.
+
+### 4.18 Threshold deck stopped by a small circuit change
+
+With the DAC-mirror fault planted, the model bench's threshold deck at ff stopped on a collapsed time step at the input of the kit buffer of `pll_en`, and the row had no figure. Run alone at 40 clock slopes and rise times about the bench's own at ff, the deck collapsed in 20 of the 40 runs, with or without KLU. A 5 ps step taken while the counter's flops still switched after a clock edge left NaN in the solution, and ngspice started every retry of the rejected step from it. Under KLU the deck also found no step where the time step landed exactly on a source breakpoint, which the 2 ps breakpoint grid about each edge made likely. Fix: the deck runs at a 2 ps largest step throughout, on the default sparse solver, without the breakpoint grid, and the loop bench no longer retries it with a nudged clock edge (section 4.10). The same 40 runs then completed at tt, ss and ff, the model bench ran at every corner with and without the fault, and in the clean-clone CI run at b64bac9 the loop bench's deck ran first time at every corner. The deck costs about 10 % more CPU (184 against 168 s at tt).
 
 ## 5 Blocks at the crossings
 
