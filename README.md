@@ -54,6 +54,9 @@ The closed loop at N = 16, with every analog block on transistors and the logic 
 | Model's repeat of the run: overshoot after averaging over one limit cycle | 1.12 against 2.65 %, 58 % apart | 1.30 against 0.96 %, 35 % apart | 3.94 against 4.17 %, 5.4 % apart |
 | Model's repeat of the run: overshoot of the raw errors | 4.04 against 6.06 % | 4.79 against 3.96 % | 9.18 against 9.02 % |
 | Limit cycle in the hold window, model against transistors | 6 against 11 cycles, 6.5 against 8.3 ps peak to peak | 6 against 7 cycles, 6.8 against 6.3 ps peak to peak | 12 against 9 cycles, 6.6 against 6.5 ps peak to peak |
+| Reference spur at 4.0 GHz on `clk_out`, from the hold window (stretch row, at most −35 dBc, judged at tt) | −42.5 dBc (598.6 fs of time-interval error at 250 MHz) | −40.7 dBc (731.6 fs) | −44.9 dBc (452.7 fs) |
+
+The reference spur is the 250 MHz component of the time-interval error of the rising `clk_out` edges over the 32-cycle hold window, fitted with a Hann weight so that the limit cycle's tones do not leak into it, and given as one sideband of narrow-band phase modulation. It comes from the clean-clone CI run at b64bac9, whose lock, settling, overshoot and power figures equal those at bf7ecc2. Its agreement was 2.50, 3.49 and 7.86 % in settling and 57.6, 35.2 and 6.33 % in overshoot at tt, ss and ff.
 
 The figures moved from the run at 8220cf4 (start error 72.2, 63.3 and 63.7 ps, overshoot agreement 42, 115 and 100 %) because the DCO's enable tapers and the output buffer's latches changed the whole deck's preset and start. The overshoot agreement now meets the 20 % row at ff alone, and the row stays open (`doc/failures.md`, section 4.5). The whole 300 ns run (`make loop-full`) was last made with the earlier bench at Kp of 0.115: it locked from 75.0 ps, settled in 60 ns with 3.31 % of overshoot, held a final mean of −16.8 ps with 16 DCO cycles in every reference cycle, and drew 1.54 mW in 3727 s of CPU. It has not been run at the trimmed gain.
 
@@ -61,7 +64,7 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Relock, worst move | 73 cycles (16 to 8) | 111 cycles (8 to 11) | 109 cycles (8 to 13) |
+| Relock, worst move | 73 cycles (16 to 8) | 111 cycles (8 to 11) | 75 cycles (15 to 14) |
 | Bandwidth, least over one to two steps and every sub-code offset | 4.30 MHz (N = 12, one step, 2/8 code) | 4.51 MHz (N = 16, one step, 6/8 code) | 4.45 MHz (N = 8, one step, 5/8 code) |
 | Bandwidth, greatest over one to two steps and every sub-code offset | 9.12 MHz (N = 16, one step, 3/8 code) | 8.74 MHz (N = 16, one step, 2/8 code) | 8.01 MHz (N = 16, one step, 5/8 code) |
 | Peaking, worst over one to two steps and every sub-code offset | 0.52 dB (N = 16, one step, 3/8 code) | 0.52 dB (N = 16, one step, 2/8 code) | 0.53 dB (N = 16, one step, 6/8 code) |
@@ -74,9 +77,9 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 | Noiseless run (limit cycle and fine quantization, not random jitter) | 2.26 ps | | |
 | Random part by source through a linear loop matched to the two-step bandwidth at N = 16 (6.50 MHz) | 0.71 ps: stage PMOS 32 %, cross-coupled pairs 30 %, stage NMOS 27 %, header 5 %, DAC 3 %, reference 3 % | | |
 
-Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at bf7ecc2 of the `model` bench, which took 733, 518 and 591 s of CPU at tt, ss and ff, except the relock row, which is from the run at 5a617b7 after the logic repairs of the table, trim, output enable and requests (every other model figure was the same in both runs), of which the bandwidth sweep over sub-code offsets, with its search for the lowest trip, takes about 24 s a corner (Ikadro loop model, section 4.3). Every −3 dB point lies far below the lowest trip. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
+Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at bf7ecc2 of the `model` bench, which took 733, 518 and 591 s of CPU at tt, ss and ff, except the relock row, which is from the clean-clone CI run at b64bac9 after the table repair of a move without lock and the lock flag's clear on a move (Ikadro design failures, sections 4.16 and 4.17; every other model figure was the same in both runs), of which the bandwidth sweep over sub-code offsets, with its search for the lowest trip, takes about 24 s a corner (Ikadro loop model, section 4.3). Every −3 dB point lies far below the lowest trip. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
 
-Beside these rows the `model` bench measures the ring's supply pushing at its 4.0 GHz code, 0.264, 0.274 and 0.237 % a millivolt at tt, ss and ff, and runs a ±10 mV supply step, a drift of 32 fine codes either way and a supply tone, without changing any row (Ikadro loop model, sections 4.7 and 4.8). A 10 mV step drops lock at every corner, the relock after −10 mV takes 238 to 254 cycles, past the relock row's 200, and the bandwidth at the new code reaches 13.2 MHz, since the gain is trimmed only at calibration. A drift of 32 codes holds lock but moves the bandwidth to between 3.83 and 10.50 MHz. At tt the jitter row's 5 ps allows a supply tone of 0.235, 0.221, 0.201 and 0.616 mV at 1, 5, 20 and 50 MHz. These figures come from the same CI run, as model figures on schematic block parameters.
+Beside these rows the `model` bench measures the ring's supply pushing at its 4.0 GHz code, 0.264, 0.274 and 0.237 % a millivolt at tt, ss and ff, and runs a ±10 mV supply step, a drift of 32 fine codes either way and a supply tone, without changing any row (Ikadro loop model, sections 4.7 and 4.8). A 10 mV step drops lock at every corner, the relock after −10 mV takes 238 to 254 cycles, past the relock row's 200, and the bandwidth at the new code reaches 13.2 MHz, since the gain is trimmed only at calibration. A drift of 32 codes holds lock but moves the bandwidth to between 3.83 and 10.50 MHz. At tt the jitter row's 5 ps allows a supply tone of 0.235, 0.221, 0.201 and 0.616 mV at 1, 5, 20 and 50 MHz. These figures come from the same CI run, as model figures on schematic block parameters. A bisection to 0.25 mV finds the supply step that the lock flag holds for 2048 cycles: up to +1.75, +1.50 and +1.75 mV and −1.50, −1.50 and −1.75 mV at tt, ss and ff, while a step 0.25 mV larger drops the flag, sets the loss-of-lock error and relocks in 109 to 145 cycles (clean-clone CI run at b64bac9). The ring's pushing of about 10 MHz a millivolt against the proportional path's reach of about 12.6 MHz sets this limit of the unregulated DCO, and the datasheet states it (Ikadro datasheet, section 4.4).
 
 The logic's own benches are listed below.
 
@@ -86,32 +89,34 @@ The logic's own benches are listed below.
 | `reset`, Icarus reset test | 284 output and read-back bits checked, 0 unknown |
 | `rtl-test`, unit testbenches | 7 testbenches, 0 failures |
 
+The bring-up firmware (`make bringup`, `bringup/`) drives the loop model through the register bus alone, as SoC firmware would (Ikadro bring-up). It powers up and calibrates, makes 19 moves of N in both directions (8 to 16, 16 to 8, 12 to every other N and back), checks that writes of N = 7 and 17 and a band override above the top enabled band are refused with the request bit while the lock holds, and reports the band run-out. On the logic bench's DCO tables (model, no noise, `make bringup` at 7d1742b) power-up takes 1945, 1993 and 1979 cycles at tt, ss and ff, every move relocks in 73 cycles except 12 to 15 at ss and 12 to 13 at ff (109 cycles), and at ss N = 16 with the top enabled band lowered to 123 (3.759 GHz at fine 255) raises the run-out bit 46 cycles after the write, with the relock at N = 16 in 72 cycles once the band is restored. `make test-bringup`, part of `make test`, fails on a relock past 200 cycles, on a lock flag read while the DCO is off N, on a missed run-out or refusal, and on a missing DCO table (340 checks in 0.2 s). The datasheet is `doc/datasheet.md`.
+
 The loop bench then repeats the transistor run on the model, from the same register writes, the offset at the run's code measured on the run's own edges before the step, the measured start error and the DCO gain of the search's point run. Its parameter file holds the preset band alone, as a line through the point run's frequency and gain. The DAC and band settling, the ring's start and the receiver's delay come from the bench's own walk, which steps the fine code by 64 codes and flips the band's lowest bit after its last judged edge, and the sampler and retimer thresholds come from the model bench's threshold deck with the mismatch of seed alder. Both runs are averaged over one limit cycle before settling and overshoot are taken, and the raw overshoot and the hold window's limit-cycle period and peak to peak are printed beside them. Settling agrees within the specification's 20 % at every corner. Averaged over one limit cycle the transistor run overshoots by 1.0 to 4.2 % of the step, and the model differs from it by at most 1.0 ps, which is 5.4 to 58 % of the transistor figure. The overshoot row stays open after three recorded attempts at the trimmed gain (`doc/failures.md`, section 4.5). At tt and ss the ring keeps slowing after the step, by 0.5 and 0.6 MHz by the hold window, which a model with one offset cannot follow. At ff the two offsets lie within 0.2 MHz.
 
-The logic goes through the kit's stock OpenROAD flow at 250 MHz with `make flow`, and the `flow` bench runs the same script. Synthesis maps on the slow library, and every later step repairs and times at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together, with the SDC's 5 % early and late derate on cells and wires. The flow keeps its stages in `build/flow` and starts afresh whenever the RTL or one of its own inputs (configuration, SDC, global routing and report scripts) has changed since its last finished run, so a second run only redoes what ORFS finds out of date. RVT cells alone missed the half-period path from the falling-edge register of the sampler word at the slow corner, so the flow may use LVT and SLVT cells (Ikadro design failures, section 6.2). The figures below, after routing and parasitic extraction, come from the `flow` bench in the clean-clone CI run at f3e03b5, where it ran on one thread, and are the same as in the flow's first run at 2ad329d on four threads. `flow/plot_layout.py` draws the routed block in `doc/img/logic_layout.png`.
+The logic goes through the kit's stock OpenROAD flow at 250 MHz with `make flow`, and the `flow` bench runs the same script. Synthesis maps on the slow library, and every later step repairs and times at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together, with the SDC's 5 % early and late derate on cells and wires. The flow keeps its stages in `build/flow` and starts afresh whenever the RTL or one of its own inputs (configuration, SDC, global routing and report scripts) has changed since its last finished run, so a second run only redoes what ORFS finds out of date. RVT cells alone missed the half-period path from the falling-edge register of the sampler word at the slow corner, so the flow may use LVT and SLVT cells (Ikadro design failures, section 6.2). The figures below, after routing and parasitic extraction, come from the `flow` bench in the clean-clone CI run at b64bac9, after the lock flag's clear on a move changed the RTL. The split of cells by threshold flavour is from the run at f3e03b5, which was not repeated. `flow/plot_layout.py` draws the routed block in `doc/img/logic_layout.png`.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow and fast | 64.3 ps and 485.4 ps |
-| Worst hold slack, slow and fast | 53.8 ps and 19.2 ps |
+| Worst setup slack, slow and fast | 59.7 ps and 472.4 ps |
+| Worst hold slack, slow and fast | 62.0 ps and 20.0 ps |
 | Violations left by the detailed router | 0 |
-| Cells, without fill, decap and taps | 13499, of which 1436 flip-flops (11183 RVT, 644 LVT, 1672 SLVT) |
-| Cell area and utilisation of the core | 1763 µm², 41.1 % with the taps |
-| Core and die | 4347 µm² and 4628 µm² (68 µm square) |
-| Power at 250 MHz, slow corner, inputs toggling once in ten cycles | 1124 µW, of which 167 µW leakage |
-| Flow time | 2143 s of wall time and 2129 s of CPU on one thread (CI at f3e03b5), 852 s and 2322 s on four threads (`bash flow/run.sh` with the script of f3e03b5) |
+| Cells, without fill, decap and taps | 13435 (13499 at f3e03b5, of which 1436 flip-flops, 11183 RVT, 644 LVT and 1672 SLVT) |
+| Cell area and utilisation of the core | 1749 µm², 41.4 % with the taps |
+| Core and die | 4276 µm² and 4555 µm² (67 µm square) |
+| Power at 250 MHz, slow corner, inputs toggling once in ten cycles | 1317 µW, of which 143 µW leakage (1124 and 167 µW at f3e03b5) |
+| Flow time | 1428 s of wall time and 3472 s of CPU on four threads (CI at b64bac9, beside the other benches) |
 
-Five planted faults show that the benches catch a slip that a designer could make. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs the fault's build step if it has one, and reruns the named row at every corner of that row. A fault is caught when an item of the row goes from met to missed. The faults and their figures from the clean-clone CI run at f3e03b5 are listed below.
+Five planted faults show that the benches catch a slip that a designer could make. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs the fault's build step if it has one, and reruns the named row at every corner of that row. A fault is caught when an item of the row goes from met to missed. The two model faults aim at the project row `bandwidth_tt`, the bandwidth row's limits at tt alone, so each reruns one model bench. The faults and their figures from the clean-clone CI run at b64bac9 are listed below.
 
 | Fault | Slip | Bench and row | Figure with the fault | Outcome |
 |---|---|---|---|---|
-| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth` | 3.95, 3.74 and 4.28 MHz at tt, ss and ff | caught at tt and ss |
-| `dac_mirror` | fine DAC's bias mirror `Nmir` drawn with the 48 fins of its diode, 1 to 1 instead of 4 to 1 | `model`, `bandwidth` | 4.06 and 4.04 MHz at tt and ss, no figure at ff | not caught, listed in `signoff/pending` |
+| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt | caught |
+| `dac_mirror` | fine DAC's bias mirror `Nmir` drawn with the 48 fins of its diode, 1 to 1 instead of 4 to 1 | `model`, `bandwidth_tt` | 4.06 MHz at tt; 4.04 and 4.49 MHz at ss and ff in `model` bench runs of the patched project at d2e9ed5 | not caught at any corner, listed in `signoff/pending` |
 | `outbuf_latch_phase` | output buffer's enable latch clocked on the wrong phase (`in` and `in_n` swapped on its gates and its keeper's) | `outbuf`, `outbuf_pulse` | 0 % at tt, ss and ff | caught at every corner |
 | `lock_count` | lock counter compared with 32 instead of 31, so the flag rises one error late | `logic`, `logic_bench` | 98 failed checks | caught |
-| `leakage_eco` | leakage recovery on the routed block swaps every LVT and SLVT cell for its RVT twin and writes the routed database back without timing it | `flow`, `flow_setup` | −946.8 ps at the slow corner (1 min of flow from the fill on) | caught |
+| `leakage_eco` | leakage recovery on the routed block swaps every LVT and SLVT cell for its RVT twin and writes the routed database back without timing it | `flow`, `flow_setup` | −1132.8 ps at the slow corner | caught |
 
-The longer header conducts less, so the DAC's share of the ring's supply and the fine range grow by half, and the least one-step bandwidth falls below 4 MHz at tt and ss. The DAC's sources have only the header's drop across them, so the mirror's fourfold bias raised the DCO gain at the 4.0 GHz code by 31 % alone, the gain trim took it up, and the bandwidth row stayed met. At ff the model bench's threshold deck stopped on a collapsed time step (node `xdrv_pll_en.n_m0_g`), which signoff counts as no catch. The layout fault's build runs on the copy's routed block (the copy carries `build/flow`), and the flow bench then redoes only the fill and the final report. The model faults took 599, 410 and 479 s (`header_length`) and 619, 415 and 271 s (`dac_mirror`) of the model bench's CPU at tt, ss and ff.
+The longer header conducts less, so the DAC's share of the ring's supply and the fine range grow by half, and the least one-step bandwidth falls below 4 MHz (3.74 MHz at ss and 4.28 MHz at ff in CI at f3e03b5, when the fault ran every corner). The DAC's sources have only the header's drop across them, so the mirror's fourfold bias raised the DCO gain at the 4.0 GHz code by 31 % alone, the gain trim took it up, and the bandwidth row stays met, against 4.30, 4.51 and 4.45 MHz without the fault. Under this fault the model bench's threshold deck used to stop at ff on a collapsed time step, and since its repair (Ikadro design failures, section 4.18) the model bench runs at every corner with and without it. The layout fault's build runs on the copy's routed block (the copy carries `build/flow`), and the flow bench then redoes only the fill and the final report.
 
 The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7, and every block's shortest case there in section 5.1.
 
@@ -173,17 +178,19 @@ make test
 
 `make lock` prints the loop's figures and its agreement with the model, and exits non-zero while a row of the same bench is missed (section 2).
 
-CI runs `.ci/run`, which installs what is missing, calls `make clean` and `make test` on a clean clone through `.ci/budget.py` and prints their wall and CPU time, with the share of the faults and the flow. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores before the faults and the flow, 250 and 55 with them, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at 71c8116, printed the lines below.
+CI runs `.ci/run`, which installs what is missing, calls `make clean` and `make test` on a clean clone through `.ci/budget.py` and prints their wall and CPU time, with the share of the faults and the flow. Its budget is 200 minutes of CPU and 45 minutes of wall time on 8 cores before the faults and the flow, 250 and 55 with them, and it must land within 120 minutes on a machine of 2 cores. The last clean-clone run, at b64bac9, printed the lines below.
 
 ```
-CI time: 2786 s wall, 12069 s user and 203 s system CPU on 8 cores
-CI time with the faults and the flow: 46.4 min wall and 204.5 min CPU
-Faults: 1135 s wall after the rows, 5 runs of 2323 s in all
-Flow bench: 872 s wall and 2259 s CPU, beside the other benches
-CI time before the faults and the flow: 27.5 min wall (the flow runs inside it) and 128.2 min CPU
+CI time: 3577 s wall, 17244 s user and 296 s system CPU on 8 cores
+CI time with the faults and the flow: 59.6 min wall and 292.3 min CPU
+Faults: 563 s wall after the rows, 5 runs of 1346 s in all
+Flow bench: 1428 s wall and 3472 s CPU, beside the other benches
+CI time before the faults and the flow: 50.2 min wall (the flow runs inside it) and 212.0 min CPU
 ```
 
-The faults' CPU is the sum of their own runs' wall times, since no report keeps it apart. The run before it, at f3e03b5, took 61.6 minutes of wall time, past the 55 allowed, because the flow ran on one thread (Ikadro design failures, section 6.4). No run on a 2-core machine has been made. At 204.5 minutes of CPU a perfect split over two cores would take about 102 minutes, so such a run would stand close to its 120-minute limit.
+That run misses the budget, by 4.6 minutes of wall time and 42 minutes of CPU with the faults and the flow, and by 5.2 and 12 without them. It shared the machine with four runs of the `model` bench outside CI for most of its time, with up to eleven processes on eight cores, and each bench's CPU rose with it: the transistor loop took 6.66 s of CPU a simulated ns at tt, against 4.41 s at bf7ecc2 and 5.94 s in a `signoff sim` run at 0e7dc52 beside two other simulations, and the flow took 3472 s of CPU against 2259 s at 71c8116. What was added since 71c8116 costs little: the bring-up test 0.2 s, the supply bisection under 0.2 s a corner, the spur measurement nothing measurable, and the threshold deck's 2 ps step about 16 s a corner in the loop bench and as much in the model bench. The faults took 563 s of wall time after the rows, against 1135 s at 71c8116, since the model faults rerun the model bench at tt alone. A clean-clone run with the machine to itself has not been made at b64bac9, so the budget is not shown to hold there. The previous run with the machine to itself, at 71c8116, printed 46.4 minutes of wall time and 204.5 of CPU.
+
+The faults' CPU is the sum of their own runs' wall times, since no report keeps it apart. The run at f3e03b5 took 61.6 minutes of wall time, past the 55 allowed, because the flow ran on one thread (Ikadro design failures, section 6.4). No run on a 2-core machine has been made. At 204.5 minutes of CPU a perfect split over two cores would take about 102 minutes, so such a run would stand close to its 120-minute limit.
 
 The run at 8220cf4, the first after the cost cuts, took 1858 s of wall time and 7431 s of CPU. Since then the dco bench's start-up and pushing runs, the outbuf bench's enable sweep and the model's supply, drift, tone and sub-code cases have added about 19 minutes of CPU: at bf7ecc2 the `dco` bench took 372, 332 and 463 s at tt, ss and ff, `phases` 335, 321 and 360 s, `model` 733, 518 and 591 s, and the `loop` bench's search, walk and run 1286, 1260 and 1427 s with 168, 153 and 155 s for its threshold deck.
 
