@@ -190,9 +190,9 @@ Every row of the specification's limits is listed below with its figure at each 
 | spur (stretch), reference spur at 4.0 GHz | ≤ −35 dBc | −42.5 dBc | not judged | not judged | 7.5 dB | the `loop` bench in the clean-clone CI run at b64bac9 (rising edges of `clk_out` over the 32-cycle hold window of the whole transistor run) | schematic |
 | logic_bench, failed checks | 0 | 0 of 3111, on the DCO tables of tt, ss and ff | | | met | `logic` bench, recorded at 5a617b7 | RTL on the model |
 | logic_reset, unknown outputs after reset | 0 | 0 of 284 bits | | | met | `reset` bench (Icarus), recorded at 2321212 | RTL |
-| flow_setup, worst setup slack | ≥ 0 ps | 64.3 ps slow, 485.4 ps fast | | | 64.3 ps | `flow` bench, CI at f3e03b5 | flow |
-| flow_hold, worst hold slack | ≥ 0 ps | 53.8 ps slow, 19.2 ps fast | | | 19.2 ps | `flow` bench, CI at f3e03b5 | flow |
-| flow_route, detailed router violations | 0 | 0 | | | met | `flow` bench, CI at f3e03b5 | flow |
+| flow_setup, worst setup slack | ≥ 0 ps | 59.7 ps slow, 472.4 ps fast | | | 59.7 ps | `flow` bench, CI at b64bac9 | flow |
+| flow_hold, worst hold slack | ≥ 0 ps | 62.0 ps slow, 20.0 ps fast | | | 20.0 ps | `flow` bench, CI at b64bac9 | flow |
+| flow_route, detailed router violations | 0 | 0 | | | met | `flow` bench, CI at b64bac9 | flow |
 
 The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch is met. The stretch row spur has no figure yet, and stretch rows gate nothing.
 
@@ -223,7 +223,7 @@ The ss fine margin stands just above the 32 codes that the gain trim needs. The 
 
 ![DCO tuning curves at tt, ss and ff](img/tuning_curves.png)
 
-*Figure 1. DCO frequency at fine codes 0 and 255 against the band code at tt, ss and ff, from the `dco` bench's short sweeps on the resized ring, with the swept bands joined by straight lines (schematic, drawn at c4c764e, before the DCO's enable tapers, which leave the running ring within 45 ppm). The shaded band is the 2.0 to 4.0 GHz output range, and the dashed lines mark the DCO's 1.8 to 4.4 GHz design range (Ikadro architecture, section 3.1).*
+*Figure 1. DCO frequency at fine codes 0 and 255 against the band code at tt, ss and ff, from the `dco` bench's short sweeps in the clean-clone CI run at b64bac9 (schematic), with the swept bands joined by straight lines. The shaded band is the 2.0 to 4.0 GHz output range, and the dashed lines mark the DCO's 1.8 to 4.4 GHz design range (Ikadro architecture, section 3.1).*
 
 The closed transistor loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is listed below. Each run starts in manual mode from the preset found by the DCO search and corrected by one open-loop walk, with a quarter-cycle phase step, at a 4 ps largest time step, and is cut to 48 reference cycles after the step. Every figure comes from the `loop` bench in CI at bf7ecc2, on the schematic.
 
@@ -240,7 +240,7 @@ The loop settles about the samplers' own threshold and not about the ideal edge 
 
 ![Lock transient of the transistor loop at tt](img/lock_transient_tt.png)
 
-*Figure 2. DCO phase error at each reference edge after the quarter-cycle phase step, whole transistor loop at N = 16 and tt, from the `loop` bench cut to 48 reference cycles at a 4 ps largest step (schematic). The run is the one recorded at b6fe900 at the earlier gain of 0.115, which started 75.0 ps from the target and settled in 60 ns about −16.5 ps. The dashed lines mark one TDC step (±31.25 ps). The plot has not been redrawn from the run at bf7ecc2.*
+*Figure 2. DCO phase error at each reference edge after the quarter-cycle phase step, whole transistor loop at N = 16 and tt, from the `loop` bench in the clean-clone CI run at b64bac9, cut to 48 reference cycles at a 4 ps largest step (schematic). It starts 72.8 ps from the target and settles in 56 ns about −17.5 ps. The dashed lines mark one TDC step (±31.25 ps).*
 
 ### 3.4 Open row agree_overshoot
 
@@ -380,7 +380,7 @@ The jitter by source is plotted below.
 
 ![Integrated jitter by source at tt](img/jitter_by_source_tt.png)
 
-*Figure 4. Integrated jitter at 4.0 GHz from 10 kHz to 100 MHz at tt, from the `model` bench in CI at 622e06c (model on schematic block figures). The bars give each source's random part through the matched linear loop, their root sum of squares (0.78 ps), the noiseless run (2.08 ps) and the run with every source (2.02 ps). The dashed line is the 5 ps limit. The plot has not been redrawn from the run at bf7ecc2 of the table above.*
+*Figure 4. Integrated jitter at 4.0 GHz from 10 kHz to 100 MHz at tt, from the `model` bench in the clean-clone CI run at b64bac9 (model on schematic block figures). The bars give each source's random part through the matched linear loop, their root sum of squares (0.71 ps), the noiseless run (2.26 ps) and the run with every source (2.23 ps). The dashed line is the 5 ps limit.*
 
 ### 5.4 Reference spur
 
@@ -423,22 +423,22 @@ The logic goes through the kit's stock OpenROAD flow at 250 MHz. Synthesis maps 
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow and fast | 64.3 ps and 485.4 ps |
-| Worst hold slack, slow and fast | 53.8 ps and 19.2 ps |
+| Worst setup slack, slow and fast | 59.7 ps and 472.4 ps (CI at b64bac9) |
+| Worst hold slack, slow and fast | 62.0 ps and 20.0 ps (CI at b64bac9) |
 | Violations left by the detailed router | 0 |
-| Cells, without fill, decap and taps | 13499, of which 1436 flip-flops |
+| Cells, without fill, decap and taps | 13435 (CI at b64bac9); 13499, of which 1436 flip-flops, at f3e03b5 |
 | Cells by threshold | 11183 RVT, 644 LVT, 1672 SLVT |
 | Cell area and utilisation of the core | 1763 µm², 41.1 % with the taps |
 | Core and die | 4347 µm² and 4628 µm² (68 µm square) |
 | Routed wire length | 50.4 mm (run at 2ad329d) |
-| Power at 250 MHz, slow library | 1124 µW, of which 167 µW leakage |
-| Flow time | 2143 s of wall time and 2129 s of CPU on one thread (CI at f3e03b5) |
+| Power at 250 MHz, slow library | 1317 µW, of which 143 µW leakage (CI at b64bac9); 1124 and 167 µW at f3e03b5 |
+| Flow time | 1428 s of wall time and 3472 s of CPU on four threads, beside the other benches (CI at b64bac9) |
 
 The stock flow's LVS was not run, and no DRC deck beyond the router's own check was run on the layout. The routed block is drawn below.
 
 ![Routed logic block](img/logic_layout.png)
 
-*Figure 5. The routed logic block on ASAP7, 68 µm square, from the flow's run at 2ad329d (flow, after detailed routing), drawn at 9fb8332 with the kit's layer colours.*
+*Figure 5. The routed logic block on ASAP7, about 67 µm square, from the `flow` bench in the clean-clone CI run at b64bac9 (flow, after detailed routing and fill), drawn with `make flow-plot` and the kit's layer colours.*
 
 ### 7.2 Planted faults
 
@@ -460,16 +460,14 @@ The items left open in this release are listed below, each with its reason.
 
 | Item | Reason |
 |---|---|
-| agree_overshoot | Unmet after three recorded attempts (section 3.4). The averaged overshoot is only a few per cent of the step and is set by where the limit cycle starts. The best figures are 42 % at tt, 64 % at ss and 38 % at ff |
-| Bring-up code | The C++ bring-up code on the register bus stands in the pending list until it lands with the runs of section 2.4 |
-| Fault `dac_mirror` | Not caught in CI at f3e03b5, because the gain trim takes up the DAC's higher gain and the ff run stopped on a collapsed time step. The fault `header_length` covers the model's rows |
-| Reference spur | The stretch row stands without a figure until the runs of section 5.4 are recorded |
+| agree_overshoot | Unmet and recorded out of reach after three attempts (section 3.4). The averaged overshoot is only a few per cent of the step and is set by where the limit cycle starts. The best figure is 58 % (attempt 2, worst corner tt), and 57.6, 35.2 and 6.33 % at tt, ss and ff in CI at b64bac9 |
+| Fault `dac_mirror` | Not caught at any corner (4.06, 4.04 and 4.49 MHz), because the gain trim takes up the DAC's higher gain (section 7.2). The fault `header_length` covers the model's rows |
 | Doubled wire loads | The bandwidth at tt (3.93 MHz) and lock at ss miss at twice the wire loads (section 4.2). A sampler with less load on its internal nodes, or a reference path that delays the samplers' clock less, is not built |
-| Supply steps | A 10 mV step drops lock at every corner, and after −10 mV the relock passes 200 cycles and the bandwidth 10 MHz (section 4.4). The ring has no supply rejection |
+| Supply steps | A step of 1.75 to 2 mV drops the lock flag (section 4.4), a 10 mV step drops lock at every corner, and after −10 mV the relock passes 200 cycles and the bandwidth 10 MHz. The ring has no supply rejection |
 | Code drift | A drift of 32 codes moves the bandwidth past 4 or 10 MHz, because the gain is trimmed only at calibration (section 4.5) |
 | Regulated DCO | A ring supply regulated from a supply-independent reference, with the fine code entering before the regulator so that the DCO gain holds over the code range, is later work (Ikadro architecture, section 7.1) |
 | Fine-code modulator | A first-order modulator on the PI filter's fraction, so that the lock point's sub-code offset no longer spreads the bandwidth, is later work (Ikadro architecture, section 7.2) |
 | Fast moves | A move that starts the phase loop at once from a table entry stored in lock, for a relock of at most 45 cycles, is later work (Ikadro architecture, section 7.2) |
 | Layout | No analog block is drawn, so no figure comes from an extracted netlist. The logic's layout has had no LVS and no DRC beyond the router's own check |
 | Whole 300 ns transistor run | Last made at the earlier gain of 0.115, not at the trimmed gain of 0.13 |
-| CI on two cores | No run on a 2-core machine has been made. At 204.5 minutes of CPU (CI at 71c8116) it would stand close to its 120-minute limit |
+| CI time | The clean-clone run at b64bac9, which shared the machine with other simulations, took 59.6 minutes of wall time and 292.3 of CPU, past the 55 and 250 allowed. No run on a 2-core machine has been made |
