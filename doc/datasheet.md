@@ -177,7 +177,7 @@ Every row of the specification's limits is listed below with its figure at each 
 | dco_high, highest frequency of band 127 | ≥ 4.0 GHz | 6.85 GHz | 4.48 GHz | 10.4 GHz | 0.48 GHz at ss | `dco` bench, CI at bf7ecc2 | schematic |
 | band_overlap, least, share of a fine range | ≥ 25 % | 55.5 % | 48.0 % | 65.0 % | 23.0 points at ss | `dco` bench, CI at bf7ecc2 | schematic |
 | phase_spacing, worst of 20 mismatch seeds at 4.0 GHz | ≤ 4 ps | 1.82 ps | 1.70 ps | 1.94 ps | 2.06 ps at ff | `phases` bench, CI at bf7ecc2 | schematic |
-| relock, worst of 72 moves | ≤ 200 cycles | 73 | 111 | 109 | 89 cycles at ss | `model` bench, CI at 5a617b7 | model |
+| relock, worst of 72 moves | ≤ 200 cycles | 73 | 111 | 75 | 89 cycles at ss | `model` bench, CI at b64bac9 | model |
 | bandwidth, one to two TDC steps, every sub-code offset, N = 8, 12 and 16 | 4 to 10 MHz | 4.30 to 9.12 MHz | 4.51 to 8.74 MHz | 4.45 to 8.01 MHz | 0.30 MHz (7.5 %) at tt | `model` bench, CI at bf7ecc2 | model |
 | peaking, same stimuli | ≤ 1.5 dB | 0.52 dB | 0.52 dB | 0.53 dB | 0.97 dB at ff | `model` bench, CI at bf7ecc2 | model |
 | jitter, 10 kHz to 100 MHz at 4.0 GHz | ≤ 5 ps | 2.23 ps | not judged | not judged | 2.77 ps | `model` bench, CI at bf7ecc2 | model, an estimate |
@@ -185,11 +185,11 @@ Every row of the specification's limits is listed below with its figure at each 
 | lock_typical, transistor loop at N = 16 | locked | locked | not judged | not judged | met | `loop` bench, CI at bf7ecc2 | schematic |
 | lock_corners, transistor loop at N = 16 | locked | locked | locked | locked | met | `loop` bench, CI at bf7ecc2 | schematic |
 | power at 4.0 GHz in lock | ≤ 32 mW | 1.54 mW | not judged | not judged | 30.5 mW | `loop` bench, CI at bf7ecc2 | schematic |
-| agree_settling, model against transistors | ≤ 20 % | 2.5 % | 3.5 % | 7.1 % | 12.9 points at ff | `loop` bench, CI at bf7ecc2 | model and schematic |
-| agree_overshoot, model against transistors | ≤ 20 % | 58 % (missed) | 35 % (missed) | 5.4 % | open, missed by 38 points at tt | `loop` bench, CI at bf7ecc2 | model and schematic |
+| agree_settling, model against transistors | ≤ 20 % | 2.5 % | 3.5 % | 7.9 % | 12.1 points at ff | `loop` bench, CI at b64bac9 | model and schematic |
+| agree_overshoot, model against transistors | ≤ 20 % | 57.6 % (missed) | 35.2 % (missed) | 6.3 % | open, out of reach, missed by 38 points at tt | `loop` bench, CI at b64bac9 | model and schematic |
 | spur (stretch), reference spur at 4.0 GHz | ≤ −35 dBc | −42.5 dBc | not judged | not judged | 7.5 dB | the `loop` bench in the clean-clone CI run at b64bac9 (rising edges of `clk_out` over the 32-cycle hold window of the whole transistor run) | schematic |
-| logic_bench, failed checks | 0 | 0 of 3111, on the DCO tables of tt, ss and ff | | | met | `logic` bench, recorded at 5a617b7 | RTL on the model |
-| logic_reset, unknown outputs after reset | 0 | 0 of 284 bits | | | met | `reset` bench (Icarus), recorded at 2321212 | RTL |
+| logic_bench, failed checks | 0 | 0 of 3111, on the DCO tables of tt, ss and ff | | | met | `logic` bench, CI at b64bac9 | RTL on the model |
+| logic_reset, unknown outputs after reset | 0 | 0 of 284 bits | | | met | `reset` bench (Icarus), CI at b64bac9 | RTL |
 | flow_setup, worst setup slack | ≥ 0 ps | 59.7 ps slow, 472.4 ps fast | | | 59.7 ps | `flow` bench, CI at b64bac9 | flow |
 | flow_hold, worst hold slack | ≥ 0 ps | 62.0 ps slow, 20.0 ps fast | | | 20.0 ps | `flow` bench, CI at b64bac9 | flow |
 | flow_route, detailed router violations | 0 | 0 | | | met | `flow` bench, CI at b64bac9 | flow |
