@@ -5,17 +5,36 @@
 .subckt ldo en fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vref vbp vring vdd vss
 
 * ---------------------------------------------------------------------------
-* Enable and tail bias
+* Enable and start
 * ---------------------------------------------------------------------------
-* The tail and the DAC take the bias line unfiltered. A filter with the
-* corner that the noise needs (2 us) could not be charged within the 128 ns
-* between the bias enable and the ring enable.
+* The tail and DAC biases pass 1 us filters against the bias line's noise.
+* For about 60 ns after en rises their resistors are shorted, so both are
+* charged long before the ring is enabled 128 ns later.
 
 Nenp    enb    en     vdd    vdd  pmos_rvt L=20n nfin=1    $ two gate loads, delay table, rvt L=20n
 Nenn    enb    en     vss    vss  nmos_rvt L=20n nfin=1
-Nbp     ntg    vbp    vdd    vdd  pmos_rvt L=40n nfin=24   $ 24 uA from the 1 uA a fin bias line
-Nbd     ntg    ntg    vss    vss  nmos_rvt L=40n nfin=4    $ tail reference, 6 uA a fin
-Noff    ntg    enb    vss    vss  nmos_rvt L=20n nfin=1    $ tail off while disabled, as vbp rises to vdd
+Rdl     en     endl   {300k*res_spread}                    $ with Cdl about 60 ns
+Cdl     endl   vss    {200f*cap_spread}
+Ndlp    endlb  endl   vdd    vdd  pmos_rvt L=20n nfin=1    $ slow input edge, smallest device
+Ndln    endlb  endl   vss    vss  nmos_rvt L=20n nfin=1
+Npr1    pren   en     vdd    vdd  pmos_rvt L=20n nfin=1    $ pren low while en is high and endl still low
+Npr2    pren   endlb  vdd    vdd  pmos_rvt L=20n nfin=1
+Npr3    pren   en     nprs   vss  nmos_rvt L=20n nfin=2
+Npr4    nprs   endlb  vss    vss  nmos_rvt L=20n nfin=2
+Nprp    pre    pren   vdd    vdd  pmos_rvt L=20n nfin=2    $ true phase for the NMOS side of the shorting gates
+Nprn    pre    pren   vss    vss  nmos_rvt L=20n nfin=2
+
+* ---------------------------------------------------------------------------
+* Tail bias
+* ---------------------------------------------------------------------------
+
+Nbp     nbd    vbp    vdd    vdd  pmos_rvt L=40n nfin=24   $ 24 uA from the 1 uA a fin bias line
+Nbd     nbd    nbd    vss    vss  nmos_rvt L=40n nfin=4    $ tail reference, 6 uA a fin
+Rtf     nbd    ntg    {2000k*res_spread}                   $ bias line noise was 8 nV/rtHz at vring unfiltered
+Ctf     ntg    vss    {1.5p*cap_spread}                    $ filter resistor noise falls as 1/(C sqrt(R)) above the corner
+Nshp    ntg    pren   nbd    vdd  pmos_rvt L=20n nfin=2    $ shorts Rtf at the start, both types since nbd sits mid-supply
+Nshn    ntg    pre    nbd    vss  nmos_rvt L=20n nfin=2
+Noff    ntg    enb    vss    vss  nmos_rvt L=20n nfin=1    $ tail off while disabled
 
 * ---------------------------------------------------------------------------
 * Error amplifier
@@ -49,8 +68,12 @@ Cout    vring  vss    {200f*cap_spread}                    $ ring current at eig
 Rset    vref   vset   {140*res_spread}                     $ 1 uA a code gives 0.14 mV, its noise is 1.5 nV/rtHz
 Cset    vset   vss    {20f*cap_spread}                     $ sinks' switching charge, pole near 50 GHz
 
-Ndp     ndac   vbp    vdd    vdd  pmos_rvt L=40n nfin=8    $ 8 uA reference
-Ndd     ndac   ndac   vss    vss  nmos_rvt L=40n nfin=56   $ 7 fins a code unit, so a sink unit is 1 uA
+Ndp     ndacd  vbp    vdd    vdd  pmos_rvt L=40n nfin=24   $ 24 uA, so Cdf charges within the start pulse
+Ndd     ndacd  ndacd  vss    vss  nmos_rvt L=40n nfin=168  $ 168 fins at 24 uA, so a 7-fin sink unit is 1 uA
+Rdf     ndacd  ndac   {2000k*res_spread}                   $ as the tail filter
+Cdf     ndac   vss    {1.5p*cap_spread}
+Ndshp   ndac   pren   ndacd  vdd  pmos_rvt L=20n nfin=2
+Ndshn   ndac   pre    ndacd  vss  nmos_rvt L=20n nfin=2
 Ndoff   ndac   enb    vss    vss  nmos_rvt L=20n nfin=1
 
 Nfp0    fc0    fine0  vdd    vdd  pmos_rvt L=20n nfin=1    $ complement of each bit, delay table, rvt L=20n
@@ -93,6 +116,13 @@ Nsk7    ds7    ndac   vss    vss  nmos_rvt L=40n nfin=896
 
 Cwenb     enb    vss    {0.15f*cap_spread*wire_scale}
 Cwntg     ntg    vss    {0.15f*cap_spread*wire_scale}
+Cwnbd     nbd    vss    {0.15f*cap_spread*wire_scale}
+Cwendl    endl   vss    {0.15f*cap_spread*wire_scale}
+Cwendlb   endlb  vss    {0.15f*cap_spread*wire_scale}
+Cwpren    pren   vss    {0.15f*cap_spread*wire_scale}
+Cwpre     pre    vss    {0.15f*cap_spread*wire_scale}
+Cwnprs    nprs   vss    {0.15f*cap_spread*wire_scale}
+Cwndacd   ndacd  vss    {0.15f*cap_spread*wire_scale}
 Cwat      at     vss    {0.15f*cap_spread*wire_scale}
 Cwad      ad     vss    {0.15f*cap_spread*wire_scale}
 Cwvamp    vamp   vss    {0.15f*cap_spread*wire_scale}

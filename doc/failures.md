@@ -316,3 +316,19 @@ With the platform's global routing, which takes a quarter off every layer, the d
 ### 6.4 Flow on one thread in CI
 
 The first clean-clone CI with the flow and the faults (at f3e03b5) took 61.6 minutes of wall time on 8 cores, past the 55 allowed, with 201.5 minutes of CPU. signoff gives each bench one core and sets `OMP_NUM_THREADS` to 1, and `nproc` follows that variable, so the flow ran on one thread. Its rows come after every other row of the specification, so it started 6 minutes into the run and its detailed routing took 25.8 minutes alone. The flow ended 16 minutes after the last loop bench, and the faults could only start then. Fix: the flow takes its thread count from the machine (`getconf _NPROCESSORS_ONLN`, at most four), because it is CI's longest serial run and the router is threaded. The clean-clone CI run at 71c8116 then took 46.4 minutes of wall time and 204.5 minutes of CPU, with the flow at 872 s of wall time on four threads.
+
+## 7 Regulated DCO
+
+### 7.1 Feasibility at ss
+
+Before the blocks were drawn, short exploration decks at ss (0.665 V and 0.655 V, 85 °C, passives 20 % high) put the present ring, with its header and tail taken out and its DAC off, on a first-cut regulator fed from a 0.600 V stand-in for the reference through the series resistor. The decks were run at 280f4fb from the build folder and were not kept, since the regulator bench (`ldo`) and the regulated DCO bench (`dcoreg`) now measure the same three numbers on the committed blocks. The three numbers and their targets are listed below.
+
+| Number | First cut | Target | Cause of the miss | Fix |
+|---|---|---|---|---|
+| Top band at the regulated node, highest band-search current | 4.107 GHz at 0.605 V, 1.1 mA | 4.4 GHz | the bank's fixed 13.6 fF a phase and switch parasitics, sized for about 0.61 V at the ring | bank cut (section 7.2) |
+| Closed-loop bandwidth, ring as load | 76 MHz (80 MHz from a 2 mV step of the set point with the ring running) | about 200 MHz | a 950 fF Miller capacitor on a 240 µA amplifier | 700 fF on a 600 µA amplifier: 431 MHz, no peaking |
+| Output noise at 1 MHz | 9.2 nV/√Hz | 1.5 nV/√Hz | input pair and loads 6.5 nV/√Hz, bias line 5 nV/√Hz, series resistor 2.2 nV/√Hz | three attempts, section 7.3 |
+
+The first cut also showed two faults of its own. With a 5-transistor amplifier on 16-fin RVT loads the amplifier sat in triode at ss (diode side at 0.16 V), and the ring node stood at 0.636 V against a 0.600 V set point. Fix: LVT input pair and loads at about 1 µA a fin, the pass device's own density, so the balanced output sits near the pass gate's voltage. A 768-fin pass device needed 0.49 V of gate drive at 1.1 mA with 30 mV across it, which left no room to regulate. Fix: 1536 LVT fins, which carry the top band's current at 0.25 V of gate drive.
+
+The regulator's DC loop gain is about 10 at the top band at ss (the set point reaches the ring node at 0.91 in AC), since the amplifier's gain is about 2 at L = 40 nm. The ring node then stands 13 mV under the set point at the highest current, and a 10 mV supply step moved the node by 0.6 mV, 0.015 % a mV of frequency at 0.25 % a mV of node.
