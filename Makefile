@@ -10,7 +10,7 @@ CONFIG     := signoff/ikadro.toml
 MEASURE    := measure/edges.cpp measure/lock.cpp measure/spacing.cpp measure/jitter.cpp \
               measure/agree.cpp measure/spur.cpp
 
-.PHONY: all tools model test-model lock loop-full overshoot-attempts noise steps corners crossings test test-measure test-flow signoff plots tables clean
+.PHONY: all tools model test-model lock loop-full overshoot-attempts noise steps corners crossings test test-measure test-flow test-benches signoff plots tables clean
 
 all: tools cosim
 
@@ -194,7 +194,7 @@ wire-sensitivity: all
 # ---------------------------------------------------------------------------
 # Tests, then the whole sign-off
 # ---------------------------------------------------------------------------
-test: all test-measure test-model test-bringup test-flow rtl-test signoff
+test: all test-measure test-model test-bringup test-flow test-benches rtl-test signoff
 
 # The tests run the tools, so they run from the root
 MEASURE_TESTS := test_measure test_spacing test_jitter test_agree test_spur
@@ -204,6 +204,9 @@ test-measure: $(addprefix build/tests/,$(MEASURE_TESTS)) build/bin/lockmeas buil
 
 test-flow:
 	python3 tests/flow/test_report.py
+
+test-benches:
+	python3 tests/benches/test_regmeas.py
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
