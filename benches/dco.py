@@ -4,12 +4,14 @@
 # ---------------------------------------------------------------------------
 
 import csv
+import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
 import dcolib  # noqa: E402
+import regmeas  # noqa: E402
 from dcolib import FINE_MAX, FINE_MID, Plan  # noqa: E402
 
 TARGET_HZ  = 4.0e9
@@ -354,6 +356,306 @@ def print_start(data, vdd):
 
 
 # ---------------------------------------------------------------------------
+# Regulated ring
+# ---------------------------------------------------------------------------
+# Four runs, each from the supply ramp with pll_en, and dco_en LEAD later.
+# Two sweep runs hold one fine end each and step the band through the short
+# sweep, so that every change moves the band alone. At ss a full-range fine
+# step moved the regulated node by 45 mV and took 2.5 ns to settle, and the
+# largest band step, from the top band to band 0, 2 ns. Band 0, the slowest
+# (0.40 GHz at ss), is measured over both of its reference cycles. The
+# fine-255 run starts the ring at the top band with the start case's 200 ps
+# edge and then goes to band 0.
+#
+# Two supply runs take the band for 4.0 GHz at fine 128 and start 10 mV
+# below and above vdd, so their first cycles give the DC pushing, then step
+# to vdd at a falling reference edge. The pushing right after the step
+# compares that half cycle with the one before, and the pushing 30 to 50 ns
+# after the step compares five whole cycles with one. Vdd itself is the mean
+# of both runs 30 to 50 ns after their steps, where the slow parts of the
+# two opposite steps cancel. The run from above then takes a 32-code fine
+# step up and back at vdd, and after its read window the fine staircase for
+# the gain and the fine curve. Times in ns.
+
+REG_SETTLE     = 2.0         # band change to the sweep window
+REG_START      = 2.7         # dco_en to the first sweep window, past the ring's start and its dip
+REG_SETTLE_MV  = 0.5         # largest change of vring between a window's halves
+STAIR_SETTLE   = 2.15        # fine change to a staircase window, past the next reference edge
+REG_DC         = (32.0, 36.0)
+REG_STEP       = 36.0
+REG_FAST       = ((32.2, 32.62), (36.2, 36.62))
+REG_READ       = (66.0, 86.0)
+REG_PATTERN    = (39.0, 43.0)
+REG_FINE_UP    = 44.0
+REG_FINE_DOWN  = 52.0
+REG_TAIL       = 4.0
+REG_GUARD      = 0.25        # half a ring period and the code path, kept off a change
+REG_TAIL_DOWN  = (56.0, 66.0)
+FINE_STEP      = 32
+STAIRCASE      = (0, 16, 48, 80, 112, 144, 176, 208, 239, FINE_MAX)
+GAIN_CODES     = {32: (16, 48), 64: (48, 80), 96: (80, 112), 128: (112, 144),
+                  160: (144, 176), 192: (176, 208), 223: (208, 239)}
+
+
+def reg_ns(value):
+    return value * 1e-9
+
+
+def sweep_plans(bands):
+    plans = {}
+    for fine in (0, FINE_MAX):
+        steps = [(START_BAND, START_FINE, True, 1)] if fine == FINE_MAX else []
+        steps += [(band, fine, True, 2 if index == 0 else 1) for index, band in enumerate(bands)]
+        ramp = dcolib.START_EDGE / 0.8 if fine == FINE_MAX else dcolib.EDGE
+        plans[f"sweep_fine{fine}"] = Plan(steps, lead=dcolib.LEAD, settle=reg_ns(REG_SETTLE),
+                                          start=reg_ns(REG_START), enable_ramp=ramp,
+                                          whole_steps=True)
+    return plans
+
+
+def supply_plan(band, code, above):
+    """Codes of one supply run: fine 128 to the read window's end, and from
+    above the fine step and then the staircase after it."""
+    if not above:
+        return Plan([(band, code, True, 16)], stop=reg_ns(REG_READ[1] + 0.5), lead=dcolib.LEAD,
+                    settle=reg_ns(STAIR_SETTLE))
+    steps = [(band, code, True, 5), (band, code + FINE_STEP, True, 2), (band, code, True, 9),
+             (band, STAIRCASE[0], True, 2)]
+    steps += [(band, fine, True, 1) for fine in STAIRCASE[1:]]
+    return Plan(steps, lead=dcolib.LEAD, settle=reg_ns(STAIR_SETTLE))
+
+
+def sweep_jobs(plans):
+    extra = ["v(dco_en)", f"v({dcolib.RELEASE_P0})", f"v({dcolib.RELEASE_P4})"]
+    return [(name, dcolib.deck(name, plan, extra), plan.stop) for name, plan in plans.items()]
+
+
+def regulated_supply_jobs(band, code):
+    jobs, plans = [], {}
+    for above in (False, True):
+        offset = PUSH_MV * 1e-3 * (1 if above else -1)
+        plan = supply_plan(band, code, above)
+        name = f"supply_{'above' if above else 'below'}_b{band}"
+        supply = [(0.0, offset), (reg_ns(REG_STEP), 0.0)]
+        jobs.append((name, dcolib.deck(name, plan, supply=supply), plan.stop))
+        plans[above] = (name, plan)
+    return jobs, plans
+
+
+def window(data, edges, begin, end):
+    freq = dcolib.frequency(edges, begin, end)
+    if freq is None:
+        raise dcolib.SimulationError(f"no frequency from {begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return freq
+
+
+def sweep_table(plans, results, vdd):
+    """Band table from the sweep runs' windows, with the two halves of each
+    window: frequency (where both halves hold a whole period) and the
+    regulated node."""
+    table, halves_pct, halves_mv = {}, [], []
+    for name, plan in plans.items():
+        data = results[name]
+        edges = dcolib.merged_edges(data, vdd)
+        time, vring = data["time"], data["v(xtop.vring)"]
+        windows = plan.windows[1:] if plan.windows[0][:2] == (START_BAND, START_FINE) \
+            else plan.windows
+        for band, fine, _, begin, end, _ in windows:
+            middle = 0.5 * (begin + end)
+            row = table.setdefault(band, {"band": band})
+            row[f"f_fine{fine}"] = window(data, edges, begin, end)
+            first, second = (dcolib.frequency(edges, begin, middle),
+                             dcolib.frequency(edges, middle, end))
+            if first and second:
+                halves_pct.append(pct(second / first - 1))
+            halves_mv.append(1e3 * (benchlib.mean_between(time, vring, middle, end)
+                                    - benchlib.mean_between(time, vring, begin, middle)))
+    return [table[band] for band in sorted(table)], halves_pct, halves_mv
+
+
+def regulated_start(plan, data, vdd):
+    """Start figures of the fine-255 run, the phases' swing taken as the
+    regulated node at the end of its first cycle."""
+    end = plan.windows[0][4]
+    swing = benchlib.mean_between(data["time"], data["v(xtop.vring)"], end - 1e-9, end)
+    return dcolib.start_figures(data, vdd, after=dcolib.LEAD + dcolib.EN_TIME, swing=swing)
+
+
+def regulated_target(table):
+    """Band for 4.0 GHz at fine 128, or the nearest band where none
+    reaches it."""
+    try:
+        return target_band(table)
+    except dcolib.SimulationError:
+        nearest = min(table, key=lambda row: abs(math.log((row["f_fine0"] + row["f_fine255"])
+                                                          / 2 / TARGET_HZ)))
+        print(f"note: no swept band brackets {TARGET_HZ / 1e9:.1f} GHz at fine {FINE_MID}, so the "
+              f"4.0 GHz point is taken at band {nearest['band']}", file=sys.stderr)
+        return nearest["band"], FINE_MID
+
+
+def currents(data, begin, end):
+    time = data["time"]
+    mean = {name: benchlib.mean_between(time, data[f"i(v.xtop.{name})"], begin, end)
+            for _, _, name in dcolib.METERS}
+    mean["vring"] = benchlib.mean_between(time, data["v(xtop.vring)"], begin, end)
+    return mean
+
+
+def fine_step_figures(data, vdd):
+    """90 % time and tail of the 32-code step up and back, each period's
+    frequency less the reference cycle's pattern at fine 128. The pattern's
+    cycle ends a cycle before the step, because a period that straddles
+    the step would carry it into every later cycle."""
+    samples = regmeas.instant_frequency(dcolib.merged_edges(data, vdd))
+    period = dcolib.T_REF
+    begin = reg_ns(REG_PATTERN[0])
+    pattern = regmeas.phase_pattern(samples, begin, period)
+    devs = regmeas.deviations(samples, pattern, begin, period, begin, reg_ns(REG_TAIL_DOWN[1]))
+    up, down = reg_ns(REG_FINE_UP) + dcolib.EDGE / 2, reg_ns(REG_FINE_DOWN) + dcolib.EDGE / 2
+    before_down = reg_ns(REG_FINE_DOWN - REG_GUARD)
+    high = regmeas.mean_deviation(devs, up + reg_ns(REG_TAIL), before_down)
+    results = {}
+    results["up"] = regmeas.step_response(
+        [d for d in devs if d[0] < before_down], up, 0.0, high, reg_ns(REG_TAIL))
+    results["down"] = regmeas.step_response(
+        [d for d in devs if d[0] <= reg_ns(REG_TAIL_DOWN[1])], down, high, 0.0, reg_ns(REG_TAIL))
+    return results, high
+
+
+def staircase_points(plan, data, vdd):
+    edges = dcolib.merged_edges(data, vdd)
+    points = {}
+    for _, fine, _, begin, end, _ in plan.windows[-len(STAIRCASE):]:
+        points[fine] = window(data, edges, begin, end)
+    return points
+
+
+def gains(points):
+    found = {}
+    for code, (low, high) in GAIN_CODES.items():
+        found[code] = (points[high] - points[low]) / (high - low)
+    if found[FINE_MID] <= 0:
+        raise dcolib.SimulationError("fine code 128 does not raise the frequency")
+    return found
+
+
+def main_regulated(env, workdir):
+    vdd = env["vdd"]
+    if SWEEP != "short" or CASE != "all":
+        return fail("the regulated ring runs the short sweep and every case")
+    bands = list(SHORT_BANDS)
+    print(f"note: {env['name']}, regulated ring, short sweep of bands {bands}, dco_en "
+          f"{dcolib.LEAD * 1e9:.0f} ns after pll_en", file=sys.stderr)
+
+    # sweep and start
+    try:
+        plans = sweep_plans(bands)
+        results = dcolib.run_all(workdir, sweep_jobs(plans))
+        table, halves_pct, halves_mv = sweep_table(plans, results, vdd)
+        start_name = f"sweep_fine{FINE_MAX}"
+        start = regulated_start(plans[start_name], results[start_name], vdd)
+    except dcolib.SimulationError as error:
+        return fail(error)
+    write_table(os.path.join(workdir, "dco_bands.csv"), table)
+    figures = table_figures(table)
+    print(f"f_low_ghz = {table[0]['f_fine0'] / 1e9:.4f}")
+    print(f"f_high_ghz = {table[-1]['f_fine255'] / 1e9:.4f}")
+    print(f"overlap_pct = {pct(figures['overlap']):.2f}")
+    print(f"band_step_max_pct = {pct(figures['step']):.3f}")
+    print(f"fine_range_min_pct = {pct(figures['range']):.3f}")
+    print(f"band_halves_pct = {max(halves_pct, key=abs):.4f}")
+    print(f"band_halves_mv = {max(halves_mv, key=abs):.3f}")
+    if max(abs(value) for value in halves_mv) > REG_SETTLE_MV:
+        return fail(f"a band window is still settling, vring moves "
+                    f"{max(halves_mv, key=abs):.2f} mV between its halves")
+    print(f"start_skew_ps = {(start['release_p0'] - start['release_p4']) * 1e12:.2f}")
+    if start["done"] is None:
+        print(f"note: band {START_BAND} fine {START_FINE} did not start", file=sys.stderr)
+    else:
+        print(f"start_top_ns = {(start['done'] - start['enable']) * 1e9:.3f}")
+
+    # supply runs at the 4.0 GHz point
+    try:
+        band, code = regulated_target(table)
+        jobs, plans = regulated_supply_jobs(band, code)
+        results = dcolib.run_all(workdir, jobs)
+        below, above = results[plans[False][0]], results[plans[True][0]]
+        edges = {key: dcolib.merged_edges(results[plans[key][0]], vdd) for key in (False, True)}
+
+        def freq(key, span):
+            return window(results[plans[key][0]], edges[key], reg_ns(span[0]), reg_ns(span[1]))
+
+        dc = {key: freq(key, REG_DC) for key in (False, True)}
+        read = {key: freq(key, REG_READ) for key in (False, True)}
+        fast = {key: freq(key, REG_FAST[1]) - freq(key, REG_FAST[0]) for key in (False, True)}
+        nominal = 0.5 * (read[False] + read[True])
+        steps, _ = fine_step_figures(above, vdd)
+        points = staircase_points(plans[True][1], above, vdd)
+        margin_codes, margin_share = curve_margin(table, Curve(sorted(points.items())))
+        gain = gains(points)
+        power = [currents(run, reg_ns(REG_READ[0]), reg_ns(REG_READ[1])) for run in (below, above)]
+    except (dcolib.SimulationError, regmeas.MeasureError) as error:
+        return fail(error)
+
+    per_mv = PUSH_MV * nominal / 100
+    dc_up, dc_down = (dc[True] - nominal) / per_mv, (nominal - dc[False]) / per_mv
+    step_up, step_down = (read[False] - dc[False]) / per_mv, -(read[True] - dc[True]) / per_mv
+    fast_up, fast_down = fast[False] / per_mv, -fast[True] / per_mv
+    print(f"pushing_band = {band}")
+    print(f"pushing_fine = {code}")
+    print(f"f_pushing_nominal_ghz = {nominal / 1e9:.5f}")
+    print(f"f_vdd_minus_{PUSH_MV}mv_ghz = {dc[False] / 1e9:.5f}")
+    print(f"f_vdd_plus_{PUSH_MV}mv_ghz = {dc[True] / 1e9:.5f}")
+    print(f"read_spread_pct = {pct(read[True] / read[False] - 1):.4f}")
+    for side, value in (("up", fast_up), ("down", fast_down)):
+        print(f"pushing_{side}_pct_per_mv = {value:.4f}")
+        print(f"pushing_{side}_mhz_per_mv = {value * nominal / 100 / 1e6:.3f}")
+    fast_worst = max(fast_up, fast_down, key=abs)
+    print(f"pushing_pct_per_mv = {fast_worst:.4f}")
+    print(f"pushing_mhz_per_mv = {fast_worst * nominal / 100 / 1e6:.3f}")
+    print(f"push_dc_up_pct_mv = {dc_up:.5f}")
+    print(f"push_dc_down_pct_mv = {dc_down:.5f}")
+    print(f"push_dc_pct_mv = {max(abs(dc_up), abs(dc_down)):.5f}")
+    print(f"push_step_up_pct_mv = {step_up:.5f}")
+    print(f"push_step_down_pct_mv = {step_down:.5f}")
+    print(f"push_step_pct_mv = {max(abs(step_up), abs(step_down)):.5f}")
+
+    for fine in STAIRCASE:
+        print(f"f_fine{fine}_ghz = {points[fine] / 1e9:.5f}")
+    for fine, value in gain.items():
+        print(f"kdco_fine{fine}_mhz = {value / 1e6:.4f}")
+    print(f"gain_dev_pct = {max(abs(pct(k / gain[FINE_MID] - 1)) for k in gain.values()):.2f}")
+    print(f"step90_up_ns = {steps['up'][0] * 1e9:.3f}")
+    print(f"step90_down_ns = {steps['down'][0] * 1e9:.3f}")
+    print(f"step90_ns = {max(steps['up'][0], steps['down'][0]) * 1e9:.3f}")
+    print(f"step_tail_up_pct = {pct(steps['up'][1]):.2f}")
+    print(f"step_tail_down_pct = {pct(steps['down'][1]):.2f}")
+    print(f"step_tail_pct = {pct(max(steps['up'][1], steps['down'][1])):.2f}")
+
+    print(f"fine_margin_codes = {margin_codes:.1f}")
+    print(f"fine_margin_linear_codes = {figures['margin']:.1f}")
+    print(f"fine_margin_pct = {pct(margin_share):.3f}")
+    worst_dc = max(abs(dc_up), abs(dc_down))
+    if worst_dc > 0:
+        print(f"fine_margin_mv = {pct(margin_share) / worst_dc:.1f}")
+
+    mean = {key: 0.5 * (power[0][key] + power[1][key]) for key in power[0]}
+    ring = mean["vring"] * mean["vm_ring"] + vdd * mean["vm_dco"]
+    regulator = vdd * mean["vm_ldo"] - mean["vring"] * mean["vm_ring"]
+    reference = vdd * mean["vm_vref"]
+    print(f"vring_v = {mean['vring']:.4f}")
+    print(f"ring_ma = {mean['vm_ring'] * 1e3:.4f}")
+    print(f"power_ring_mw = {ring * 1e3:.4f}")
+    print(f"power_regulator_mw = {regulator * 1e3:.4f}")
+    print(f"power_vref_mw = {reference * 1e3:.4f}")
+    print(f"power_mw = {(ring + regulator + reference) * 1e3:.4f}")
+    print(f"bands_swept = {len(table)}")
+    print(f"cpu_s = {benchlib.cpu_total():.1f}")
+    return 0
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
@@ -361,6 +663,11 @@ def main():
     env = benchlib.corner()
     workdir = env["dir"]
     benchlib.write_spiceinit(workdir)
+
+    if dcolib.DECK not in dcolib.DECKS:
+        return fail(f"unknown DCO_DECK {dcolib.DECK}")
+    if dcolib.REGULATED:
+        return main_regulated(env, workdir)
 
     if CASE == "start":
         try:

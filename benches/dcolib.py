@@ -31,8 +31,19 @@ KDCO_SPAN  = 16
 # at tt, in the preset search's point run, it ran 31 to 38 kHz (8 ppm)
 # faster than the whole top level, with a DCO gain of 1.25991 against
 # 1.26006 MHz a code and the same receiver delay within 0.001 ps.
-# DCO_DECK=whole runs the whole top level instead.
-WHOLE      = os.environ.get("DCO_DECK", "short") == "whole"
+# DCO_DECK=whole runs the whole top level instead, and DCO_DECK=regulated
+# the ring on its regulator (benches/ring_reg.sp).
+DECKS      = ("short", "whole", "regulated")
+DECK       = os.environ.get("DCO_DECK", "short")
+WHOLE      = DECK == "whole"
+REGULATED  = DECK == "regulated"
+RING_REG   = os.path.join(benchlib.ROOT, "benches/ring_reg.sp")
+
+# On the regulated ring pll_en rises with the supply and dco_en LEAD later.
+# The reference is precharged within about 20 ns of its enable, and the
+# regulator follows within a few ns, so the ring starts on a settled node
+# six reference cycles in. Every plan of that deck is shifted by LEAD.
+LEAD       = 24e-9
 
 CPU_SECONDS = benchlib.CPU_SECONDS
 DONE_MARK  = benchlib.DONE_MARK
@@ -46,26 +57,33 @@ DONE_MARK  = benchlib.DONE_MARK
 # holds a sampler decision, as in the loop. The first step also carries the
 # enable and the ring start.
 
-def change_time(index):
-    return REF_START + (index + 0.5) * T_REF
+def change_time(index, lead=0.0):
+    return lead + REF_START + (index + 0.5) * T_REF
 
 
 class Plan:
+    """lead delays the enable and every change, settle is the wait from a
+    change to its window, start the wait from the enable, and enable_ramp
+    the 0-100 % ramp of dco_en's source. A step of several cycles is
+    measured in its last cycle, or over all of them with whole_steps."""
 
-    def __init__(self, steps, stop=None):
+    def __init__(self, steps, stop=None, lead=0.0, settle=SETTLE, start=START,
+                 enable_ramp=EDGE, whole_steps=False):
         self.steps = []
         self.windows = []
+        self.lead = lead
+        self.enable_ramp = enable_ramp
         slot = 0
         for band, fine, enabled, cycles in steps:
-            begin = 0.0 if slot == 0 else change_time(slot - 1)
+            begin = 0.0 if slot == 0 else change_time(slot - 1, lead)
             slot += cycles
-            end = change_time(slot - 1)
-            if cycles > 1:
-                measure = end - T_REF + SETTLE
+            end = change_time(slot - 1, lead)
+            if cycles > 1 and not whole_steps:
+                measure = end - T_REF + settle
             elif begin == 0.0:
-                measure = EN_TIME + START
+                measure = lead + EN_TIME + start
             else:
-                measure = begin + SETTLE
+                measure = begin + settle
             # supply current over the last whole cycle where there is one
             whole = end - T_REF if cycles > 1 else measure
             self.steps.append((begin, band, fine, enabled))
@@ -75,19 +93,21 @@ class Plan:
             band, fine, enabled, measure, _, whole = self.windows[-1]
             self.windows[-1] = (band, fine, enabled, measure, stop, whole)
 
-    def levels(self, value_of, delay=0.0):
+    def levels(self, value_of, delay=0.0, first_edge=EDGE):
         """PWL text of one source, value_of(band, fine, enabled) in volts.
-        With a delay the source starts at 0 V and takes its first value then."""
+        With a delay the source starts at 0 V and takes its first value then,
+        over first_edge."""
         points = [(0.0, 0.0)] if delay else []
         level = 0.0 if delay else None
-        for begin, band, fine, enabled in self.steps:
+        for index, (begin, band, fine, enabled) in enumerate(self.steps):
             value = value_of(band, fine, enabled)
             begin = max(begin, delay)
+            edge = first_edge if delay and index == 0 else EDGE
             if level is None:
                 points.append((0.0, value))
             elif value != level:
                 points.append((begin, level))
-                points.append((begin + EDGE, value))
+                points.append((begin + edge, value))
             level = value
         points.append((self.stop + 1e-9, level))
         return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
@@ -108,8 +128,11 @@ def drivers(plan, vdd, whole):
 
     lines = []
     for net, value_of in sources:
-        wave = "PWL(" + plan.levels(value_of, EN_TIME if net == "dco_en" else 0.0) + ")"
-        lines += benchlib.driver(net, wave)
+        if net == "dco_en":
+            levels = plan.levels(value_of, plan.lead + EN_TIME, plan.enable_ramp)
+        else:
+            levels = plan.levels(value_of)
+        lines += benchlib.driver(net, "PWL(" + levels + ")")
     enables = (("pll_en", "{vdd}"), ("out_en", "{vdd}"), ("cnt_en", "0")) if whole else \
         (("pll_en", "{vdd}"),)
     for net, level in enables:
@@ -146,17 +169,25 @@ def reference():
             "Rref     ref_s ref_in {50*res_spread}"]
 
 
-def deck(title, plan, extra=(), whole=None):
+def deck(title, plan, extra=(), whole=None, regulated=None, supply=None):
     """extra: further vectors to save and write, after the phases. whole
-    takes the whole top level in place of the ring's short deck."""
+    takes the whole top level in place of the ring's short deck, regulated
+    the ring on its regulator, with its meters saved. supply: (time, offset
+    from vdd) points after the ramp, none for a steady supply."""
     whole = WHOLE if whole is None else whole
+    regulated = REGULATED if regulated is None else regulated
     env = corner()
     vdd = env["vdd"]
     saves = [f"v(xtop.p{k})" for k in range(8)] + list(extra) + ["i(vdd)"]
+    if regulated:
+        ring = metered_ring(env)
+        saves += REGULATED_SAVES
+    else:
+        ring = TOP if whole else benchlib.RING
     lines = [
-        *benchlib.heading(title, env, TOP if whole else benchlib.RING),
+        *benchlib.heading(title, env, ring),
         "",
-        *benchlib.supply(),
+        *(supply_steps(supply, vdd) if supply else benchlib.supply()),
         "",
         *reference(),
         "",
@@ -171,6 +202,105 @@ def deck(title, plan, extra=(), whole=None):
         *benchlib.transient(plan.stop, STEP, title.replace(" ", "_") + ".dat", saves),
     ]
     return "\n".join(lines)
+
+
+def supply_steps(points, vdd):
+    """The supply ramp to the first point's level, then a SUPPLY_EDGE step
+    to each later level. points: (time, offset from vdd in volts)."""
+    wave = [(0.0, 0.0), (RAMP, vdd + points[0][1])]
+    level = points[0][1]
+    for time, offset in points[1:]:
+        if time <= wave[-1][0]:
+            raise SimulationError("supply steps out of order")
+        wave += [(time, vdd + level), (time + SUPPLY_EDGE, vdd + offset)]
+        level = offset
+    return ["Vdd      vdd 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in wave) + ")"]
+
+
+# ---------------------------------------------------------------------------
+# Meters of the regulated ring
+# ---------------------------------------------------------------------------
+# The bench writes its own copy of ring_reg.sp with a 0 V source in series
+# with each supply pin of the reference, the regulator and the ring, and
+# with the ring's pin on the regulated node, so their currents can be saved.
+
+METERS = (("xvref", "vdd", "vm_vref"), ("xldo", "vdd", "vm_ldo"),
+          ("xdco", "vdd", "vm_dco"), ("xdco", "vring", "vm_ring"))
+REGULATED_SAVES = ["v(xtop.vring)"] + [f"i(v.xtop.{meter})" for _, _, meter in METERS]
+METERED_RING = "ring_reg_metered.sp"
+
+
+def cards(text):
+    """SPICE cards of a text, continuation lines joined, comments kept as
+    they are."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return found
+
+
+def subckt_ports(netlist_text, name):
+    for card in cards(netlist_text):
+        fields = card.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            return [field.lower() for field in fields[2:] if "=" not in field]
+    raise SimulationError(f"no subcircuit {name} in the netlist")
+
+
+def metered_text(ring_text, netlist_text):
+    out = []
+    placed = set()
+    for card in cards(ring_text):
+        fields = card.split()
+        instance = fields[0].lower() if fields else ""
+        wanted = [(port, meter) for name, port, meter in METERS if name == instance]
+        if not wanted:
+            out.append(card)
+            continue
+        if instance in placed:
+            raise SimulationError(f"ring_reg.sp holds {instance} twice")
+        placed.add(instance)
+        nodes, model = fields[1:-1], fields[-1].lower()
+        ports = subckt_ports(netlist_text, model)
+        if len(ports) != len(nodes):
+            raise SimulationError(f"{instance} has {len(nodes)} nodes for {len(ports)} ports")
+        meters = []
+        for port, meter in wanted:
+            if port not in ports:
+                raise SimulationError(f"{model} has no port {port}")
+            index = ports.index(port)
+            node = nodes[index]
+            nodes[index] = f"{node}_{meter}"
+            meters.append(f"{meter.capitalize():<8} {node} {node}_{meter} 0")
+        out.append(" ".join([fields[0]] + nodes + [fields[-1]]))
+        out += meters
+    missing = {name for name, _, _ in METERS} - placed
+    if missing:
+        raise SimulationError(f"ring_reg.sp lacks {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
+def metered_ring(env):
+    """Writes the metered copy in the corner's folder, whole and only when
+    it changes, since decks of one folder run side by side."""
+    with open(RING_REG) as handle:
+        ring_text = handle.read()
+    with open(env["netlist"]) as handle:
+        netlist_text = handle.read()
+    text = metered_text(ring_text, netlist_text)
+    path = os.path.join(env["dir"], METERED_RING)
+    if os.path.exists(path):
+        with open(path) as handle:
+            if handle.read() == text:
+                return path
+    scratch = path + ".new"
+    with open(scratch, "w") as handle:
+        handle.write(text)
+    os.replace(scratch, path)
+    return path
 
 
 # ---------------------------------------------------------------------------
@@ -279,15 +409,17 @@ def full_swing_edges(time, wave, vdd):
     return edges
 
 
-def start_figures(data, vdd, cycles=START_CYCLES):
+def start_figures(data, vdd, cycles=START_CYCLES, after=EN_TIME, swing=None):
     """Enable midpoint, release times of p0 and p4 (the mid-rail crossing of
     each hold gate) and the p0 edge that closes the given number of
     consecutive full-swing cycles in the order p0 to p7. That edge is None
-    when the ring latches or is still starting at the end of the run."""
+    when the ring latches or is still starting at the end of the run. after
+    is the start of dco_en's edge, and swing the ring's supply where it is
+    not vdd."""
     time = data["time"]
 
     def after_enable(wave, rising=True):
-        return [t for t in benchlib.crossings(time, wave, vdd / 2, rising) if t > EN_TIME]
+        return [t for t in benchlib.crossings(time, wave, vdd / 2, rising) if t > after]
 
     enable = after_enable(data["v(dco_en)"])
     release_p4 = after_enable(data[f"v({RELEASE_P4})"])
@@ -295,7 +427,7 @@ def start_figures(data, vdd, cycles=START_CYCLES):
     if not enable or not release_p4 or not release_p0:
         raise SimulationError("the enable never reached the hold devices")
     edges = sorted((t, k) for k in range(8)
-                   for t in full_swing_edges(time, data[f"v(xtop.p{k})"], vdd)
+                   for t in full_swing_edges(time, data[f"v(xtop.p{k})"], swing or vdd)
                    if t > enable[0])
     done = None
     started, count, expected = False, 0, 0
