@@ -61,7 +61,9 @@ Cout    vring  vss    {200f*cap_spread}                    $ ring current at eig
 * Fine DAC
 * ---------------------------------------------------------------------------
 * The sinks pull the complement of the code off vref through Rset, so code
-* 255 sets vring to vref and code 0 about 36 mV lower. A unit is the bias
+* 255 sets vring to vref and code 0 about 36 mV lower. A sink that is off
+* the set node draws from vref itself, so the reference buffer carries the
+* whole DAC current at every code and a code step is no load step on it. A unit is the bias
 * line's PTAT current times Rset over the bias resistor, so the step in mV
 * follows a resistor ratio.
 
@@ -94,20 +96,28 @@ Nfp7    fc7    fine7  vdd    vdd  pmos_rvt L=20n nfin=6
 Nfn7    fc7    fine7  vss    vss  nmos_rvt L=20n nfin=6
 
 Nsw0    vset   fc0    ds0    vss  nmos_rvt L=20n nfin=1    $ switch in series with each sink, 1 fin per 8 sink fins
+Nsv0    vref   fine0  ds0    vss  nmos_rvt L=20n nfin=1    $ steers the sink onto vref while its bit is set
 Nsk0    ds0    ndac   vss    vss  nmos_rvt L=40n nfin=7    $ binary, 7 fins a unit
 Nsw1    vset   fc1    ds1    vss  nmos_rvt L=20n nfin=2
+Nsv1    vref   fine1  ds1    vss  nmos_rvt L=20n nfin=2
 Nsk1    ds1    ndac   vss    vss  nmos_rvt L=40n nfin=14
 Nsw2    vset   fc2    ds2    vss  nmos_rvt L=20n nfin=4
+Nsv2    vref   fine2  ds2    vss  nmos_rvt L=20n nfin=4
 Nsk2    ds2    ndac   vss    vss  nmos_rvt L=40n nfin=28
 Nsw3    vset   fc3    ds3    vss  nmos_rvt L=20n nfin=7
+Nsv3    vref   fine3  ds3    vss  nmos_rvt L=20n nfin=7
 Nsk3    ds3    ndac   vss    vss  nmos_rvt L=40n nfin=56
 Nsw4    vset   fc4    ds4    vss  nmos_rvt L=20n nfin=14
+Nsv4    vref   fine4  ds4    vss  nmos_rvt L=20n nfin=14
 Nsk4    ds4    ndac   vss    vss  nmos_rvt L=40n nfin=112
 Nsw5    vset   fc5    ds5    vss  nmos_rvt L=20n nfin=28
+Nsv5    vref   fine5  ds5    vss  nmos_rvt L=20n nfin=28
 Nsk5    ds5    ndac   vss    vss  nmos_rvt L=40n nfin=224
 Nsw6    vset   fc6    ds6    vss  nmos_rvt L=20n nfin=56
+Nsv6    vref   fine6  ds6    vss  nmos_rvt L=20n nfin=56
 Nsk6    ds6    ndac   vss    vss  nmos_rvt L=40n nfin=448
 Nsw7    vset   fc7    ds7    vss  nmos_rvt L=20n nfin=112
+Nsv7    vref   fine7  ds7    vss  nmos_rvt L=20n nfin=112
 Nsk7    ds7    ndac   vss    vss  nmos_rvt L=40n nfin=896
 
 * ---------------------------------------------------------------------------
