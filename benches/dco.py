@@ -375,22 +375,24 @@ def print_start(data, vdd):
 # of both runs 30 to 50 ns after their steps, where the slow parts of the
 # two opposite steps cancel. The run from above then takes a 32-code fine
 # step up and back at vdd, and after its read window the fine staircase for
-# the gain and the fine curve. Times in ns.
+# the gain and the fine curve. Times in ns, those of the supply runs from
+# dco_en's source edge less EN_TIME, a falling reference edge.
 
+LEAD_NS        = dcolib.LEAD * 1e9
 REG_SETTLE     = 2.0         # band change to the sweep window
 REG_START      = 2.7         # dco_en to the first sweep window, past the ring's start and its dip
 REG_SETTLE_MV  = 0.5         # largest change of vring between a window's halves
 STAIR_SETTLE   = 2.15        # fine change to a staircase window, past the next reference edge
-REG_DC         = (32.0, 36.0)
-REG_STEP       = 36.0
-REG_FAST       = ((32.2, 32.62), (36.2, 36.62))
-REG_READ       = (66.0, 86.0)
-REG_PATTERN    = (39.0, 43.0)
-REG_FINE_UP    = 44.0
-REG_FINE_DOWN  = 52.0
+REG_DC         = (LEAD_NS + 8.0, LEAD_NS + 12.0)
+REG_STEP       = LEAD_NS + 12.0
+REG_FAST       = ((LEAD_NS + 8.2, LEAD_NS + 8.62), (LEAD_NS + 12.2, LEAD_NS + 12.62))
+REG_READ       = (REG_STEP + 30.0, REG_STEP + 50.0)
+REG_PATTERN    = (LEAD_NS + 15.0, LEAD_NS + 19.0)
+REG_FINE_UP    = LEAD_NS + 20.0
+REG_FINE_DOWN  = LEAD_NS + 28.0
 REG_TAIL       = 4.0
 REG_GUARD      = 0.25        # half a ring period and the code path, kept off a change
-REG_TAIL_DOWN  = (56.0, 66.0)
+REG_TAIL_DOWN  = (REG_FINE_DOWN + REG_TAIL, REG_READ[0])
 FINE_STEP      = 32
 STAIRCASE      = (0, 16, 48, 80, 112, 144, 176, 208, 239, FINE_MAX)
 GAIN_CODES     = {32: (16, 48), 64: (48, 80), 96: (80, 112), 128: (112, 144),
