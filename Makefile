@@ -71,10 +71,10 @@ overshoot-attempts: all
 steps: all
 	$(SIGNOFF) sim $(CONFIG) steps --corner tt --out build/steps
 
-# Block benches at every corner, the dco bench with its preset, gain, carry
-# and power figures
+# Block benches at every corner: the regulated DCO, and the ring on its
+# header with its preset, gain, carry and power figures
 corners: all
-	export DCO_DETAIL=1; for bench in dco counter phases; do \
+	export DCO_DETAIL=1; for bench in dco dco_header counter phases; do \
 	    for corner in tt ss ff; do \
 	        $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner || exit 1; \
 	    done; \
@@ -104,7 +104,7 @@ crossings: export COUNTER_TOP_ff_passives_high = 6.6
 crossings: export COUNTER_CASES                = top
 crossings: export PHASES_SEED                  = aspen
 
-# dco bench, short sweep
+# dco bench, regulated ring
 CROSSING_RUNS := dco/ss_cold
 CROSSING_RUNS += dco/ff_hot_low
 CROSSING_RUNS += dco/ss_passives_low

@@ -358,14 +358,16 @@ def print_start(data, vdd):
 # ---------------------------------------------------------------------------
 # Regulated ring
 # ---------------------------------------------------------------------------
-# Four runs, each from the supply ramp with pll_en, and dco_en LEAD later.
-# Two sweep runs hold one fine end each and step the band through the short
-# sweep, so that every change moves the band alone. At ss a full-range fine
-# step moved the regulated node by 45 mV and took 2.5 ns to settle, and the
+# Three runs, each from the supply ramp with pll_en, and dco_en LEAD later.
+# The lead costs as much CPU a nanosecond as the running ring, since the
+# largest step holds either way, so the sweep is one run. It starts the ring
+# at the top band with the start case's 200 ps edge, steps the band through
+# the short sweep at fine 255 from band 0 up, holds one unmeasured cycle
+# while the fine code goes to 0, and steps back down at fine 0, so that
+# every other change moves the band alone. At ss a full-range fine step
+# moved the regulated node by 45 mV and took 2.5 ns to settle, and the
 # largest band step, from the top band to band 0, 2 ns. Band 0, the slowest
-# (0.40 GHz at ss), is measured over both of its reference cycles. The
-# fine-255 run starts the ring at the top band with the start case's 200 ps
-# edge and then goes to band 0.
+# (0.61 GHz at ss), is measured over both of its reference cycles.
 #
 # Two supply runs take the band for 4.0 GHz at fine 128 and start 10 mV
 # below and above vdd, so their first cycles give the DC pushing, then step
@@ -393,6 +395,7 @@ REG_FINE_DOWN  = LEAD_NS + 28.0
 REG_TAIL       = 4.0
 REG_GUARD      = 0.25        # half a ring period and the code path, kept off a change
 REG_TAIL_DOWN  = (REG_FINE_DOWN + REG_TAIL, REG_READ[0])
+SWEEP_NAME     = "sweep"
 FINE_STEP      = 32
 STAIRCASE      = (0, 16, 48, 80, 112, 144, 176, 208, 239, FINE_MAX)
 GAIN_CODES     = {32: (16, 48), 64: (48, 80), 96: (80, 112), 128: (112, 144),
@@ -403,16 +406,18 @@ def reg_ns(value):
     return value * 1e-9
 
 
-def sweep_plans(bands):
-    plans = {}
-    for fine in (0, FINE_MAX):
-        steps = [(START_BAND, START_FINE, True, 1)] if fine == FINE_MAX else []
-        steps += [(band, fine, True, 2 if index == 0 else 1) for index, band in enumerate(bands)]
-        ramp = dcolib.START_EDGE / 0.8 if fine == FINE_MAX else dcolib.EDGE
-        plans[f"sweep_fine{fine}"] = Plan(steps, lead=dcolib.LEAD, settle=reg_ns(REG_SETTLE),
-                                          start=reg_ns(REG_START), enable_ramp=ramp,
-                                          whole_steps=True)
-    return plans
+def sweep_plan(bands):
+    """The start case, the bands at fine 255 from the bottom up, one cycle
+    that is not measured while the fine change settles, and the bands at
+    fine 0 from the top down. Returns the plan and the indices of the
+    windows that are no band's."""
+    steps = [(START_BAND, START_FINE, True, 1)]
+    steps += [(band, FINE_MAX, True, 2 if band == bands[0] else 1) for band in bands]
+    steps.append((bands[-1], 0, True, 1))
+    steps += [(band, 0, True, 2 if band == bands[0] else 1) for band in reversed(bands)]
+    plan = Plan(steps, lead=dcolib.LEAD, settle=reg_ns(REG_SETTLE), start=reg_ns(REG_START),
+                enable_ramp=dcolib.START_EDGE / 0.8, whole_steps=True)
+    return plan, {0, len(bands) + 1}
 
 
 def supply_plan(band, code, above):
@@ -427,9 +432,9 @@ def supply_plan(band, code, above):
     return Plan(steps, lead=dcolib.LEAD, settle=reg_ns(STAIR_SETTLE))
 
 
-def sweep_jobs(plans):
+def sweep_job(plan):
     extra = ["v(dco_en)", f"v({dcolib.RELEASE_P0})", f"v({dcolib.RELEASE_P4})"]
-    return [(name, dcolib.deck(name, plan, extra), plan.stop) for name, plan in plans.items()]
+    return SWEEP_NAME, dcolib.deck(SWEEP_NAME, plan, extra), plan.stop
 
 
 def regulated_supply_jobs(band, code):
@@ -451,27 +456,25 @@ def window(data, edges, begin, end):
     return freq
 
 
-def sweep_table(plans, results, vdd):
-    """Band table from the sweep runs' windows, with the two halves of each
+def sweep_table(plan, skipped, data, vdd):
+    """Band table from the sweep run's windows, with the two halves of each
     window: frequency (where both halves hold a whole period) and the
     regulated node."""
     table, halves_pct, halves_mv = {}, [], []
-    for name, plan in plans.items():
-        data = results[name]
-        edges = dcolib.merged_edges(data, vdd)
-        time, vring = data["time"], data["v(xtop.vring)"]
-        windows = plan.windows[1:] if plan.windows[0][:2] == (START_BAND, START_FINE) \
-            else plan.windows
-        for band, fine, _, begin, end, _ in windows:
-            middle = 0.5 * (begin + end)
-            row = table.setdefault(band, {"band": band})
-            row[f"f_fine{fine}"] = window(data, edges, begin, end)
-            first, second = (dcolib.frequency(edges, begin, middle),
-                             dcolib.frequency(edges, middle, end))
-            if first and second:
-                halves_pct.append(pct(second / first - 1))
-            halves_mv.append(1e3 * (benchlib.mean_between(time, vring, middle, end)
-                                    - benchlib.mean_between(time, vring, begin, middle)))
+    edges = dcolib.merged_edges(data, vdd)
+    time, vring = data["time"], data["v(xtop.vring)"]
+    for index, (band, fine, _, begin, end, _) in enumerate(plan.windows):
+        if index in skipped:
+            continue
+        middle = 0.5 * (begin + end)
+        row = table.setdefault(band, {"band": band})
+        row[f"f_fine{fine}"] = window(data, edges, begin, end)
+        first, second = (dcolib.frequency(edges, begin, middle),
+                         dcolib.frequency(edges, middle, end))
+        if first and second:
+            halves_pct.append(pct(second / first - 1))
+        halves_mv.append(1e3 * (benchlib.mean_between(time, vring, middle, end)
+                                - benchlib.mean_between(time, vring, begin, middle)))
     return [table[band] for band in sorted(table)], halves_pct, halves_mv
 
 
@@ -552,11 +555,10 @@ def main_regulated(env, workdir):
 
     # sweep and start
     try:
-        plans = sweep_plans(bands)
-        results = dcolib.run_all(workdir, sweep_jobs(plans))
-        table, halves_pct, halves_mv = sweep_table(plans, results, vdd)
-        start_name = f"sweep_fine{FINE_MAX}"
-        start = regulated_start(plans[start_name], results[start_name], vdd)
+        plan, skipped = sweep_plan(bands)
+        data = dcolib.run_all(workdir, [sweep_job(plan)])[SWEEP_NAME]
+        table, halves_pct, halves_mv = sweep_table(plan, skipped, data, vdd)
+        start = regulated_start(plan, data, vdd)
     except dcolib.SimulationError as error:
         return fail(error)
     write_table(os.path.join(workdir, "dco_bands.csv"), table)

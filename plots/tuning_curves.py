@@ -55,7 +55,7 @@ def main():
 
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("DCO tuning curves, dco bench, schematic, " + ", ".join(corners),
+    axes.set_title("Regulated DCO tuning curves, dco bench, schematic, " + ", ".join(corners),
                    fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="best", fontsize=8)
