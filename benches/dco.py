@@ -371,14 +371,17 @@ def print_start(data, vdd):
 #
 # Two supply runs take the band for 4.0 GHz at fine 128 and start 10 mV
 # below and above vdd, so their first cycles give the DC pushing, then step
-# to vdd at a falling reference edge. The pushing right after the step
-# compares that half cycle with the one before, and the pushing 30 to 50 ns
-# after the step compares five whole cycles with one. Vdd itself is the mean
-# of both runs 30 to 50 ns after their steps, where the slow parts of the
-# two opposite steps cancel. The run from above then takes a 32-code fine
-# step up and back at vdd, and after its read window the fine staircase for
-# the gain and the fine curve. Times in ns, those of the supply runs from
-# dco_en's source edge less EN_TIME, a falling reference edge.
+# to vdd at a falling reference edge, the run from below 12 ns after the
+# enable and the run from above 32 ns after it. The pushing right after the
+# step compares that half cycle with the one before, and the pushing 30 to
+# 50 ns after the step compares five whole cycles with one. Vdd itself is
+# the mean of both runs 30 to 50 ns after their steps, where the slow parts
+# of the two opposite steps cancel. Before its step the run from above takes
+# a 32-code fine step up and back, because at ss the regulated node was
+# still 3 mV off 8 ns after the supply step, which hid the fine step's 90 %
+# point. After its read window it takes the fine staircase for the gain and
+# the fine curve. Times in ns, those of the supply runs from dco_en's source
+# edge less EN_TIME, a falling reference edge.
 
 LEAD_NS        = dcolib.LEAD * 1e9
 REG_SETTLE     = 2.0         # band change to the sweep window
@@ -386,15 +389,15 @@ REG_START      = 2.7         # dco_en to the first sweep window, past the ring's
 REG_SETTLE_MV  = 0.5         # largest change of vring between a window's halves
 STAIR_SETTLE   = 2.15        # fine change to a staircase window, past the next reference edge
 REG_DC         = (LEAD_NS + 8.0, LEAD_NS + 12.0)
-REG_STEP       = LEAD_NS + 12.0
-REG_FAST       = ((LEAD_NS + 8.2, LEAD_NS + 8.62), (LEAD_NS + 12.2, LEAD_NS + 12.62))
-REG_READ       = (REG_STEP + 30.0, REG_STEP + 50.0)
-REG_PATTERN    = (LEAD_NS + 15.0, LEAD_NS + 19.0)
-REG_FINE_UP    = LEAD_NS + 20.0
-REG_FINE_DOWN  = LEAD_NS + 28.0
+REG_STEP       = {False: LEAD_NS + 12.0, True: LEAD_NS + 32.0}
+REG_FAST       = ((-3.8, -3.38), (0.2, 0.62))
+REG_READ       = (30.0, 50.0)
+REG_PATTERN    = (LEAD_NS + 12.0, LEAD_NS + 16.0)
+REG_FINE_UP    = LEAD_NS + 16.0
+REG_FINE_DOWN  = LEAD_NS + 24.0
 REG_TAIL       = 4.0
 REG_GUARD      = 0.25        # half a ring period and the code path, kept off a change
-REG_TAIL_DOWN  = (REG_FINE_DOWN + REG_TAIL, REG_READ[0])
+REG_TAIL_DOWN  = (REG_FINE_DOWN + REG_TAIL, REG_STEP[True] - REG_GUARD)
 SWEEP_NAME     = "sweep"
 FINE_STEP      = 32
 STAIRCASE      = (0, 16, 48, 80, 112, 144, 176, 208, 239, FINE_MAX)
@@ -404,6 +407,16 @@ GAIN_CODES     = {32: (16, 48), 64: (48, 80), 96: (80, 112), 128: (112, 144),
 
 def reg_ns(value):
     return value * 1e-9
+
+
+def read_window(above):
+    step = REG_STEP[above]
+    return step + REG_READ[0], step + REG_READ[1]
+
+
+def fast_windows(above):
+    step = REG_STEP[above]
+    return [(step + begin, step + end) for begin, end in REG_FAST]
 
 
 def sweep_plan(bands):
@@ -424,9 +437,9 @@ def supply_plan(band, code, above):
     """Codes of one supply run: fine 128 to the read window's end, and from
     above the fine step and then the staircase after it."""
     if not above:
-        return Plan([(band, code, True, 16)], stop=reg_ns(REG_READ[1] + 0.5), lead=dcolib.LEAD,
-                    settle=reg_ns(STAIR_SETTLE))
-    steps = [(band, code, True, 5), (band, code + FINE_STEP, True, 2), (band, code, True, 9),
+        return Plan([(band, code, True, 16)], stop=reg_ns(read_window(False)[1] + 0.5),
+                    lead=dcolib.LEAD, settle=reg_ns(STAIR_SETTLE))
+    steps = [(band, code, True, 4), (band, code + FINE_STEP, True, 2), (band, code, True, 15),
              (band, STAIRCASE[0], True, 2)]
     steps += [(band, fine, True, 1) for fine in STAIRCASE[1:]]
     return Plan(steps, lead=dcolib.LEAD, settle=reg_ns(STAIR_SETTLE))
@@ -443,7 +456,7 @@ def regulated_supply_jobs(band, code):
         offset = PUSH_MV * 1e-3 * (1 if above else -1)
         plan = supply_plan(band, code, above)
         name = f"supply_{'above' if above else 'below'}_b{band}"
-        supply = [(0.0, offset), (reg_ns(REG_STEP), 0.0)]
+        supply = [(0.0, offset), (reg_ns(REG_STEP[above]), 0.0)]
         jobs.append((name, dcolib.deck(name, plan, supply=supply), plan.stop))
         plans[above] = (name, plan)
     return jobs, plans
@@ -591,14 +604,16 @@ def main_regulated(env, workdir):
             return window(results[plans[key][0]], edges[key], reg_ns(span[0]), reg_ns(span[1]))
 
         dc = {key: freq(key, REG_DC) for key in (False, True)}
-        read = {key: freq(key, REG_READ) for key in (False, True)}
-        fast = {key: freq(key, REG_FAST[1]) - freq(key, REG_FAST[0]) for key in (False, True)}
+        read = {key: freq(key, read_window(key)) for key in (False, True)}
+        fast = {key: freq(key, fast_windows(key)[1]) - freq(key, fast_windows(key)[0])
+                for key in (False, True)}
         nominal = 0.5 * (read[False] + read[True])
         steps, _ = fine_step_figures(above, vdd)
         points = staircase_points(plans[True][1], above, vdd)
         margin_codes, margin_share = curve_margin(table, Curve(sorted(points.items())))
         gain = gains(points)
-        power = [currents(run, reg_ns(REG_READ[0]), reg_ns(REG_READ[1])) for run in (below, above)]
+        power = [currents(run, *[reg_ns(t) for t in read_window(key)])
+                 for key, run in ((False, below), (True, above))]
     except (dcolib.SimulationError, regmeas.MeasureError) as error:
         return fail(error)
 
