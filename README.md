@@ -118,7 +118,7 @@ Five planted faults show that the benches catch a slip that a designer could mak
 
 The longer header conducts less, so the DAC's share of the ring's supply and the fine range grow by half, and the least one-step bandwidth falls below 4 MHz (3.74 MHz at ss and 4.28 MHz at ff in CI at f3e03b5, when the fault ran every corner). The DAC's sources have only the header's drop across them, so the mirror's fourfold bias raised the DCO gain at the 4.0 GHz code by 31 % alone, the gain trim took it up, and the bandwidth row stays met, against 4.30, 4.51 and 4.45 MHz without the fault. Under this fault the model bench's threshold deck used to stop at ff on a collapsed time step, and since its repair (Ikadro design failures, section 4.18) the model bench runs at every corner with and without it. The layout fault's build runs on the copy's routed block (the copy carries `build/flow`), and the flow bench then redoes only the fill and the final report.
 
-The DCO is summarised below. The range and overlap come from the `dco` bench's short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7, and every block's shortest case there in section 5.1.
+The DCO on its fully-on header, which the transistor loop still runs, is summarised below. Its figures come from the `dco` bench as it stood at the commits named, which is now the rowless `dco_header` bench, while the `dco` bench and its rows run the regulated ring (next table). The range and overlap come from the short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7, and every block's shortest case there in section 5.1.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -142,6 +142,27 @@ The DCO is summarised below. The range and overlap come from the `dco` bench's s
 The rows of the range, overlap, band step, fine range, both fine margins, the supply pushing, the drift and the start come from the clean-clone CI run of the `dco` bench at bf7ecc2, on the schematic, which took 372, 332 and 463 s of CPU at tt, ss and ff. Every other figure in this table is from the clean-clone CI run of the `dco` bench at 8ebd23c, before the enable tapers, which leave the running ring within 45 ppm. Since then CI runs the short sweep alone, and the rows from the carry step down come from `make corners`, which sets `DCO_DETAIL=1`.
 
 The 4.0 GHz point of these rows is the band the short sweep interpolates for 4.0 GHz at fine 128 (112, 126 and 82 at tt, ss and ff). One run there measures the fine curve at codes 0, 64, 128, 192 and 255 and steps the whole top level's supply by 10 mV each way with the codes held, each window inside one half of a reference cycle, since a sampler that holds a decision slows the ring. The pushing row gives both sides. The measured margin is read on a monotone cubic through the five codes, with every swept band taken to have that shape between its own measured ends. Its worst target lies halfway between the mid-code frequencies of two adjacent bands, where the band search may keep either, and the margin is the distance from that target's code to the nearer rail. At ss it stands just above the 32 codes that the gain trim needs (Ikadro design failures, section 3.10). The drift row divides the margin, as a share of the frequency, by the worse side of the pushing. The start case enables the ring from its held state through the top level's kit buffer with a 200 ps edge on `dco_en`, at the fastest code, where the start race is shortest. The release is the mid-rail crossing of the hold devices' gates, and the `dco_start_top` row allows 2 ns, half a reference cycle. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner.
+
+The regulated DCO, the ring with the cut bank on its regulator and reference, is summarised below. Since 9e4274e the `dco` bench runs it, so the specification's DCO rows and `dco_start_top` judge it, and the project's rows hold its fine path and supply rejection at the 4.0 GHz code. Each figure comes from one `signoff sim` run of the `dco` bench at a38e193 on the schematic. The fine margin is read on the measured fine curve, and the pushing is taken from 10 mV supply steps at the band interpolated for 4.0 GHz at fine 128 (Ikadro design failures, section 7.6).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Range, band 0 fine 0 to band 127 fine 255 (`dco_low` ≤ 2.0 GHz, `dco_high` ≥ 4.0 GHz) | 0.891 to 6.05 GHz | 0.610 to 4.74 GHz | 1.371 to 7.64 GHz |
+| Least band overlap, as a share of a fine range (`band_overlap` ≥ 25 %) | 72.4 % | 67.1 % | 74.3 % |
+| Largest band step | 3.66 % | 4.13 % | 3.01 % |
+| Least fine range | 13.08 % | 12.33 % | 11.63 % |
+| Start at band 127 fine 255 (`dco_start_top` ≤ 2 ns) | 1.092 ns | 1.329 ns | 0.930 ns |
+| Band for 4.0 GHz at fine 128 | 116 | 124 | 101 |
+| Fine margin on the measured fine curve (`dco_fine_margin` ≥ 32 codes) | 90.3 codes | 83.4 codes | 92.6 codes |
+| DC pushing, 10 mV up and down (`dco_push_dc` ≤ 0.03 % a mV) | 0.011 and 0.029 % a mV | 0.033 and 0.066 % a mV (missed) | 0.093 and 0.174 % a mV (missed) |
+| Pushing 30 to 50 ns after a 10 mV step, up and down (`dco_push_step` ≤ 0.03 % a mV) | −0.020 and −0.038 % a mV (missed) | 0.061 and 0.029 % a mV (missed) | −0.014 and −0.095 % a mV (missed) |
+| Pushing in the half cycle after a 10 mV step, worse side | 0.211 % a mV | 0.216 % a mV | 0.286 % a mV |
+| DCO gain at fine 128, and its largest deviation over codes 32 to 223 (`dco_gain_flat` ≤ 15 %) | 2.21 MHz a code, 1.22 % | 2.00 MHz a code, 6.36 % | 2.09 MHz a code, 0.50 % |
+| 32-code fine step to 90 % (`dco_fine_step` ≤ 2 ns) | 0.743 ns | 1.171 ns | 0.700 ns |
+| Largest residual of that step from 4 ns on (`dco_fine_tail` ≤ 5 %) | 2.71 % | 2.68 % | 10.07 % (missed) |
+| Regulated node and ring current at 4.0 GHz | 563.6 mV, 0.994 mA | 578.4 mV, 0.827 mA | 547.7 mV, 1.194 mA |
+| Power of ring, regulator and reference (`dco_power` ≤ 2.5 mW at tt) | 0.560, 0.390 and 0.198 mW, 1.147 mW in all | 0.478, 0.307 and 0.184 mW, 0.969 mW in all | 0.654, 0.464 and 0.194 mW, 1.312 mW in all |
+| Bench CPU time | 2162 s | 3231 s | 2774 s |
 
 The other blocks are summarised below.
 

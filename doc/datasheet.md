@@ -194,7 +194,7 @@ Every row of the specification's limits is listed below with its figure at each 
 | flow_hold, worst hold slack | ≥ 0 ps | 62.0 ps slow, 20.0 ps fast | | | 20.0 ps | `flow` bench, CI at b64bac9 | flow |
 | flow_route, detailed router violations | 0 | 0 | | | met | `flow` bench, CI at b64bac9 | flow |
 
-The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch is met. The stretch row spur has no figure yet, and stretch rows gate nothing.
+The DCO rows above were taken on the ring on its fully-on header, which the transistor loop runs. Since 9e4274e the `dco` bench runs the regulated ring, so dco_low, dco_high, band_overlap and dco_start_top now judge the regulated DCO, whose figures at every corner are in Ikadro design failures, section 7.6. There they are met at tt, ss and ff. The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch is met. The stretch row spur has no figure yet, and stretch rows gate nothing.
 
 ### 3.2 Project rows
 
@@ -278,6 +278,8 @@ Each block's shortest case was run once, outside CI, at the four crossings of th
 
 Every block works and meets its check or row at every crossing. The band step of 5.10 % at slow and cold lies just past the 5 % design rule (Ikadro architecture, section 3.1). No row holds it, so it is not mended.
 
+The DCO figures above are of the ring on its header. The crossing runs of the regulated ring, which the `dco` bench runs since 9e4274e, are listed in Ikadro design failures, section 7.7.
+
 ### 4.2 Doubled wire loads
 
 In place of extraction, every bench with a row was run at tt, ss and ff with every wire load doubled, with `make wire-study` at 612ee5c, against the figures of CI at bf7ecc2 (Ikadro doubled-wire study, section 3). Every row met at one times holds at twice the load except the two listed below.
@@ -287,7 +289,7 @@ In place of extraction, every bench with a row was run at tt, ss and ff with eve
 | bandwidth | tt | 4 to 10 MHz | 4.30 MHz | 3.93 MHz (missed) | The 4.0 GHz point moves to band 112 lower on its fine curve, where the fine code's step is 22 % coarser against the TDC step |
 | lock_corners | ss | locked | locked | not locked | The samplers decide later (5.3 ps later at tt), the locked phase moves from −21.5 to −29.5 ps, and the limit cycle crosses the one-step band that the lock measure requires |
 
-The ring runs about 2 % slower at twice the load, and dco_high at ss keeps the least margin of the DCO rows (4.29 GHz, 7.3 %). The overshoot agreement stays open, as at one times. The study's figures are from the schematic, and those of the `model` bench are model figures on its schematic block figures.
+These runs took the ring on its header. The regulated ring, which the `dco` bench runs since 9e4274e, has not yet been run at twice the wire load (Ikadro doubled-wire study, section 3.1). The ring runs about 2 % slower at twice the load, and dco_high at ss keeps the least margin of the DCO rows (4.29 GHz, 7.3 %). The overshoot agreement stays open, as at one times. The study's figures are from the schematic, and those of the `model` bench are model figures on its schematic block figures.
 
 ### 4.3 Supply pushing
 

@@ -321,7 +321,7 @@ The first clean-clone CI with the flow and the faults (at f3e03b5) took 61.6 min
 
 ### 7.1 Feasibility at ss
 
-Before the blocks were drawn, short exploration decks at ss (0.665 V and 0.655 V, 85 °C, passives 20 % high) put the present ring, with its header and tail taken out and its DAC off, on a first-cut regulator fed from a 0.600 V stand-in for the reference through the series resistor. The decks were run at 280f4fb from the build folder and were not kept, since the regulator bench (`ldo`) and the regulated DCO bench (`dcoreg`) now measure the same three numbers on the committed blocks. The three numbers and their targets are listed below.
+Before the blocks were drawn, short exploration decks at ss (0.665 V and 0.655 V, 85 °C, passives 20 % high) put the present ring, with its header and tail taken out and its DAC off, on a first-cut regulator fed from a 0.600 V stand-in for the reference through the series resistor. The decks were run at 280f4fb from the build folder and were not kept, since the regulator bench (`ldo`) and the `dco` bench, which now runs the regulated ring, measure the same three numbers on the committed blocks. The three numbers and their targets are listed below.
 
 | Number | First cut | Target | Cause of the miss | Fix |
 |---|---|---|---|---|
@@ -332,3 +332,43 @@ Before the blocks were drawn, short exploration decks at ss (0.665 V and 0.655 V
 The first cut also showed two faults of its own. With a 5-transistor amplifier on 16-fin RVT loads the amplifier sat in triode at ss (diode side at 0.16 V), and the ring node stood at 0.636 V against a 0.600 V set point. Fix: LVT input pair and loads at about 1 µA a fin, the pass device's own density, so the balanced output sits near the pass gate's voltage. A 768-fin pass device needed 0.49 V of gate drive at 1.1 mA with 30 mV across it, which left no room to regulate. Fix: 1536 LVT fins, which carry the top band's current at 0.25 V of gate drive.
 
 The regulator's DC loop gain is about 10 at the top band at ss (the set point reaches the ring node at 0.91 in AC), since the amplifier's gain is about 2 at L = 40 nm. The ring node then stands 13 mV under the set point at the highest current, and a 10 mV supply step moved the node by 0.6 mV, 0.015 % a mV of frequency at 0.25 % a mV of node.
+
+### 7.4 Cost of the regulated ring in the dco bench
+
+The `dco` bench runs the regulated ring since 9e4274e. Every run starts from the supply ramp with `pll_en` and enables the ring 128 ns later, as the sequencer does, because at ss the regulated node still crept up by 0.4 mV between 90 and 128 ns with the ring held. The largest step of 4 ps holds through that lead as well, so the lead costs about as much CPU a nanosecond as the running ring (2.6 against 2.9 s a nanosecond at ss). The first bench ran four decks, two sweep runs and two supply runs, and took 2315 s of CPU at ss, against 330 to 460 s for the bench of the ring on its header. Fix: the sweep is one run, which saves one lead. The two supply runs each need their own lead, since the DC pushing is read with the reference settled at 10 mV below and above vdd, and the reference's filter takes microseconds. The bench therefore stays at about 2000 to 3200 s a corner, and no cut below that keeps its rows.
+
+### 7.5 Fine step behind the supply step
+
+The first bench took the 32-code fine step 8 ns after the supply run's 10 mV step. At ss the regulated node followed that step by about 8 mV and was still 3 mV off when the fine step came, so the fine step's 90 % point never showed, and the bench stopped with no figure (band 124). Fix: the run from above takes its fine step 16 to 24 ns after the enable, with its pattern in the cycle before, and steps the supply 32 ns after the enable, where the tail of the fine step has died out.
+
+### 7.6 Supply pushing through the reference
+
+The regulated DCO's rows at each corner are listed below, each from one `signoff sim` run of the `dco` bench at a38e193 on the schematic.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| dco_low | ≤ 2.0 GHz | 0.8907 GHz | 0.6099 GHz | 1.3709 GHz |
+| dco_high | ≥ 4.0 GHz | 6.0503 GHz | 4.7437 GHz | 7.642 GHz |
+| band_overlap | ≥ 25 % | 72.4 % | 67.14 % | 74.28 % |
+| dco_start_top | ≤ 2.0 ns | 1.092 ns | 1.329 ns | 0.93 ns |
+| dco_fine_margin | ≥ 32 codes | 90.3 codes | 83.4 codes | 92.6 codes |
+| dco_push_dc | ≤ 0.03 % a mV | 0.02941 % a mV | 0.06588 % a mV (missed) | 0.17413 % a mV (missed) |
+| dco_push_step | ≤ 0.03 % a mV | 0.0381 % a mV (missed) | 0.06126 % a mV (missed) | 0.09506 % a mV (missed) |
+| dco_gain_flat | ≤ 15 % | 1.22 % | 6.36 % | 0.5 % |
+| dco_fine_step | ≤ 2.0 ns | 0.743 ns | 1.171 ns | 0.7 ns |
+| dco_fine_tail | ≤ 5 % | 2.71 % | 2.68 % | 10.07 % (missed) |
+| dco_power | ≤ 2.5 mW at tt | 1.1474 mW | not judged (0.9691 mW) | not judged (1.3115 mW) |
+
+The range, overlap, start, fine margin, gain flatness, fine step and power are met at every corner where they apply. The DC pushing is missed at ss and ff, the pushing 30 to 50 ns after the step at every corner, and the fine step's tail at ff.
+
+The fast part of the pushing comes from the reference. A run of the first bench's supply deck at ss with the reference's nodes saved (at an 8 ps largest step, so its figures are a guide and not a row) shows the ring node 19 to 24 mV under the regulator's set node through a 10 mV supply step down, against 21 mV before it, while the reference itself falls by 9.3 mV within 1 ns and is still 2.7 mV low 20 ns later. The reference buffer's pass gate falls by only 3 mV at the step, because its 1.5 pF Miller capacitor holds it to the output, so the pass device loses most of the step as gate drive and the buffer's slow loop then recovers it. The set node follows the reference within 0.2 mV, and the ring node follows the set node. In the half cycle after the step the regulated ring therefore moves 0.21 to 0.29 % a mV, near the 0.24 to 0.27 % a mV of the ring on its header. At tt and ff the ring node then overshoots, so 30 to 50 ns after a step down it stands 0.7 mV (tt) and 1.5 mV (ff) above its level before the step, and after a step up below it. With the reference settled, the ring node moves 0.05 mV (tt), 0.14 mV (ss) and 0.24 mV (ff) for each millivolt of supply, which gives the DC pushing. The reference and set node were saved only in the run at ss, so the DC share of the reference is not yet separated from the regulator's own line regulation, which the first cut put at 0.06 mV a mV at ss (section 7.1). The supply rejection of the reference, and at DC perhaps of the regulator, is what these rows need, and no change of the ring's bank reaches it.
+
+The fine step's tail at ff may have a like cause. After the 32-code step the ring node creeps by a further 0.5 mV over 6 ns, and the frequency with it, so the residual from 4 ns on is 10.1 % of the step against 2.7 % at tt. The reference and set node were not saved in the bench's run, and the diagnostic run at ff stopped on a collapsed step at the ring's enable at a 6 ps largest step, so this cause is not yet shown.
+
+The two supply runs also read vdd itself from their windows 30 to 50 ns after the steps, taking the mean of the two as the frequency at vdd. Those windows differ by 0.99 % at tt and 3.84 % at ff, so the split of the DC pushing between its up and down sides carries that uncertainty. The slope between the two DC windows, which does not depend on it, is 0.020, 0.050 and 0.134 % a mV at tt, ss and ff.
+
+The bench took 2162, 3231 and 2774 s of CPU at tt, ss and ff, with other simulations sharing the machine. The first four-run bench took 2315 s at ss on a quieter machine, so the saving of section 7.4 does not show in these runs.
+
+### 7.7 Regulated ring at the crossings
+
+The `dco` bench on the regulated ring has been started at slow and cold (ss, −40 °C), with the settings of `make crossings`, and has not yet been run at the other three crossings. The crossing runs of section 5.1 took the ring on its header.

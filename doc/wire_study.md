@@ -107,6 +107,10 @@ The bandwidth at tt falls to 3.93 MHz, below the 4 MHz row, at N = 16, one TDC s
 
 The overshoot agreement moves from 58, 35 and 5.4 % to 27, 77 and 384 %. Its averaged overshoot is a fraction of a picosecond set by where the limit cycle starts (Ikadro design failures, section 4.5), so its move says nothing of the loads. Settling agrees within 11.5 % at every corner.
 
+### 3.1 Regulated DCO
+
+Since 9e4274e the `dco` bench runs the regulated ring, so the rows dco_low, dco_high, band_overlap and dco_start_top above, taken on the ring on its header at 612ee5c, no longer describe the DCO that the bench judges. The bench also gained the regulated ring's own rows (Ikadro design failures, section 7.6). The regulated bench costs about 2000 to 2800 s of CPU a corner, and its three doubled-wire runs (`make wire-study WIRE_BENCHES=dco`) have not yet been made, so the study has no figure of the regulated ring at twice the load.
+
 ## 4 Sensitive nets
 
 The `wires` bench (`benches/wire_sensitivity.py`, `make wire-sensitivity`) doubles the wire loads of one group of nets at a time and measures the figures that wire loads can move. It copies the corner's netlist, the ring's short deck and its own deck into the run folder, and on each copy it replaces `wire_scale` with `wire_group = 2*wire_scale` on the loads of the chosen group alone. Every load joins exactly one group, and a load that matches no group stops the bench. The product netlists are never changed.
