@@ -90,9 +90,11 @@ Nshp    vflt   pren   vlow   vdd  pmos_lvt L=20n nfin=32
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* Until vlow passes about 0.3 V, kick holds the core on the supply and
-* Nkick draws start current from vpc into vbn. Then Nsn wins and kick
-* settles at a few mV. The buffer needs no help: its tail runs from the
+* Until vlow passes about 0.3 V, kick holds the core on the supply, Nkick
+* draws start current from vpc into vbn and Nkch charges Cflt. Then Nsn
+* wins and kick settles at a few mV. Without Nkch the 20 uA branch of ss
+* at -40 C charged Cflt too late, bst ended with vref still low and the
+* start latched. The buffer needs no help: its tail runs from the
 * core, and with vfb below vflt it turns the pass device on. If the core
 * ever stops, kick returns it to the supply and starts it again.
 
@@ -104,6 +106,7 @@ Nkick   vpc    kick   vbn    vss  nmos_rvt L=20n nfin=1    $ a few uA of start c
 Nkbp    kickb  kick   vdd    vdd  pmos_rvt L=20n nfin=1
 Nkbn    kickb  kick   vss    vss  nmos_rvt L=20n nfin=1
 Ncs3    vcore  kickb  vdd    vdd  pmos_lvt L=20n nfin=16   $ core from the supply while kick is high
+Nkch    vlow   kickb  vdd    vdd  pmos_lvt L=20n nfin=4    $ charges vlow and Cflt while kick is high
 
 * ---------------------------------------------------------------------------
 * Buffer
