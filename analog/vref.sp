@@ -56,7 +56,7 @@ Nclr    vref   enb    vss    vss  nmos_rvt L=20n nfin=1    $ keeps vref from flo
 * rest of pre lets Cflt follow.
 
 Ncs1    vcore  bstn   vdd    vdd  pmos_lvt L=20n nfin=16   $ core from the supply during bst
-Ncs2    vcore  bst    vref   vref pmos_lvt L=20n nfin=64   $ core from vref after bst, about 5 mV of drop
+Ncs2    vcore  bst    vref   vref pmos_lvt L=20n nfin=64   $ core from vref after bst, about 6 mV of drop
 
 Np1     vbn    vpc    vcore  vcore pmos_lvt L=40n nfin=4    $ 0.5 uA a fin, lvt leaves headroom under vref
 Np2     vpc    vpc    vcore  vcore pmos_lvt L=40n nfin=4    $ matched to Np1
@@ -129,7 +129,7 @@ Na1     ad     vfb    at     vss  nmos_lvt L=40n nfin=50   $ 0.5 uA a fin, lvt k
 Na2     vamp   vflt   at     vss  nmos_lvt L=40n nfin=50   $ matched to Na1
 Nl1     ad     ad     vdd    vdd  pmos_lvt L=40n nfin=25   $ 1 uA a fin, about 1 mV of systematic offset at vref
 Nl2     vamp   ad     vdd    vdd  pmos_lvt L=40n nfin=25   $ matched to Nl1
-Cc      vamp   ncc    {2p*cap_spread}                      $ with the pass gate, about 50 MHz of loop bandwidth
+Cc      vamp   ncc    {2p*cap_spread}                      $ with the pass gate, the dominant pole
 Rz      ncc    vdd    {1k*res_spread}                      $ zero near 80 MHz at tt
 
 Npass   vref   vamp   vdd    vdd  pmos_lvt L=40n nfin=1024 $ 0.25 uA a fin with the DAC's 255 uA, weak inversion
