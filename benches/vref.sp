@@ -70,10 +70,11 @@ Xldo    en fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vref_ldo vbp vring vd
 * ---------------------------------------------------------------------------
 * Ring load
 * ---------------------------------------------------------------------------
-* The ring's average load at the top band
+* The ring's average load at the top band, as the regulator bench measures
+* it at tt, the heaviest corner: 1.29 mA at 0.607 V and 148 fF
 
-Rring   vring   0      {160*res_spread}
-Cring   vring   0      {300f*cap_spread}
+Rring   vring   0      {470*res_spread}
+Cring   vring   0      {148f*cap_spread}
 Cwring  vring   0      {1f*cap_spread*wire_scale}
 
 .option method=trap
