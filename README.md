@@ -143,7 +143,7 @@ The rows of the range, overlap, band step, fine range, both fine margins, the su
 
 The 4.0 GHz point of these rows is the band the short sweep interpolates for 4.0 GHz at fine 128 (112, 126 and 82 at tt, ss and ff). One run there measures the fine curve at codes 0, 64, 128, 192 and 255 and steps the whole top level's supply by 10 mV each way with the codes held, each window inside one half of a reference cycle, since a sampler that holds a decision slows the ring. The pushing row gives both sides. The measured margin is read on a monotone cubic through the five codes, with every swept band taken to have that shape between its own measured ends. Its worst target lies halfway between the mid-code frequencies of two adjacent bands, where the band search may keep either, and the margin is the distance from that target's code to the nearer rail. At ss it stands just above the 32 codes that the gain trim needs (Ikadro design failures, section 3.10). The drift row divides the margin, as a share of the frequency, by the worse side of the pushing. The start case enables the ring from its held state through the top level's kit buffer with a 200 ps edge on `dco_en`, at the fastest code, where the start race is shortest. The release is the mid-rail crossing of the hold devices' gates, and the `dco_start_top` row allows 2 ns, half a reference cycle. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner.
 
-The regulated DCO, the ring with the cut bank on its regulator and reference, is summarised below. Since 9e4274e the `dco` bench runs it, so the specification's DCO rows and `dco_start_top` judge it, and the project's rows hold its fine path and supply rejection at the 4.0 GHz code. Each figure comes from one `signoff sim` run of the `dco` bench at a38e193 on the schematic. The fine margin is read on the measured fine curve, and the pushing is taken from 10 mV supply steps at the band interpolated for 4.0 GHz at fine 128 (Ikadro design failures, section 7.6).
+The regulated DCO, the ring with the cut bank on its regulator and reference, is summarised below. Since 9e4274e the `dco` bench runs it, so the specification's DCO rows and `dco_start_top` judge it, and the project's rows hold its fine path and supply rejection at the 4.0 GHz code. Each figure comes from one `signoff sim` run of the `dco` bench at a38e193 on the schematic, with the first reference (779d5e3) and not yet the rebuilt one. The fine margin is read on the measured fine curve, and the pushing is taken from 10 mV supply steps at the band interpolated for 4.0 GHz at fine 128 (Ikadro design failures, section 7.7).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

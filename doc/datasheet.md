@@ -194,7 +194,7 @@ Every row of the specification's limits is listed below with its figure at each 
 | flow_hold, worst hold slack | ≥ 0 ps | 62.0 ps slow, 20.0 ps fast | | | 20.0 ps | `flow` bench, CI at b64bac9 | flow |
 | flow_route, detailed router violations | 0 | 0 | | | met | `flow` bench, CI at b64bac9 | flow |
 
-The DCO rows above were taken on the ring on its fully-on header, which the transistor loop runs. Since 9e4274e the `dco` bench runs the regulated ring, so dco_low, dco_high, band_overlap and dco_start_top now judge the regulated DCO, whose figures at every corner are in Ikadro design failures, section 7.6. There they are met at tt, ss and ff. The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch is met. The stretch row spur has no figure yet, and stretch rows gate nothing.
+The DCO rows above were taken on the ring on its fully-on header, which the transistor loop runs. Since 9e4274e the `dco` bench runs the regulated ring, so dco_low, dco_high, band_overlap and dco_start_top now judge the regulated DCO, whose figures at every corner are in Ikadro design failures, section 7.8. There they are met at tt, ss and ff. The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch is met. The stretch row spur has no figure yet, and stretch rows gate nothing.
 
 ### 3.2 Project rows
 

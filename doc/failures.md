@@ -333,17 +333,34 @@ The first cut also showed two faults of its own. With a 5-transistor amplifier o
 
 The regulator's DC loop gain is about 10 at the top band at ss (the set point reaches the ring node at 0.91 in AC), since the amplifier's gain is about 2 at L = 40 nm. The ring node then stands 13 mV under the set point at the highest current, and a 10 mV supply step moved the node by 0.6 mV, 0.015 % a mV of frequency at 0.25 % a mV of node.
 
-### 7.4 Cost of the regulated ring in the dco bench
+### 7.4 Reference
+
+The first reference (at 779d5e3) buffered its filtered core through a 5-transistor amplifier and a 280-fin pass device with a Miller capacitor to vref, and ran its core from vref. Its bench (`vref`) gave the figures below at ss on the schematic, and the table gives each cause and fix. The rebuilt block meets every row at ss, tt and ff (`vref` bench at ac8c6b0, schematic).
+
+| Number at ss | First reference | Row | Cause | Fix | Rebuilt, ss / tt / ff |
+|---|---|---|---|---|---|
+| Level | 0.6175 V | 0.585 to 0.605 V | divider gain of 1.6 | gain of 1.533 | 0.5975 / 0.5824 / 0.5741 V |
+| Line sensitivity | 0.082 V/V | 0.02 V/V | 48 mV across a pass device in triode, gain near 1.3 | 1024 fins in weak inversion, 70 mV across it | 0.0066 / 0.0022 / 0.0016 V/V |
+| Move 30 to 50 ns after 10 mV | 3.88 mV | 0.3 mV | the Miller capacitor held the pass gate to vref, so a supply step changed its gate drive by 10 mV | Cc from the pass gate to the supply, with Rz for a zero near crossover | 0.216 / 0.035 / 0.022 mV |
+| Start from en | 190 ns | 100 ns | the filter let go 2 mV short of vlow, which followed vref after the short | core on the supply during the start, vlow's branch three times wider | 74.4 / 45.7 / 28.9 ns |
+| Off-state current | 14 µA | leakage only | after power-up the pass gate charged slowly against the Miller capacitor, and the pass device held vref at 0.45 V | Cc to the supply lifts the gate with it | 480 / 53 / 12 nA |
+| Noise analysis | did not converge | none | operating point of `.noise` | analysis dropped, the regulator bench measures reference and regulator together | none |
+
+Four faults of the rebuild's own showed on the way. A core on vref lost its headroom whenever vref dipped during the start, vlow and the buffer's target fell with it, and at ss the start latched at 0.38 V. The core now runs from the supply while kick or bst is high. A pass gate pulled down at the start made the buffer slew back through its whole range, and vref dived to 0.43 V at ff, where the deck also stopped on a collapsed time step. The buffer now turns the pass device on by itself. With Cc alone to the supply the loop rang for about 20 ns after a supply step at tt, and Rz of 1 kΩ in series damps it. At ss and −40 °C, outside the bench's corners, the 20 µA branch charged Cflt too late and the start latched until Nkch charged it during kick. There the rebuilt reference starts in 68.6 ns and settles at 0.5978 V (exploration deck, not kept).
+
+The bench runs with a largest step of 10 ps, since at 20 ps the time step collapsed at ff on the code edge. Kit buffers in front of en and the code bits also stopped the deck at 20 ps on their input node and made it five times slower at 10 ps, so the stimuli come from 100 Ω with a 30 ps edge.
+
+### 7.5 Cost of the regulated ring in the dco bench
 
 The `dco` bench runs the regulated ring since 9e4274e. Every run starts from the supply ramp with `pll_en` and enables the ring 128 ns later, as the sequencer does, because at ss the regulated node still crept up by 0.4 mV between 90 and 128 ns with the ring held. The largest step of 4 ps holds through that lead as well, so the lead costs about as much CPU a nanosecond as the running ring (2.6 against 2.9 s a nanosecond at ss). The first bench ran four decks, two sweep runs and two supply runs, and took 2315 s of CPU at ss, against 330 to 460 s for the bench of the ring on its header. Fix: the sweep is one run, which saves one lead. The two supply runs each need their own lead, since the DC pushing is read with the reference settled at 10 mV below and above vdd, and the reference's filter takes microseconds. The bench therefore stays at about 2000 to 3200 s a corner, and no cut below that keeps its rows.
 
-### 7.5 Fine step behind the supply step
+### 7.6 Fine step behind the supply step
 
 The first bench took the 32-code fine step 8 ns after the supply run's 10 mV step. At ss the regulated node followed that step by about 8 mV and was still 3 mV off when the fine step came, so the fine step's 90 % point never showed, and the bench stopped with no figure (band 124). Fix: the run from above takes its fine step 16 to 24 ns after the enable, with its pattern in the cycle before, and steps the supply 32 ns after the enable, where the tail of the fine step has died out.
 
-### 7.6 Supply pushing through the reference
+### 7.7 Supply pushing through the reference
 
-The regulated DCO's rows at each corner are listed below, each from one `signoff sim` run of the `dco` bench at a38e193 on the schematic.
+The regulated DCO's rows at each corner are listed below, each from one `signoff sim` run of the `dco` bench at a38e193 on the schematic. These runs took the first reference (779d5e3). The rebuilt reference of section 7.4 came later, and the rows have not yet been run on it.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -361,14 +378,14 @@ The regulated DCO's rows at each corner are listed below, each from one `signoff
 
 The range, overlap, start, fine margin, gain flatness, fine step and power are met at every corner where they apply. The DC pushing is missed at ss and ff, the pushing 30 to 50 ns after the step at every corner, and the fine step's tail at ff.
 
-The fast part of the pushing comes from the reference. A run of the first bench's supply deck at ss with the reference's nodes saved (at an 8 ps largest step, so its figures are a guide and not a row) shows the ring node 19 to 24 mV under the regulator's set node through a 10 mV supply step down, against 21 mV before it, while the reference itself falls by 9.3 mV within 1 ns and is still 2.7 mV low 20 ns later. The reference buffer's pass gate falls by only 3 mV at the step, because its 1.5 pF Miller capacitor holds it to the output, so the pass device loses most of the step as gate drive and the buffer's slow loop then recovers it. The set node follows the reference within 0.2 mV, and the ring node follows the set node. In the half cycle after the step the regulated ring therefore moves 0.21 to 0.29 % a mV, near the 0.24 to 0.27 % a mV of the ring on its header. At tt and ff the ring node then overshoots, so 30 to 50 ns after a step down it stands 0.7 mV (tt) and 1.5 mV (ff) above its level before the step, and after a step up below it. With the reference settled, the ring node moves 0.05 mV (tt), 0.14 mV (ss) and 0.24 mV (ff) for each millivolt of supply, which gives the DC pushing. The reference and set node were saved only in the run at ss, so the DC share of the reference is not yet separated from the regulator's own line regulation, which the first cut put at 0.06 mV a mV at ss (section 7.1). The supply rejection of the reference, and at DC perhaps of the regulator, is what these rows need, and no change of the ring's bank reaches it.
+The fast part of the pushing comes from the reference. A run of the first bench's supply deck at ss with the reference's nodes saved (at an 8 ps largest step, so its figures are a guide and not a row) shows the ring node 19 to 24 mV under the regulator's set node through a 10 mV supply step down, against 21 mV before it, while the reference itself falls by 9.3 mV within 1 ns and is still 2.7 mV low 20 ns later. The reference buffer's pass gate falls by only 3 mV at the step, because its 1.5 pF Miller capacitor holds it to the output, so the pass device loses most of the step as gate drive and the buffer's slow loop then recovers it. The set node follows the reference within 0.2 mV, and the ring node follows the set node. In the half cycle after the step the regulated ring therefore moves 0.21 to 0.29 % a mV, near the 0.24 to 0.27 % a mV of the ring on its header. At tt and ff the ring node then overshoots, so 30 to 50 ns after a step down it stands 0.7 mV (tt) and 1.5 mV (ff) above its level before the step, and after a step up below it. With the reference settled, the ring node moves 0.05 mV (tt), 0.14 mV (ss) and 0.24 mV (ff) for each millivolt of supply, which gives the DC pushing. The reference and set node were saved only in the run at ss, so the DC share of the reference is not yet separated from the regulator's own line regulation, which the first cut put at 0.06 mV a mV at ss (section 7.1). The supply rejection of the reference, and at DC perhaps of the regulator, is what these rows need, and no change of the ring's bank reaches it. The rebuilt reference of section 7.4 mends the same Miller capacitor and line sensitivity.
 
 The fine step's tail at ff may have a like cause. After the 32-code step the ring node creeps by a further 0.5 mV over 6 ns, and the frequency with it, so the residual from 4 ns on is 10.1 % of the step against 2.7 % at tt. The reference and set node were not saved in the bench's run, and the diagnostic run at ff stopped on a collapsed step at the ring's enable at a 6 ps largest step, so this cause is not yet shown.
 
 The two supply runs also read vdd itself from their windows 30 to 50 ns after the steps, taking the mean of the two as the frequency at vdd. Those windows differ by 0.99 % at tt and 3.84 % at ff, so the split of the DC pushing between its up and down sides carries that uncertainty. The slope between the two DC windows, which does not depend on it, is 0.020, 0.050 and 0.134 % a mV at tt, ss and ff.
 
-The bench took 2162, 3231 and 2774 s of CPU at tt, ss and ff, with other simulations sharing the machine. The first four-run bench took 2315 s at ss on a quieter machine, so the saving of section 7.4 does not show in these runs.
+The bench took 2162, 3231 and 2774 s of CPU at tt, ss and ff, with other simulations sharing the machine. The first four-run bench took 2315 s at ss on a quieter machine, so the saving of section 7.5 does not show in these runs.
 
-### 7.7 Regulated ring at the crossings
+### 7.8 Regulated ring at the crossings
 
 The `dco` bench on the regulated ring has been started at slow and cold (ss, −40 °C), with the settings of `make crossings`, and has not yet been run at the other three crossings. The crossing runs of section 5.1 took the ring on its header.
