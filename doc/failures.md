@@ -388,4 +388,4 @@ The bench took 2162, 3231 and 2774 s of CPU at tt, ss and ff, with other simulat
 
 ### 7.8 Regulated ring at the crossings
 
-The `dco` bench on the regulated ring has been started at slow and cold (ss, −40 °C), with the settings of `make crossings`, and has not yet been run at the other three crossings. The crossing runs of section 5.1 took the ring on its header.
+The `dco` bench on the regulated ring was run once at slow and cold (ss, −40 °C, the settings of `make crossings`) with the bench at a38e193 on the first reference, schematic. The ring never oscillated, and the bench stopped with no frequency in its first band window, so every row there has no figure. With the ring held, the regulated node stood at 380 mV 120 ns after `pll_en` against 578 mV at ss, 85 °C, and after the enable it fell to 170 to 280 mV. The first reference did not reach its level at that crossing, which fits the start that latched low in section 7.4. The other three crossings and the doubled-wire runs of the regulated ring have not been run.
