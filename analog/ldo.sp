@@ -47,7 +47,7 @@ Na2     vamp   vset   at     vss  nmos_lvt L=40n nfin=100  $ matched to Na1
 Nl1     ad     ad     vdd    vdd  pmos_lvt L=40n nfin=300  $ 1 uA a fin as in the pass device, so the balanced output sits at its gate voltage
 Nl2     vamp   ad     vdd    vdd  pmos_lvt L=40n nfin=300  $ matched to Nl1
 Cc      vamp   vring  {700f*cap_spread}                    $ Miller pole splitting, 340 MHz closed loop at the top band at ss
-Npo     vamp   enb    vdd    vdd  pmos_rvt L=20n nfin=4    $ pass off while disabled, nothing but leakage
+Npo     vamp   en     vdd    vdd  pmos_rvt L=20n nfin=4    $ pass off while disabled, nothing but leakage
 
 * ---------------------------------------------------------------------------
 * Pass device and output
