@@ -46,15 +46,18 @@ Na1     ad     vring  at     vss  nmos_lvt L=40n nfin=100  $ 3 uA a fin, lvt kee
 Na2     vamp   vset   at     vss  nmos_lvt L=40n nfin=100  $ matched to Na1
 Nl1     ad     ad     vdd    vdd  pmos_lvt L=40n nfin=300  $ 1 uA a fin as in the pass device, so the balanced output sits at its gate voltage
 Nl2     vamp   ad     vdd    vdd  pmos_lvt L=40n nfin=300  $ matched to Nl1
-Cc      vamp   vring  {700f*cap_spread}                    $ Miller pole splitting, 340 MHz closed loop at the top band at ss
+Cc      vamp   vring  {700f*cap_spread}                    $ Miller pole splitting, 320 MHz closed loop at the top band at ss
 Npo     vamp   en     vdd    vdd  pmos_rvt L=20n nfin=4    $ pass off while disabled, nothing but leakage
 
 * ---------------------------------------------------------------------------
 * Pass device and output
 * ---------------------------------------------------------------------------
+* With the ring held the floor is the only load. At 36 uA the pass
+* device's pole fell below the crossover and the node oscillated by
+* 100 to 250 mV at tt and ff, and 216 uA left 37 degrees at ff.
 
 Npass   vring  vamp   vdd    vdd  pmos_lvt L=20n nfin=1536 $ about 1 uA a fin at the top band at ss, 250 mV of gate drive left at 0.655 V
-Nbl     vring  ntg    vss    vss  nmos_rvt L=40n nfin=6    $ 36 uA floor, keeps the loop closed while the ring is held
+Nbl     vring  ntg    vss    vss  nmos_rvt L=40n nfin=48   $ 288 uA floor, the pass device's whole load while the ring is held
 Cout    vring  vss    {200f*cap_spread}                    $ ring current at eight times its frequency
 
 * ---------------------------------------------------------------------------
