@@ -10,7 +10,7 @@ CONFIG     := signoff/ikadro.toml
 MEASURE    := measure/edges.cpp measure/lock.cpp measure/spacing.cpp measure/jitter.cpp \
               measure/agree.cpp measure/spur.cpp
 
-.PHONY: all tools model test-model lock loop-full overshoot-attempts noise steps corners crossings test test-measure test-flow test-benches signoff plots tables clean
+.PHONY: all tools model test-model lock loop-full overshoot-attempts noise steps ldo-start-long corners crossings test test-measure test-flow test-benches signoff plots tables clean
 
 all: tools cosim
 
@@ -70,6 +70,16 @@ overshoot-attempts: all
 
 steps: all
 	$(SIGNOFF) sim $(CONFIG) steps --corner tt --out build/steps
+
+# Regulator's slow power-up at every corner, two corners at a time, outside CI
+ldo-start-long:
+	mkdir -p build/ldo-long; status=0; \
+	for group in "ss ff" "tt"; do pids=""; \
+	    for corner in $$group; do \
+	        LDO_MODE=long $(SIGNOFF) sim $(CONFIG) ldo --corner $$corner --out build/ldo-long/$$corner \
+	            > build/ldo-long/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	    done; for pid in $$pids; do wait $$pid || status=1; done; \
+	done; grep -H "long_" build/ldo-long/*.log; exit $$status
 
 # Block benches at every corner, the dco bench with its preset, gain, carry
 # and power figures

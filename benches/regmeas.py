@@ -29,6 +29,29 @@ def instant_frequency(edges, phases=8):
     return samples
 
 
+def window_frequency(edges, span, begin, phases=8):
+    """(end, frequency) over each window of length span that ends on an edge
+    after begin + span, the frequency from the whole periods inside it, so
+    that a disturbance repeating every span averages out."""
+    if len(edges) <= phases:
+        raise MeasureError("fewer edges than one ring period")
+    samples = []
+    first = 0
+    for last in range(phases, len(edges)):
+        end = edges[last]
+        if end < begin + span:
+            continue
+        while edges[first] < end - span:
+            first += 1
+        if last - phases < first:
+            raise MeasureError("no whole ring period in the window")
+        periods = [edges[k + phases] - edges[k] for k in range(first, last - phases + 1)]
+        if min(periods) <= 0:
+            raise MeasureError("edges out of order")
+        samples.append((end, len(periods) / sum(periods)))
+    return samples
+
+
 def phase_pattern(samples, begin, period):
     """Frequency against the phase of a periodic disturbance (the reference
     cycle), from the samples of [begin, begin + period)."""
@@ -221,3 +244,50 @@ def log_interpolate(freqs, values, at):
             return math.exp(math.log(values[i - 1]) + share *
                             (math.log(values[i]) - math.log(values[i - 1])))
     raise MeasureError(f"{at:g} Hz is outside the sweep")
+
+
+# ---------------------------------------------------------------------------
+# Ring node over whole periods
+# ---------------------------------------------------------------------------
+
+def period_means(time, wave, edges):
+    """(middle, mean) of a waveform over each period between consecutive
+    rising edges of one phase."""
+    if len(edges) < 2:
+        raise MeasureError("less than one ring period")
+    found = []
+    index = 0
+    for begin, end in zip(edges, edges[1:]):
+        if end <= begin:
+            raise MeasureError("edges out of order")
+        while index + 1 < len(time) and time[index + 1] <= begin:
+            index += 1
+        total = 0.0
+        i = index
+        while i + 1 < len(time) and time[i] < end:
+            low, high = max(time[i], begin), min(time[i + 1], end)
+            if high > low:
+                span = time[i + 1] - time[i]
+                at_low = wave[i] + (wave[i + 1] - wave[i]) * (low - time[i]) / span
+                at_high = wave[i] + (wave[i + 1] - wave[i]) * (high - time[i]) / span
+                total += 0.5 * (at_low + at_high) * (high - low)
+            i += 1
+        found.append((0.5 * (begin + end), total / (end - begin)))
+    return found
+
+
+def disturbance(samples, change, baseline, final, band):
+    """Peak deviation from baseline after change (signed, the largest in
+    size), and the time from change until every later sample stays within
+    band of final. The time is None if the last sample is outside."""
+    after = [(t, v) for t, v in samples if t >= change]
+    if not after:
+        raise MeasureError("no period after the change")
+    peak = max((v - baseline for _, v in after), key=abs)
+    settled = None
+    for t, v in after:
+        if abs(v - final) > band:
+            settled = None
+        elif settled is None:
+            settled = t
+    return peak, None if settled is None else settled - change

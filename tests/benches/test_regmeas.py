@@ -98,6 +98,23 @@ class PeriodByPeriod(unittest.TestCase):
         _, tail = regmeas.step_response(devs, 0.0, 0.0, 40e6, 4e-9)
         self.assertAlmostEqual(tail, 0.08 * math.exp(-4e-9 / 20e-9), delta=0.002)
 
+    def test_window_frequency_averages_a_repeating_kick(self):
+        # 4 GHz, each period 2 % short once in every 16, so each 4 ns window
+        # holds one kicked period
+        edges, t = [], 0.0
+        for k in range(400):
+            period = 0.25e-9 * (0.98 if k % 16 == 3 else 1.0)
+            edges += [t + period * j / 8 for j in range(8)]
+            t += period
+        samples = regmeas.instant_frequency(edges)
+        self.assertGreater(max(f for _, f in samples) / 4e9 - 1, 0.019)
+        windows = regmeas.window_frequency(edges, 4e-9, 0.0)
+        self.assertGreaterEqual(windows[0][0], 4e-9)
+        for _, f in windows:
+            self.assertAlmostEqual(f / 4e9, 1.0, delta=0.0015)
+        with self.assertRaises(MeasureError):
+            regmeas.window_frequency(edges, 0.1e-9, 0.0)
+
     def test_settle_into_band(self):
         samples = [(k * 1e-9, 4e9 * (1.05 if k < 10 else 1.0)) for k in range(20)]
         self.assertAlmostEqual(regmeas.settle_into(samples, 4e9, 0.01, 0.0), 10e-9)
@@ -105,6 +122,51 @@ class PeriodByPeriod(unittest.TestCase):
         self.assertAlmostEqual(regmeas.settle_into(samples, 4e9, 0.01, 0.0), 16e-9)
         samples[-1] = (19e-9, 4e9 * 1.02)
         self.assertIsNone(regmeas.settle_into(samples, 4e9, 0.01, 0.0))
+
+
+# ---------------------------------------------------------------------------
+# Ring node over whole periods
+# ---------------------------------------------------------------------------
+
+class RingNode(unittest.TestCase):
+
+    def test_period_means_take_out_the_ripple(self):
+        # 0.6 V with 20 mV of ripple at the ring's period, and 1 mV more from 5 ns
+        period = 0.25e-9
+        time = [k * 1e-12 for k in range(10001)]
+        wave = [0.6 + 0.02 * math.sin(2 * math.pi * t / period) + (1e-3 if t >= 5e-9 else 0.0)
+                for t in time]
+        edges = [0.1e-9 + k * period for k in range(36)]
+        means = regmeas.period_means(time, wave, edges)
+        self.assertEqual(len(means), 35)
+        for middle, mean in means:
+            if middle + period / 2 <= 5e-9:
+                self.assertAlmostEqual(mean, 0.6, delta=2e-5)
+            elif middle - period / 2 >= 5e-9:
+                self.assertAlmostEqual(mean, 0.601, delta=2e-5)
+        with self.assertRaises(MeasureError):
+            regmeas.period_means(time, wave, edges[:1])
+
+    def test_disturbance_peak_and_settling(self):
+        tau = 0.5e-9
+
+        def node(t):
+            if t < 2e-9:
+                return 0.6
+            return 0.6006 + 0.004 * math.exp(-(t - 2e-9) / tau)
+
+        samples = [(k * 0.25e-9, node(k * 0.25e-9)) for k in range(60)]
+        peak, settle = regmeas.disturbance(samples, 2e-9, 0.6, 0.6006, 0.2e-3)
+        self.assertAlmostEqual(peak, 0.0046, delta=1e-7)
+        exact = tau * math.log(0.004 / 0.2e-3)
+        self.assertGreaterEqual(settle, exact)
+        self.assertLess(settle, exact + 0.25e-9)
+        # a dip the other way is the larger in size
+        samples[10] = (2.5e-9, 0.59)
+        peak, _ = regmeas.disturbance(samples, 2e-9, 0.6, 0.6006, 0.2e-3)
+        self.assertAlmostEqual(peak, -0.01, delta=1e-9)
+        samples[-1] = (samples[-1][0], 0.61)
+        self.assertIsNone(regmeas.disturbance(samples, 2e-9, 0.6, 0.6006, 0.2e-3)[1])
 
 
 # ---------------------------------------------------------------------------
