@@ -76,7 +76,7 @@ ldo-start-long:
 	mkdir -p build/ldo-long; status=0; \
 	for group in "ss ff" "tt"; do pids=""; \
 	    for corner in $$group; do \
-	        LDO_MODE=long $(SIGNOFF) sim $(CONFIG) ldo --corner $$corner --out build/ldo-long/$$corner \
+	        $(SIGNOFF) sim $(CONFIG) ldo_long --corner $$corner --out build/ldo-long/$$corner \
 	            > build/ldo-long/$$corner.log 2>&1 & pids="$$pids $$!"; \
 	    done; for pid in $$pids; do wait $$pid || status=1; done; \
 	done; grep -H "long_" build/ldo-long/*.log; exit $$status
