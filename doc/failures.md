@@ -332,3 +332,21 @@ Before the blocks were drawn, short exploration decks at ss (0.665 V and 0.655 V
 The first cut also showed two faults of its own. With a 5-transistor amplifier on 16-fin RVT loads the amplifier sat in triode at ss (diode side at 0.16 V), and the ring node stood at 0.636 V against a 0.600 V set point. Fix: LVT input pair and loads at about 1 µA a fin, the pass device's own density, so the balanced output sits near the pass gate's voltage. A 768-fin pass device needed 0.49 V of gate drive at 1.1 mA with 30 mV across it, which left no room to regulate. Fix: 1536 LVT fins, which carry the top band's current at 0.25 V of gate drive.
 
 The regulator's DC loop gain is about 10 at the top band at ss (the set point reaches the ring node at 0.91 in AC), since the amplifier's gain is about 2 at L = 40 nm. The ring node then stands 13 mV under the set point at the highest current, and a 10 mV supply step moved the node by 0.6 mV, 0.015 % a mV of frequency at 0.25 % a mV of node.
+
+### 7.4 Regulator on the reference block
+
+The regulator bench (`ldo`) ran at ss, tt and ff with the reference block in place (schematic, run folders /tmp/ldo/ss, tt and ff). Four faults showed.
+
+| Fault | Figures | Cause | Fix |
+|---|---|---|---|
+| The node oscillated while the ring was held | 181 mV at tt and 249 mV at ff before the enable, held loop at −47° and −57° | the 36 µA floor was the pass device's whole load, and its pole fell below the crossover | floor raised to 288 µA: 86°, 56° and 48°, the held node still within 2.3 mV |
+| Line and load regulation at ss | 422.9 mV/V and −5.27 mV at the top band, loop gain 7.3 dB | the set point of 0.618 V leaves 47 mV across the pass device on 0.665 V, and the reference block alone moves 169 mV/V at ss | open, the ring still runs at 5.04 GHz at the top band at ss, so the set point there has room to fall |
+| The node follows a fast supply step | 8.1 to 8.8 mV at the peak after a 10 mV step, 2.9 mV still after 4 ns at tt | the reference's output moves 8.7 mV on the step and settles over about 4 ns, and the regulator follows it within 0.2 mV in 1.8 to 3.9 ns, except after the step up at ss | open, in the reference block |
+| The ring's start read 13.7 ns at ff | frequency 0.8 % high after every reference edge | the samplers kick the ring, which a single period shows and a reference cycle averages out | the start is read over reference-cycle windows, 4.0 to 4.5 ns |
+
+The slow power-up (`make ldo-start-long`, supply ramped over 400 ns) ends far from the set point at ss and ff, as listed below. The start pulses that short the tail, DAC and reference filters end about 60 ns after `en`, while the supply is still near a seventh of its value, so the filters then settle with their microsecond time constants. At 500 ns the amplifier's output still stands near its upper limit with the set point above the node, and the set point is still moving.
+
+| Corner | Node | Error to the set point | Ring | Drift over the last 16 ns | Run folder |
+|---|---|---|---|---|---|
+| ss | 0.427 V | 33.2 mV | 1.989 GHz | −1.77 % | build/ldo-long/ss |
+| ff | 0.465 V | 71.0 mV | 4.104 GHz | +0.13 % | build/ldo-long/ff |
