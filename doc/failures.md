@@ -389,3 +389,21 @@ The bench took 2162, 3231 and 2774 s of CPU at tt, ss and ff, with other simulat
 ### 7.8 Regulated ring at the crossings
 
 The `dco` bench on the regulated ring was run once at slow and cold (ss, −40 °C, the settings of `make crossings`) with the bench at a38e193 on the first reference, schematic. The ring never oscillated, and the bench stopped with no frequency in its first band window, so every row there has no figure. With the ring held, the regulated node stood at 380 mV 120 ns after `pll_en` against 578 mV at ss, 85 °C, and after the enable it fell to 170 to 280 mV. The first reference did not reach its level at that crossing, which fits the start that latched low in section 7.4. The other three crossings and the doubled-wire runs of the regulated ring have not been run.
+
+### 7.9 Regulator on the first reference
+
+The regulator bench (`ldo`) ran at ss, tt and ff with the reference block in place (schematic, run folders /tmp/ldo/ss, tt and ff). Four faults showed.
+
+| Fault | Figures | Cause | Fix |
+|---|---|---|---|
+| The node oscillated while the ring was held | 181 mV at tt and 249 mV at ff before the enable, held loop at −47° and −57° | the 36 µA floor was the pass device's whole load, and its pole fell below the crossover | floor raised to 288 µA: 86°, 56° and 48°, the held node still within 2.3 mV |
+| Line and load regulation at ss | 422.9 mV/V and −5.27 mV at the top band, loop gain 7.3 dB | the set point of 0.618 V leaves 47 mV across the pass device on 0.665 V, and the reference block alone moves 169 mV/V at ss | open, the ring still runs at 5.04 GHz at the top band at ss, so the set point there has room to fall |
+| The node follows a fast supply step | 8.1 to 8.8 mV at the peak after a 10 mV step, 2.9 mV still after 4 ns at tt | the reference's output moves 8.7 mV on the step and settles over about 4 ns, and the regulator follows it within 0.2 mV in 1.8 to 3.9 ns, except after the step up at ss | open, in the reference block |
+| The ring's start read 13.7 ns at ff | frequency 0.8 % high after every reference edge | the samplers kick the ring, which a single period shows and a reference cycle averages out | the start is read over reference-cycle windows, 4.0 to 4.5 ns |
+
+The slow power-up (`make ldo-start-long`, supply ramped over 400 ns) ends far from the set point at ss and ff, as listed below. The start pulses that short the tail, DAC and reference filters end about 60 ns after `en`, while the supply is still near a seventh of its value, so the filters then settle with their microsecond time constants. At 500 ns the amplifier's output still stands near its upper limit with the set point above the node, and the set point is still moving.
+
+| Corner | Node | Error to the set point | Ring | Drift over the last 16 ns | Run folder |
+|---|---|---|---|---|---|
+| ss | 0.427 V | 33.2 mV | 1.989 GHz | −1.77 % | build/ldo-long/ss |
+| ff | 0.465 V | 71.0 mV | 4.104 GHz | +0.13 % | build/ldo-long/ff |
