@@ -23,6 +23,10 @@ Dco::Dco(const Params& params, std::uint64_t seed)
       band_tau_(params.band_tau),
       start_delay_(params.dco_start),
       phase0_(params.dco_phase0),
+      has_supply_(params.has_supply),
+      supply_dc_(params.supply_dc / 100),
+      supply_fast_(params.supply_fast / 100),
+      supply_tau_(params.supply_tau),
       fraction_(params.dco_phase0),
       seed_(seed) {
     set_curves();
@@ -74,7 +78,8 @@ void Dco::set_all_noise(bool on) {
 // ---------------------------------------------------------------------------
 // Frequency and its integral
 // ---------------------------------------------------------------------------
-// f(s) = F_band(x(s)) + B e^(-s/band_tau) + offset + A sin(w (t + s - t_a)),
+// f(s) = F_band(x(s)) + B e^(-s/band_tau) + offset + A sin(w (t + s - t_a))
+//        + S + T e^(-s/supply_tau),
 // with the effective fine code x(s) = x_t + U e^(-s/dac_tau). With F
 // quadratic the integral has a closed form.
 
@@ -88,10 +93,31 @@ double Dco::tone(double s) const {
     return tone_hz_ != 0 ? tone_hz_ * std::sin(tone_omega_ * (time_ + s - tone_start_)) : 0.0;
 }
 
+// ---------------------------------------------------------------------------
+// Supply
+// ---------------------------------------------------------------------------
+// A step of the supply moves the ring at once by the fast pushing, which
+// decays to the DC pushing with supply_tau. Both parts are held in hertz,
+// scaled by the ring's frequency at the step, which is exact for the small
+// moves of a locked ring.
+
+void Dco::set_supply(double mv) {
+    if (!has_supply_) throw std::runtime_error("the parameter file holds no supply response");
+    if (mv == supply_mv_) return;
+    const double scale = curves_[band_].at(fine_target_ + dac_residual_);
+    supply_transient_ += (supply_fast_ - supply_dc_) * (mv - supply_mv_) * scale;
+    supply_hz_ = supply_dc_ * mv * scale;
+    supply_mv_ = mv;
+}
+
+double Dco::supply_part(double s) const {
+    return supply_hz_ + (supply_transient_ != 0 ? supply_transient_ * std::exp(-s / supply_tau_) : 0.0);
+}
+
 double Dco::rate(double s) const {
     const double residual = dac_residual_ != 0 ? dac_residual_ * std::exp(-s / dac_tau_) : 0.0;
     const double band_part = band_residual_ != 0 ? band_residual_ * std::exp(-s / band_tau_) : 0.0;
-    return curves_[band_].at(fine_target_ + residual) + band_part + offset_ + tone(s);
+    return curves_[band_].at(fine_target_ + residual) + band_part + offset_ + tone(s) + supply_part(s);
 }
 
 double Dco::frequency() const { return rate(0); }
@@ -100,7 +126,7 @@ double Dco::integral(double h) const {
     const auto& curve = curves_[band_];
     const double c1 = curve.c1, c2 = curve.c2;
     const double x = fine_target_;
-    double cycles = (curve.at(x) + offset_) * h;
+    double cycles = (curve.at(x) + offset_ + supply_hz_) * h;
     if (dac_residual_ != 0) {
         const double u = dac_residual_;
         cycles += (c1 + 2.0 * c2 * x) * u * dac_tau_ * -std::expm1(-h / dac_tau_);
@@ -108,6 +134,8 @@ double Dco::integral(double h) const {
     }
     if (band_residual_ != 0)
         cycles += band_residual_ * band_tau_ * -std::expm1(-h / band_tau_);
+    if (supply_transient_ != 0)
+        cycles += supply_transient_ * supply_tau_ * -std::expm1(-h / supply_tau_);
     // cos a - cos b written as a product, which keeps short steps exact
     if (tone_hz_ != 0) {
         const double half = 0.5 * tone_omega_ * h;
@@ -120,7 +148,7 @@ double Dco::integral(double h) const {
 double Dco::time_to_advance(double cycles) const {
     if (cycles <= 0) return 0;
     double h = cycles / rate(0);
-    if (dac_residual_ == 0 && band_residual_ == 0 && tone_hz_ == 0) return h;
+    if (dac_residual_ == 0 && band_residual_ == 0 && tone_hz_ == 0 && supply_transient_ == 0) return h;
     for (int i = 0; i < 50; ++i) {
         const double step = (integral(h) - cycles) / rate(h);
         h -= step;
@@ -149,6 +177,10 @@ void Dco::evolve(double h) {
     if (band_residual_ != 0) {
         band_residual_ *= std::exp(-h / band_tau_);
         if (std::fabs(band_residual_) < 1e-3) band_residual_ = 0;
+    }
+    if (supply_transient_ != 0) {
+        supply_transient_ *= std::exp(-h / supply_tau_);
+        if (std::fabs(supply_transient_) < 1e-3) supply_transient_ = 0;
     }
     time_ += h;
 }

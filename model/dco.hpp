@@ -58,6 +58,12 @@ public:
     void set_offset(double hz) { offset_ = hz; }
     double offset() const { return offset_; }
     void set_tone(double hz, double frequency);   // sinusoidal FM, hz peak, from zero now
+
+    // Supply offset from nominal in mV, from now, through the parameter
+    // file's supply response. Throws when the file holds none.
+    void set_supply(double mv);
+    double supply() const { return supply_mv_; }
+    double supply_offset() const { return supply_hz_ + supply_transient_; }   // Hz, now
     void step_phase(double cycles) { fraction_ += cycles; }
     void set_start_shift(double cycles) { start_shift_ = cycles; }
 
@@ -65,6 +71,7 @@ private:
     double rate(double s) const;             // Hz, s after now, noise left out
     double integral(double h) const;         // cycles over the next h
     double tone(double s) const;             // Hz, s after now
+    double supply_part(double s) const;      // Hz, s after now
     void evolve(double h);                   // codes' lag and phase over h
     void normalise();
 
@@ -86,6 +93,14 @@ private:
     double tone_hz_ = 0;
     double tone_omega_ = 0;                  // rad/s
     double tone_start_ = 0;
+
+    bool has_supply_;
+    double supply_dc_;                       // share of the frequency a mV
+    double supply_fast_;
+    double supply_tau_;
+    double supply_mv_ = 0;
+    double supply_hz_ = 0;                   // settled part
+    double supply_transient_ = 0;            // Hz, decays with supply_tau
 
     double time_ = 0;
     std::int64_t whole_ = 0;

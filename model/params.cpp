@@ -182,6 +182,15 @@ Params Params::read(const std::string& path) {
         } else if (key == "noise_ref") {
             arity(line, 2);
             p.noise_ref = not_negative(line, 1);
+        } else if (key == "supply_dc") {
+            arity(line, 2);
+            p.supply_dc = number(line, 1);
+        } else if (key == "supply_fast") {
+            arity(line, 2);
+            p.supply_fast = number(line, 1);
+        } else if (key == "supply_tau") {
+            arity(line, 2);
+            p.supply_tau = positive(line, 1);
         } else {
             throw std::runtime_error("line " + std::to_string(line.number) + ": unknown key '" + key + "'");
         }
@@ -209,6 +218,12 @@ Params Params::read(const std::string& path) {
         if (std::fabs(white - 1) > 1e-3 || std::fabs(flicker - 1) > 1e-3)
             throw std::runtime_error(path + ": noise source shares must each sum to 1");
     }
+
+    int supply_keys = 0;
+    for (const char* key : {"supply_dc", "supply_fast", "supply_tau"}) supply_keys += static_cast<int>(seen.count(key));
+    if (supply_keys != 0 && supply_keys != 3)
+        throw std::runtime_error(path + ": supply_dc, supply_fast and supply_tau come together");
+    p.has_supply = supply_keys == 3;
 
     // The DCO must tune upwards with the fine code in every band
     for (int b = 0; b < bands; ++b) {

@@ -53,6 +53,13 @@ struct Params {
     double noise_ref = 0;            // s rms
     bool has_noise = false;          // the noise keys come all together or not at all
 
+    // Ring frequency against the supply, as a share of it a mV: dc once
+    // settled, fast just after a step, the difference decaying with tau
+    double supply_dc = 0;            // % a mV
+    double supply_fast = 0;          // % a mV
+    double supply_tau = 0;           // s
+    bool has_supply = false;         // the supply keys come all together or not at all
+
     const BandCurve& curve(int b) const;
 
     // Throws on a missing, repeated or garbled key

@@ -57,6 +57,8 @@ std::string parameter_text(const std::string& skip = "", const std::string& extr
     return text.str();
 }
 
+std::string supply_text() { return "supply_dc 0.02\nsupply_fast 0.12\nsupply_tau 0.5e-9\n"; }
+
 Params parameters(const std::string& text, const std::string& name = "model_good.params") {
     return Params::read(write_file(name, text));
 }
@@ -91,6 +93,23 @@ void reader() {
           "a garbled number fails");
     check(throws([] { parameters(parameter_text("dco_start", "dco_start\n"), "model_empty.params"); }),
           "a key without its value fails");
+    const Params plain = parameters(parameter_text());
+    check(!plain.has_supply, "a file with no supply keys has no supply response");
+    check(throws([&] {
+              Dco dco(plain, 1);
+              dco.set_supply(1);
+          }),
+          "a supply step without a supply response fails");
+    const Params supplied = parameters(parameter_text("", supply_text()), "model_supply.params");
+    check(supplied.has_supply && supplied.supply_dc == 0.02 && supplied.supply_fast == 0.12 &&
+              supplied.supply_tau == 0.5e-9,
+          "the supply response reads");
+    check(throws([] { parameters(parameter_text("", "supply_dc 0.02\nsupply_tau 1e-9\n"), "model_part.params"); }),
+          "part of the supply response fails");
+    check(throws([] {
+              parameters(parameter_text("", "supply_dc 0.02\nsupply_fast 0.1\nsupply_tau 0\n"), "model_tau.params");
+          }),
+          "a supply response without a time constant fails");
     check(throws([] { parameters(parameter_text("noise_ref", "noise_source extra 0.1 0\nnoise_ref 1e-12\n"),
                                  "model_shares.params"); }),
           "noise shares that do not sum to 1 fail");
@@ -150,6 +169,62 @@ void dco_tone() {
 
     const double swing = 20e6 * std::sin(2 * M_PI * 50e6 * (dco.time() - 2e-9));
     check(near(dco.frequency(), params.band[60].frequency(100) + swing, 1.0), "the tone adds to the table's frequency");
+}
+
+// A supply step's closed-form phase against the numerical integral, its
+// fast part at once and its DC part once settled
+void dco_supply() {
+    const Params params = parameters(parameter_text("", supply_text()), "model_supply.params");
+    Dco dco(params, 1), reference(params, 1);
+    for (Dco* ring : {&dco, &reference}) {
+        ring->set_codes(60, 100);
+        ring->set_enable(true);
+        ring->advance(2e-9);
+        ring->set_supply(-10);
+        ring->advance(22e-9);
+        ring->set_supply(10);
+    }
+    const double table = params.band[60].frequency(100);
+    check(near(dco.frequency(), table * (1 + 0.0002 * 10 + 0.0010 * 20), 1.0),
+          "a supply step moves the ring at once by the fast pushing");
+    const double begin = dco.whole() + dco.fraction();
+
+    double expected = 0;
+    const double step = 1e-15;
+    for (int i = 0; i < 200000; ++i) {
+        const double before = reference.frequency();
+        reference.advance(reference.time() + step);
+        expected += 0.5 * (before + reference.frequency()) * step;
+    }
+    dco.advance(reference.time());
+    const double advanced = dco.whole() + dco.fraction() - begin;
+    check(near(advanced, expected, 1e-6), "the DCO phase after a supply step matches its integral");
+
+    dco.advance(dco.time() + 20e-9);
+    check(near(dco.frequency(), table * (1 + 0.0002 * 10), 1.0) && dco.supply() == 10,
+          "the supply step settles to the DC pushing");
+    dco.set_supply(10);
+    check(near(dco.frequency(), table * (1 + 0.0002 * 10), 1.0), "a repeated level is no step");
+    dco.set_supply(0);
+    dco.advance(dco.time() + 20e-9);
+    check(near(dco.frequency(), table, 1.0), "the ring returns to its table at the nominal supply");
+}
+
+// A small supply step through the response holds lock, a large one drops it
+void supply_response() {
+    const Params params = parameters(parameter_text("", supply_text()), "model_supply.params");
+    const auto run = [&](double mv) {
+        Chip chip(params, 1);
+        chip.set_noise(false);
+        Bus bus(chip);
+        start_automatic(bus, 16);
+        bus.write(reg::error, 0x3f);
+        bus.idle(512);
+        chip.dco().set_supply(mv);
+        return flag_held(record_cycles(bus, 2048));
+    };
+    check(run(0.5), "a 0.5 mV step through the supply response holds lock");
+    check(!run(40), "a 40 mV step through the supply response drops lock");
 }
 
 // The first rising crossing comes dco_start after the enable
@@ -306,6 +381,8 @@ int main() {
     reader();
     dco_integral();
     dco_tone();
+    dco_supply();
+    supply_response();
     dco_start();
     total_phase();
     manual_loop();
