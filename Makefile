@@ -207,6 +207,7 @@ test-flow:
 
 test-benches:
 	python3 tests/benches/test_regmeas.py
+	python3 tests/benches/test_regnoise.py
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -39,11 +39,12 @@ WHOLE      = DECK == "whole"
 REGULATED  = DECK == "regulated"
 RING_REG   = os.path.join(benchlib.ROOT, "benches/ring_reg.sp")
 
-# On the regulated ring pll_en rises with the supply and dco_en LEAD later.
-# The reference is precharged within about 20 ns of its enable, and the
-# regulator follows within a few ns, so the ring starts on a settled node
-# six reference cycles in. Every plan of that deck is shifted by LEAD.
-LEAD       = 24e-9
+# On the regulated ring pll_en rises with the supply and dco_en LEAD later,
+# 32 reference cycles as the sequencer waits. The regulator's tail and DAC
+# biases charge their filters within its start pulse, about 40 ns at tt,
+# and a ring enabled 24 ns after pll_en started on a node 60 mV low that
+# crept up for 20 ns. Every plan of that deck is shifted by LEAD.
+LEAD       = 128e-9
 
 CPU_SECONDS = benchlib.CPU_SECONDS
 DONE_MARK  = benchlib.DONE_MARK

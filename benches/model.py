@@ -3,6 +3,7 @@
 # model.py             block figures and the loop model's rows
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import re
 import resource
@@ -21,8 +22,11 @@ PARAMS = "params.txt"
 TABLE = "dco_table.txt"
 JITTER_CORNERS = ("tt",)
 OFFSET_TAGS = {1e5: "100k", 1e6: "1m", 1e7: "10m"}
+TAGS        = {1e4: "10k", 1e5: "100k", 1e6: "1m", 1e7: "10m", 1e8: "100m"}
 LIMITS = os.path.join(ROOT, "signoff/ikadro.limits.toml")
 TONE_MHZ = "1,5,20,50"
+SUPPLY_STEP_MV = 10
+SUPPLY_HOLD_US = 80
 
 
 class ModelRunError(RuntimeError):
@@ -71,15 +75,64 @@ def block_parameters(workdir, env, run, prefix="", noise=True, keep=None):
         print(f"{prefix}sampler{k}_fall_ps = {1e12 * thresh['fall'][k]:.2f}")
     print(f"{prefix}counter_retime_ps = {1e12 * thresh['retime']:.2f}")
     print(f"{prefix}counter_load_ps = {1e12 * thresh['load']:.2f}")
+    if "ring_gain" in dco:
+        print(f"{prefix}vring_mid_v = {dco['fine']['vring_mid']:.5f}")
+        print(f"{prefix}vring_fine_range_mv = "
+              f"{1e3 * (dco['fine']['vring'][benchlib.FINE_MAX] - dco['fine']['vring'][0]):.3f}")
+        print(f"{prefix}ring_ma = {1e3 * dco['fine']['ring_current']:.4f}")
+        print(f"{prefix}ring_gain_mhz_per_mv = {dco['ring_gain'] / 1e9:.4f}")
+        print(f"{prefix}ring_gain_pct_per_mv = {100 * dco['ring_gain'] / 1e3 / f[benchlib.FINE_MID]:.4f}")
+    supply = figures.get("supply")
+    if supply is not None:
+        print_supply(prefix, supply)
     if noise is not None:
         for offset, value in noise["offsets"].items():
             print(f"{prefix}phase_noise_{OFFSET_TAGS[offset]}_dbc = {value:.2f}")
         print(f"{prefix}noise_ref_ps = {1e12 * figures['ref_jitter']:.3f}")
         for note in noise["notes"]:
             print(f"note: {note}", file=sys.stderr)
+    regulator = figures.get("regulator")
+    if regulator is not None:
+        print_regulator(prefix, figures)
     for step, spent in figures["spent"].items():
         print(f"{prefix}{step}_cpu_s = {spent:.1f}")
     return path
+
+
+def print_supply(prefix, supply):
+    print(f"note: supply path at band {supply['band']} fine {supply['fine']}, pushing in % a mV "
+          "of the ring's frequency for a 10 mV supply step, step pushing 16 to 24 ns after it",
+          file=sys.stderr)
+    print(f"{prefix}supply_f_nominal_ghz = {supply['nominal'] / 1e9:.5f}")
+    for key in ("dc_up", "dc_down", "step_up", "step_down", "fast_up", "fast_down",
+                "start_up", "start_down", "dc", "fast", "step"):
+        print(f"{prefix}supply_{key}_pct_per_mv = {supply[key]:.5f}")
+    print(f"{prefix}supply_tau_ns = {supply['settle_tau'] * 1e9:.4f}")
+    print(f"{prefix}supply_tau_up_ns = {supply['settle_taus'][0] * 1e9:.4f}")
+    print(f"{prefix}supply_tau_down_ns = {supply['settle_taus'][1] * 1e9:.4f}")
+    print(f"{prefix}supply_cpu_s = {supply['cpu']:.1f}")
+
+
+def print_regulator(prefix, figures):
+    """The regulator's output noise, its fit and its phase noise through the
+    ring's gain on the regulated node, beside the ring's own."""
+    regulator, ring = figures["regulator"], figures["ring_noise"]
+    print(f"{prefix}regulator_node_v = {regulator['node']:.5f}")
+    print(f"{prefix}regulator_load_ff = {regulator['capacitance'] * 1e15:.1f}")
+    for f, value in regulator["density"].items():
+        print(f"{prefix}regulator_noise_{TAGS[f]}_nv = {value * 1e9:.4f}")
+    print(f"{prefix}regulator_fit_white_nv = {regulator['white_v2'] ** 0.5 * 1e9:.4f}")
+    corner = regulator["flicker_v2"] / regulator["white_v2"] if regulator["white_v2"] else 0.0
+    print(f"{prefix}regulator_fit_corner_khz = {corner / 1e3:.1f}")
+    print(f"{prefix}regulator_fit_miss_pct = {100 * regulator['miss']:.1f}")
+    f0 = regulator["f0"]
+    for offset in (1e5, 1e6, 1e7):
+        own = (regulator["white"] / offset ** 2 + regulator["flicker"] / offset ** 3) * f0 ** 2
+        ring_only = (ring["white"] / offset ** 2 + ring["flicker"] / offset ** 3) * f0 ** 2
+        tag = OFFSET_TAGS[offset]
+        print(f"{prefix}regulator_phase_noise_{tag}_dbc = {10 * math.log10(own):.2f}")
+        print(f"{prefix}ring_fit_phase_noise_{tag}_dbc = {10 * math.log10(ring_only):.2f}")
+    print(f"{prefix}regulator_noise_cpu_s = {regulator['cpu']:.1f}")
 
 
 # ---------------------------------------------------------------------------
@@ -131,6 +184,19 @@ def print_run(command, output):
 # pushing comes from the ring's short deck at the table's 4.0 GHz code.
 
 def cases(workdir, env, params, figures, jitter_ps):
+    if modellib.REGULATED:
+        # The regulated ring's supply step goes through its measured
+        # response, which the parameter file holds, and the lock flag must
+        # hold for the hold time after it.
+        printed, output = model(params, "supply-hold", "--step-mv", f"{SUPPLY_STEP_MV:g}",
+                                "--hold-us", f"{SUPPLY_HOLD_US:g}",
+                                "--csv", os.path.join(workdir, "supply_hold.csv"))
+        if "supply_hold_us" not in printed:
+            raise ModelRunError("the model's supply-hold run printed no supply_hold_us")
+        print_run("supply_hold", output)
+        _, output = model(params, "drift")
+        print_run("drift", output)
+        return
     dco = figures["dco"]
     fine = int(round(dco["fine_exact"]))
     push = modellib.pushing(workdir, env["vdd"], dco["band"], fine)

@@ -10,8 +10,11 @@ import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
+import dco as dcobench  # noqa: E402
 import dcolib  # noqa: E402
 import noiselib  # noqa: E402
+import regmeas  # noqa: E402
+import regnoise  # noqa: E402
 import phases  # noqa: E402
 import refsource  # noqa: E402
 from benchlib import BANDS, BAND_BITS, FINE_MAX, FINE_MID, crossings, sample  # noqa: E402
@@ -36,6 +39,17 @@ NOISE_METHOD = dict(phase_kicks=12, phase_stride=5, vring_kicks=4, linear_kicks=
 NOISE_OFFSETS = (1e5, 1e6, 1e7)
 
 EXTRA_SAVES = ("v(ref_in)", "v(ref)", "v(dco_en)")
+
+# On the regulated ring (DCO_DECK=regulated) every plan starts dcolib.LEAD
+# after pll_en, and every code is held two reference cycles, since a band or
+# fine step moves the regulated node and settles over about 2 ns. Each step
+# is still measured over its last whole cycle, as on the header ring, so the
+# samplers' slowing while they hold a decision weighs the same in both. The
+# lag's second line then starts a cycle after the change.
+REGULATED   = dcolib.REGULATED
+LEAD        = dcolib.LEAD if REGULATED else 0.0
+STEP_CYCLES = 2 if REGULATED else 1
+LAG_SETTLED = (T_REF + 0.3e-9, 2 * T_REF - 0.2e-9)
 
 
 class ModelError(RuntimeError):
@@ -72,7 +86,7 @@ def code_windows(plan):
     first step's window starts once the ring runs."""
     windows = []
     for band, fine, _, _, end, _ in plan.windows:
-        begin = max(end - T_REF + WINDOW_SKIP, dcolib.EN_TIME + dcolib.START)
+        begin = max(end - T_REF + WINDOW_SKIP, plan.lead + dcolib.EN_TIME + dcolib.START)
         windows.append((band, fine, begin, end))
     return windows
 
@@ -88,7 +102,7 @@ def fit_line(points):
     return mean_y - slope * mean_x, slope
 
 
-def phase_lag(edges, change):
+def phase_lag(edges, change, after=LAG_AFTER):
     """Cycles lost at a code change against an instant change, and the
     frequencies before and after. Each phase's edges are numbered through the
     run, a line is fitted to them on either side, and both lines are taken
@@ -98,7 +112,7 @@ def phase_lag(edges, change):
     for k in range(8):
         times = edges[k]
         sides = []
-        for low, high in (LAG_BEFORE, LAG_AFTER):
+        for low, high in (LAG_BEFORE, after):
             points = [(t, n) for n, t in enumerate(times) if change + low <= t <= change + high]
             if len(points) < 3:
                 return None
@@ -137,12 +151,25 @@ def flip_bands():
     return [BASE_BAND - (1 << k) for k in range(BAND_BITS)]
 
 
+# The regulator cannot hold its node when the ring starts at a high band: at
+# band 127 at tt the node fell from 0.55 to 0.40 V and was still 2.5 mV low
+# 16 ns later. On the regulated ring both runs therefore start at band 0,
+# whose start hardly moves the node, and the band run then climbs through
+# the flips in small current steps.
+START_PREFIX = [(CHECK_BAND, FINE_MID, True, 3)] if REGULATED else []
+
+
 def band_plan():
     # The base band holds two cycles, so that its window misses the ring's
     # start.
+    cycles = STEP_CYCLES
+    if REGULATED:
+        return Plan(START_PREFIX
+                    + [(band, FINE_MID, True, cycles) for band in reversed(flip_bands())]
+                    + [(BASE_BAND, FINE_MID, True, cycles)], lead=LEAD)
     return Plan([(BASE_BAND, FINE_MID, True, 2)]
-                + [(band, FINE_MID, True, 1) for band in flip_bands()]
-                + [(CHECK_BAND, FINE_MID, True, 1)])
+                + [(band, FINE_MID, True, cycles) for band in flip_bands()]
+                + [(CHECK_BAND, FINE_MID, True, cycles)], lead=LEAD)
 
 
 def fine_plan(band):
@@ -150,8 +177,30 @@ def fine_plan(band):
     # gives the lag that the samplers alone cause at a change. Fine 127
     # against 128 gives the step at the DAC's top carry, and the last step,
     # with the ring disabled, the supply current of everything else.
-    return Plan([(band, FINE_MID, True, 2), (band, 0, True, 1), (band, FINE_MAX, True, 1),
-                 (band, FINE_MID - 1, True, 1), (band, FINE_MID - 1, False, 1)])
+    cycles = STEP_CYCLES
+    plan = Plan(START_PREFIX
+                + [(band, FINE_MID, True, cycles + 1), (band, 0, True, cycles),
+                   (band, FINE_MAX, True, cycles), (band, FINE_MID - 1, True, cycles),
+                   (band, FINE_MID - 1, False, 1)], lead=LEAD)
+    plan.prefix = len(START_PREFIX)
+    plan.prefix_cycles = sum(step[3] for step in START_PREFIX)
+    return plan
+
+
+def held_change(plan):
+    """The change instant one cycle into the fine run's held step."""
+    return dcolib.change_time(sum(step[3] for step in START_PREFIX), plan.lead)
+
+
+def lag_after():
+    return LAG_SETTLED if REGULATED else LAG_AFTER
+
+
+def swing_of(data, vdd, begin, end):
+    """High level of the phases: the regulated node, or the supply."""
+    if "v(xtop.vring)" not in data:
+        return vdd
+    return benchlib.mean_between(data["time"], data["v(xtop.vring)"], begin, end)
 
 
 def run_plan(workdir, name, plan):
@@ -201,7 +250,7 @@ def band_figures(data, plan, vdd):
     per_phase = phase_edges(data, vdd)
     taus = []
     for index in range(1, len(plan.windows)):
-        found = phase_lag(per_phase, plan.steps[index][0] + dcolib.EDGE / 2)
+        found = phase_lag(per_phase, plan.steps[index][0] + dcolib.EDGE / 2, lag_after())
         if found is not None:
             lag, f_before, f_after = found
             taus.append(lag / (f_after - f_before))
@@ -219,14 +268,17 @@ def nearest_band(base, weights, alpha, target):
 
 def fine_figures(data, plan, vdd):
     edges = dcolib.merged_edges(data, vdd)
-    windows = code_windows(plan)
-    on = [(fine, begin, end) for (_, fine, begin, end), step in zip(windows, plan.steps) if step[3]]
+    skip = plan.prefix
+    windows = code_windows(plan)[skip:]
+    steps = plan.steps[skip:]
+    on = [(fine, begin, end) for (_, fine, begin, end), step in zip(windows, steps) if step[3]]
     f = {fine: window_frequency(edges, begin, end) for fine, begin, end in on}
     per_phase = phase_edges(data, vdd)
 
     # samplers alone at the held step's falling reference edge
-    held = phase_lag(per_phase, dcolib.change_time(0) + dcolib.EDGE / 2)
-    changes = [phase_lag(per_phase, plan.steps[index][0] + dcolib.EDGE / 2) for index in (1, 2, 3)]
+    held = phase_lag(per_phase, held_change(plan) + dcolib.EDGE / 2, lag_after())
+    changes = [phase_lag(per_phase, steps[index][0] + dcolib.EDGE / 2, lag_after())
+               for index in (1, 2, 3)]
     if held is None or None in changes:
         raise ModelError("too few edges about the fine steps")
     lag_s, before_s, after_s = held
@@ -248,9 +300,18 @@ def fine_figures(data, plan, vdd):
     off_current = -dcolib.mean_current(time, current, begin, end)
     if dcolib.frequency(edges, begin, end) is not None:
         raise ModelError("the DCO still runs with dco_en low")
-    return {"f": f, "dac_tau": sum(taus) / len(taus), "dac_taus": taus,
-            "sampler_lag": lag_s, "sampler_df": after_s - before_s, "carry_ratio": carry,
-            "on_current": on_current, "off_current": off_current}
+    found = {"f": f, "dac_tau": sum(taus) / len(taus), "dac_taus": taus,
+             "sampler_lag": lag_s, "sampler_df": after_s - before_s, "carry_ratio": carry,
+             "on_current": on_current, "off_current": off_current}
+
+    # regulated node and ring current at each code
+    if "v(xtop.vring)" in data:
+        found["vring"] = {fine: benchlib.mean_between(time, data["v(xtop.vring)"], begin, end)
+                          for fine, begin, end in on}
+        _, _, begin, end = windows[0]
+        found["ring_current"] = benchlib.mean_between(time, data["i(v.xtop.vm_ring)"], begin, end)
+        found["vring_mid"] = benchlib.mean_between(time, data["v(xtop.vring)"], begin, end)
+    return found
 
 
 def fine_curve(f):
@@ -286,16 +347,17 @@ def fine_code_for(f, target):
     return (low + high) / 2
 
 
-def start_figures(data, vdd):
+def start_figures(data, vdd, until):
     """Enable to the first rising p0 crossing of the started ring's phase
-    line, and a check of the held state."""
+    line, and a check of the held state. until: the end of the start's
+    window."""
     enable = crossing_times(data, "v(dco_en)", vdd / 2)
     if not enable:
         raise ModelError("dco_en never rises")
     enable = enable[0]
     p0 = [t for t in dcolib.rising_edges(data["time"], data["v(xtop.p0)"], vdd / 2) if t > enable]
     first, last = START_EDGES
-    points = [(n, t) for n, t in enumerate(p0) if first <= n <= last and t < dcolib.REF_START]
+    points = [(n, t) for n, t in enumerate(p0) if first <= n <= last and t < until]
     if len(points) < 3:
         raise ModelError("too few p0 edges between the enable and the first reference edge")
     intercept, period = fit_line(points)
@@ -323,9 +385,11 @@ def refrx_delay(data, vdd):
     return sum(delays) / len(delays)
 
 
-def differential_slope(data, vdd, begin, end):
+def differential_slope(data, vdd, begin, end, swing=None):
     """Mean slope of p_k - p_(k+4) at its crossings in [begin, end], and
-    the mean 10-90 % rise time of p0 there."""
+    the mean 10-90 % rise time of p0 there, of swing where the phases do not
+    reach vdd."""
+    swing = vdd if swing is None else swing
     time = data["time"]
     slopes = []
     for k in range(8):
@@ -336,8 +400,8 @@ def differential_slope(data, vdd, begin, end):
                 if d0 < 0 <= d1:
                     slopes.append((d1 - d0) / (time[i] - time[i - 1]))
     rises = []
-    low = crossings(time, data["v(xtop.p0)"], 0.1 * vdd)
-    high = crossings(time, data["v(xtop.p0)"], 0.9 * vdd)
+    low = crossings(time, data["v(xtop.p0)"], 0.1 * swing)
+    high = crossings(time, data["v(xtop.p0)"], 0.9 * swing)
     for t in low:
         if begin <= t <= end:
             later = [h for h in high if t < h < t + 0.2e-9]
@@ -383,7 +447,11 @@ def dco_runs(workdir, vdd, side_job=None):
         if isinstance(side.get("result"), Exception):
             raise side["result"]
     fine = fine_figures(fine_data, fines, vdd)
-    figures.update(start_figures(fine_data, vdd))
+    # The regulated ring starts at the bottom band, whose p0 edges that fix
+    # the phase line outrun the first reference edge, so its window runs to
+    # the start step's end.
+    until = dcolib.REF_START if not REGULATED else dcolib.change_time(fines.prefix_cycles - 1, fines.lead)
+    figures.update(start_figures(fine_data, vdd, until))
 
     f = fine["f"]
     shape = {0: f[0] / f[FINE_MID], FINE_MAX: f[FINE_MAX] / f[FINE_MID]}
@@ -399,8 +467,17 @@ def dco_runs(workdir, vdd, side_job=None):
         "side": side.get("result"),
         "supply_current": fine["on_current"],
     })
-    _, _, begin, end = code_windows(fines)[0]
-    figures["slope"], figures["p0_rise"] = differential_slope(fine_data, vdd, begin, end)
+    _, _, begin, end = code_windows(fines)[fines.prefix]
+    figures["swing"] = swing_of(fine_data, vdd, begin, end)
+    figures["slope"], figures["p0_rise"] = differential_slope(fine_data, vdd, begin, end,
+                                                              figures["swing"])
+    if "vring" in fine:
+        # The fine code moves the ring only through the regulated node, so
+        # the ring's gain on that node is the fine range over its swing.
+        low, high = fine["vring"][0], fine["vring"][FINE_MAX]
+        if high - low <= 0:
+            raise ModelError("the fine code does not raise the regulated node")
+        figures["ring_gain"] = (f[FINE_MAX] - f[0]) / (high - low)
     return figures
 
 
@@ -468,6 +545,159 @@ def pushing(workdir, vdd, band, fine):
     share = (f_high - f_low) / ((f_high + f_low) / 2) / (2 * PUSH_MV)
     return {"f_low": f_low, "f_high": f_high, "pushing": share, "settle_drift": drift,
             "band": band, "fine": fine, "cpu": spent}
+
+
+# ---------------------------------------------------------------------------
+# Supply path of the regulated ring
+# ---------------------------------------------------------------------------
+# Two runs at the table's 4.0 GHz code, one from 10 mV below vdd and one
+# from above, each stepping to vdd at the dco bench's step time, read in its
+# windows: the DC pushing with the reference and the filters settled, and
+# the fast part in the half cycle after the step. Each run stops at the end
+# of the settling trace, and the level 16 to 24 ns after the step stands for
+# the dco bench's read 30 to 50 ns after it, which costs 26 ns more a run
+# and changes nothing that the model takes.
+#
+# The settling comes from the ring's period-by-period frequency after the
+# step, less the pattern of the reference cycle before it, with the level of
+# the read window taken off. Its area S and first moment M give the time
+# constant M / S and the initial part S^2 / M of a single exponential.
+
+SUPPLY_TRACE  = 24e-9        # step to the end of the settling trace
+SUPPLY_READ   = (16.0, 24.0) # ns after the step, the level the step settles to
+SUPPLY_CYCLES = 10           # code held past the trace's end
+
+
+def supply_jobs(band, code):
+    jobs, plans = [], {}
+    for above in (False, True):
+        offset = dcobench.PUSH_MV * 1e-3 * (1 if above else -1)
+        stop = dcobench.reg_ns(dcobench.REG_STEP) + SUPPLY_TRACE + 0.5e-9
+        plan = Plan([(band, code, True, SUPPLY_CYCLES)], stop=stop, lead=dcolib.LEAD,
+                    settle=dcobench.reg_ns(dcobench.STAIR_SETTLE))
+        name = f"supply_{'above' if above else 'below'}"
+        supply = [(0.0, offset), (dcobench.reg_ns(dcobench.REG_STEP), 0.0)]
+        jobs.append((name, dcolib.deck(name, plan, supply=supply), plan.stop))
+        plans[above] = name
+    return jobs, plans
+
+
+def settling(data, vdd, read_level):
+    """Time constant and initial size (Hz) of the step's settling, above
+    the read window's level, from one supply run."""
+    samples = regmeas.instant_frequency(dcolib.merged_edges(data, vdd))
+    step = dcobench.reg_ns(dcobench.REG_STEP)
+
+    # Periods that end past the step would carry its start into the pattern.
+    before = [(t, f) for t, f in samples if t + 0.5 / f <= step]
+    pattern = regmeas.phase_pattern(before, step - T_REF, T_REF)
+    devs = regmeas.deviations(samples, pattern, step - T_REF, T_REF, step, step + SUPPLY_TRACE)
+    area = moment = 0.0
+    for (t0, d0), (t1, d1) in zip(devs, devs[1:]):
+        r0, r1 = d0 - read_level, d1 - read_level
+        area += 0.5 * (r0 + r1) * (t1 - t0)
+        moment += 0.5 * ((t0 - step) * r0 + (t1 - step) * r1) * (t1 - t0)
+    if area == 0 or moment / area <= 0:
+        raise ModelError("the supply step's settling has no single time constant")
+    tau = moment / area
+    return tau, area / tau
+
+
+def supply_path(workdir, env, band, code):
+    """Pushing of the regulated ring, each in % a mV: DC, fast and 16 to
+    24 ns after a 10 mV step, up and down, and the settling's time constant
+    and initial pushing."""
+    vdd = env["vdd"]
+    jobs, names = supply_jobs(band, code)
+    before = cpu_total()
+    results = dcolib.run_all(workdir, jobs)
+    spent = cpu_total() - before
+    runs = {above: results[names[above]] for above in (False, True)}
+    edges = {above: dcolib.merged_edges(runs[above], vdd) for above in (False, True)}
+
+    def freq(above, span):
+        found = dcolib.frequency(edges[above], dcobench.reg_ns(span[0]), dcobench.reg_ns(span[1]))
+        if found is None:
+            raise ModelError(f"no frequency from {span[0]:.2f} to {span[1]:.2f} ns")
+        return found
+
+    dc = {above: freq(above, dcobench.REG_DC) for above in (False, True)}
+    after = tuple(dcobench.REG_STEP + value for value in SUPPLY_READ)
+    read = {above: freq(above, after) for above in (False, True)}
+    fast = {above: freq(above, dcobench.REG_FAST[1]) - freq(above, dcobench.REG_FAST[0])
+            for above in (False, True)}
+    nominal = 0.5 * (read[False] + read[True])
+    per_mv = dcobench.PUSH_MV * nominal / 100
+    figures = {
+        "band": band, "fine": code, "nominal": nominal, "cpu": spent,
+        "dc_up": (dc[True] - nominal) / per_mv, "dc_down": (nominal - dc[False]) / per_mv,
+        "step_up": (read[False] - dc[False]) / per_mv,
+        "step_down": -(read[True] - dc[True]) / per_mv,
+        "fast_up": fast[False] / per_mv, "fast_down": -fast[True] / per_mv,
+    }
+
+    # The step from below goes up, the one from above down, so the second
+    # run's changes are turned round.
+    taus, initials = [], []
+    for above, sign in ((False, 1.0), (True, -1.0)):
+        level = read[above] - dc[above]
+        tau, initial = settling(runs[above], vdd, level)
+        taus.append(tau)
+        initials.append(sign * (level + initial) / per_mv)
+    figures["settle_tau"] = sum(taus) / 2
+    figures["settle_taus"] = taus
+    figures["start_up"], figures["start_down"] = initials
+
+    # The model's response: the chord of both DC levels, and the mean of
+    # both steps' initial pushing, decaying to it.
+    figures["dc"] = (dc[True] - dc[False]) / (2 * per_mv)
+    figures["fast"] = sum(initials) / 2
+    figures["step"] = (figures["step_up"] + figures["step_down"]) / 2
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Regulator noise
+# ---------------------------------------------------------------------------
+# The regulator's output noise at the 4.0 GHz code, from .noise with the
+# ring as its average load, referred through the ring's gain on the
+# regulated node to the model's white and flicker FM: S_y = (K / f0)^2 S_v,
+# so c = (K / f0)^2 W / 2 and d = (K / f0)^2 F / 2 for S_v = W + F / f.
+
+NOISE_REPORT = (1e4, 1e5, 1e6, 1e7, 1e8)
+
+
+def regulator_noise(workdir, env, dco):
+    fine = dco["fine"]
+    code = int(round(dco["fine_exact"]))
+    before = cpu_total()
+    capacitance = regnoise.ring_capacitance(workdir, env, dco["band"], fine["vring_mid"])
+    node, frequencies, density = regnoise.output_noise(workdir, env, fine["vring_mid"],
+                                                       fine["ring_current"], capacitance, code)
+    white, flicker, miss = regnoise.fit_white_flicker(frequencies, density)
+    f0 = fine_curve(fine["f"])(dco["fine_exact"])
+    share = (dco["ring_gain"] / f0) ** 2
+    with open(os.path.join(workdir, "regulator_noise.csv"), "w") as handle:
+        handle.write("frequency_hz,density_nv,fit_nv\n")
+        for f, v in zip(frequencies, density):
+            handle.write(f"{f:.6g},{v * 1e9:.5g},{math.sqrt(white + flicker / f) * 1e9:.5g}\n")
+    return {"node": node, "capacitance": capacitance, "white_v2": white, "flicker_v2": flicker,
+            "miss": miss, "white": share * white / 2, "flicker": share * flicker / 2, "f0": f0,
+            "density": {f: regnoise.density_at(frequencies, density, f) for f in NOISE_REPORT},
+            "cpu": cpu_total() - before}
+
+
+def regulated_noise(ring, regulator):
+    """The ring's groups that hold noise, and the regulator's as a group of
+    its own, in the shape of dco_noise's figures."""
+    white = ring["white"] + regulator["white"]
+    flicker = ring["flicker"] + regulator["flicker"]
+    shares = {g: (ring["white"] * w / white, ring["flicker"] * k / flicker)
+              for g, (w, k) in ring["shares"].items() if w > 0 or k > 0}
+    shares["regulator"] = (regulator["white"] / white, regulator["flicker"] / flicker)
+    merged = dict(ring)
+    merged.update({"white": white, "flicker": flicker, "shares": shares})
+    return merged
 
 
 # ---------------------------------------------------------------------------
@@ -567,11 +797,14 @@ def clock_points(first, period, count, vdd, width):
     return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
 
-def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, edges, stop):
+def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, edges, stop,
+                   swing=None):
     """rising, falling: crossing times of each sampler's inputs at the two
-    edges; clock: time of the p0 crossing nearest the first edge."""
+    edges; clock: time of the p0 crossing nearest the first edge; swing: the
+    phases' high level, vdd unless the ring runs on a regulated node."""
     vdd = env["vdd"]
-    width = 2 * vdd / slope
+    swing = vdd if swing is None else swing
+    width = 2 * swing / slope
     period = 1.0 / CLOCK_HZ
     first = clock - int(CLOCK_LEAD / period) * period
     count = int((CLOCK_LEAD + CLOCK_TRAIL) / period)
@@ -590,8 +823,8 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
         "",
     ]
     for k in range(8):
-        up = ramp_points([(rising[k], True), (falling[k], False)], vdd, width)
-        down = ramp_points([(rising[k], False), (falling[k], True)], vdd, width, high=True)
+        up = ramp_points([(rising[k], True), (falling[k], False)], swing, width)
+        down = ramp_points([(rising[k], False), (falling[k], True)], swing, width, high=True)
         lines += [
             f"Vinp{k}    inp{k}_s 0 PWL({up})",
             f"Vinn{k}    inn{k}_s 0 PWL({down})",
@@ -609,7 +842,7 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
     lines += [
         "",
         "* counter on a p0-like clock through its phase buffer",
-        f"Vclk     clk_s 0 PWL({clock_points(first, period, count, vdd, p0_rise / 0.8)})",
+        f"Vclk     clk_s 0 PWL({clock_points(first, period, count, swing, p0_rise / 0.8)})",
         "Rclk     clk_s p0 {100*res_spread}",
         "Cw_p0    p0 0 {0.5f*cap_spread*wire_scale}",
         "Xbuf0    0 vdd p0 pb0 BUFx2_ASAP7_75t_R",
@@ -631,7 +864,7 @@ def threshold_deck(env, netlist, names, rising, falling, clock, slope, p0_rise, 
     return "\n".join(lines)
 
 
-def thresholds(workdir, env, slope, p0_rise, seed_name=SEED_NAME):
+def thresholds(workdir, env, slope, p0_rise, seed_name=SEED_NAME, swing=None):
     """Threshold of every sampler at its rising and falling input crossing
     and of the retimer, each against the ref crossing at vdd/2 (positive =
     decides later), and the count's load after the retimed p0 edge."""
@@ -652,7 +885,7 @@ def thresholds(workdir, env, slope, p0_rise, seed_name=SEED_NAME):
         text = threshold_deck(env, netlist, names,
                               [middle[("rise", k)] for k in range(8)],
                               [middle[("fall", k)] for k in range(8)],
-                              middle[("clock", 0)], slope, p0_rise, edges, stop)
+                              middle[("clock", 0)], slope, p0_rise, edges, stop, swing)
         data = benchlib.run_all(workdir, [("thresholds", text, stop)], parallel=1)["thresholds"]
         with open(os.path.join(workdir, "thresholds.log")) as handle:
             spent += float(re.findall(r"ngspice_cpu_s = ([0-9.]+)", handle.read())[-1])
@@ -762,7 +995,11 @@ def ref_noise(workdir, env):
 # ---------------------------------------------------------------------------
 
 def dco_noise(workdir, env, band, fine, f_hz, current):
-    method = noiselib.Method(**NOISE_METHOD)
+    if REGULATED:
+        method = noiselib.Method(**NOISE_METHOD, regulated=True, lead=LEAD,
+                                 settle=LEAD + noiselib.Method().settle)
+    else:
+        method = noiselib.Method(**NOISE_METHOD)
     result = noiselib.phase_noise(band, fine, f_hz, workdir, env["vdd"], method, current)
     frequencies = result["frequencies"]
     f0 = result["f0"]
@@ -798,8 +1035,10 @@ def measure(workdir, env, noise=True):
         steps = [(window_frequency(edges, begin, end), begin, end)
                  for _, _, begin, end in code_windows(band_plan())]
         f, begin, end = min(steps, key=lambda step: abs(math.log(step[0] / TARGET_HZ)))
-        slope, rise = differential_slope(band_data, vdd, begin, end)
-        return thresholds(workdir, env, slope * TARGET_HZ / f, rise * f / TARGET_HZ)
+        swing = swing_of(band_data, vdd, begin, end)
+        slope, rise = differential_slope(band_data, vdd, begin, end, swing)
+        return thresholds(workdir, env, slope * TARGET_HZ / f, rise * f / TARGET_HZ,
+                          swing=swing)
 
     before = cpu_total()
     dco = dco_runs(workdir, vdd, side)
@@ -808,7 +1047,11 @@ def measure(workdir, env, noise=True):
     spent["thresholds"] = dco["side"]["cpu"]
     spent["table"] = cpu_total() - before - spent["thresholds"]
 
-    figures = {"dco": dco, "thresholds": dco["side"], "noise": None, "spent": spent}
+    figures = {"dco": dco, "thresholds": dco["side"], "noise": None, "supply": None,
+               "regulator": None, "spent": spent}
+    if REGULATED:
+        figures["supply"] = supply_path(workdir, env, dco["band"], int(round(dco["fine_exact"])))
+        spent["supply"] = figures["supply"]["cpu"]
     if not noise:
         return figures
 
@@ -817,10 +1060,16 @@ def measure(workdir, env, noise=True):
     spent["ref_noise"] = cpu_total() - before
 
     before = cpu_total()
-    fine = int(round(dco["fine_exact"]))
-    figures["noise"] = dco_noise(workdir, env, dco["band"], fine, TARGET_HZ, dco["supply_current"])
+    band, fine = dco["band"], int(round(dco["fine_exact"]))
+    figures["noise"] = dco_noise(workdir, env, band, fine, TARGET_HZ, dco["supply_current"])
     spent["noise"] = cpu_total() - before
-    figures.update({"ref_jitter": jitter, "ref_gain": gain, "ref_rms": rms, "noise_fine": fine})
+    if REGULATED:
+        figures["regulator"] = regulator_noise(workdir, env, dco)
+        spent["regulator_noise"] = figures["regulator"]["cpu"]
+        figures["ring_noise"] = figures["noise"]
+        figures["noise"] = regulated_noise(figures["ring_noise"], figures["regulator"])
+    figures.update({"ref_jitter": jitter, "ref_gain": gain, "ref_rms": rms, "noise_fine": fine,
+                    "noise_band": band})
     return figures
 
 
@@ -859,19 +1108,33 @@ def write_params(path, env, figures, run):
         f"counter_retime {thresh['retime']:.4e}",
         f"counter_load  {thresh['load']:.4e}",
     ]
+    supply = figures.get("supply")
+    if supply is not None:
+        lines += [
+            f"# supply path of the regulated ring at band {supply['band']} fine {supply['fine']}, "
+            f"% a mV: DC {supply['dc_up']:+.5f} up {supply['dc_down']:+.5f} down,",
+            f"#   16 to 24 ns after a 10 mV step {supply['step_up']:+.5f} up "
+            f"{supply['step_down']:+.5f} down, fast half cycle {supply['fast_up']:+.5f} up "
+            f"{supply['fast_down']:+.5f} down",
+            f"supply_dc     {supply['dc']:.6f}",
+            f"supply_fast   {supply['fast']:.6f}",
+            f"supply_tau    {supply['settle_tau']:.4e}",
+        ]
     if noise is None:
         lines.append("# no noise: this file serves the noiseless runs alone")
     else:
         lines += [
-            f"# phase noise at band {dco['band']} fine {figures['noise_fine']}, "
+            f"# phase noise at band {figures['noise_band']} fine {figures['noise_fine']}, "
             f"{noise['f0'] / 1e9:.4f} GHz: "
             + ", ".join(f"{v:.1f} dBc/Hz at {o / 1e6:g} MHz" for o, v in noise["offsets"].items()),
             "# noise_ref: receiver first stage only, samplers left out",
             f"noise_white   {noise['white']:.4e} {noise['f0']:.6e}",
             f"noise_flicker {noise['flicker']:.4e} {noise['f0']:.6e}",
         ]
+        if figures.get("regulator") is not None:
+            lines.append("# regulator: .noise at the regulated node through the ring's gain on it")
         for group, (white, flicker) in noise["shares"].items():
-            lines.append(f"noise_source  {group} {white:.4f} {flicker:.4f}")
+            lines.append(f"noise_source  {group} {white:.6f} {flicker:.6f}")
         lines.append(f"noise_ref     {figures['ref_jitter']:.4e}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -24,6 +24,8 @@ DONE_MARK  = benchlib.DONE_MARK
 
 PHASES     = [f"p{k}" for k in range(8)]
 VRING      = "xtop.xdco.vring"
+REG_VRING  = "xtop.vring"
+RING_REG   = os.path.join(benchlib.ROOT, "benches/ring_reg.sp")
 
 CPU_SECONDS = benchlib.CPU_SECONDS
 
@@ -41,16 +43,17 @@ def code_levels(band, fine, vdd):
     return levels
 
 
-def transient_drivers(band, fine, vdd, stop, whole=True):
+def transient_drivers(band, fine, vdd, stop, whole=True, lead=0.0):
     """Codes and enables from PWL sources behind 100 ohm, as the logic
-    drives the top level. The DCO enable comes after the supply ramp."""
+    drives the top level. The DCO enable comes after the supply ramp, and
+    lead later still."""
     lines = benchlib.supply()
     pulse = refsource.reference_pwl(REF_START, stop, REF_SWING, REF_EDGE)
     lines += [f"Vref     ref_s 0 {pulse}", "Rref     ref_s ref_in {50*res_spread}"]
     levels = code_levels(band, fine, vdd)
     levels["dco_en"] = vdd
     for net, level in levels.items():
-        start = EN_TIME if net == "dco_en" else 0.0
+        start = lead + EN_TIME if net == "dco_en" else 0.0
         if level and start:
             text = f"PWL(0 0 {start:.4g} 0 {start + RAMP:.4g} {level:.4g})"
         elif level:
@@ -79,16 +82,20 @@ def kick_source(name, node, kicks, width, scale):
 
 
 def transient_deck(title, band, fine, stop, step, kicks=None, width=4e-12, scale=1.0,
-                   whole=True):
+                   whole=True, regulated=False, lead=0.0):
     """kicks: {node: [(time, weight), ...]}, scale in coulombs a unit weight.
-    whole takes the whole top level, otherwise the ring's short deck."""
+    whole takes the whole top level, otherwise the ring's short deck, and
+    regulated the short deck of the ring on its regulator, enabled lead
+    after the supply."""
     env = corner()
     vdd = env["vdd"]
-    nodes = [f"v(xtop.{p})" for p in PHASES] + [f"v({VRING})"]
+    whole = whole and not regulated
+    ring = RING_REG if regulated else TOP if whole else benchlib.RING
+    nodes = [f"v(xtop.{p})" for p in PHASES] + [f"v({REG_VRING if regulated else VRING})"]
     lines = [
-        *benchlib.heading(title, env, TOP if whole else benchlib.RING),
+        *benchlib.heading(title, env, ring),
         "",
-        *transient_drivers(band, fine, vdd, stop, whole),
+        *transient_drivers(band, fine, vdd, stop, whole, lead),
         "",
         *(benchlib.top_instance() if whole else benchlib.ring_instance()),
         "",
@@ -158,21 +165,32 @@ period_of = period
 # into that node (A^2/Hz read as V^2/Hz). KLU is left out because it breaks
 # .noise.
 
-def dco_ports(netlist):
+def dco_ports(netlist, name="dco"):
     with open(netlist) as handle:
         text = handle.read().replace("\n+", " ")
-    found = re.search(r"^\.subckt\s+dco\s+(.*)$", text, re.M | re.I)
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
     if not found:
-        raise SimulationError("no dco subcircuit in the netlist")
+        raise SimulationError(f"no {name} subcircuit in the netlist")
     return found.group(1).split()
 
 
-def noise_core(netlist):
+def noise_core(netlist, regulated=False):
     """The DCO with its bias block, in a wrapper named like the top level,
-    so node and device names match the transient (xtop.p0, xtop.xdco.*)."""
+    so node and device names match the transient (xtop.p0, xtop.xdco.*).
+    The regulated ring's node is held as one of the forced nodes, so its
+    regulator stays out, and its noise is taken on its own."""
     # The phase buffers and samplers reach the held nodes only through their
     # gates, so they are left out. Their kit cells' capacitor-only nets would
     # otherwise defeat the operating point, which .noise needs.
+    if regulated:
+        ports = dco_ports(netlist, "dcoreg")
+        outer = [p for p in ports if p not in ("vring", "vdd", "vss") and not p.startswith("p")]
+        return [
+            ".subckt noise_core " + " ".join(outer) + " vdd vss",
+            "Xdco " + " ".join(ports) + " dcoreg",
+            "Cw_vring vring vss {1f*cap_spread*wire_scale}",
+            ".ends noise_core",
+        ], outer
     ports = dco_ports(netlist)
     outer = [p for p in ports if p not in ("vbp", "vdd", "vss") and not p.startswith("p")]
     inner = [p for p in ports]
@@ -185,14 +203,14 @@ def noise_core(netlist):
     ], outer
 
 
-def noise_deck(title, band, fine, points, outputs, sweep):
+def noise_deck(title, band, fine, points, outputs, sweep, regulated=False):
     """points: list of {node: volts}, one a bias point; outputs: forced
     nodes whose current is a noise output; sweep: (points a decade, fstart,
     fstop). Writes one binary raw file a bias point and output."""
     env = corner()
     vdd = env["vdd"]
     forced = sorted(points[0])
-    core, outer = noise_core(env["netlist"])
+    core, outer = noise_core(env["netlist"], regulated)
     levels = code_levels(band, fine, vdd)
     levels["en"] = vdd
     lines = [
@@ -380,10 +398,15 @@ class Method:
         self.bias_points  = 32
         self.sweep        = (2, 1e4, 1e9)   # .noise points a decade, start, stop
         self.whole        = True         # whole top level, or the ring's short deck
+        self.regulated    = False        # the ring on its regulator, enabled lead later
+        self.lead         = 0.0
         for key, value in changes.items():
             if not hasattr(self, key):
                 raise AttributeError(f"no phase noise setting {key}")
             setattr(self, key, value)
+        self.vring = REG_VRING if self.regulated else VRING
+        self.linear_kicks = [(self.vring if node == VRING else node, phase)
+                             for node, phase in self.linear_kicks]
 
 
 def group_of(device):
@@ -449,9 +472,9 @@ def schedule(period, method):
     for j in range(m.phase_kicks):
         place(KICK_NODE, 1.0, 0.0 if j == 0 else 1 + m.phase_stride / m.phase_kicks)
     for j in range(m.vring_kicks):
-        place(VRING, m.vring_gain, 1 + 2 / 8 + 1 / (8 * m.vring_kicks))
+        place(m.vring, m.vring_gain, 1 + 2 / 8 + 1 / (8 * m.vring_kicks))
     for node, phase in m.linear_kicks:
-        gain = 2.0 * (m.vring_gain if node == VRING else 1.0)
+        gain = 2.0 * (m.vring_gain if node in (VRING, REG_VRING) else 1.0)
         step = (phase - position) % 1.0
         while step < m.spacing:
             step += 1.0
@@ -536,13 +559,13 @@ def isf_pair(band, fine, series, kicks, stop, step, period, workdir, vdd, method
         return m.kick_share * c_estimate * vdd
 
     reference = transient_deck("isf_reference", band, fine, stop, step, series, m.kick_width, 0.0,
-                               m.whole)
+                               m.whole, m.regulated, m.lead)
     if current is None:
         ref_data = run_transient(workdir, "isf_reference", reference, stop)
     else:
         charge = kick_charge(current)
         kicked = transient_deck("isf_kicked", band, fine, stop, step, series, m.kick_width, charge,
-                                m.whole)
+                                m.whole, m.regulated, m.lead)
         ref_data, kick_data = run_transients(workdir, [("isf_reference", reference, stop),
                                                        ("isf_kicked", kicked, stop)])
     ref_edges = node_edges(ref_data, vdd, 1.5e-9)
@@ -560,7 +583,7 @@ def isf_pair(band, fine, series, kicks, stop, step, period, workdir, vdd, method
     if current is None:
         charge = kick_charge(supply)
         kicked = transient_deck("isf_kicked", band, fine, stop, step, series, m.kick_width, charge,
-                                m.whole)
+                                m.whole, m.regulated, m.lead)
         kick_data = run_transient(workdir, "isf_kicked", kicked, stop)
     rows, c_node = measure_isf(kicks, charge, period, ref_data, kick_data, vdd, m)
     return ref_data, kick_data, (ref_edges, period, supply * vdd, charge, rows, c_node)
@@ -597,7 +620,7 @@ def bias_points(ref_data, ref_edges, period, vdd, method):
             break
     if start is None:
         raise SimulationError("no quiet cycle for the bias points")
-    nodes = [f"xtop.{p}" for p in PHASES] + [VRING]
+    nodes = [f"xtop.{p}" for p in PHASES] + [method.vring]
     points, phases = [], []
     count = method.bias_points
     for k in range(count):
@@ -710,7 +733,7 @@ def phase_noise(band, fine, f_hz, workdir, vdd, method, current=None):
 
     # ISF of p2 and vring, and the linearity check by doubled kicks
     main_p2 = [r for r in rows if r["node"] == KICK_NODE and r["scale"] == 1.0]
-    main_vr = [r for r in rows if r["node"] == VRING and r["scale"] == m.vring_gain]
+    main_vr = [r for r in rows if r["node"] == m.vring and r["scale"] == m.vring_gain]
     gamma_p2 = periodic([(r["phase"], r["gamma_t"]) for r in main_p2], 1.0)
     gamma_vr = periodic([(r["phase"] % 0.125, r["gamma_t"]) for r in main_vr], 0.125)
     peak_p2 = max(abs(r["gamma_t"]) for r in main_p2)
@@ -719,7 +742,7 @@ def phase_noise(band, fine, f_hz, workdir, vdd, method, current=None):
     for r in rows:
         if r["node"] == KICK_NODE and r["scale"] == 2.0:
             deviations.append(abs(r["gamma_t"] - gamma_p2(r["phase"])) / peak_p2)
-        if r["node"] == VRING and r["scale"] == 2.0 * m.vring_gain:
+        if r["node"] == m.vring and r["scale"] == 2.0 * m.vring_gain:
             deviations.append(abs(r["gamma_t"] - gamma_vr(r["phase"])) / peak_vr)
     linearity = 100.0 * max(deviations) if deviations else None
 
@@ -731,7 +754,7 @@ def phase_noise(band, fine, f_hz, workdir, vdd, method, current=None):
 
     # ISF of every held node, by the ring's symmetry
     p2_rise = ref_edges[("p2", True)]
-    gammas = {VRING: gamma_vr}
+    gammas = {m.vring: gamma_vr}
     for phase in PHASES:
         rises = ref_edges[(phase, True)]
         anchor = next(t for t in p2_rise if t > m.settle)
@@ -750,7 +773,7 @@ def phase_noise(band, fine, f_hz, workdir, vdd, method, current=None):
     # .noise at the bias points
     points, phases, nodes = bias_points(ref_data, ref_edges, period, vdd, m)
     try:
-        text, forced = noise_deck("bias", band, fine, points, nodes, m.sweep)
+        text, forced = noise_deck("bias", band, fine, points, nodes, m.sweep, m.regulated)
         run(workdir, "bias", text)
         table, frequencies = read_noise(workdir, "bias", forced, len(points))
     except (SimulationError, OSError, KeyError, ValueError) as error:

@@ -1047,6 +1047,85 @@ void run_supply(const Params& params, const Options& options) {
     std::printf("supply_bracket_cpu_s = %.2f\n", double(std::clock() - bracket_begin) / CLOCKS_PER_SEC);
 }
 
+// ---------------------------------------------------------------------------
+// supply step through the measured response
+// ---------------------------------------------------------------------------
+// The regulated ring's parameter file holds its supply response, the fast
+// pushing just after a step decaying with supply_tau to the DC pushing. A
+// step of each sign from lock at N = 16 is judged by the cycles that the
+// lock flag and the phase loop hold after it, up to the hold time. The
+// phase's peak excursion from its locked point before the step and the fine
+// code's peak move are given beside it.
+
+void run_supply_hold(const Params& params, const Options& options) {
+    allow(options, {"step-mv", "hold-us", "seed", "csv"});
+    if (!params.has_supply) throw std::runtime_error("supply-hold needs the supply response in the parameter file");
+    const double step_mv = option(options, "step-mv", 10);
+    const double hold_us = option(options, "hold-us", 80);
+    const auto seed = static_cast<std::uint64_t>(whole_option(options, "seed", 1));
+    const long hold = std::lround(hold_us * 1e-6 * params.f_ref);
+    if (!(step_mv > 0) || hold < case_settle) throw std::runtime_error("supply-hold needs a positive step and 2 us or more");
+    std::ofstream csv = open_trace(options);
+
+    const double f_dco = case_n * params.f_ref;
+    std::printf("note: supply steps from lock at N = %d through the measured response (fast %.5f, DC %.5f %% a mV, "
+                "tau %.3g ns); held cycles count the lock flag and the phase loop from the step\n",
+                case_n, params.supply_fast, params.supply_dc, params.supply_tau * 1e9);
+    std::printf("supply_hold_step_mv = %g\n", step_mv);
+    std::printf("supply_hold_fast_mhz = %.3f\n", params.supply_fast / 100 * step_mv * f_dco * 1e-6);
+    std::printf("supply_hold_dc_mhz = %.3f\n", params.supply_dc / 100 * step_mv * f_dco * 1e-6);
+    double fewest = INFINITY;
+    for (const double sign : {1.0, -1.0}) {
+        const std::string prefix = sign > 0 ? "supply_hold_up" : "supply_hold_down";
+
+        Chip chip(params, seed);
+        chip.set_noise(false);
+        Bus bus(chip);
+        start_automatic(bus, case_n);
+        bus.write(reg::error, 0x3f);
+        const CodePoint before = mean_code(bus, case_settle);
+
+        // locked point as the circular mean of the phase before the step
+        const auto settled = record_cycles(bus, case_settle);
+        double c = 0, s = 0;
+        for (const auto& cycle : settled) {
+            c += std::cos(2 * M_PI * cycle.phase);
+            s += std::sin(2 * M_PI * cycle.phase);
+        }
+        const double centre = std::atan2(s, c) / (2 * M_PI);
+
+        CaseTrace trace;
+        std::vector<double> offsets;
+        chip.dco().set_supply(sign * step_mv);
+        trace.record = record_cycles(bus, hold, [&](long) {
+            trace.keep(chip);
+            offsets.push_back(chip.dco().supply_offset());
+        });
+        trace.errors = bus.read(reg::error);
+        write_trace(csv, prefix, trace, offsets);
+
+        long held = 0;
+        while (held < hold && trace.record[held].locked && trace.record[held].phase_loop) ++held;
+        double excursion = 0, fine_move = 0;
+        for (size_t i = 0; i < trace.record.size(); ++i) {
+            double d = trace.record[i].phase - centre;
+            d -= std::round(d);
+            excursion = std::max(excursion, std::fabs(d));
+            fine_move = std::max(fine_move, std::fabs(trace.fine[i] - before.fine));
+        }
+        const CaseFigures figures = judge(trace, 0, case_settle);
+        fewest = std::min(fewest, held / params.f_ref);
+
+        std::printf("%s_held_us = %.3f\n", prefix.c_str(), held / params.f_ref * 1e6);
+        std::printf("%s_phase_peak_steps = %.3f\n", prefix.c_str(), 8 * excursion);
+        std::printf("%s_fine_before = %.2f\n", prefix.c_str(), before.fine);
+        std::printf("%s_fine_peak_move = %.2f\n", prefix.c_str(), fine_move);
+        print_case(prefix, figures);
+        print_errors(prefix, trace.errors);
+    }
+    std::printf("supply_hold_us = %.3f\n", fewest * 1e6);
+}
+
 void run_drift(const Params& params, const Options& options) {
     allow(options, {"codes", "ramp-us", "hold", "seed", "csv"});
     const double codes = option(options, "codes", 32);

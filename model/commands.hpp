@@ -19,6 +19,7 @@ void run_bandwidth(const Params& params, const Options& options);
 void run_jitter(const Params& params, const Options& options);
 void run_agree(const Params& params, const Options& options);
 void run_supply(const Params& params, const Options& options);
+void run_supply_hold(const Params& params, const Options& options);
 void run_drift(const Params& params, const Options& options);
 void run_tone(const Params& params, const Options& options);
 

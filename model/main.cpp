@@ -22,6 +22,7 @@ const char* usage =
     "  agree     --band B --fine-q88 F --target T --kp-q12 P --ki-q12 I --offset-hz X\n"
     "            --start-ps E --edges K --csv FILE [--n 16]\n"
     "  supply    --pushing-pct-per-mv P [--step-mv 10] [--window CYCLES] [--csv FILE]\n"
+    "  supply-hold [--step-mv 10] [--hold-us 80] [--csv FILE]\n"
     "  drift     [--codes 32] [--ramp-us 100] [--hold CYCLES] [--csv FILE]\n"
     "  tone      --pushing-pct-per-mv P [--tone-mhz 1,5,20,50] [--limit-ps 5] [--csv FILE]\n";
 
@@ -47,6 +48,7 @@ int main(int argc, char** argv) {
         else if (command == "jitter") run_jitter(params, options);
         else if (command == "agree") run_agree(params, options);
         else if (command == "supply") run_supply(params, options);
+        else if (command == "supply-hold") run_supply_hold(params, options);
         else if (command == "drift") run_drift(params, options);
         else if (command == "tone") run_tone(params, options);
         else throw std::runtime_error("unknown command " + command + "\n" + usage);
