@@ -88,6 +88,9 @@ The parameter file is plain text with one `key value...` line each and `#` comme
 | `noise_flicker` | d, f₀ | flicker FM, L(f) = d·f₀²/f³ |
 | `noise_source` | name, white share, flicker share | one line for each device group, each kind of share summing to 1 |
 | `noise_ref` | s rms | reference receiver and sampler jitter a sample |
+| `supply_dc` | % a mV | settled supply pushing of the ring, optional with the two below |
+| `supply_fast` | % a mV | pushing just after a supply step, decaying to `supply_dc` |
+| `supply_tau` | s | time constant of that decay |
 
 ## 4 Commands
 
@@ -102,6 +105,7 @@ The executable is called as `ikadro_model PARAMS COMMAND [options]`. It prints `
 | `jitter [--seed 1] [--psd FILE] [--edges 1048576]` | N = 16 locked, DCO edges over about 260 µs, integrated from 10 kHz to 100 MHz, with every source on and with none, then each source's part through the linear loop matched to the two-step bandwidth | `jitter_ps`, `deterministic_ps`, `random_estimate_ps`, `random_ps_<source>`, `share_pct_<source>`, `split_bandwidth_mhz_n16_2step` |
 | `agree --band --fine-q88 --target --kp-q12 --ki-q12 --offset-hz --start-ps --edges --csv [--n 16]` | The transistor loop's register writes in the manual mode, with the DCO offset to N·f_ref plus the given offset at the preset's rounded code, and the ring's start phase shifted so that the first judged edge sees the given error | per-edge csv `time_ns,error_ps,dco_cycles` |
 | `supply --pushing-pct-per-mv [--step-mv 10] [--window 8192] [--bracket-cycles 2048] [--csv FILE]` | A supply step of either sign from lock at N = 16, then a search each way for the largest step that holds the lock flag | `supply_step_up_*`, `supply_step_down_*`, `supply_hold_up_mv`, `supply_drop_up_mv`, `supply_hold_down_mv`, `supply_drop_down_mv` |
+| `supply-hold [--step-mv 10] [--hold-us 80] [--csv FILE]` | A supply step of either sign from lock at N = 16 through the parameter file's supply response | `supply_hold_us`, the fewer microseconds that the lock flag and the phase loop hold after the step, up to the hold time, and `supply_hold_up_*`, `supply_hold_down_*` |
 | `drift [--codes 32] [--ramp-us 100] [--hold 8192] [--csv FILE]` | A slow drift that moves the locked code by the given codes either way | `drift_up_*`, `drift_down_*` |
 | `tone --pushing-pct-per-mv [--tone-mhz 1,5,20,50] [--limit-ps 5] [--base-ps] [--csv FILE]` | The jitter run with a sinusoidal supply tone, its amplitude searched at each tone frequency | `supply_tone_mv_at_5ps_<f>mhz` |
 
@@ -322,6 +326,40 @@ The results at each corner are listed below. They come from the `model` bench at
 The held step is a limit of this DCO. The ring runs on the supply less the header's drop and pushes 9.5 to 10.9 MHz a millivolt at 4.0 GHz, while the proportional path corrects about 12.6 MHz. A step of 1.5 to 1.75 mV is held because the integral path takes up the rest before the unwrapped error passes four steps, and a step of 1.75 to 2 mV (18.5 to 21.1 MHz) drops the lock flag, sets the loss-of-lock error and relocks through the frequency loop in 107 to 147 cycles, within the relock row's 200. A supply change slower than the loop's response is followed, as the drift case of section 4.7 shows. The supply tone that the jitter row allows at tt (0.20 to 0.23 mV from 1 to 20 MHz) lies well below the held step, and every run of that search held the lock flag, up to 0.28 mV at 1 MHz (15.6 ps). A supply that meets the jitter row therefore holds lock through its ripple, and the jitter row, not lock, sets its limit. The receiver's delay and the samplers' thresholds, which also move with the supply, are left out of the model.
 
 The bracket did not change with the length of the runs. Run with `ikadro_model` at b4ba2e3 on the same parameter files with the pushing as printed, 8192 cycles in place of 2048 gave the same bracket at every corner, and so did 32768 cycles at tt and ss. A scan of every 0.25 mV step from 0.25 to 15 mV either way over 8192 cycles, made once with the library at the same commit on those files, changed from holding to dropping once at each corner, with the flag's first fall at cycle 84 at the latest.
+
+### 4.10 Regulated DCO
+
+With `DCO_DECK=regulated` the `model` bench measures the ring on its regulator (Ikadro architecture, section 7.1). Every deck enables the ring 128 ns after `pll_en`, as the sequencer waits, and starts it at band 0, since a start at the top band pulls the regulated node down by 150 mV. The fine code moves the ring only through the regulated node, so the bench gives the ring's gain on that node beside the table. Two runs at the 4.0 GHz code, from 10 mV below and above the supply, each step to the supply 12 ns after the enable. They give the DC pushing with the reference settled, the pushing in the half cycle after the step, and the step's settling, whose area and first moment give the initial pushing and the time constant of a single exponential. The parameter file takes the DC chord and the mean initial pushing and time constant of both steps (`supply_dc`, `supply_fast`, `supply_tau`).
+
+At tt the regulator's output noise comes from `.noise` on the reference, the regulator and the ring's average load at the 4.0 GHz code. It is fitted with white and flicker terms from 10 kHz to 100 MHz and referred through the ring's gain on the node to the model's FM noise, as a source named `regulator` beside the ring's own groups. The fit's largest miss is given with it, and the spectrum and fit are written to `regulator_noise.csv`.
+
+The `supply-hold` command steps the supply by 10 mV either way from lock at N = 16 through that response and counts the microseconds that the lock flag and the phase loop hold, up to 80 µs. The project row `supply_step_hold` takes the fewer of the two, with a minimum of 80 µs.
+
+The figures are listed below. They come from the `model` bench at 6e1e62e, run by `signoff sim` at tt and ss, and are model figures on schematic block parameters.
+
+| Figure | tt | ss |
+|---|---|---|
+| Relock, worst move | 109 cycles (8 to 10) | 73 cycles (16 to 8) |
+| Bandwidth, least and greatest over one to two steps and every sub-code offset | 4.438 MHz (N = 12, one step, 1/8 code), 9.426 MHz (N = 16, one step, 6/8 code) | 4.373 MHz (N = 16, one step, 5/8 code), 10.205 MHz (N = 16, one step, 2/8 code) |
+| Peaking, worst | 0.916 dB (N = 16, one step, 5/8 code) | 0.662 dB (N = 16, one step, 1/8 code) |
+| Integrated jitter, noisy run and noiseless run | 4.107 ps, 2.358 ps | not run |
+| Fine range, DCO gain at the 4.0 GHz code | 14.43 %, 2.075 MHz a code | 12.94 %, 1.904 MHz a code |
+| Ring gain on the regulated node | 0.459 % a mV | 0.376 % a mV |
+| DC pushing, up and down | 0.0228, 0.0311 % a mV | 0.0275, 0.0711 % a mV |
+| Initial pushing after the step, up and down | 0.466, 0.456 % a mV | 0.412, 0.410 % a mV |
+| Settling time constant, up and down | 3.66, 3.73 ns | 6.03, 5.68 ns |
+| Largest step held for 80 µs, on a 1 mV grid | 7 mV either way | 5 mV either way |
+| 10 mV step: lock flag falls, relock | cycle 7, 134 cycles | cycle 7, 98 cycles |
+| Regulator's output noise at 1 MHz | 15.6 nV/√Hz | not run |
+| Bench CPU | 3283 s | 2874 s |
+
+The bandwidth row is missed at ss by 0.205 MHz. The regulated ring's fine range is wider than the header ring's (12.9 against 9.8 % at ss), so a fine code moves the ring by 1.90 against 1.43 MHz there, and the trimmed proportional gain of about 4.1 MHz a TDC step is only two codes. The integer part that the DAC takes then spreads the one-step bandwidth over the sub-code offset (4.37 to 10.21 MHz at N = 16), as the design review's finding RV-32 describes. The fine-code modulator of the architecture's section 7.2 is its fix, and a narrower fine range would also narrow the spread.
+
+The supply step row is missed at both corners. The regulator passes a supply step to the ring node almost whole at first, so the ring moves by about 0.46 % a millivolt at tt, against 0.26 % for the header ring, and settles with a time constant of 3.7 ns. A 10 mV step thus shifts the ring's phase by about 0.64 DCO cycles (five TDC steps) within a few nanoseconds, the unwrapped error passes four steps, and the selector hands the loop to the frequency loop in cycle 7. On the same parameter file a time constant of 2.4 ns holds the 10 mV step at tt and one of 2.8 ns does not, so the regulator's loop must settle about 1.5 times faster, or the supply step must reach the ring node more slowly.
+
+The jitter row is met at tt, and its stretch limit of 4 ps is missed by 0.107 ps. Of the random part, 5.18 ps of the 5.28 ps estimate comes from the regulator, whose output noise at 1 MHz is 15.6 nV/√Hz against the plan's 1.5 nV/√Hz. The fit's largest miss is 63 %, below 100 kHz, where the reference's filtered noise falls faster than flicker noise and the loop removes it.
+
+The bench's CPU grew from 733 and 518 s to 3283 and 2874 s at tt and ss. Each of the six ring decks at tt spends 128 ns before the enable, during which the regulated node of the held ring swings between about 550 and 630 mV at about 190 MHz, so that lead costs as much as the running ring. The table runs took 1142 s, the supply runs 957 s and the noise runs 1007 s at tt.
 
 ## 5 Library
 
