@@ -353,7 +353,9 @@ The figures are listed below. They come from the `model` bench at 6e1e62e, run b
 | Regulator's output noise at 1 MHz | 15.6 nV/√Hz | not run |
 | Bench CPU | 3283 s | 2874 s |
 
-The bandwidth row is missed at ss by 0.205 MHz. The regulated ring's fine range is wider than the header ring's (12.9 against 9.8 % at ss), so a fine code moves the ring by 1.90 against 1.43 MHz there, and the trimmed proportional gain of about 4.1 MHz a TDC step is only two codes. The integer part that the DAC takes then spreads the one-step bandwidth over the sub-code offset (4.37 to 10.21 MHz at N = 16), as the design review's finding RV-32 describes. The fine-code modulator of the architecture's section 7.2 is its fix, and a narrower fine range would also narrow the spread.
+At ff (`model` bench at 6e1e62e, run by `signoff sim`) the relock takes 145 cycles (8 to 13), the bandwidth spans 4.476 to 10.343 MHz (N = 16, one step, 4/8 code), the peaking is 0.722 dB, the DC pushing is 0.123 and 0.153 % a millivolt up and down, the initial pushing 0.766 and 0.499 % a millivolt with time constants of 1.42 and 2.64 ns, a step of 3 mV holds and one of 4 mV drops the lock flag, and the bench took 3572 s of CPU.
+
+The bandwidth row is missed at ss by 0.205 MHz and at ff by 0.343 MHz. The regulated ring's fine range is wider than the header ring's (12.9 against 9.8 % at ss), so a fine code moves the ring by 1.90 against 1.43 MHz there, and the trimmed proportional gain of about 4.1 MHz a TDC step is only two codes. The integer part that the DAC takes then spreads the one-step bandwidth over the sub-code offset (4.37 to 10.21 MHz at N = 16), as the design review's finding RV-32 describes. The fine-code modulator of the architecture's section 7.2 is its fix, and a narrower fine range would also narrow the spread.
 
 The supply step row is missed at both corners. The regulator passes a supply step to the ring node almost whole at first, so the ring moves by about 0.46 % a millivolt at tt, against 0.26 % for the header ring, and settles with a time constant of 3.7 ns. A 10 mV step thus shifts the ring's phase by about 0.64 DCO cycles (five TDC steps) within a few nanoseconds, the unwrapped error passes four steps, and the selector hands the loop to the frequency loop in cycle 7. On the same parameter file a time constant of 2.4 ns holds the 10 mV step at tt and one of 2.8 ns does not, so the regulator's loop must settle about 1.5 times faster, or the supply step must reach the ring node more slowly.
 
