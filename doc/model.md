@@ -357,7 +357,7 @@ At ff (`model` bench at 6e1e62e, run by `signoff sim`) the relock takes 145 cycl
 
 The bandwidth row is missed at ss by 0.205 MHz and at ff by 0.343 MHz. The regulated ring's fine range is wider than the header ring's (12.9 against 9.8 % at ss), so a fine code moves the ring by 1.90 against 1.43 MHz there, and the trimmed proportional gain of about 4.1 MHz a TDC step is only two codes. The integer part that the DAC takes then spreads the one-step bandwidth over the sub-code offset (4.37 to 10.21 MHz at N = 16), as the design review's finding RV-32 describes. The fine-code modulator of the architecture's section 7.2 is its fix, and a narrower fine range would also narrow the spread.
 
-The supply step row is missed at both corners. The regulator passes a supply step to the ring node almost whole at first, so the ring moves by about 0.46 % a millivolt at tt, against 0.26 % for the header ring, and settles with a time constant of 3.7 ns. A 10 mV step thus shifts the ring's phase by about 0.64 DCO cycles (five TDC steps) within a few nanoseconds, the unwrapped error passes four steps, and the selector hands the loop to the frequency loop in cycle 7. On the same parameter file a time constant of 2.4 ns holds the 10 mV step at tt and one of 2.8 ns does not, so the regulator's loop must settle about 1.5 times faster, or the supply step must reach the ring node more slowly.
+The supply step row is missed at every corner. The regulator passes a supply step to the ring node almost whole at first, so the ring moves by about 0.46 % a millivolt at tt, against 0.26 % for the header ring, and settles with a time constant of 3.7 ns. A 10 mV step thus shifts the ring's phase by about 0.64 DCO cycles (five TDC steps) within a few nanoseconds, the unwrapped error passes four steps, and the selector hands the loop to the frequency loop in cycle 7. On the same parameter file a time constant of 2.4 ns holds the 10 mV step at tt and one of 2.8 ns does not, so the regulator's loop must settle about 1.5 times faster, or the supply step must reach the ring node more slowly.
 
 The jitter row is met at tt, and its stretch limit of 4 ps is missed by 0.107 ps. Of the random part, 5.18 ps of the 5.28 ps estimate comes from the regulator, whose output noise at 1 MHz is 15.6 nV/√Hz against the plan's 1.5 nV/√Hz. The fit's largest miss is 63 %, below 100 kHz, where the reference's filtered noise falls faster than flicker noise and the loop removes it.
 
