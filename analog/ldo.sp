@@ -8,12 +8,12 @@
 * Enable and start
 * ---------------------------------------------------------------------------
 * The tail and DAC biases pass 1 us filters against the bias line's noise.
-* For about 60 ns after en rises their resistors are shorted, so both are
+* For about 90 ns after en rises their resistors are shorted, so both are
 * charged long before the ring is enabled 128 ns later.
 
 Nenp    enb    en     vdd    vdd  pmos_rvt L=20n nfin=1    $ two gate loads, delay table, rvt L=20n
 Nenn    enb    en     vss    vss  nmos_rvt L=20n nfin=1
-Rdl     en     endl   {300k*res_spread}                    $ with Cdl about 60 ns
+Rdl     en     endl   {450k*res_spread}                    $ with Cdl about 90 ns, 130 ns at ss, where nbd settles near 80 ns
 Cdl     endl   vss    {200f*cap_spread}
 Ndlp    endlb  endl   vdd    vdd  pmos_rvt L=20n nfin=1    $ slow input edge, smallest device
 Ndln    endlb  endl   vss    vss  nmos_rvt L=20n nfin=1
@@ -32,8 +32,8 @@ Nbp     nbd    vbp    vdd    vdd  pmos_rvt L=40n nfin=24   $ 24 uA from the 1 uA
 Nbd     nbd    nbd    vss    vss  nmos_rvt L=40n nfin=4    $ tail reference, 6 uA a fin
 Rtf     nbd    ntg    {2000k*res_spread}                   $ bias line noise was 8 nV/rtHz at vring unfiltered
 Ctf     ntg    vss    {1.5p*cap_spread}                    $ filter resistor noise falls as 1/(C sqrt(R)) above the corner
-Nshp    ntg    pren   nbd    vdd  pmos_rvt L=20n nfin=2    $ shorts Rtf at the start, both types since nbd sits mid-supply
-Nshn    ntg    pre    nbd    vss  nmos_rvt L=20n nfin=2
+Nshp    ntg    pren   nbd    vdd  pmos_lvt L=20n nfin=8    $ shorts Rtf at the start, both types since nbd sits mid-supply, lvt so the short still conducts at ss and -40 C
+Nshn    ntg    pre    nbd    vss  nmos_lvt L=20n nfin=8
 Noff    ntg    enb    vss    vss  nmos_rvt L=20n nfin=1    $ tail off while disabled
 
 * ---------------------------------------------------------------------------
@@ -64,21 +64,21 @@ Cout    vring  vss    {200f*cap_spread}                    $ ring current at eig
 * Fine DAC
 * ---------------------------------------------------------------------------
 * The sinks pull the complement of the code off vref through Rset, so code
-* 255 sets vring to vref and code 0 about 36 mV lower. A sink that is off
+* 255 sets vring to vref and code 0 about 27 mV lower. A sink that is off
 * the set node draws from vref itself, so the reference buffer carries the
 * whole DAC current at every code and a code step is no load step on it. A unit is the bias
 * line's PTAT current times Rset over the bias resistor, so the step in mV
 * follows a resistor ratio.
 
-Rset    vref   vset   {140*res_spread}                     $ 1 uA a code gives 0.14 mV, its noise is 1.5 nV/rtHz
+Rset    vref   vset   {105*res_spread}                     $ 1 uA a code gives 0.105 mV and a fine range near 10 %, as on the header ring, since a coarser code widens the bandwidth over the sub-code offset
 Cset    vset   vss    {20f*cap_spread}                     $ sinks' switching charge, pole near 50 GHz
 
 Ndp     ndacd  vbp    vdd    vdd  pmos_rvt L=40n nfin=24   $ 24 uA, so Cdf charges within the start pulse
 Ndd     ndacd  ndacd  vss    vss  nmos_rvt L=40n nfin=168  $ 168 fins at 24 uA, so a 7-fin sink unit is 1 uA
 Rdf     ndacd  ndac   {2000k*res_spread}                   $ as the tail filter
 Cdf     ndac   vss    {1.5p*cap_spread}
-Ndshp   ndac   pren   ndacd  vdd  pmos_rvt L=20n nfin=2
-Ndshn   ndac   pre    ndacd  vss  nmos_rvt L=20n nfin=2
+Ndshp   ndac   pren   ndacd  vdd  pmos_lvt L=20n nfin=8    $ as Nshp
+Ndshn   ndac   pre    ndacd  vss  nmos_lvt L=20n nfin=8
 Ndoff   ndac   enb    vss    vss  nmos_rvt L=20n nfin=1
 
 Nfp0    fc0    fine0  vdd    vdd  pmos_rvt L=20n nfin=1    $ complement of each bit, delay table, rvt L=20n
