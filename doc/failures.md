@@ -392,7 +392,7 @@ The `dco` bench on the regulated ring was run once at slow and cold (ss, −40 �
 
 ### 7.9 Regulator on the first reference
 
-The regulator bench (`ldo`) ran at ss, tt and ff with the reference block in place (schematic, run folders /tmp/ldo/ss, tt and ff). Four faults showed.
+The regulator bench (`ldo`) ran at ss, tt and ff with the first reference block (779d5e3) in place, on the schematic, with the regulator of 4ea27f6 to 0ef42c6. Four faults showed.
 
 | Fault | Figures | Cause | Fix |
 |---|---|---|---|
@@ -403,7 +403,7 @@ The regulator bench (`ldo`) ran at ss, tt and ff with the reference block in pla
 
 The slow power-up (`make ldo-start-long`, supply ramped over 400 ns) ends far from the set point at ss and ff, as listed below. The start pulses that short the tail, DAC and reference filters end about 60 ns after `en`, while the supply is still near a seventh of its value, so the filters then settle with their microsecond time constants. At 500 ns the amplifier's output still stands near its upper limit with the set point above the node, and the set point is still moving.
 
-| Corner | Node | Error to the set point | Ring | Drift over the last 16 ns | Run folder |
+| Corner | Node | Error to the set point | Ring | Drift over the last 16 ns | Run |
 |---|---|---|---|---|---|
-| ss | 0.427 V | 33.2 mV | 1.989 GHz | −1.77 % | build/ldo-long/ss |
-| ff | 0.465 V | 71.0 mV | 4.104 GHz | +0.13 % | build/ldo-long/ff |
+| ss | 0.427 V | 33.2 mV | 1.989 GHz | −1.77 % | `make ldo-start-long` at 979db65, ss |
+| ff | 0.465 V | 71.0 mV | 4.104 GHz | +0.13 % | `make ldo-start-long` at 979db65, ff |

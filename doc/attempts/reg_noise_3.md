@@ -20,10 +20,10 @@ The best figure over the three attempts is 4.6 nV/√Hz (attempt 2, whose circui
 
 The regulator bench (`ldo`) takes `.noise` at the ring node with the bias block, the reference block (`analog/vref.sp`) and the regulator as committed, the ring replaced by its average load at the top band. The regulator carries its 288 µA output floor. The exploration deck of section 2 had a noiseless source for the reference, as in attempt 1, so the two are not alike. All figures are schematic, at 1 MHz, in nV/√Hz.
 
-| Corner | Code 255 | Code 128 | `noise_nv` | Run folder |
+| Corner | Code 255 | Code 128 | `noise_nv` | Run |
 |---|---|---|---|---|
-| ss | 9.79 | 14.41 | 14.41 | /tmp/ldo/ss2 |
-| tt | 14.51 | 16.02 | 16.02 | /tmp/ldo/tt2 |
-| ff | 14.28 | 16.31 | 16.31 | /tmp/ldo/ff2 |
+| ss | 9.79 | 14.41 | 14.41 | `ldo` bench at 0ef42c6, ss |
+| tt | 14.51 | 16.02 | 16.02 | `ldo` bench at 0ef42c6, tt |
+| ff | 14.28 | 16.31 | 16.31 | `ldo` bench at 0ef42c6, ff |
 
 The worst figure, 16.3 nV/√Hz at ff and code 128, is about eleven times the target of 1.5 nV/√Hz.
