@@ -563,6 +563,10 @@ def pushing(workdir, vdd, band, fine):
 # the read window taken off. Its area S and first moment M give the time
 # constant M / S and the initial part S^2 / M of a single exponential.
 
+SUPPLY_STEP   = dcobench.LEAD_NS + 12.0                       # ns, supply step in both runs
+SUPPLY_DC     = (dcobench.LEAD_NS + 8.0, dcobench.LEAD_NS + 12.0)  # ns, offset supply, settled
+SUPPLY_FAST   = ((dcobench.LEAD_NS + 8.2, dcobench.LEAD_NS + 8.62),
+                 (dcobench.LEAD_NS + 12.2, dcobench.LEAD_NS + 12.62))
 SUPPLY_TRACE  = 24e-9        # step to the end of the settling trace
 SUPPLY_READ   = (16.0, 24.0) # ns after the step, the level the step settles to
 SUPPLY_CYCLES = 10           # code held past the trace's end
@@ -572,11 +576,11 @@ def supply_jobs(band, code):
     jobs, plans = [], {}
     for above in (False, True):
         offset = dcobench.PUSH_MV * 1e-3 * (1 if above else -1)
-        stop = dcobench.reg_ns(dcobench.REG_STEP) + SUPPLY_TRACE + 0.5e-9
+        stop = dcobench.reg_ns(SUPPLY_STEP) + SUPPLY_TRACE + 0.5e-9
         plan = Plan([(band, code, True, SUPPLY_CYCLES)], stop=stop, lead=dcolib.LEAD,
                     settle=dcobench.reg_ns(dcobench.STAIR_SETTLE))
         name = f"supply_{'above' if above else 'below'}"
-        supply = [(0.0, offset), (dcobench.reg_ns(dcobench.REG_STEP), 0.0)]
+        supply = [(0.0, offset), (dcobench.reg_ns(SUPPLY_STEP), 0.0)]
         jobs.append((name, dcolib.deck(name, plan, supply=supply), plan.stop))
         plans[above] = name
     return jobs, plans
@@ -586,7 +590,7 @@ def settling(data, vdd, read_level):
     """Time constant and initial size (Hz) of the step's settling, above
     the read window's level, from one supply run."""
     samples = regmeas.instant_frequency(dcolib.merged_edges(data, vdd))
-    step = dcobench.reg_ns(dcobench.REG_STEP)
+    step = dcobench.reg_ns(SUPPLY_STEP)
 
     # Periods that end past the step would carry its start into the pattern.
     before = [(t, f) for t, f in samples if t + 0.5 / f <= step]
@@ -621,10 +625,10 @@ def supply_path(workdir, env, band, code):
             raise ModelError(f"no frequency from {span[0]:.2f} to {span[1]:.2f} ns")
         return found
 
-    dc = {above: freq(above, dcobench.REG_DC) for above in (False, True)}
-    after = tuple(dcobench.REG_STEP + value for value in SUPPLY_READ)
+    dc = {above: freq(above, SUPPLY_DC) for above in (False, True)}
+    after = tuple(SUPPLY_STEP + value for value in SUPPLY_READ)
     read = {above: freq(above, after) for above in (False, True)}
-    fast = {above: freq(above, dcobench.REG_FAST[1]) - freq(above, dcobench.REG_FAST[0])
+    fast = {above: freq(above, SUPPLY_FAST[1]) - freq(above, SUPPLY_FAST[0])
             for above in (False, True)}
     nominal = 0.5 * (read[False] + read[True])
     per_mv = dcobench.PUSH_MV * nominal / 100
