@@ -22,6 +22,9 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 | sampler | `analog/sampler.sp` | StrongARM latch with NAND SR latch, eight instances |
 | counter | `analog/counter.sp` | gated six-bit TSPC counter with retimed capture of the count and a half-cycle flag |
 | bias | `analog/bias.sp` | beta-multiplier current reference for the DAC |
+| vref | `analog/vref.sp` | supply-independent reference for the ring's regulator, filtered, precharged and buffered |
+| ldo | `analog/ldo.sp` | ring supply regulator with the fine-code current DAC into its series resistor |
+| dcoreg | `analog/dcoreg.sp` | the ring with the cut bank on the regulated node, run by the `dco` bench |
 | outbuf | `analog/outbuf.sp` | tapered output buffer into a 20 fF clock root, its enable retimed and latched while the clock is low |
 | top level | `analog/ikadro.sp` | blocks, phase buffers, kit-cell code drivers and wire loads |
 | logic | `rtl/*.sv` | sequencer, band search, gain trim, loop selector, frequency loop, PI filter, lock detection and registers |

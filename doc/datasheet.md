@@ -32,6 +32,9 @@ The blocks are listed below.
 | sampler | StrongARM latch with a NAND SR latch, eight instances |
 | counter | Gated six-bit TSPC counter with retimed capture of the count and a half-cycle flag |
 | bias | Beta-multiplier current reference for the DAC |
+| vref | Supply-independent reference for the ring's regulator, filtered, precharged and buffered (section 8) |
+| ldo | Ring supply regulator with the fine-code current DAC into its series resistor (section 8) |
+| dcoreg | The ring with the cut bank on the regulated node (section 8) |
 | outbuf | Tapered output buffer into a 20 fF clock root, its enable retimed and latched while the clock is low |
 | logic | Sequencer, band search, gain trim, loop selector, frequency loop, PI filter, lock detection and registers, on the reference clock |
 

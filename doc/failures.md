@@ -407,3 +407,15 @@ The slow power-up (`make ldo-start-long`, supply ramped over 400 ns) ends far fr
 |---|---|---|---|---|---|
 | ss | 0.427 V | 33.2 mV | 1.989 GHz | −1.77 % | `make ldo-start-long` at 979db65, ss |
 | ff | 0.465 V | 71.0 mV | 4.104 GHz | +0.13 % | `make ldo-start-long` at 979db65, ff |
+
+### 7.10 Regulator's filters at slow and cold
+
+At ss and −40 °C the regulator never started in the reference's bench (`vref` at 4cbe5d0, schematic): the ring node stayed at 0.3 mV for the whole run, and the DAC drew 47 µA. The shorts across the tail and DAC filters were two-fin RVT pass gates on a node near 0.45 V, so at that crossing neither side conducted well, and the tail's gate stood at 0.35 V against 0.445 V on its diode when the 60 ns start pulse ended. The amplifier then had almost no tail current, and its gate would have crept up over the 3.6 µs filter. Fix: eight-fin LVT shorts and a start pulse of about 90 ns (130 ns at ss), since the diode itself settles near 80 ns at slow and cold. The tail gate now ends 1.4 mV under its diode, and the ring node stands at 0.577 V at code 0 in the same bench (8a1ac98). The small-signal decks of the `ldo` bench still stop at that crossing on a collapsed time step in their operating point (`loop_top`, 8a1ac98), so its rows there have no figure.
+
+### 7.11 Fine range on the rebuilt reference
+
+With the rebuilt reference the regulator holds its set point at code 255 at ss, where the first reference had left it in dropout. The code's whole swing on Rset then reaches the ring. The model bench had measured a fine range of 12.9 % at ss with the first reference, against 9.8 % for the ring on its header, and 140 Ω was not run on the rebuilt reference. A wider range coarsens the fine code against the loop's proportional step, and the bandwidth over the sub-code offset already reached 10.2 MHz at ss and 10.3 MHz at ff (`model` bench at 6e1e62e, first reference). Fix: Rset cut from 140 to 105 Ω. The least fine range is then 12.0 % at ss and 10.9 % at ff (`dco` bench at 8a1ac98), which is still wider than the header ring's, and the bandwidth row has not yet been run on it.
+
+### 7.12 Pushing on the rebuilt reference
+
+On the rebuilt reference and regulator (`dco` bench at 8a1ac98, ss, schematic) every row of the regulated DCO is met at ss. The DC pushing falls from 0.066 to 0.0081 % a mV, the pushing 30 to 50 ns after the step from 0.061 to 0.0061 % a mV, and the fine step's tail is 1.5 %. The `ldo` bench at the same commit meets its line rows (70.5 and −47.5 mV/V) and its load row (−0.90 mV) at ss, where the first reference had missed all three, and its node moves 6.2 and 6.6 mV at the peak after a 10 mV step against a stretch goal of 5 mV.
