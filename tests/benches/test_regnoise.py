@@ -100,7 +100,7 @@ class RegulatedNoise(unittest.TestCase):
 class Settling(unittest.TestCase):
 
     def run_step(self, initial, level, tau):
-        step = dcobench.reg_ns(dcobench.REG_STEP)
+        step = dcobench.reg_ns(modellib.SUPPLY_STEP)
         f0 = 4e9
 
         def freq(t):
