@@ -459,7 +459,76 @@ Five planted faults show that the benches catch a slip that a designer could mak
 
 The `dac_mirror` figures at every corner come from the fault's run on the `bandwidth_tt` row in the clean-clone CI run at b64bac9 (tt) and from `model` bench runs of the patched project at d2e9ed5 (ss and ff), with 4.30, 4.51 and 4.45 MHz without the fault. Before the threshold deck's repair (Ikadro design failures, section 4.18) the deck stopped at ff under this fault, which gave no figure there. The DAC's sources have only the header's drop across them, so the fourfold bias raised the DCO gain at the 4.0 GHz code by only 31 %, and the gain trim took it up. The longer header of `header_length` conducts less, so the DAC's share of the ring's supply and the fine range grow by half, and the least one-step bandwidth falls below 4 MHz at tt and ss.
 
-## 8 Open items
+## 8 Regulated DCO
+
+### 8.1 Design
+
+The regulated DCO puts the ring on its own supply node, which a regulator holds at a reference that does not depend on the supply (Ikadro architecture, section 7.1). The `dco` bench runs it, so the specification's DCO rows judge it. The transistor loop and the `phases` bench still run the ring on its fully-on header, which the `dco_header` bench measures without rows, until the loop moves onto the regulated DCO. Its three blocks are listed below.
+
+| Block | Design |
+|---|---|
+| vref | A weak-inversion beta multiplier sets a PTAT current over a kit resistor, and the output branch adds the PTAT drop on a second resistor to the threshold of a diode-connected NMOS, near 0.39 V and nearly flat over temperature. An 8 MΩ, 2 pF filter follows, shorted by a start pulse while a branch three times wider charges it. A buffer with a gain of 1.533 drives vref through a 1024-fin pass device in weak inversion, compensated from the pass gate to the supply. |
+| ldo | A 600 µA LVT amplifier drives a 1536-fin LVT pass device onto the ring node, compensated by 700 fF from its output to the node. A 288 µA floor keeps the loop stable while the ring is held. The tail and DAC biases pass 2 MΩ, 1.5 pF filters, shorted for about 90 ns after `en` (130 ns at ss). |
+| fine DAC (in ldo) | The fine code steers binary sinks of 1 µA a unit between the set node, 105 Ω below vref, and vref itself, so vref carries the same load at every code and a code moves the set point by about 0.105 mV. The unit is the bias line's PTAT current, so the step in millivolts follows a resistor ratio. |
+| dcoreg | The four-stage ring with its bank cut to 9 fF of fixed load and a 1.45 fF unit a phase, with no header and no DAC on its node. |
+
+### 8.2 Rows
+
+The project's rows of the regulated DCO are listed below. Every figure is from the schematic, and each column names its run.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| vref_level (vref_level_ss at ss) | 0.55 to 0.62 V (0.585 to 0.605 V at ss) | 0.582 V | 0.597 V | 0.574 V | `vref` bench at 8a1ac98 |
+| vref_line, settled move over the supply's | ≤ 0.02 V/V | 0.0011 | 0.0094 | 0.0006 | `vref` bench at 8a1ac98 |
+| vref_step, 30 to 50 ns after a 10 mV step | ≤ 0.3 mV | 0.019 mV | 0.265 mV | 0.010 mV | `vref` bench at 8a1ac98 |
+| vref_start, to within 0.5 mV | ≤ 100 ns | 32.9 ns | 54.8 ns | 23.8 ns | `vref` bench at 8a1ac98 |
+| vref_current | ≤ 100 µA | 81.6 µA | 84.0 µA | 77.9 µA | `vref` bench at 8a1ac98 |
+| ldo_pm_low and ldo_pm_top | ≥ 45° | 73.0° and 81.9° | 74.8° and 88.3° | 73.2° and 79.6° | `ldo` bench, ss at 8a1ac98, tt and ff at 0ef42c6 |
+| ldo_line_top and ldo_line_low | ±100 mV/V | 10.9 and −50.5 | 70.5 and −47.5 | 2.3 and −42.8 | as above |
+| ldo_load, top band less band 0 | ±1.1 mV | −0.95 mV | −0.90 mV | −0.42 mV | as above |
+| ldo_latched and ldo_ring_start | none, ≤ 8 ns | none, 4.16 ns | none, 4.13 ns | none, 4.01 ns | as above |
+| ldo_reg_error (`ldo_short`) | ≤ 10 mV | 0.96 mV | 6.38 mV | 0.71 mV | `ldo_short` bench at 0ef42c6 |
+| ldo_noise, at 1 MHz | ≤ 1.5 nV/√Hz | 16.0 (missed) | 15.9 (missed) | 16.3 (missed) | as the `ldo` rows |
+| dco_fine_margin | ≥ 32 codes | @@TT_MARGIN@@ | 83.1 codes | 91.8 codes | `dco` bench, ss and ff at 8a1ac98, tt at 54f4c91 |
+| dco_push_dc | ≤ 0.03 % a mV | @@TT_PUSHDC@@ | 0.0081 | 0.0113 | as above |
+| dco_push_step | ≤ 0.03 % a mV | @@TT_PUSHSTEP@@ | 0.0061 | 0.0087 | as above |
+| dco_gain_flat, codes 32 to 223 against 128 | ≤ 15 % | @@TT_GAIN@@ | 4.87 % | 0.88 % | as above |
+| dco_fine_step, 32 codes to 90 % | ≤ 2 ns | @@TT_STEP@@ | 0.926 ns | 0.329 ns | as above |
+| dco_fine_tail, from 4 ns on | ≤ 5 % | @@TT_TAIL@@ | 1.52 % | 3.20 % | as above |
+| dco_power, ring, regulator and reference | ≤ 2.5 mW at tt | @@TT_POWER@@ | 1.35 mW, not judged | 1.91 mW, not judged | as above |
+
+The tt and ff figures of the `ldo` rows were taken with the first reference (779d5e3) and the regulator before its start fix, and have not yet been run on the rebuilt blocks. On the first reference the line and load rows missed at ss, where its set point left the pass device in dropout (Ikadro design failures, section 7.9). The noise row stands out of reach after three recorded attempts. The series resistor alone gives 1.5 to 1.7 nV/√Hz, and most of the rest is the reference buffer's own noise, which its 80 µA cannot lower (Regulator noise, attempt 3). The node's peak after a 10 mV supply step is 6.2 and 6.6 mV at ss, against a stretch goal of 5 mV, and it settles within 0.2 mV of the regulation error in 1.9 and 2.1 ns.
+
+### 8.3 Regulated DCO at the 4.0 GHz code
+
+The DCO figures of the regulated ring are listed below, from the `dco` bench on the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Range, band 0 fine 0 to band 127 fine 255 | @@TT_RANGE@@ | 0.625 to 4.83 GHz | 1.499 to 8.20 GHz |
+| Least band overlap, largest band step, least fine range | @@TT_BANDS@@ | 66.7 %, 4.08 %, 12.0 % | 73.2 %, 2.95 %, 10.9 % |
+| Band for 4.0 GHz at fine 128, DCO gain there | @@TT_GAINPT@@ | 124, 1.92 MHz a code | 95, 1.85 MHz a code |
+| Pushing in the half cycle after a 10 mV step, worse side | @@TT_FAST@@ | 0.167 % a mV | 0.022 % a mV |
+| Regulated node and ring current | @@TT_NODE@@ | 0.584 V, 0.855 mA | 0.563 V, 1.351 mA |
+| Power of ring, regulator and reference | @@TT_SPLIT@@ | 0.50, 0.62 and 0.23 mW | 0.76, 0.89 and 0.26 mW |
+| Bench CPU time | @@TT_CPU@@ | 2390 s | 2578 s |
+
+Every run enables the ring 128 ns after `pll_en`, as the sequencer does, and that lead runs at the bench's 4 ps largest step, so the bench costs five to seven times the bench of the ring on its header (Ikadro design failures, section 7.5).
+
+### 8.4 Open work on the regulated DCO
+
+The items not yet done are listed below.
+
+| Item | State |
+|---|---|
+| Model on the rebuilt blocks | The `model` bench's rows (relock, bandwidth, peaking, jitter and the new supply-step row) were run only on the first reference, where the bandwidth row missed at ss and ff, the jitter stretch limit at tt and the supply-step row at every corner (Ikadro loop model, section 4.10). The runs on the rebuilt reference and the cut Rset are not yet recorded |
+| Crossings and doubled wire loads | Not yet run on the rebuilt reference. At slow and cold the first reference never started the ring (Ikadro design failures, section 7.8), and the regulator's small-signal decks still stop there (section 7.10) |
+| Slow supply ramp | With `pll_en` high through a 400 ns supply ramp the start pulses end early and the node is 33 to 71 mV off at 500 ns (Ikadro design failures, section 7.9) |
+| Regulator noise | 16 nV/√Hz against 1.5 nV/√Hz, out of reach after three attempts |
+| Planted faults of the header ring | `header_length` and `dac_mirror` change `analog/dco.sp`, which the model bench no longer runs, so they are not caught there |
+| CI | Not run on a clean clone with the regulated DCO's benches. One corner of the `dco` bench costs about 2400 to 2600 s of CPU and the `model` bench 2900 to 3600 s, so the budget of 250 minutes is not expected to hold |
+
+## 9 Open items
 
 The items left open in this release are listed below, each with its reason.
 
@@ -468,9 +537,9 @@ The items left open in this release are listed below, each with its reason.
 | agree_overshoot | Unmet and recorded out of reach after three attempts (section 3.4). The averaged overshoot is only a few per cent of the step and is set by where the limit cycle starts. The best figure is 58 % (attempt 2, worst corner tt), and 57.6, 35.2 and 6.33 % at tt, ss and ff in CI at b64bac9 |
 | Fault `dac_mirror` | Not caught at any corner (4.06, 4.04 and 4.49 MHz), because the gain trim takes up the DAC's higher gain (section 7.2). The fault `header_length` covers the model's rows |
 | Doubled wire loads | The bandwidth at tt (3.93 MHz) and lock at ss miss at twice the wire loads (section 4.2). A sampler with less load on its internal nodes, or a reference path that delays the samplers' clock less, is not built |
-| Supply steps | A step of 1.75 to 2 mV drops the lock flag (section 4.4), a 10 mV step drops lock at every corner, and after −10 mV the relock passes 200 cycles and the bandwidth 10 MHz. The ring has no supply rejection |
+| Supply steps | A step of 1.75 to 2 mV drops the lock flag (section 4.4), a 10 mV step drops lock at every corner, and after −10 mV the relock passes 200 cycles and the bandwidth 10 MHz. The ring has no supply rejection. The regulated DCO moves 0.006 to 0.009 % a mV 30 to 50 ns after a 10 mV step at ss and ff (section 8.2), and the loop does not yet run on it |
 | Code drift | A drift of 32 codes moves the bandwidth past 4 or 10 MHz, because the gain is trimmed only at calibration (section 4.5) |
-| Regulated DCO | A ring supply regulated from a supply-independent reference, with the fine code entering before the regulator so that the DCO gain holds over the code range, is later work (Ikadro architecture, section 7.1) |
+| Regulated DCO | Built as blocks and run by the `dco`, `ldo` and `vref` benches, with the items of section 8.4 still open. The loop does not yet run on it |
 | Fine-code modulator | A first-order modulator on the PI filter's fraction, so that the lock point's sub-code offset no longer spreads the bandwidth, is later work (Ikadro architecture, section 7.2) |
 | Fast moves | A move that starts the phase loop at once from a table entry stored in lock, for a relock of at most 45 cycles, is later work (Ikadro architecture, section 7.2) |
 | Layout | No analog block is drawn, so no figure comes from an extracted netlist. The logic's layout has had no LVS and no DRC beyond the router's own check |
