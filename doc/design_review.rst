@@ -228,7 +228,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - At tt a supply step of 2 mV moves the ring by 21 MHz, past the proportional path's reach, and drops the lock flag.
      - high
      - Not repaired in this DCO: the regulated DCO of the plan, section 7.1, removes it. The model's supply case finds by bisection, to 0.25 mV, the largest step that holds the flag and the smallest that drops it, each way, and the datasheet states them as a limit of this DCO beside the supply tone that the jitter row allows.
-     - ``model`` bench at b4ba2e3 (``supply_hold_*_mv``, ``supply_drop_*_mv``) on the ring on its header: held 1.75, 1.50 and 1.75 mV up and 1.50, 1.50 and 1.75 mV down at tt, ss and ff; model test ``supply_bracket``. The regulated DCO: ``dco`` bench rows ``dco_push_dc`` and ``dco_push_step`` (0.0081 and 0.0061 % a mV at ss at 8a1ac98, met; on the first reference at a38e193 0.029 to 0.174 and 0.038 to 0.095 % a mV, missed), and the ``model`` bench's ``supply_step_hold`` row, a 10 mV step held for 80 µs (on the first reference at 6e1e62e the largest step held was 7, 5 and 3 mV at tt, ss and ff). Not yet run on the rebuilt reference at tt and ff, nor the model's row (``doc/failures.md``, section 7.12).
+     - ``model`` bench at b4ba2e3 (``supply_hold_*_mv``, ``supply_drop_*_mv``) on the ring on its header: held 1.75, 1.50 and 1.75 mV up and 1.50, 1.50 and 1.75 mV down at tt, ss and ff; model test ``supply_bracket``. The regulated DCO: ``dco`` bench rows ``dco_push_dc`` and ``dco_push_step`` (0.0164 and 0.0132 % a mV at tt at 54f4c91, 0.0081 and 0.0061 at ss and 0.0113 and 0.0087 at ff at 8a1ac98, all met; on the first reference at a38e193 0.029 to 0.174 and 0.038 to 0.095 % a mV, missed), and the ``model`` bench's ``supply_step_hold`` row, a 10 mV step held for 80 µs (on the first reference at 6e1e62e the largest step held was 7, 5 and 3 mV at tt, ss and ff). The model's row has not yet been run on the rebuilt reference (``doc/failures.md``, section 7.12).
    * - RV-32
      - The lock point's sub-code offset alone spreads the bandwidth at tt over 4.30 to 9.12 MHz, 0.30 MHz inside the row, and at twice the wire load it falls to 3.93 MHz.
      - high
@@ -238,7 +238,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The DAC's sources work in triode, so the DCO gain halves over the fine range, and a drift of 32 codes after the trim moves the bandwidth to 3.81 MHz at tt and 11.3 MHz at ss and ff.
      - medium
      - Not repaired in this DCO, written down as a limit (``doc/failures.md``, section 4.11). The regulated DCO's current DAC on the reference node (plan, section 7.1) is to hold the gain over codes 32 to 223 within ±15 %.
-     - ``model`` bench drift case at tt, ss and ff; ``dco`` bench's fine margin on the measured curve. The regulated DCO's current DAC after the reference buffer holds the gain: ``dco_gain_flat`` 4.87 % at ss at 8a1ac98, and 1.22, 6.36 and 0.50 % at tt, ss and ff on the first reference at a38e193, against ±15 %. The drift case has not yet been run on the regulated DCO's loop, which the next work closes.
+     - ``model`` bench drift case at tt, ss and ff; ``dco`` bench's fine margin on the measured curve. The regulated DCO's current DAC after the reference buffer holds the gain: ``dco_gain_flat`` 1.15, 4.87 and 0.88 % at tt (54f4c91), ss and ff (8a1ac98), and 1.22, 6.36 and 0.50 % at tt, ss and ff on the first reference at a38e193, against ±15 %. The drift case has not yet been run on the regulated DCO's loop, which the next work closes.
    * - RV-34
      - The routed logic draws 1.12 mW at 250 MHz at the slow corner, 167 µW of it leakage of the LVT and SLVT cells, near the DCO's own power.
      - low
@@ -263,17 +263,17 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - With the regulator's reference a low-passed fraction of the supply, the ring still follows the supply below 10 kHz, and the code reaches its rail 4.5 to 12.6 µs after a 10 mV step.
      - high
      - Plan, section 7.1: a supply-independent reference, RC-filtered for noise and precharged at start, a DC pushing row, and an 80 µs supply-step case in the model with the filter in it.
-     - ``vref`` bench at 8a1ac98 at tt, ss and ff: level 0.582, 0.597 and 0.574 V, line 0.0011, 0.0094 and 0.0006 V/V, move 30 to 50 ns after a 10 mV step 0.019, 0.265 and 0.010 mV, start 33, 55 and 24 ns to within 0.5 mV, all rows met; ``dco_push_dc`` 0.0081 % a mV at ss (``dco`` bench at 8a1ac98). The model's 80 µs supply-step row ``supply_step_hold`` was missed on the first reference (6e1e62e) and has not yet been run on the rebuilt one.
+     - ``vref`` bench at 8a1ac98 at tt, ss and ff: level 0.582, 0.597 and 0.574 V, line 0.0011, 0.0094 and 0.0006 V/V, move 30 to 50 ns after a 10 mV step 0.019, 0.265 and 0.010 mV, start 33, 55 and 24 ns to within 0.5 mV, all rows met; ``dco_push_dc`` 0.0164, 0.0081 and 0.0113 % a mV at tt, ss and ff (``dco`` bench at 54f4c91 and 8a1ac98). The model's 80 µs supply-step row ``supply_step_hold`` was missed on the first reference (6e1e62e) and has not yet been run on the rebuilt one.
    * - RV-39
      - At ss the ring reaches 4.48 GHz only through the fully-on header, which leaves no headroom for a regulator or for DAC sources in saturation.
      - high
      - Plan, section 7.1: the ring must reach 4.4 GHz at ss at a regulated node near 0.61 V, by cutting the bank's fixed capacitance and switch parasitics, and the DAC sources from the supply into the ring node are dropped. A short feasibility bench at ss comes first.
-     - Feasibility runs at ss (``doc/failures.md``, section 7.1); bank cut at c4d9bb3 (fixed load 9 fF a phase, unit 1.45 fF); ``dco`` bench at 8a1ac98 at ss: band 127 reaches 4.83 GHz on the regulated node, ``dco_high`` met with 0.83 GHz of margin, and the regulator keeps 70 mV across its pass device. Not yet run at the crossings or at twice the wire load on the rebuilt reference (sections 7.8 and 7.10).
+     - Feasibility runs at ss (``doc/failures.md``, section 7.1); bank cut at c4d9bb3 (fixed load 9 fF a phase, unit 1.45 fF); ``dco`` bench at 8a1ac98 at ss: band 127 reaches 4.83 GHz on the regulated node, ``dco_high`` met with 0.83 GHz of margin, and the regulator keeps 70 mV across its pass device. At slow and cold and at fast, hot and low every ``dco`` row holds (5.51 and 7.22 GHz at band 127, 54f4c91). Not yet run at the passive crossings or at twice the wire load (sections 7.8 and 7.10).
    * - RV-40
      - A code current ahead of the reference filter settles in 16 µs, and a DAC on the regulated node is cancelled by the regulator's loop, so the trim would see an eighth of the gain.
      - high
      - Plan, section 7.1: the code enters after a buffer of the filtered reference, into a series resistor, with the ring-node DAC removed, and a 32-code step reaches 90 % within 2 ns.
-     - ``dco`` bench rows ``dco_fine_step`` and ``dco_fine_tail``: 0.926 ns and 1.52 % at ss at 8a1ac98, and 0.743, 1.171 and 0.700 ns with 2.71, 2.68 and 10.07 % (missed at ff) at tt, ss and ff on the first reference at a38e193. The ring-node DAC is gone from the regulated ring (``analog/dcoreg.sp``), and the code enters after the reference buffer into Rset (``analog/ldo.sp``). Not yet run at ff on the rebuilt reference.
+     - ``dco`` bench rows ``dco_fine_step`` and ``dco_fine_tail``: 0.51, 0.926 and 0.329 ns with 1.82, 1.52 and 3.20 % at tt (54f4c91), ss and ff (8a1ac98), all met, and 0.743, 1.171 and 0.700 ns with 2.71, 2.68 and 10.07 % (missed at ff) at tt, ss and ff on the first reference at a38e193. The ring-node DAC is gone from the regulated ring (``analog/dcoreg.sp``), and the code enters after the reference buffer into Rset (``analog/ldo.sp``).
    * - RV-41
      - A fast move trusted a table entry stored before a drift, and could raise the lock flag at the wrong harmonic for up to 256 cycles.
      - high

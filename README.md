@@ -146,26 +146,26 @@ The rows of the range, overlap, band step, fine range, both fine margins, the su
 
 The 4.0 GHz point of these rows is the band the short sweep interpolates for 4.0 GHz at fine 128 (112, 126 and 82 at tt, ss and ff). One run there measures the fine curve at codes 0, 64, 128, 192 and 255 and steps the whole top level's supply by 10 mV each way with the codes held, each window inside one half of a reference cycle, since a sampler that holds a decision slows the ring. The pushing row gives both sides. The measured margin is read on a monotone cubic through the five codes, with every swept band taken to have that shape between its own measured ends. Its worst target lies halfway between the mid-code frequencies of two adjacent bands, where the band search may keep either, and the margin is the distance from that target's code to the nearer rail. At ss it stands just above the 32 codes that the gain trim needs (Ikadro design failures, section 3.10). The drift row divides the margin, as a share of the frequency, by the worse side of the pushing. The start case enables the ring from its held state through the top level's kit buffer with a 200 ps edge on `dco_en`, at the fastest code, where the start race is shortest. The release is the mid-rail crossing of the hold devices' gates, and the `dco_start_top` row allows 2 ns, half a reference cycle. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner.
 
-The regulated DCO, the ring with the cut bank on its regulator and reference, is summarised below. Since 9e4274e the `dco` bench runs it, so the specification's DCO rows and `dco_start_top` judge it, and the project's rows hold its fine path and supply rejection at the 4.0 GHz code. Each figure comes from one `signoff sim` run of the `dco` bench at a38e193 on the schematic, with the first reference (779d5e3) and not yet the rebuilt one. The fine margin is read on the measured fine curve, and the pushing is taken from 10 mV supply steps at the band interpolated for 4.0 GHz at fine 128 (Ikadro design failures, section 7.7).
+The regulated DCO, the ring with the cut bank on its regulator and reference, is summarised below. The `dco` bench runs it, so the specification's DCO rows and `dco_start_top` judge it, and the project's rows hold its fine path and supply rejection at the 4.0 GHz code. Each column comes from one `signoff sim` run of the `dco` bench on the schematic, at 8a1ac98 for ss and ff and at 54f4c91, with the same blocks, for tt. The fine margin is read on the measured fine curve, and the pushing is taken from 10 mV supply steps at the band interpolated for 4.0 GHz at fine 128. The datasheet's section 8 gives the reference's and the regulator's rows.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Range, band 0 fine 0 to band 127 fine 255 (`dco_low` ≤ 2.0 GHz, `dco_high` ≥ 4.0 GHz) | 0.891 to 6.05 GHz | 0.610 to 4.74 GHz | 1.371 to 7.64 GHz |
-| Least band overlap, as a share of a fine range (`band_overlap` ≥ 25 %) | 72.4 % | 67.1 % | 74.3 % |
-| Largest band step | 3.66 % | 4.13 % | 3.01 % |
-| Least fine range | 13.08 % | 12.33 % | 11.63 % |
-| Start at band 127 fine 255 (`dco_start_top` ≤ 2 ns) | 1.092 ns | 1.329 ns | 0.930 ns |
-| Band for 4.0 GHz at fine 128 | 116 | 124 | 101 |
-| Fine margin on the measured fine curve (`dco_fine_margin` ≥ 32 codes) | 90.3 codes | 83.4 codes | 92.6 codes |
-| DC pushing, 10 mV up and down (`dco_push_dc` ≤ 0.03 % a mV) | 0.011 and 0.029 % a mV | 0.033 and 0.066 % a mV (missed) | 0.093 and 0.174 % a mV (missed) |
-| Pushing 30 to 50 ns after a 10 mV step, up and down (`dco_push_step` ≤ 0.03 % a mV) | −0.020 and −0.038 % a mV (missed) | 0.061 and 0.029 % a mV (missed) | −0.014 and −0.095 % a mV (missed) |
-| Pushing in the half cycle after a 10 mV step, worse side | 0.211 % a mV | 0.216 % a mV | 0.286 % a mV |
-| DCO gain at fine 128, and its largest deviation over codes 32 to 223 (`dco_gain_flat` ≤ 15 %) | 2.21 MHz a code, 1.22 % | 2.00 MHz a code, 6.36 % | 2.09 MHz a code, 0.50 % |
-| 32-code fine step to 90 % (`dco_fine_step` ≤ 2 ns) | 0.743 ns | 1.171 ns | 0.700 ns |
-| Largest residual of that step from 4 ns on (`dco_fine_tail` ≤ 5 %) | 2.71 % | 2.68 % | 10.07 % (missed) |
-| Regulated node and ring current at 4.0 GHz | 563.6 mV, 0.994 mA | 578.4 mV, 0.827 mA | 547.7 mV, 1.194 mA |
-| Power of ring, regulator and reference (`dco_power` ≤ 2.5 mW at tt) | 0.560, 0.390 and 0.198 mW, 1.147 mW in all | 0.478, 0.307 and 0.184 mW, 0.969 mW in all | 0.654, 0.464 and 0.194 mW, 1.312 mW in all |
-| Bench CPU time | 2162 s | 3231 s | 2774 s |
+| Range, band 0 fine 0 to band 127 fine 255 (`dco_low` ≤ 2.0 GHz, `dco_high` ≥ 4.0 GHz) | 0.921 to 6.18 GHz | 0.625 to 4.83 GHz | 1.499 to 8.20 GHz |
+| Least band overlap, as a share of a fine range (`band_overlap` ≥ 25 %) | 70.8 % | 66.7 % | 73.2 % |
+| Largest band step | 3.62 % | 4.08 % | 2.95 % |
+| Least fine range | 12.21 % | 12.00 % | 10.87 % |
+| Start at band 127 fine 255 (`dco_start_top` ≤ 2 ns) | 0.787 ns | 1.012 ns | 0.592 ns |
+| Band for 4.0 GHz at fine 128 | 115 | 124 | 95 |
+| Fine margin on the measured fine curve (`dco_fine_margin` ≥ 32 codes) | 88.5 codes | 83.1 codes | 91.8 codes |
+| DC pushing, 10 mV up and down (`dco_push_dc` ≤ 0.03 % a mV) | -0.0151 and -0.0164 % a mV | -0.0081 and -0.0019 % a mV | -0.0105 and -0.0113 % a mV |
+| Pushing 30 to 50 ns after a 10 mV step, up and down (`dco_push_step` ≤ 0.03 % a mV) | -0.0132 and -0.0119 % a mV | 0.0002 and -0.0061 % a mV | -0.0087 and -0.0079 % a mV |
+| Pushing in the half cycle after a 10 mV step, worse side | 0.068 % a mV | 0.167 % a mV | 0.022 % a mV |
+| DCO gain at fine 128, and its largest deviation over codes 32 to 223 (`dco_gain_flat` ≤ 15 %) | 2.01 MHz a code, 1.15 % | 1.92 MHz a code, 4.87 % | 1.85 MHz a code, 0.88 % |
+| 32-code fine step to 90 % (`dco_fine_step` ≤ 2 ns) | 0.510 ns | 0.926 ns | 0.329 ns |
+| Largest residual of that step from 4 ns on (`dco_fine_tail` ≤ 5 %) | 1.82 % | 1.52 % | 3.20 % |
+| Regulated node and ring current at 4.0 GHz | 569.7 mV, 1.037 mA | 583.8 mV, 0.855 mA | 563.2 mV, 1.351 mA |
+| Power of ring, regulator and reference (`dco_power` ≤ 2.5 mW at tt) | 0.591, 0.755 and 0.247 mW, 1.592 mW in all | 0.499, 0.623 and 0.231 mW, 1.353 mW in all | 0.761, 0.895 and 0.257 mW, 1.912 mW in all |
+| Bench CPU time | 2333 s | 2390 s | 2578 s |
 
 The other blocks are summarised below.
 

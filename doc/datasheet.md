@@ -489,13 +489,13 @@ The project's rows of the regulated DCO are listed below. Every figure is from t
 | ldo_latched and ldo_ring_start | none, ≤ 8 ns | none, 4.16 ns | none, 4.13 ns | none, 4.01 ns | as above |
 | ldo_reg_error (`ldo_short`) | ≤ 10 mV | 0.96 mV | 6.38 mV | 0.71 mV | `ldo_short` bench at 0ef42c6 |
 | ldo_noise, at 1 MHz | ≤ 1.5 nV/√Hz | 16.0 (missed) | 15.9 (missed) | 16.3 (missed) | as the `ldo` rows |
-| dco_fine_margin | ≥ 32 codes | @@TT_MARGIN@@ | 83.1 codes | 91.8 codes | `dco` bench, ss and ff at 8a1ac98, tt at 54f4c91 |
-| dco_push_dc | ≤ 0.03 % a mV | @@TT_PUSHDC@@ | 0.0081 | 0.0113 | as above |
-| dco_push_step | ≤ 0.03 % a mV | @@TT_PUSHSTEP@@ | 0.0061 | 0.0087 | as above |
-| dco_gain_flat, codes 32 to 223 against 128 | ≤ 15 % | @@TT_GAIN@@ | 4.87 % | 0.88 % | as above |
-| dco_fine_step, 32 codes to 90 % | ≤ 2 ns | @@TT_STEP@@ | 0.926 ns | 0.329 ns | as above |
-| dco_fine_tail, from 4 ns on | ≤ 5 % | @@TT_TAIL@@ | 1.52 % | 3.20 % | as above |
-| dco_power, ring, regulator and reference | ≤ 2.5 mW at tt | @@TT_POWER@@ | 1.35 mW, not judged | 1.91 mW, not judged | as above |
+| dco_fine_margin | ≥ 32 codes | 88.5 codes | 83.1 codes | 91.8 codes | `dco` bench, ss and ff at 8a1ac98, tt at 54f4c91 |
+| dco_push_dc | ≤ 0.03 % a mV | 0.0164 | 0.0081 | 0.0113 | as above |
+| dco_push_step | ≤ 0.03 % a mV | 0.0132 | 0.0061 | 0.0087 | as above |
+| dco_gain_flat, codes 32 to 223 against 128 | ≤ 15 % | 1.15 % | 4.87 % | 0.88 % | as above |
+| dco_fine_step, 32 codes to 90 % | ≤ 2 ns | 0.510 ns | 0.926 ns | 0.329 ns | as above |
+| dco_fine_tail, from 4 ns on | ≤ 5 % | 1.82 % | 1.52 % | 3.20 % | as above |
+| dco_power, ring, regulator and reference | ≤ 2.5 mW at tt | 1.59 mW | 1.35 mW, not judged | 1.91 mW, not judged | as above |
 
 The tt and ff figures of the `ldo` rows were taken with the first reference (779d5e3) and the regulator before its start fix, and have not yet been run on the rebuilt blocks. On the first reference the line and load rows missed at ss, where its set point left the pass device in dropout (Ikadro design failures, section 7.9). The noise row stands out of reach after three recorded attempts. The series resistor alone gives 1.5 to 1.7 nV/√Hz, and most of the rest is the reference buffer's own noise, which its 80 µA cannot lower (Regulator noise, attempt 3). The node's peak after a 10 mV supply step is 6.2 and 6.6 mV at ss, against a stretch goal of 5 mV, and it settles within 0.2 mV of the regulation error in 1.9 and 2.1 ns.
 
@@ -505,13 +505,13 @@ The DCO figures of the regulated ring are listed below, from the `dco` bench on 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Range, band 0 fine 0 to band 127 fine 255 | @@TT_RANGE@@ | 0.625 to 4.83 GHz | 1.499 to 8.20 GHz |
-| Least band overlap, largest band step, least fine range | @@TT_BANDS@@ | 66.7 %, 4.08 %, 12.0 % | 73.2 %, 2.95 %, 10.9 % |
-| Band for 4.0 GHz at fine 128, DCO gain there | @@TT_GAINPT@@ | 124, 1.92 MHz a code | 95, 1.85 MHz a code |
-| Pushing in the half cycle after a 10 mV step, worse side | @@TT_FAST@@ | 0.167 % a mV | 0.022 % a mV |
-| Regulated node and ring current | @@TT_NODE@@ | 0.584 V, 0.855 mA | 0.563 V, 1.351 mA |
-| Power of ring, regulator and reference | @@TT_SPLIT@@ | 0.50, 0.62 and 0.23 mW | 0.76, 0.89 and 0.26 mW |
-| Bench CPU time | @@TT_CPU@@ | 2390 s | 2578 s |
+| Range, band 0 fine 0 to band 127 fine 255 | 0.921 to 6.18 GHz | 0.625 to 4.83 GHz | 1.499 to 8.20 GHz |
+| Least band overlap, largest band step, least fine range | 70.8 %, 3.62 %, 12.2 % | 66.7 %, 4.08 %, 12.0 % | 73.2 %, 2.95 %, 10.9 % |
+| Band for 4.0 GHz at fine 128, DCO gain there | 115, 2.01 MHz a code | 124, 1.92 MHz a code | 95, 1.85 MHz a code |
+| Pushing in the half cycle after a 10 mV step, worse side | 0.068 % a mV | 0.167 % a mV | 0.022 % a mV |
+| Regulated node and ring current | 0.570 V, 1.037 mA | 0.584 V, 0.855 mA | 0.563 V, 1.351 mA |
+| Power of ring, regulator and reference | 0.59, 0.75 and 0.25 mW | 0.50, 0.62 and 0.23 mW | 0.76, 0.89 and 0.26 mW |
+| Bench CPU time | 2333 s | 2390 s | 2578 s |
 
 Every run enables the ring 128 ns after `pll_en`, as the sequencer does, and that lead runs at the bench's 4 ps largest step, so the bench costs five to seven times the bench of the ring on its header (Ikadro design failures, section 7.5).
 
@@ -522,7 +522,7 @@ The items not yet done are listed below.
 | Item | State |
 |---|---|
 | Model on the rebuilt blocks | The `model` bench's rows (relock, bandwidth, peaking, jitter and the new supply-step row) were run only on the first reference, where the bandwidth row missed at ss and ff, the jitter stretch limit at tt and the supply-step row at every corner (Ikadro loop model, section 4.10). The runs on the rebuilt reference and the cut Rset are not yet recorded |
-| Crossings and doubled wire loads | Not yet run on the rebuilt reference. At slow and cold the first reference never started the ring (Ikadro design failures, section 7.8), and the regulator's small-signal decks still stop there (section 7.10) |
+| Crossings and doubled wire loads | Every `dco` row holds at slow and cold and at fast, hot and low (Ikadro design failures, section 7.8). The passive crossings and twice the wire load are not yet run on the rebuilt blocks, and the regulator's small-signal decks stop at slow and cold (section 7.10) |
 | Slow supply ramp | With `pll_en` high through a 400 ns supply ramp the start pulses end early and the node is 33 to 71 mV off at 500 ns (Ikadro design failures, section 7.9) |
 | Regulator noise | 16 nV/√Hz against 1.5 nV/√Hz, out of reach after three attempts |
 | Planted faults of the header ring | `header_length` and `dac_mirror` change `analog/dco.sp`, which the model bench no longer runs, so they are not caught there |

@@ -390,6 +390,22 @@ The bench took 2162, 3231 and 2774 s of CPU at tt, ss and ff, with other simulat
 
 The `dco` bench on the regulated ring was run once at slow and cold (ss, −40 °C, the settings of `make crossings`) with the bench at a38e193 on the first reference, schematic. The ring never oscillated, and the bench stopped with no frequency in its first band window, so every row there has no figure. With the ring held, the regulated node stood at 380 mV 120 ns after `pll_en` against 578 mV at ss, 85 °C, and after the enable it fell to 170 to 280 mV. The first reference did not reach its level at that crossing, which fits the start that latched low in section 7.4. The other three crossings and the doubled-wire runs of the regulated ring have not been run.
 
+On the rebuilt reference and the regulator's start fix (`dco` bench at 54f4c91, schematic, the settings of `make crossings` run by `signoff sim`) the bench meets every row at slow and cold and at fast, hot and low, as listed below. The two passive crossings and the doubled-wire runs have not yet been run on it.
+
+| Row | Limit | ss, −40 °C | ff, 85 °C, 0.665 V |
+|---|---|---|---|
+| dco_low | ≤ 2.0 GHz | 0.713 GHz | 1.336 GHz |
+| dco_high | ≥ 4.0 GHz | 5.51 GHz | 7.22 GHz |
+| band_overlap | ≥ 25 % | 54.5 % | 78.6 % |
+| dco_start_top | ≤ 2.0 ns | 0.913 ns | 0.674 ns |
+| dco_fine_margin | ≥ 32 codes | 67.3 codes | 98.8 codes |
+| dco_push_dc | ≤ 0.03 % a mV | 0.0094 | 0.0187 |
+| dco_push_step | ≤ 0.03 % a mV | 0.0079 | 0.0161 |
+| dco_gain_flat | ≤ 15 % | 2.18 % | 1.01 % |
+| dco_fine_step | ≤ 2.0 ns | 0.823 ns | 0.386 ns |
+| dco_fine_tail | ≤ 5 % | 2.15 % | 1.16 % |
+| dco_power | ≤ 2.5 mW at tt | 1.13 mW | 2.03 mW |
+
 ### 7.9 Regulator on the first reference
 
 The regulator bench (`ldo`) ran at ss, tt and ff with the first reference block (779d5e3) in place, on the schematic, with the regulator of 4ea27f6 to 0ef42c6. Four faults showed.
@@ -419,3 +435,5 @@ With the rebuilt reference the regulator holds its set point at code 255 at ss, 
 ### 7.12 Pushing on the rebuilt reference
 
 On the rebuilt reference and regulator (`dco` bench at 8a1ac98, ss, schematic) every row of the regulated DCO is met at ss. The DC pushing falls from 0.066 to 0.0081 % a mV, the pushing 30 to 50 ns after the step from 0.061 to 0.0061 % a mV, and the fine step's tail is 1.5 %. The `ldo` bench at the same commit meets its line rows (70.5 and −47.5 mV/V) and its load row (−0.90 mV) at ss, where the first reference had missed all three, and its node moves 6.2 and 6.6 mV at the peak after a 10 mV step against a stretch goal of 5 mV.
+
+At tt (`dco` bench at 54f4c91, which changes only the model bench) every row is met as well: DC pushing 0.0164 % a mV, 0.0132 % a mV 30 to 50 ns after the step, fine step 0.51 ns with a 1.8 % tail, and 1.59 mW for ring, regulator and reference. A capacitor of 2 pF from the regulator's pass gate to the supply, tried so that the gate would follow a fast supply step, raised the node's peak after the 10 mV step from 6.2 and 6.6 mV to 6.7 and 7.2 mV at ss and cut the low-current phase margin from 74.8° to 68.6° (`ldo` bench at 0d671a3 with the capacitor added, not kept), so it was left out.
