@@ -197,7 +197,7 @@ Every row of the specification's limits is listed below with its figure at each 
 | flow_hold, worst hold slack | ≥ 0 ps | 62.0 ps slow, 20.0 ps fast | | | 20.0 ps | `flow` bench, CI at b64bac9 | flow |
 | flow_route, detailed router violations | 0 | 0 | | | met | `flow` bench, CI at b64bac9 | flow |
 
-The DCO rows above were taken on the ring on its fully-on header, which the transistor loop runs. Since 9e4274e the `dco` bench runs the regulated ring, so dco_low, dco_high, band_overlap and dco_start_top now judge the regulated DCO, whose figures at every corner are in Ikadro design failures, section 7.8. There they are met at tt, ss and ff. The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch is met. The stretch row spur has no figure yet, and stretch rows gate nothing.
+The DCO rows above were taken on the ring on its fully-on header, which the transistor loop runs. Since 9e4274e the `dco` bench runs the regulated ring, so dco_low, dco_high, band_overlap and dco_start_top now judge the regulated DCO, whose figures at every corner are in section 8.3. There they are met at tt, ss and ff (0.921, 0.625 and 1.499 GHz at the bottom, 6.18, 4.83 and 8.20 GHz at the top, 70.8, 66.7 and 73.2 % of overlap). The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch was met on the ring on its header, and the model on the regulated DCO is not yet recorded on the rebuilt blocks (section 8.4). The stretch row spur has no figure yet, and stretch rows gate nothing.
 
 ### 3.2 Project rows
 
@@ -281,7 +281,7 @@ Each block's shortest case was run once, outside CI, at the four crossings of th
 
 Every block works and meets its check or row at every crossing. The band step of 5.10 % at slow and cold lies just past the 5 % design rule (Ikadro architecture, section 3.1). No row holds it, so it is not mended.
 
-The DCO figures above are of the ring on its header. The crossing runs of the regulated ring, which the `dco` bench runs since 9e4274e, are listed in Ikadro design failures, section 7.7.
+The DCO figures above are of the ring on its header. The crossing runs of the regulated ring, which the `dco` bench runs since 9e4274e, are listed in Ikadro design failures, section 7.8.
 
 ### 4.2 Doubled wire loads
 
