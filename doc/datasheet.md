@@ -447,12 +447,13 @@ The stock flow's LVS was not run, and no DRC deck beyond the router's own check 
 
 ### 7.2 Planted faults
 
-Five planted faults show that the benches catch a slip that a designer could make. Each is a patch applied to a copy of the project, which then reruns the named row at every corner of that row. A fault is caught when an item of the row goes from met to missed. The faults are listed below, from the clean-clone CI run at b64bac9 where no other run is named. The model faults aim at the project row `bandwidth_tt`, the bandwidth row's limits at tt alone, so each reruns one model bench.
+Six planted faults show that the benches catch a slip that a designer could make. Each is a patch applied to a copy of the project, which then reruns the named row at every corner of that row. A fault is caught when an item of the row goes from met to missed. The faults are listed below, from the clean-clone CI run at b64bac9 where no other run is named. The model faults aim at the project row `bandwidth_tt`, the bandwidth row's limits at tt alone, so each reruns one model bench.
 
 | Fault | Slip | Bench and row | Figure with the fault | Outcome |
 |---|---|---|---|---|
-| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt (3.74 and 4.28 MHz at ss and ff in CI at f3e03b5, when it ran every corner) | caught |
+| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt on the ring on its header (3.74 and 4.28 MHz at ss and ff in CI at f3e03b5, when it ran every corner) | caught there, and no longer seen since the model runs the regulated DCO, listed in the pending list |
 | `dac_mirror` | Fine DAC's bias mirror `Nmir` drawn 1 to 1 instead of 4 to 1 | `model`, `bandwidth_tt` | 4.06, 4.04 and 4.49 MHz at tt, ss and ff | not caught at any corner, listed in the pending list |
+| `ldo_inputs_swapped` | Regulator's amplifier inputs swapped, so its loop turns positive | `ldo_short`, `ldo_reg_error` | 582, 596 and 574 mV at tt, ss and ff, the node latched at ground (54f4c91, run by `signoff sim` on a patched copy) | caught at every corner |
 | `outbuf_latch_phase` | Output buffer's enable latch clocked on the wrong phase | `outbuf`, `outbuf_pulse` | 0 % at tt, ss and ff | caught at every corner |
 | `lock_count` | Lock counter compared with 32 instead of 31, so the flag rises one error late | `logic`, `logic_bench` | 98 failed checks | caught |
 | `leakage_eco` | Every LVT and SLVT cell of the routed block swapped for its RVT twin without timing | `flow`, `flow_setup` | −1132.8 ps at the slow corner | caught |
@@ -487,7 +488,7 @@ The project's rows of the regulated DCO are listed below. Every figure is from t
 | ldo_line_top and ldo_line_low | ±100 mV/V | 10.9 and −50.5 | 70.5 and −47.5 | 2.3 and −42.8 | as above |
 | ldo_load, top band less band 0 | ±1.1 mV | −0.95 mV | −0.90 mV | −0.42 mV | as above |
 | ldo_latched and ldo_ring_start | none, ≤ 8 ns | none, 4.16 ns | none, 4.13 ns | none, 4.01 ns | as above |
-| ldo_reg_error (`ldo_short`) | ≤ 10 mV | 0.96 mV | 6.38 mV | 0.71 mV | `ldo_short` bench at 0ef42c6 |
+| ldo_reg_error (`ldo_short`) | ≤ 10 mV | 1.43 mV | 1.55 mV | 0.49 mV | `ldo_short` bench at 54f4c91 |
 | ldo_noise, at 1 MHz | ≤ 1.5 nV/√Hz | 16.0 (missed) | 15.9 (missed) | 16.3 (missed) | as the `ldo` rows |
 | dco_fine_margin | ≥ 32 codes | 88.5 codes | 83.1 codes | 91.8 codes | `dco` bench, ss and ff at 8a1ac98, tt at 54f4c91 |
 | dco_push_dc | ≤ 0.03 % a mV | 0.0164 | 0.0081 | 0.0113 | as above |
