@@ -109,12 +109,13 @@ The logic goes through the kit's stock OpenROAD flow at 250 MHz with `make flow`
 | Power at 250 MHz, slow corner, inputs toggling once in ten cycles | 1317 µW, of which 143 µW leakage (1124 and 167 µW at f3e03b5) |
 | Flow time | 1428 s of wall time and 3472 s of CPU on four threads (CI at b64bac9, beside the other benches) |
 
-Five planted faults show that the benches catch a slip that a designer could make. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs the fault's build step if it has one, and reruns the named row at every corner of that row. A fault is caught when an item of the row goes from met to missed. The two model faults aim at the project row `bandwidth_tt`, the bandwidth row's limits at tt alone, so each reruns one model bench. The faults and their figures from the clean-clone CI run at b64bac9 are listed below.
+Six planted faults show that the benches catch a slip that a designer could make. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs the fault's build step if it has one, and reruns the named row at every corner of that row. A fault is caught when an item of the row goes from met to missed. The two model faults aim at the project row `bandwidth_tt`, the bandwidth row's limits at tt alone, so each reruns one model bench. The faults and their figures from the clean-clone CI run at b64bac9 are listed below.
 
 | Fault | Slip | Bench and row | Figure with the fault | Outcome |
 |---|---|---|---|---|
-| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt | caught |
+| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt on the ring on its header (CI at b64bac9) | caught there; the model now runs the regulated DCO, which has no header, so it is listed in `signoff/pending` |
 | `dac_mirror` | fine DAC's bias mirror `Nmir` drawn with the 48 fins of its diode, 1 to 1 instead of 4 to 1 | `model`, `bandwidth_tt` | 4.06 MHz at tt; 4.04 and 4.49 MHz at ss and ff in `model` bench runs of the patched project at d2e9ed5 | not caught at any corner, listed in `signoff/pending` |
+| `ldo_inputs_swapped` | regulator's amplifier inputs swapped, so its loop turns positive | `ldo_short`, `ldo_reg_error` | 582, 596 and 574 mV at tt, ss and ff (`signoff sim` on a patched copy at 54f4c91) | caught at every corner |
 | `outbuf_latch_phase` | output buffer's enable latch clocked on the wrong phase (`in` and `in_n` swapped on its gates and its keeper's) | `outbuf`, `outbuf_pulse` | 0 % at tt, ss and ff | caught at every corner |
 | `lock_count` | lock counter compared with 32 instead of 31, so the flag rises one error late | `logic`, `logic_bench` | 98 failed checks | caught |
 | `leakage_eco` | leakage recovery on the routed block swaps every LVT and SLVT cell for its RVT twin and writes the routed database back without timing it | `flow`, `flow_setup` | −1132.8 ps at the slow corner | caught |
