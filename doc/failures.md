@@ -437,3 +437,7 @@ With the rebuilt reference the regulator holds its set point at code 255 at ss, 
 On the rebuilt reference and regulator (`dco` bench at 8a1ac98, ss, schematic) every row of the regulated DCO is met at ss. The DC pushing falls from 0.066 to 0.0081 % a mV, the pushing 30 to 50 ns after the step from 0.061 to 0.0061 % a mV, and the fine step's tail is 1.5 %. The `ldo` bench at the same commit meets its line rows (70.5 and −47.5 mV/V) and its load row (−0.90 mV) at ss, where the first reference had missed all three, and its node moves 6.2 and 6.6 mV at the peak after a 10 mV step against a stretch goal of 5 mV.
 
 At tt (`dco` bench at 54f4c91, which changes only the model bench) every row is met as well: DC pushing 0.0164 % a mV, 0.0132 % a mV 30 to 50 ns after the step, fine step 0.51 ns with a 1.8 % tail, and 1.59 mW for ring, regulator and reference. A capacitor of 2 pF from the regulator's pass gate to the supply, tried so that the gate would follow a fast supply step, raised the node's peak after the 10 mV step from 6.2 and 6.6 mV to 6.7 and 7.2 mV at ss and cut the low-current phase margin from 74.8° to 68.6° (`ldo` bench at 0d671a3 with the capacitor added, not kept), so it was left out.
+
+### 7.13 Model bench on the dco bench's new supply runs
+
+The first `model` bench run on the rebuilt blocks (8a1ac98) stopped at tt and ff after its DCO table, 30 minutes into each run, with a type error. The model's supply runs read their step time and windows from the `dco` bench, whose supply runs had moved to a step time for each run and windows counted from the step. Fix: the model's supply runs keep their own step time and windows (`SUPPLY_STEP`, `SUPPLY_DC` and `SUPPLY_FAST` in `benches/modellib.py`), and the settling test takes them (54f4c91).
