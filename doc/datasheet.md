@@ -484,12 +484,12 @@ The project's rows of the regulated DCO are listed below. Every figure is from t
 | vref_step, 30 to 50 ns after a 10 mV step | ≤ 0.3 mV | 0.019 mV | 0.265 mV | 0.010 mV | `vref` bench at 8a1ac98 |
 | vref_start, to within 0.5 mV | ≤ 100 ns | 32.9 ns | 54.8 ns | 23.8 ns | `vref` bench at 8a1ac98 |
 | vref_current | ≤ 100 µA | 81.6 µA | 84.0 µA | 77.9 µA | `vref` bench at 8a1ac98 |
-| ldo_pm_low and ldo_pm_top | ≥ 45° | 73.0° and 81.9° | 74.8° and 88.3° | 73.2° and 79.6° | `ldo` bench, ss at 8a1ac98, tt and ff at 0ef42c6 |
-| ldo_line_top and ldo_line_low | ±100 mV/V | 10.9 and −50.5 | 70.5 and −47.5 | 2.3 and −42.8 | as above |
-| ldo_load, top band less band 0 | ±1.1 mV | −0.95 mV | −0.90 mV | −0.42 mV | as above |
-| ldo_latched and ldo_ring_start | none, ≤ 8 ns | none, 4.16 ns | none, 4.13 ns | none, 4.01 ns | as above |
+| ldo_pm_low and ldo_pm_top | ≥ 45° | 71.2° and 79.3° | 74.8° and 88.3° | 73.2° and 79.6° | `ldo` bench, tt at 54f4c91, ss at 8a1ac98, ff at 0ef42c6 |
+| ldo_line_top and ldo_line_low | ±100 mV/V | −8.7 and −46.8 | 70.5 and −47.5 | 2.3 and −42.8 | as above |
+| ldo_load, top band less band 0 | ±1.1 mV | −0.07 mV | −0.90 mV | −0.42 mV | as above |
+| ldo_latched and ldo_ring_start | none, ≤ 8 ns | none, 4.01 ns | none, 4.13 ns | none, 4.01 ns | as above |
 | ldo_reg_error (`ldo_short`) | ≤ 10 mV | 1.43 mV | 1.55 mV | 0.49 mV | `ldo_short` bench at 54f4c91 |
-| ldo_noise, at 1 MHz | ≤ 1.5 nV/√Hz | 16.0 (missed) | 15.9 (missed) | 16.3 (missed) | as the `ldo` rows |
+| ldo_noise, at 1 MHz | ≤ 1.5 nV/√Hz | 14.9 (missed) | 15.9 (missed) | 16.3 (missed) | as the `ldo` rows |
 | dco_fine_margin | ≥ 32 codes | 88.5 codes | 83.1 codes | 91.8 codes | `dco` bench, ss and ff at 8a1ac98, tt at 54f4c91 |
 | dco_push_dc | ≤ 0.03 % a mV | 0.0164 | 0.0081 | 0.0113 | as above |
 | dco_push_step | ≤ 0.03 % a mV | 0.0132 | 0.0061 | 0.0087 | as above |
@@ -498,7 +498,7 @@ The project's rows of the regulated DCO are listed below. Every figure is from t
 | dco_fine_tail, from 4 ns on | ≤ 5 % | 1.82 % | 1.52 % | 3.20 % | as above |
 | dco_power, ring, regulator and reference | ≤ 2.5 mW at tt | 1.59 mW | 1.35 mW, not judged | 1.91 mW, not judged | as above |
 
-The tt and ff figures of the `ldo` rows were taken with the first reference (779d5e3) and the regulator before its start fix, and have not yet been run on the rebuilt blocks. On the first reference the line and load rows missed at ss, where its set point left the pass device in dropout (Ikadro design failures, section 7.9). The noise row stands out of reach after three recorded attempts. The series resistor alone gives 1.5 to 1.7 nV/√Hz, and most of the rest is the reference buffer's own noise, which its 80 µA cannot lower (Regulator noise, attempt 3). The node's peak after a 10 mV supply step is 6.2 and 6.6 mV at ss, against a stretch goal of 5 mV, and it settles within 0.2 mV of the regulation error in 1.9 and 2.1 ns.
+The ff figures of the `ldo` rows were taken with the first reference (779d5e3) and the regulator before its start fix. On the rebuilt blocks the bench stops at ff, because the operating point of its small-signal decks does not converge (Ikadro design failures, section 7.14), so ff has no figure on them yet. On the first reference the line and load rows missed at ss, where its set point left the pass device in dropout (Ikadro design failures, section 7.9). The noise row stands out of reach after three recorded attempts. The series resistor alone gives 1.5 to 1.7 nV/√Hz, and most of the rest is the reference buffer's own noise, which its 80 µA cannot lower (Regulator noise, attempt 3). The node's peak after a 10 mV supply step is 6.2 and 6.6 mV at ss and 4.5 and 6.2 mV at tt, against a stretch goal of 5 mV, and it settles within 0.2 mV of the regulation error in 0.8 to 2.1 ns.
 
 ### 8.3 Regulated DCO at the 4.0 GHz code
 

@@ -441,3 +441,7 @@ At tt (`dco` bench at 54f4c91, which changes only the model bench) every row is 
 ### 7.13 Model bench on the dco bench's new supply runs
 
 The first `model` bench run on the rebuilt blocks (8a1ac98) stopped at tt and ff after its DCO table, 30 minutes into each run, with a type error. The model's supply runs read their step time and windows from the `dco` bench, whose supply runs had moved to a step time for each run and windows counted from the step. Fix: the model's supply runs keep their own step time and windows (`SUPPLY_STEP`, `SUPPLY_DC` and `SUPPLY_FAST` in `benches/modellib.py`), and the settling test takes them (54f4c91).
+
+### 7.14 Regulator bench's operating point at ff
+
+On the rebuilt reference the `ldo` bench stops at ff (54f4c91, schematic): the operating point of its small-signal deck `loop_top` fails in gmin stepping, source stepping and the transient operating point, with NaN on the reference's amplifier node `xvref.ad` and the trouble reported at `vring`. The deck converged at ss (8a1ac98) and at tt (54f4c91), and at ff with the first reference (0ef42c6). A 10 GΩ shunt on every node, a smaller gmin, more iterations and a nodeset of the reference's output did not help. The reference's own bench dropped its noise analysis for the same kind of failure (section 7.4). Open: the reference's operating point needs a cause, most likely in its start circuit, before the bench's rows at ff have figures again.
