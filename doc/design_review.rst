@@ -268,7 +268,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - At ss the ring reaches 4.48 GHz only through the fully-on header, which leaves no headroom for a regulator or for DAC sources in saturation.
      - high
      - Plan, section 7.1: the ring must reach 4.4 GHz at ss at a regulated node near 0.61 V, by cutting the bank's fixed capacitance and switch parasitics, and the DAC sources from the supply into the ring node are dropped. A short feasibility bench at ss comes first.
-     - Feasibility runs at ss (``doc/failures.md``, section 7.1); bank cut at c4d9bb3 (fixed load 9 fF a phase, unit 1.45 fF); ``dco`` bench at 8a1ac98 at ss: band 127 reaches 4.83 GHz on the regulated node, ``dco_high`` met with 0.83 GHz of margin, and the regulator keeps 70 mV across its pass device. At slow and cold and at fast, hot and low every ``dco`` row holds (5.51 and 7.22 GHz at band 127, 54f4c91). Not yet run at the passive crossings or at twice the wire load (sections 7.8 and 7.10).
+     - Feasibility runs at ss (``doc/failures.md``, section 7.1); bank cut at c4d9bb3 (fixed load 9 fF a phase, unit 1.45 fF); ``dco`` bench at 8a1ac98 at ss: band 127 reaches 4.83 GHz on the regulated node, ``dco_high`` met with 0.83 GHz of margin, and the regulator keeps 70 mV across its pass device. At slow and cold and at fast, hot and low every ``dco`` row holds (5.51 and 7.22 GHz at band 127, 54f4c91). At twice the wire load every row holds at ss and ff (4.59 and 7.93 GHz). Not yet run at the passive crossings (sections 7.8 and 7.10).
    * - RV-40
      - A code current ahead of the reference filter settles in 16 µs, and a DAC on the regulated node is cancelled by the regulator's loop, so the trim would see an eighth of the gain.
      - high

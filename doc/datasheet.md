@@ -523,9 +523,10 @@ The items not yet done are listed below.
 | Item | State |
 |---|---|
 | Model on the rebuilt blocks | The `model` bench's rows (relock, bandwidth, peaking, jitter and the new supply-step row) were run only on the first reference, where the bandwidth row missed at ss and ff, the jitter stretch limit at tt and the supply-step row at every corner (Ikadro loop model, section 4.10). The runs on the rebuilt reference and the cut Rset are not yet recorded |
-| Crossings and doubled wire loads | Every `dco` row holds at slow and cold and at fast, hot and low (Ikadro design failures, section 7.8). The passive crossings and twice the wire load are not yet run on the rebuilt blocks, and the regulator's small-signal decks stop at slow and cold (section 7.10) |
-| Slow supply ramp | With `pll_en` high through a 400 ns supply ramp the start pulses end early and the node is 33 to 71 mV off at 500 ns (Ikadro design failures, section 7.9) |
+| Crossings and doubled wire loads | Every `dco` row holds at slow and cold, at fast, hot and low, and at twice the wire load at ss and ff (Ikadro design failures, section 7.8). The passive crossings and twice the load at tt are not yet run on the rebuilt blocks, and the regulator's small-signal decks stop at slow and cold (section 7.10) |
+| Slow supply ramp | With `pll_en` high through a 400 ns supply ramp the start pulses end early, and on the rebuilt blocks the ring node is still at 0.07 V at 500 ns at ss (Ikadro design failures, sections 7.9 and 7.15) |
 | Regulator noise | 16 nV/√Hz against 1.5 nV/√Hz, out of reach after three attempts |
+| Regulator bench at ff | The operating point of the small-signal decks does not converge on the rebuilt reference, so the `ldo` rows have no figure at ff (Ikadro design failures, section 7.14) |
 | Planted faults of the header ring | `header_length` and `dac_mirror` change `analog/dco.sp`, which the model bench no longer runs, so they are not caught there |
 | CI | Not run on a clean clone with the regulated DCO's benches. One corner of the `dco` bench costs about 2400 to 2600 s of CPU and the `model` bench 2900 to 3600 s, so the budget of 250 minutes is not expected to hold |
 

@@ -390,7 +390,7 @@ The bench took 2162, 3231 and 2774 s of CPU at tt, ss and ff, with other simulat
 
 The `dco` bench on the regulated ring was run once at slow and cold (ss, −40 °C, the settings of `make crossings`) with the bench at a38e193 on the first reference, schematic. The ring never oscillated, and the bench stopped with no frequency in its first band window, so every row there has no figure. With the ring held, the regulated node stood at 380 mV 120 ns after `pll_en` against 578 mV at ss, 85 °C, and after the enable it fell to 170 to 280 mV. The first reference did not reach its level at that crossing, which fits the start that latched low in section 7.4. The other three crossings and the doubled-wire runs of the regulated ring have not been run.
 
-On the rebuilt reference and the regulator's start fix (`dco` bench at 54f4c91, schematic, the settings of `make crossings` run by `signoff sim`) the bench meets every row at slow and cold and at fast, hot and low, as listed below. The two passive crossings and the doubled-wire runs have not yet been run on it.
+On the rebuilt reference and the regulator's start fix (`dco` bench at 54f4c91, schematic, the settings of `make crossings` run by `signoff sim`) the bench meets every row at slow and cold and at fast, hot and low, as listed below. The two passive crossings have not yet been run on it. At twice the wire load (`--at wire_scale=2`, 54f4c91) every row holds at ss and ff as well: band 127 reaches 4.59 and 7.93 GHz, band 0 starts at 0.623 and 1.496 GHz, the overlap is 71.4 and 76.6 %, the fine margin 89.3 and 96.3 codes, the DC pushing 0.0067 and 0.0115 % a mV and the stepped pushing 0.0047 and 0.0089 % a mV. The run at tt has not been made.
 
 | Row | Limit | ss, −40 °C | ff, 85 °C, 0.665 V |
 |---|---|---|---|
@@ -445,3 +445,7 @@ The first `model` bench run on the rebuilt blocks (8a1ac98) stopped at tt and ff
 ### 7.14 Regulator bench's operating point at ff
 
 On the rebuilt reference the `ldo` bench stops at ff (54f4c91, schematic): the operating point of its small-signal deck `loop_top` fails in gmin stepping, source stepping and the transient operating point, with NaN on the reference's amplifier node `xvref.ad` and the trouble reported at `vring`. The deck converged at ss (8a1ac98) and at tt (54f4c91), and at ff with the first reference (0ef42c6). A 10 GΩ shunt on every node, a smaller gmin, more iterations and a nodeset of the reference's output did not help. The reference's own bench dropped its noise analysis for the same kind of failure (section 7.4). Open: the reference's operating point needs a cause, most likely in its start circuit, before the bench's rows at ff have figures again.
+
+### 7.15 Slow power-up on the rebuilt blocks
+
+With `pll_en` high through a 400 ns supply ramp (`ldo_long` bench at 54f4c91, ss, schematic) the ring node stands at 0.070 V at 500 ns, 54 mV of regulation error is left, and the amplifier's output sits at 0.56 V, so the run reads as latched. The start pulses of the reference and the regulator run from `en` and end while the supply is still low, as on the first reference (section 7.9). Open: the start pulses need to follow the supply, for example from a supply-good detector, or the product must assert `pll_en` only once the supply is up, which the datasheet must then state.
