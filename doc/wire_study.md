@@ -109,7 +109,7 @@ The overshoot agreement moves from 58, 35 and 5.4 % to 27, 77 and 384 %. Its ave
 
 ### 3.1 Regulated DCO
 
-Since 9e4274e the `dco` bench runs the regulated ring, so the rows dco_low, dco_high, band_overlap and dco_start_top above, taken on the ring on its header at 612ee5c, no longer describe the DCO that the bench judges. The bench also gained the regulated ring's own rows (Ikadro design failures, section 7.7, and the datasheet, section 8.2). The regulated bench costs about 2300 to 2600 s of CPU a corner, and its three doubled-wire runs (`make wire-study WIRE_BENCHES=dco`) have not yet been made, so the study has no figure of the regulated ring at twice the load.
+Since 9e4274e the `dco` bench runs the regulated ring, so the rows dco_low, dco_high, band_overlap and dco_start_top above, taken on the ring on its header at 612ee5c, no longer describe the DCO that the bench judges. The bench also gained the regulated ring's own rows (Ikadro design failures, section 7.7, and the datasheet, section 8.2). The regulated bench costs about 2300 to 2600 s of CPU a corner, and its doubled-wire runs have been made by `signoff sim` at ss and ff only (54f4c91), outside `make wire-study`, so the table above has no row of the regulated ring. Every row holds there (Ikadro design failures, section 7.8).
 
 ## 4 Sensitive nets
 
