@@ -468,7 +468,7 @@ The regulated DCO puts the ring on its own supply node, which a regulator holds 
 
 | Block | Design |
 |---|---|
-| vref | A weak-inversion beta multiplier sets a PTAT current over a kit resistor, and the output branch adds the PTAT drop on a second resistor to the threshold of a diode-connected NMOS, near 0.39 V and nearly flat over temperature. An 8 MΩ, 2 pF filter follows, shorted by a start pulse while a branch three times wider charges it. A buffer with a gain of 1.533 drives vref through a 1024-fin pass device in weak inversion, compensated from the pass gate to the supply. |
+| vref | A weak-inversion beta multiplier sets a PTAT current over a kit resistor, and the output branch adds the PTAT drop on a second resistor to the threshold of a diode-connected NMOS, near 0.39 V and nearly flat over temperature. An 8 MΩ, 2 pF filter follows, shorted by a start pulse so that the 30 µA branch charges it. A buffer with a gain of 1.533 drives vref through a 1024-fin pass device in weak inversion, compensated from the pass gate to the supply. |
 | ldo | A 600 µA LVT amplifier drives a 1536-fin LVT pass device onto the ring node, compensated by 700 fF from its output to the node. A 288 µA floor keeps the loop stable while the ring is held. The tail and DAC biases pass 2 MΩ, 1.5 pF filters, shorted for about 90 ns after `en` (130 ns at ss). |
 | fine DAC (in ldo) | The fine code steers binary sinks of 1 µA a unit between the set node, 105 Ω below vref, and vref itself, so vref carries the same load at every code and a code moves the set point by about 0.105 mV. The unit is the bias line's PTAT current, so the step in millivolts follows a resistor ratio. |
 | dcoreg | The four-stage ring with its bank cut to 9 fF of fixed load and a 1.45 fF unit a phase, with no header and no DAC on its node. |
