@@ -228,7 +228,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - At tt a supply step of 2 mV moves the ring by 21 MHz, past the proportional path's reach, and drops the lock flag.
      - high
      - Not repaired in this DCO: the regulated DCO of the plan, section 7.1, removes it. The model's supply case finds by bisection, to 0.25 mV, the largest step that holds the flag and the smallest that drops it, each way, and the datasheet states them as a limit of this DCO beside the supply tone that the jitter row allows.
-     - ``model`` bench at b4ba2e3 (``supply_hold_*_mv``, ``supply_drop_*_mv``) on the ring on its header: held 1.75, 1.50 and 1.75 mV up and 1.50, 1.50 and 1.75 mV down at tt, ss and ff; model test ``supply_bracket``. The regulated DCO: ``dco`` bench rows ``dco_push_dc`` and ``dco_push_step`` (0.0164 and 0.0132 % a mV at tt at 54f4c91, 0.0081 and 0.0061 at ss and 0.0113 and 0.0087 at ff at 8a1ac98, all met; on the first reference at a38e193 0.029 to 0.174 and 0.038 to 0.095 % a mV, missed), and the ``model`` bench's ``supply_step_hold`` row, a 10 mV step held for 80 µs (on the first reference at 6e1e62e the largest step held was 7, 5 and 3 mV at tt, ss and ff). On the rebuilt blocks the model holds a 10 mV step for the whole 80 µs at ss (``model`` bench at 54f4c91); tt and ff are not yet recorded (``doc/failures.md``, section 7.16).
+     - ``model`` bench at b4ba2e3 (``supply_hold_*_mv``, ``supply_drop_*_mv``) on the ring on its header: held 1.75, 1.50 and 1.75 mV up and 1.50, 1.50 and 1.75 mV down at tt, ss and ff; model test ``supply_bracket``. The regulated DCO: ``dco`` bench rows ``dco_push_dc`` and ``dco_push_step`` (0.0164 and 0.0132 % a mV at tt at 54f4c91, 0.0081 and 0.0061 at ss and 0.0113 and 0.0087 at ff at 8a1ac98, all met; on the first reference at a38e193 0.029 to 0.174 and 0.038 to 0.095 % a mV, missed), and the ``model`` bench's ``supply_step_hold`` row, a 10 mV step held for 80 µs (on the first reference at 6e1e62e the largest step held was 7, 5 and 3 mV at tt, ss and ff). On the rebuilt blocks the model holds a 10 mV step for the whole 80 µs at tt and ss (``model`` bench at 54f4c91); ff stops on the settling fit (``doc/failures.md``, section 7.16).
    * - RV-32
      - The lock point's sub-code offset alone spreads the bandwidth at tt over 4.30 to 9.12 MHz, 0.30 MHz inside the row, and at twice the wire load it falls to 3.93 MHz.
      - high
@@ -263,7 +263,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - With the regulator's reference a low-passed fraction of the supply, the ring still follows the supply below 10 kHz, and the code reaches its rail 4.5 to 12.6 µs after a 10 mV step.
      - high
      - Plan, section 7.1: a supply-independent reference, RC-filtered for noise and precharged at start, a DC pushing row, and an 80 µs supply-step case in the model with the filter in it.
-     - ``vref`` bench at 8a1ac98 at tt, ss and ff: level 0.582, 0.597 and 0.574 V, line 0.0011, 0.0094 and 0.0006 V/V, move 30 to 50 ns after a 10 mV step 0.019, 0.265 and 0.010 mV, start 33, 55 and 24 ns to within 0.5 mV, all rows met; ``dco_push_dc`` 0.0164, 0.0081 and 0.0113 % a mV at tt, ss and ff (``dco`` bench at 54f4c91 and 8a1ac98). The model's 80 µs supply-step row ``supply_step_hold`` was missed on the first reference (6e1e62e) and is met at ss on the rebuilt one (54f4c91), with tt and ff not yet recorded.
+     - ``vref`` bench at 8a1ac98 at tt, ss and ff: level 0.582, 0.597 and 0.574 V, line 0.0011, 0.0094 and 0.0006 V/V, move 30 to 50 ns after a 10 mV step 0.019, 0.265 and 0.010 mV, start 33, 55 and 24 ns to within 0.5 mV, all rows met; ``dco_push_dc`` 0.0164, 0.0081 and 0.0113 % a mV at tt, ss and ff (``dco`` bench at 54f4c91 and 8a1ac98). The model's 80 µs supply-step row ``supply_step_hold`` was missed on the first reference (6e1e62e) and is met at tt and ss on the rebuilt one (54f4c91), while ff stops on the settling fit.
    * - RV-39
      - At ss the ring reaches 4.48 GHz only through the fully-on header, which leaves no headroom for a regulator or for DAC sources in saturation.
      - high

@@ -36,7 +36,7 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 
 Every figure below comes from the schematic (ASAP7 models, stated wire loads, no layout) and names the bench and corner that printed it. Nothing has been extracted, because no analog block is drawn on ASAP7. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 85 °C, passives 20 % high) and ff (0.735 V, −40 °C, passives 20 % low).
 
-The DCO now has a regulated supply node (the `vref`, `ldo` and `dcoreg` blocks), and the `dco` and `model` benches run it, while the transistor loop and the `phases` bench still run the ring on its fully-on header. The loop and model figures of this section were taken on the ring on its header at the commits named. The regulated DCO's own figures follow the DCO tables below and fill the datasheet's section 8, and the model's rows on it are not yet recorded at every corner: at ss the bandwidth row is missed at 10.24 MHz (Ikadro design failures, section 7.16).
+The DCO now has a regulated supply node (the `vref`, `ldo` and `dcoreg` blocks), and the `dco` and `model` benches run it, while the transistor loop and the `phases` bench still run the ring on its fully-on header. The loop and model figures of this section were taken on the ring on its header at the commits named. The regulated DCO's own figures follow the DCO tables below and fill the datasheet's section 8, and the model's rows on it are not yet recorded at every corner: the bandwidth row is missed at 10.85 MHz at tt and 10.24 MHz at ss, and the jitter row is met at 4.24 ps at tt against its 4 ps stretch limit (Ikadro design failures, section 7.16).
 
 The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench at a 4 ps largest step, with the phase loop's gains set from the deck's own DCO gain for 0.13 DCO cycle of correction a cycle of error and Ki = Kp/64. The DCO search runs on the ring's short deck, its preset is corrected by one open-loop walk of the whole deck, and the run starts nine reference cycles after power-up and is cut to 48 reference cycles after the quarter-cycle phase step. Every figure comes from the clean-clone CI run at bf7ecc2.
 

@@ -522,7 +522,7 @@ The items not yet done are listed below.
 
 | Item | State |
 |---|---|
-| Model on the rebuilt blocks | At ss the relock (109 cycles), the peaking (0.515 dB) and the new supply-step row (a 10 mV step held for 80 µs) are met, and the bandwidth row is missed at 10.24 MHz, because the fine range at the 4.0 GHz code is still 12.8 % (Ikadro design failures, section 7.16). At ff the bench stops on the supply step's settling fit, and tt was not complete when this was written. On the first reference the jitter stretch limit was missed at tt (4.11 ps), with the regulator's noise 96 % of the random part (Ikadro loop model, section 4.10) |
+| Model on the rebuilt blocks | At ss the relock (109 cycles), the peaking (0.515 dB) and the new supply-step row (a 10 mV step held for 80 µs) are met, and the bandwidth row is missed at 10.24 MHz, because the fine range at the 4.0 GHz code is still 12.8 % (Ikadro design failures, section 7.16). At tt the relock, peaking, jitter (4.24 ps) and supply-step rows are met, and the bandwidth row is missed at 10.85 MHz with a fine range of 13.5 %, as is the jitter stretch limit of 4 ps. At ff the bench stops on the supply step's settling fit. On the first reference the regulator's noise was 96 % of the jitter's random part (Ikadro loop model, section 4.10) |
 | Crossings and doubled wire loads | Every `dco` row holds at slow and cold, at fast, hot and low, and at twice the wire load at ss and ff (Ikadro design failures, section 7.8). The passive crossings and twice the load at tt are not yet run on the rebuilt blocks, and the regulator's small-signal decks stop at slow and cold (section 7.10) |
 | Slow supply ramp | With `pll_en` high through a 400 ns supply ramp the start pulses end early, and on the rebuilt blocks the ring node is still at 0.07 V at 500 ns at ss (Ikadro design failures, sections 7.9 and 7.15) |
 | Regulator noise | 16 nV/√Hz against 1.5 nV/√Hz, out of reach after three attempts |

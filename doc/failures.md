@@ -454,4 +454,4 @@ With `pll_en` high through a 400 ns supply ramp (`ldo_long` bench at 54f4c91, ss
 
 The `model` bench on the rebuilt reference, the regulator's start fix and Rset of 105 Ω (54f4c91, schematic) gives these figures. At ss the relock takes 109 cycles (8 to 12), the peaking is 0.515 dB, and the new row `supply_step_hold` is met: a 10 mV step either way holds the lock flag for the whole 80 µs. The fast pushing there is 0.17 and 0.14 % a mV up and down with a settling time constant of 4.1 ns, against 0.41 % a mV and 5.9 ns on the first reference. The bandwidth row is still missed at ss, at 10.24 MHz (4.22 to 10.24 MHz over one to two steps and every sub-code offset). The model's fine range at the 4.0 GHz code is 12.8 %, so the cut of Rset did not bring it near the header ring's 9.8 %: the first reference had left the top of the fine range in the regulator's dropout, and with the rebuilt reference the whole swing reaches the ring. Rset near 80 Ω would give about 9.8 %, and has not yet been run.
 
-At ff the bench stopped after its supply runs: the supply step's settling "has no single time constant", because with the rebuilt blocks the fast part at ff is small (0.022 % a mV in the `dco` bench's half cycle after the step) and the residual's first moment came out negative. The fit needs a rule for a step with no measurable fast part. The run at tt had not ended when these were recorded.
+At ff the bench stopped after its supply runs: the supply step's settling "has no single time constant", because with the rebuilt blocks the fast part at ff is small (0.022 % a mV in the `dco` bench's half cycle after the step) and the residual's first moment came out negative. The fit needs a rule for a step with no measurable fast part. At tt (same commit) the relock takes 109 cycles, the peaking is 0.70 dB, a 10 mV step is held for 80 µs with 0.11 % a mV of fast pushing and a 1.1 ns time constant, and the jitter row is met at 4.24 ps, while its stretch limit of 4 ps is missed. The bandwidth row is missed at tt as well, at 10.85 MHz, with a fine range of 13.5 % at the 4.0 GHz code, so `bandwidth_tt` misses too. The bench took 4242 s of CPU at tt on a shared machine.
