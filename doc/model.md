@@ -335,7 +335,7 @@ At tt the regulator's output noise comes from `.noise` on the reference, the reg
 
 The `supply-hold` command steps the supply by 10 mV either way from lock at N = 16 through that response and counts the microseconds that the lock flag and the phase loop hold, up to 80 µs. The project row `supply_step_hold` takes the fewer of the two, with a minimum of 80 µs.
 
-The figures are listed below. They come from the `model` bench at 6e1e62e, run by `signoff sim` at tt and ss, and are model figures on schematic block parameters.
+The figures are listed below. They come from the `model` bench at 6e1e62e, run by `signoff sim` at tt and ss, on the first reference, and are model figures on schematic block parameters. The figures on the rebuilt reference and regulator (54f4c91) are in Ikadro design failures, section 7.16.
 
 | Figure | tt | ss |
 |---|---|---|
