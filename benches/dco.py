@@ -359,8 +359,8 @@ def print_start(data, vdd):
 # Regulated ring
 # ---------------------------------------------------------------------------
 # Three runs, each from the supply ramp with pll_en, and dco_en LEAD later.
-# The lead costs as much CPU a nanosecond as the running ring, since the
-# largest step holds either way, so the sweep is one run. It starts the ring
+# The lead runs at the same largest step as the running ring, so the sweep
+# is one run and shares one lead. It starts the ring
 # at the top band with the start case's 200 ps edge, steps the band through
 # the short sweep at fine 255 from band 0 up, holds one unmeasured cycle
 # while the fine code goes to 0, and steps back down at fine 0, so that

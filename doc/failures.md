@@ -352,7 +352,7 @@ The bench runs with a largest step of 10 ps, since at 20 ps the time step collap
 
 ### 7.5 Cost of the regulated ring in the dco bench
 
-The `dco` bench runs the regulated ring since 9e4274e. Every run starts from the supply ramp with `pll_en` and enables the ring 128 ns later, as the sequencer does, because at ss the regulated node still crept up by 0.4 mV between 90 and 128 ns with the ring held. The largest step of 4 ps holds through that lead as well, so the lead costs about as much CPU a nanosecond as the running ring (2.6 against 2.9 s a nanosecond at ss). The first bench ran four decks, two sweep runs and two supply runs, and took 2315 s of CPU at ss, against 330 to 460 s for the bench of the ring on its header. Fix: the sweep is one run, which saves one lead. The two supply runs each need their own lead, since the DC pushing is read with the reference settled at 10 mV below and above vdd, and the reference's filter takes microseconds. The bench therefore stays at about 2000 to 3200 s a corner, and no cut below that keeps its rows.
+The `dco` bench runs the regulated ring since 9e4274e. Every run starts from the supply ramp with `pll_en` and enables the ring 128 ns later, as the sequencer does, because at ss the regulated node still crept up by 0.4 mV between 90 and 128 ns with the ring held. The largest step of 4 ps holds through that lead, so each run simulates 128 ns more at the ring's step. The first bench ran four decks, two sweep runs and two supply runs. Fix: the sweep is one run with one lead. The two supply runs keep a lead each, since the DC pushing is read with the reference settled at 10 mV below and above vdd, and the reference's filter takes microseconds.
 
 ### 7.6 Fine step behind the supply step
 
