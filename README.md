@@ -36,7 +36,7 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 
 Every figure below comes from the schematic (ASAP7 models, stated wire loads, no layout) and names the bench and corner that printed it. Nothing has been extracted, because no analog block is drawn on ASAP7. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 85 °C, passives 20 % high) and ff (0.735 V, −40 °C, passives 20 % low).
 
-The DCO now has a regulated supply node (the `vref`, `ldo` and `dcoreg` blocks), and the `dco` and `model` benches run it, while the transistor loop and the `phases` bench still run the ring on its fully-on header. The loop and model figures of this section were taken on the ring on its header at the commits named. The regulated DCO's own figures follow the DCO tables below and fill the datasheet's section 8, and the model's rows on it are not yet recorded at every corner: the bandwidth row is missed at 10.85 MHz at tt and 10.24 MHz at ss, and the jitter row is met at 4.24 ps at tt against its 4 ps stretch limit (Ikadro design failures, section 7.16).
+The analog top level `ikadro` carries the ring on its fully-on header (`dco`). The regulated DCO (`vref`, `ldo`, `dcoreg`) is built and measured as separate blocks and is not in the top level. The loop and model figures of this section were taken on the ring on its header at the commits named. The regulated DCO's own figures follow the DCO tables below and fill the datasheet's section 8, and the model's rows on it are not yet recorded at every corner: the bandwidth row is missed at 10.85 MHz at tt and 10.24 MHz at ss, and the jitter row is met at 4.24 ps at tt against its 4 ps stretch limit (Ikadro design failures, section 7.16).
 
 The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench at a 4 ps largest step, with the phase loop's gains set from the deck's own DCO gain for 0.13 DCO cycle of correction a cycle of error and Ki = Kp/64. The DCO search runs on the ring's short deck, its preset is corrected by one open-loop walk of the whole deck, and the run starts nine reference cycles after power-up and is cut to 48 reference cycles after the quarter-cycle phase step. Every figure comes from the clean-clone CI run at bf7ecc2.
 
@@ -69,7 +69,7 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Relock, worst move | 73 cycles (16 to 8) | 111 cycles (8 to 11) | 75 cycles (15 to 14) |
+| Relock, worst move | 73 cycles (16 to 8) | 111 cycles (8 to 11) | 109 cycles (12 to 13) |
 | Bandwidth, least over one to two steps and every sub-code offset | 4.30 MHz (N = 12, one step, 2/8 code) | 4.51 MHz (N = 16, one step, 6/8 code) | 4.45 MHz (N = 8, one step, 5/8 code) |
 | Bandwidth, greatest over one to two steps and every sub-code offset | 9.12 MHz (N = 16, one step, 3/8 code) | 8.74 MHz (N = 16, one step, 2/8 code) | 8.01 MHz (N = 16, one step, 5/8 code) |
 | Peaking, worst over one to two steps and every sub-code offset | 0.52 dB (N = 16, one step, 3/8 code) | 0.52 dB (N = 16, one step, 2/8 code) | 0.53 dB (N = 16, one step, 6/8 code) |
@@ -82,7 +82,7 @@ The loop model is summarised below. Its parameters come from the `model` bench's
 | Noiseless run (limit cycle and fine quantization, not random jitter) | 2.26 ps | | |
 | Random part by source through a linear loop matched to the two-step bandwidth at N = 16 (6.50 MHz) | 0.71 ps: stage PMOS 32 %, cross-coupled pairs 30 %, stage NMOS 27 %, header 5 %, DAC 3 %, reference 3 % | | |
 
-Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at bf7ecc2 of the `model` bench, which took 733, 518 and 591 s of CPU at tt, ss and ff, except the relock row, which is from the clean-clone CI run at b64bac9 after the table repair of a move without lock and the lock flag's clear on a move (Ikadro design failures, sections 4.16 and 4.17; every other model figure was the same in both runs), of which the bandwidth sweep over sub-code offsets, with its search for the lowest trip, takes about 24 s a corner (Ikadro loop model, section 4.3). Every −3 dB point lies far below the lowest trip. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
+Below one step the detector's gain is set by the limit cycle, so the transfer at a quarter and half a step follows the loop's latency rather than the trimmed gains. These figures are reported beside the rows and judged by none. The random part is an estimate: each source's spectrum, from the impulse sensitivity function and `.noise`, is integrated through a linear loop (Kp, Ki = Kp/64 and two cycles of delay) whose gain puts its −3 dB point on the model's two-step bandwidth at N = 16. The bang-bang loop in lock has a higher small-signal gain, so the split overstates the random part. The noisy run is lower than the noiseless one, because the noise dithers the limit cycle. The figures come from the clean-clone CI run at bf7ecc2 of the `model` bench, which took 733, 518 and 591 s of CPU at tt, ss and ff, of which the bandwidth sweep over sub-code offsets, with its search for the lowest trip, takes about 24 s a corner (Ikadro loop model, section 4.3), except the relock row. Its tt and ss figures are from the clean-clone CI run at b64bac9 after the table repair of a move without lock and the lock flag's clear on a move (Ikadro design failures, sections 4.16 and 4.17; every other model figure was the same in both runs). Its ff figure is the worst relock recorded at ff on the present logic: the move from 12 to 13 of the bring-up firmware on the loop model, counted from the write of N to the read that saw the lock flag (`make bringup` at 7d1742b, on the logic bench's DCO tables, without noise). Every −3 dB point lies far below the lowest trip. The jitter by source is plotted in `doc/img/jitter_by_source_tt.png`.
 
 Beside these rows the `model` bench measures the ring's supply pushing at its 4.0 GHz code, 0.264, 0.274 and 0.237 % a millivolt at tt, ss and ff, and runs a ±10 mV supply step, a drift of 32 fine codes either way and a supply tone, without changing any row (Ikadro loop model, sections 4.7 and 4.8). A 10 mV step drops lock at every corner, the relock after −10 mV takes 238 to 254 cycles, past the relock row's 200, and the bandwidth at the new code reaches 13.2 MHz, since the gain is trimmed only at calibration. A drift of 32 codes holds lock but moves the bandwidth to between 3.83 and 10.50 MHz. At tt the jitter row's 5 ps allows a supply tone of 0.235, 0.221, 0.201 and 0.616 mV at 1, 5, 20 and 50 MHz. These figures come from the same CI run, as model figures on schematic block parameters. A bisection to 0.25 mV finds the supply step that the lock flag holds for 2048 cycles: up to +1.75, +1.50 and +1.75 mV and −1.50, −1.50 and −1.75 mV at tt, ss and ff, while a step 0.25 mV larger drops the flag, sets the loss-of-lock error and relocks in 109 to 145 cycles (clean-clone CI run at b64bac9). The ring's pushing of about 10 MHz a millivolt against the proportional path's reach of about 12.6 MHz sets this limit of the unregulated DCO, and the datasheet states it (Ikadro datasheet, section 4.4).
 

@@ -38,6 +38,8 @@ The blocks are listed below.
 | outbuf | Tapered output buffer into a 20 fF clock root, its enable retimed and latched while the clock is low |
 | logic | Sequencer, band search, gain trim, loop selector, frequency loop, PI filter, lock detection and registers, on the reference clock |
 
+The top level `ikadro` instantiates `dco`, and `vref`, `ldo` and `dcoreg` are not in it (section 8).
+
 ### 1.3 Ports
 
 The ports of the analog top level (`ikadro`) are listed below. Every logic-side input reaches its block through a kit buffer.
@@ -146,7 +148,7 @@ The timing of each phase of operation is listed below, in reference cycles of 4 
 | Lock flag after the hand-over | TRACK | 32 cycles | 32 errors of ±1/2 step in a row | Logic |
 | Harmonic check in lock | TRACK | 6 cycles in every 256 | Counter woken, drift compared with four steps | Logic |
 | Enable to lock at N = 16 | | 2159, 2007 and 2135 cycles at tt, ss and ff (8.6, 8.0 and 8.5 µs) | Lock flag set | `model` bench, CI at bf7ecc2 |
-| Move of N, worst of the 72 moves between 8 and 16 | | 73 (16 to 8), 111 (8 to 11) and 109 (8 to 13) cycles at tt, ss and ff | Lock flag held, phase loop running, phase within one step for 64 cycles | `model` bench, CI at 5a617b7 |
+| Move of N, worst of the 72 moves between 8 and 16 | | 73 (16 to 8), 111 (8 to 11) and 109 (12 to 13) cycles at tt, ss and ff | Lock flag held, phase loop running, phase within one step for 64 cycles | `model` bench, CI at b64bac9, at tt and ss; at ff the bring-up firmware's move from 12 to 13, counted to the read that saw the lock flag, `make bringup` at 7d1742b |
 
 ### 2.3 Special cases
 
@@ -180,7 +182,7 @@ Every row of the specification's limits is listed below with its figure at each 
 | dco_high, highest frequency of band 127 | ≥ 4.0 GHz | 6.85 GHz | 4.48 GHz | 10.4 GHz | 0.48 GHz at ss | `dco` bench, CI at bf7ecc2 | schematic |
 | band_overlap, least, share of a fine range | ≥ 25 % | 55.5 % | 48.0 % | 65.0 % | 23.0 points at ss | `dco` bench, CI at bf7ecc2 | schematic |
 | phase_spacing, worst of 20 mismatch seeds at 4.0 GHz | ≤ 4 ps | 1.82 ps | 1.70 ps | 1.94 ps | 2.06 ps at ff | `phases` bench, CI at bf7ecc2 | schematic |
-| relock, worst of 72 moves | ≤ 200 cycles | 73 | 111 | 75 | 89 cycles at ss | `model` bench, CI at b64bac9 | model |
+| relock, worst of 72 moves | ≤ 200 cycles | 73 | 111 | 109 | 89 cycles at ss | `model` bench, CI at b64bac9, at tt and ss; at ff the bring-up firmware's move from 12 to 13 (section 2.4), `make bringup` at 7d1742b | model |
 | bandwidth, one to two TDC steps, every sub-code offset, N = 8, 12 and 16 | 4 to 10 MHz | 4.30 to 9.12 MHz | 4.51 to 8.74 MHz | 4.45 to 8.01 MHz | 0.30 MHz (7.5 %) at tt | `model` bench, CI at bf7ecc2 | model |
 | peaking, same stimuli | ≤ 1.5 dB | 0.52 dB | 0.52 dB | 0.53 dB | 0.97 dB at ff | `model` bench, CI at bf7ecc2 | model |
 | jitter, 10 kHz to 100 MHz at 4.0 GHz | ≤ 5 ps | 2.23 ps | not judged | not judged | 2.77 ps | `model` bench, CI at bf7ecc2 | model, an estimate |
@@ -197,7 +199,7 @@ Every row of the specification's limits is listed below with its figure at each 
 | flow_hold, worst hold slack | ≥ 0 ps | 62.0 ps slow, 20.0 ps fast | | | 20.0 ps | `flow` bench, CI at b64bac9 | flow |
 | flow_route, detailed router violations | 0 | 0 | | | met | `flow` bench, CI at b64bac9 | flow |
 
-The DCO rows above were taken on the ring on its fully-on header, which the transistor loop runs. Since 9e4274e the `dco` bench runs the regulated ring, so dco_low, dco_high, band_overlap and dco_start_top now judge the regulated DCO, whose figures at every corner are in section 8.3. There they are met at tt, ss and ff (0.921, 0.625 and 1.499 GHz at the bottom, 6.18, 4.83 and 8.20 GHz at the top, 70.8, 66.7 and 73.2 % of overlap). The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch was met on the ring on its header, and the model on the regulated DCO is not yet recorded on the rebuilt blocks (section 8.4). The stretch row spur has no figure yet, and stretch rows gate nothing.
+The DCO rows above were taken on the ring on its fully-on header, which the transistor loop runs. Since 9e4274e the `dco` bench runs the regulated ring, so dco_low, dco_high, band_overlap and dco_start_top now judge the regulated DCO, which is not in the top level. The figures in the table are those of the ring that the top level carries. The regulated DCO's figures at every corner are in section 8.3, where these rows are met at tt, ss and ff (0.921, 0.625 and 1.499 GHz at the bottom, 6.18, 4.83 and 8.20 GHz at the top, 70.8, 66.7 and 73.2 % of overlap). The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch was met on the ring on its header, and the model on the regulated DCO is not yet recorded on the rebuilt blocks (section 8.4). The stretch row spur has no figure yet, and stretch rows gate nothing.
 
 ### 3.2 Project rows
 
@@ -464,7 +466,7 @@ The `dac_mirror` figures at every corner come from the fault's run on the `bandw
 
 ### 8.1 Design
 
-The regulated DCO puts the ring on its own supply node, which a regulator holds at a reference that does not depend on the supply (Ikadro architecture, section 7.1). The `dco` bench runs it, so the specification's DCO rows judge it. The transistor loop and the `phases` bench still run the ring on its fully-on header, which the `dco_header` bench measures without rows, until the loop moves onto the regulated DCO. Its three blocks are listed below.
+The regulated DCO puts the ring on its own supply node, which a regulator holds at a reference that does not depend on the supply (Ikadro architecture, section 7.1). The `dco` bench runs it, so the specification's DCO rows judge it, although the top level does not yet carry it. The transistor loop and the `phases` bench still run the ring on its fully-on header, which the `dco_header` bench measures without rows, until the loop moves onto the regulated DCO. Its three blocks are listed below.
 
 | Block | Design |
 |---|---|
