@@ -81,10 +81,10 @@ ldo-start-long:
 	    done; for pid in $$pids; do wait $$pid || status=1; done; \
 	done; grep -H "long_" build/ldo-long/*.log; exit $$status
 
-# Block benches at every corner: the regulated DCO, and the ring on its
-# header with its preset, gain, carry and power figures
+# Block benches at every corner: the ring on its header with its preset,
+# gain, carry and power figures, and the regulated DCO
 corners: all
-	export DCO_DETAIL=1; for bench in dco dco_header counter phases; do \
+	export DCO_DETAIL=1; for bench in dco dco_reg counter phases; do \
 	    for corner in tt ss ff; do \
 	        $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner || exit 1; \
 	    done; \
@@ -95,7 +95,7 @@ corners: all
 # ---------------------------------------------------------------------------
 # Each block's shortest case once at every crossing, outside CI. A run goes
 # in build/crossings/BENCH_CROSSING with its log beside it. Up to
-# CROSSING_JOBS decks run at once, and a dco run counts as two because the
+# CROSSING_JOBS decks run at once, and a dco_reg run counts as two because the
 # bench runs two decks side by side.
 
 CROSSING_JOBS ?= $(shell nproc)
@@ -114,11 +114,11 @@ crossings: export COUNTER_TOP_ff_passives_high = 6.6
 crossings: export COUNTER_CASES                = top
 crossings: export PHASES_SEED                  = aspen
 
-# dco bench, regulated ring
-CROSSING_RUNS := dco/ss_cold
-CROSSING_RUNS += dco/ff_hot_low
-CROSSING_RUNS += dco/ss_passives_low
-CROSSING_RUNS += dco/ff_passives_high
+# dco_reg bench, regulated ring
+CROSSING_RUNS := dco_reg/ss_cold
+CROSSING_RUNS += dco_reg/ff_hot_low
+CROSSING_RUNS += dco_reg/ss_passives_low
+CROSSING_RUNS += dco_reg/ff_passives_high
 
 # output buffer, enable sweep and power-up
 CROSSING_RUNS += outbuf/ss_cold
@@ -160,7 +160,7 @@ crossings: all
 	for run in $(CROSSING_RUNS); do \
 	    bench=$${run%%/*}; crossing=$${run#*/}; name=$${bench}_$$crossing; \
 	    settings=CROSSING_$$crossing; top=COUNTER_TOP_$$crossing; \
-	    need=1; [ $$bench = dco ] && need=2; (( need > $(CROSSING_JOBS) )) && need=$(CROSSING_JOBS); \
+	    need=1; [ $$bench = dco_reg ] && need=2; (( need > $(CROSSING_JOBS) )) && need=$(CROSSING_JOBS); \
 	    while (( free < need )); do reap; done; \
 	    ( COUNTER_TOP_GHZ=$${!top} $(SIGNOFF) sim $(CONFIG) $$bench $${!settings} \
 	          --out $(CROSSING_DIR)/$$name > $(CROSSING_DIR)/$$name.log 2>&1; code=$$?; \

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 
 ROOT       = os.getcwd()
 TOP        = os.path.join(ROOT, "analog/ikadro.sp")
@@ -25,6 +26,7 @@ DONE_MARK  = "bench_run_complete"
 SOLVER     = ".option klu rshunt=1e10 abstol=1e-10 vntol=1e-5 method=trap"
 
 CPU_SECONDS = []             # every ngspice run, failed ones too
+THREAD_RUNS = threading.local()
 
 
 class SimulationError(RuntimeError):
@@ -79,6 +81,11 @@ def cpu_total():
     return sum(CPU_SECONDS)
 
 
+def thread_cpu():
+    """CPU time of the runs that this thread has waited for."""
+    return sum(getattr(THREAD_RUNS, "seconds", []))
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -103,6 +110,7 @@ def finish(workdir, name, process):
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     CPU_SECONDS.append(cpu)
+    THREAD_RUNS.seconds = getattr(THREAD_RUNS, "seconds", []) + [cpu]
     path = os.path.join(workdir, name + ".log")
     with open(path, "a") as handle:
         handle.write(f"\nngspice_cpu_s = {cpu:.2f}\n")

@@ -45,7 +45,7 @@ START_FINE = FINE_MAX
 # sampler that holds a decision slows the ring by several tenths of a
 # percent. The pushing takes the first half with the reference high, the
 # curve the halves with it low. The DAC's bias is still settling in the
-# lead-in before the first reference edge, which moved fine 64 by 0.1 % at
+# pre-roll before the first reference edge, which moved fine 64 by 0.1 % at
 # tt, so only fine 0, with the DAC off, is measured there. Times in ns:
 # (code or supply step, change, measuring from, to).
 CURVE_WINDOWS = ((0, 0.00, 0.75, 1.92), (64, 4.08, 4.25, 4.545), (128, 4.545, 4.715, 5.01),
@@ -358,9 +358,9 @@ def print_start(data, vdd):
 # ---------------------------------------------------------------------------
 # Regulated ring
 # ---------------------------------------------------------------------------
-# Three runs, each from the supply ramp with pll_en, and dco_en LEAD later.
-# The lead runs at the same largest step as the running ring, so the sweep
-# is one run and shares one lead. It starts the ring
+# Three runs, each from the supply ramp with pll_en, and dco_en PREROLL later.
+# The pre-roll runs at the same largest step as the running ring, so the sweep
+# is one run and shares one pre-roll. It starts the ring
 # at the top band with the start case's 200 ps edge, steps the band through
 # the short sweep at fine 255 from band 0 up, holds one unmeasured cycle
 # while the fine code goes to 0, and steps back down at fine 0, so that
@@ -383,18 +383,18 @@ def print_start(data, vdd):
 # the fine curve. Times in ns, those of the supply runs from dco_en's source
 # edge less EN_TIME, a falling reference edge.
 
-LEAD_NS        = dcolib.LEAD * 1e9
+PREROLL_NS     = dcolib.PREROLL * 1e9
 REG_SETTLE     = 2.0         # band change to the sweep window
 REG_START      = 2.7         # dco_en to the first sweep window, past the ring's start and its dip
 REG_SETTLE_MV  = 0.5         # largest change of vring between a window's halves
 STAIR_SETTLE   = 2.15        # fine change to a staircase window, past the next reference edge
-REG_DC         = (LEAD_NS + 8.0, LEAD_NS + 12.0)
-REG_STEP       = {False: LEAD_NS + 12.0, True: LEAD_NS + 32.0}
+REG_DC         = (PREROLL_NS + 8.0, PREROLL_NS + 12.0)
+REG_STEP       = {False: PREROLL_NS + 12.0, True: PREROLL_NS + 32.0}
 REG_FAST       = ((-3.8, -3.38), (0.2, 0.62))
 REG_READ       = (30.0, 50.0)
-REG_PATTERN    = (LEAD_NS + 12.0, LEAD_NS + 16.0)
-REG_FINE_UP    = LEAD_NS + 16.0
-REG_FINE_DOWN  = LEAD_NS + 24.0
+REG_PATTERN    = (PREROLL_NS + 12.0, PREROLL_NS + 16.0)
+REG_FINE_UP    = PREROLL_NS + 16.0
+REG_FINE_DOWN  = PREROLL_NS + 24.0
 REG_TAIL       = 4.0
 REG_GUARD      = 0.25        # half a ring period and the code path, kept off a change
 REG_TAIL_DOWN  = (REG_FINE_DOWN + REG_TAIL, REG_STEP[True] - REG_GUARD)
@@ -428,7 +428,7 @@ def sweep_plan(bands):
     steps += [(band, FINE_MAX, True, 2 if band == bands[0] else 1) for band in bands]
     steps.append((bands[-1], 0, True, 1))
     steps += [(band, 0, True, 2 if band == bands[0] else 1) for band in reversed(bands)]
-    plan = Plan(steps, lead=dcolib.LEAD, settle=reg_ns(REG_SETTLE), start=reg_ns(REG_START),
+    plan = Plan(steps, preroll=dcolib.PREROLL, settle=reg_ns(REG_SETTLE), start=reg_ns(REG_START),
                 enable_ramp=dcolib.START_EDGE / 0.8, whole_steps=True)
     return plan, {0, len(bands) + 1}
 
@@ -438,11 +438,11 @@ def supply_plan(band, code, above):
     above the fine step and then the staircase after it."""
     if not above:
         return Plan([(band, code, True, 16)], stop=reg_ns(read_window(False)[1] + 0.5),
-                    lead=dcolib.LEAD, settle=reg_ns(STAIR_SETTLE))
+                    preroll=dcolib.PREROLL, settle=reg_ns(STAIR_SETTLE))
     steps = [(band, code, True, 4), (band, code + FINE_STEP, True, 2), (band, code, True, 15),
              (band, STAIRCASE[0], True, 2)]
     steps += [(band, fine, True, 1) for fine in STAIRCASE[1:]]
-    return Plan(steps, lead=dcolib.LEAD, settle=reg_ns(STAIR_SETTLE))
+    return Plan(steps, preroll=dcolib.PREROLL, settle=reg_ns(STAIR_SETTLE))
 
 
 def sweep_job(plan):
@@ -496,7 +496,7 @@ def regulated_start(plan, data, vdd):
     regulated node at the end of its first cycle."""
     end = plan.windows[0][4]
     swing = benchlib.mean_between(data["time"], data["v(xtop.vring)"], end - 1e-9, end)
-    return dcolib.start_figures(data, vdd, after=dcolib.LEAD + dcolib.EN_TIME, swing=swing)
+    return dcolib.start_figures(data, vdd, after=dcolib.PREROLL + dcolib.EN_TIME, swing=swing)
 
 
 def regulated_target(table):
@@ -564,7 +564,7 @@ def main_regulated(env, workdir):
         return fail("the regulated ring runs the short sweep and every case")
     bands = list(SHORT_BANDS)
     print(f"note: {env['name']}, regulated ring, short sweep of bands {bands}, dco_en "
-          f"{dcolib.LEAD * 1e9:.0f} ns after pll_en", file=sys.stderr)
+          f"{dcolib.PREROLL * 1e9:.0f} ns after pll_en", file=sys.stderr)
 
     # sweep and start
     try:

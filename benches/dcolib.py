@@ -39,12 +39,12 @@ WHOLE      = DECK == "whole"
 REGULATED  = DECK == "regulated"
 RING_REG   = os.path.join(benchlib.ROOT, "benches/ring_reg.sp")
 
-# On the regulated ring pll_en rises with the supply and dco_en LEAD later,
+# On the regulated ring pll_en rises with the supply and dco_en PREROLL later,
 # 32 reference cycles as the sequencer waits. The regulator's tail and DAC
 # biases charge their filters within its start pulse, about 40 ns at tt,
 # and a ring enabled 24 ns after pll_en started on a node 60 mV low that
-# crept up for 20 ns. Every plan of that deck is shifted by LEAD.
-LEAD       = 128e-9
+# crept up for 20 ns. Every plan of that deck is shifted by PREROLL.
+PREROLL    = 128e-9
 
 CPU_SECONDS = benchlib.CPU_SECONDS
 DONE_MARK  = benchlib.DONE_MARK
@@ -58,31 +58,31 @@ DONE_MARK  = benchlib.DONE_MARK
 # holds a sampler decision, as in the loop. The first step also carries the
 # enable and the ring start.
 
-def change_time(index, lead=0.0):
-    return lead + REF_START + (index + 0.5) * T_REF
+def change_time(index, preroll=0.0):
+    return preroll + REF_START + (index + 0.5) * T_REF
 
 
 class Plan:
-    """lead delays the enable and every change, settle is the wait from a
+    """pre-roll delays the enable and every change, settle is the wait from a
     change to its window, start the wait from the enable, and enable_ramp
     the 0-100 % ramp of dco_en's source. A step of several cycles is
     measured in its last cycle, or over all of them with whole_steps."""
 
-    def __init__(self, steps, stop=None, lead=0.0, settle=SETTLE, start=START,
+    def __init__(self, steps, stop=None, preroll=0.0, settle=SETTLE, start=START,
                  enable_ramp=EDGE, whole_steps=False):
         self.steps = []
         self.windows = []
-        self.lead = lead
+        self.preroll = preroll
         self.enable_ramp = enable_ramp
         slot = 0
         for band, fine, enabled, cycles in steps:
-            begin = 0.0 if slot == 0 else change_time(slot - 1, lead)
+            begin = 0.0 if slot == 0 else change_time(slot - 1, preroll)
             slot += cycles
-            end = change_time(slot - 1, lead)
+            end = change_time(slot - 1, preroll)
             if cycles > 1 and not whole_steps:
                 measure = end - T_REF + settle
             elif begin == 0.0:
-                measure = lead + EN_TIME + start
+                measure = preroll + EN_TIME + start
             else:
                 measure = begin + settle
             # supply current over the last whole cycle where there is one
@@ -130,7 +130,7 @@ def drivers(plan, vdd, whole):
     lines = []
     for net, value_of in sources:
         if net == "dco_en":
-            levels = plan.levels(value_of, plan.lead + EN_TIME, plan.enable_ramp)
+            levels = plan.levels(value_of, plan.preroll + EN_TIME, plan.enable_ramp)
         else:
             levels = plan.levels(value_of)
         lines += benchlib.driver(net, "PWL(" + levels + ")")
@@ -452,6 +452,207 @@ def start_figures(data, vdd, cycles=START_CYCLES, after=EN_TIME, swing=None):
 
 def run_all(workdir, jobs, parallel=2):
     return benchlib.run_all(workdir, jobs, parallel)
+
+
+# ---------------------------------------------------------------------------
+# Shared pre-roll
+# ---------------------------------------------------------------------------
+# Decks that run alike up to a split, with the same supply, enables and
+# first codes, need that stretch simulated once. One run takes it to the
+# split and writes every node voltage there. Each deck then starts at the
+# split, its sources and breakpoints moved back by it and its times moved
+# forward again when read, from an operating point with every node held at
+# those voltages, which leaves only the devices' internal nodes to solve.
+# Without uic, because those internal nodes take no initial condition and
+# would start at 0 V. The split lies half way through the low half of a
+# reference cycle, before the ring's enable, so no node is switching.
+
+def split_time(preroll):
+    """The last instant at or before pre-roll a quarter of a reference cycle
+    ahead of a rising edge of ref_in."""
+    cycles = math.floor((preroll - REF_START + T_REF / 4) / T_REF)
+    split = REF_START + cycles * T_REF - T_REF / 4
+    if split <= REF_START:
+        raise SimulationError("no reference cycle ends before the pre-roll does")
+    return split
+
+
+def source_points(card):
+    """(head, kind, arguments) of a PWL or PULSE source card, or None for
+    a card that is neither."""
+    fields = card.split()
+    if not fields or fields[0][0].upper() != "V" or "(" not in card:
+        return None
+    for kind in ("PWL", "PULSE"):
+        at = card.upper().find(kind + "(")
+        if at > 0 and card.rstrip().endswith(")"):
+            return card[:at], kind, card[at + len(kind) + 1:].rstrip()[:-1].split()
+    raise SimulationError(f"cannot move the source {fields[0]} in time")
+
+
+def moved_source(card, split):
+    """A PWL or PULSE card with split taken off its times. The level at the
+    split must be held there, not ramping."""
+    found = source_points(card)
+    if found is None:
+        return card
+    head, kind, args = found
+    name = card.split()[0]
+    if kind == "PULSE":
+        low, high, delay, rise, fall, width, period = args
+        delay, rise, fall, width, period = (float(v) for v in (delay, rise, fall, width, period))
+        if split < delay:
+            return f"{head}PULSE({low} {high} {delay - split:.6g} {rise:.6g} {fall:.6g} " \
+                   f"{width:.6g} {period:.6g})"
+        phase = (split - delay) % period
+        if phase < rise + width + fall:
+            raise SimulationError(f"{name} is not low at the split")
+        return f"{head}PULSE({low} {high} {period - phase:.6g} {rise:.6g} {fall:.6g} " \
+               f"{width:.6g} {period:.6g})"
+    if len(args) % 2:
+        raise SimulationError(f"{name} has an odd PWL list")
+    points = [(float(args[i]), args[i + 1]) for i in range(0, len(args), 2)]
+    before = [point for point in points if point[0] <= split]
+    after = [point for point in points if point[0] > split]
+    if not before:
+        raise SimulationError(f"{name} starts after the split")
+    level = before[-1][1]
+    if after and after[0][1] != level:
+        raise SimulationError(f"{name} is ramping across the split")
+    moved = [(0.0, level)] + [(time - split, value) for time, value in after]
+    return f"{head}PWL(" + " ".join(f"{time:.6g} {value}" for time, value in moved) + ")"
+
+
+def held_source(card, split):
+    """A card as it runs up to the split: PWL points past it left out."""
+    found = source_points(card)
+    if found is None or found[1] != "PWL":
+        return card
+    head, _, args = found
+    points = [(args[i], args[i + 1]) for i in range(0, len(args), 2)
+              if float(args[i]) <= split]
+    return f"{head}PWL(" + " ".join(f"{time} {value}" for time, value in points) + ")"
+
+
+def body(text):
+    """A deck's cards from its second up to its control block."""
+    found = cards(text)
+    end = next(i for i, card in enumerate(found) if card.startswith(".save"))
+    return found[1:end]
+
+
+def preroll_of(text, split):
+    """What a deck runs up to the split, to compare decks that share it."""
+    return [held_source(card, split) for card in body(text) if not card.startswith("*")]
+
+
+def preroll_deck(title, text, split):
+    """The deck run to the split, every node voltage written there."""
+    lines = [f"* {title}", *body(text), "",
+             ".control",
+             f"tran 1p {split:.6g} {split - 0.05e-9:.6g} {STEP:.4g} uic",
+             "set filetype=ascii",
+             f"write {title}.raw",
+             f"echo {benchlib.DONE_MARK}",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_state(path):
+    """Node voltages at the last point of an ASCII raw file."""
+    if not os.path.exists(path):
+        raise SimulationError(f"missing state file {path}")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path}: not an ASCII raw file") from error
+    variables = [line.split() for line in lines[start:start + count]]
+    if any(len(fields) != 3 for fields in variables):
+        raise SimulationError(f"{path}: unreadable variable list")
+    numbers = []
+    for line in lines[values:]:
+        fields = line.split()
+        if not fields:
+            continue
+        numbers.append(float(fields[-1]))
+    if len(numbers) < count or len(numbers) % count:
+        raise SimulationError(f"{path}: {len(numbers)} values for {count} variables")
+    last = numbers[-count:]
+    state = {}
+    for (_, name, kind), value in zip(variables, last):
+        if kind != "voltage" or "#" in name:
+            continue
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        state[name] = value
+    return state
+
+
+class PreRoll:
+    """A run pre-roll: its split, the path of its initial conditions, and what
+    the decks that start from it must run up to the split."""
+
+    def __init__(self, split, initial, shared):
+        self.split, self.initial, self.shared = split, initial, shared
+
+
+def run_preroll(workdir, title, texts, split):
+    """Runs the pre-roll that every text shares and returns it. Texts that
+    differ before the split are refused."""
+    shared = preroll_of(texts[0], split)
+    for text in texts[1:]:
+        if preroll_of(text, split) != shared:
+            raise SimulationError(f"{title}: the decks differ before the split")
+    benchlib.run(workdir, title, preroll_deck(title, texts[0], split))
+    state = read_state(os.path.join(workdir, title + ".raw"))
+    if not state:
+        raise SimulationError(f"{title}: no node voltages at the split")
+    path = os.path.join(workdir, title + ".ic")
+    with open(path, "w") as handle:
+        handle.write(f"* node voltages at {split * 1e9:.4f} ns, from {title}\n")
+        for name, value in sorted(state.items()):
+            handle.write(f".ic v({name})={value:.9g}\n")
+    return PreRoll(split, path, shared)
+
+
+def from_preroll(text, split, initial):
+    """A deck that starts at the split from the pre-roll's node voltages."""
+    found = cards(text)
+    control = next(i for i, card in enumerate(found) if card.startswith(".save"))
+    moved = [found[0]] + [moved_source(card, split) for card in found[1:control]]
+    tail = []
+    for card in found[control:]:
+        if card.startswith("tran "):
+            fields = card.split()
+            if fields[-1] != "uic":
+                raise SimulationError("a deck to start from a pre-roll must run from uic")
+            fields[2] = f"{float(fields[2]) - split:.6g}"
+            card = " ".join(fields[:-1])
+        tail.append(card)
+    return "\n".join(moved + [f".include {initial}"] + tail)
+
+
+def run_from_preroll(workdir, jobs, preroll, parallel=2):
+    """run_all on decks that start at the pre-roll's split, their times read
+    back from time zero of the pre-roll."""
+    split = preroll.split
+    for name, text, _ in jobs:
+        if preroll_of(text, split) != preroll.shared:
+            raise SimulationError(f"{name}: the deck differs from its pre-roll before the split")
+    moved = [(name, from_preroll(text, split, preroll.initial), stop - split)
+             for name, text, stop in jobs]
+    results = benchlib.run_all(workdir, moved, parallel)
+    for data in results.values():
+        times = [time + split for time in data["time"]]
+        for key, column in list(data.items()):
+            if column is data["time"] and key != "time":
+                data[key] = times
+        data["time"] = times
+    return results
 
 
 read_data = benchlib.read_data

@@ -27,7 +27,7 @@ from dcolib import FINE_MAX, FINE_MID, Plan, SimulationError  # noqa: E402
 # period in it holds the next edge.
 
 MODES        = ("full", "dc", "long")
-ENABLE_LEAD  = 128e-9
+PREROLL      = 128e-9
 TOP_CASE     = (dcolib.BANDS - 1, FINE_MAX)
 LOW_CASE     = (0, 0)
 TOP_CYCLES   = 10
@@ -59,7 +59,7 @@ RING_METER   = "v.xtop.vm_ring"
 
 def run_plan():
     return Plan([(*TOP_CASE, True, TOP_CYCLES), (*LOW_CASE, True, LOW_CYCLES)],
-                lead=ENABLE_LEAD)
+                preroll=PREROLL)
 
 
 def supply_line(vdd):
@@ -144,7 +144,7 @@ def run_figures(data, vdd):
     figures["latched"] = bool(stuck) or final is None
     figures["ring_start"] = None
     if final is not None and before is not None and abs(before / final - 1) <= SETTLED:
-        enable = ENABLE_LEAD + dcolib.EN_TIME + dcolib.EDGE / 2
+        enable = PREROLL + dcolib.EN_TIME + dcolib.EDGE / 2
         samples = [s for s in regmeas.window_frequency(edges, dcolib.T_REF, enable)
                    if s[0] <= TOP_WINDOW[1]]
         ring_settled = regmeas.settle_into(samples, final, START_BAND, enable)
@@ -178,7 +178,7 @@ LONG_CHECK   = (464e-9, 480e-9)
 
 
 def long_deck(vdd):
-    plan = Plan([(*TOP_CASE, True, 1)], lead=ENABLE_LEAD, stop=LONG_STOP)
+    plan = Plan([(*TOP_CASE, True, 1)], preroll=PREROLL, stop=LONG_STOP)
     text = dcolib.deck("ldo_long", plan, [f"v({AMP_OUT})", f"v({SET_NODE})"], whole=False,
                        regulated=True)
     steady = benchlib.supply()[0]
@@ -196,7 +196,7 @@ def following(line, vdd):
         return line
     ramp = f"PWL(0 0 {LONG_RAMP:.6g} {vdd:.6g})"
     if fields[0] == "Vdco_en":
-        rise = ENABLE_LEAD + dcolib.EN_TIME
+        rise = PREROLL + dcolib.EN_TIME
         level = vdd * (rise + dcolib.EDGE) / LONG_RAMP
         ramp = (f"PWL(0 0 {rise:.6g} 0 {rise + dcolib.EDGE:.6g} {level:.6g} "
                 f"{LONG_RAMP:.6g} {vdd:.6g})")
@@ -233,7 +233,7 @@ def long_start(workdir, vdd):
 # LDO_MODE=dc runs only the regulator's start from the supply ramp, with
 # its bias and reference, on a resistor that draws the top band's current,
 # and prints the error between the ring node and the set point at the end
-# of the enable lead. It is the short row's bench. An operating point
+# of the enable pre-roll. It is the short row's bench. An operating point
 # alone would not do, since a loop with its inputs swapped has the same
 # balanced point and only a transient leaves it.
 

@@ -40,14 +40,14 @@ NOISE_OFFSETS = (1e5, 1e6, 1e7)
 
 EXTRA_SAVES = ("v(ref_in)", "v(ref)", "v(dco_en)")
 
-# On the regulated ring (DCO_DECK=regulated) every plan starts dcolib.LEAD
+# On the regulated ring (DCO_DECK=regulated) every plan starts dcolib.PREROLL
 # after pll_en, and every code is held two reference cycles, since a band or
 # fine step moves the regulated node and settles over about 2 ns. Each step
 # is still measured over its last whole cycle, as on the header ring, so the
 # samplers' slowing while they hold a decision weighs the same in both. The
 # lag's second line then starts a cycle after the change.
 REGULATED   = dcolib.REGULATED
-LEAD        = dcolib.LEAD if REGULATED else 0.0
+PREROLL     = dcolib.PREROLL if REGULATED else 0.0
 STEP_CYCLES = 2 if REGULATED else 1
 LAG_SETTLED = (T_REF + 0.3e-9, 2 * T_REF - 0.2e-9)
 
@@ -57,6 +57,7 @@ class ModelError(RuntimeError):
 
 
 cpu_total = benchlib.cpu_total
+thread_cpu = benchlib.thread_cpu
 
 
 # ---------------------------------------------------------------------------
@@ -86,7 +87,7 @@ def code_windows(plan):
     first step's window starts once the ring runs."""
     windows = []
     for band, fine, _, _, end, _ in plan.windows:
-        begin = max(end - T_REF + WINDOW_SKIP, plan.lead + dcolib.EN_TIME + dcolib.START)
+        begin = max(end - T_REF + WINDOW_SKIP, plan.preroll + dcolib.EN_TIME + dcolib.START)
         windows.append((band, fine, begin, end))
     return windows
 
@@ -166,10 +167,10 @@ def band_plan():
     if REGULATED:
         return Plan(START_PREFIX
                     + [(band, FINE_MID, True, cycles) for band in reversed(flip_bands())]
-                    + [(BASE_BAND, FINE_MID, True, cycles)], lead=LEAD)
+                    + [(BASE_BAND, FINE_MID, True, cycles)], preroll=PREROLL)
     return Plan([(BASE_BAND, FINE_MID, True, 2)]
                 + [(band, FINE_MID, True, cycles) for band in flip_bands()]
-                + [(CHECK_BAND, FINE_MID, True, cycles)], lead=LEAD)
+                + [(CHECK_BAND, FINE_MID, True, cycles)], preroll=PREROLL)
 
 
 def fine_plan(band):
@@ -181,7 +182,7 @@ def fine_plan(band):
     plan = Plan(START_PREFIX
                 + [(band, FINE_MID, True, cycles + 1), (band, 0, True, cycles),
                    (band, FINE_MAX, True, cycles), (band, FINE_MID - 1, True, cycles),
-                   (band, FINE_MID - 1, False, 1)], lead=LEAD)
+                   (band, FINE_MID - 1, False, 1)], preroll=PREROLL)
     plan.prefix = len(START_PREFIX)
     plan.prefix_cycles = sum(step[3] for step in START_PREFIX)
     return plan
@@ -189,7 +190,7 @@ def fine_plan(band):
 
 def held_change(plan):
     """The change instant one cycle into the fine run's held step."""
-    return dcolib.change_time(sum(step[3] for step in START_PREFIX), plan.lead)
+    return dcolib.change_time(sum(step[3] for step in START_PREFIX), plan.preroll)
 
 
 def lag_after():
@@ -203,9 +204,27 @@ def swing_of(data, vdd, begin, end):
     return benchlib.mean_between(data["time"], data["v(xtop.vring)"], begin, end)
 
 
-def run_plan(workdir, name, plan):
+def run_plan(workdir, name, plan, preroll=None):
+    """One table run, from the shared pre-roll's split where pre-roll is given as
+    (split, initial conditions)."""
     job = (name, dcolib.deck(name, plan, EXTRA_SAVES), plan.stop)
-    return dcolib.run_all(workdir, [job], parallel=1)[name]
+    if preroll is None:
+        return dcolib.run_all(workdir, [job], parallel=1)[name]
+    return dcolib.run_from_preroll(workdir, [job], preroll, parallel=1)[name]
+
+
+# On the regulated ring both table runs hold band 0 at mid-scale through the
+# pre-roll and the ring's start, so the pre-roll is run once for both, up to its
+# split before the enable.
+TABLE_PREROLL = "table_preroll"
+
+
+def table_preroll(workdir, bands, fines):
+    if not REGULATED:
+        return None
+    split = dcolib.split_time(PREROLL)
+    texts = [dcolib.deck(TABLE_PREROLL, plan, EXTRA_SAVES) for plan in (bands, fines)]
+    return dcolib.run_preroll(workdir, TABLE_PREROLL, texts, split)
 
 
 def bit_weights(periods, alpha=1.0):
@@ -431,7 +450,9 @@ def dco_runs(workdir, vdd, side_job=None):
     run and its result is returned with the figures."""
     benchlib.write_spiceinit(workdir)
     bands = band_plan()
-    band_data = run_plan(workdir, "table_bands", bands)
+    # The fine run's band is not yet known, and does not change its pre-roll.
+    preroll = table_preroll(workdir, bands, fine_plan(CHECK_BAND))
+    band_data = run_plan(workdir, "table_bands", bands, preroll)
     figures = band_figures(band_data, bands, vdd)
     figures["refrx_delay"] = refrx_delay(band_data, vdd)
     band = nearest_band(figures["base"], figures["weights"], figures["alpha"], TARGET_HZ)
@@ -441,7 +462,7 @@ def dco_runs(workdir, vdd, side_job=None):
     if side_job is not None:
         worker = threading.Thread(target=lambda: side.update(result=guarded(side_job, band_data)))
         worker.start()
-    fine_data = run_plan(workdir, "table_fine", fines)
+    fine_data = run_plan(workdir, "table_fine", fines, preroll)
     if side_job is not None:
         worker.join()
         if isinstance(side.get("result"), Exception):
@@ -450,7 +471,7 @@ def dco_runs(workdir, vdd, side_job=None):
     # The regulated ring starts at the bottom band, whose p0 edges that fix
     # the phase line outrun the first reference edge, so its window runs to
     # the start step's end.
-    until = dcolib.REF_START if not REGULATED else dcolib.change_time(fines.prefix_cycles - 1, fines.lead)
+    until = dcolib.REF_START if not REGULATED else dcolib.change_time(fines.prefix_cycles - 1, fines.preroll)
     figures.update(start_figures(fine_data, vdd, until))
 
     f = fine["f"]
@@ -563,10 +584,10 @@ def pushing(workdir, vdd, band, fine):
 # the read window taken off. Its area S and first moment M give the time
 # constant M / S and the initial part S^2 / M of a single exponential.
 
-SUPPLY_STEP   = dcobench.LEAD_NS + 12.0                       # ns, supply step in both runs
-SUPPLY_DC     = (dcobench.LEAD_NS + 8.0, dcobench.LEAD_NS + 12.0)  # ns, offset supply, settled
-SUPPLY_FAST   = ((dcobench.LEAD_NS + 8.2, dcobench.LEAD_NS + 8.62),
-                 (dcobench.LEAD_NS + 12.2, dcobench.LEAD_NS + 12.62))
+SUPPLY_STEP   = dcobench.PREROLL_NS + 12.0                       # ns, supply step in both runs
+SUPPLY_DC     = (dcobench.PREROLL_NS + 8.0, dcobench.PREROLL_NS + 12.0)  # ns, offset supply, settled
+SUPPLY_FAST   = ((dcobench.PREROLL_NS + 8.2, dcobench.PREROLL_NS + 8.62),
+                 (dcobench.PREROLL_NS + 12.2, dcobench.PREROLL_NS + 12.62))
 SUPPLY_TRACE  = 24e-9        # step to the end of the settling trace
 SUPPLY_READ   = (16.0, 24.0) # ns after the step, the level the step settles to
 SUPPLY_CYCLES = 10           # code held past the trace's end
@@ -577,7 +598,7 @@ def supply_jobs(band, code):
     for above in (False, True):
         offset = dcobench.PUSH_MV * 1e-3 * (1 if above else -1)
         stop = dcobench.reg_ns(SUPPLY_STEP) + SUPPLY_TRACE + 0.5e-9
-        plan = Plan([(band, code, True, SUPPLY_CYCLES)], stop=stop, lead=dcolib.LEAD,
+        plan = Plan([(band, code, True, SUPPLY_CYCLES)], stop=stop, preroll=dcolib.PREROLL,
                     settle=dcobench.reg_ns(dcobench.STAIR_SETTLE))
         name = f"supply_{'above' if above else 'below'}"
         supply = [(0.0, offset), (dcobench.reg_ns(SUPPLY_STEP), 0.0)]
@@ -613,9 +634,9 @@ def supply_path(workdir, env, band, code):
     and initial pushing."""
     vdd = env["vdd"]
     jobs, names = supply_jobs(band, code)
-    before = cpu_total()
+    before = thread_cpu()
     results = dcolib.run_all(workdir, jobs)
-    spent = cpu_total() - before
+    spent = thread_cpu() - before
     runs = {above: results[names[above]] for above in (False, True)}
     edges = {above: dcolib.merged_edges(runs[above], vdd) for above in (False, True)}
 
@@ -674,7 +695,7 @@ NOISE_REPORT = (1e4, 1e5, 1e6, 1e7, 1e8)
 def regulator_noise(workdir, env, dco):
     fine = dco["fine"]
     code = int(round(dco["fine_exact"]))
-    before = cpu_total()
+    before = thread_cpu()
     capacitance = regnoise.ring_capacitance(workdir, env, dco["band"], fine["vring_mid"])
     node, frequencies, density = regnoise.output_noise(workdir, env, fine["vring_mid"],
                                                        fine["ring_current"], capacitance, code)
@@ -688,7 +709,7 @@ def regulator_noise(workdir, env, dco):
     return {"node": node, "capacitance": capacitance, "white_v2": white, "flicker_v2": flicker,
             "miss": miss, "white": share * white / 2, "flicker": share * flicker / 2, "f0": f0,
             "density": {f: regnoise.density_at(frequencies, density, f) for f in NOISE_REPORT},
-            "cpu": cpu_total() - before}
+            "cpu": thread_cpu() - before}
 
 
 def regulated_noise(ring, regulator):
@@ -1000,8 +1021,8 @@ def ref_noise(workdir, env):
 
 def dco_noise(workdir, env, band, fine, f_hz, current):
     if REGULATED:
-        method = noiselib.Method(**NOISE_METHOD, regulated=True, lead=LEAD,
-                                 settle=LEAD + noiselib.Method().settle)
+        method = noiselib.Method(**NOISE_METHOD, regulated=True, preroll=PREROLL,
+                                 settle=PREROLL + noiselib.Method().settle)
     else:
         method = noiselib.Method(**NOISE_METHOD)
     result = noiselib.phase_noise(band, fine, f_hz, workdir, env["vdd"], method, current)
@@ -1053,20 +1074,40 @@ def measure(workdir, env, noise=True):
 
     figures = {"dco": dco, "thresholds": dco["side"], "noise": None, "supply": None,
                "regulator": None, "spent": spent}
+    # The supply runs go beside the noise runs, which need nothing from them.
+    supply = {}
+    worker = None
     if REGULATED:
-        figures["supply"] = supply_path(workdir, env, dco["band"], int(round(dco["fine_exact"])))
+        code = int(round(dco["fine_exact"]))
+        worker = threading.Thread(target=lambda: supply.update(
+            result=guarded(lambda _: supply_path(workdir, env, dco["band"], code), None)))
+        worker.start()
+    try:
+        if noise:
+            noise_runs(workdir, env, dco, figures, spent)
+    finally:
+        if worker is not None:
+            worker.join()
+    if worker is not None:
+        if isinstance(supply["result"], Exception):
+            raise supply["result"]
+        figures["supply"] = supply["result"]
         spent["supply"] = figures["supply"]["cpu"]
-    if not noise:
-        return figures
+    return figures
 
-    before = cpu_total()
+
+def noise_runs(workdir, env, dco, figures, spent):
+    """The reference receiver's noise and the ring's, and on the regulated
+    ring the regulator's beside it."""
+
+    before = thread_cpu()
     jitter, gain, rms = ref_noise(workdir, env)
-    spent["ref_noise"] = cpu_total() - before
+    spent["ref_noise"] = thread_cpu() - before
 
-    before = cpu_total()
+    before = thread_cpu()
     band, fine = dco["band"], int(round(dco["fine_exact"]))
     figures["noise"] = dco_noise(workdir, env, band, fine, TARGET_HZ, dco["supply_current"])
-    spent["noise"] = cpu_total() - before
+    spent["noise"] = thread_cpu() - before
     if REGULATED:
         figures["regulator"] = regulator_noise(workdir, env, dco)
         spent["regulator_noise"] = figures["regulator"]["cpu"]

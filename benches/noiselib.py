@@ -43,17 +43,17 @@ def code_levels(band, fine, vdd):
     return levels
 
 
-def transient_drivers(band, fine, vdd, stop, whole=True, lead=0.0):
+def transient_drivers(band, fine, vdd, stop, whole=True, preroll=0.0):
     """Codes and enables from PWL sources behind 100 ohm, as the logic
     drives the top level. The DCO enable comes after the supply ramp, and
-    lead later still."""
+    pre-roll later still."""
     lines = benchlib.supply()
     pulse = refsource.reference_pwl(REF_START, stop, REF_SWING, REF_EDGE)
     lines += [f"Vref     ref_s 0 {pulse}", "Rref     ref_s ref_in {50*res_spread}"]
     levels = code_levels(band, fine, vdd)
     levels["dco_en"] = vdd
     for net, level in levels.items():
-        start = lead + EN_TIME if net == "dco_en" else 0.0
+        start = preroll + EN_TIME if net == "dco_en" else 0.0
         if level and start:
             text = f"PWL(0 0 {start:.4g} 0 {start + RAMP:.4g} {level:.4g})"
         elif level:
@@ -82,10 +82,10 @@ def kick_source(name, node, kicks, width, scale):
 
 
 def transient_deck(title, band, fine, stop, step, kicks=None, width=4e-12, scale=1.0,
-                   whole=True, regulated=False, lead=0.0):
+                   whole=True, regulated=False, preroll=0.0):
     """kicks: {node: [(time, weight), ...]}, scale in coulombs a unit weight.
     whole takes the whole top level, otherwise the ring's short deck, and
-    regulated the short deck of the ring on its regulator, enabled lead
+    regulated the short deck of the ring on its regulator, enabled pre-roll
     after the supply."""
     env = corner()
     vdd = env["vdd"]
@@ -95,7 +95,7 @@ def transient_deck(title, band, fine, stop, step, kicks=None, width=4e-12, scale
     lines = [
         *benchlib.heading(title, env, ring),
         "",
-        *transient_drivers(band, fine, vdd, stop, whole, lead),
+        *transient_drivers(band, fine, vdd, stop, whole, preroll),
         "",
         *(benchlib.top_instance() if whole else benchlib.ring_instance()),
         "",
@@ -398,8 +398,8 @@ class Method:
         self.bias_points  = 32
         self.sweep        = (2, 1e4, 1e9)   # .noise points a decade, start, stop
         self.whole        = True         # whole top level, or the ring's short deck
-        self.regulated    = False        # the ring on its regulator, enabled lead later
-        self.lead         = 0.0
+        self.regulated    = False        # the ring on its regulator, enabled pre-roll later
+        self.preroll      = 0.0
         for key, value in changes.items():
             if not hasattr(self, key):
                 raise AttributeError(f"no phase noise setting {key}")
@@ -559,13 +559,13 @@ def isf_pair(band, fine, series, kicks, stop, step, period, workdir, vdd, method
         return m.kick_share * c_estimate * vdd
 
     reference = transient_deck("isf_reference", band, fine, stop, step, series, m.kick_width, 0.0,
-                               m.whole, m.regulated, m.lead)
+                               m.whole, m.regulated, m.preroll)
     if current is None:
         ref_data = run_transient(workdir, "isf_reference", reference, stop)
     else:
         charge = kick_charge(current)
         kicked = transient_deck("isf_kicked", band, fine, stop, step, series, m.kick_width, charge,
-                                m.whole, m.regulated, m.lead)
+                                m.whole, m.regulated, m.preroll)
         ref_data, kick_data = run_transients(workdir, [("isf_reference", reference, stop),
                                                        ("isf_kicked", kicked, stop)])
     ref_edges = node_edges(ref_data, vdd, 1.5e-9)
@@ -583,7 +583,7 @@ def isf_pair(band, fine, series, kicks, stop, step, period, workdir, vdd, method
     if current is None:
         charge = kick_charge(supply)
         kicked = transient_deck("isf_kicked", band, fine, stop, step, series, m.kick_width, charge,
-                                m.whole, m.regulated, m.lead)
+                                m.whole, m.regulated, m.preroll)
         kick_data = run_transient(workdir, "isf_kicked", kicked, stop)
     rows, c_node = measure_isf(kicks, charge, period, ref_data, kick_data, vdd, m)
     return ref_data, kick_data, (ref_edges, period, supply * vdd, charge, rows, c_node)

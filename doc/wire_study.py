@@ -27,7 +27,7 @@ SCALE   = 2
 
 # Longest first, from the CI run's CPU a corner. A bench not named here runs
 # after these, by its configured minutes.
-LONGEST = ["loop", "model", "dco", "phases"]
+LONGEST = ["model_reg", "dco_reg", "loop", "model", "dco", "phases"]
 
 
 class StudyError(RuntimeError):

@@ -24,7 +24,7 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 | bias | `analog/bias.sp` | beta-multiplier current reference for the DAC |
 | vref | `analog/vref.sp` | supply-independent reference for the ring's regulator, filtered, precharged and buffered |
 | ldo | `analog/ldo.sp` | ring supply regulator with the fine-code current DAC into its series resistor |
-| dcoreg | `analog/dcoreg.sp` | the ring with the cut bank on the regulated node, run by the `dco` bench |
+| dcoreg | `analog/dcoreg.sp` | the ring with the cut bank on the regulated node, run by the `dco_reg` and `model_reg` benches |
 | outbuf | `analog/outbuf.sp` | tapered output buffer into a 20 fF clock root, its enable retimed and latched while the clock is low |
 | top level | `analog/ikadro.sp` | blocks, phase buffers, kit-cell code drivers and wire loads |
 | logic | `rtl/*.sv` | sequencer, band search, gain trim, loop selector, frequency loop, PI filter, lock detection and registers |
@@ -36,7 +36,7 @@ Ikadro is a 2.0 to 4.0 GHz all-digital clock generator for an edge SoC, designed
 
 Every figure below comes from the schematic (ASAP7 models, stated wire loads, no layout) and names the bench and corner that printed it. Nothing has been extracted, because no analog block is drawn on ASAP7. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 85 °C, passives 20 % high) and ff (0.735 V, −40 °C, passives 20 % low).
 
-The analog top level `ikadro` carries the ring on its fully-on header (`dco`). The regulated DCO (`vref`, `ldo`, `dcoreg`) is built and measured as separate blocks and is not in the top level. The loop and model figures of this section were taken on the ring on its header at the commits named. The regulated DCO's own figures follow the DCO tables below and fill the datasheet's section 8, and the model's rows on it are not yet recorded at every corner: the bandwidth row is missed at 10.85 MHz at tt and 10.24 MHz at ss, and the jitter row is met at 4.24 ps at tt against its 4 ps stretch limit (Ikadro design failures, section 7.16).
+The analog top level `ikadro` carries the ring on its fully-on header (`dco`). The regulated DCO (`vref`, `ldo`, `dcoreg`) is built and measured as separate blocks and is not in the top level. The specification's rows therefore judge the ring that the top level carries, through the `dco` and `model` benches, and the regulated DCO is held to rows of the project's own configuration, through the `dco_reg` and `model_reg` benches, which repeat the specification's DCO and loop rows on it. The loop and model figures of this section were taken on the ring on its header at the commits named. The regulated DCO's own figures follow the DCO tables below and fill the datasheet's section 8. On the model, the regulated ring misses the bandwidth row's limits at 10.85 MHz at tt and 10.24 MHz at ss (`model_reg_bandwidth`), and meets the jitter row at 4.24 ps at tt against its 4 ps stretch limit (Ikadro design failures, section 7.16).
 
 The closed loop at N = 16, with every analog block on transistors and the logic in `d_cosim`, is summarised below. Each run is the whole transistor run of the `loop` bench at a 4 ps largest step, with the phase loop's gains set from the deck's own DCO gain for 0.13 DCO cycle of correction a cycle of error and Ki = Kp/64. The DCO search runs on the ring's short deck, its preset is corrected by one open-loop walk of the whole deck, and the run starts nine reference cycles after power-up and is cut to 48 reference cycles after the quarter-cycle phase step. Every figure comes from the clean-clone CI run at bf7ecc2.
 
@@ -124,7 +124,7 @@ Six planted faults show that the benches catch a slip that a designer could make
 
 The longer header conducts less, so the DAC's share of the ring's supply and the fine range grow by half, and the least one-step bandwidth falls below 4 MHz (3.74 MHz at ss and 4.28 MHz at ff in CI at f3e03b5, when the fault ran every corner). The DAC's sources have only the header's drop across them, so the mirror's fourfold bias raised the DCO gain at the 4.0 GHz code by 31 % alone, the gain trim took it up, and the bandwidth row stays met, against 4.30, 4.51 and 4.45 MHz without the fault. Under this fault the model bench's threshold deck used to stop at ff on a collapsed time step, and since its repair (Ikadro design failures, section 4.18) the model bench runs at every corner with and without it. The layout fault's build runs on the copy's routed block (the copy carries `build/flow`), and the flow bench then redoes only the fill and the final report.
 
-The DCO on its fully-on header, which the transistor loop still runs, is summarised below. Its figures come from the `dco` bench as it stood at the commits named, which is now the rowless `dco_header` bench, while the `dco` bench and its rows run the regulated ring (next table). The range and overlap come from the short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7, and every block's shortest case there in section 5.1.
+The DCO on its fully-on header, which the top level and the transistor loop carry, is summarised below. Its figures come from the `dco` bench at the commits named. The range and overlap come from the short sweep (bands 0, 63, 64, 95, 96, 126 and 127, one reference cycle a band and fine end, with the samplers clocked at 250 MHz on the whole top level). The crossings are listed in `doc/failures.md`, section 3.7, and every block's shortest case there in section 5.1.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -147,17 +147,17 @@ The DCO on its fully-on header, which the transistor loop still runs, is summari
 
 The rows of the range, overlap, band step, fine range, both fine margins, the supply pushing, the drift and the start come from the clean-clone CI run of the `dco` bench at bf7ecc2, on the schematic, which took 372, 332 and 463 s of CPU at tt, ss and ff. Every other figure in this table is from the clean-clone CI run of the `dco` bench at 8ebd23c, before the enable tapers, which leave the running ring within 45 ppm. Since then CI runs the short sweep alone, and the rows from the carry step down come from `make corners`, which sets `DCO_DETAIL=1`.
 
-The 4.0 GHz point of these rows is the band the short sweep interpolates for 4.0 GHz at fine 128 (112, 126 and 82 at tt, ss and ff). One run there measures the fine curve at codes 0, 64, 128, 192 and 255 and steps the whole top level's supply by 10 mV each way with the codes held, each window inside one half of a reference cycle, since a sampler that holds a decision slows the ring. The pushing row gives both sides. The measured margin is read on a monotone cubic through the five codes, with every swept band taken to have that shape between its own measured ends. Its worst target lies halfway between the mid-code frequencies of two adjacent bands, where the band search may keep either, and the margin is the distance from that target's code to the nearer rail. At ss it stands just above the 32 codes that the gain trim needs (Ikadro design failures, section 3.10). The drift row divides the margin, as a share of the frequency, by the worse side of the pushing. The start case enables the ring from its held state through the top level's kit buffer with a 200 ps edge on `dco_en`, at the fastest code, where the start race is shortest. The release is the mid-rail crossing of the hold devices' gates, and the `dco_start_top` row allows 2 ns, half a reference cycle. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner.
+The 4.0 GHz point of these rows is the band the short sweep interpolates for 4.0 GHz at fine 128 (112, 126 and 82 at tt, ss and ff). One run there measures the fine curve at codes 0, 64, 128, 192 and 255 and steps the whole top level's supply by 10 mV each way with the codes held, each window inside one half of a reference cycle, since a sampler that holds a decision slows the ring. The pushing row gives both sides. The measured margin is read on a monotone cubic through the five codes, with every swept band taken to have that shape between its own measured ends. Its worst target lies halfway between the mid-code frequencies of two adjacent bands, where the band search may keep either, and the margin is the distance from that target's code to the nearer rail. At ss it stands just above the 32 codes that the gain trim needs (Ikadro design failures, section 3.10). The drift row divides the margin, as a share of the frequency, by the worse side of the pushing. The start case enables the ring from its held state through the top level's kit buffer with a 200 ps edge on `dco_en`, at the fastest code, where the start race is shortest. The release is the mid-rail crossing of the hold devices' gates, and the `dco_start_top` row allows 2 ns, half a reference cycle. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner. The `dco` bench runs this ring again, and at tt it gave the same range, overlap and start figures as the table (`signoff sim` at @@COMMIT@@).
 
-The regulated DCO, the ring with the cut bank on its regulator and reference, is summarised below. The `dco` bench runs it, so the specification's DCO rows and `dco_start_top` judge it, and the project's rows hold its fine path and supply rejection at the 4.0 GHz code. Each column comes from one `signoff sim` run of the `dco` bench on the schematic, at 8a1ac98 for ss and ff and at 54f4c91, with the same blocks, for tt. The fine margin is read on the measured fine curve, and the pushing is taken from 10 mV supply steps at the band interpolated for 4.0 GHz at fine 128. The datasheet's section 8 gives the reference's and the regulator's rows.
+The regulated DCO, the ring with the cut bank on its regulator and reference, is summarised below. The `dco_reg` bench runs it, and the project's rows hold its range, overlap and start to the limits of the specification's DCO rows and `dco_start_top`, and its fine path and supply rejection at the 4.0 GHz code. Each column comes from one `signoff sim` run of the bench on the schematic, at 8a1ac98 for ss and ff and at 54f4c91, with the same blocks, for tt, when it was named `dco`. The fine margin is read on the measured fine curve, and the pushing is taken from 10 mV supply steps at the band interpolated for 4.0 GHz at fine 128. The datasheet's section 8 gives the reference's and the regulator's rows.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Range, band 0 fine 0 to band 127 fine 255 (`dco_low` ≤ 2.0 GHz, `dco_high` ≥ 4.0 GHz) | 0.921 to 6.18 GHz | 0.625 to 4.83 GHz | 1.499 to 8.20 GHz |
-| Least band overlap, as a share of a fine range (`band_overlap` ≥ 25 %) | 70.8 % | 66.7 % | 73.2 % |
+| Range, band 0 fine 0 to band 127 fine 255 (`dco_reg_low` ≤ 2.0 GHz, `dco_reg_high` ≥ 4.0 GHz) | 0.921 to 6.18 GHz | 0.625 to 4.83 GHz | 1.499 to 8.20 GHz |
+| Least band overlap, as a share of a fine range (`dco_reg_overlap` ≥ 25 %) | 70.8 % | 66.7 % | 73.2 % |
 | Largest band step | 3.62 % | 4.08 % | 2.95 % |
 | Least fine range | 12.21 % | 12.00 % | 10.87 % |
-| Start at band 127 fine 255 (`dco_start_top` ≤ 2 ns) | 0.787 ns | 1.012 ns | 0.592 ns |
+| Start at band 127 fine 255 (`dco_reg_start_top` ≤ 2 ns) | 0.787 ns | 1.012 ns | 0.592 ns |
 | Band for 4.0 GHz at fine 128 | 115 | 124 | 95 |
 | Fine margin on the measured fine curve (`dco_fine_margin` ≥ 32 codes) | 88.5 codes | 83.1 codes | 91.8 codes |
 | DC pushing, 10 mV up and down (`dco_push_dc` ≤ 0.03 % a mV) | -0.0151 and -0.0164 % a mV | -0.0081 and -0.0019 % a mV | -0.0105 and -0.0113 % a mV |
@@ -244,7 +244,7 @@ Other targets are listed below.
 | `make noise` | ring phase noise by source at tt, and its PNG |
 | `make steps` | ring frequency against the largest time step at tt |
 | `make corners` | `dco`, `counter` and `phases` benches at tt, ss and ff |
-| `make crossings` | every block's shortest case at the four crossings of the specification's ranges: the `dco` bench with its start-up case, the `outbuf` bench, the counter's top case, the `sampler`, `refrx` and `bias` benches and the `phases` bench on seed aspen |
+| `make crossings` | every block's shortest case at the four crossings of the specification's ranges: the `dco_reg` bench with its start-up case, the `outbuf` bench, the counter's top case, the `sampler`, `refrx` and `bias` benches and the `phases` bench on seed aspen |
 | `make wire-study` | every bench with a row at tt, ss and ff with the wire loads doubled, then the margin table of `doc/wire_study.md` against the one-times run in `WIRE_BASE` (`make wire-table` writes the table alone) |
 | `make wire-sensitivity` | ring frequency, DCO gain and sampler figures at tt with one group of nets at twice its wire load |
 | `make tables` | gm/ID and delay tables of the kit, written into `tables/` |

@@ -199,7 +199,7 @@ Every row of the specification's limits is listed below with its figure at each 
 | flow_hold, worst hold slack | ≥ 0 ps | 62.0 ps slow, 20.0 ps fast | | | 20.0 ps | `flow` bench, CI at b64bac9 | flow |
 | flow_route, detailed router violations | 0 | 0 | | | met | `flow` bench, CI at b64bac9 | flow |
 
-The DCO rows above were taken on the ring on its fully-on header, which the transistor loop runs. Since 9e4274e the `dco` bench runs the regulated ring, so dco_low, dco_high, band_overlap and dco_start_top now judge the regulated DCO, which is not in the top level. The figures in the table are those of the ring that the top level carries. The regulated DCO's figures at every corner are in section 8.3, where these rows are met at tt, ss and ff (0.921, 0.625 and 1.499 GHz at the bottom, 6.18, 4.83 and 8.20 GHz at the top, 70.8, 66.7 and 73.2 % of overlap). The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch row jitter_stretch was met on the ring on its header, and the model on the regulated DCO is not yet recorded on the rebuilt blocks (section 8.4). The stretch row spur has no figure yet, and stretch rows gate nothing.
+The DCO rows above were taken on the ring on its fully-on header, which the transistor loop runs, and the `dco` and `model` benches run that ring. The regulated DCO (section 8), which is not in the top level, is held to the same limits by rows of the project's own configuration. The figures in the table are those of the ring that the top level carries. The logic, reset and flow rows simulate no corner of the table, so their figure stands in the tt column, where signoff judges it. The flow times the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V) libraries together. Every binding row is met at every corner where it applies except agree_overshoot, which stays open (section 3.4). The stretch rows gate nothing.
 
 ### 3.2 Project rows
 
@@ -453,7 +453,7 @@ Six planted faults show that the benches catch a slip that a designer could make
 
 | Fault | Slip | Bench and row | Figure with the fault | Outcome |
 |---|---|---|---|---|
-| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt on the ring on its header (3.74 and 4.28 MHz at ss and ff in CI at f3e03b5, when it ran every corner) | caught there, and no longer seen since the model runs the regulated DCO, listed in the pending list |
+| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | @@HL@@ at tt (3.74 and 4.28 MHz at ss and ff in CI at f3e03b5, when it ran every corner) | caught |
 | `dac_mirror` | Fine DAC's bias mirror `Nmir` drawn 1 to 1 instead of 4 to 1 | `model`, `bandwidth_tt` | 4.06, 4.04 and 4.49 MHz at tt, ss and ff | not caught at any corner, listed in the pending list |
 | `ldo_inputs_swapped` | Regulator's amplifier inputs swapped, so its loop turns positive | `ldo_short`, `ldo_reg_error` | 582, 596 and 574 mV at tt, ss and ff, the node latched at ground (54f4c91, run by `signoff sim` on a patched copy) | caught at every corner |
 | `outbuf_latch_phase` | Output buffer's enable latch clocked on the wrong phase | `outbuf`, `outbuf_pulse` | 0 % at tt, ss and ff | caught at every corner |
@@ -466,7 +466,7 @@ The `dac_mirror` figures at every corner come from the fault's run on the `bandw
 
 ### 8.1 Design
 
-The regulated DCO puts the ring on its own supply node, which a regulator holds at a reference that does not depend on the supply (Ikadro architecture, section 7.1). The `dco` bench runs it, so the specification's DCO rows judge it, although the top level does not yet carry it. The transistor loop and the `phases` bench still run the ring on its fully-on header, which the `dco_header` bench measures without rows, until the loop moves onto the regulated DCO. Its three blocks are listed below.
+The regulated DCO puts the ring on its own supply node, which a regulator holds at a reference that does not depend on the supply (Ikadro architecture, section 7.1). The top level does not yet carry it, so the specification's rows judge the ring on its fully-on header, which the top level, the transistor loop and the `phases` bench carry. The `dco_reg` and `model_reg` benches run the regulated DCO, and the project's rows of section 8.2 hold it to the limits of the specification's DCO and loop rows beside its own. Its three blocks are listed below.
 
 | Block | Design |
 |---|---|
@@ -492,19 +492,27 @@ The project's rows of the regulated DCO are listed below. Every figure is from t
 | ldo_latched and ldo_ring_start | none, ≤ 8 ns | none, 4.01 ns | none, 4.13 ns | none, 4.01 ns | as above |
 | ldo_reg_error (`ldo_short`) | ≤ 10 mV | 1.43 mV | 1.55 mV | 0.49 mV | `ldo_short` bench at 54f4c91 |
 | ldo_noise, at 1 MHz | ≤ 1.5 nV/√Hz | 14.9 (missed) | 15.9 (missed) | 16.3 (missed) | as the `ldo` rows |
-| dco_fine_margin | ≥ 32 codes | 88.5 codes | 83.1 codes | 91.8 codes | `dco` bench, ss and ff at 8a1ac98, tt at 54f4c91 |
+| dco_reg_low and dco_reg_high | ≤ 2.0 GHz, ≥ 4.0 GHz | 0.921 and 6.18 GHz | 0.625 and 4.83 GHz | 1.499 and 8.20 GHz | `dco_reg` bench (named `dco` then), ss and ff at 8a1ac98, tt at 54f4c91 |
+| dco_reg_overlap | ≥ 25 % | 70.8 % | 66.7 % | 73.2 % | as above |
+| dco_reg_start_top | ≤ 2.0 ns | 0.787 ns | 1.012 ns | 0.592 ns | as above |
+| dco_fine_margin | ≥ 32 codes | 88.5 codes | 83.1 codes | 91.8 codes | as above |
 | dco_push_dc | ≤ 0.03 % a mV | 0.0164 | 0.0081 | 0.0113 | as above |
 | dco_push_step | ≤ 0.03 % a mV | 0.0132 | 0.0061 | 0.0087 | as above |
 | dco_gain_flat, codes 32 to 223 against 128 | ≤ 15 % | 1.15 % | 4.87 % | 0.88 % | as above |
 | dco_fine_step, 32 codes to 90 % | ≤ 2 ns | 0.510 ns | 0.926 ns | 0.329 ns | as above |
 | dco_fine_tail, from 4 ns on | ≤ 5 % | 1.82 % | 1.52 % | 3.20 % | as above |
 | dco_power, ring, regulator and reference | ≤ 2.5 mW at tt | 1.59 mW | 1.35 mW, not judged | 1.91 mW, not judged | as above |
+| model_reg_relock, worst of 72 moves | ≤ 200 cycles | 109 cycles | 109 cycles | no figure | `model_reg` bench (named `model` then) at 54f4c91, model |
+| model_reg_bandwidth | 4 to 10 MHz | 10.85 MHz (missed) | 10.24 MHz (missed) | no figure | as above |
+| model_reg_peaking | ≤ 1.5 dB | 0.70 dB | 0.52 dB | no figure | as above |
+| model_reg_jitter and its 4 ps stretch limit | ≤ 5 ps at tt | 4.24 ps (stretch missed) | not judged | not judged | as above |
+| supply_step_hold, after +10 and −10 mV | ≥ 80 µs | 80 µs | 80 µs | no figure | as above |
 
 The ff figures of the `ldo` rows were taken with the first reference (779d5e3) and the regulator before its start fix. On the rebuilt blocks the bench stops at ff, because the operating point of its small-signal decks does not converge (Ikadro design failures, section 7.14), so ff has no figure on them yet. On the first reference the line and load rows missed at ss, where its set point left the pass device in dropout (Ikadro design failures, section 7.9). The noise row stands out of reach after three recorded attempts. The series resistor alone gives 1.5 to 1.7 nV/√Hz, and most of the rest is the reference buffer's own noise, which its 80 µA cannot lower (Regulator noise, attempt 3). The node's peak after a 10 mV supply step is 6.2 and 6.6 mV at ss and 4.5 and 6.2 mV at tt, against a stretch goal of 5 mV, and it settles within 0.2 mV of the regulation error in 0.8 to 2.1 ns.
 
 ### 8.3 Regulated DCO at the 4.0 GHz code
 
-The DCO figures of the regulated ring are listed below, from the `dco` bench on the schematic.
+The DCO figures of the regulated ring are listed below, from the `dco_reg` bench (named `dco` at the runs of section 8.2) on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -516,7 +524,7 @@ The DCO figures of the regulated ring are listed below, from the `dco` bench on 
 | Power of ring, regulator and reference | 0.59, 0.75 and 0.25 mW | 0.50, 0.62 and 0.23 mW | 0.76, 0.89 and 0.26 mW |
 | Bench CPU time | 2333 s | 2390 s | 2578 s |
 
-Every run enables the ring 128 ns after `pll_en`, as the sequencer does, and that lead runs at the bench's 4 ps largest step, so the bench costs five to seven times the bench of the ring on its header (Ikadro design failures, section 7.5).
+Every run enables the ring 128 ns after `pll_en`, as the sequencer does, and that pre-roll runs at the bench's 4 ps largest step, so the bench costs five to seven times the bench of the ring on its header (Ikadro design failures, section 7.5).
 
 ### 8.4 Open work on the regulated DCO
 
@@ -524,12 +532,11 @@ The items not yet done are listed below.
 
 | Item | State |
 |---|---|
-| Model on the rebuilt blocks | At ss the relock (109 cycles), the peaking (0.515 dB) and the new supply-step row (a 10 mV step held for 80 µs) are met, and the bandwidth row is missed at 10.24 MHz, because the fine range at the 4.0 GHz code is still 12.8 % (Ikadro design failures, section 7.16). At tt the relock, peaking, jitter (4.24 ps) and supply-step rows are met, and the bandwidth row is missed at 10.85 MHz with a fine range of 13.5 %, as is the jitter stretch limit of 4 ps. At ff the bench stops on the supply step's settling fit. On the first reference the regulator's noise was 96 % of the jitter's random part (Ikadro loop model, section 4.10) |
-| Crossings and doubled wire loads | Every `dco` row holds at slow and cold, at fast, hot and low, and at twice the wire load at ss and ff (Ikadro design failures, section 7.8). The passive crossings and twice the load at tt are not yet run on the rebuilt blocks, and the regulator's small-signal decks stop at slow and cold (section 7.10) |
+| Model on the rebuilt blocks (`model_reg`) | At ss the relock (109 cycles), the peaking (0.515 dB) and the new supply-step row (a 10 mV step held for 80 µs) are met, and the bandwidth row is missed at 10.24 MHz, because the fine range at the 4.0 GHz code is still 12.8 % (Ikadro design failures, section 7.16). At tt the relock, peaking, jitter (4.24 ps) and supply-step rows are met, and the bandwidth row is missed at 10.85 MHz with a fine range of 13.5 %, as is the jitter stretch limit of 4 ps. At ff the bench stops on the supply step's settling fit. On the first reference the regulator's noise was 96 % of the jitter's random part (Ikadro loop model, section 4.10) |
+| Crossings and doubled wire loads | Every `dco_reg` row holds at slow and cold, at fast, hot and low, and at twice the wire load at ss and ff (Ikadro design failures, section 7.8). The passive crossings and twice the load at tt are not yet run on the rebuilt blocks, and the regulator's small-signal decks stop at slow and cold (section 7.10) |
 | Slow supply ramp | With `pll_en` high through a 400 ns supply ramp the start pulses end early, and on the rebuilt blocks the ring node is still at 0.07 V at 500 ns at ss (Ikadro design failures, sections 7.9 and 7.15) |
 | Regulator noise | 16 nV/√Hz against 1.5 nV/√Hz, out of reach after three attempts |
 | Regulator bench at ff | The operating point of the small-signal decks does not converge on the rebuilt reference, so the `ldo` rows have no figure at ff (Ikadro design failures, section 7.14) |
-| Planted faults of the header ring | `header_length` and `dac_mirror` change `analog/dco.sp`, which the model bench no longer runs, so they are not caught there |
 | CI | Not run on a clean clone with the regulated DCO's benches. One corner of the `dco` bench costs about 2400 to 2600 s of CPU and the `model` bench 2900 to 3600 s, so the budget of 250 minutes is not expected to hold |
 
 ## 9 Open items
@@ -543,7 +550,7 @@ The items left open in this release are listed below, each with its reason.
 | Doubled wire loads | The bandwidth at tt (3.93 MHz) and lock at ss miss at twice the wire loads (section 4.2). A sampler with less load on its internal nodes, or a reference path that delays the samplers' clock less, is not built |
 | Supply steps | A step of 1.75 to 2 mV drops the lock flag (section 4.4), a 10 mV step drops lock at every corner, and after −10 mV the relock passes 200 cycles and the bandwidth 10 MHz. The ring has no supply rejection. The regulated DCO moves 0.006 to 0.009 % a mV 30 to 50 ns after a 10 mV step at ss and ff (section 8.2), and the loop does not yet run on it |
 | Code drift | A drift of 32 codes moves the bandwidth past 4 or 10 MHz, because the gain is trimmed only at calibration (section 4.5) |
-| Regulated DCO | Built as blocks and run by the `dco`, `ldo` and `vref` benches, with the items of section 8.4 still open. The loop does not yet run on it |
+| Regulated DCO | Built as blocks and run by the `dco_reg`, `model_reg`, `ldo` and `vref` benches, with the items of section 8.4 still open. The top level and the transistor loop do not yet carry it |
 | Fine-code modulator | A first-order modulator on the PI filter's fraction, so that the lock point's sub-code offset no longer spreads the bandwidth, is later work (Ikadro architecture, section 7.2) |
 | Fast moves | A move that starts the phase loop at once from a table entry stored in lock, for a relock of at most 45 cycles, is later work (Ikadro architecture, section 7.2) |
 | Layout | No analog block is drawn, so no figure comes from an extracted netlist. The logic's layout has had no LVS and no DRC beyond the router's own check |

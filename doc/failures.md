@@ -352,7 +352,7 @@ The bench runs with a largest step of 10 ps, since at 20 ps the time step collap
 
 ### 7.5 Cost of the regulated ring in the dco bench
 
-The `dco` bench runs the regulated ring since 9e4274e. Every run starts from the supply ramp with `pll_en` and enables the ring 128 ns later, as the sequencer does, because at ss the regulated node still crept up by 0.4 mV between 90 and 128 ns with the ring held. The largest step of 4 ps holds through that lead, so each run simulates 128 ns more at the ring's step. The first bench ran four decks, two sweep runs and two supply runs. Fix: the sweep is one run with one lead. The two supply runs keep a lead each, since the DC pushing is read with the reference settled at 10 mV below and above vdd, and the reference's filter takes microseconds.
+The `dco` bench runs the regulated ring since 9e4274e. Every run starts from the supply ramp with `pll_en` and enables the ring 128 ns later, as the sequencer does, because at ss the regulated node still crept up by 0.4 mV between 90 and 128 ns with the ring held. The largest step of 4 ps holds through that pre-roll, so each run simulates 128 ns more at the ring's step. The first bench ran four decks, two sweep runs and two supply runs. Fix: the sweep is one run with one pre-roll. The two supply runs keep a pre-roll each, since the DC pushing is read with the reference settled at 10 mV below and above vdd, and the reference's filter takes microseconds.
 
 ### 7.6 Fine step behind the supply step
 
@@ -455,3 +455,7 @@ With `pll_en` high through a 400 ns supply ramp (`ldo_long` bench at 54f4c91, ss
 The `model` bench on the rebuilt reference, the regulator's start fix and Rset of 105 Ω (54f4c91, schematic) gives these figures. At ss the relock takes 109 cycles (8 to 12), the peaking is 0.515 dB, and the new row `supply_step_hold` is met: a 10 mV step either way holds the lock flag for the whole 80 µs. The fast pushing there is 0.17 and 0.14 % a mV up and down with a settling time constant of 4.1 ns, against 0.41 % a mV and 5.9 ns on the first reference. The bandwidth row is still missed at ss, at 10.24 MHz (4.22 to 10.24 MHz over one to two steps and every sub-code offset). The model's fine range at the 4.0 GHz code is 12.8 %, so the cut of Rset did not bring it near the header ring's 9.8 %: the first reference had left the top of the fine range in the regulator's dropout, and with the rebuilt reference the whole swing reaches the ring. Rset near 80 Ω would give about 9.8 %, and has not yet been run.
 
 At ff the bench stopped after its supply runs: the supply step's settling "has no single time constant", because with the rebuilt blocks the fast part at ff is small (0.022 % a mV in the `dco` bench's half cycle after the step) and the residual's first moment came out negative. The fit needs a rule for a step with no measurable fast part. At tt (same commit) the relock takes 109 cycles, the peaking is 0.70 dB, a 10 mV step is held for 80 µs with 0.11 % a mV of fast pushing and a 1.1 ns time constant, and the jitter row is met at 4.24 ps, while its stretch limit of 4 ps is missed. The bandwidth row is missed at tt as well, at 10.85 MHz, with a fine range of 13.5 % at the 4.0 GHz code, so `bandwidth_tt` misses too. The bench took 4242 s of CPU at tt on a shared machine.
+
+### 7.17 Sign-off on a ring that the top level does not carry
+
+The clean-clone CI run at e84dc1b ended in SIGNOFF FAIL after 8505 s of wall time and 37060 s of CPU. The `model` bench, then on the regulated ring, had not finished at tt after signoff's 60 minutes: its table runs, supply runs and noise runs ran one after another, and each of its seven ring decks spent 128 ns at a 4 ps step before the enable, most of each deck's cost. The jitter row then had no figure. The two model faults, which change the header ring that no deck of that bench holds, reran the same bench at tt, and one of them ran out of time as well. The cause lay deeper than the bench's cost: the specification's DCO and loop rows judged the regulated ring, which the top level `ikadro` does not carry, so the product's own ring had no model row and its faults could catch nothing. Fix: the `dco` and `model` benches judge the ring on its header again, and the regulated DCO's rows, with the specification's DCO and loop limits repeated as project rows, move to the `dco_reg` and `model_reg` benches. On `model_reg` both table runs start from one shared pre-roll (Ikadro loop model, section 4.10), and at tt the noise runs go beside the supply runs. `signoff sim` at tt after the change gave the header ring's bf7ecc2 figures on both benches (`dco`: 0.928 to 6.85 GHz, 55.5 %, 0.693 ns; `model`: relock 73 cycles, bandwidth 4.303 MHz, peaking 0.534 dB, jitter 2.229 ps, 1204 s of CPU).

@@ -329,13 +329,13 @@ The bracket did not change with the length of the runs. Run with `ikadro_model` 
 
 ### 4.10 Regulated DCO
 
-With `DCO_DECK=regulated` the `model` bench measures the ring on its regulator (Ikadro architecture, section 7.1). Every deck enables the ring 128 ns after `pll_en`, as the sequencer waits, and starts it at band 0, since a start at the top band pulls the regulated node down by 150 mV. The fine code moves the ring only through the regulated node, so the bench gives the ring's gain on that node beside the table. Two runs at the 4.0 GHz code, from 10 mV below and above the supply, each step to the supply 12 ns after the enable. They give the DC pushing with the reference settled, the pushing in the half cycle after the step, and the step's settling, whose area and first moment give the initial pushing and the time constant of a single exponential. The parameter file takes the DC chord and the mean initial pushing and time constant of both steps (`supply_dc`, `supply_fast`, `supply_tau`).
+With `DCO_DECK=regulated` the same script, as the `model_reg` bench, measures the ring on its regulator (Ikadro architecture, section 7.1), and the project's `model_reg` rows hold it to the limits of the specification's loop rows. Every deck enables the ring 128 ns after `pll_en`, as the sequencer waits, and starts it at band 0, since a start at the top band pulls the regulated node down by 150 mV. Both table runs hold band 0 at mid-scale up to the enable, so that pre-roll runs once, to 125 ns, a quarter reference cycle before a rising edge, and writes every node voltage there. Each table run then starts at 125 ns from an operating point with every node held at those voltages, its sources moved back by 125 ns. On the fine run at ss this gave the same frequencies within 3 ppm, the same DAC settling within 0.1 ps and the same currents and regulated node within 1 µV as the run from the supply ramp, in 317 s of CPU against 740 s. The noise runs at tt go beside the supply runs. The fine code moves the ring only through the regulated node, so the bench gives the ring's gain on that node beside the table. Two runs at the 4.0 GHz code, from 10 mV below and above the supply, each step to the supply 12 ns after the enable. They give the DC pushing with the reference settled, the pushing in the half cycle after the step, and the step's settling, whose area and first moment give the initial pushing and the time constant of a single exponential. The parameter file takes the DC chord and the mean initial pushing and time constant of both steps (`supply_dc`, `supply_fast`, `supply_tau`).
 
 At tt the regulator's output noise comes from `.noise` on the reference, the regulator and the ring's average load at the 4.0 GHz code. It is fitted with white and flicker terms from 10 kHz to 100 MHz and referred through the ring's gain on the node to the model's FM noise, as a source named `regulator` beside the ring's own groups. The fit's largest miss is given with it, and the spectrum and fit are written to `regulator_noise.csv`.
 
 The `supply-hold` command steps the supply by 10 mV either way from lock at N = 16 through that response and counts the microseconds that the lock flag and the phase loop hold, up to 80 µs. The project row `supply_step_hold` takes the fewer of the two, with a minimum of 80 µs.
 
-The figures are listed below. They come from the `model` bench at 6e1e62e, run by `signoff sim` at tt and ss, on the first reference, and are model figures on schematic block parameters. The figures on the rebuilt reference and regulator (54f4c91) are in Ikadro design failures, section 7.16.
+The figures are listed below. They come from the bench, then named `model`, at 6e1e62e, run by `signoff sim` at tt and ss, on the first reference, and are model figures on schematic block parameters. The figures on the rebuilt reference and regulator (54f4c91) are in Ikadro design failures, section 7.16.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -353,7 +353,7 @@ The figures are listed below. They come from the `model` bench at 6e1e62e, run b
 | Regulator's output noise at 1 MHz | 15.6 nV/√Hz | not run |
 | Bench CPU | 3283 s | 2874 s |
 
-At ff (`model` bench at 6e1e62e, run by `signoff sim`) the relock takes 145 cycles (8 to 13), the bandwidth spans 4.476 to 10.343 MHz (N = 16, one step, 4/8 code), the peaking is 0.722 dB, the DC pushing is 0.123 and 0.153 % a millivolt up and down, the initial pushing 0.766 and 0.499 % a millivolt with time constants of 1.42 and 2.64 ns, a step of 3 mV holds and one of 4 mV drops the lock flag, and the bench took 3572 s of CPU.
+At ff (the same bench at 6e1e62e, run by `signoff sim`) the relock takes 145 cycles (8 to 13), the bandwidth spans 4.476 to 10.343 MHz (N = 16, one step, 4/8 code), the peaking is 0.722 dB, the DC pushing is 0.123 and 0.153 % a millivolt up and down, the initial pushing 0.766 and 0.499 % a millivolt with time constants of 1.42 and 2.64 ns, a step of 3 mV holds and one of 4 mV drops the lock flag, and the bench took 3572 s of CPU.
 
 The bandwidth row is missed at ss by 0.205 MHz and at ff by 0.343 MHz. The regulated ring's fine range is wider than the header ring's (12.9 against 9.8 % at ss), so a fine code moves the ring by 1.90 against 1.43 MHz there, and the trimmed proportional gain of about 4.1 MHz a TDC step is only two codes. The integer part that the DAC takes then spreads the one-step bandwidth over the sub-code offset (4.37 to 10.21 MHz at N = 16), as the design review's finding RV-32 describes. The fine-code modulator of the architecture's section 7.2 is its fix, and a narrower fine range would also narrow the spread.
 
@@ -361,7 +361,7 @@ The supply step row is missed at every corner. The regulator passes a supply ste
 
 The jitter row is met at tt, and its stretch limit of 4 ps is missed by 0.107 ps. Of the random part, 5.18 ps of the 5.28 ps estimate comes from the regulator, whose output noise at 1 MHz is 15.6 nV/√Hz against the plan's 1.5 nV/√Hz. The fit's largest miss is 63 %, below 100 kHz, where the reference's filtered noise falls faster than flicker noise and the loop removes it.
 
-The bench's CPU grew from 733 and 518 s to 3283 and 2874 s at tt and ss. Each of the six ring decks at tt spends 128 ns before the enable, during which the regulated node of the held ring swings between about 550 and 630 mV at about 190 MHz, so that lead costs as much as the running ring. The table runs took 1142 s, the supply runs 957 s and the noise runs 1007 s at tt.
+The bench's CPU grew from 733 and 518 s to 3283 and 2874 s at tt and ss. Each of the six ring decks at tt spends 128 ns before the enable, during which the regulated node of the held ring swings between about 550 and 630 mV at about 190 MHz, so that pre-roll costs as much as the running ring. The table runs took 1142 s, the supply runs 957 s and the noise runs 1007 s at tt.
 
 ## 5 Library
 
