@@ -70,7 +70,7 @@ Cout    vring  vss    {200f*cap_spread}                    $ ring current at eig
 * line's PTAT current times Rset over the bias resistor, so the step in mV
 * follows a resistor ratio.
 
-Rset    vref   vset   {105*res_spread}                     $ 1 uA a code gives 0.105 mV and a fine range near 10 %, as on the header ring, since a coarser code widens the bandwidth over the sub-code offset
+Rset    vref   vset   {105*res_spread}                     $ 1 uA a code gives 0.105 mV, aimed at the header ring's fine range near 10 %, since a coarser code widens the bandwidth over the sub-code offset; 13.5 and 12.8 % at the 4.0 GHz code at tt and ss (54f4c91)
 Cset    vset   vss    {20f*cap_spread}                     $ sinks' switching charge, pole near 50 GHz
 
 Ndp     ndacd  vbp    vdd    vdd  pmos_rvt L=40n nfin=24   $ 24 uA, so Cdf charges within the start pulse

@@ -115,7 +115,7 @@ Six planted faults show that the benches catch a slip that a designer could make
 
 | Fault | Slip | Bench and row | Figure with the fault | Outcome |
 |---|---|---|---|---|
-| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt on the ring on its header (CI at b64bac9) | caught there; the model now runs the regulated DCO, which has no header, so it is listed in `signoff/pending` |
+| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt (CI at b64bac9, and `signoff sim` of a patched copy of 639d43e) | caught |
 | `dac_mirror` | fine DAC's bias mirror `Nmir` drawn with the 48 fins of its diode, 1 to 1 instead of 4 to 1 | `model`, `bandwidth_tt` | 4.06 MHz at tt; 4.04 and 4.49 MHz at ss and ff in `model` bench runs of the patched project at d2e9ed5 | not caught at any corner, listed in `signoff/pending` |
 | `ldo_inputs_swapped` | regulator's amplifier inputs swapped, so its loop turns positive | `ldo_short`, `ldo_reg_error` | 582, 596 and 574 mV at tt, ss and ff (`signoff sim` on a patched copy at 54f4c91) | caught at every corner |
 | `outbuf_latch_phase` | output buffer's enable latch clocked on the wrong phase (`in` and `in_n` swapped on its gates and its keeper's) | `outbuf`, `outbuf_pulse` | 0 % at tt, ss and ff | caught at every corner |
@@ -147,7 +147,7 @@ The DCO on its fully-on header, which the top level and the transistor loop carr
 
 The rows of the range, overlap, band step, fine range, both fine margins, the supply pushing, the drift and the start come from the clean-clone CI run of the `dco` bench at bf7ecc2, on the schematic, which took 372, 332 and 463 s of CPU at tt, ss and ff. Every other figure in this table is from the clean-clone CI run of the `dco` bench at 8ebd23c, before the enable tapers, which leave the running ring within 45 ppm. Since then CI runs the short sweep alone, and the rows from the carry step down come from `make corners`, which sets `DCO_DETAIL=1`.
 
-The 4.0 GHz point of these rows is the band the short sweep interpolates for 4.0 GHz at fine 128 (112, 126 and 82 at tt, ss and ff). One run there measures the fine curve at codes 0, 64, 128, 192 and 255 and steps the whole top level's supply by 10 mV each way with the codes held, each window inside one half of a reference cycle, since a sampler that holds a decision slows the ring. The pushing row gives both sides. The measured margin is read on a monotone cubic through the five codes, with every swept band taken to have that shape between its own measured ends. Its worst target lies halfway between the mid-code frequencies of two adjacent bands, where the band search may keep either, and the margin is the distance from that target's code to the nearer rail. At ss it stands just above the 32 codes that the gain trim needs (Ikadro design failures, section 3.10). The drift row divides the margin, as a share of the frequency, by the worse side of the pushing. The start case enables the ring from its held state through the top level's kit buffer with a 200 ps edge on `dco_en`, at the fastest code, where the start race is shortest. The release is the mid-rail crossing of the hold devices' gates, and the `dco_start_top` row allows 2 ns, half a reference cycle. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner. The `dco` bench runs this ring again, and at tt it gave the same range, overlap and start figures as the table (`signoff sim` at @@COMMIT@@).
+The 4.0 GHz point of these rows is the band the short sweep interpolates for 4.0 GHz at fine 128 (112, 126 and 82 at tt, ss and ff). One run there measures the fine curve at codes 0, 64, 128, 192 and 255 and steps the whole top level's supply by 10 mV each way with the codes held, each window inside one half of a reference cycle, since a sampler that holds a decision slows the ring. The pushing row gives both sides. The measured margin is read on a monotone cubic through the five codes, with every swept band taken to have that shape between its own measured ends. Its worst target lies halfway between the mid-code frequencies of two adjacent bands, where the band search may keep either, and the margin is the distance from that target's code to the nearer rail. At ss it stands just above the 32 codes that the gain trim needs (Ikadro design failures, section 3.10). The drift row divides the margin, as a share of the frequency, by the worse side of the pushing. The start case enables the ring from its held state through the top level's kit buffer with a 200 ps edge on `dco_en`, at the fastest code, where the start race is shortest. The release is the mid-rail crossing of the hold devices' gates, and the `dco_start_top` row allows 2 ns, half a reference cycle. The `model` bench prints the DCO gain, the carry step at fine 127 to 128, the DAC settling and the DCO power at its own 4.0 GHz point at every corner. The `dco` bench runs this ring again, and at tt it gave the same range, overlap and start figures as the table (`signoff sim` at tt of the change made in 639d43e).
 
 The regulated DCO, the ring with the cut bank on its regulator and reference, is summarised below. The `dco_reg` bench runs it, and the project's rows hold its range, overlap and start to the limits of the specification's DCO rows and `dco_start_top`, and its fine path and supply rejection at the 4.0 GHz code. Each column comes from one `signoff sim` run of the bench on the schematic, at 8a1ac98 for ss and ff and at 54f4c91, with the same blocks, for tt, when it was named `dco`. The fine margin is read on the measured fine curve, and the pushing is taken from 10 mV supply steps at the band interpolated for 4.0 GHz at fine 128. The datasheet's section 8 gives the reference's and the regulator's rows.
 

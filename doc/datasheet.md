@@ -453,7 +453,7 @@ Six planted faults show that the benches catch a slip that a designer could make
 
 | Fault | Slip | Bench and row | Figure with the fault | Outcome |
 |---|---|---|---|---|
-| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | @@HL@@ at tt (3.74 and 4.28 MHz at ss and ff in CI at f3e03b5, when it ran every corner) | caught |
+| `header_length` | DCO supply header `Nhead` drawn at L = 40 nm instead of 20 nm | `model`, `bandwidth_tt` | 3.955 MHz at tt, in CI at b64bac9 and in `signoff sim` of a patched copy of 639d43e (3.74 and 4.28 MHz at ss and ff in CI at f3e03b5, when it ran every corner) | caught |
 | `dac_mirror` | Fine DAC's bias mirror `Nmir` drawn 1 to 1 instead of 4 to 1 | `model`, `bandwidth_tt` | 4.06, 4.04 and 4.49 MHz at tt, ss and ff | not caught at any corner, listed in the pending list |
 | `ldo_inputs_swapped` | Regulator's amplifier inputs swapped, so its loop turns positive | `ldo_short`, `ldo_reg_error` | 582, 596 and 574 mV at tt, ss and ff, the node latched at ground (54f4c91, run by `signoff sim` on a patched copy) | caught at every corner |
 | `outbuf_latch_phase` | Output buffer's enable latch clocked on the wrong phase | `outbuf`, `outbuf_pulse` | 0 % at tt, ss and ff | caught at every corner |
